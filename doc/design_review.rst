@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it
+until it failed. Each row below gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Several cases in rows 1
+to 10 were run in ngspice on the kit's models or in a finite-difference solve.
+Rows 11 to 15 come from a second reading of the plan, and their figures are hand
+estimates that have not been simulated. A row whose part is not built yet stands
+on signoff/pending until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - On the default crosstalk line (kit Metal2, w 0.2 um, s 0.21 um, t 0.49
+       um, h 2.0 um) the image-method closed form (Influence of a Lossy Silicon
+       Substrate on Conductance and Capacitance of Coupled Interconnects,
+       section 2) gives cm = 0.070 fF/um, where a finite-difference solve gives
+       0.118 to 0.128 fF/um. An inv_2 victim at 1000 um and 10 fF under a buf_8
+       aggressor then shows a hurt delay of 328 ps instead of 491 ps. All
+       checks simulate the same line, so none of them sees it.
+     - high
+     - Every geometry used by a deck, table or SPEF is one of the solver's
+       geometries. Where the closed form misses the solver there by more than
+       10%, the line takes its capacitance matrix from the solver and keeps the
+       closed-form substrate admittance. Each view names its matrix source, and
+       the closed-form miss stays listed.
+     - Not built yet. The reference solver and the capacitance source stand on
+       signoff/pending.
+   * - 2
+     - At the kit's bulk conductivity (2 S/m) the substrate model of a Metal2
+       pair stops being passive at 12.8 GHz, and the smaller eigenvalue of G
+       reaches -0.13 S/m at 20 GHz. The transient fit of G_si then depends on
+       the frequency grid (0.545 or 0.161 S/m), and the AC check cannot see
+       this because it simulates the same model.
+     - high
+     - Passivity is checked at each swept frequency, and the model's band ends
+       at the first violation. The transient fit stays inside the band and
+       prints its error. A request beyond the band is refused with the
+       geometry, conductivity and frequency named. The conductivity comes from
+       the kit's bulk resistivity, and the epitaxial layer is reported as a
+       sensitivity.
+     - Not built yet. The line model stands on signoff/pending.
+   * - 3
+     - The AC check started at 0 Hz, where the substrate admittance is not
+       defined and C = Im Y / w divides by zero, so the check would fail on
+       each run.
+     - high
+     - The AC check uses 40 frequencies from 0.5 to 20 GHz. The static limit
+       is checked separately, with C at 1 MHz against the static matrix within
+       1%.
+     - Not built yet. The line model stands on signoff/pending.
+   * - 4
+     - A monotone cubic in ln C_L misses in the last load interval. For inv_2 at
+       50 um with loads from 1 to 600 fF, the table gives 383.8 ps at 269.7 fF
+       against 353.8 ps from a direct run (8.5% high).
+     - high
+     - Tables are read linearly in C_L and as a monotone cubic in ln L
+       (Crosstalk characterisation, section Grid and interpolation).
+     - Not built yet. The crosstalk model stands on signoff/pending.
+   * - 5
+     - Where the victim crosses its threshold twice, the hurt delay jumps with
+       length (inv_2 at 1 fF gives 82.7 ps at 196.5 um and 91.1 ps at 196.6
+       um). Refinement cannot converge on a jump, and the grid grows until CI
+       runs out of time.
+     - high
+     - Each run reports its crossing count. A change between neighbours is
+       bisected and stored as a break, which is read on the safe side.
+       Refinement stops after three passes, and an arc that still misses is
+       left out and listed with its error (Crosstalk characterisation, section
+       Breaks, as amended by row 14).
+     - Not built yet. The crosstalk model stands on signoff/pending.
+   * - 6
+     - With the input edges aligned, a buf_8 aggressor on a 50 um line switches
+       after an inv_2 victim has finished. Quiet, same-direction and
+       opposite-direction delays come out at 47.25, 47.49 and 46.67 ps, so the
+       SDF would hold a minimum above its maximum.
+     - high
+     - The aggressor is aligned at the far end, in the deck, against the
+       victim's quiet crossing. A misordered case is refused rather than
+       reordered. The three fixed offsets of this fix were replaced by a search
+       (row 11).
+     - Not built yet. The crosstalk stage and the SDF ordering test stand on
+       signoff/pending.
+   * - 7
+     - Wire resistance was taken at 27 C at each corner. A buf_8 victim on 2000
+       um of Metal2 with 300 fF is then 12% fast at ss and 18% slow at ff.
+     - high
+     - Sheet resistance is scaled to the corner temperature with the kit's
+       temperature coefficients, and their source is recorded.
+     - Not built yet. The kit stack stands on signoff/pending.
+   * - 8
+     - A solver box 20 pitches wide is too narrow for kit lines, whose height
+       exceeds their pitch. On the Metal2 pair the walls lower cg by 17% and
+       raise cm by 5%, and Metal5 cg is 37% low.
+     - high
+     - The box is at least 20 x max(pitch, h) wide and 20 h tall, and doubling
+       it must move cg and cm by less than 1%.
+     - Not built yet. The reference solver stands on signoff/pending.
+   * - 9
+     - Summing the ITF dielectrics from the bottom counts the Trench layer as
+       oxide, which puts Metal2 at 2.40 um instead of 2.00 um and moves cg by
+       6%.
+     - medium
+     - Heights are measured from the top of Trench (Metal1 1.08 um, Metal2
+       2.00 um), and the difference from the kit's cross-section file is
+       printed.
+     - Not built yet. The kit stack stands on signoff/pending.
+   * - 10
+     - The crosstalk stage needs 1,464 to 2,280 decks of 1.4 to 2 s each, 7 to
+       11 times its budget, so CI on 2 cores would take 57 to 67 minutes
+       against its 60-minute limit.
+     - medium
+     - Budgets are counted as decks times measured deck time. Each transient
+       has a step limit of min(10 ps, slew / 20). CI runs a fixed crosstalk
+       sample, and the full set is built outside CI.
+     - The NLDM arc decks use the step limit. The crosstalk stage is not built
+       yet and stands on signoff/pending.
+   * - 11
+     - Three fixed aggressor offsets miss the worst one. For a victim with time
+       constant T that a buf_8 edge kicks by 0.4 Vdd (Metal2, 100 um, about 14
+       fF load), the latest offset tried gives a last crossing at 1.65T, while
+       an aggressor at 2.2T gives 2.22T, so the SDF maximum is about 26% low.
+       Playback repeats the same offsets and passes. With a kick above half the
+       swing even a settled victim recrosses, and no hurt delay exists.
+     - high
+     - The offset is searched for the extreme delays, playback sweeps it
+       independently on a finer grid, and a case whose held-victim glitch
+       crosses the delay threshold is refused and listed (Crosstalk
+       characterisation, section Alignment).
+     - Not built yet. The case stands on signoff/pending.
+   * - 12
+     - The tables are measured only at the nominal input slew, yet they supply
+       the SDF of multi-stage paths. A cell fed by 2000 um of Metal2 at ss
+       (1180 ohm and at least 250 fF) sees a slew of several hundred ps.
+       Playback and the check of OpenSTA's path against the sum of the triples
+       both pass at the wrong slew.
+     - high
+     - Each SDF triple comes from a deck run at the slew that reaches that
+       cell, or the tables carry input slew as an axis, and the SDF's quiet
+       path is compared with ngspice (Crosstalk characterisation, section Input
+       slew).
+     - Not built yet. The case stands on signoff/pending.
+   * - 13
+     - Only two victim arcs and edges were planned for each input pin. On
+       sg13g2_xor2_1, X rises both when A rises with B low and when A falls
+       with B high, through two stages and through one. One SDF triple then
+       serves both, and its maximum can fall below the quiet delay of the
+       state that was not measured. The S pin of sg13g2_mux2_1 is the same.
+     - high
+     - Every input edge and sensitising side state is characterised, the SDF
+       carries COND IOPATH entries that match the Liberty sdf_cond, and the
+       deck count is recomputed (Crosstalk characterisation, section Side
+       states).
+     - Not built yet. The case stands on signoff/pending.
+   * - 14
+     - A break in the hurt delay moves with load, but it was stored along
+       length only. With a 1 kohm victim driver the recrossing begins near 3 um
+       of length per fF of C_L. At 150 um, interpolation between 45 fF and 55
+       fF is 9% low at 49 fF and 13% high at 50 fF. Added loads only narrow
+       the wrong band, so the arc is dropped after three passes.
+     - medium
+     - The break length is stored as a function of load, and each side of the
+       curve is interpolated from points on that side only (Crosstalk
+       characterisation, section Breaks).
+     - Not built yet. The case stands on signoff/pending.
+   * - 15
+     - The cache key covered the deck text, the .spiceinit text and the ngspice
+       version, but not the models, netlists and OSDI files that they load.
+       After the kit is updated in place, each job hits the cache, and the
+       views and their playback keep the old kit's values while the checks
+       pass.
+     - high
+     - Each deck carries a line ``* sha256 DIGEST PATH`` for each file that it
+       loads by .lib or .include, followed recursively, and for each OSDI file
+       that .spiceinit loads, so the deck hash changes with them.
+     - tests/ngspice.test (deck digests). A netlist changed two .include
+       levels down changes the cache key, and a missing included file fails.
+       The OSDI digests are not tested yet.

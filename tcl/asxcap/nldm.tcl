@@ -1,0 +1,591 @@
+namespace eval ::asxcap::nldm {
+    # the specification's arc bound: 5% or 2 ps, whichever is larger
+    variable limit_pct 5.0
+    variable limit_seconds 2e-12
+    variable max_passes 4
+    variable step_limit 10e-12
+    variable start_time 50e-12
+    variable settled_fraction 0.02
+}
+
+# corner context
+
+proc ::asxcap::nldm::corner {name} {
+    set files [::asxcap::kit::corner_files $name]
+    set header [::asxcap::kit::liberty_header [dict get $files lib]]
+    return [dict create name $name files $files header $header \
+        vdd [dict get $header nom_voltage] temp [dict get $header nom_temperature] \
+        time_unit [dict get $header time_unit] load_unit [dict get $header capacitive_load_unit] \
+        spiceinit [::asxcap::deck::spiceinit [dict get $files osdi]]]
+}
+
+# arcs from the function
+
+proc ::asxcap::nldm::side_states {inputs pin} {
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states {}
+    for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+        set state {}
+        set bit [llength $others]
+        foreach other $others {
+            incr bit -1
+            dict set state $other [expr {($code >> $bit) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+proc ::asxcap::nldm::arcs {function} {
+    set arcs {}
+    set inputs [dict get $function inputs]
+    dict for {output expression} [dict get $function function] {
+        foreach pin $inputs {
+            foreach state [side_states $inputs $pin] {
+                set low [::asxcap::kit::evaluate $expression [dict merge $state [list $pin 0]]]
+                set high [::asxcap::kit::evaluate $expression [dict merge $state [list $pin 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+                lappend arcs [dict create output $output pin $pin state $state sense $sense]
+            }
+        }
+    }
+    return $arcs
+}
+
+proc ::asxcap::nldm::output_edge {sense input_edge} {
+    if {$sense eq "positive_unate"} {
+        return $input_edge
+    }
+    return [expr {$input_edge eq "rise" ? "fall" : "rise"}]
+}
+
+proc ::asxcap::nldm::when {state} {
+    set terms {}
+    dict for {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc ::asxcap::nldm::sdf_cond {state} {
+    set terms {}
+    dict for {pin value} $state {
+        lappend terms "$pin == 1'b$value"
+    }
+    return [join $terms " && "]
+}
+
+# decks
+
+proc ::asxcap::nldm::ramp_seconds {context slew edge} {
+    set header [dict get $context header]
+    set span [expr {([dict get $header slew_upper_threshold_pct_$edge]
+        - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+    return [expr {$slew * [dict get $context time_unit]
+        * [dict get $header slew_derate_from_library] / $span}]
+}
+
+# a generous settling time; the deck's last sample proves it was enough
+proc ::asxcap::nldm::stop_seconds {context slew load edge} {
+    variable start_time
+    set farads [expr {$load * [dict get $context load_unit]}]
+    return [expr {$start_time + [ramp_seconds $context $slew $edge] + 2e-9 + 4e4 * $farads}]
+}
+
+proc ::asxcap::nldm::step_seconds {context slew} {
+    variable step_limit
+    return [expr {min($step_limit, $slew * [dict get $context time_unit] / 20.0)}]
+}
+
+proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
+    variable start_time
+    set header [dict get $context header]
+    set files [dict get $context files]
+    set vdd [dict get $context vdd]
+    set pin [dict get $arc pin]
+    set output [dict get $arc output]
+    set out_edge [output_edge [dict get $arc sense] $edge]
+
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$vdd - $from}]
+    set sources [list "vin $pin 0 pwl(0 $from {tstart} $from {tstart+tramp} $to)"]
+    dict for {side value} [dict get $arc state] {
+        lappend sources "v$side $side 0 [expr {$value ? $vdd : 0}]"
+    }
+    set connections {}
+    foreach port $ports {
+        switch -- [string toupper $port] {
+            VDD {lappend connections vdd}
+            VSS {lappend connections vss}
+            default {lappend connections $port}
+        }
+    }
+
+    set ramps {}
+    set loads {}
+    set steps {}
+    set stops {}
+    foreach point $points {
+        lassign $point slew load
+        lappend ramps [format %.6g [ramp_seconds $context $slew $edge]]
+        lappend loads [format %.6g [expr {$load * [dict get $context load_unit]}]]
+        lappend steps [format %.6g [step_seconds $context $slew]]
+        lappend stops [format %.6g [stop_seconds $context $slew $load $edge]]
+    }
+
+    if {$out_edge eq "rise"} {
+        set slew_from [expr {$vdd * [dict get $header slew_lower_threshold_pct_rise] / 100.0}]
+        set slew_to [expr {$vdd * [dict get $header slew_upper_threshold_pct_rise] / 100.0}]
+    } else {
+        set slew_from [expr {$vdd * [dict get $header slew_upper_threshold_pct_fall] / 100.0}]
+        set slew_to [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 100.0}]
+    }
+    set state_text [expr {[dict size [dict get $arc state]] ? " with [when [dict get $arc state]]" : ""}]
+    set text [::asxcap::deck::fill [::asxcap::deck::template arc.sp] [dict create \
+        title "* $cell $pin $edge to $output $out_edge$state_text, corner [dict get $context name]" \
+        models [dict get $files models] section [dict get $files section] \
+        netlist [dict get $files netlist] vdd $vdd temp [dict get $context temp] \
+        tstart $start_time sources [join $sources \n] connections [join $connections] \
+        cell $cell output $output input $pin \
+        ramps $ramps loads $loads steps $steps stops $stops \
+        input_threshold [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}] \
+        input_edge $edge output_edge $out_edge \
+        output_threshold [expr {$vdd * [dict get $header output_threshold_pct_$out_edge] / 100.0}] \
+        slew_from $slew_from slew_to $slew_to]]
+    return [::asxcap::deck::with_digests $text [dict get $files osdi]]
+}
+
+proc ::asxcap::nldm::expected {count} {
+    set names {}
+    for {set point 0} {$point < $count} {incr point} {
+        lappend names delay_$point slew_$point charge_$point settled_$point
+    }
+    return $names
+}
+
+# grid refinement
+
+proc ::asxcap::nldm::bound {value} {
+    variable limit_pct
+    variable limit_seconds
+    return [expr {max($limit_pct / 100.0 * abs($value), $limit_seconds)}]
+}
+
+# error of the straight line between two grid points, at a simulated point between them
+proc ::asxcap::nldm::between_error {x0 v0 x1 v1 x value} {
+    set line [expr {$v0 + ($v1 - $v0) * ($x - $x0) / double($x1 - $x0)}]
+    return [expr {$line - $value}]
+}
+
+proc ::asxcap::nldm::misses {x0 v0 x1 v1 x value} {
+    return [expr {abs([between_error $x0 $v0 $x1 $v1 $x $value]) > [bound $value]}]
+}
+
+proc ::asxcap::nldm::middle {a b} {
+    return [format %.6g [expr {($a + $b) / 2.0}]]
+}
+
+proc ::asxcap::nldm::probes {slews loads} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] {
+        foreach load $loads {
+            lappend points [list [middle $a $b] $load]
+        }
+    }
+    foreach slew $slews {
+        foreach a [lrange $loads 0 end-1] b [lrange $loads 1 end] {
+            lappend points [list $slew [middle $a $b]]
+        }
+    }
+    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] {
+        foreach c [lrange $loads 0 end-1] d [lrange $loads 1 end] {
+            lappend points [list [middle $a $b] [middle $c $d]]
+        }
+    }
+    return $points
+}
+
+# Returns the slew and load intervals (by lower index) that miss the bound
+# for any of the given measured quantities, and the worst relative miss.
+proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
+    set split_slews {}
+    set split_loads {}
+    set worst 0.0
+    foreach quantity $quantities {
+        set value [list apply {{values quantity slew load} {
+            dict get $values [list $slew $load] $quantity
+        }} $values $quantity]
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            set a [lindex $slews $i]
+            set b [lindex $slews $i+1]
+            set m [middle $a $b]
+            foreach load $loads {
+                set measured [{*}$value $m $load]
+                set error [between_error $a [{*}$value $a $load] $b [{*}$value $b $load] $m $measured]
+                set worst [expr {max($worst, abs($error) / [bound $measured])}]
+                if {abs($error) > [bound $measured] && $i ni $split_slews} {
+                    lappend split_slews $i
+                }
+            }
+        }
+        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+            set c [lindex $loads $j]
+            set d [lindex $loads $j+1]
+            set m [middle $c $d]
+            foreach slew $slews {
+                set measured [{*}$value $slew $m]
+                set error [between_error $c [{*}$value $slew $c] $d [{*}$value $slew $d] $m $measured]
+                set worst [expr {max($worst, abs($error) / [bound $measured])}]
+                if {abs($error) > [bound $measured] && $j ni $split_loads} {
+                    lappend split_loads $j
+                }
+            }
+        }
+    }
+
+    # a cell centre that misses splits both intervals, unless an edge already split one
+    foreach quantity $quantities {
+        set value [list apply {{values quantity slew load} {
+            dict get $values [list $slew $load] $quantity
+        }} $values $quantity]
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set a [lindex $slews $i]
+                set b [lindex $slews $i+1]
+                set c [lindex $loads $j]
+                set d [lindex $loads $j+1]
+                set corners [expr {([{*}$value $a $c] + [{*}$value $a $d]
+                    + [{*}$value $b $c] + [{*}$value $b $d]) / 4.0}]
+                set measured [{*}$value [middle $a $b] [middle $c $d]]
+                set error [expr {$corners - $measured}]
+                set worst [expr {max($worst, abs($error) / [bound $measured])}]
+                if {abs($error) > [bound $measured] && $i ni $split_slews && $j ni $split_loads} {
+                    lappend split_slews $i
+                    lappend split_loads $j
+                }
+            }
+        }
+    }
+    return [list [lsort -integer $split_slews] [lsort -integer $split_loads] $worst]
+}
+
+proc ::asxcap::nldm::refined_axis {axis intervals} {
+    set result {}
+    for {set i 0} {$i < [llength $axis]} {incr i} {
+        lappend result [lindex $axis $i]
+        if {$i in $intervals} {
+            lappend result [middle [lindex $axis $i] [lindex $axis $i+1]]
+        }
+    }
+    return $result
+}
+
+# slowest side state
+
+# Each candidate is a dict with delay and slew. The slowest delay wins and
+# brings its own slew, so a group without when holds one real state per entry.
+proc ::asxcap::nldm::slowest {candidates} {
+    if {![llength $candidates]} {
+        error "slowest: no candidates"
+    }
+    set best [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate delay] > [dict get $best delay]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# characterisation
+
+proc ::asxcap::nldm::cell_plan {context cell} {
+    set files [dict get $context files]
+    set function [::asxcap::kit::cell_function [dict get $files verilog] [dict get $files udp] $cell]
+    set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+    set grid [::asxcap::kit::cell_grid [dict get $files lib] $cell]
+    set slews {}
+    foreach value [dict get $grid index_1] {
+        lappend slews [format %.6g $value]
+    }
+    set loads {}
+    foreach value [dict get $grid index_2] {
+        lappend loads [format %.6g $value]
+    }
+    set units [dict create]
+    foreach arc [arcs $function] {
+        set unit [list [dict get $arc output] [dict get $arc pin]]
+        dict lappend units $unit $arc
+    }
+    return [dict create cell $cell function $function ports $ports \
+        area [::asxcap::kit::area [dict get $files lef] $cell] \
+        kit_slews $slews kit_loads $loads units $units]
+}
+
+proc ::asxcap::nldm::deck_name {cell arc edge pass} {
+    set state {}
+    dict for {pin value} [dict get $arc state] {
+        append state _$pin$value
+    }
+    return "${cell}_[dict get $arc output]_[dict get $arc pin]${state}_${edge}_p$pass"
+}
+
+# Characterises the cells of one corner. Every (output, pin) pair is refined
+# as one grid, shared by its side states and both edges. Returns a dict per
+# cell with the plan, the grids, the measured points and the refinement state.
+proc ::asxcap::nldm::characterise {context cells} {
+    variable max_passes
+    set state [dict create]
+    foreach cell $cells {
+        set plan [cell_plan $context $cell]
+        dict set state $cell plan $plan
+        dict for {unit arcs} [dict get $plan units] {
+            dict set state $cell grids $unit [list [dict get $plan kit_slews] [dict get $plan kit_loads]]
+            dict set state $cell open $unit 1
+            dict set state $cell worst $unit 0.0
+            dict set state $cell decks $unit 0
+            dict set state $cell simulated $unit 0
+            dict set state $cell passes $unit 0
+            foreach arc $arcs {
+                foreach edge {rise fall} {
+                    dict set state $cell points [list $arc $edge] {}
+                }
+            }
+        }
+    }
+
+    for {set pass 0} {$pass <= $max_passes} {incr pass} {
+        set jobs {}
+        set owners [dict create]
+        foreach cell $cells {
+            set plan [dict get $state $cell plan]
+            dict for {unit arcs} [dict get $plan units] {
+                if {![dict get $state $cell open $unit]} {
+                    continue
+                }
+                lassign [dict get $state $cell grids $unit] slews loads
+                foreach arc $arcs {
+                    foreach edge {rise fall} {
+                        set have [dict get $state $cell points [list $arc $edge]]
+                        set needed {}
+                        foreach point [probes $slews $loads] {
+                            if {![dict exists $have $point] && $point ni $needed} {
+                                lappend needed $point
+                            }
+                        }
+                        if {![llength $needed]} {
+                            continue
+                        }
+                        set name [deck_name $cell $arc $edge $pass]
+                        lappend jobs [dict create name $name \
+                            deck [deck_text $context $cell [dict get $plan ports] $arc $edge $needed] \
+                            spiceinit [dict get $context spiceinit] expected [expected [llength $needed]]]
+                        dict set owners $name [list $cell $arc $edge $needed]
+                        dict incr state $cell decks $unit
+                        dict set state $cell simulated $unit [expr {[dict get $state $cell simulated $unit] + [llength $needed]}]
+                    }
+                }
+            }
+        }
+        if {[llength $jobs]} {
+            ::asxcap::say "nldm: pass $pass, [llength $jobs] decks"
+            set results [::asxcap::ngspice::run $jobs]
+            dict for {name values} $results {
+                lassign [dict get $owners $name] cell arc edge needed
+                set have [dict get $state $cell points [list $arc $edge]]
+                set index 0
+                foreach point $needed {
+                    dict set have $point [point_values $context $arc $edge $values $index]
+                    incr index
+                }
+                dict set state $cell points [list $arc $edge] $have
+            }
+        }
+
+        set any_open 0
+        foreach cell $cells {
+            set plan [dict get $state $cell plan]
+            dict for {unit arcs} [dict get $plan units] {
+                if {![dict get $state $cell open $unit]} {
+                    continue
+                }
+                lassign [dict get $state $cell grids $unit] slews loads
+                set split_slews {}
+                set split_loads {}
+                set worst 0.0
+                foreach arc $arcs {
+                    foreach edge {rise fall} {
+                        lassign [intervals_to_split $slews $loads \
+                            [dict get $state $cell points [list $arc $edge]] {delay slew}] s l w
+                        set split_slews [lsort -integer -unique [concat $split_slews $s]]
+                        set split_loads [lsort -integer -unique [concat $split_loads $l]]
+                        set worst [expr {max($worst, $w)}]
+                    }
+                }
+                dict set state $cell worst $unit $worst
+                dict set state $cell passes $unit [expr {$pass + 1}]
+                if {![llength $split_slews] && ![llength $split_loads]} {
+                    dict set state $cell open $unit 0
+                    continue
+                }
+                if {$pass == $max_passes} {
+                    continue
+                }
+                set any_open 1
+                dict set state $cell grids $unit [list [refined_axis $slews $split_slews] \
+                    [refined_axis $loads $split_loads]]
+            }
+        }
+        if {!$any_open} {
+            break
+        }
+    }
+    return $state
+}
+
+proc ::asxcap::nldm::point_values {context arc edge values index} {
+    set vdd [dict get $context vdd]
+    set header [dict get $context header]
+    set out_edge [output_edge [dict get $arc sense] $edge]
+    set settled [dict get $values settled_$index]
+    set rail [expr {$out_edge eq "rise" ? $vdd : 0.0}]
+    if {abs($settled - $rail) > $::asxcap::nldm::settled_fraction * $vdd} {
+        error "nldm: [dict get $arc pin] $edge point $index ends at $settled V, not settled at $rail V"
+    }
+    set charge [dict get $values charge_$index]
+    if {$edge eq "rise"} {
+        set charge [expr {-$charge}]
+    }
+    if {$charge <= 0} {
+        error "nldm: [dict get $arc pin] $edge point $index draws no charge from its input ($charge C)"
+    }
+    return [dict create delay [dict get $values delay_$index] \
+        slew [expr {[dict get $values slew_$index] / [dict get $header slew_derate_from_library]}] \
+        capacitance [expr {$charge / $vdd}]]
+}
+
+# tables for the writer
+
+# Builds the Liberty view of one cell: pins, capacitances and timing groups,
+# in library units. A unit still open after the last pass is refused.
+proc ::asxcap::nldm::cell_view {context state cell} {
+    set plan [dict get $state $cell plan]
+    set time_unit [dict get $context time_unit]
+    set load_unit [dict get $context load_unit]
+    set kit_point [list [lindex [dict get $plan kit_slews] 0] [lindex [dict get $plan kit_loads] 0]]
+
+    set misses {}
+    dict for {unit open} [dict get $state $cell open] {
+        if {$open} {
+            lappend misses "[join $unit /]: grid still misses after the last pass,\
+                worst [format %.2f [dict get $state $cell worst $unit]] x bound"
+        }
+    }
+    if {[llength $misses]} {
+        return [dict create cell $cell misses $misses]
+    }
+
+    set capacitance [dict create]
+    set groups {}
+    dict for {unit arcs} [dict get $plan units] {
+        lassign $unit output pin
+        lassign [dict get $state $cell grids $unit] slews loads
+        set table_of [list apply {{state cell arc edge slews loads quantity scale} {
+            set rows {}
+            set points [dict get $state $cell points [list $arc $edge]]
+            foreach slew $slews {
+                set row {}
+                foreach load $loads {
+                    lappend row [expr {[dict get $points [list $slew $load] $quantity] / $scale}]
+                }
+                lappend rows $row
+            }
+            return $rows
+        }}]
+
+        set senses {}
+        foreach arc $arcs {
+            lappend senses [dict get $arc sense]
+            foreach edge {rise fall} {
+                set value [dict get $state $cell points [list $arc $edge] $kit_point capacitance]
+                dict lappend capacitance $pin,$edge [expr {$value / $load_unit}]
+            }
+        }
+        set senses [lsort -unique $senses]
+
+        # one group for each side state when there are several
+        if {[llength $arcs] > 1} {
+            foreach arc $arcs {
+                set group [dict create pin $pin output $output sense [dict get $arc sense] \
+                    when [when [dict get $arc state]] sdf_cond [sdf_cond [dict get $arc state]] \
+                    index_1 $slews index_2 $loads]
+                foreach edge {rise fall} {
+                    set out_edge [output_edge [dict get $arc sense] $edge]
+                    dict set group cell_$out_edge [{*}$table_of $state $cell $arc $edge $slews $loads delay $time_unit]
+                    dict set group ${out_edge}_transition [{*}$table_of $state $cell $arc $edge $slews $loads slew $time_unit]
+                }
+                lappend groups $group
+            }
+        }
+
+        # the group without when carries the slowest state at every entry
+        set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+        set group [dict create pin $pin output $output sense $sense when "" sdf_cond "" \
+            index_1 $slews index_2 $loads]
+        foreach out_edge {rise fall} {
+            set delay_rows {}
+            set slew_rows {}
+            foreach slew $slews {
+                set delay_row {}
+                set slew_row {}
+                foreach load $loads {
+                    set candidates {}
+                    foreach arc $arcs {
+                        foreach edge {rise fall} {
+                            if {[output_edge [dict get $arc sense] $edge] ne $out_edge} {
+                                continue
+                            }
+                            lappend candidates [dict get $state $cell points [list $arc $edge] [list $slew $load]]
+                        }
+                    }
+                    set pick [slowest $candidates]
+                    lappend delay_row [expr {[dict get $pick delay] / $time_unit}]
+                    lappend slew_row [expr {[dict get $pick slew] / $time_unit}]
+                }
+                lappend delay_rows $delay_row
+                lappend slew_rows $slew_row
+            }
+            dict set group cell_$out_edge $delay_rows
+            dict set group ${out_edge}_transition $slew_rows
+        }
+        lappend groups $group
+    }
+
+    set inputs [dict create]
+    foreach pin [dict get $plan function inputs] {
+        if {![dict exists $capacitance $pin,rise]} {
+            error "nldm: $cell pin $pin has no arc, so no capacitance was measured"
+        }
+        set rise [tcl::mathfunc::max {*}[dict get $capacitance $pin,rise]]
+        set fall [tcl::mathfunc::max {*}[dict get $capacitance $pin,fall]]
+        dict set inputs $pin [dict create rise_capacitance $rise fall_capacitance $fall \
+            capacitance [expr {($rise + $fall) / 2.0}]]
+    }
+    set max_slew 0.0
+    set max_load 0.0
+    foreach group $groups {
+        set max_slew [expr {max($max_slew, [lindex [dict get $group index_1] end])}]
+        set max_load [expr {max($max_load, [lindex [dict get $group index_2] end])}]
+    }
+    return [dict create cell $cell misses {} area [dict get $plan area] \
+        function [dict get $plan function] inputs $inputs groups $groups \
+        max_transition $max_slew max_capacitance $max_load]
+}

@@ -1,0 +1,68 @@
+namespace eval ::asxcap::pending {
+    # signoff checks and own parts whose figures are accuracy gates
+    variable gate_checks {reference arcs}
+    variable gate_words {median unseen playback path}
+}
+
+proc ::asxcap::pending::parse {path} {
+    set rows {}
+    set number 0
+    foreach line [split [::asxcap::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$number: a row needs a key and a reason: '$line'"
+        }
+        if {![regexp {^[^:\s]+:[^:\s]+(:\S+)?$} $key]} {
+            error "$path:$number: '$key' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# A row stands for an accuracy gate when it names one of the gating checks,
+# or an accuracy figure of a part that has been built. A part that is not
+# built yet has no figure, so its row says so first.
+proc ::asxcap::pending::accuracy_rows {rows} {
+    variable gate_checks
+    variable gate_words
+    set found {}
+    foreach row $rows {
+        lassign $row key reason
+        set check [lindex [split $key :] 1]
+        set built [expr {![string match -nocase "not built yet*" $reason]}]
+        set worded 0
+        foreach word $gate_words {
+            if {[string match -nocase *$word* "$key $reason"]} {
+                set worded 1
+            }
+        }
+        if {$check in $gate_checks || ($worded && $built)} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc ::asxcap::pending_command {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: asxcap pending signoff/pending"
+    }
+    set rows [pending::parse [lindex $arguments 0]]
+    say "signoff/pending: [llength $rows] rows"
+    foreach row $rows {
+        say [format "  %-40s %s" {*}$row]
+    }
+    set gates [pending::accuracy_rows $rows]
+    if {[llength $gates]} {
+        foreach row $gates {
+            puts stderr "pending: an accuracy gate may not stand on the list: [lindex $row 0]"
+        }
+        error "[llength $gates] accuracy gates on signoff/pending"
+    }
+    return 0
+}

@@ -1,0 +1,84 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+set context [::asxcap::nldm::corner tt]
+set kit_header [dict get $context header]
+
+proc copied {header} {
+    set pairs {}
+    foreach pair [dict get $header attributes] {
+        if {[lindex $pair 0] ni $::asxcap::liberty::skipped} {
+            lappend pairs $pair
+        }
+    }
+    return $pairs
+}
+
+# attribute pairs of two headers that differ, by name
+proc differences {kit written} {
+    set kit_pairs [copied $kit]
+    set written_pairs [lsearch -all -inline -not -index 0 [dict get $written attributes] comment]
+    set found {}
+    foreach pair $kit_pairs {
+        set match [lsearch -inline -index 0 $written_pairs [lindex $pair 0]]
+        if {$match ne $pair} {
+            lappend found [list [lindex $pair 0] kit [lindex $pair 1] written [lindex $match 1]]
+        }
+    }
+    foreach pair $written_pairs {
+        if {[lsearch -index 0 $kit_pairs [lindex $pair 0]] < 0} {
+            lappend found [list [lindex $pair 0] kit none written [lindex $pair 1]]
+        }
+    }
+    if {[dict get $kit operating_conditions] ne [dict get $written operating_conditions]} {
+        lappend found [list operating_conditions kit [dict get $kit operating_conditions] \
+            written [dict get $written operating_conditions]]
+    }
+    return $found
+}
+
+proc small_view {} {
+    set rows {{0.01 0.02} {0.03 0.05}}
+    set group [dict create pin A output Y sense negative_unate when "" sdf_cond "" \
+        index_1 {0.0186 0.0966} index_2 {0.001 0.0468} \
+        cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]
+    return [dict create cell sg13g2_inv_2 area 7.2576 \
+        function {inputs A outputs Y function {Y !A}} \
+        inputs {A {rise_capacitance 0.0057 fall_capacitance 0.0055 capacitance 0.0056}} \
+        groups [list $group] max_transition 0.0966 max_capacitance 0.0468]
+}
+
+test header-writer {a written header equals the kit's, attribute by attribute} -body {
+    set path [makeFile "" written[clock microseconds].lib]
+    ::asxcap::liberty::write $path $context [list [small_view]] "asxcap test"
+    differences $kit_header [::asxcap::kit::liberty_header $path]
+} -result {}
+
+test header-differs {a changed threshold is found} -body {
+    set path [makeFile "" written[clock microseconds].lib]
+    ::asxcap::liberty::write $path $context [list [small_view]] "asxcap test"
+    set text [string map {"slew_upper_threshold_pct_rise : 80" "slew_upper_threshold_pct_rise : 70"} \
+        [::asxcap::read_file $path]]
+    ::asxcap::write_file $path $text
+    differences $kit_header [::asxcap::kit::liberty_header $path]
+} -result {{slew_upper_threshold_pct_rise kit 80 written 70}}
+
+test header-built {the library built for tt has the kit's header, attribute by attribute} -body {
+    set path [file join $top build lib tt asxcap_tt.lib]
+    set written [::asxcap::kit::liberty_header $path]
+    list [differences $kit_header $written] [string match "*written by asxcap nldm*" [dict get $written attributes]]
+} -result {{} 1}
+
+test table-layout {a table is written row by row, slews down and loads across} -body {
+    set path [makeFile "" written[clock microseconds].lib]
+    ::asxcap::liberty::write $path $context [list [small_view]] "asxcap test"
+    regexp {cell_rise \(delay_template_0\) \{[^\}]*values \( \\\s*"([^"]*)", \\\s*"([^"]*)"} \
+        [::asxcap::read_file $path] -> first second
+    list $first $second
+} -result {{0.01, 0.02} {0.03, 0.05}}
+
+cleanupTests

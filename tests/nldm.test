@@ -1,0 +1,90 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+# arcs and side states
+
+test arcs-nand2 {each input of a nand2 has one side state, negative unate} -body {
+    set arcs [::asxcap::nldm::arcs {inputs {A B} outputs Y function {Y !(A&B)}}]
+    lmap arc $arcs {list [dict get $arc pin] [dict get $arc state] [dict get $arc sense]}
+} -result {{A {B 1} negative_unate} {B {A 1} negative_unate}}
+
+test arcs-xor {each input of an xor has two side states of opposite sense} -body {
+    set arcs [::asxcap::nldm::arcs {inputs {A B} outputs X function {X A^B}}]
+    lmap arc $arcs {list [dict get $arc pin] [dict get $arc state] [dict get $arc sense]}
+} -result {{A {B 0} positive_unate} {A {B 1} negative_unate} {B {A 0} positive_unate} {B {A 1} negative_unate}}
+
+test arcs-a21oi {B1 of an a21oi is sensitised by three states of A1 and A2} -body {
+    set arcs [::asxcap::nldm::arcs {inputs {A1 A2 B1} outputs Y function {Y !((A1&A2)|B1)}}]
+    lmap arc [lsearch -all -inline -index 3 $arcs B1] {dict get $arc state}
+} -result {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}
+
+test when-and-sdf-cond {side state conditions in Liberty and SDF form} -body {
+    list [::asxcap::nldm::when {A1 1 A2 0}] [::asxcap::nldm::sdf_cond {A1 1 A2 0}]
+} -result {A1&!A2 {A1 == 1'b1 && A2 == 1'b0}}
+
+# slowest side state
+
+test slowest-first-larger {the larger delay wins when it comes first, and brings its own slew} -body {
+    ::asxcap::nldm::slowest {{delay 30e-12 slew 10e-12 state a} {delay 20e-12 slew 50e-12 state b}}
+} -result {delay 30e-12 slew 10e-12 state a}
+
+test slowest-second-larger {the larger delay wins when it comes second} -body {
+    ::asxcap::nldm::slowest {{delay 20e-12 slew 50e-12 state b} {delay 30e-12 slew 10e-12 state a}}
+} -result {delay 30e-12 slew 10e-12 state a}
+
+test slowest-empty {no candidates is an error} -body {
+    ::asxcap::nldm::slowest {}
+} -returnCodes error -result {slowest: no candidates}
+
+# grid refinement rule
+
+test refine-just-past-5pct {a midpoint 5% plus a little off the line is split} -body {
+    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 142.8e-12
+} -result 1
+
+test refine-just-inside-5pct {a midpoint just inside 5% is kept} -body {
+    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 142.9e-12
+} -result 0
+
+test refine-just-past-2ps {a small delay 2.1 ps off the line is split} -body {
+    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 12.9e-12
+} -result 1
+
+test refine-just-inside-2ps {a small delay 1.9 ps off the line is kept, 2 ps being larger than 5%} -body {
+    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 13.1e-12
+} -result 0
+
+test refined-axis {a split interval gains its midpoint} -body {
+    ::asxcap::nldm::refined_axis {0.001 0.0468 0.078 0.6} {0 2}
+} -result {0.001 0.0239 0.0468 0.078 0.339 0.6}
+
+proc synthetic {slews loads formula} {
+    set values [dict create]
+    foreach point [::asxcap::nldm::probes $slews $loads] {
+        lassign $point s l
+        dict set values $point [dict create delay [expr $formula] slew 1e-10]
+    }
+    return $values
+}
+
+test split-bent-load {a table curved along the load axis splits only that axis, where it bends} -body {
+    set values [synthetic {1 2} {0 1 2} {1e-10 * ($s + ($l > 1 ? ($l - 1) * ($l - 1) * 4 : 0))}]
+    lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1 2} $values {delay slew}] 0 1
+} -result {{} 1}
+
+test split-straight {a bilinear table splits nothing} -body {
+    set values [synthetic {1 2 3} {0 1 2} {1e-10 * (1 + $s + 2 * $l + 0.5 * $s * $l)}]
+    lrange [::asxcap::nldm::intervals_to_split {1 2 3} {0 1 2} $values {delay slew}] 0 1
+} -result {{} {}}
+
+test split-missing-point {a probe point that was never measured fails} -body {
+    set values [synthetic {1 2} {0 1} {1e-10}]
+    dict unset values {1.5 0.5}
+    ::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}
+} -returnCodes error -match glob -result {*1.5 0.5*}
+
+cleanupTests
