@@ -389,7 +389,7 @@ proc ::asxcap::nldm::characterise {context cells} {
                             deck [deck_text $context $cell [dict get $plan ports] $arc $edge $needed] \
                             spiceinit [dict get $context spiceinit] expected [expected [llength $needed]]]
                         dict set owners $name [list $cell $arc $edge $needed]
-                        dict incr state $cell decks $unit
+                        dict set state $cell decks $unit [expr {[dict get $state $cell decks $unit] + 1}]
                         dict set state $cell simulated $unit [expr {[dict get $state $cell simulated $unit] + [llength $needed]}]
                     }
                 }

@@ -1,0 +1,105 @@
+NLDM characterisation
+=====================
+
+Each cell is characterised from the kit's own files at one corner. The arcs
+come from the cell's function, read from the kit's Verilog model, and every
+number in the written Liberty comes from an ngspice run of the kit's cell
+netlist with the kit's device models. The Liberty header is the kit's, copied
+attribute by attribute from the kit's Liberty of the same corner.
+
+Kit files
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Value
+     - Source, relative to $PDK_ROOT/ihp-sg13g2
+   * - thresholds, slew derate, units, nominal and operating conditions
+     - libs.ref/sg13g2_stdcell/lib, the corner's Liberty header
+   * - starting slew and load grid of a cell
+     - the same file, the cell's first cell_rise table
+   * - cell function and port order
+     - libs.ref/sg13g2_stdcell/verilog (gate primitives and the kit's UDPs)
+   * - cell netlist
+     - libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+   * - cell area
+     - libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+   * - device models
+     - libs.tech/ngspice/models/cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff,
+       and the OSDI files in libs.tech/ngspice/osdi
+
+The corner's supply and temperature are the header's nom_voltage and
+nom_temperature. A missing file, cell or attribute, or a line that cannot be
+parsed, stops the run with the file and line named.
+
+Arcs and side states
+--------------------
+
+For each output and input pin, every assignment of the other inputs is tried.
+An assignment sensitises the pin when the output differs between the pin low
+and the pin high, and the sense follows from which level gives a high output.
+Each sensitised pin and side state is simulated for a rising and a falling
+input.
+
+Where a pin has one sensitising state, it gets one timing group. Where it has
+several, each state gets its own group with when and sdf_cond, and a group
+without when carries, at each table entry, the delay and slew of the state
+with the largest delay. Its timing_sense is non_unate when the states differ in
+sense.
+
+Arc decks
+---------
+
+One deck (decks/arc.sp) serves one arc, input edge and side state. It loads the
+models once and sweeps its list of slew and load points in a .control loop with
+alterparam. The input is a straight ramp whose 0 to 100% time is the table's
+slew times slew_derate_from_library, divided by the span between the header's
+lower and upper slew thresholds for that edge. Delay runs from the input's
+crossing of input_threshold_pct to the output's last crossing of
+output_threshold_pct. Output slew runs between the slew thresholds and is
+divided by the derate. The transient step limit is min(10 ps, slew / 20).
+
+Each point also reports the charge drawn from the input source and the output
+voltage at the end of the run. A point whose output has not settled within 2%
+of the supply at its rail fails the run. Pin capacitance is that charge over
+the supply voltage, at the first slew and load of the kit's grid. The written
+rise_capacitance and fall_capacitance are the largest over the pin's side
+states, and capacitance is their mean.
+
+Grid refinement
+---------------
+
+The grid of an output and input pin starts from the kit's index values for the
+cell and is shared by all side states and both edges, so the group without
+when can be built entry by entry. Each pass simulates, besides the grid, the
+midpoint of every slew interval at every grid load, the midpoint of every load
+interval at every grid slew, and the centre of every cell. An interval is split
+at its midpoint when linear interpolation between its ends misses a simulated
+midpoint delay or slew by more than 5% or 2 ps, whichever is larger. A cell
+centre that misses splits both of its intervals unless an edge has already
+split one of them. At most four refinement passes follow the first. A pin whose
+grid still misses after them is left out of the Liberty, and the cell stands on
+signoff/pending with its worst miss.
+
+Run queue and cache
+-------------------
+
+Decks run in a pool of workers, one per core unless ASXCAP_JOBS sets the count.
+Each worker owns build/runs/wN with a .spiceinit that sets num_threads=1 and
+loads the kit's OSDI models, and runs ngspice -b there. There is no wall-clock
+limit. Limits are counts of workers, refinement passes and the transient step.
+
+A job's cache key is the SHA-256 of the deck text, the .spiceinit text and
+ngspice's version line. Every deck carries a comment line with the SHA-256 of
+each file it loads by .lib or .include, followed to the last level, and of each
+OSDI file, so an edited model or netlist changes the key. The measured values
+are stored under build/cache as one name and value a line, written to a
+temporary file and renamed.
+
+A run fails when ngspice exits non-zero or is killed, when its log holds an
+error or a failed measurement, or when an expected value is missing or not a
+number. A failed run is never cached. The command ends non-zero and prints the
+deck's path and the last lines of its log. One progress line is printed for
+each finished deck.

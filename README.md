@@ -1,0 +1,48 @@
+# asxcap
+
+asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib). The next parts turn the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate into crosstalk views, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib with apt where it is missing and stops if ngspice 45, the kit or `signoff` is missing.
+
+| command | what it does |
+|---|---|
+| `make views` | characterises the cells built so far at tt and writes `build/lib/tt/asxcap_tt.lib` |
+| `make check` | rebuilds the Liberty from an empty cache, runs the unit tests, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
+
+The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
+
+## Sign-off
+
+`signoff run signoff/asxcap.toml` simulates the Liberty again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN today, because corners ss and ff have no Liberty yet, and those failures stand on `signoff/pending`. `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
+
+## What is built
+
+| part | state |
+|---|---|
+| kit reader: Liberty header, index grids, cell function from the kit's Verilog, netlist ports, LEF area | built |
+| arc decks, ngspice run queue and cache | built |
+| NLDM Liberty for sg13g2_inv_2 and sg13g2_nand2_2 at tt | built |
+| the other four cells, corners ss and ff, line model, solver, kit stack, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, planted faults | not built, each a row of `signoff/pending` |
+
+The design is described in `doc/`, and `doc/design_review.rst` holds the review table.
+
+## Reference figures
+
+These figures come from the `signoff run` made by `make check` on 2026-12-19 on an 8-core machine. `reports/signoff_tt.md` lists every item of that run, and `reports/nldm_tt.txt` gives the deck count and time of the NLDM stage.
+
+| figure | value |
+|---|---|
+| median error against the kit's tt tables (plain netlists, bound 25%) | 6.27% |
+| arcs items passed (bound 5% or 2 ps) | 27 of 27 |
+| largest arc error, at a point between grid entries | 1.64% (sg13g2_inv_2 A to Y falling, slew) |
+
+| arc | point | table (ps) | ngspice (ps) |
+|---|---|---:|---:|
+| sg13g2_inv_2 A to Y fall, delay | slew 329.4 ps, load 1 fF | 52.06 | 52.08 |
+| sg13g2_inv_2 A to Y rise, delay | slew 57.6 ps, load 78 fF | 140.68 | 140.88 |
+| sg13g2_nand2_2 A to Y fall, delay | slew 174 ps, load 12.45 fF | 103.39 | 103.32 |
+| sg13g2_nand2_2 A to Y rise, delay | between grid points | 60.83 | 61.22 |
+| sg13g2_nand2_2 B to Y fall, delay | between grid points | 503.50 | 509.71 |
+| sg13g2_nand2_2 B to Y rise, delay | slew 45 ps region, grid point | 45.10 | 45.17 |
