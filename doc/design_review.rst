@@ -121,8 +121,9 @@ on signoff/pending until its test exists.
      - Budgets are counted as decks times measured deck time. Each transient
        has a step limit of min(10 ps, slew / 20). CI runs a fixed crosstalk
        sample, and the full set is built outside CI.
-     - The NLDM arc decks use the step limit. The crosstalk stage is not built
-       yet and stands on signoff/pending.
+     - The NLDM arc decks use the step limit, and make check prints each
+       stage's elapsed time. The crosstalk stage is not built yet and stands
+       on signoff/pending.
    * - 11
      - Three fixed aggressor offsets miss the worst one. For a victim with time
        constant T that a buf_8 edge kicks by 0.4 Vdd (Metal2, 100 um, about 14
@@ -182,5 +183,5 @@ on signoff/pending until its test exists.
        loads by .lib or .include, followed recursively, and for each OSDI file
        that .spiceinit loads, so the deck hash changes with them.
      - tests/ngspice.test (deck digests). A netlist changed two .include
-       levels down changes the cache key, and a missing included file fails.
-       The OSDI digests are not tested yet.
+       levels down changes the cache key, every OSDI file of the corner is
+       digested in the deck, and a missing included file fails.

@@ -54,6 +54,18 @@ test failing-not-cached {a failing deck is reported with its path and log tail, 
     list $code [string match "*deck */w0/failing.sp failed*log tail*" $message] [llength [cache_entries $build]]
 } -result {1 1 0}
 
+test check-refuses {values that fail the job's own test are reported and not cached} -body {
+    set build [fresh_build]
+    set request [job divider [file join $cases divider.sp] ratio]
+    dict set request check [list apply {{values} {
+        if {[dict get $values ratio] > 0.5} {
+            error "ratio [dict get $values ratio] above 0.5"
+        }
+    }}]
+    set code [catch {::asxcap::ngspice::run [list $request]} message]
+    list $code [string match "*ratio 0.75 above 0.5*log tail*" $message] [llength [cache_entries $build]]
+} -result {1 1 0}
+
 test cache-hit {the same deck again starts no ngspice} -setup {
     set build [fresh_build]
     ::asxcap::ngspice::run [list [job divider [file join $cases divider.sp] ratio]]

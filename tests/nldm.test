@@ -40,6 +40,57 @@ test slowest-empty {no candidates is an error} -body {
     ::asxcap::nldm::slowest {}
 } -returnCodes error -result {slowest: no candidates}
 
+# ramps, steps and point checks
+
+proc context {lower upper derate} {
+    set header [dict create slew_lower_threshold_pct_rise $lower slew_upper_threshold_pct_rise $upper \
+        slew_lower_threshold_pct_fall $lower slew_upper_threshold_pct_fall $upper \
+        slew_derate_from_library $derate]
+    return [dict create header $header time_unit 1e-9 load_unit 1e-12 vdd 1.2]
+}
+
+test ramp-kit {a 0.1 ns slew at 20 to 80% and derate 1 is a 0.1667 ns ramp} -body {
+    format %.4e [::asxcap::nldm::ramp_seconds [context 20 80 1] 0.1 rise]
+} -result 1.6667e-10
+
+test ramp-derated {a 0.1 ns slew at 10 to 90% and derate 0.5 is a 0.0625 ns ramp} -body {
+    format %.4e [::asxcap::nldm::ramp_seconds [context 10 90 0.5] 0.1 fall]
+} -result 6.2500e-11
+
+test step-limit {the step is slew / 20 below 0.2 ns and 10 ps above} -body {
+    list [format %.3e [::asxcap::nldm::step_seconds [context 20 80 1] 0.0186]] \
+        [format %.3e [::asxcap::nldm::step_seconds [context 20 80 1] 0.2]] \
+        [format %.3e [::asxcap::nldm::step_seconds [context 20 80 1] 2.5]]
+} -result {9.300e-13 1.000e-11 1.000e-11}
+
+set arc {output Y pin A state {} sense negative_unate}
+
+test point-values {a rising input of an inverter gives a falling output, charge drawn from the source} -body {
+    set point [::asxcap::nldm::point_values [context 20 80 1] $arc rise \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 -8.064e-15 settled_0 1e-6} 0]
+    list [dict get $point delay] [dict get $point slew] [format %.3e [dict get $point capacitance]]
+} -result {2e-11 3e-11 6.720e-15}
+
+test point-derated-slew {the measured slew is divided by the derate} -body {
+    dict get [::asxcap::nldm::point_values [context 20 80 0.5] $arc fall \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.2} 0] slew
+} -result 6e-11
+
+test point-not-settled {an output 3% short of its rail fails} -body {
+    ::asxcap::nldm::point_values [context 20 80 1] $arc rise \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 -8e-15 settled_0 0.036} 0
+} -returnCodes error -match glob -result {*not settled*}
+
+test point-just-settled {an output 1.9% short of its rail passes} -body {
+    dict get [::asxcap::nldm::point_values [context 20 80 1] $arc fall \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.1772} 0] delay
+} -result 2e-11
+
+test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
+    ::asxcap::nldm::point_values [context 20 80 1] $arc rise \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 0} 0
+} -returnCodes error -match glob -result {*draws no charge*}
+
 # grid refinement rule
 
 test refine-just-past-5pct {a midpoint 5% plus a little off the line is split} -body {
@@ -85,6 +136,6 @@ test split-missing-point {a probe point that was never measured fails} -body {
     set values [synthetic {1 2} {0 1} {1e-10}]
     dict unset values {1.5 0.5}
     ::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}
-} -returnCodes error -match glob -result {*1.5 0.5*}
+} -returnCodes error -result {nldm: no delay measured at slew 1.5, load 0.5}
 
 cleanupTests

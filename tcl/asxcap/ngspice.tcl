@@ -146,7 +146,8 @@ proc ::asxcap::ngspice::run {jobs} {
         dict set job key $key
         set cached [cache_load $key]
         if {$cached ne "" && [llength [dict get $job expected]]
-                && ![catch {check_cached $cached [dict get $job expected]}]} {
+                && ![catch {check_cached $cached [dict get $job expected]}]
+                && ![catch {judge $job $cached}]} {
             dict set results [dict get $job name] $cached
             incr finished
             continue
@@ -168,6 +169,13 @@ proc ::asxcap::ngspice::run {jobs} {
         error "ngspice: [llength $failures] of $total decks failed\n[join $failures \n]"
     }
     return $results
+}
+
+# a job may bring its own test of the values, such as a settled output
+proc ::asxcap::ngspice::judge {job values} {
+    if {[dict exists $job check]} {
+        {*}[dict get $job check] $values
+    }
 }
 
 proc ::asxcap::ngspice::check_cached {values expected} {
@@ -245,6 +253,8 @@ proc ::asxcap::ngspice::finish {worker job status} {
     }
     if {![llength $problems]} {
         if {[catch {parse $log [dict get $job expected]} message]} {
+            lappend problems $message
+        } elseif {[catch {judge $job $message} message]} {
             lappend problems $message
         }
     }

@@ -174,14 +174,13 @@ proc ::asxcap::nldm::bound {value} {
     return [expr {max($limit_pct / 100.0 * abs($value), $limit_seconds)}]
 }
 
-# error of the straight line between two grid points, at a simulated point between them
-proc ::asxcap::nldm::between_error {x0 v0 x1 v1 x value} {
-    set line [expr {$v0 + ($v1 - $v0) * ($x - $x0) / double($x1 - $x0)}]
-    return [expr {$line - $value}]
+# the straight line between two grid points, at a point between them
+proc ::asxcap::nldm::line {x0 v0 x1 v1 x} {
+    return [expr {$v0 + ($v1 - $v0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
 proc ::asxcap::nldm::misses {x0 v0 x1 v1 x value} {
-    return [expr {abs([between_error $x0 $v0 $x1 $v1 $x $value]) > [bound $value]}]
+    return [expr {[miss_ratio [line $x0 $v0 $x1 $v1 $x] $value] > 1}]
 }
 
 proc ::asxcap::nldm::middle {a b} {
@@ -213,38 +212,53 @@ proc ::asxcap::nldm::probes {slews loads} {
     return $points
 }
 
+proc ::asxcap::nldm::measured {values slew load quantity} {
+    if {![dict exists $values [list $slew $load] $quantity]} {
+        error "nldm: no $quantity measured at slew $slew, load $load"
+    }
+    return [dict get $values [list $slew $load] $quantity]
+}
+
+# miss of an estimate as a share of the bound; above 1 is a miss
+proc ::asxcap::nldm::miss_ratio {estimate value} {
+    return [expr {abs($estimate - $value) / [bound $value]}]
+}
+
 # Returns the slew and load intervals (by lower index) that miss the bound
-# for any of the given measured quantities, and the worst relative miss.
+# for any of the given quantities, and the worst miss as a share of the bound.
 proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
     set split_slews {}
     set split_loads {}
     set worst 0.0
+    set last_slew [expr {[llength $slews] - 2}]
+    set last_load [expr {[llength $loads] - 2}]
+
+    # interval midpoints along each axis
     foreach quantity $quantities {
-        set value [list apply {{values quantity slew load} {
-            dict get $values [list $slew $load] $quantity
-        }} $values $quantity]
-        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-            set a [lindex $slews $i]
-            set b [lindex $slews $i+1]
-            set m [middle $a $b]
+        for {set i 0} {$i <= $last_slew} {incr i} {
+            lassign [lrange $slews $i $i+1] a b
             foreach load $loads {
-                set measured [{*}$value $m $load]
-                set error [between_error $a [{*}$value $a $load] $b [{*}$value $b $load] $m $measured]
-                set worst [expr {max($worst, abs($error) / [bound $measured])}]
-                if {abs($error) > [bound $measured] && $i ni $split_slews} {
+                set m [middle $a $b]
+                set value [measured $values $m $load $quantity]
+                set estimate [line $a [measured $values $a $load $quantity] \
+                    $b [measured $values $b $load $quantity] $m]
+                set ratio [miss_ratio $estimate $value]
+                set worst [expr {max($worst, $ratio)}]
+                if {$ratio > 1 && $i ni $split_slews} {
                     lappend split_slews $i
                 }
             }
         }
-        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-            set c [lindex $loads $j]
-            set d [lindex $loads $j+1]
-            set m [middle $c $d]
+        for {set j 0} {$j <= $last_load} {incr j} {
+            lassign [lrange $loads $j $j+1] c d
             foreach slew $slews {
-                set measured [{*}$value $slew $m]
-                set error [between_error $c [{*}$value $slew $c] $d [{*}$value $slew $d] $m $measured]
-                set worst [expr {max($worst, abs($error) / [bound $measured])}]
-                if {abs($error) > [bound $measured] && $j ni $split_loads} {
+                set m [middle $c $d]
+                set value [measured $values $slew $m $quantity]
+                set estimate [line $c [measured $values $slew $c $quantity] \
+                    $d [measured $values $slew $d $quantity] $m]
+                set ratio [miss_ratio $estimate $value]
+                set worst [expr {max($worst, $ratio)}]
+                if {$ratio > 1 && $j ni $split_loads} {
                     lappend split_loads $j
                 }
             }
@@ -253,21 +267,15 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
 
     # a cell centre that misses splits both intervals, unless an edge already split one
     foreach quantity $quantities {
-        set value [list apply {{values quantity slew load} {
-            dict get $values [list $slew $load] $quantity
-        }} $values $quantity]
-        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
-            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-                set a [lindex $slews $i]
-                set b [lindex $slews $i+1]
-                set c [lindex $loads $j]
-                set d [lindex $loads $j+1]
-                set corners [expr {([{*}$value $a $c] + [{*}$value $a $d]
-                    + [{*}$value $b $c] + [{*}$value $b $d]) / 4.0}]
-                set measured [{*}$value [middle $a $b] [middle $c $d]]
-                set error [expr {$corners - $measured}]
-                set worst [expr {max($worst, abs($error) / [bound $measured])}]
-                if {abs($error) > [bound $measured] && $i ni $split_slews && $j ni $split_loads} {
+        for {set i 0} {$i <= $last_slew} {incr i} {
+            lassign [lrange $slews $i $i+1] a b
+            for {set j 0} {$j <= $last_load} {incr j} {
+                lassign [lrange $loads $j $j+1] c d
+                set estimate [expr {([measured $values $a $c $quantity] + [measured $values $a $d $quantity]
+                    + [measured $values $b $c $quantity] + [measured $values $b $d $quantity]) / 4.0}]
+                set ratio [miss_ratio $estimate [measured $values [middle $a $b] [middle $c $d] $quantity]]
+                set worst [expr {max($worst, $ratio)}]
+                if {$ratio > 1 && $i ni $split_slews && $j ni $split_loads} {
                     lappend split_slews $i
                     lappend split_loads $j
                 }
@@ -387,7 +395,8 @@ proc ::asxcap::nldm::characterise {context cells} {
                         set name [deck_name $cell $arc $edge $pass]
                         lappend jobs [dict create name $name \
                             deck [deck_text $context $cell [dict get $plan ports] $arc $edge $needed] \
-                            spiceinit [dict get $context spiceinit] expected [expected [llength $needed]]]
+                            spiceinit [dict get $context spiceinit] expected [expected [llength $needed]] \
+                            check [list ::asxcap::nldm::check_points $context $arc $edge [llength $needed]]]
                         dict set owners $name [list $cell $arc $edge $needed]
                         dict set state $cell decks $unit [expr {[dict get $state $cell decks $unit] + 1}]
                         dict set state $cell simulated $unit [expr {[dict get $state $cell simulated $unit] + [llength $needed]}]
@@ -449,6 +458,12 @@ proc ::asxcap::nldm::characterise {context cells} {
         }
     }
     return $state
+}
+
+proc ::asxcap::nldm::check_points {context arc edge count values} {
+    for {set index 0} {$index < $count} {incr index} {
+        point_values $context $arc $edge $values $index
+    }
 }
 
 proc ::asxcap::nldm::point_values {context arc edge values index} {
