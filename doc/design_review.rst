@@ -47,7 +47,10 @@ on signoff/pending until its test exists.
        geometry, conductivity and frequency named. The conductivity comes from
        the kit's bulk resistivity, and the epitaxial layer is reported as a
        sensitivity.
-     - Not built yet. The line model stands on signoff/pending.
+     - tests/line.test: the Metal2 pair at 2 S/m asked for 20 GHz is refused
+       at 13.43 GHz, the paper's example is passive to 20 GHz, and a G just
+       indefinite is found. The transient fit is not built yet and stands
+       with the crosstalk tables on signoff/pending.
    * - 3
      - The AC check started at 0 Hz, where the substrate admittance is not
        defined and C = Im Y / w divides by zero, so the check would fail on
@@ -56,7 +59,8 @@ on signoff/pending until its test exists.
      - The AC check uses 40 frequencies from 0.5 to 20 GHz. The static limit
        is checked separately, with C at 1 MHz against the static matrix within
        1%.
-     - Not built yet. The line model stands on signoff/pending.
+     - asxcap accheck in make check (40 frequencies from 0.5 GHz, and C at
+       1 MHz from ngspice and from the model against [C]); tests/accheck.test.
    * - 4
      - A monotone cubic in ln C_L misses in the last load interval. For inv_2 at
        50 um with loads from 1 to 600 fF, the table gives 383.8 ps at 269.7 fF

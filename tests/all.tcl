@@ -5,7 +5,10 @@ set failed 0
 set broken {}
 foreach path [lsort [glob -directory $here *.test]] {
     set name [file tail $path]
-    set status [catch {exec tclsh $path 2>@1} output]
+    # each file in a folder of its own, because tcltest makes its files in the current one
+    set folder [exec mktemp -d]
+    set status [catch {exec env -C $folder tclsh $path 2>@1} output]
+    file delete -force $folder
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         lappend broken "$name printed no totals"

@@ -4,7 +4,10 @@ namespace eval ::asxcap {
 }
 
 proc ::asxcap::usage {} {
-    return "usage: asxcap nldm ?--corner tt? ?--cells {CELL ...}? ?--build build? ?--out PATH?\n       asxcap pending signoff/pending"
+    return "usage: asxcap nldm ?--corner tt? ?--cells {CELL ...}? ?--build build? ?--out PATH?\n       asxcap pending signoff/pending\
+        \n       asxcap line ?--geometry paper? ?--f-max-ghz 20? ?--points 200? ?--out build/line?\
+        ?--t-um T? ?--thickness-sensitivity-um {T ...}? ?--note TEXT?\
+        \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -83,6 +86,8 @@ proc ::asxcap::main {top arguments} {
         switch -- $command {
             nldm {nldm_command [lrange $arguments 1 end]}
             pending {pending_command [lrange $arguments 1 end]}
+            line {line_command [lrange $arguments 1 end]}
+            accheck {accheck_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+proc pair {w1 w2 args} {
+    ::asxcap::line::geometry [dict merge [dict get $::asxcap::line::examples asymmetric] \
+        [dict create w1_um $w1 w2_um $w2] $args]
+}
+
+# static capacitance
+
+test symmetric-pair {equal widths give equal ground capacitances} -body {
+    set static [::asxcap::line::static [::asxcap::line::example paper]]
+    expr {abs([dict get $static cg1] - [dict get $static cg2]) < 1e-12 * [dict get $static cg1]}
+} -result 1
+
+test asymmetric-order {the wider strip has the larger ground capacitance, in both orders} -body {
+    set wide_first [::asxcap::line::static [pair 2.0 1.0]]
+    set wide_second [::asxcap::line::static [pair 1.0 2.0]]
+    list [expr {[dict get $wide_first cg1] > [dict get $wide_first cg2]}] \
+        [expr {[dict get $wide_second cg2] > [dict get $wide_second cg1]}] \
+        [format %.9e [dict get $wide_first cg1]] [format %.9e [dict get $wide_second cg2]]
+} -result {1 1 1.782310564e-10 1.782310564e-10}
+
+test thin-strip {zero thickness keeps the drawn width} -body {
+    set static [::asxcap::line::static [pair 2.0 1.0 t_um 0]]
+    list [format %.3g [dict get $static we1]] [format %.3g [dict get $static we2]]
+} -result {2e-06 1e-06}
+
+test refused-width {a strip much thinner than it is thick is refused, naming the geometry} -body {
+    ::asxcap::line::static [pair 0.01 1.0 t_um 10 name nokit_tall]
+} -returnCodes error -match glob -result {line geometry nokit_tall: effective width we1 is *not positive}
+
+test refused-logarithm {a log argument that is not positive is refused} -body {
+    ::asxcap::line::logarithm {name nokit_flat} P12 0.0
+} -returnCodes error -result {line geometry nokit_flat: log argument of P12 is 0, not positive}
+
+test geometry-missing {a geometry without a key fails} -body {
+    ::asxcap::line::geometry {name x w1_um 1}
+} -returnCodes error -result {line geometry: w2_um is missing}
+
+test geometry-not-number {a geometry value that is not a number fails} -body {
+    pair 2.0 wide
+} -returnCodes error -result {line geometry asymmetric: w2_um 'wide' is not a number}
+
+test geometry-unknown {an unknown key fails} -body {
+    pair 2.0 1.0 sigma_si_s_per_cm 1
+} -returnCodes error -result {line geometry asymmetric: unknown key sigma_si_s_per_cm}
+
+# admittance
+
+test static-limit {at 0 Hz the admittance is the static matrix with no conductance} -body {
+    set geometry [::asxcap::line::example asymmetric]
+    set static [::asxcap::line::static $geometry]
+    set result [::asxcap::line::admittance $geometry 0]
+    list [dict get $result G11] [dict get $result G12] [expr {[dict get $result Cw11] == [dict get $static C11]}] \
+        [expr {[dict get $result Cw12] == -[dict get $static cm]}]
+} -result {0.0 0.0 1 1}
+
+test low-frequency {C at 1 MHz lies within 1% of the static matrix} -body {
+    set geometry [::asxcap::line::example metal2_pair]
+    set static [::asxcap::line::static $geometry]
+    set result [::asxcap::line::admittance $geometry 1e6]
+    lmap key {11 12 22} {expr {abs([dict get $result Cw$key] / [dict get $static C$key] - 1) < 0.01}}
+} -result {1 1 1}
+
+test symmetric-y {Y is symmetric on an asymmetric pair} -body {
+    set result [::asxcap::line::admittance [::asxcap::line::example asymmetric] 7e9]
+    expr {abs([dict get $result G12] - [dict get $result G21]) < 1e-12 * abs([dict get $result G12])}
+} -result 1
+
+# passivity
+
+test paper-passive {the paper's example is passive from 0 to 20 GHz} -body {
+    dict get [::asxcap::line::band [::asxcap::line::example paper] 20e9 200] first_failing
+} -result {}
+
+test kit-pair-refused {a kit-like Metal2 pair at 2 S/m asked for 20 GHz is refused at its first failing frequency} -body {
+    ::asxcap::line::sweep [::asxcap::line::example metal2_pair] 20e9 200
+} -returnCodes error -match glob -result {line geometry metal2_pair: at sigma_si 2 S/m the model is not passive at 13.43 GHz*}
+
+test kit-pair-band {the Metal2 pair's band ends between 12 and 14 GHz} -body {
+    set band [::asxcap::line::band [::asxcap::line::example metal2_pair] 20e9 200]
+    list [expr {[dict get $band top] > 12e9}] [expr {[dict get $band first_failing] < 14e9}]
+} -result {1 1}
+
+proc synthetic {g11 g12 g22 ground mutual} {
+    set y11 [list [expr {$ground - $mutual}] 0.0]
+    set y12 [list $mutual 0.0]
+    return [dict create frequency 1e9 G11 $g11 G12 $g12 G21 $g12 G22 $g22 Ysi [list $y11 $y12 $y12 $y11]]
+}
+
+test eigenvalue-either-order {a negative eigenvalue of G is found whichever diagonal is smaller} -body {
+    list [llength [::asxcap::line::violations [synthetic 1.0 0.0 -0.1 1.0 -1.0]]] \
+        [llength [::asxcap::line::violations [synthetic -0.1 0.0 1.0 1.0 -1.0]]] \
+        [llength [::asxcap::line::violations [synthetic 1.0 0.5 1.0 1.0 -1.0]]]
+} -result {1 1 0}
+
+test coupling-just-negative {an off-diagonal just large enough to make G indefinite is found} -body {
+    list [llength [::asxcap::line::violations [synthetic 1.0 1.001 1.0 1.0 -1.0]]] \
+        [llength [::asxcap::line::violations [synthetic 1.0 0.999 1.0 1.0 -1.0]]]
+} -result {1 0}
+
+test branch-negative {a substrate branch with negative real part is found} -body {
+    ::asxcap::line::violations [synthetic 1.0 0.0 1.0 1.0 0.5]
+} -result {{Re(-Ysi12) is -0.5 S/m}}
+
+# command line
+
+test command-not-number {a non-numeric option fails clearly} -body {
+    ::asxcap::line_command {--f-max-ghz twenty}
+} -returnCodes error -result {line: --f-max-ghz 'twenty' is not a number}
+
+test command-missing-value {an option without its value fails} -body {
+    ::asxcap::line_command {--geometry}
+} -returnCodes error -match glob -result {usage: *}
+
+test command-unknown-geometry {an unknown geometry fails} -body {
+    ::asxcap::line_command {--geometry nokit}
+} -returnCodes error -match glob -result {no example geometry 'nokit'*}
+
+test command-writes {the paper's sweep writes its table and two plots} -body {
+    set out [makeDirectory lineout]
+    ::asxcap::line_command [list --out $out --points 20]
+    lsort [glob -tails -directory $out *]
+} -result {paper.tsv paper_capacitance.svg paper_conductance.svg}
+
+cleanupTests
