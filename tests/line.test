@@ -122,6 +122,16 @@ test command-unknown-geometry {an unknown geometry fails} -body {
     ::asxcap::line_command {--geometry nokit}
 } -returnCodes error -match glob -result {no example geometry 'nokit'*}
 
+test command-override {a geometry option overrides the example; w2 1 um gives the hand calculation's static matrix} -body {
+    set out [makeDirectory lineout_override]
+    ::asxcap::line_command [list --out $out --points 10 --w2-um 1.0 --sigma-si-s-per-m 10]
+    lindex [split [::asxcap::read_file [file join $out paper.tsv]] \n] 1
+} -result "0\t0\t0\t0\t1.9185626e-10\t-1.3625204e-11\t1.4230652e-10"
+
+test command-override-not-number {a geometry option that is not a number fails clearly} -body {
+    ::asxcap::line_command {--h-um thin}
+} -returnCodes error -result {line: --h-um 'thin' is not a number}
+
 test command-writes {the paper's sweep writes its table and two plots} -body {
     set out [makeDirectory lineout]
     ::asxcap::line_command [list --out $out --points 20]

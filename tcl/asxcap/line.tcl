@@ -340,17 +340,26 @@ proc ::asxcap::line::notes {geometry} {
 }
 
 proc ::asxcap::line_command {arguments} {
-    set options [options $arguments [dict create geometry paper f-max-ghz 20 points 200 \
-        out build/line t-um "" thickness-sensitivity-um "" note "" to-band 0]]
+    # an option named after a geometry key overrides the example's value
+    set overrides {w1-um w2-um s-um t-um h-um eps-ox eps-above eps-si sigma-si-s-per-m}
+    set defaults [dict create geometry paper f-max-ghz 20 points 200 out build/line \
+        thickness-sensitivity-um "" note "" to-band 0]
+    foreach key $overrides {
+        dict set defaults $key ""
+    }
+    set options [options $arguments $defaults]
     dict for {key value} $options {
-        if {$key in {f-max-ghz points} && ![is_number $value]} {
+        if {($key in {f-max-ghz points} || ($key in $overrides && $value ne "")) && ![is_number $value]} {
             error "line: --$key '$value' is not a number"
         }
     }
     set geometry [line::example [dict get $options geometry]]
-    if {[dict get $options t-um] ne ""} {
-        set geometry [line::geometry [dict replace $geometry t_um [dict get $options t-um]]]
+    foreach key $overrides {
+        if {[dict get $options $key] ne ""} {
+            dict set geometry [string map {- _} $key] [dict get $options $key]
+        }
     }
+    set geometry [line::geometry $geometry]
     set name [dict get $geometry name]
     set top [expr {[dict get $options f-max-ghz] * 1e9}]
     set count [dict get $options points]

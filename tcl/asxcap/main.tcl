@@ -6,7 +6,8 @@ namespace eval ::asxcap {
 proc ::asxcap::usage {} {
     return "usage: asxcap nldm ?--corner tt? ?--cells {CELL ...}? ?--build build? ?--out PATH?\n       asxcap pending signoff/pending\
         \n       asxcap line ?--geometry paper? ?--f-max-ghz 20? ?--points 200? ?--out build/line?\
-        ?--t-um T? ?--thickness-sensitivity-um {T ...}? ?--note TEXT?\
+        ?--w1-um W? ?--w2-um W? ?--s-um S? ?--t-um T? ?--h-um H? ?--eps-ox E? ?--eps-above E?\
+        ?--eps-si E? ?--sigma-si-s-per-m S? ?--thickness-sensitivity-um {T ...}? ?--note TEXT? ?--to-band 0|1?\
         \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?"
 }
 

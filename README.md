@@ -32,19 +32,23 @@ The design is described in `doc/` (`nldm.rst`, `line_model.rst`, and `crosstalk.
 
 ## Reference figures
 
-These figures come from the `signoff run` made by `make check` on 2026-12-19 on an 8-core machine. `reports/signoff_tt.md` lists every item of that run, and `reports/nldm_tt.txt` gives the deck count and time of the NLDM stage.
+These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 74b8179 on 2026-12-19, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 96 s on 8 workers), and `reports/accheck.txt` the line model's AC check.
 
 | figure | value |
 |---|---|
 | median error against the kit's tt tables (plain netlists, bound 25%) | 6.27% |
 | arcs items passed (bound 5% or 2 ps) | 27 of 27 |
-| largest arc error, at a point between grid entries | 1.64% (sg13g2_inv_2 A to Y falling, slew) |
+| largest delay or slew error | 1.64% (sg13g2_inv_2 A to Y fall, slew, between grid points) |
 
-| arc | point | table (ps) | ngspice (ps) |
+| arc | slew, load | table (ps) | ngspice (ps) |
 |---|---|---:|---:|
-| sg13g2_inv_2 A to Y fall, delay | slew 329.4 ps, load 1 fF | 52.06 | 52.08 |
-| sg13g2_inv_2 A to Y rise, delay | slew 57.6 ps, load 78 fF | 140.68 | 140.88 |
-| sg13g2_nand2_2 A to Y fall, delay | slew 174 ps, load 12.45 fF | 103.39 | 103.32 |
-| sg13g2_nand2_2 A to Y rise, delay | between grid points | 60.83 | 61.22 |
-| sg13g2_nand2_2 B to Y fall, delay | between grid points | 503.50 | 509.71 |
-| sg13g2_nand2_2 B to Y rise, delay | slew 45 ps region, grid point | 45.10 | 45.17 |
+| sg13g2_inv_2 A to Y fall | 329.4 ps, 1 fF | 52.06 | 52.08 |
+| sg13g2_inv_2 A to Y fall, between grid points | 2196 ps, 18.17 fF | 299.08 | 302.87 |
+| sg13g2_inv_2 A to Y rise | 57.6 ps, 78 fF | 140.68 | 140.88 |
+| sg13g2_inv_2 A to Y rise, between grid points | 251.7 ps, 103.8 fF | 260.40 | 260.64 |
+| sg13g2_nand2_2 A to Y fall | 174 ps, 12.45 fF | 103.39 | 103.32 |
+| sg13g2_nand2_2 A to Y rise | 135.3 ps, 360 fF | 564.95 | 565.84 |
+| sg13g2_nand2_2 B to Y fall | 57.6 ps, 600 fF | 1299.49 | 1302.23 |
+| sg13g2_nand2_2 B to Y rise, between grid points | 1574 ps, 288 fF | 1055.93 | 1070.91 |
+
+Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` within 1% of a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve.
