@@ -70,9 +70,29 @@ delay near its quiet value. That extreme is found by bisection between the last
 offset that recrosses and the first that does not. A smooth extreme is refined
 by golden-section search.
 
+The window also closes no later than the quiet crossing plus the held glitch
+width plus the quiet far-end 10 to 90% time, and the level of the rule above is
+clamped to 2% of the supply inside the rail. Without these bounds a held peak
+just below the threshold puts the closing level beyond the rail (inv_2 at ss,
+316 um and 1 fF, peak 0.507 V against a 0.54 V threshold), and the window
+never closes.
+
+A recrossing counts only where it propagates. Each deck carries a receiver
+(sg13g2_inv_2 with a fixed load) at the victim's far end, and the worst offset
+is the one that makes the receiver output's last crossing latest. The victim's
+far-end delay is taken at that offset. A far-end dip that the receiver filters
+would otherwise add its full width to the hurt delay, which put an xor2_1 path
+20% above its direct run at ss.
+
 When the glitch of a held victim crosses the delay threshold, a late enough
 aggressor pulls even a settled victim back across it, and no finite hurt delay
-exists. Such a case is refused and listed by name with its glitch peak. A case
+exists. At minimum Metal2 spacing this happens on much of the grid at ss (an
+xor2_1 output held high peaks at 0.607 V at 171 um and 1 fF). Before a table is
+built, the held glitch is therefore measured along each load, and the greatest
+length at which the peak stays below the threshold is found by bisection to
+1 um. That curve bounds the table's domain. Grid and playback points lie
+inside it, and points beyond it are listed as noise failures with their peak,
+never as arc misses. A case
 whose helped delay exceeds its quiet delay, or whose hurt delay is below it, by
 more than 0.5 ps is refused and named, never reordered.
 
@@ -106,10 +126,19 @@ over the states, which keeps min, typ and max in order.
 
 Counted by input pin and side state, the six cells have 19 arcs, which gives 38
 victim arcs and edges. A corner then needs 38 x (35 grid + 30 playback) = 2,470
-decks. CI's fixed sample, sg13g2_inv_2 A and sg13g2_xor2_1 A in both side
-states and on both edges, is 6 x 65 = 390 decks. The offset search runs more
-transients per deck than fixed alignments would, and the deck time is to be
-measured when this stage is built.
+decks.
+
+Budget
+------
+
+The offset search runs about 42 transients in a grid deck and about 79 in a
+playback deck, at 0.12 to 0.28 s a run for inv_2 and 0.27 to 0.72 s for xor2_1
+on one thread at ss (static-limit line, so a lower bound). Six arcs and edges
+would then take about 150 CPU-minutes, far past CI's limit. CI's fixed sample
+is therefore sg13g2_inv_2 A on both edges and one side state and edge of
+sg13g2_xor2_1 A, and the playback's fine offset sweep runs only in make xtalk.
+The stage prints its deck count and measured deck time, and the sample is cut
+further where their product exceeds 15 minutes on 2 cores.
 
 Grid and interpolation
 ----------------------

@@ -6,7 +6,11 @@ until it failed. Each row below gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Several cases in rows 1
 to 10 were run in ngspice on the kit's models or in a finite-difference solve.
 Rows 11 to 15 come from a second reading of the plan, and their figures are hand
-estimates that have not been simulated. A row whose part is not built yet stands
+estimates that have not been simulated. Rows 16 to 20 come from a review of the
+changed design (the crosstalk characterisation and the cache key) by a reviewer
+who had only the requirements and the design. Their figures come from short
+ngspice runs at ss on a static-limit Metal2 line, except the run counts, which
+are estimates. A row whose part is not built yet stands
 on signoff/pending until its test exists.
 
 .. list-table::
@@ -189,3 +193,53 @@ on signoff/pending until its test exists.
      - tests/ngspice.test (deck digests). A netlist changed two .include
        levels down changes the cache key, every OSDI file of the corner is
        digested in the deck, and a missing included file fails.
+   * - 16
+     - At minimum Metal2 spacing the held victim's glitch crosses the delay
+       threshold on much of the grid at ss (xor2_1 held high peaks at 0.607 V
+       at 171 um and 1 fF against 0.54 V). Refusing those cases leaves holes
+       in the table, so the xor2_1 A arc could never be written and CI's
+       sample would fail on every run.
+     - high
+     - The table's domain is bounded by each arc's noise limit, the greatest
+       length at each load where the held peak stays below threshold, and
+       points beyond it are listed as noise failures (Crosstalk
+       characterisation, section Alignment).
+     - Not built yet. The case stands on signoff/pending.
+   * - 17
+     - The rule that closes the offset window puts its level beyond the rail
+       when the held peak lies just below threshold (inv_2 at ss, 316 um,
+       1 fF, peak 0.507 V), so the window never closes.
+     - medium
+     - The window also closes at the quiet crossing plus the held glitch width
+       plus the quiet 10 to 90% time, and the level is clamped inside the
+       rail (Crosstalk characterisation, section Alignment).
+     - Not built yet. The case stands on signoff/pending.
+   * - 18
+     - A far-end dip that the receiving gate filters still sets the last
+       crossing. An xor2_1 victim on 100 um into an inv_2 receiver at ss gives
+       718.0 ps at the worst offset, while the receiver does not switch; the
+       SDF hurt path is 20% above the direct run.
+     - medium
+     - A receiver sits at the far end of each deck, and the worst offset is
+       the one that makes its output latest (Crosstalk characterisation,
+       section Alignment).
+     - Not built yet. The case stands on signoff/pending.
+   * - 19
+     - The offset search makes a deck 42 to 79 transients long. CI's planned
+       sample of six arcs and edges would take about 150 CPU-minutes, far
+       past the 60-minute limit (estimate from measured run times).
+     - high
+     - CI's sample shrinks to inv_2 A on both edges and one xor2_1 A state and
+       edge, the fine playback sweep runs only in make xtalk, and the stage
+       prints its deck count and measured deck time (Crosstalk
+       characterisation, section Budget).
+     - Not built yet. The case stands on signoff/pending.
+   * - 20
+     - Digesting the kit files for every deck's key with a pure-Tcl SHA-256
+       takes about 14 s a deck, in the main process and for cache hits too.
+     - high
+     - Digests are taken by sha256sum, and each file and its includes are
+       read and digested once a run. A deck's key then costs about 2.6 ms on
+       this machine, against 92 ms with sha256sum and no reuse.
+     - tests/ngspice.test (deck digests): a file changed between runs still
+       changes the key.

@@ -130,6 +130,10 @@ test digest-follows-include {a changed included netlist changes the deck and so 
     puts $channel "r2 out 0 4k"
     close $channel
     file mtime $inner $mtime
+
+    # a new run starts with no digests
+    set ::asxcap::digests [dict create]
+    set ::asxcap::deck::children [dict create]
     set after [::asxcap::deck::with_digests $text {}]
     list [regexp -all {\* sha256 } $before] [expr {$before ne $after}] \
         [expr {[::asxcap::ngspice::key $before x] ne [::asxcap::ngspice::key $after x]}]

@@ -1,4 +1,6 @@
-namespace eval ::asxcap::deck {}
+namespace eval ::asxcap::deck {
+    variable children [dict create]
+}
 
 proc ::asxcap::deck::template {name} {
     return [::asxcap::read_file [file join $::asxcap::top decks $name]]
@@ -24,10 +26,12 @@ proc ::asxcap::deck::spiceinit {osdi} {
     return "[join $lines \n]\n"
 }
 
-# files a deck reads, followed through .lib and .include to the last level
-proc ::asxcap::deck::included_files {text directory {seen {}}} {
+# files that a text reads directly by .lib or .include
+proc ::asxcap::deck::direct_includes {text directory} {
+    set paths {}
     foreach line [split $text \n] {
         set line [string trim $line]
+
         # ".lib NAME" opens a section; only ".lib FILE SECTION" reads a file
         if {![regexp -nocase {^\.(include|inc)\s+(\S+)} $line -> kind path]
                 && ![regexp -nocase {^\.(lib)\s+(\S+)\s+\S+} $line -> kind path]} {
@@ -38,14 +42,30 @@ proc ::asxcap::deck::included_files {text directory {seen {}}} {
             set path [file join $directory $path]
         }
         set path [file normalize $path]
-        if {$path in $seen} {
-            continue
-        }
         if {![file isfile $path]} {
             error "deck: included file $path is missing"
         }
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Files a deck reads, followed to the last level. A kit file's own includes
+# are read once a run, as its digest is.
+proc ::asxcap::deck::included_files {text directory} {
+    variable children
+    set seen {}
+    set queue [direct_includes $text $directory]
+    while {[llength $queue]} {
+        set queue [lassign $queue path]
+        if {$path in $seen} {
+            continue
+        }
         lappend seen $path
-        set seen [included_files [::asxcap::read_file $path] [file dirname $path] $seen]
+        if {![dict exists $children $path]} {
+            dict set children $path [direct_includes [::asxcap::read_file $path] [file dirname $path]]
+        }
+        lappend queue {*}[dict get $children $path]
     }
     return $seen
 }

@@ -8,7 +8,9 @@ proc ::asxcap::usage {} {
         \n       asxcap line ?--geometry paper? ?--f-max-ghz 20? ?--points 200? ?--out build/line?\
         ?--w1-um W? ?--w2-um W? ?--s-um S? ?--t-um T? ?--h-um H? ?--eps-ox E? ?--eps-above E?\
         ?--eps-si E? ?--sigma-si-s-per-m S? ?--thickness-sensitivity-um {T ...}? ?--note TEXT? ?--to-band 0|1?\
-        \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?"
+        \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?\
+        \n       asxcap capacitance ?--geometries tests/cases/geometries.txt? ?--solver build/solver?\
+        ?--report PATH? ?--pending signoff/pending?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -89,6 +91,7 @@ proc ::asxcap::main {top arguments} {
             pending {pending_command [lrange $arguments 1 end]}
             line {line_command [lrange $arguments 1 end]}
             accheck {accheck_command [lrange $arguments 1 end]}
+            capacitance {capacitance_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {

@@ -3,6 +3,7 @@ package require sha256
 
 namespace eval ::asxcap {
     variable top ""
+    variable digests [dict create]
 }
 
 proc ::asxcap::say {message} {
@@ -34,12 +35,19 @@ proc ::asxcap::sha256 {text} {
     return [sha2::sha256 -hex -- $text]
 }
 
-# file contents by coreutils, because tcllib's pure-Tcl digest takes seconds on the OSDI files
+# File contents by coreutils, because tcllib's pure-Tcl digest takes seconds
+# on the OSDI files. Each file is digested once a run, so a kit file changed
+# while a run is going is seen only by the next run.
 proc ::asxcap::file_digest {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
+    variable digests
+    set path [file normalize $path]
+    if {![dict exists $digests $path]} {
+        if {![file isfile $path]} {
+            error "$path: no such file"
+        }
+        dict set digests $path [lindex [exec sha256sum $path] 0]
     }
-    return [lindex [exec sha256sum $path] 0]
+    return [dict get $digests $path]
 }
 
 proc ::asxcap::is_number {value} {

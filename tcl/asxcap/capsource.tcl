@@ -1,0 +1,187 @@
+package require json
+
+namespace eval ::asxcap::capsource {
+    # the specification's target for the closed form against the solver, per entry
+    variable limit_pct 10.0
+    variable entries {cg1 cg2 cm}
+}
+
+proc ::asxcap::capsource::read_geometries {path} {
+    set geometries [dict create]
+    set header {}
+    set number 0
+    foreach line [split [::asxcap::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![llength $header]} {
+            set header $line
+            if {$header ne $::asxcap::line::keys} {
+                error "$path:$number: header must be '$::asxcap::line::keys'"
+            }
+            continue
+        }
+        if {[llength $line] != [llength $header]} {
+            error "$path:$number: [llength $line] fields, expected [llength $header]"
+        }
+        set values [dict create]
+        foreach key $header value $line {
+            dict set values $key $value
+        }
+        set name [dict get $values name]
+        if {[dict exists $geometries $name]} {
+            error "$path:$number: geometry $name is given twice"
+        }
+        if {[catch {::asxcap::line::geometry $values} geometry]} {
+            error "$path:$number: $geometry"
+        }
+        dict set geometries $name $geometry
+    }
+    if {![dict size $geometries]} {
+        error "$path: no geometries"
+    }
+    return $geometries
+}
+
+proc ::asxcap::capsource::read_solver {path} {
+    variable entries
+    if {[catch {json::json2dict [::asxcap::read_file $path]} result]} {
+        error "$path: not a solver result ($result)"
+    }
+    set values [dict create]
+    foreach entry $entries {
+        set key ${entry}_f_per_m
+        if {![dict exists $result $key]} {
+            error "$path: $key is missing"
+        }
+        set value [dict get $result $key]
+        if {![::asxcap::is_number $value] || $value <= 0} {
+            error "$path: $key '$value' is not a positive number"
+        }
+        dict set values $entry $value
+    }
+    dict set values name [dict get $result name]
+    return $values
+}
+
+proc ::asxcap::capsource::solver_path {folder name} {
+    return [file join $folder $name.json]
+}
+
+# rows of entry, closed form, solver and error in percent of the solver
+proc ::asxcap::capsource::compare {static solver} {
+    variable entries
+    set rows {}
+    foreach entry $entries {
+        set closed [dict get $static $entry]
+        set reference [dict get $solver $entry]
+        lappend rows [list $entry $closed $reference [expr {100.0 * ($closed - $reference) / $reference}]]
+    }
+    return $rows
+}
+
+proc ::asxcap::capsource::misses {rows} {
+    variable limit_pct
+    set found {}
+    foreach row $rows {
+        if {abs([lindex $row 3]) > $limit_pct} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+# A line takes [C] from the closed form where every entry lies within the
+# target of the solver on its geometry, and from the solver otherwise. The
+# substrate admittance stays the closed form's either way.
+proc ::asxcap::capsource::choose {geometry folder} {
+    set name [dict get $geometry name]
+    set path [solver_path $folder $name]
+    if {![file isfile $path]} {
+        error "line $name has no solver result ($path), so no deck may use it"
+    }
+    set solver [read_solver $path]
+    set static [::asxcap::line::static $geometry]
+    set missed [misses [compare $static $solver]]
+    if {[llength $missed]} {
+        set source solver
+        set reason "closed form misses the solver by [join [lmap row $missed {format {%s %+.1f%%} [lindex $row 0] [lindex $row 3]}] {, }]"
+        set values $solver
+    } else {
+        set source closed_form
+        set reason "closed form within $::asxcap::capsource::limit_pct% of the solver on every entry"
+        set values $static
+    }
+    set cg1 [dict get $values cg1]
+    set cg2 [dict get $values cg2]
+    set cm [dict get $values cm]
+    return [dict create name $name source $source reason $reason cg1 $cg1 cg2 $cg2 cm $cm \
+        C11 [expr {$cg1 + $cm}] C12 [expr {-$cm}] C22 [expr {$cg2 + $cm}]]
+}
+
+# pending rows
+
+proc ::asxcap::capsource::pending_row {name missed} {
+    return [list solver:$name "closed form misses the solver by\
+        [join [lmap row $missed {format {%s %+.1f%%} [lindex $row 0] [lindex $row 3]}] {, }]"]
+}
+
+# The rows of signoff/pending under solver: must be exactly those the
+# comparison gives, with the same errors.
+proc ::asxcap::capsource::disagreements {expected rows} {
+    set found {}
+    set listed [dict create]
+    foreach row $rows {
+        lassign $row key reason
+        if {[string match solver:* $key]} {
+            dict set listed $key $reason
+        }
+    }
+    foreach row $expected {
+        lassign $row key reason
+        if {![dict exists $listed $key]} {
+            lappend found "$key is missing from signoff/pending: $reason"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend found "$key reads '[dict get $listed $key]', the comparison gives '$reason'"
+        }
+        dict unset listed $key
+    }
+    dict for {key reason} $listed {
+        lappend found "$key stands on signoff/pending but its geometry does not miss"
+    }
+    return $found
+}
+
+proc ::asxcap::capacitance_command {arguments} {
+    set options [options $arguments [dict create geometries tests/cases/geometries.txt \
+        solver build/solver report "" pending signoff/pending]]
+    set geometries [capsource::read_geometries [dict get $options geometries]]
+    set lines [list "| geometry | entry | closed form (fF/um) | solver (fF/um) | error |" "|---|---|---:|---:|---:|"]
+    set expected {}
+    dict for {name geometry} $geometries {
+        set solver [capsource::read_solver [capsource::solver_path [dict get $options solver] $name]]
+        set rows [capsource::compare [line::static $geometry] $solver]
+        foreach row $rows {
+            lassign $row entry closed reference error
+            lappend lines [format "| %s | %s | %.4f | %.4f | %+.1f%% |" $name $entry \
+                [expr {$closed * 1e9}] [expr {$reference * 1e9}] $error]
+        }
+        set missed [capsource::misses $rows]
+        if {[llength $missed]} {
+            lappend expected [capsource::pending_row $name $missed]
+        }
+    }
+    say [join $lines \n]
+    say "closed form past $capsource::limit_pct% of the solver on [llength $expected] of [dict size $geometries] geometries"
+    if {[dict get $options report] ne ""} {
+        write_file [dict get $options report] "[join $lines \n]\n"
+    }
+
+    set found [capsource::disagreements $expected [pending::parse [dict get $options pending]]]
+    if {[llength $found]} {
+        error "signoff/pending and the comparison disagree:\n[join $found \n]\nrows the comparison gives:\n[join [lmap row $expected {format {%-32s %s} {*}$row}] \n]"
+    }
+    return 0
+}
