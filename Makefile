@@ -13,19 +13,26 @@ test: setup
 
 # the models are built from an empty cache, so every number comes from this run
 check: setup
-	rm -rf build/cache build/lib build/runs
+	rm -rf build/cache build/lib build/runs build/solver
 	tools/stage nldm bin/asxcap nldm --corner tt
 	tools/stage tests tclsh tests/all.tcl
 	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
+	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
+	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver
+	tools/stage capacitance bin/asxcap capacitance --report build/reports/capacitance.md
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 
-# the line model's committed plots and report
+# the line model's committed plots and reports, with the solver's lossy mode
 plots:
 	bin/asxcap line --geometry paper --out doc/line --thickness-sensitivity-um "0.1 1.0" \
 		--note "strip thickness 0.5 um, not given in the paper" | tee reports/line_model.txt
 	bin/asxcap line --geometry asymmetric --out doc/line | tee -a reports/line_model.txt
 	bin/asxcap line --geometry metal2_pair --to-band 1 --out doc/line | tee -a reports/line_model.txt
+	python3 -m solver lossy tests/cases/geometries.txt --only paper --f-max-ghz 20 --points 21 --out build/solver
+	python3 -m solver lossy tests/cases/geometries.txt --only metal2_pair --f-max-ghz 20 --points 21 --out build/solver
+	bin/asxcap lossy --geometry paper --out doc/line | tee reports/lossy.txt
+	bin/asxcap lossy --geometry metal2_pair --out doc/line | tee -a reports/lossy.txt
 	rm -f doc/line/*.tsv
 
 clean:

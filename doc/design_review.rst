@@ -36,8 +36,11 @@ on signoff/pending until its test exists.
        10%, the line takes its capacitance matrix from the solver and keeps the
        closed-form substrate admittance. Each view names its matrix source, and
        the closed-form miss stays listed.
-     - Not built yet. The reference solver and the capacitance source stand on
-       signoff/pending.
+     - asxcap capacitance in make check compares the ten geometries, and
+       the Metal2 pair's cm misses by -47.1%, as found here. tests/capsource.test
+       covers the source rule (solver where cm misses, closed form where not)
+       and a line with no solver result. No deck uses a line yet; that test
+       comes with the crosstalk tables.
    * - 2
      - At the kit's bulk conductivity (2 S/m) the substrate model of a Metal2
        pair stops being passive at 12.8 GHz, and the smaller eigenvalue of G
@@ -111,7 +114,9 @@ on signoff/pending until its test exists.
      - high
      - The box is at least 20 x max(pitch, h) wide and 20 h tall, and doubling
        it must move cg and cm by less than 1%.
-     - Not built yet. The reference solver stands on signoff/pending.
+     - solver/tests: box doubling on the Metal2 pair moves cg by 0.58%,
+       under the 1% bound; the refinement study moves cg and cm by under
+       0.1%.
    * - 9
      - Summing the ITF dielectrics from the bottom counts the Trench layer as
        oxide, which puts Metal2 at 2.40 um instead of 2.00 um and moves cg by

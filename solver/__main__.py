@@ -1,13 +1,14 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from .geometry import read_geometries
 from .laplace import solve_static
-from .lossy import SILICON_UM, solve_lossy
+from .lossy import SILICON_UM, lossy_mesh, solve_lossy
 
 JUDGED_FACTOR = 20.0
 FF_PER_UM = 1e9
@@ -30,7 +31,8 @@ def arguments(argv):
                         help="grid refinement, 2 halves every spacing")
 
     modes.add_parser("static", parents=[common], help="silicon surface as ground")
-    lossy = modes.add_parser("lossy", parents=[common], help="conducting silicon grounded at its back")
+    lossy = modes.add_parser("lossy", parents=[common],
+                             help="conducting silicon grounded at its back, box at least 8 silicon thicknesses wide")
     lossy.add_argument("--f-max-ghz", type=float, default=20.0, help="highest frequency")
     lossy.add_argument("--points", type=int, default=21,
                        help="frequencies evenly spaced from 0 Hz, the conduction limit, to --f-max-ghz")
@@ -82,23 +84,30 @@ def run_lossy(options, geometries):
         raise ValueError("--points must be at least 2 and --f-max-ghz positive")
     frequencies = np.linspace(0.0, options.f_max_ghz * 1e9, options.points)
     for geometry in geometries:
+        started = time.perf_counter()
         points = solve_lossy(geometry, frequencies, options.width_factor, options.height_factor,
                              options.refinement, options.silicon_um)
+        seconds = time.perf_counter() - started
+        mesh = lossy_mesh(geometry, options.width_factor, options.height_factor, options.refinement,
+                          options.silicon_um)
         record = {
             "name": geometry.name,
             "silicon_um": options.silicon_um,
+            "box_um": {"width": mesh.width_um, "height": mesh.height_um, "silicon": options.silicon_um},
+            "grid": {"nx": int(mesh.x.size), "ny": int(mesh.y.size)},
             "refinement": options.refinement,
-            "width_factor": options.width_factor,
-            "height_factor": options.height_factor,
+            "seconds": round(seconds, 3),
             "units": {"frequency_hz": "Hz", "G": "S/m", "C": "F/m"},
             "points": points,
             "geometry": geometry.as_dict(),
         }
         write(options.out / f"{geometry.name}_lossy.json", record)
+
         print(f"{geometry.name}: {'f GHz':>7} {'G11 S/m':>10} {'G12 S/m':>10} {'C11 fF/um':>10} {'C12 fF/um':>10}")
         for point in points:
             print(f"{'':<{len(geometry.name) + 1}} {point['frequency_hz'] / 1e9:>7.3f} {point['G11']:>10.4g} "
                   f"{point['G12']:>10.4g} {point['C11'] * FF_PER_UM:>10.5f} {point['C12'] * FF_PER_UM:>10.5f}")
+        print(f"{'':<{len(geometry.name) + 1}} {len(points)} frequencies in {seconds:.1f} s")
 
 
 def main(argv=None):

@@ -8,6 +8,8 @@ FREE, GROUND = 0, -1
 
 GROWTH = 1.1
 CELLS_ACROSS = 16
+
+# the field is singular at conductor corners, so edges get the smallest feature over this
 CELLS_PER_FEATURE = 64
 
 
@@ -24,7 +26,7 @@ def _merged(refined):
 
 
 def graded_axis(breaks, refined, spacing, growth, min_cells=1):
-    """Nodes through every break: `spacing` on the refined points or spans, growing by at most `growth` per cell away from them."""
+    """Nodes through every break, `spacing` apart on the refined points and spans, growing away from them."""
     points = sorted({float(b) for b in breaks})
     spans = _merged(refined)
     rate = math.log(growth)
@@ -52,7 +54,7 @@ def graded_axis(breaks, refined, spacing, growth, min_cells=1):
                 length = (q - p) * math.log(fq / fp) / (fq - fp)
             pieces.append((p, q, fp, fq, length))
 
-        # nodes evenly spaced in the stretched coordinate, one cell or less per unit
+        # nodes evenly spaced in the stretched coordinate, at most one unit apart
         total = sum(piece[4] for piece in pieces)
         count = max(math.ceil(total - 1e-9), least, 1)
         step = total / count
@@ -90,7 +92,8 @@ class PairMesh:
     height_um: float
 
 
-def pair_mesh(geometry, width_factor=20.0, height_factor=20.0, refinement=1.0, silicon_um=None):
+def pair_mesh(geometry, width_factor=20.0, height_factor=20.0, refinement=1.0, silicon_um=None,
+              least_width_um=0.0):
     g = geometry
     for label, value in (("width_factor", width_factor), ("height_factor", height_factor),
                          ("refinement", refinement)):
@@ -101,7 +104,7 @@ def pair_mesh(geometry, width_factor=20.0, height_factor=20.0, refinement=1.0, s
 
     # box
     reach = max(g.pitch_um, g.h_um)
-    width = width_factor * reach
+    width = max(width_factor * reach, least_width_um)
     height = height_factor * reach
     span = g.w1_um + g.s_um + g.w2_um
     top = g.h_um + g.t_um
@@ -137,6 +140,7 @@ def pair_mesh(geometry, width_factor=20.0, height_factor=20.0, refinement=1.0, s
     columns = [node_index(x, e) for e in edges]
     labels[columns[0]:columns[1] + 1, bottom:roof + 1] = 1
     labels[columns[2]:columns[3] + 1, bottom:roof + 1] = 2
+
     # the lowest line is the silicon surface in static mode and the silicon's back in lossy mode
     labels[:, 0] = GROUND
     return PairMesh(x, y, regions, labels, width, height)

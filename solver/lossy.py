@@ -1,6 +1,5 @@
 import math
 
-import numpy as np
 from scipy.constants import epsilon_0
 
 from .grid import GROUND, pair_mesh
@@ -8,11 +7,22 @@ from .laplace import pair_permittivity, solve_fixed
 
 SILICON_UM = 500.0
 
+# keep the walls several silicon thicknesses apart: the substrate current spreads that far,
+# and walls at 20 pitches moved G and C by tens of percent
+SPREAD = 8.0
+
+
+def lossy_mesh(geometry, width_factor=20.0, height_factor=20.0, refinement=1.0, silicon_um=SILICON_UM):
+    return pair_mesh(geometry, width_factor, height_factor, refinement, silicon_um=silicon_um,
+                     least_width_um=SPREAD * silicon_um)
+
 
 def solve_lossy(geometry, frequencies_hz, width_factor=20.0, height_factor=20.0, refinement=1.0,
                 silicon_um=SILICON_UM):
-    """G and C per unit length against frequency, silicon of finite conductivity grounded at its back."""
-    mesh = pair_mesh(geometry, width_factor, height_factor, refinement, silicon_um=silicon_um)
+    """G and C per unit length against frequency, silicon of finite conductivity grounded at its back.
+
+    C12 and G12 are Maxwell-matrix entries, so C12 is negative and cm = -C12."""
+    mesh = lossy_mesh(geometry, width_factor, height_factor, refinement, silicon_um)
     results = []
     for frequency in frequencies_hz:
         frequency = float(frequency)

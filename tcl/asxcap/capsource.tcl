@@ -17,8 +17,8 @@ proc ::asxcap::capsource::read_geometries {path} {
             continue
         }
         if {![llength $header]} {
-            set header $line
-            if {$header ne $::asxcap::line::keys} {
+            set header [regexp -all -inline {\S+} $line]
+            if {[join $header] ne [join $::asxcap::line::keys]} {
                 error "$path:$number: header must be '$::asxcap::line::keys'"
             }
             continue
@@ -63,6 +63,9 @@ proc ::asxcap::capsource::read_solver {path} {
         dict set values $entry $value
     }
     dict set values name [dict get $result name]
+    if {[dict exists $result seconds]} {
+        dict set values seconds [dict get $result seconds]
+    }
     return $values
 }
 
@@ -173,6 +176,13 @@ proc ::asxcap::capacitance_command {arguments} {
             lappend expected [capsource::pending_row $name $missed]
         }
     }
+    # one geometry's time, closed form against solver
+    set name [lindex [dict keys $geometries] 0]
+    set solver [capsource::read_solver [capsource::solver_path [dict get $options solver] $name]]
+    set microseconds [lindex [time {line::static [dict get $geometries $name]} 100] 0]
+    lappend lines "" [format "Closed form %.0f us against solver %.2f s for %s, a ratio of %.0f." \
+        $microseconds [dict get $solver seconds] $name [expr {[dict get $solver seconds] * 1e6 / $microseconds}]]
+
     say [join $lines \n]
     say "closed form past $capsource::limit_pct% of the solver on [llength $expected] of [dict size $geometries] geometries"
     if {[dict get $options report] ne ""} {
@@ -183,5 +193,67 @@ proc ::asxcap::capacitance_command {arguments} {
     if {[llength $found]} {
         error "signoff/pending and the comparison disagree:\n[join $found \n]\nrows the comparison gives:\n[join [lmap row $expected {format {%-32s %s} {*}$row}] \n]"
     }
+    return 0
+}
+
+# closed form against the solver's lossy mode, as a trend plot that gates nothing
+proc ::asxcap::lossy_command {arguments} {
+    set options [options $arguments [dict create geometries tests/cases/geometries.txt \
+        geometry paper solver build/solver out build/line]]
+    set name [dict get $options geometry]
+    set geometries [capsource::read_geometries [dict get $options geometries]]
+    if {![dict exists $geometries $name]} {
+        error "lossy: no geometry $name in [dict get $options geometries]"
+    }
+    set geometry [dict get $geometries $name]
+    set path [file join [dict get $options solver] ${name}_lossy.json]
+    if {[catch {json::json2dict [read_file $path]} result] || ![dict exists $result points]} {
+        error "$path: not a lossy solver result"
+    }
+
+    set static [line::static $geometry]
+    set solver_series [dict create G11 {} Cw11 {} Cw12 {}]
+    set closed_series [dict create G11 {} Cw11 {} Cw12 {}]
+    foreach point [dict get $result points] {
+        set frequency [dict get $point frequency_hz]
+        set ghz [expr {$frequency / 1e9}]
+        dict lappend solver_series G11 $ghz [dict get $point G11]
+        dict lappend solver_series Cw11 $ghz [expr {[dict get $point C11] * 1e12}]
+        dict lappend solver_series Cw12 $ghz [expr {[dict get $point C12] * 1e12}]
+
+        # the closed form is drawn only inside its passive band
+        set model [line::admittance $geometry $frequency $static]
+        if {[llength [line::violations $model]]} {
+            continue
+        }
+        dict lappend closed_series G11 $ghz [dict get $model G11]
+        dict lappend closed_series Cw11 $ghz [expr {[dict get $model Cw11] * 1e12}]
+        dict lappend closed_series Cw12 $ghz [expr {[dict get $model Cw12] * 1e12}]
+    }
+    set common [dict create x_label "frequency (GHz)" notes [concat [line::notes $geometry] \
+        [list "solver: silicon [dict get $result silicon_um] um thick over a grounded back"]]]
+    svg::plot [file join [dict get $options out] ${name}_lossy_conductance.svg] [dict merge $common [dict create \
+        title "Closed form and solver, self conductance, $name" y_label "G11 (S/m)"]] [list \
+        [dict create label "closed form" points [dict get $closed_series G11]] \
+        [dict create label "solver" points [dict get $solver_series G11]]]
+    svg::plot [file join [dict get $options out] ${name}_lossy_capacitance.svg] [dict merge $common [dict create \
+        title "Closed form and solver, capacitance, $name" y_label "C (pF/m)"]] [list \
+        [dict create label "C11 closed form" points [dict get $closed_series Cw11]] \
+        [dict create label "C11 solver" points [dict get $solver_series Cw11]] \
+        [dict create label "C12 closed form" points [dict get $closed_series Cw12]] \
+        [dict create label "C12 solver" points [dict get $solver_series Cw12]]]
+
+    set lines {}
+    foreach point [dict get $result points] {
+        set frequency [dict get $point frequency_hz]
+        set model [line::admittance $geometry $frequency $static]
+        lappend lines [format "%s %5.1f GHz  G11 %.4g / %.4g S/m  C11 %.4g / %.4g pF/m  C12 %.4g / %.4g pF/m%s" \
+            $name [expr {$frequency / 1e9}] [dict get $model G11] [dict get $point G11] \
+            [expr {[dict get $model Cw11] * 1e12}] [expr {[dict get $point C11] * 1e12}] \
+            [expr {[dict get $model Cw12] * 1e12}] [expr {[dict get $point C12] * 1e12}] \
+            [expr {[llength [line::violations $model]] ? "  (closed form beyond its band)" : ""}]]
+    }
+    say "closed form / solver"
+    say [join $lines \n]
     return 0
 }

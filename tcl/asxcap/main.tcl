@@ -10,7 +10,8 @@ proc ::asxcap::usage {} {
         ?--eps-si E? ?--sigma-si-s-per-m S? ?--thickness-sensitivity-um {T ...}? ?--note TEXT? ?--to-band 0|1?\
         \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?\
         \n       asxcap capacitance ?--geometries tests/cases/geometries.txt? ?--solver build/solver?\
-        ?--report PATH? ?--pending signoff/pending?"
+        ?--report PATH? ?--pending signoff/pending?\
+        \n       asxcap lossy ?--geometry paper? ?--solver build/solver? ?--out build/line?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -92,6 +93,7 @@ proc ::asxcap::main {top arguments} {
             line {line_command [lrange $arguments 1 end]}
             accheck {accheck_command [lrange $arguments 1 end]}
             capacitance {capacitance_command [lrange $arguments 1 end]}
+            lossy {lossy_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {

@@ -224,6 +224,32 @@ proc ::asxcap::nldm::miss_ratio {estimate value} {
     return [expr {abs($estimate - $value) / [bound $value]}]
 }
 
+# The intervals of one axis whose midpoint misses the straight line at any
+# point of the other axis, and the worst miss. With across set, the axis is
+# the load and the other axis the slew.
+proc ::asxcap::nldm::axis_misses {axis others values quantity across} {
+    set intervals {}
+    set worst 0.0
+    for {set i 0} {$i < [llength $axis] - 1} {incr i} {
+        lassign [lrange $axis $i $i+1] a b
+        set m [middle $a $b]
+        foreach other $others {
+            set at {}
+            foreach x [list $a $b $m] {
+                lappend at [expr {$across ? [measured $values $other $x $quantity]
+                    : [measured $values $x $other $quantity]}]
+            }
+            lassign $at value_a value_b value
+            set ratio [miss_ratio [line $a $value_a $b $value_b $m] $value]
+            set worst [expr {max($worst, $ratio)}]
+            if {$ratio > 1 && $i ni $intervals} {
+                lappend intervals $i
+            }
+        }
+    }
+    return [list $intervals $worst]
+}
+
 # Returns the slew and load intervals (by lower index) that miss the bound
 # for any of the given quantities, and the worst miss as a share of the bound.
 proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
@@ -235,34 +261,12 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
 
     # interval midpoints along each axis
     foreach quantity $quantities {
-        for {set i 0} {$i <= $last_slew} {incr i} {
-            lassign [lrange $slews $i $i+1] a b
-            foreach load $loads {
-                set m [middle $a $b]
-                set value [measured $values $m $load $quantity]
-                set estimate [line $a [measured $values $a $load $quantity] \
-                    $b [measured $values $b $load $quantity] $m]
-                set ratio [miss_ratio $estimate $value]
-                set worst [expr {max($worst, $ratio)}]
-                if {$ratio > 1 && $i ni $split_slews} {
-                    lappend split_slews $i
-                }
-            }
-        }
-        for {set j 0} {$j <= $last_load} {incr j} {
-            lassign [lrange $loads $j $j+1] c d
-            foreach slew $slews {
-                set m [middle $c $d]
-                set value [measured $values $slew $m $quantity]
-                set estimate [line $c [measured $values $slew $c $quantity] \
-                    $d [measured $values $slew $d $quantity] $m]
-                set ratio [miss_ratio $estimate $value]
-                set worst [expr {max($worst, $ratio)}]
-                if {$ratio > 1 && $j ni $split_loads} {
-                    lappend split_loads $j
-                }
-            }
-        }
+        lassign [axis_misses $slews $loads $values $quantity 0] intervals ratio
+        set split_slews [lsort -integer -unique [concat $split_slews $intervals]]
+        set worst [expr {max($worst, $ratio)}]
+        lassign [axis_misses $loads $slews $values $quantity 1] intervals ratio
+        set split_loads [lsort -integer -unique [concat $split_loads $intervals]]
+        set worst [expr {max($worst, $ratio)}]
     }
 
     # a cell centre that misses splits both intervals, unless an edge already split one

@@ -4,12 +4,12 @@ asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes th
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib with apt where it is missing and stops if ngspice 45, the kit or `signoff` is missing.
+Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib with apt and numpy, scipy and pytest with pip where they are missing, and stops if ngspice 45, the kit or `signoff` is missing.
 
 | command | what it does |
 |---|---|
 | `make views` | characterises the cells built so far at tt and writes `build/lib/tt/asxcap_tt.lib` |
-| `make check` | rebuilds the Liberty from an empty cache, runs the unit tests and the line model's AC check, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
+| `make check` | rebuilds the Liberty from an empty cache, runs the unit tests, the line model's AC check, the solver's tests and the ten geometries, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
 
 The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
 
@@ -26,9 +26,10 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | NLDM Liberty for sg13g2_inv_2 and sg13g2_nand2_2 at tt | built |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
-| the other four cells, corners ss and ff, solver, kit stack, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
+| reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
+| the other four cells, corners ss and ff, kit stack, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
 
-The design is described in `doc/` (`nldm.rst`, `line_model.rst`, and `crosstalk.rst` for the part still to come), and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, and `crosstalk.rst` for the part still to come), and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
 ## Reference figures
 
