@@ -158,5 +158,5 @@ passive at 12.8 GHz. This is the band limit of the line model, and the higher
 band is the next release's clock-net item. The plots are line/*_lossy_*.svg and
 the figures reports/lossy.txt, both written by make plots.
 
-The closed form's static solve takes 36 us against 0.55 s for the solver on the
-paper's example, a ratio of about 15,000 (one run, reports/capacitance.md).
+The closed form's static solve took 20 us against 0.45 s for the solver on the
+paper's example, a ratio of about 23,000 (one run, reports/capacitance.md).
