@@ -1,4 +1,5 @@
 CORNER ?= tt
+RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
 .PHONY: views setup test check plots clean
 
@@ -18,8 +19,13 @@ check: setup
 	tools/stage tests tclsh tests/all.tcl
 	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
+	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver
 	tools/stage capacitance bin/asxcap capacitance --report build/reports/capacitance.md
+	bin/asxcap geometries --specs tests/cases/wire_specs.txt --out build/wires.txt
+	tools/stage wires python3 -m solver static build/wires.txt --out build/solver
+	tools/stage stack bin/asxcap stack --solver build/solver --report build/reports/stack_sg13g2.md \
+		--run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 

@@ -106,7 +106,8 @@ on signoff/pending until its test exists.
      - high
      - Sheet resistance is scaled to the corner temperature with the kit's
        temperature coefficients, and their source is recorded.
-     - Not built yet. The kit stack stands on signoff/pending.
+     - tests/stack.test: Metal2 reads 0.118 ohm/sq at 125 C and 0.067 ohm/sq
+       at -40 C. The crosstalk decks that use it are not built yet.
    * - 8
      - A solver box 20 pitches wide is too narrow for kit lines, whose height
        exceeds their pitch. On the Metal2 pair the walls lower cg by 17% and
@@ -125,7 +126,9 @@ on signoff/pending until its test exists.
      - Heights are measured from the top of Trench (Metal1 1.08 um, Metal2
        2.00 um), and the difference from the kit's cross-section file is
        printed.
-     - Not built yet. The kit stack stands on signoff/pending.
+     - tests/stack.test: Metal1 at 1.08 um and Metal2 at 2.00 um with their
+       ITF source lines; reports/stack_sg13g2.md prints the cross-section
+       file's 1.04 um for Metal1.
    * - 10
      - The crosstalk stage needs 1,464 to 2,280 decks of 1.4 to 2 s each, 7 to
        11 times its budget, so CI on 2 cores would take 57 to 67 minutes

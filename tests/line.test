@@ -80,7 +80,7 @@ test paper-passive {the paper's example is passive from 0 to 20 GHz} -body {
 
 test kit-pair-refused {a kit-like Metal2 pair at 2 S/m asked for 20 GHz is refused at its first failing frequency} -body {
     ::asxcap::line::sweep [::asxcap::line::example metal2_pair] 20e9 200
-} -returnCodes error -match glob -result {line geometry metal2_pair: at sigma_si 2 S/m the model is not passive at 13.43 GHz*}
+} -returnCodes error -match glob -result {line geometry metal2_pair: at sigma_si 2.0 S/m the model is not passive at 13.43 GHz*}
 
 test kit-pair-band {the Metal2 pair's band ends between 12 and 14 GHz} -body {
     set band [::asxcap::line::band [::asxcap::line::example metal2_pair] 20e9 200]

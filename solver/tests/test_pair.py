@@ -42,14 +42,14 @@ def test_result_layout(metal2):
     assert metal2["seconds"] < 20
 
 
-@pytest.mark.parametrize("name", ["paper", "metal2_pair", "thin_oxide_flat"])
+@pytest.mark.parametrize("name", ["paper", "metal2_pair", "topmetal1_pair"])
 def test_symmetric_pair(name):
     result = solve_static(GEOMETRIES[name])
     assert relative(result["cg1"], result["cg2"]) < 1e-6
     assert result["asymmetry"] < 1e-6
 
 
-@pytest.mark.parametrize("name", ["asymmetric", "metal2_unequal", "wide_narrow"])
+@pytest.mark.parametrize("name", ["asymmetric", "metal2_unequal", "metal4_unequal"])
 def test_asymmetric_pair_and_its_mirror(name):
     geometry = GEOMETRIES[name]
     result = solve_static(geometry)

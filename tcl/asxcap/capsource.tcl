@@ -257,3 +257,96 @@ proc ::asxcap::lossy_command {arguments} {
     say [join $lines \n]
     return 0
 }
+
+# geometry tables
+
+# Expands a table of geometry rows into explicit geometries. A stack row takes
+# its layer's minimum width and spacing, thickness, height and permittivities
+# and the substrate from the kit stack, times the given factors.
+proc ::asxcap::capsource::expand_specs {path stack} {
+    set geometries [dict create]
+    set number 0
+    foreach line [split [::asxcap::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set values [lassign $line name kind]
+        if {[llength $values] % 2} {
+            error "$path:$number: values must come as name and value pairs"
+        }
+        if {[dict exists $geometries $name]} {
+            error "$path:$number: geometry $name is given twice"
+        }
+        switch -- $kind {
+            explicit {
+                set geometry [dict merge [dict create name $name] $values]
+            }
+            stack {
+                foreach key {layer width1 width2 spacing} {
+                    if {![dict exists $values $key]} {
+                        error "$path:$number: a stack row needs $key"
+                    }
+                }
+                foreach key {width1 width2 spacing} {
+                    if {![::asxcap::is_number [dict get $values $key]] || [dict get $values $key] <= 0} {
+                        error "$path:$number: $key '[dict get $values $key]' is not a positive number"
+                    }
+                }
+                if {[catch {::asxcap::stack::line_geometry $stack [dict get $values layer] [dict get $values spacing]} geometry]} {
+                    error "$path:$number: $geometry"
+                }
+                dict unset geometry sources
+                dict set geometry name $name
+                set width [dict get $geometry w1_um]
+                dict set geometry w1_um [format %.6g [expr {$width * [dict get $values width1]}]]
+                dict set geometry w2_um [format %.6g [expr {$width * [dict get $values width2]}]]
+            }
+            default {
+                error "$path:$number: kind '$kind' is neither explicit nor stack"
+            }
+        }
+        if {[catch {::asxcap::line::geometry $geometry} geometry]} {
+            error "$path:$number: $geometry"
+        }
+        dict set geometries $name $geometry
+    }
+    return $geometries
+}
+
+proc ::asxcap::capsource::table_text {geometries source} {
+    set keys $::asxcap::line::keys
+    set rows [list $keys]
+    dict for {name geometry} $geometries {
+        lappend rows [lmap key $keys {dict get $geometry $key}]
+    }
+    set widths [lmap key $keys {string length $key}]
+    foreach row $rows {
+        set widths [lmap width $widths value $row {expr {max($width, [string length $value])}}]
+    }
+    set lines [list "# written by bin/asxcap geometries from $source and the kit stack"]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths value $row {format %-*s $width $value}] "  "]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Writes the explicit table, or with --check compares it with a committed
+# one, so a committed table can never drift from the kit.
+proc ::asxcap::geometries_command {arguments} {
+    set options [options $arguments [dict create specs tests/cases/geometry_specs.txt out "" check ""]]
+    set specs [dict get $options specs]
+    set text [capsource::table_text [capsource::expand_specs $specs [line::stack]] $specs]
+    if {[dict get $options out] ne ""} {
+        write_file [dict get $options out] $text
+        say "geometries: [dict get $options out] written from $specs"
+    }
+    if {[dict get $options check] ne ""} {
+        if {[read_file [dict get $options check]] ne $text} {
+            error "geometries: [dict get $options check] differs from what $specs and the kit stack give; rerun bin/asxcap geometries --out [dict get $options check]"
+        }
+        say "geometries: [dict get $options check] matches $specs and the kit stack"
+    }
+    return 0
+}

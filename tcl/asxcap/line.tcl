@@ -8,21 +8,41 @@ namespace eval ::asxcap::line {
     variable keys {name w1_um w2_um s_um t_um h_um eps_ox eps_above eps_si sigma_si_s_per_m}
 
     # The paper gives no strip thickness for its example, so 0.5 um is taken.
-    # metal2_pair is kit-like, with the embedding oxide above and below.
+    # Kit lines are never typed here; they come from the kit stack by layer.
     variable examples {
         paper {name paper w1_um 2.0 w2_um 2.0 s_um 2.0 t_um 0.5 h_um 0.5
             eps_ox 3.9 eps_above 1.0 eps_si 11.8 sigma_si_s_per_m 100}
         asymmetric {name asymmetric w1_um 2.0 w2_um 1.0 s_um 2.0 t_um 0.5 h_um 0.5
             eps_ox 3.9 eps_above 1.0 eps_si 11.8 sigma_si_s_per_m 100}
-        metal2_pair {name metal2_pair w1_um 0.2 w2_um 0.2 s_um 0.21 t_um 0.49 h_um 2.0
-            eps_ox 4.1 eps_above 4.1 eps_si 11.8 sigma_si_s_per_m 2}
     }
+    variable kit_examples {metal2_pair Metal2}
+    variable stack ""
+}
+
+proc ::asxcap::line::stack {} {
+    variable stack
+    if {$stack eq ""} {
+        set stack [::asxcap::stack::read]
+    }
+    return $stack
+}
+
+# a kit pair at minimum width and spacing from the stack, without its sources
+proc ::asxcap::line::kit_pair {name layer {spacing_factor 1}} {
+    set geometry [::asxcap::stack::line_geometry [stack] $layer $spacing_factor]
+    dict unset geometry sources
+    dict set geometry name $name
+    return [geometry $geometry]
 }
 
 proc ::asxcap::line::example {name} {
     variable examples
+    variable kit_examples
+    if {[dict exists $kit_examples $name]} {
+        return [kit_pair $name [dict get $kit_examples $name]]
+    }
     if {![dict exists $examples $name]} {
-        error "no example geometry '$name', expected one of: [dict keys $examples]"
+        error "no example geometry '$name', expected one of: [concat [dict keys $examples] [dict keys $kit_examples]]"
     }
     return [geometry [dict get $examples $name]]
 }
@@ -309,6 +329,61 @@ proc ::asxcap::line::band {geometry top count} {
         set last $frequency
     }
     return [dict create top $last first_failing ""]
+}
+
+# substrate branches for the transient
+
+# The three branches of the substrate pi network, fitted each as a constant
+# conductance and capacitance per metre by least squares on a log grid from
+# 0.1 GHz to top. Returns G and C per branch with the worst misfit of each.
+proc ::asxcap::line::fit_substrate {geometry top {count 40}} {
+    set low 1e8
+    if {$top <= $low} {
+        refuse $geometry "fit band top [::asxcap::format_number $top] Hz is not above 0.1 GHz"
+    }
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set frequency [expr {$low * pow($top / $low, $index / double($count - 1))}]
+        set result [admittance $geometry $frequency]
+        if {[llength [violations $result]]} {
+            refuse $geometry "the fit reaches [format %.4g [expr {$frequency / 1e9}]] GHz, beyond the passive band"
+        }
+        lassign [dict get $result Ysi] y11 y12 y21 y22
+        set zero [matrix::real 0.0]
+        lappend samples [list [dict get $result omega] \
+            [::math::complexnumbers::+ $y11 $y12] [::math::complexnumbers::+ $y22 $y12] \
+            [::math::complexnumbers::- $zero $y12]]
+    }
+
+    set fit [dict create band_top_hz $top points $count]
+    foreach branch {ground1 ground2 mutual} column {1 2 3} {
+        set conductance 0.0
+        set numerator 0.0
+        set denominator 0.0
+        foreach sample $samples {
+            set omega [lindex $sample 0]
+            set value [lindex $sample $column]
+            set conductance [expr {$conductance + [::math::complexnumbers::real $value] / $count}]
+            set numerator [expr {$numerator + $omega * [::math::complexnumbers::imag $value]}]
+            set denominator [expr {$denominator + $omega * $omega}]
+        }
+        set capacitance [expr {$numerator / $denominator}]
+        if {$conductance < 0 || $capacitance < 0} {
+            refuse $geometry "the $branch branch fits to G [::asxcap::format_number $conductance] S/m,\
+                C [::asxcap::format_number $capacitance] F/m, which is not passive"
+        }
+        set worst_g 0.0
+        set worst_c 0.0
+        foreach sample $samples {
+            set omega [lindex $sample 0]
+            set value [lindex $sample $column]
+            set worst_g [expr {max($worst_g, abs([::math::complexnumbers::real $value] - $conductance))}]
+            set worst_c [expr {max($worst_c, abs([::math::complexnumbers::imag $value] / $omega - $capacitance))}]
+        }
+        dict set fit $branch [dict create G_s_per_m $conductance C_f_per_m $capacitance \
+            worst_G_s_per_m $worst_g worst_C_f_per_m $worst_c]
+    }
+    return $fit
 }
 
 # command line

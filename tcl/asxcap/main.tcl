@@ -11,7 +11,9 @@ proc ::asxcap::usage {} {
         \n       asxcap accheck ?--geometries {paper asymmetric metal2_pair}? ?--f-max-ghz 20? ?--report PATH?\
         \n       asxcap capacitance ?--geometries tests/cases/geometries.txt? ?--solver build/solver?\
         ?--report PATH? ?--pending signoff/pending?\
-        \n       asxcap lossy ?--geometry paper? ?--solver build/solver? ?--out build/line?"
+        \n       asxcap lossy ?--geometry paper? ?--solver build/solver? ?--out build/line?\
+        \n       asxcap geometries ?--specs tests/cases/geometry_specs.txt? ?--out PATH? ?--check PATH?\
+        \n       asxcap stack ?--report PATH --run TEXT? ?--solver build/solver? ?--wires tests/cases/wire_specs.txt?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -94,6 +96,8 @@ proc ::asxcap::main {top arguments} {
             accheck {accheck_command [lrange $arguments 1 end]}
             capacitance {capacitance_command [lrange $arguments 1 end]}
             lossy {lossy_command [lrange $arguments 1 end]}
+            geometries {geometries_command [lrange $arguments 1 end]}
+            stack {stack_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {

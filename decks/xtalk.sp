@@ -1,0 +1,216 @@
+@TITLE@
+.lib @MODELS@ @SECTION@
+.include @NETLIST@
+.include @SEGMENT@
+.param vdd=@VDD@ tramp=@RAMP@ vfrom=0 vto=0 afrom=0 ato=0 tvictim=@TVICTIM@ tagg=@TVICTIM@
+.temp @TEMP@
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* victim cell, its switching input and its side inputs
+vin @PIN@ 0 pwl(0 {vfrom} {tvictim} {vfrom} {tvictim+tramp} {vto})
+@SIDES@
+xvictim @CONNECTIONS@ @CELL@
+
+* aggressor
+vagg ain 0 pwl(0 {afrom} {tagg} {afrom} {tagg+tramp} {ato})
+xaggressor aout ain vdd vss sg13g2_buf_8
+
+* coupled pair, far-end loads and the victim's receiver
+@LINE@
+xline @OUTPUT@ aout vfar afar coupled_line
+cload vfar 0 @LOAD@
+caggressor afar 0 @AGGRESSOR_LOAD@
+xreceiver rout vfar vdd vss sg13g2_inv_2
+creceiver rout 0 @RECEIVER_LOAD@
+
+.control
+* vectors made before the first run live in the constant plot, so they
+* survive "destroy all"; measurements are copied into them
+let vth = @VDD@ * @THRESHOLD@
+let step = @STEP@
+let stop = @STOP@
+let early = @TVICTIM@
+let half = 0
+let value = 0
+let width = 0
+let low_width = 0
+let high_width = 0
+let rise_delay = 0
+let fall_delay = 0
+let quiet_cross = 0
+let quiet_slew = 0
+let lowest = 0
+let highest = 0
+let coarse = @COARSE@
+let direction = 0
+let aggressor_delay = 0
+let runs = 0
+let best_score = 0
+let best_offset = 0
+let best_delay = 0
+let best_crossings = 0
+let spacing = 0
+let trial = 0
+let refine = 0
+let offset = 0
+let centre = 0
+let start = 0
+let score = 0
+let count = 0
+
+* the glitch runs and the offset search are left out of a quiet-only deck
+if @FULL@ = 1
+
+* glitch low: victim held low, aggressor rises
+alterparam vfrom = @HELD_LOW@
+alterparam vto = @HELD_LOW@
+alterparam afrom = 0
+alterparam ato = @VDD@
+alterparam tagg = @TVICTIM@
+reset
+tran $&step $&stop 0 $&step
+meas tran m_peak max v(vfar)
+let half = m_peak / 2
+meas tran m_width trig v(vfar) val=$&half rise=1 targ v(vfar) val=$&half fall=LAST
+meas tran m_cross when v(afar)=$&vth rise=1
+let low_width = m_width
+let rise_delay = m_cross - early
+echo "asxmeas glitch_low_peak $&m_peak"
+echo "asxmeas glitch_low_width $&m_width"
+echo "asxmeas aggressor_rise_delay $&rise_delay"
+destroy all
+
+* glitch high: victim held high, aggressor falls
+alterparam vfrom = @HELD_HIGH@
+alterparam vto = @HELD_HIGH@
+alterparam afrom = @VDD@
+alterparam ato = 0
+reset
+tran $&step $&stop 0 $&step
+meas tran m_low min v(vfar)
+let value = @VDD@ - m_low
+let half = @VDD@ - value / 2
+meas tran m_width trig v(vfar) val=$&half fall=1 targ v(vfar) val=$&half rise=LAST
+meas tran m_cross when v(afar)=$&vth fall=1
+let high_width = m_width
+let fall_delay = m_cross - early
+echo "asxmeas glitch_high_peak $&value"
+echo "asxmeas glitch_high_width $&m_width"
+echo "asxmeas aggressor_fall_delay $&fall_delay"
+destroy all
+end
+
+* quiet: aggressor held low
+alterparam vfrom = @FROM@
+alterparam vto = @TO@
+alterparam afrom = 0
+alterparam ato = 0
+reset
+tran $&step $&stop 0 $&step
+meas tran m_delay trig v(@PIN@) val=$&vth @EDGE@=1 targ v(vfar) val=$&vth @OUT_EDGE@=LAST
+meas tran m_cross when v(vfar)=$&vth @OUT_EDGE@=LAST
+meas tran m_slew trig v(vfar) val=@SLEW_FROM@ @OUT_EDGE@=LAST targ v(vfar) val=@SLEW_TO@ @OUT_EDGE@=LAST
+let quiet_cross = m_cross - early
+let quiet_slew = m_slew
+let value = v(vfar)[length(v(vfar)) - 1]
+let above = v(vfar) gt vth
+let flips = abs(above[1,length(above) - 1] - above[0,length(above) - 2])
+let count = mean(flips) * length(flips)
+echo "asxmeas quiet_delay $&m_delay"
+echo "asxmeas quiet_slew $&m_slew"
+echo "asxmeas quiet_crossings $&count"
+echo "asxmeas quiet_settled $&value"
+destroy all
+
+* window of aggressor offsets around the aligned far-end crossing
+let width = low_width
+if high_width > width
+  let width = high_width
+end
+let lowest = -2 * width
+let highest = width + quiet_slew / 0.6
+
+* same direction, then opposite: the least victim delay, then the latest receiver
+let direction = 0
+while direction < 2 * @FULL@
+  if direction = 0
+    alterparam afrom = @SAME_FROM@
+    alterparam ato = @SAME_TO@
+    let aggressor_delay = @SAME_DELAY@
+  else
+    alterparam afrom = @OPPOSITE_FROM@
+    alterparam ato = @OPPOSITE_TO@
+    let aggressor_delay = @OPPOSITE_DELAY@
+  end
+  let runs = 0
+  let spacing = (highest - lowest) / (coarse - 1)
+  let trial = 0
+  let refine = 0
+  while refine <= @REFINE@
+    if refine = 0
+      let offset = lowest + trial * spacing
+    else
+      if trial = 0
+        let offset = centre - spacing
+      else
+        let offset = centre + spacing
+      end
+    end
+    let start = early + quiet_cross - aggressor_delay + offset
+    alterparam tagg = $&start
+    reset
+    tran $&step $&stop 0 $&step
+    meas tran m_delay trig v(@PIN@) val=$&vth @EDGE@=1 targ v(vfar) val=$&vth @OUT_EDGE@=LAST
+    meas tran m_receiver when v(rout)=$&vth @RECEIVER_EDGE@=LAST
+    let above = v(vfar) gt vth
+    let flips = abs(above[1,length(above) - 1] - above[0,length(above) - 2])
+    let count = mean(flips) * length(flips)
+    if direction = 0
+      let score = -m_delay
+    else
+      let score = m_receiver
+    end
+    if runs = 0
+      let best_score = score - 1
+    end
+    if score > best_score
+      let best_score = score
+      let best_offset = offset
+      let best_delay = m_delay
+      let best_crossings = count
+    end
+    let runs = runs + 1
+    destroy all
+    let trial = trial + 1
+    if refine = 0
+      if trial = coarse
+        let trial = 0
+        let refine = 1
+        let spacing = spacing / 2
+        let centre = best_offset
+      end
+    else
+      if trial = 2
+        let trial = 0
+        let refine = refine + 1
+        let spacing = spacing / 2
+        let centre = best_offset
+      end
+    end
+  end
+  if direction = 0
+    echo "asxmeas helped_delay $&best_delay"
+    echo "asxmeas helped_offset $&best_offset"
+    echo "asxmeas helped_crossings $&best_crossings"
+  else
+    echo "asxmeas hurt_delay $&best_delay"
+    echo "asxmeas hurt_offset $&best_offset"
+    echo "asxmeas hurt_crossings $&best_crossings"
+  end
+  echo "asxmeas runs_$&direction $&runs"
+  let direction = direction + 1
+end
+.endc
+.end

@@ -4,7 +4,7 @@ asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes th
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib with apt and numpy, scipy and pytest with pip where they are missing, and stops if ngspice 45, the kit or `signoff` is missing.
+Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib and poppler-utils with apt and numpy, scipy and pytest with pip where they are missing, and stops if ngspice 45, the kit or `signoff` is missing.
 
 | command | what it does |
 |---|---|
@@ -27,9 +27,10 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
-| the other four cells, corners ss and ff, kit stack, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
+| kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
+| the other four cells, corners ss and ff, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
 
-The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, and `crosstalk.rst` for the part still to come), and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, and `crosstalk.rst` for the part still to come), and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
 ## Reference figures
 
