@@ -132,6 +132,13 @@ end
 let lowest = -2 * width
 let highest = width + quiet_slew / 0.6
 
+* the search runs end once the latest aggressor edge has settled, well before
+* the generous stop that the first three runs need
+let stop = early + quiet_cross + highest + 5 * quiet_slew + 2 * width + 200e-12
+if stop > @STOP@
+  let stop = @STOP@
+end
+
 * same direction, then opposite: the least victim delay, then the latest receiver
 let direction = 0
 while direction < 2 * @FULL@

@@ -13,7 +13,9 @@ proc ::asxcap::usage {} {
         ?--report PATH? ?--pending signoff/pending?\
         \n       asxcap lossy ?--geometry paper? ?--solver build/solver? ?--out build/line?\
         \n       asxcap geometries ?--specs tests/cases/geometry_specs.txt? ?--out PATH? ?--check PATH?\
-        \n       asxcap stack ?--report PATH --run TEXT? ?--solver build/solver? ?--wires tests/cases/wire_specs.txt?"
+        \n       asxcap stack ?--report PATH --run TEXT? ?--solver build/solver? ?--wires tests/cases/wire_specs.txt?\
+        \n       asxcap xtalk ?--corner tt? ?--set sample|full? ?--layer Metal2? ?--solver build/solver?\
+        ?--out PATH? ?--report PATH? ?--lengths 7? ?--loads 5?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -98,6 +100,7 @@ proc ::asxcap::main {top arguments} {
             lossy {lossy_command [lrange $arguments 1 end]}
             geometries {geometries_command [lrange $arguments 1 end]}
             stack {stack_command [lrange $arguments 1 end]}
+            xtalk {xtalk_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {
