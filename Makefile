@@ -1,7 +1,7 @@
 CORNER ?= tt
 RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
-.PHONY: views setup test check plots clean
+.PHONY: views setup test check xtalk plots clean
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
@@ -14,20 +14,27 @@ test: setup
 
 # the models are built from an empty cache, so every number comes from this run
 check: setup
-	rm -rf build/cache build/lib build/runs build/solver
+	rm -rf build/cache build/lib build/runs build/solver build/xtalk
 	tools/stage nldm bin/asxcap nldm --corner tt
-	tools/stage tests tclsh tests/all.tcl
-	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
-	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
+	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
 	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver
 	tools/stage capacitance bin/asxcap capacitance --report build/reports/capacitance.md
 	bin/asxcap geometries --specs tests/cases/wire_specs.txt --out build/wires.txt
 	tools/stage wires python3 -m solver static build/wires.txt --out build/solver
 	tools/stage stack bin/asxcap stack --solver build/solver --report build/reports/stack_sg13g2.md \
 		--run "$(RUN)"
+	tools/stage tests tclsh tests/all.tcl
+	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
+	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.txt \
+		--run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
+
+# the full crosstalk set, outside CI
+xtalk: setup
+	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	bin/asxcap xtalk --corner tt --set full --report reports/xtalk_tt_full.txt --run "$(RUN)"
 
 # the line model's committed plots and reports, with the solver's lossy mode
 plots:

@@ -1,16 +1,30 @@
 Crosstalk characterisation
 ==========================
 
-The crosstalk characterisation described on this page is not built yet.
+The decks, the offset search and the tables are built (asxcap xtalk,
+tcl/asxcap/xtalk.tcl, decks/xtalk.sp). The table reader with its breaks, the
+playback at unseen points, the noise boundary's bisection, the input-slew axis
+and the SDF are not built yet, and each stands on signoff/pending.
 
 A case is a victim cell, one of its arcs in one sensitising side state, a victim
 edge, a line length L and a far-end load C_L. The victim cell drives one strip of
 a coupled pair, by default Metal2 at minimum width and spacing from the kit
-stack, and sg13g2_buf_8 drives the other strip as the aggressor. Both strips use
-the line model, and each table names the source of the line's capacitance
-matrix. The victim's side inputs are tied to the side state, and its input is a
-ramp at the library's nominal slew, which is the second index of the kit's slew
-grid.
+stack, and sg13g2_buf_8 drives the other strip as the aggressor, into a fixed
+10 fF. The victim's far end carries C_L and a receiver, sg13g2_inv_2 into 5 fF.
+The victim's side inputs are tied to the side state, and its input is a ramp at
+the library's nominal slew, which is the second index of the kit's slew grid.
+
+The line is decks/line_segment.sp in pi sections. Its [C] comes from the
+source rule (the solver's on the Metal2 pair, because the closed form's cm
+misses by 47%), its substrate branches are the closed-form Ysi fitted as a
+constant conductance and capacitance per metre by least squares on a log grid
+from 0.1 GHz to the top of the passive band (12.78 GHz), and its strip
+resistance is the stack's sheet resistance at the corner temperature. The fit's
+worst errors are printed with every table. The segment count is the smallest of
+8, 16, 32 and 64 for which doubling moves the quiet delay of a 2000 um line by
+under 0.5% (8 on Metal2, 0.075%). A second deck per point runs the quiet case
+with the substrate branches shorted, so the substrate's own effect on delay is a
+measured difference.
 
 Runs
 ----
@@ -55,27 +69,19 @@ The aggressor is aligned at the far end, in the deck itself, because two drivers
 of different speed that start together do not meet on the line. A buf_8
 aggressor on a 50 um line, for example, switches after an inv_2 victim has
 finished. The offset is the time of the aggressor's far-end crossing less the
-victim's quiet far-end crossing. It is searched for the greatest hurt delay in
-the opposite-direction runs and for the least helped delay in the
+victim's quiet far-end crossing. It is searched for the latest receiver output
+in the opposite-direction runs and for the least helped delay in the
 same-direction runs.
 
-The search window opens where the aggressor's far-end crossing precedes the
-victim's input crossing by two glitch widths. It closes where the quiet victim
-has moved further from its threshold than the glitch peak plus 10%, because an
-aggressor edge after that point cannot pull the victim back. Eight evenly spaced
-offsets are run across the window, and the extreme is then refined to 0.5 ps.
-Where the hurt delay comes from a recrossing, the worst offset is the one at
-which the victim only just recrosses, and a slightly later aggressor leaves the
-delay near its quiet value. That extreme is found by bisection between the last
-offset that recrosses and the first that does not. A smooth extreme is refined
-by golden-section search.
+The window runs from two glitch widths before the aligned crossing to one
+glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
+slew divided by 0.6). Five evenly spaced offsets are run across it, and the
+best is then refined twice by trying the points half a step to each side, 9
+runs in each direction. The search runs end once the latest aggressor edge has
+settled, which keeps them far shorter than the first three runs.
 
-The window also closes no later than the quiet crossing plus the held glitch
-width plus the quiet far-end 10 to 90% time, and the level of the rule above is
-clamped to 2% of the supply inside the rail. Without these bounds a held peak
-just below the threshold puts the closing level beyond the rail (inv_2 at ss,
-316 um and 1 fF, peak 0.507 V against a 0.54 V threshold), and the window
-never closes.
+Because the window is bounded in time by the quiet run's own crossing, slew
+and glitch width, it always closes, whatever the held peak.
 
 A recrossing counts only where it propagates. Each deck carries a receiver
 (sg13g2_inv_2 with a fixed load) at the victim's far end, and the worst offset
@@ -87,14 +93,15 @@ would otherwise add its full width to the hurt delay, which put an xor2_1 path
 When the glitch of a held victim crosses the delay threshold, a late enough
 aggressor pulls even a settled victim back across it, and no finite hurt delay
 exists. At minimum Metal2 spacing this happens on much of the grid at ss (an
-xor2_1 output held high peaks at 0.607 V at 171 um and 1 fF). Before a table is
-built, the held glitch is therefore measured along each load, and the greatest
-length at which the peak stays below the threshold is found by bisection to
-1 um. That curve bounds the table's domain. Grid and playback points lie
-inside it, and points beyond it are listed as noise failures with their peak,
-never as arc misses. A case
-whose helped delay exceeds its quiet delay, or whose hurt delay is below it, by
-more than 0.5 ps is refused and named, never reordered.
+xor2_1 output held high peaks at 0.607 V at 171 um and 1 fF). Every table point
+therefore carries a verdict: noise where the held glitch against the victim's
+edge reaches the delay threshold, misordered where the helped delay exceeds
+the quiet delay or the hurt delay lies below it by more than 0.5 ps, and ok
+otherwise. Such points stay in the table, marked, and are never reordered.
+The noise boundary is to be found by bisection to 1 um along each load, so
+that it bounds the table's domain for the reader and the playback. At tt the
+CI sample marks 8 of inv_2 A falling's 35 points and 14 of xor2_1 A rising's as
+noise, all at 585 um and above.
 
 Input slew
 ----------
@@ -131,14 +138,14 @@ decks.
 Budget
 ------
 
-The offset search runs about 42 transients in a grid deck and about 79 in a
-playback deck, at 0.12 to 0.28 s a run for inv_2 and 0.27 to 0.72 s for xor2_1
-on one thread at ss (static-limit line, so a lower bound). Six arcs and edges
-would then take about 150 CPU-minutes, far past CI's limit. CI's fixed sample
-is therefore sg13g2_inv_2 A on both edges and one side state and edge of
-sg13g2_xor2_1 A, and the playback's fine offset sweep runs only in make xtalk.
-The stage prints its deck count and measured deck time, and the sample is cut
-further where their product exceeds 15 minutes on 2 cores.
+A full deck holds 21 transient runs and a quiet deck one. CI's fixed sample is
+sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A rising with B low, on 7
+lengths from 50 to 2000 um and 5 loads from 1 fF to the cell's largest kit load
+index. Its 210 decks took 297 s on 8 workers at tt (about 40 CPU-minutes, so
+about 20 minutes on 2 cores); the deck time ranges from 1 s for a short quiet
+deck to 88 s for xor2_1 at 2000 um and 300 fF. make xtalk builds every arc,
+side state and edge of the six cells. The playback will add its own decks, and
+the sample is to be cut again if their sum passes 15 minutes on 2 cores.
 
 Grid and interpolation
 ----------------------

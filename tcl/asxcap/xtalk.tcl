@@ -355,7 +355,8 @@ proc ::asxcap::xtalk_command {arguments} {
     write_file $out "# written by $command\n[list set xtalk($corner) [dict create provenance $provenance \
         tables [dict get $result tables]]]\n"
 
-    set lines [list "crosstalk at $corner on [dict get $line name]: [llength $victims] victim arcs and edges,\
+    set lines [list "written by $command[expr {[dict get $options run] ne "" ? ", in [dict get $options run]" : ""}]" \
+        "crosstalk at $corner on [dict get $line name]: [llength $victims] victim arcs and edges,\
         [dict get $result decks] decks in [format %.0f $seconds] s on $ngspice::workers workers" \
         "  \[C\] from [dict get $line capacitance source]: [dict get $line capacitance reason]" \
         [format "  substrate fit to %.4g GHz: ground G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g); mutual G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g)" \

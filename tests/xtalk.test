@@ -1,0 +1,147 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+set context [::asxcap::nldm::corner tt]
+set solver [file join $top build solver]
+set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
+    edge rise slew 0.0966]
+
+proc line {} {
+    return [::asxcap::xtalk::build_line $::context Metal2 $::solver 8]
+}
+
+proc run_case {name case} {
+    ::asxcap::ngspice::configure [makeDirectory build_$name]
+    set results [::asxcap::ngspice::run [list [dict create name $name \
+        deck [::asxcap::xtalk::case_deck $::context [line] $case] spiceinit [dict get $::context spiceinit] \
+        expected [::asxcap::xtalk::expected [dict get $case mode]]]]]
+    return [dict get $results $name]
+}
+
+# order and verdicts
+
+test order-50um {the 50 um inv_2 case under the buf_8 aggressor gives hurt > quiet > helped} -body {
+    set values [run_case order [dict merge $inverter {length_um 50 load_f 1e-15 ideal 0 mode full}]]
+    list [expr {[dict get $values hurt_delay] > [dict get $values quiet_delay]}] \
+        [expr {[dict get $values quiet_delay] > [dict get $values helped_delay]}] \
+        [::asxcap::xtalk::verdict $values fall 1.2 0.5]
+} -result {1 1 ok}
+
+test misordered-helped {a helped delay 0.6 ps above quiet is refused} -body {
+    ::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.1 quiet_delay 50e-12
+        helped_delay 50.6e-12 hurt_delay 60e-12} rise 1.2 0.5
+} -result misordered
+
+test misordered-hurt {a hurt delay 0.6 ps below quiet is refused} -body {
+    ::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.1 quiet_delay 50e-12
+        helped_delay 40e-12 hurt_delay 49.4e-12} rise 1.2 0.5
+} -result misordered
+
+test order-within-tolerance {helped and hurt 0.4 ps on the wrong side are kept} -body {
+    ::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.1 quiet_delay 50e-12
+        helped_delay 50.4e-12 hurt_delay 49.6e-12} rise 1.2 0.5
+} -result ok
+
+test noise-edge {the glitch against the victim's edge decides a noise refusal, in either order} -body {
+    list [::asxcap::xtalk::verdict {glitch_low_peak 0.61 glitch_high_peak 0.1 quiet_delay 50e-12
+            helped_delay 40e-12 hurt_delay 60e-12} fall 1.2 0.5] \
+        [::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.61 quiet_delay 50e-12
+            helped_delay 40e-12 hurt_delay 60e-12} fall 1.2 0.5] \
+        [::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.61 quiet_delay 50e-12
+            helped_delay 40e-12 hurt_delay 60e-12} rise 1.2 0.5]
+} -result {noise ok noise}
+
+# failures cache nothing
+
+test glitch-run-fails {a deck whose glitch measurement fails is reported and not cached} -body {
+    set build [makeDirectory build_glitch]
+    ::asxcap::ngspice::configure $build
+    set deck [::asxcap::xtalk::case_deck $context [line] [dict merge $inverter {length_um 50 load_f 1e-15 ideal 0 mode full}]]
+    set deck [string map {"meas tran m_peak max v(vfar)" "meas tran m_peak max v(nowhere)"} $deck]
+    set code [catch {::asxcap::ngspice::run [list [dict create name glitch deck $deck \
+        spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected full]]]} message]
+    list $code [string match "*deck*glitch.sp failed*" $message] \
+        [llength [glob -nocomplain -directory [file join $build cache] *]]
+} -result {1 1 0}
+
+test missing-crossing {a victim that never reaches its threshold fails and caches nothing} -body {
+    set build [makeDirectory build_crossing]
+    ::asxcap::ngspice::configure $build
+    set deck [::asxcap::xtalk::case_deck $context [line] [dict merge $inverter {length_um 50 load_f 1e-15 ideal 1 mode quiet}]]
+    set deck [string map {"cload vfar 0 1e-15" "cload vfar 0 1e-15\nrclamp vfar vss 10"} $deck]
+    set code [catch {::asxcap::ngspice::run [list [dict create name crossing deck $deck \
+        spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected quiet]]]} message]
+    list $code [llength [glob -nocomplain -directory [file join $build cache] *]]
+} -result {1 0}
+
+test not-a-number {a non-numeric measurement fails} -body {
+    ::asxcap::ngspice::parse "asxmeas quiet_delay 5e-11\nasxmeas quiet_slew nan\n" {quiet_delay quiet_slew}
+} -returnCodes error -result {measurement quiet_slew is not a number: 'nan'}
+
+test unsettled {a quiet victim 3% short of its rail fails} -body {
+    ::asxcap::xtalk::check_settled $inverter 1.2 {quiet_settled 0.036}
+} -returnCodes error -match glob -result {*not settled*}
+
+# substrate fit
+
+test fit-inside-band {the fitted substrate meets its printed worst error at 1 GHz, inside the band} -body {
+    set geometry [::asxcap::line::kit_pair metal2_pair Metal2]
+    set band [::asxcap::line::band $geometry 20e9 200]
+    set fit [::asxcap::line::fit_substrate $geometry [dict get $band top]]
+    set substrate [::asxcap::line::substrate $geometry 1e9]
+    lassign [dict get $substrate Ysi] y11 y12 y21 y22
+    set ground [::math::complexnumbers::+ $y11 $y12]
+    set omega [dict get $substrate omega]
+    list [expr {abs([::math::complexnumbers::real $ground] - [dict get $fit ground1 G_s_per_m])
+            <= [dict get $fit ground1 worst_G_s_per_m]}] \
+        [expr {abs([::math::complexnumbers::imag $ground] / $omega - [dict get $fit ground1 C_f_per_m])
+            <= [dict get $fit ground1 worst_C_f_per_m]}]
+} -result {1 1}
+
+test fit-beyond-band {a fit reaching past the passive band is refused} -body {
+    ::asxcap::line::fit_substrate [::asxcap::line::kit_pair metal2_pair Metal2] 20e9
+} -returnCodes error -match glob -result {*beyond the passive band}
+
+# second route
+
+# The ideal-ground quiet delay of a 200 um line against a plain RC ladder of
+# the same R and of cg + cm to ground a node. The aggressor strip is held by
+# the buf_8, so it is nearly a ground for the quiet victim.
+test quiet-against-ladder {the ideal-ground quiet delay matches a plain RC ladder within 3%} -body {
+    set line [line]
+    set length 200.0
+    set count 8
+    set piece [expr {$length * 1e-6 / $count}]
+    set capacitance [expr {([dict get $line capacitance cg1] + [dict get $line capacitance cm]) * $piece}]
+    set resistance [expr {[dict get $line r1_ohm_per_m] * $piece}]
+    set ladder {}
+    for {set node 0} {$node < $count} {incr node} {
+        set here [expr {$node == 0 ? "Y" : "n$node"}]
+        set next [expr {$node + 1 == $count ? "vfar" : "n[expr {$node + 1}]"}]
+        lappend ladder "r$node $here $next $resistance"
+        lappend ladder "c$node $here 0 [expr {$node == 0 ? $capacitance / 2 : $capacitance}]"
+    }
+    lappend ladder "cend vfar 0 [expr {$capacitance / 2}]"
+    set files [dict get $context files]
+    set ramp [::asxcap::nldm::ramp_seconds $context 0.0966 rise]
+    set deck [::asxcap::deck::fill [::asxcap::read_file [file join $top tests cases xtalk ladder.sp]] \
+        [dict create models [dict get $files models] section [dict get $files section] \
+        netlist [dict get $files netlist] vdd 1.2 temp [dict get $context temp] pin A from 0 to 1.2 \
+        early 300e-12 early_end [expr {300e-12 + $ramp}] connections "Y A vdd vss" cell sg13g2_inv_2 \
+        ladder [join $ladder \n] load 10e-15 receiver_load 5e-15 step 4.8e-12 stop 3e-9 vth 0.6 \
+        edge rise out_edge fall]]
+    ::asxcap::ngspice::configure [makeDirectory build_ladder]
+    set ladder_delay [dict get [::asxcap::ngspice::run [list [dict create name ladder deck $deck \
+        spiceinit [dict get $context spiceinit] expected ladder_delay]]] ladder ladder_delay]
+    set quiet [dict get [run_case ladder_quiet [dict merge $inverter \
+        [dict create length_um $length load_f 10e-15 ideal 1 mode quiet]]] quiet_delay]
+    set ratio [expr {$quiet / $ladder_delay}]
+    puts [format "quiet %.2f ps against the ladder %.2f ps" [expr {$quiet * 1e12}] [expr {$ladder_delay * 1e12}]]
+    list [expr {abs($ratio - 1) < 0.03}] [format %.3f $ratio]
+} -match glob -result {1 *}
+
+cleanupTests
