@@ -101,7 +101,7 @@ otherwise. Such points stay in the table, marked, and are never reordered.
 The noise boundary is to be found by bisection to 1 um along each load, so
 that it bounds the table's domain for the reader and the playback. At tt the
 CI sample marks 8 of inv_2 A falling's 35 points and 14 of xor2_1 A rising's as
-noise, all at 585 um and above.
+noise, from 585 um on for inv_2 and from 171 um on for xor2_1, at the lighter loads.
 
 Input slew
 ----------
