@@ -27,7 +27,7 @@ check: setup
 	tools/stage tests tclsh tests/all.tcl
 	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
 	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.txt \
-		--run "$(RUN)"
+		--pending signoff/pending --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 

@@ -44,6 +44,17 @@ let quiet_slew = 0
 let lowest = 0
 let highest = 0
 let coarse = @COARSE@
+let golden = 0.6180339887
+let best_trial = 0
+let phase = 0
+let steps = 0
+let which = 1
+let x1 = 0
+let x2 = 0
+let f1 = 0
+let f2 = 0
+let low_end = 0
+let high_end = 0
 let direction = 0
 let aggressor_delay = 0
 let runs = 0
@@ -53,9 +64,7 @@ let best_delay = 0
 let best_crossings = 0
 let spacing = 0
 let trial = 0
-let refine = 0
 let offset = 0
-let centre = 0
 let start = 0
 let score = 0
 let count = 0
@@ -139,7 +148,9 @@ if stop > @STOP@
   let stop = @STOP@
 end
 
-* same direction, then opposite: the least victim delay, then the latest receiver
+* same direction, then opposite: the least victim delay, then the latest
+* receiver. A coarse scan brackets the best offset, and golden-section steps
+* narrow the bracket; the best offset ever run is the one reported.
 let direction = 0
 while direction < 2 * @FULL@
   if direction = 0
@@ -154,15 +165,23 @@ while direction < 2 * @FULL@
   let runs = 0
   let spacing = (highest - lowest) / (coarse - 1)
   let trial = 0
-  let refine = 0
-  while refine <= @REFINE@
-    if refine = 0
+  let phase = 0
+  let steps = 0
+  while phase < 4
+    if phase = 0
       let offset = lowest + trial * spacing
-    else
-      if trial = 0
-        let offset = centre - spacing
+    end
+    if phase = 1
+      let offset = x1
+    end
+    if phase = 2
+      let offset = x2
+    end
+    if phase = 3
+      if which = 1
+        let offset = x1
       else
-        let offset = centre + spacing
+        let offset = x2
       end
     end
     let start = early + quiet_cross - aggressor_delay + offset
@@ -187,23 +206,61 @@ while direction < 2 * @FULL@
       let best_offset = offset
       let best_delay = m_delay
       let best_crossings = count
+      if phase = 0
+        let best_trial = trial
+      end
     end
     let runs = runs + 1
     destroy all
-    let trial = trial + 1
-    if refine = 0
+
+    if phase = 0
+      let trial = trial + 1
       if trial = coarse
-        let trial = 0
-        let refine = 1
-        let spacing = spacing / 2
-        let centre = best_offset
+        let low_end = lowest + (best_trial - 1) * spacing
+        if best_trial = 0
+          let low_end = lowest
+        end
+        let high_end = lowest + (best_trial + 1) * spacing
+        if best_trial = coarse - 1
+          let high_end = highest
+        end
+        let x1 = high_end - golden * (high_end - low_end)
+        let x2 = low_end + golden * (high_end - low_end)
+        let phase = 1
       end
     else
-      if trial = 2
-        let trial = 0
-        let refine = refine + 1
-        let spacing = spacing / 2
-        let centre = best_offset
+      if phase = 1
+        let f1 = score
+        let phase = 2
+      else
+        if phase = 2
+          let f2 = score
+          let phase = 3
+        else
+          if which = 1
+            let f1 = score
+          else
+            let f2 = score
+          end
+          let steps = steps + 1
+        end
+        if steps = @GOLDEN@
+          let phase = 4
+        else
+          if f1 > f2
+            let high_end = x2
+            let x2 = x1
+            let f2 = f1
+            let x1 = high_end - golden * (high_end - low_end)
+            let which = 1
+          else
+            let low_end = x1
+            let x1 = x2
+            let f1 = f2
+            let x2 = low_end + golden * (high_end - low_end)
+            let which = 2
+          end
+        end
       end
     end
   end

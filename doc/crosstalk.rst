@@ -1,10 +1,12 @@
 Crosstalk characterisation
 ==========================
 
-The decks, the offset search and the tables are built (asxcap xtalk,
-tcl/asxcap/xtalk.tcl, decks/xtalk.sp). The table reader with its breaks, the
-playback at unseen points, the noise boundary's bisection, the input-slew axis
-and the SDF are not built yet, and each stands on signoff/pending.
+The decks, the offset search, the tables, the table reader, the playback at
+unseen points and the datasheets are built (asxcap xtalk, asxcap datasheet,
+tcl/asxcap/xtalk.tcl, tcl/asxcap/table.tcl, decks/xtalk.sp). The bisection of
+breaks and of the noise boundary, the grid refinement after playback, the
+input-slew axis and the SDF are not built yet, and each stands on
+signoff/pending.
 
 A case is a victim cell, one of its arcs in one sensitising side state, a victim
 edge, a line length L and a far-end load C_L. The victim cell drives one strip of
@@ -75,10 +77,11 @@ same-direction runs.
 
 The window runs from two glitch widths before the aligned crossing to one
 glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
-slew divided by 0.6). Five evenly spaced offsets are run across it, and the
-best is then refined twice by trying the points half a step to each side, 9
-runs in each direction. The search runs end once the latest aggressor edge has
-settled, which keeps them far shorter than the first three runs.
+slew divided by 0.6). Seven evenly spaced offsets are run across it, and the
+interval around the best is then narrowed by 8 golden-section steps, 17 runs in
+each direction; the best offset ever run is the one reported. The search runs
+end once the latest aggressor edge has settled, which keeps them far shorter
+than the first three runs.
 
 Because the window is bounded in time by the quiet run's own crossing, slew
 and glitch width, it always closes, whatever the held peak.
@@ -150,19 +153,30 @@ the sample is to be cut again if their sum passes 15 minutes on 2 cores.
 Grid and interpolation
 ----------------------
 
-Each victim arc, side state and edge is tabulated on at least 7 lengths from 50
-to 2000 um and 5 loads from 1 fF to the cell's largest kit load index. A table
-is read by monotone piecewise-cubic interpolation in ln L and linearly in C_L,
-because delay is affine in load.
+Each victim arc, side state and edge is tabulated on 7 lengths from 50 to
+2000 um and 5 loads from 1 fF to the cell's largest kit load index, both spaced
+evenly in the logarithm. A table is read (tcl/asxcap/table.tcl) linearly in C_L
+at each grid length, because delay is affine in load, and then by monotone
+piecewise-cubic interpolation (PCHIP) in ln L. A glitch peak goes as the
+coupling over the total capacitance, so its reciprocal is what is read, and
+the peak is its inverse; read directly, the peaks missed their direct runs by
+up to 54 mV in the sample's playback. A point outside the grid is refused,
+never extrapolated.
 
 Breaks
 ------
 
 Where the crossing count changes between neighbouring grid points, the victim
 has been pushed back across its threshold on one side only, and the hurt delay
-jumps. Added grid points cannot remove a jump. The interval is bisected along
-its axis to 1 um in length or 0.1 fF in load, and the result is stored as a
-break point with the values on each side of it.
+may jump. Added grid points cannot remove a jump. The interval is to be bisected
+along its axis to 1 um in length or 0.1 fF in load, and the result stored as a
+break with the values on each side of it. The reader already takes the larger
+hurt and the smaller helped delay inside a stored break, but the bisection
+that stores them is not built. Taking the worse end over a whole grid interval
+instead was tried, and it put the hurt delay up to 160 ps above its direct runs
+at 795 um, because the receiver-based search leaves little of the jump. The
+reader therefore interpolates across a change of crossing count until the
+bisection exists, and the playback judges the result.
 
 The break moves with load, so its length is stored as a function of C_L,
 piecewise linear through the break points. A point is read only from grid and
@@ -174,11 +188,15 @@ Playback
 --------
 
 The model is played back against direct ngspice runs at points that the grid
-never saw. These are the midpoint of every grid interval in both axes and one
-point in the last interval of each axis. A direct run does not reuse the
-model's alignment. It sweeps the offset over the same window in steps of a
-quarter of the search's first step and refines the extremes it finds, so a search
-that misses the worst offset shows up as a playback miss. Each played-back point
+never saw: the centre of every grid cell, midway in ln L and in load, and one
+point three quarters into the last interval of each axis. A cell with a noise
+or misordered corner lies outside the table's domain and is counted, not
+played back. A direct run does not reuse the model's alignment. The table
+decks scan 7 offsets and take 8 golden-section steps in each direction; a
+direct run scans 13 and takes 10, so a search that misses the extreme shows up
+as a playback miss. With 5 offsets and two halving steps the tables' helped
+delay came out up to 15 ps less helped than a converged search at 316 um and
+1 fF, which is why the tables' search was made finer. Each played-back point
 must meet the bounds below against its direct run.
 
 .. list-table::
@@ -194,6 +212,7 @@ must meet the bounds below against its direct run.
    * - glitch width
      - 5% or 2 ps, whichever is larger
 
-The grid gains points where these bounds need them, in at most three passes. A
-victim arc that still misses is left out of the written views and listed by name
-with its measured error.
+The grid is to gain points where these bounds need them, in at most three
+passes; that refinement is not built. A victim arc that misses is left out of
+the written views and stands on signoff/pending by name with its measured
+error, and asxcap xtalk fails when those rows and its playback disagree.

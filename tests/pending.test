@@ -36,4 +36,8 @@ test gate-unbuilt-part {a part not built yet may stand, whatever it will check} 
     ::asxcap::pending::accuracy_rows {{sta:paths {not built yet: OpenSTA timed paths against ngspice}}}
 } -result {}
 
+test gate-left-out {an arc left out of the views with its measured error may stand} -body {
+    ::asxcap::pending::accuracy_rows {{xtalk:sg13g2_inv_2_A_rise {left out: playback misses at 3 of 234 values}}}
+} -result {}
+
 cleanupTests

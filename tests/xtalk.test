@@ -106,6 +106,82 @@ test fit-beyond-band {a fit reaching past the passive band is refused} -body {
     ::asxcap::line::fit_substrate [::asxcap::line::kit_pair metal2_pair Metal2] 20e9
 } -returnCodes error -match glob -result {*beyond the passive band}
 
+# playback check
+
+proc direct {args} {
+    return [dict merge {quiet_delay 100e-12 helped_delay 80e-12 hurt_delay 120e-12 glitch_low_peak 0.2
+        glitch_high_peak 0.3 glitch_low_width 40e-12 glitch_high_width 50e-12} $args]
+}
+
+proc missed {model reference} {
+    lmap row [::asxcap::xtalk::playback_misses [::asxcap::xtalk::compare_point $model $reference]] {lindex $row 0}
+}
+
+test playback-just-past-5pct {a hurt delay 5.1% off the direct run fails, with its delta} -body {
+    missed [direct hurt_delay 126.12e-12] [direct]
+} -result {hurt_delay hurt_delta}
+
+test playback-just-inside-5pct {a hurt delay 4.9% off the direct run passes, its delta being within 2 ps} -body {
+    missed [direct hurt_delay 121.89e-12 quiet_delay 104e-12 helped_delay 83.9e-12] [direct hurt_delay 116.2e-12 quiet_delay 100e-12]
+} -result {}
+
+test playback-just-past-2ps {a 30 ps delay 2.1 ps off fails, 2 ps being the larger bound} -body {
+    list [missed [direct helped_delay 32.1e-12] [direct helped_delay 30e-12]] \
+        [missed [direct helped_delay 31.9e-12] [direct helped_delay 30e-12]]
+} -result {helped_delay {}}
+
+test playback-10mv {a glitch peak 10.1 mV off fails and 9.9 mV off passes} -body {
+    list [missed [direct glitch_high_peak 0.3101] [direct]] [missed [direct glitch_low_peak 0.2099] [direct]]
+} -result {glitch_high_peak {}}
+
+test playback-missing-direct {a direct run without its hurt delay fails, never passes} -body {
+    set reference [direct]
+    dict unset reference hurt_delay
+    ::asxcap::xtalk::compare_point [direct] $reference
+} -returnCodes error -match glob -result {*hurt_delay*}
+
+# the reader
+
+proc small_table {hurt_near hurt_far} {
+    set points [dict create]
+    foreach length {100 200} {
+        foreach load {1e-15 1e-14} {
+            set far [expr {$length == 200}]
+            dict set points [list $length $load] [dict create quiet_delay 50e-12 helped_delay 40e-12 \
+                hurt_delay [expr {$far ? $hurt_far : $hurt_near}] glitch_low_peak 0.2 glitch_high_peak 0.3 \
+                glitch_low_width 40e-12 glitch_high_width 50e-12 hurt_crossings [expr {$far ? 3 : 1}]]
+        }
+    }
+    return [dict create lengths_um {100 200} loads_f {1e-15 1e-14} points $points]
+}
+
+proc with_break {table left_hurt right_hurt} {
+    dict set table breaks [list [dict create load_f 1e-15 left_um 140 right_um 141 \
+        left [dict create hurt_delay $left_hurt helped_delay 40e-12] \
+        right [dict create hurt_delay $right_hurt helped_delay 38e-12]]]
+    return $table
+}
+
+test break-larger-hurt {inside a stored break the reader takes the larger hurt side, in either order} -body {
+    list [dict get [::asxcap::xtalk::read_table [with_break [small_table 60e-12 90e-12] 70e-12 95e-12] 140.5 1e-15] hurt_delay] \
+        [dict get [::asxcap::xtalk::read_table [with_break [small_table 60e-12 90e-12] 95e-12 70e-12] 140.5 1e-15] hurt_delay] \
+        [dict get [::asxcap::xtalk::read_table [with_break [small_table 60e-12 90e-12] 95e-12 70e-12] 140.5 1e-15] helped_delay]
+} -result {95e-12 95e-12 38e-12}
+
+test outside-break {beside a stored break the reader interpolates} -body {
+    set result [::asxcap::xtalk::read_table [with_break [small_table 60e-12 90e-12] 70e-12 95e-12] 150 1e-15]
+    list [dict get $result break] [expr {[dict get $result hurt_delay] > 60e-12 && [dict get $result hurt_delay] < 90e-12}]
+} -result {0 1}
+
+test glitch-reciprocal {a glitch peak is read through its reciprocal, affine in load} -body {
+    set table [small_table 60e-12 90e-12]
+    foreach length {100 200} {
+        dict set table points [list $length 1e-15] glitch_low_peak [expr {1.0 / (1 + 1)}]
+        dict set table points [list $length 1e-14] glitch_low_peak [expr {1.0 / (1 + 10)}]
+    }
+    format %.6f [dict get [::asxcap::xtalk::read_table $table 150 5.5e-15] glitch_low_peak]
+} -result 0.153846
+
 # second route
 
 # The ideal-ground quiet delay of a 200 um line against a plain RC ladder of

@@ -15,7 +15,8 @@ proc ::asxcap::usage {} {
         \n       asxcap geometries ?--specs tests/cases/geometry_specs.txt? ?--out PATH? ?--check PATH?\
         \n       asxcap stack ?--report PATH --run TEXT? ?--solver build/solver? ?--wires tests/cases/wire_specs.txt?\
         \n       asxcap xtalk ?--corner tt? ?--set sample|full? ?--layer Metal2? ?--solver build/solver?\
-        ?--out PATH? ?--report PATH? ?--lengths 7? ?--loads 5?"
+        ?--out PATH? ?--report PATH? ?--lengths 7? ?--loads 5? ?--pending signoff/pending? ?--run TEXT?\
+        \n       asxcap datasheet ?--tables build/xtalk/tt.tcl? ?--corner tt? ?--out doc/datasheets?"
 }
 
 proc ::asxcap::options {arguments defaults} {
@@ -101,6 +102,7 @@ proc ::asxcap::main {top arguments} {
             geometries {geometries_command [lrange $arguments 1 end]}
             stack {stack_command [lrange $arguments 1 end]}
             xtalk {xtalk_command [lrange $arguments 1 end]}
+            datasheet {datasheet_command [lrange $arguments 1 end]}
             default {error [usage]}
         }
     } message]} {

@@ -26,7 +26,8 @@ proc ::asxcap::pending::parse {path} {
 
 # A row stands for an accuracy gate when it names one of the gating checks,
 # or an accuracy figure of a part that has been built. A part that is not
-# built yet has no figure, so its row says so first.
+# built yet has no figure, and an arc left out of the views carries its
+# measured error; each row says which first.
 proc ::asxcap::pending::accuracy_rows {rows} {
     variable gate_checks
     variable gate_words
@@ -34,7 +35,9 @@ proc ::asxcap::pending::accuracy_rows {rows} {
     foreach row $rows {
         lassign $row key reason
         set check [lindex [split $key :] 1]
-        set built [expr {![string match -nocase "not built yet*" $reason]}]
+        # an arc left out of the views with its measured error may stand
+        set built [expr {![string match -nocase "not built yet*" $reason]
+            && ![string match -nocase "left out:*" $reason]}]
         set worded 0
         foreach word $gate_words {
             if {[string match -nocase *$word* "$key $reason"]} {

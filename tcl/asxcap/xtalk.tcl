@@ -3,8 +3,8 @@ namespace eval ::asxcap::xtalk {
     variable receiver sg13g2_inv_2
     variable receiver_load 5e-15
     variable aggressor_load 10e-15
-    variable coarse 5
-    variable refine 2
+    variable coarse 7
+    variable golden 8
     variable step_limit 10e-12
     # a misordered case by more than this is refused, never reordered
     variable order_tolerance 0.5e-12
@@ -70,7 +70,7 @@ proc ::asxcap::xtalk::case_deck {context line case} {
     variable receiver_load
     variable aggressor_load
     variable coarse
-    variable refine
+    variable golden
     variable step_limit
     set header [dict get $context header]
     set files [dict get $context files]
@@ -117,6 +117,12 @@ proc ::asxcap::xtalk::case_deck {context line case} {
     set same [expr {$out_edge eq "rise" ? [list 0 $vdd rise_delay] : [list $vdd 0 fall_delay]}]
     set against [expr {$out_edge eq "rise" ? [list $vdd 0 fall_delay] : [list 0 $vdd rise_delay]}]
 
+    foreach key {coarse golden} {
+        if {[dict exists $case $key]} {
+            set $key [dict get $case $key]
+        }
+    }
+
     set state_text [expr {[dict size [dict get $arc state]] ? " with [::asxcap::nldm::when [dict get $arc state]]" : ""}]
     set text [::asxcap::deck::fill [::asxcap::deck::template xtalk.sp] [dict create \
         title "* crosstalk: $cell $pin $edge to $output $out_edge$state_text, [dict get $line name]\
@@ -133,7 +139,7 @@ proc ::asxcap::xtalk::case_deck {context line case} {
         held_low $output_low_input held_high $output_high_input from $from to [expr {$vdd - $from}] \
         edge $edge out_edge $out_edge receiver_edge [opposite $out_edge] \
         slew_from [expr {$out_edge eq "rise" ? $slew_low : $slew_high}] \
-        slew_to [expr {$out_edge eq "rise" ? $slew_high : $slew_low}] coarse $coarse refine $refine \
+        slew_to [expr {$out_edge eq "rise" ? $slew_high : $slew_low}] coarse $coarse golden $golden \
         full [expr {[dict get $case mode] eq "full" ? 1 : 0}] \
         same_from [lindex $same 0] same_to [lindex $same 1] same_delay [lindex $same 2] \
         opposite_from [lindex $against 0] opposite_to [lindex $against 1] opposite_delay [lindex $against 2]]]
@@ -312,13 +318,13 @@ proc ::asxcap::xtalk::check_settled {victim vdd values} {
 
 namespace eval ::asxcap::xtalk {
     variable six {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
-    # CI's fixed sample, cut to fit its time limit
-    variable sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall sg13g2_xor2_1_A_B0_rise}
+    # CI's fixed sample, cut to fit its time limit; make xtalk runs the rest
+    variable sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall}
 }
 
 proc ::asxcap::xtalk_command {arguments} {
     set options [options $arguments [dict create corner tt set sample layer Metal2 solver build/solver \
-        build build out "" report "" lengths 7 loads 5 run ""]]
+        build build out "" report "" lengths 7 loads 5 run "" pending ""]]
     set corner [dict get $options corner]
     set out [dict get $options out]
     if {$out eq ""} {
@@ -347,17 +353,20 @@ proc ::asxcap::xtalk_command {arguments} {
         [dict get $segments segments]]
     set lengths [xtalk::log_axis 50 $longest [dict get $options lengths]]
     set result [xtalk::characterise $context $line $victims $lengths [dict get $options loads]]
+    set played [xtalk::playback $context $line [dict get $result tables]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set command "asxcap xtalk [join $arguments]"
     set provenance [dict create command $command run [dict get $options run] corner $corner \
-        line $line segment_rule $segments decks [dict get $result decks] seconds $seconds]
+        line $line segment_rule $segments decks [expr {[dict get $result decks] + [dict get $played decks]}] \
+        seconds $seconds]
     write_file $out "# written by $command\n[list set xtalk($corner) [dict create provenance $provenance \
         tables [dict get $result tables]]]\n"
 
     set lines [list "written by $command[expr {[dict get $options run] ne "" ? ", in [dict get $options run]" : ""}]" \
         "crosstalk at $corner on [dict get $line name]: [llength $victims] victim arcs and edges,\
-        [dict get $result decks] decks in [format %.0f $seconds] s on $ngspice::workers workers" \
+        [dict get $result decks] table and [dict get $played decks] playback decks in [format %.0f $seconds] s\
+        on $ngspice::workers workers" \
         "  \[C\] from [dict get $line capacitance source]: [dict get $line capacitance reason]" \
         [format "  substrate fit to %.4g GHz: ground G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g); mutual G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g)" \
             [expr {[dict get $line fit band_top_hz] / 1e9}] \
@@ -385,9 +394,329 @@ proc ::asxcap::xtalk_command {arguments} {
             $name [dict get $counts ok] [dict get $counts noise] [dict get $counts misordered] $range \
             [tcl::mathfunc::min {*}$substrate] [tcl::mathfunc::max {*}$substrate]]
     }
+
+    # playback: every arc that misses is left out and must stand on signoff/pending
+    set expected {}
+    lappend lines "  playback at unseen points (5% or 2 ps, glitch peaks 10 mV):"
+    dict for {name outcome} [dict get $played played] {
+        set worst [dict get $outcome worst]
+        lappend lines [format "    %-28s %2d points, %2d outside the noise domain, %3d misses, worst %.2f of its bound (%s at %s)" \
+            $name [dict get $outcome points] [dict get $outcome outside] [dict get $outcome misses] \
+            [dict get $outcome worst_ratio] [lindex $worst 1] [lindex $worst 0]]
+        if {[dict get $outcome misses]} {
+            lappend expected [xtalk::pending_row $name $outcome]
+        }
+    }
     say [join $lines \n]
     if {[dict get $options report] ne ""} {
         write_file [dict get $options report] "[join $lines \n]\n"
+    }
+    if {[dict get $options pending] ne ""} {
+        set rows [lmap row [pending::parse [dict get $options pending]] {
+            expr {[string match xtalk:sg13g2_* [lindex $row 0]] ? $row : [continue]}
+        }]
+        set found [xtalk::disagreements $expected $rows [dict keys [dict get $played played]]]
+        if {[llength $found]} {
+            error "signoff/pending and the playback disagree:\n[join $found \n]\nrows the playback gives:\n[join [lmap row $expected {format {%-36s %s} {*}$row}] \n]"
+        }
+    }
+    return 0
+}
+
+# The arcs whose playback misses must stand on signoff/pending, with the
+# measured error, and no arc that passes may.
+proc ::asxcap::xtalk::disagreements {expected rows played} {
+    set found {}
+    set listed [dict create]
+    foreach row $rows {
+        dict set listed [lindex $row 0] [lindex $row 1]
+    }
+    foreach row $expected {
+        lassign $row key reason
+        if {![dict exists $listed $key]} {
+            lappend found "$key is missing from signoff/pending: $reason"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend found "$key reads '[dict get $listed $key]', the playback gives '$reason'"
+        }
+        dict unset listed $key
+    }
+    dict for {key reason} $listed {
+        if {[string range $key 6 end] in $played} {
+            lappend found "$key stands on signoff/pending but its playback passes"
+        }
+    }
+    return $found
+}
+
+# reading the tables
+
+namespace eval ::asxcap::xtalk {
+    variable quantities {quiet_delay helped_delay hurt_delay glitch_low_peak glitch_high_peak
+        glitch_low_width glitch_high_width}
+    # the specification's bounds against direct runs
+    variable limit_pct 5.0
+    variable limit_seconds 2e-12
+    variable limit_volts 0.010
+    # a direct run's own offset sweep, finer than the tables' and on other offsets
+    variable playback_coarse 13
+    variable playback_golden 10
+}
+
+# The crossing count changes where a victim is pushed back across its
+# threshold, and the hurt delay may jump there. A table's breaks, each a load
+# and the lengths on either side of such a change, make the reader take the
+# larger hurt and the smaller helped delay of the two sides inside them.
+proc ::asxcap::xtalk::read_table {table length load} {
+    variable quantities
+    set lengths [dict get $table lengths_um]
+    set loads [dict get $table loads_f]
+    set points [dict get $table points]
+    # A glitch peak goes as the coupling over the total capacitance, so its
+    # reciprocal, not the peak, is affine in load and is what is interpolated.
+    set result [dict create]
+    foreach quantity $quantities {
+        set reciprocal [string match glitch_*_peak $quantity]
+        set values [dict create]
+        dict for {point entry} $points {
+            set value [dict get $entry $quantity]
+            dict set values $point [expr {$reciprocal ? 1.0 / $value : $value}]
+        }
+        set value [::asxcap::table::value $lengths $loads $values $length $load]
+        dict set result $quantity [expr {$reciprocal ? 1.0 / $value : $value}]
+    }
+
+    dict set result break 0
+    if {[dict exists $table breaks]} {
+        foreach jump [dict get $table breaks] {
+            if {$load != [dict get $jump load_f] || $length < [dict get $jump left_um]
+                    || $length > [dict get $jump right_um]} {
+                continue
+            }
+            foreach {quantity pick} {hurt_delay max helped_delay min} {
+                set sides [list [dict get $jump left $quantity] [dict get $jump right $quantity]]
+                dict set result $quantity [tcl::mathfunc::$pick [dict get $result $quantity] {*}$sides]
+            }
+            dict set result break 1
+        }
+    }
+    return $result
+}
+
+# playback
+
+# Unseen points: the centre of every grid cell (midway in ln L and in load),
+# and one point three quarters into the last interval of each axis. A cell
+# with a noise or misordered corner lies outside the table's domain.
+proc ::asxcap::xtalk::playback_points {table} {
+    set lengths [dict get $table lengths_um]
+    set loads [dict get $table loads_f]
+    set points [dict get $table points]
+    set inside {}
+    set outside {}
+    for {set i 0} {$i < [llength $lengths] - 1} {incr i} {
+        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+            set statuses {}
+            foreach l [lrange $lengths $i $i+1] {
+                foreach c [lrange $loads $j $j+1] {
+                    lappend statuses [dict get $points [list $l $c] status]
+                }
+            }
+            set l0 [lindex $lengths $i]
+            set l1 [lindex $lengths $i+1]
+            set c0 [lindex $loads $j]
+            set c1 [lindex $loads $j+1]
+            set candidates [list [list [format %.4g [expr {sqrt($l0 * $l1)}]] [format %.4g [expr {($c0 + $c1) / 2}]]]]
+            if {$i == [llength $lengths] - 2 && $j == 0} {
+                lappend candidates [list [format %.4g [expr {exp(log($l0) + 0.75 * log($l1 / $l0))}]] [format %.4g $c0]]
+            }
+            if {$j == [llength $loads] - 2 && $i == 0} {
+                lappend candidates [list [format %.4g $l0] [format %.4g [expr {$c0 + 0.75 * ($c1 - $c0)}]]]
+            }
+            foreach candidate $candidates {
+                if {[lsort -unique $statuses] eq "ok"} {
+                    lappend inside $candidate
+                } else {
+                    lappend outside $candidate
+                }
+            }
+        }
+    }
+    return [list $inside $outside]
+}
+
+# rows of quantity, model, direct, error and bound, in seconds or volts
+proc ::asxcap::xtalk::compare_point {model direct} {
+    variable limit_pct
+    variable limit_seconds
+    variable limit_volts
+    set rows {}
+    set pairs [list]
+    foreach quantity {quiet_delay helped_delay hurt_delay glitch_low_width glitch_high_width} {
+        lappend pairs $quantity [dict get $model $quantity] [dict get $direct $quantity] time
+    }
+    lappend pairs hurt_delta [expr {[dict get $model hurt_delay] - [dict get $model quiet_delay]}] \
+        [expr {[dict get $direct hurt_delay] - [dict get $direct quiet_delay]}] time
+    lappend pairs helped_delta [expr {[dict get $model quiet_delay] - [dict get $model helped_delay]}] \
+        [expr {[dict get $direct quiet_delay] - [dict get $direct helped_delay]}] time
+    foreach quantity {glitch_low_peak glitch_high_peak} {
+        lappend pairs $quantity [dict get $model $quantity] [dict get $direct $quantity] volts
+    }
+    foreach {quantity value reference kind} $pairs {
+        set bound [expr {$kind eq "volts" ? $limit_volts : max($limit_pct / 100.0 * abs($reference), $limit_seconds)}]
+        lappend rows [list $quantity $value $reference [expr {$value - $reference}] $bound]
+    }
+    return $rows
+}
+
+proc ::asxcap::xtalk::playback_misses {rows} {
+    set found {}
+    foreach row $rows {
+        if {abs([lindex $row 3]) > [lindex $row 4]} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+# Runs a direct deck at every unseen point inside each table's domain, with
+# its own finer offset sweep, and compares the tables' reading with it.
+proc ::asxcap::xtalk::playback {context line tables} {
+    variable playback_coarse
+    variable playback_golden
+    set jobs {}
+    set owners [dict create]
+    dict for {name table} $tables {
+        lassign [playback_points $table] inside outside
+        foreach point $inside {
+            lassign $point length load
+            set case [dict merge [dict get $table victim] [dict create length_um $length load_f $load \
+                ideal 0 mode full coarse $playback_coarse golden $playback_golden]]
+            set job pb_${name}_${length}_[format %.4g [expr {$load * 1e15}]]
+            lappend jobs [dict create name $job deck [case_deck $context $line $case] \
+                spiceinit [dict get $context spiceinit] expected [expected full] \
+                check [list ::asxcap::xtalk::check_settled [dict get $table victim] [dict get $context vdd]]]
+            dict set owners $job [list $name $point]
+        }
+    }
+    set results [expr {[llength $jobs] ? [::asxcap::ngspice::run $jobs] : [dict create]}]
+
+    set played [dict create]
+    dict for {name table} $tables {
+        lassign [playback_points $table] inside outside
+        set rows {}
+        foreach point $inside {
+            lassign $point length load
+            set direct [dict get $results pb_${name}_${length}_[format %.4g [expr {$load * 1e15}]]]
+            set model [read_table $table $length $load]
+            foreach row [compare_point $model $direct] {
+                lappend rows [list $point {*}$row]
+            }
+        }
+        set worst {}
+        set worst_ratio -1.0
+        set misses 0
+        foreach row $rows {
+            set ratio [expr {abs([lindex $row 4]) / [lindex $row 5]}]
+            if {$ratio > 1} {
+                incr misses
+            }
+            if {$ratio > $worst_ratio} {
+                set worst_ratio $ratio
+                set worst $row
+            }
+        }
+        dict set played $name [dict create points [llength $inside] outside [llength $outside] \
+            rows $rows misses $misses worst $worst worst_ratio $worst_ratio]
+    }
+    return [dict create played $played decks [llength $jobs]]
+}
+
+# the pending row of an arc whose playback misses
+proc ::asxcap::xtalk::pending_row {name result} {
+    lassign [dict get $result worst] point quantity model direct error bound
+    set unit [expr {[string match glitch_*_peak $quantity] ? "mV" : "ps"}]
+    set scale [expr {$unit eq "mV" ? 1e3 : 1e12}]
+    return [list xtalk:$name [format "left out: playback misses at %d of %d values; worst %s at %s um and %.4g fF, table %.1f against direct %.1f %s (bound %.1f %s)" \
+        [dict get $result misses] [llength [dict get $result rows]] $quantity [lindex $point 0] \
+        [expr {[lindex $point 1] * 1e15}] [expr {$model * $scale}] [expr {$direct * $scale}] $unit \
+        [expr {$bound * $scale}] $unit]]
+}
+
+# datasheets
+
+# One Markdown page a cell, with SVG plots of the delays against length at the
+# lightest and a middle load, the glitch peaks and the substrate's own delta.
+proc ::asxcap::datasheet_command {arguments} {
+    set options [options $arguments [dict create tables build/xtalk/tt.tcl corner tt out doc/datasheets]]
+    set path [dict get $options tables]
+    set corner [dict get $options corner]
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        error "datasheet: $path cannot be read: [string range $message 0 200]"
+    }
+    if {![info exists ::xtalk($corner)]} {
+        error "datasheet: $path holds no crosstalk tables for $corner"
+    }
+    set data $::xtalk($corner)
+    set provenance [dict get $data provenance]
+    set run [dict get $provenance run]
+    set out [dict get $options out]
+    set cells [dict create]
+    dict for {name table} [dict get $data tables] {
+        dict lappend cells [dict get $table victim cell] $name
+    }
+
+    dict for {cell names} $cells {
+        set lines [list "# $cell crosstalk at $corner" "" \
+            "Written by asxcap datasheet from $path, made by `[dict get $provenance command]` in $run." \
+            "The victim drives [dict get $provenance line name] ([dict get $provenance line capacitance source]\
+            \[C\]: [dict get $provenance line capacitance reason]) beside a sg13g2_buf_8 aggressor." \
+            "Points marked noise, where the held victim's glitch reaches the delay threshold, are left out of the plots." ""]
+        foreach name $names {
+            set table [dict get $data tables $name]
+            set loads [dict get $table loads_f]
+            set picked [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]]]
+            set delays {}
+            set glitches {}
+            set substrate {}
+            foreach load $picked {
+                set tag [format "%.3g fF" [expr {$load * 1e15}]]
+                foreach quantity {quiet_delay helped_delay hurt_delay} label {quiet helped hurt} {
+                    set points {}
+                    foreach length [dict get $table lengths_um] {
+                        set entry [dict get $table points [list $length $load]]
+                        if {[dict get $entry status] eq "ok"} {
+                            lappend points $length [expr {[dict get $entry $quantity] * 1e12}]
+                        }
+                    }
+                    if {[llength $points]} {
+                        lappend delays [dict create label "$label, $tag" points $points]
+                    }
+                }
+                set glitch {}
+                set delta {}
+                foreach length [dict get $table lengths_um] {
+                    set entry [dict get $table points [list $length $load]]
+                    lappend glitch $length [expr {[dict get $entry [expr {[dict get $table out_edge] eq "rise" \
+                        ? "glitch_high_peak" : "glitch_low_peak"}]] * 1e3}]
+                    lappend delta $length [expr {([dict get $entry quiet_delay] - [dict get $entry ideal_quiet_delay]) * 1e12}]
+                }
+                lappend glitches [dict create label "against the edge, $tag" points $glitch]
+                lappend substrate [dict create label $tag points $delta]
+            }
+            set note [list "$name, corner $corner, $run"]
+            svg::plot [file join $out ${name}_delay.svg] [dict create title "Victim delay, $name" \
+                x_label "line length (um)" y_label "delay (ps)" notes $note] $delays
+            svg::plot [file join $out ${name}_glitch.svg] [dict create title "Held victim's glitch peak, $name" \
+                x_label "line length (um)" y_label "peak (mV)" notes $note] $glitches
+            svg::plot [file join $out ${name}_substrate.svg] [dict create title "Substrate's own delta on the quiet delay, $name" \
+                x_label "line length (um)" y_label "lossy less ideal ground (ps)" notes $note] $substrate
+            lappend lines "## [dict get $table victim arc pin] [dict get $table victim edge], output [dict get $table out_edge]\
+                [expr {[dict size [dict get $table victim arc state]] ? "with [nldm::when [dict get $table victim arc state]]" : ""}]" "" \
+                "!\[delay\](${name}_delay.svg)" "" "!\[glitch\](${name}_glitch.svg)" "" \
+                "!\[substrate\](${name}_substrate.svg)" ""
+        }
+        write_file [file join $out $cell.md] "[join $lines \n]\n"
+        say "datasheet: [file join $out $cell.md]"
     }
     return 0
 }
