@@ -160,8 +160,10 @@ at each grid length, because delay is affine in load, and then by monotone
 piecewise-cubic interpolation (PCHIP) in ln L. A glitch peak goes as the
 coupling over the total capacitance, so its reciprocal is what is read, and
 the peak is its inverse; read directly, the peaks missed their direct runs by
-up to 54 mV in the sample's playback. A point outside the grid is refused,
-never extrapolated.
+up to 54 mV in the sample's playback. The helped delay is read the same way,
+as the quiet delay less the help, whose reciprocal is interpolated in load; on
+the sample this cut the playback misses from 22 to 18. A point outside the
+grid is refused, never extrapolated.
 
 Breaks
 ------

@@ -473,16 +473,30 @@ proc ::asxcap::xtalk::read_table {table length load} {
     set points [dict get $table points]
     # A glitch peak goes as the coupling over the total capacitance, so its
     # reciprocal, not the peak, is affine in load and is what is interpolated.
+    # The helped delay is read as the quiet delay less the help, whose
+    # reciprocal is read in the same way.
     set result [dict create]
     foreach quantity $quantities {
         set reciprocal [string match glitch_*_peak $quantity]
         set values [dict create]
         dict for {point entry} $points {
             set value [dict get $entry $quantity]
-            dict set values $point [expr {$reciprocal ? 1.0 / $value : $value}]
+            if {$quantity eq "helped_delay"} {
+                set value [expr {[dict get $entry quiet_delay] - $value}]
+                set reciprocal [expr {$value > 0}]
+            }
+            dict set values $point $value
+        }
+        if {$reciprocal} {
+            dict for {point value} $values {
+                dict set values $point [expr {1.0 / $value}]
+            }
         }
         set value [::asxcap::table::value $lengths $loads $values $length $load]
         dict set result $quantity [expr {$reciprocal ? 1.0 / $value : $value}]
+        if {$quantity eq "helped_delay"} {
+            dict set result helped_delay [expr {[dict get $result quiet_delay] - [dict get $result helped_delay]}]
+        }
     }
 
     dict set result break 0
@@ -670,7 +684,9 @@ proc ::asxcap::datasheet_command {arguments} {
             "Written by asxcap datasheet from $path, made by `[dict get $provenance command]` in $run." \
             "The victim drives [dict get $provenance line name] ([dict get $provenance line capacitance source]\
             \[C\]: [dict get $provenance line capacitance reason]) beside a sg13g2_buf_8 aggressor." \
-            "Points marked noise, where the held victim's glitch reaches the delay threshold, are left out of the plots." ""]
+            "Points marked noise, where the held victim's glitch reaches the delay threshold, are left out of the plots." \
+            "An arc whose playback against direct runs misses is left out of the written views; the playback\
+            report of the same run and signoff/pending name such arcs with their measured error." ""]
         foreach name $names {
             set table [dict get $data tables $name]
             set loads [dict get $table loads_f]
