@@ -42,6 +42,7 @@ let fall_delay = 0
 let quiet_cross = 0
 let quiet_slew = 0
 let lowest = 0
+let first = 0
 let highest = 0
 let coarse = @COARSE@
 let golden = 0.6180339887
@@ -162,14 +163,19 @@ while direction < 2 * @FULL@
     alterparam ato = @OPPOSITE_TO@
     let aggressor_delay = @OPPOSITE_DELAY@
   end
+  * the earliest offset whose aggressor edge still starts after time zero
+  let first = lowest
+  if first < aggressor_delay - early - quiet_cross + 20e-12
+    let first = aggressor_delay - early - quiet_cross + 20e-12
+  end
   let runs = 0
-  let spacing = (highest - lowest) / (coarse - 1)
+  let spacing = (highest - first) / (coarse - 1)
   let trial = 0
   let phase = 0
   let steps = 0
   while phase < 4
     if phase = 0
-      let offset = lowest + trial * spacing
+      let offset = first + trial * spacing
     end
     if phase = 1
       let offset = x1
@@ -216,11 +222,11 @@ while direction < 2 * @FULL@
     if phase = 0
       let trial = trial + 1
       if trial = coarse
-        let low_end = lowest + (best_trial - 1) * spacing
+        let low_end = first + (best_trial - 1) * spacing
         if best_trial = 0
-          let low_end = lowest
+          let low_end = first
         end
-        let high_end = lowest + (best_trial + 1) * spacing
+        let high_end = first + (best_trial + 1) * spacing
         if best_trial = coarse - 1
           let high_end = highest
         end

@@ -79,9 +79,11 @@ The window runs from two glitch widths before the aligned crossing to one
 glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
 slew divided by 0.6). Seven evenly spaced offsets are run across it, and the
 interval around the best is then narrowed by 8 golden-section steps, 17 runs in
-each direction; the best offset ever run is the one reported. The search runs
-end once the latest aggressor edge has settled, which keeps them far shorter
-than the first three runs.
+each direction; the best offset ever run is the one reported. The window's
+early end is clipped to the earliest offset whose aggressor edge still starts
+after time zero, because ngspice would otherwise step the aggressor's input at
+zero instead of ramping it. The search runs end once the latest aggressor edge
+has settled, which keeps them far shorter than the first three runs.
 
 Because the window is bounded in time by the quiet run's own crossing, slew
 and glitch width, it always closes, whatever the held peak.
@@ -100,11 +102,17 @@ xor2_1 output held high peaks at 0.607 V at 171 um and 1 fF). Every table point
 therefore carries a verdict: noise where the held glitch against the victim's
 edge reaches the delay threshold, misordered where the helped delay exceeds
 the quiet delay or the hurt delay lies below it by more than 0.5 ps, and ok
-otherwise. Such points stay in the table, marked, and are never reordered.
+otherwise. Either held glitch counts, whatever the victim's edge: an
+aggressor that can pull the held victim across its threshold sets the helped
+delay of the edge that ends at that rail, which then comes out negative (inv_2
+A rising at 2000 um and 1 fF gave -196 ps when only the glitch against the
+edge was judged). Such points stay in the table, marked, and are never
+reordered.
 The noise boundary is to be found by bisection to 1 um along each load, so
 that it bounds the table's domain for the reader and the playback. At tt the
-CI sample marks 8 of inv_2 A falling's 35 points and 14 of xor2_1 A rising's as
-noise, from 585 um on for inv_2 and from 171 um on for xor2_1, at the lighter loads.
+CI sample marks 8 of each inv_2 A edge's 35 points as noise, from 585 um on at
+the lighter loads. An earlier run with xor2_1 A rising in the sample marked 14
+of its 35 points, from 171 um on.
 
 Input slew
 ----------
@@ -141,14 +149,16 @@ decks.
 Budget
 ------
 
-A full deck holds 21 transient runs and a quiet deck one. CI's fixed sample is
-sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A rising with B low, on 7
-lengths from 50 to 2000 um and 5 loads from 1 fF to the cell's largest kit load
-index. Its 210 decks took 297 s on 8 workers at tt (about 40 CPU-minutes, so
-about 20 minutes on 2 cores); the deck time ranges from 1 s for a short quiet
-deck to 88 s for xor2_1 at 2000 um and 300 fF. make xtalk builds every arc,
-side state and edge of the six cells. The playback will add its own decks, and
-the sample is to be cut again if their sum passes 15 minutes on 2 cores.
+A table deck holds 37 transient runs (3 fixed and 17 in each direction), a
+playback deck 53 and a quiet deck one. The segment count takes two quiet decks
+when 8 segments suffice. CI's fixed sample is sg13g2_inv_2 A on both edges, on
+7 lengths from 50 to 2000 um and 5 loads from 1 fF to 600 fF: 70 table decks,
+70 quiet decks and one playback deck for every cell centre inside the noise
+domain. A separate review measured that work at about 31 CPU-minutes, about
+15.5 minutes on 2 cores, which with the other stages of make check comes to
+about 41 minutes on 2 cores, so the sample leaves no room for corners ss and
+ff, and the other arcs and sg13g2_xor2_1 A run only in make xtalk. The full set
+is about 19 times the sample and has not been run.
 
 Grid and interpolation
 ----------------------
@@ -161,8 +171,9 @@ piecewise-cubic interpolation (PCHIP) in ln L. A glitch peak goes as the
 coupling over the total capacitance, so its reciprocal is what is read, and
 the peak is its inverse; read directly, the peaks missed their direct runs by
 up to 54 mV in the sample's playback. The helped delay is read the same way,
-as the quiet delay less the help, whose reciprocal is interpolated in load; on
-the sample this cut the playback misses from 22 to 18. A point outside the
+as the quiet delay less the help, whose reciprocal is interpolated in load; in
+the sample's first playback, before the noise verdict took both glitches, this
+cut the misses from 22 to 18. A point outside the
 grid is refused, never extrapolated.
 
 Breaks
@@ -214,7 +225,9 @@ must meet the bounds below against its direct run.
    * - glitch width
      - 5% or 2 ps, whichever is larger
 
-The grid is to gain points where these bounds need them, in at most three
-passes; that refinement is not built. A victim arc that misses is left out of
+In the last run both inv_2 A edges miss, at 6 and 5 of 153 compared values
+(reports/xtalk_tt_sample.txt), mostly the helped delay at mid loads, where the
+5-point load axis is too coarse. The grid is to gain points where these bounds
+need them, in at most three passes; that refinement is not built. A victim arc that misses is left out of
 the written views and stands on signoff/pending by name with its measured
 error, and asxcap xtalk fails when those rows and its playback disagree.

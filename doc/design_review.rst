@@ -10,7 +10,9 @@ estimates that have not been simulated. Rows 16 to 20 come from a review of the
 changed design (the crosstalk characterisation and the cache key) by a reviewer
 who had only the requirements and the design. Their figures come from short
 ngspice runs at ss on a static-limit Metal2 line, except the run counts, which
-are estimates. A row whose part is not built yet stands
+are estimates. Rows 21 to 25 come from a second such review, of the built
+crosstalk decks, search, reader and playback, with ngspice runs at tt on the
+project's own decks. A row whose part is not built yet stands
 on signoff/pending until its test exists.
 
 .. list-table::
@@ -251,3 +253,46 @@ on signoff/pending until its test exists.
        this machine, against 92 ms with sha256sum and no reuse.
      - tests/ngspice.test (deck digests): a file changed between runs still
        changes the key.
+   * - 21
+     - The noise verdict judged only the glitch against the victim's edge.
+       inv_2 A rising at 585 um and 1 fF was marked ok although the held-high
+       glitch reaches 0.656 V against 0.6 V, and its helped delay came out at
+       -85 ps, the output crossing before the input.
+     - high
+     - Either held glitch at or past the threshold marks the point noise
+       (Crosstalk characterisation, section Alignment).
+     - tests/xtalk.test (noise from either glitch, in either order).
+   * - 22
+     - The helped delay is neither affine in load nor monotone in length
+       (at 1470 um: -96.8, +6.5, +50.4 ps at 24.5, 48.7, 72.9 fF), so the
+       reader misses its direct runs at 9 of inv_2 A rising's 26 playback
+       points, worst 15 times the bound.
+     - high
+     - The help is read through its reciprocal in load. The grid refinement
+       after playback is not built, so an arc that still misses is left out
+       and listed with its measured error.
+     - asxcap xtalk in make check compares its misses with signoff/pending;
+       the refinement stands on signoff/pending.
+   * - 23
+     - The playback point in the last length interval came out on the grid
+       node at 1081 um, because the integer lengths were divided as integers.
+     - medium
+     - The division is done in floating point.
+     - tests/xtalk.test (last interval with integer lengths).
+   * - 24
+     - At 2000 um and 1 fF the window's early end put the aggressor's start at
+       -481 ps, so ngspice stepped its input at zero instead of ramping it.
+     - low
+     - The window's early end is clipped to the earliest realisable offset, and
+       a log that reports a pwl source running backwards fails the run.
+     - tests/ngspice.test (backwards pwl fails the run).
+   * - 25
+     - The budget counted 21 runs a deck and a 210-deck sample; the built decks
+       run 37, and the sample would take about 15.5 minutes of a 2-core CI
+       machine, leaving no room for corners ss and ff.
+     - medium
+     - The budget is restated from measured deck times, CI's sample is
+       inv_2 A only, and the segment count stops after two decks when 8
+       segments suffice.
+     - make check prints each stage's time; xtalk:ci_budget stands on
+       signoff/pending.

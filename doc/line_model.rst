@@ -111,7 +111,8 @@ frequency named, and the plots mark the band's top.
    * - paper (w 2.0, s 2.0, t 0.5, h 0.5 um)
      - 100 S/m
      - above 20 GHz
-   * - metal2_pair (w 0.2, s 0.21, t 0.49, h 2.0 um, eps 4.1 above and below)
+   * - metal2_pair, Metal2 at minimum width and spacing from the kit stack
+       (w 0.2, s 0.21, t 0.49, h 2.0 um, eps 4.1 above and below, eps_si 11.9)
      - 2 S/m
      - 12.78 GHz, first failure at 13.43 GHz
 
@@ -229,5 +230,5 @@ project and runs tests/hand.test, which must fail.
    * - sigma_si read in S/cm
      - the hand calculation of G at 10 GHz
 
-The closed form evaluates a 200-point sweep in 38 to 73 ms on this machine
+The closed form evaluated each 200-point sweep in 58 to 98 ms in the last make plots
 (reports/line_model.txt).

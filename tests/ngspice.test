@@ -36,6 +36,10 @@ test parse-not-number {a blank or text measurement fails} -body {
     ::asxcap::ngspice::parse "asxmeas delay_0 \nasxmeas slew_0 nan\n" {delay_0 slew_0}
 } -returnCodes error -match glob -result {*delay_0 is not a number*slew_0 is not a number*}
 
+test log-backwards-pwl {a pwl source whose time runs backwards fails the run} -body {
+    ::asxcap::ngspice::log_errors "Warning: vagg: non-increasing PWL time points.\n"
+} -result {{Warning: vagg: non-increasing PWL time points.}}
+
 test log-errors {ngspice's error lines are found} -body {
     ::asxcap::ngspice::log_errors "Circuit: x\nError: &late: no such variable.\n meas tran late failed!\nNo. of Data Rows : 1"
 } -result {{Error: &late: no such variable.} {meas tran late failed!}}

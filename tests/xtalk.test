@@ -46,14 +46,14 @@ test order-within-tolerance {helped and hurt 0.4 ps on the wrong side are kept} 
         helped_delay 50.4e-12 hurt_delay 49.6e-12} rise 1.2 0.5
 } -result ok
 
-test noise-edge {the glitch against the victim's edge decides a noise refusal, in either order} -body {
+test noise-either-glitch {either held glitch reaching the threshold is noise, in either order} -body {
     list [::asxcap::xtalk::verdict {glitch_low_peak 0.61 glitch_high_peak 0.1 quiet_delay 50e-12
             helped_delay 40e-12 hurt_delay 60e-12} fall 1.2 0.5] \
         [::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.61 quiet_delay 50e-12
             helped_delay 40e-12 hurt_delay 60e-12} fall 1.2 0.5] \
-        [::asxcap::xtalk::verdict {glitch_low_peak 0.1 glitch_high_peak 0.61 quiet_delay 50e-12
+        [::asxcap::xtalk::verdict {glitch_low_peak 0.59 glitch_high_peak 0.59 quiet_delay 50e-12
             helped_delay 40e-12 hurt_delay 60e-12} rise 1.2 0.5]
-} -result {noise ok noise}
+} -result {noise noise ok}
 
 # failures cache nothing
 
@@ -139,6 +139,18 @@ test playback-missing-direct {a direct run without its hurt delay fails, never p
     dict unset reference hurt_delay
     ::asxcap::xtalk::compare_point [direct] $reference
 } -returnCodes error -match glob -result {*hurt_delay*}
+
+test playback-last-interval {the point in the last length interval lies off the grid with integer lengths} -body {
+    set points [dict create]
+    foreach length {1081 2000} {
+        foreach load {1e-15 1e-14} {
+            dict set points [list $length $load] {status ok}
+        }
+    }
+    lassign [::asxcap::xtalk::playback_points [dict create lengths_um {1081 2000} loads_f {1e-15 1e-14} \
+        points $points]] inside outside
+    lsort -unique [lmap point $inside {lindex $point 0}]
+} -result {1081 1470 1715}
 
 # the reader
 

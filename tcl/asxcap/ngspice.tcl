@@ -79,7 +79,8 @@ proc ::asxcap::ngspice::parse {log expected} {
 proc ::asxcap::ngspice::log_errors {log} {
     set errors {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {(^|\s)error\M|failed!|singular matrix|timestep too small|aborted} $line]} {
+        # a pwl source with time running backwards is stepped, not ramped
+        if {[regexp -nocase {(^|\s)error\M|failed!|singular matrix|timestep too small|aborted|non-increasing pwl} $line]} {
             lappend errors [string trim $line]
         }
     }

@@ -117,11 +117,8 @@ proc ::asxcap::xtalk::case_deck {context line case} {
     set same [expr {$out_edge eq "rise" ? [list 0 $vdd rise_delay] : [list $vdd 0 fall_delay]}]
     set against [expr {$out_edge eq "rise" ? [list $vdd 0 fall_delay] : [list 0 $vdd rise_delay]}]
 
-    foreach key {coarse golden} {
-        if {[dict exists $case $key]} {
-            set $key [dict get $case $key]
-        }
-    }
+    set scan [expr {[dict exists $case coarse] ? [dict get $case coarse] : $coarse}]
+    set steps [expr {[dict exists $case golden] ? [dict get $case golden] : $golden}]
 
     set state_text [expr {[dict size [dict get $arc state]] ? " with [::asxcap::nldm::when [dict get $arc state]]" : ""}]
     set text [::asxcap::deck::fill [::asxcap::deck::template xtalk.sp] [dict create \
@@ -139,7 +136,7 @@ proc ::asxcap::xtalk::case_deck {context line case} {
         held_low $output_low_input held_high $output_high_input from $from to [expr {$vdd - $from}] \
         edge $edge out_edge $out_edge receiver_edge [opposite $out_edge] \
         slew_from [expr {$out_edge eq "rise" ? $slew_low : $slew_high}] \
-        slew_to [expr {$out_edge eq "rise" ? $slew_high : $slew_low}] coarse $coarse golden $golden \
+        slew_to [expr {$out_edge eq "rise" ? $slew_high : $slew_low}] coarse $scan golden $steps \
         full [expr {[dict get $case mode] eq "full" ? 1 : 0}] \
         same_from [lindex $same 0] same_to [lindex $same 1] same_delay [lindex $same 2] \
         opposite_from [lindex $against 0] opposite_to [lindex $against 1] opposite_delay [lindex $against 2]]]
@@ -179,21 +176,24 @@ proc ::asxcap::xtalk::build_line {context layer solver segments} {
 # The smallest of 8, 16, 32 and 64 segments for which doubling moves the
 # quiet delay of the longest line by under 0.5%.
 proc ::asxcap::xtalk::segment_count {context layer solver victim longest} {
-    set counts {8 16 32 64 128}
-    set jobs {}
-    foreach count $counts {
-        set line [build_line $context $layer $solver $count]
-        set case [dict merge $victim [dict create length_um $longest load_f 1e-15 ideal 0 mode quiet]]
-        lappend jobs [dict create name segments_${layer}_$count deck [case_deck $context $line $case] \
-            spiceinit [dict get $context spiceinit] expected [expected quiet]]
-    }
-    set results [::asxcap::ngspice::run $jobs]
+    set delays [dict create]
     set changes {}
-    foreach count [lrange $counts 0 end-1] next [lrange $counts 1 end] {
-        set delay [dict get $results segments_${layer}_$count quiet_delay]
-        set finer [dict get $results segments_${layer}_$next quiet_delay]
+    foreach count {8 16 32 64} {
+        foreach run [list $count [expr {2 * $count}]] {
+            if {[dict exists $delays $run]} {
+                continue
+            }
+            set line [build_line $context $layer $solver $run]
+            set case [dict merge $victim [dict create length_um $longest load_f 1e-15 ideal 0 mode quiet]]
+            set name segments_${layer}_$run
+            set results [::asxcap::ngspice::run [list [dict create name $name deck [case_deck $context $line $case] \
+                spiceinit [dict get $context spiceinit] expected [expected quiet]]]]
+            dict set delays $run [dict get $results $name quiet_delay]
+        }
+        set delay [dict get $delays $count]
+        set finer [dict get $delays [expr {2 * $count}]]
         set change [expr {100.0 * abs($finer - $delay) / $delay}]
-        lappend changes "$count to $next: [format %.3f $change]%"
+        lappend changes "$count to [expr {2 * $count}]: [format %.3f $change]%"
         if {$change < 0.5} {
             return [dict create segments $count changes $changes]
         }
@@ -239,15 +239,18 @@ proc ::asxcap::xtalk::victim_name {victim} {
     return "[dict get $victim cell]_[dict get $victim arc pin]${state}_[dict get $victim edge]"
 }
 
-# The verdict on one case: ok, or noise where the held victim's glitch
+# The verdict on one case: ok, or noise where either held victim's glitch
 # reaches the delay threshold, or misordered where helped or hurt lies on the
-# wrong side of quiet. Such cases stay in the table, marked, and are never
-# reordered.
+# wrong side of quiet. Either glitch counts, because an aggressor that can pull
+# the held victim across sets the helped delay of the edge that ends there as
+# much as the hurt delay of the other. Such cases stay in the table, marked,
+# and are never reordered.
 proc ::asxcap::xtalk::verdict {values out_edge vdd threshold} {
     variable order_tolerance
-    set peak [dict get $values [expr {$out_edge eq "rise" ? "glitch_high_peak" : "glitch_low_peak"}]]
-    if {$peak >= $threshold * $vdd} {
-        return noise
+    foreach peak [list [dict get $values glitch_low_peak] [dict get $values glitch_high_peak]] {
+        if {$peak >= $threshold * $vdd} {
+            return noise
+        }
     }
     set quiet [dict get $values quiet_delay]
     if {[dict get $values helped_delay] > $quiet + $order_tolerance
@@ -541,7 +544,7 @@ proc ::asxcap::xtalk::playback_points {table} {
             set c1 [lindex $loads $j+1]
             set candidates [list [list [format %.4g [expr {sqrt($l0 * $l1)}]] [format %.4g [expr {($c0 + $c1) / 2}]]]]
             if {$i == [llength $lengths] - 2 && $j == 0} {
-                lappend candidates [list [format %.4g [expr {exp(log($l0) + 0.75 * log($l1 / $l0))}]] [format %.4g $c0]]
+                lappend candidates [list [format %.4g [expr {exp(log($l0) + 0.75 * log(double($l1) / $l0))}]] [format %.4g $c0]]
             }
             if {$j == [llength $loads] - 2 && $i == 0} {
                 lappend candidates [list [format %.4g $l0] [format %.4g [expr {$c0 + 0.75 * ($c1 - $c0)}]]]

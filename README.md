@@ -1,6 +1,6 @@
 # asxcap
 
-asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib). The next parts turn the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate into crosstalk views, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor.
+asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib), with a Python reference solver. It turns the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate, with the stack taken from the kit's own files, into crosstalk tables, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor; the SDF and SPEF that carry them to STA are still to come.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 | command | what it does |
 |---|---|
 | `make views` | characterises the cells built so far at tt and writes `build/lib/tt/asxcap_tt.lib` |
-| `make check` | rebuilds the Liberty from an empty cache, runs the unit tests, the line model's AC check, the solver's tests and the ten geometries, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
+| `make check` | rebuilds the Liberty from an empty cache, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check and the crosstalk sample with its playback, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
 
 The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
 
@@ -28,9 +28,10 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
-| the other four cells, corners ss and ff, crosstalk, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
+| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, tables, reader, playback at unseen points, datasheets (`asxcap xtalk`, `asxcap datasheet`, `make xtalk`) | built; CI runs the sg13g2_inv_2 A sample, whose arcs miss playback and stand on `signoff/pending` with their errors; breaks, refinement, noise boundary and input slew not built |
+| the other four cells, corners ss and ff, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
 
-The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, and `crosstalk.rst` for the part still to come), and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst` and `crosstalk.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
 ## Reference figures
 
