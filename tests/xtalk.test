@@ -152,6 +152,12 @@ test playback-last-interval {the point in the last length interval lies off the 
     lsort -unique [lmap point $inside {lindex $point 0}]
 } -result {1081 1470 1715}
 
+test pending-playback {an arc that misses must be listed word for word, and a passing played arc must not} -body {
+    ::asxcap::xtalk::disagreements {{xtalk:sg13g2_inv_2_A_rise {left out: misses at 6}}} \
+        {{xtalk:sg13g2_inv_2_A_rise {left out: misses at 5}} {xtalk:sg13g2_inv_2_A_fall {left out: misses at 2}}
+         {xtalk:sg13g2_xor2_1_A_B0_rise {left out: misses at 9}}} {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall}
+} -result {{xtalk:sg13g2_inv_2_A_rise reads 'left out: misses at 5', the playback gives 'left out: misses at 6'} {xtalk:sg13g2_inv_2_A_fall stands on signoff/pending but its playback passes}}
+
 # the reader
 
 proc small_table {hurt_near hurt_far} {

@@ -134,27 +134,13 @@ proc ::asxcap::capsource::pending_row {name missed} {
 # The rows of signoff/pending under solver: must be exactly those the
 # comparison gives, with the same errors.
 proc ::asxcap::capsource::disagreements {expected rows} {
-    set found {}
     set listed [dict create]
     foreach row $rows {
-        lassign $row key reason
-        if {[string match solver:* $key]} {
-            dict set listed $key $reason
+        if {[string match solver:* [lindex $row 0]]} {
+            dict set listed {*}$row
         }
     }
-    foreach row $expected {
-        lassign $row key reason
-        if {![dict exists $listed $key]} {
-            lappend found "$key is missing from signoff/pending: $reason"
-        } elseif {[dict get $listed $key] ne $reason} {
-            lappend found "$key reads '[dict get $listed $key]', the comparison gives '$reason'"
-        }
-        dict unset listed $key
-    }
-    dict for {key reason} $listed {
-        lappend found "$key stands on signoff/pending but its geometry does not miss"
-    }
-    return $found
+    return [::asxcap::pending::disagreements $expected $listed comparison "its geometry does not miss"]
 }
 
 proc ::asxcap::capacitance_command {arguments} {

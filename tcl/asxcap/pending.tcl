@@ -51,6 +51,26 @@ proc ::asxcap::pending::accuracy_rows {rows} {
     return $found
 }
 
+# Rows that a comparison gives against the rows in its scope on the list,
+# as {key reason} pairs and a dict of key and reason: every row must stand
+# there word for word, and no other row of the scope may.
+proc ::asxcap::pending::disagreements {expected listed source extra} {
+    set found {}
+    foreach row $expected {
+        lassign $row key reason
+        if {![dict exists $listed $key]} {
+            lappend found "$key is missing from signoff/pending: $reason"
+        } elseif {[dict get $listed $key] ne $reason} {
+            lappend found "$key reads '[dict get $listed $key]', the $source gives '$reason'"
+        }
+        dict unset listed $key
+    }
+    dict for {key reason} $listed {
+        lappend found "$key stands on signoff/pending but $extra"
+    }
+    return $found
+}
+
 proc ::asxcap::pending_command {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: asxcap pending signoff/pending"

@@ -429,26 +429,13 @@ proc ::asxcap::xtalk_command {arguments} {
 # The arcs whose playback misses must stand on signoff/pending, with the
 # measured error, and no arc that passes may.
 proc ::asxcap::xtalk::disagreements {expected rows played} {
-    set found {}
     set listed [dict create]
     foreach row $rows {
-        dict set listed [lindex $row 0] [lindex $row 1]
-    }
-    foreach row $expected {
-        lassign $row key reason
-        if {![dict exists $listed $key]} {
-            lappend found "$key is missing from signoff/pending: $reason"
-        } elseif {[dict get $listed $key] ne $reason} {
-            lappend found "$key reads '[dict get $listed $key]', the playback gives '$reason'"
-        }
-        dict unset listed $key
-    }
-    dict for {key reason} $listed {
-        if {[string range $key 6 end] in $played} {
-            lappend found "$key stands on signoff/pending but its playback passes"
+        if {[string range [lindex $row 0] 6 end] in $played} {
+            dict set listed {*}$row
         }
     }
-    return $found
+    return [::asxcap::pending::disagreements $expected $listed playback "its playback passes"]
 }
 
 # reading the tables
