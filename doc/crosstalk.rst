@@ -154,8 +154,9 @@ playback deck 53 and a quiet deck one. The segment count takes two quiet decks
 when 8 segments suffice. CI's fixed sample is sg13g2_inv_2 A on both edges, on
 7 lengths from 50 to 2000 um and 5 loads from 1 fF to 600 fF: 70 table decks,
 70 quiet decks and one playback deck for every cell centre inside the noise
-domain. A separate review measured that work at about 31 CPU-minutes, about
-15.5 minutes on 2 cores, which with the other stages of make check comes to
+domain. The stage took 263 s on 8 workers in .ci/run on a fresh clone of
+commit 61f8c10 (140 table and 34 playback decks). A separate review measured
+the same work at about 31 CPU-minutes, about 15.5 minutes on 2 cores, which with the other stages of make check comes to
 about 41 minutes on 2 cores, so the sample leaves no room for corners ss and
 ff, and the other arcs and sg13g2_xor2_1 A run only in make xtalk. The full set
 is about 19 times the sample and has not been run.

@@ -16,7 +16,7 @@ proc ::asxcap::usage {} {
         \n       asxcap stack ?--report PATH --run TEXT? ?--solver build/solver? ?--wires tests/cases/wire_specs.txt?\
         \n       asxcap xtalk ?--corner tt? ?--set sample|full? ?--layer Metal2? ?--solver build/solver?\
         ?--out PATH? ?--report PATH? ?--lengths 7? ?--loads 5? ?--pending signoff/pending? ?--run TEXT?\
-        \n       asxcap datasheet ?--tables build/xtalk/tt.tcl? ?--corner tt? ?--out doc/datasheets?"
+        \n       asxcap datasheet ?--tables build/xtalk/tt.tcl? ?--corner tt? ?--out doc/datasheets? ?--source TEXT?"
 }
 
 proc ::asxcap::options {arguments defaults} {

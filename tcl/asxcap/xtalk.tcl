@@ -651,8 +651,9 @@ proc ::asxcap::xtalk::pending_row {name result} {
 # One Markdown page a cell, with SVG plots of the delays against length at the
 # lightest and a middle load, the glitch peaks and the substrate's own delta.
 proc ::asxcap::datasheet_command {arguments} {
-    set options [options $arguments [dict create tables build/xtalk/tt.tcl corner tt out doc/datasheets]]
+    set options [options $arguments [dict create tables build/xtalk/tt.tcl corner tt out doc/datasheets source ""]]
     set path [dict get $options tables]
+    set source [expr {[dict get $options source] ne "" ? [dict get $options source] : $path}]
     set corner [dict get $options corner]
     if {[catch {uplevel #0 [list source $path]} message]} {
         error "datasheet: $path cannot be read: [string range $message 0 200]"
@@ -671,7 +672,7 @@ proc ::asxcap::datasheet_command {arguments} {
 
     dict for {cell names} $cells {
         set lines [list "# $cell crosstalk at $corner" "" \
-            "Written by asxcap datasheet from $path, made by `[dict get $provenance command]` in $run." \
+            "Written by asxcap datasheet from $source, made by `[dict get $provenance command]` in $run." \
             "The victim drives [dict get $provenance line name] ([dict get $provenance line capacitance source]\
             \[C\]: [dict get $provenance line capacitance reason]) beside a sg13g2_buf_8 aggressor." \
             "Points marked noise, where the held victim's glitch reaches the delay threshold, are left out of the plots." \

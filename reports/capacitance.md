@@ -1,4 +1,4 @@
-Written by bin/asxcap capacitance in .ci/run (make check) on a fresh clone of commit 8623b08, 2026-12-19, 8 cores. Solver results from python3 -m solver static in the same run.
+Written by bin/asxcap capacitance in .ci/run (make check) on a fresh clone of commit 61f8c10, 2026-12-19, 8 cores. Solver results from python3 -m solver static in the same run.
 
 | geometry | entry | closed form (fF/um) | solver (fF/um) | error |
 |---|---|---:|---:|---:|
@@ -33,4 +33,4 @@ Written by bin/asxcap capacitance in .ci/run (make check) on a fresh clone of co
 | topmetal1_pair | cg2 | 0.0548 | 0.0544 | +0.8% |
 | topmetal1_pair | cm | 0.0595 | 0.0889 | -33.0% |
 
-Closed form 65 us against solver 0.48 s for paper, a ratio of 7425.
+Closed form 35 us against solver 0.54 s for paper, a ratio of 15232.

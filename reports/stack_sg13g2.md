@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on 8623b08, 2026-12-19
+Run: make check on 61f8c10, 2026-12-19
 
 ## Layers
 
