@@ -99,13 +99,7 @@ proc ::asxcap::accheck::compare {geometry frequencies measured} {
 
 proc ::asxcap::accheck::misses {rows} {
     variable limit_pct
-    set found {}
-    foreach row $rows {
-        if {abs([lindex $row 4]) > $limit_pct} {
-            lappend found $row
-        }
-    }
-    return $found
+    return [::asxcap::rows_beyond $rows 4 $limit_pct]
 }
 
 # Runs the check on one geometry in one deck: 40 frequencies up to top

@@ -9,13 +9,7 @@ namespace eval ::asxcap::capsource {
 proc ::asxcap::capsource::read_geometries {path} {
     set geometries [dict create]
     set header {}
-    set number 0
-    foreach line [split [::asxcap::read_file $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::asxcap::data_lines $path] {
         if {![llength $header]} {
             set header [regexp -all -inline {\S+} $line]
             if {[join $header] ne [join $::asxcap::line::keys]} {
@@ -87,13 +81,7 @@ proc ::asxcap::capsource::compare {static solver} {
 
 proc ::asxcap::capsource::misses {rows} {
     variable limit_pct
-    set found {}
-    foreach row $rows {
-        if {abs([lindex $row 3]) > $limit_pct} {
-            lappend found $row
-        }
-    }
-    return $found
+    return [::asxcap::rows_beyond $rows 3 $limit_pct]
 }
 
 # A line takes [C] from the closed form where every entry lies within the
@@ -251,13 +239,7 @@ proc ::asxcap::lossy_command {arguments} {
 # and the substrate from the kit stack, times the given factors.
 proc ::asxcap::capsource::expand_specs {path stack} {
     set geometries [dict create]
-    set number 0
-    foreach line [split [::asxcap::read_file $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::asxcap::data_lines $path] {
         set values [lassign $line name kind]
         if {[llength $values] % 2} {
             error "$path:$number: values must come as name and value pairs"

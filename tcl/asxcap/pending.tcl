@@ -6,13 +6,7 @@ namespace eval ::asxcap::pending {
 
 proc ::asxcap::pending::parse {path} {
     set rows {}
-    set number 0
-    foreach line [split [::asxcap::read_file $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::asxcap::data_lines $path] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "$path:$number: a row needs a key and a reason: '$line'"
         }

@@ -31,6 +31,31 @@ proc ::asxcap::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# the lines of a table file that carry data, each with its line number
+proc ::asxcap::data_lines {path} {
+    set lines {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
+# rows whose error in the given column lies beyond the limit, either side
+proc ::asxcap::rows_beyond {rows column limit} {
+    set found {}
+    foreach row $rows {
+        if {abs([lindex $row $column]) > $limit} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
 proc ::asxcap::sha256 {text} {
     return [sha2::sha256 -hex -- $text]
 }
