@@ -1,7 +1,12 @@
 CORNER ?= tt
 RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
-.PHONY: views setup test check xtalk plots clean
+# one thread a process, and the Python of tools/setup's environment where it made one
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+.PHONY: views setup test check xtalk xtalk-step plots clean
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
@@ -9,7 +14,10 @@ views: setup
 setup:
 	tools/setup
 
+# the solver results and the tt Liberty that the tests read, made by this run
 test: setup
+	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	bin/asxcap nldm --corner tt
 	tclsh tests/all.tcl
 
 # the models are built from an empty cache, so every number comes from this run
@@ -26,6 +34,7 @@ check: setup
 		--run "$(RUN)"
 	tools/stage tests tclsh tests/all.tcl
 	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
+	tools/stage xtalk-step bin/asxcap xtalk-step --check 1
 	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.txt \
 		--pending signoff/pending --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
@@ -35,6 +44,11 @@ check: setup
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	bin/asxcap xtalk --corner tt --set full --report reports/xtalk_tt_full.txt --run "$(RUN)"
+
+# the committed step of the crosstalk decks, outside CI
+xtalk-step: setup
+	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	bin/asxcap xtalk-step --corner tt --run "make xtalk-step on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)"
 
 # the line model's committed plots and reports, with the solver's lossy mode
 plots:

@@ -69,6 +69,18 @@ let offset = 0
 let start = 0
 let score = 0
 let count = 0
+let top = 0
+let k = 0
+let u0 = 0
+let u2 = 0
+let d0 = 0
+let d2 = 0
+let curve = 0
+let slope = 0
+let ramp = @RAMP@
+let quiet_delay = 0
+let settle = 0
+let worst_settle = 0
 
 * the glitch runs and the offset search are left out of a quiet-only deck
 if @FULL@ = 1
@@ -81,13 +93,16 @@ alterparam ato = @VDD@
 alterparam tagg = @TVICTIM@
 reset
 tran $&step $&stop 0 $&step
-meas tran m_peak max v(vfar)
-let half = m_peak / 2
+let wave = v(vfar)
+@PEAK@
+let half = top / 2
 meas tran m_width trig v(vfar) val=$&half rise=1 targ v(vfar) val=$&half fall=LAST
 meas tran m_cross when v(afar)=$&vth rise=1
 let low_width = m_width
 let rise_delay = m_cross - early
-echo "asxmeas glitch_low_peak $&m_peak"
+let settle = v(vfar)[length(v(vfar)) - 1]
+echo "asxmeas glitch_low_peak $&top"
+echo "asxmeas glitch_low_settled $&settle"
 echo "asxmeas glitch_low_width $&m_width"
 echo "asxmeas aggressor_rise_delay $&rise_delay"
 destroy all
@@ -99,14 +114,17 @@ alterparam afrom = @VDD@
 alterparam ato = 0
 reset
 tran $&step $&stop 0 $&step
-meas tran m_low min v(vfar)
-let value = @VDD@ - m_low
+let wave = -v(vfar)
+@PEAK@
+let value = @VDD@ + top
 let half = @VDD@ - value / 2
 meas tran m_width trig v(vfar) val=$&half fall=1 targ v(vfar) val=$&half rise=LAST
 meas tran m_cross when v(afar)=$&vth fall=1
 let high_width = m_width
 let fall_delay = m_cross - early
+let settle = v(vfar)[length(v(vfar)) - 1]
 echo "asxmeas glitch_high_peak $&value"
+echo "asxmeas glitch_high_settled $&settle"
 echo "asxmeas glitch_high_width $&m_width"
 echo "asxmeas aggressor_fall_delay $&fall_delay"
 destroy all
@@ -124,6 +142,7 @@ meas tran m_cross when v(vfar)=$&vth @OUT_EDGE@=LAST
 meas tran m_slew trig v(vfar) val=@SLEW_FROM@ @OUT_EDGE@=LAST targ v(vfar) val=@SLEW_TO@ @OUT_EDGE@=LAST
 let quiet_cross = m_cross - early
 let quiet_slew = m_slew
+let quiet_delay = m_delay
 let value = v(vfar)[length(v(vfar)) - 1]
 let above = v(vfar) gt vth
 let flips = abs(above[1,length(above) - 1] - above[0,length(above) - 2])
@@ -141,13 +160,6 @@ if high_width > width
 end
 let lowest = -2 * width
 let highest = width + quiet_slew / 0.6
-
-* the search runs end once the latest aggressor edge has settled, well before
-* the generous stop that the first three runs need
-let stop = early + quiet_cross + highest + 5 * quiet_slew + 2 * width + 200e-12
-if stop > @STOP@
-  let stop = @STOP@
-end
 
 * same direction, then opposite: the least victim delay, then the latest
 * receiver. A coarse scan brackets the best offset, and golden-section steps
@@ -169,7 +181,16 @@ while direction < 2 * @FULL@
     let first = aggressor_delay - early - quiet_cross + 20e-12
   end
   let runs = 0
-  let spacing = (highest - first) / (coarse - 1)
+  let spacing = 0
+  if @FIXED@ = 1
+    if direction = 0
+      let first = @SAME_OFFSET@
+    else
+      let first = @OPPOSITE_OFFSET@
+    end
+  else
+    let spacing = (highest - first) / (coarse - 1)
+  end
   let trial = 0
   let phase = 0
   let steps = 0
@@ -192,6 +213,13 @@ while direction < 2 * @FULL@
     end
     let start = early + quiet_cross - aggressor_delay + offset
     alterparam tagg = $&start
+
+    * each run ends after its later edge, a quiet delay, four slews and two glitch widths
+    let stop = early
+    if start > stop
+      let stop = start
+    end
+    let stop = stop + ramp + quiet_delay + 4 * quiet_slew + 2 * width
     reset
     tran $&step $&stop 0 $&step
     meas tran m_delay trig v(@PIN@) val=$&vth @EDGE@=1 targ v(vfar) val=$&vth @OUT_EDGE@=LAST
@@ -199,6 +227,10 @@ while direction < 2 * @FULL@
     let above = v(vfar) gt vth
     let flips = abs(above[1,length(above) - 1] - above[0,length(above) - 2])
     let count = mean(flips) * length(flips)
+    let settle = abs(v(vfar)[length(v(vfar)) - 1] - @RAIL@)
+    if settle > worst_settle
+      let worst_settle = settle
+    end
     if direction = 0
       let score = -m_delay
     else
@@ -233,6 +265,9 @@ while direction < 2 * @FULL@
         let x1 = high_end - golden * (high_end - low_end)
         let x2 = low_end + golden * (high_end - low_end)
         let phase = 1
+        if @FIXED@ = 1
+          let phase = 4
+        end
       end
     else
       if phase = 1
@@ -281,6 +316,9 @@ while direction < 2 * @FULL@
   end
   echo "asxmeas runs_$&direction $&runs"
   let direction = direction + 1
+end
+if @FULL@ = 1
+  echo "asxmeas search_unsettled $&worst_settle"
 end
 .endc
 .end

@@ -1,13 +1,6 @@
 Crosstalk characterisation
 ==========================
 
-The decks, the offset search, the tables, the table reader, the playback at
-unseen points and the datasheets are built (asxcap xtalk, asxcap datasheet,
-tcl/asxcap/xtalk.tcl, tcl/asxcap/table.tcl, decks/xtalk.sp). The bisection of
-breaks and of the noise boundary, the grid refinement after playback, the
-input-slew axis and the SDF are not built yet, and each stands on
-signoff/pending.
-
 A case is a victim cell, one of its arcs in one sensitising side state, a victim
 edge, a line length L and a far-end load C_L. The victim cell drives one strip of
 a coupled pair, by default Metal2 at minimum width and spacing from the kit
@@ -15,18 +8,25 @@ stack, and sg13g2_buf_8 drives the other strip as the aggressor, into a fixed
 10 fF. The victim's far end carries C_L and a receiver, sg13g2_inv_2 into 5 fF.
 The victim's side inputs are tied to the side state, and its input is a ramp at
 the library's nominal slew, which is the second index of the kit's slew grid.
+asxcap xtalk builds the tables from decks/xtalk.sp (tcl/asxcap/xtalk.tcl,
+refine.tcl, step.tcl, driver.tcl and table.tcl), and asxcap datasheet plots
+them.
 
 The line is decks/line_segment.sp in pi sections. Its [C] comes from the
-source rule (the solver's on the Metal2 pair, because the closed form's cm
-misses by 47%), its substrate branches are the closed-form Ysi fitted as a
+source rule (Reference solver and capacitance source, section Capacitance
+source), which gives the solver's matrix on the Metal2 pair because the closed
+form's cm misses there by -47.1% (reports/capacitance.md, the work-tree run of
+2026-12-20). Its substrate branches are the closed-form Ysi fitted as a
 constant conductance and capacitance per metre by least squares on a log grid
-from 0.1 GHz to the top of the passive band (12.78 GHz), and its strip
-resistance is the stack's sheet resistance at the corner temperature. The fit's
-worst errors are printed with every table. The segment count is the smallest of
-8, 16, 32 and 64 for which doubling moves the quiet delay of a 2000 um line by
-under 0.5% (8 on Metal2, 0.075%). A second deck per point runs the quiet case
-with the substrate branches shorted, so the substrate's own effect on delay is a
-measured difference.
+from 0.1 GHz to the top of the passive band (12.78 GHz in
+reports/line_model.txt), and its strip resistance is the stack's sheet
+resistance at the corner temperature. The fit's worst errors are printed with
+every table. The segment count is the smallest of 8, 16, 32 and 64 for which
+doubling moves the quiet delay of a 2000 um line by under 0.5%. On Metal2 it is
+8, where doubling moved that delay by 0.075% in the sample run of make check on
+a fresh clone of commit 61f8c10, 2026-12-19 (reports/xtalk_tt_sample.txt). A
+second deck per point runs the quiet case with the substrate branches shorted,
+so the substrate's own effect on delay is a measured difference.
 
 Runs
 ----
@@ -79,54 +79,40 @@ The window runs from two glitch widths before the aligned crossing to one
 glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
 slew divided by 0.6). Seven evenly spaced offsets are run across it, and the
 interval around the best is then narrowed by 8 golden-section steps, 17 runs in
-each direction; the best offset ever run is the one reported. The window's
+each direction. The best offset ever run is the one reported. The window's
 early end is clipped to the earliest offset whose aggressor edge still starts
 after time zero, because ngspice would otherwise step the aggressor's input at
-zero instead of ramping it. The search runs end once the latest aggressor edge
-has settled, which keeps them far shorter than the first three runs.
-
-Because the window is bounded in time by the quiet run's own crossing, slew
-and glitch width, it always closes, whatever the held peak.
+zero instead of ramping it. Because the window is bounded in time by the quiet
+run's own crossing, slew and glitch width, it always closes, whatever the held
+peak. Each searched run stops as given in section Step and stop.
 
 A recrossing counts only where it propagates. Each deck carries a receiver
 (sg13g2_inv_2 with a fixed load) at the victim's far end, and the worst offset
 is the one that makes the receiver output's last crossing latest. The victim's
 far-end delay is taken at that offset. A far-end dip that the receiver filters
-would otherwise add its full width to the hurt delay, which put an xor2_1 path
-20% above its direct run at ss.
+would otherwise add its full width to the hurt delay (Design review, row 18).
 
 When the glitch of a held victim crosses the delay threshold, a late enough
 aggressor pulls even a settled victim back across it, and no finite hurt delay
-exists. At minimum Metal2 spacing this happens on much of the grid at ss (an
-xor2_1 output held high peaks at 0.607 V at 171 um and 1 fF). Every table point
-therefore carries a verdict: noise where the held glitch against the victim's
-edge reaches the delay threshold, misordered where the helped delay exceeds
-the quiet delay or the hurt delay lies below it by more than 0.5 ps, and ok
-otherwise. Either held glitch counts, whatever the victim's edge: an
-aggressor that can pull the held victim across its threshold sets the helped
-delay of the edge that ends at that rail, which then comes out negative (inv_2
-A rising at 2000 um and 1 fF gave -196 ps when only the glitch against the
-edge was judged). Such points stay in the table, marked, and are never
-reordered.
-The noise boundary is to be found by bisection to 1 um along each load, so
-that it bounds the table's domain for the reader and the playback. At tt the
-CI sample marks 8 of each inv_2 A edge's 35 points as noise, from 585 um on at
-the lighter loads. An earlier run with xor2_1 A rising in the sample marked 14
-of its 35 points, from 171 um on.
+exists. At minimum Metal2 spacing this happens on much of the grid at ss
+(Design review, row 16). Every table point therefore carries a verdict:
 
-Input slew
-----------
+* noise, where either held glitch reaches the delay threshold, whatever the
+  victim's edge,
+* misordered, where the helped delay exceeds the quiet delay or the hurt delay
+  lies below it, by more than 0.5 ps,
+* ok otherwise.
 
-The tables are built at the nominal slew, but a cell in the test design sees the
-slew that its input line delivers, which can reach several hundred picoseconds at
-the far end of 2000 um of Metal2 at ss. Each SDF IOPATH triple is therefore
-written from a case deck run at the slew measured at that cell's input in the
-quiet ngspice run of the test-design path. Tables meant for other designs carry
-input slew as a third axis instead.
-
-The quiet path is compared with ngspice as well. The path delay summed from the
-typical values of the SDF must lie within 10% of the quiet ngspice run of the
-same path, which is the specification's bound for whole timed paths.
+Either glitch counts because an aggressor that can pull the held victim across
+its threshold sets the helped delay of the edge that ends at that rail, which
+then comes out negative (Design review, row 21). Noise and misordered points
+stay in the table, marked, and are never reordered. The noise boundary, the
+greatest length at each load where both held peaks stay below the threshold,
+is to be found by bisection to 1 um along each load, so that it bounds the
+table's domain for the reader and the playback. That bisection is not built,
+and noise points are only marked. In the sample run of make check on a fresh
+clone of commit 61f8c10, 2026-12-19 (reports/xtalk_tt_sample.txt), 8 of each
+inv_2 A edge's 35 points are noise, from 585 um on at the lighter loads.
 
 Side states
 -----------
@@ -137,29 +123,50 @@ output. On sg13g2_xor2_1, X rises through two stages when A rises with B low,
 and through one when A falls with B high. The S pin of sg13g2_mux2_1 behaves in
 the same way, and B1 of sg13g2_a21oi_1 has three sensitising states.
 
-The SDF carries one COND IOPATH entry for each side state, with the sdf_cond of
-the matching Liberty timing group as its condition. An unconditioned IOPATH entry
-follows with the least helped, the slowest quiet and the greatest hurt delay
-over the states, which keeps min, typ and max in order.
+The SDF is not built. It is to carry one COND IOPATH entry for each side
+state, with the sdf_cond of the matching Liberty timing group as its
+condition, followed by an unconditioned IOPATH entry with the least helped,
+the slowest quiet and the greatest hurt delay over the states, which keeps
+min, typ and max in order.
 
 Counted by input pin and side state, the six cells have 19 arcs, which gives 38
-victim arcs and edges. A corner then needs 38 x (35 grid + 30 playback) = 2,470
-decks.
+victim arcs and edges. The first pass of an arc takes 96 decks on its 7 by 5
+grid, a full and an ideal-ground deck at each of the 35 points and 26 playback
+decks. A corner therefore starts from 38 x 96 = 3,648 decks, and the per-arc
+deck limit of section Refinement bounds it at 38 x 140 = 5,320.
 
-Budget
-------
+Step and stop
+-------------
 
-A table deck holds 37 transient runs (3 fixed and 17 in each direction), a
-playback deck 53 and a quiet deck one. The segment count takes two quiet decks
-when 8 segments suffice. CI's fixed sample is sg13g2_inv_2 A on both edges, on
-7 lengths from 50 to 2000 um and 5 loads from 1 fF to 600 fF: 70 table decks,
-70 quiet decks and one playback deck for every cell centre inside the noise
-domain. The stage took 263 s on 8 workers in .ci/run on a fresh clone of
-commit 61f8c10 (140 table and 34 playback decks). A separate review measured
-the same work at about 31 CPU-minutes, about 15.5 minutes on 2 cores, which with the other stages of make check comes to
-about 41 minutes on 2 cores, so the sample leaves no room for corners ss and
-ff, and the other arcs and sg13g2_xor2_1 A run only in make xtalk. The full set
-is about 19 times the sample and has not been run.
+Every transient run of a crosstalk deck takes the same maximum step, a
+committed figure in decks/xtalk_step.txt that the decks read. make
+xtalk-step finds it as the largest of 10 ps, slew/10 and slew/20 for which
+halving it moves every delay by under 0.5 ps and every glitch peak by under
+3 mV, over five points (both ends of both axes and the middle) of
+sg13g2_inv_2 A and sg13g2_xor2_1 A with B low, on both edges. The halved run
+is made at the offsets that the full run's search found, so that a search
+landing elsewhere is not taken for the step's error. The study fails when no
+candidate passes. Its run in the work tree on 2026-12-20, recorded in
+decks/xtalk_step.txt, refused 10 ps (a held-high glitch moved 4.65 mV, a
+helped delay 1.21 ps) and 9.66 ps (a helped delay of sg13g2_xor2_1 A falling
+at 316 um moved 0.68 ps) and committed 4.83 ps. make check runs the same
+comparison at one sample point against the committed step.
+
+A glitch peak is the largest sample of the held victim, refined by a
+parabola through it and its two neighbours.
+
+The glitch and quiet runs stop at the input edge plus the slower driver's
+intrinsic delay plus five time constants, each time constant being a
+driver's resistance and the wire's in series with the wire's and the far
+end's capacitance (the coupling counted twice). The victim's and the
+aggressor's resistance and intrinsic delay come from an NLDM deck of their
+arc at the nominal slew and two of the kit's loads (asxcap's own run, not
+the kit's tables), and the receiver's input capacitance from the same deck.
+Each searched run stops at the end of its later input ramp plus the quiet
+delay, four quiet slews and twice the glitch width, all measured earlier in
+the deck. The settled check requires the victim to end within 2% of the
+supply of its rail. It applies to the quiet run, both held runs and every
+searched run, and a deck that fails it caches nothing.
 
 Grid and interpolation
 ----------------------
@@ -170,33 +177,35 @@ evenly in the logarithm. A table is read (tcl/asxcap/table.tcl) linearly in C_L
 at each grid length, because delay is affine in load, and then by monotone
 piecewise-cubic interpolation (PCHIP) in ln L. A glitch peak goes as the
 coupling over the total capacitance, so its reciprocal is what is read, and
-the peak is its inverse; read directly, the peaks missed their direct runs by
-up to 54 mV in the sample's playback. The helped delay is read the same way,
-as the quiet delay less the help, whose reciprocal is interpolated in load; in
-the sample's first playback, before the noise verdict took both glitches, this
-cut the misses from 22 to 18. A point outside the
-grid is refused, never extrapolated.
+the peak is its inverse. The helped delay is read the same way, as the quiet
+delay less the help. Whether a quantity is read through its reciprocal is
+decided per grid cell from its four corners. The reciprocal is taken when all
+four share one sign and none is zero, and the cell is read linearly
+otherwise, so a help that changes sign or is exactly zero reads without a
+domain error. The cubic in ln L then spans the lengths around the cell whose
+values at both bracketing loads keep that sign. A point outside the grid is
+refused, never extrapolated.
 
 Breaks
 ------
 
 Where the crossing count changes between neighbouring grid points, the victim
 has been pushed back across its threshold on one side only, and the hurt delay
-may jump. Added grid points cannot remove a jump. The interval is to be bisected
-along its axis to 1 um in length or 0.1 fF in load, and the result stored as a
-break with the values on each side of it. The reader already takes the larger
-hurt and the smaller helped delay inside a stored break, but the bisection
-that stores them is not built. Taking the worse end over a whole grid interval
-instead was tried, and it put the hurt delay up to 160 ps above its direct runs
-at 795 um, because the receiver-based search leaves little of the jump. The
-reader therefore interpolates across a change of crossing count until the
-bisection exists, and the playback judges the result.
+may jump. Added grid points cannot remove a jump. A table may hold breaks, each
+a load and the two lengths on either side of such a change, with the values
+at both. At a break's own load and between its two lengths the reader takes
+the larger hurt delay and the smaller helped delay of the two sides. Elsewhere
+it interpolates across a change of crossing count, and the playback judges the
+result. Nothing stores breaks yet, so the tables hold none and the reader
+always interpolates.
 
-The break moves with load, so its length is stored as a function of C_L,
-piecewise linear through the break points. A point is read only from grid and
-break points that lie on the same side of this curve as the point itself.
-Within 1 um of the curve the reader takes the larger hurt delay and the smaller
-helped delay of the two sides.
+The bisection is not built. Each change of crossing count is to be bisected
+along its axis to 1 um in length or 0.1 fF in load and stored as a break. The
+break moves with load, so its length is to be stored as a function of C_L,
+piecewise linear through the break points. A point is then to be read only
+from grid and break points on its own side of this curve, and within 1 um of
+the curve the reader is to take the larger hurt and the smaller helped delay
+of the two sides.
 
 Playback
 --------
@@ -204,14 +213,14 @@ Playback
 The model is played back against direct ngspice runs at points that the grid
 never saw: the centre of every grid cell, midway in ln L and in load, and one
 point three quarters into the last interval of each axis. A cell with a noise
-or misordered corner lies outside the table's domain and is counted, not
-played back. A direct run does not reuse the model's alignment. The table
-decks scan 7 offsets and take 8 golden-section steps in each direction; a
-direct run scans 13 and takes 10, so a search that misses the extreme shows up
-as a playback miss. With 5 offsets and two halving steps the tables' helped
-delay came out up to 15 ps less helped than a converged search at 316 um and
-1 fF, which is why the tables' search was made finer. Each played-back point
-must meet the bounds below against its direct run.
+or misordered corner lies outside the table's domain, where no finite hurt
+delay exists, so only its glitch peaks and widths are compared there. An arc
+with no unseen point inside its domain has compared no delay, so it fails
+playback and is listed with its glitch figures. A direct run does not reuse
+the model's alignment. The table decks scan 7 offsets and take 8
+golden-section steps in each direction, and a direct run scans 13 and takes
+10, so a search that misses the extreme shows up as a playback miss. Each
+played-back point must meet the bounds below against its direct run.
 
 .. list-table::
    :header-rows: 1
@@ -226,9 +235,70 @@ must meet the bounds below against its direct run.
    * - glitch width
      - 5% or 2 ps, whichever is larger
 
-In the last run both inv_2 A edges miss, at 6 and 5 of 153 compared values
-(reports/xtalk_tt_sample.txt), mostly the helped delay at mid loads, where the
-5-point load axis is too coarse. The grid is to gain points where these bounds
-need them, in at most three passes; that refinement is not built. A victim arc that misses is left out of
-the written views and stands on signoff/pending by name with its measured
-error, and asxcap xtalk fails when those rows and its playback disagree.
+Refinement
+----------
+
+Each table starts from 7 lengths by 5 loads. After each playback pass, every
+grid cell holding an unseen point that misses gets direct runs at the
+midpoints of its four edges. The two midpoints on its length edges lie at a
+new length, and the two on its load edges at a new load. An axis whose
+midpoints miss gains that grid line across the whole table. When neither
+does, the axis whose midpoints come nearer their bound is split. The table is
+then run on its new lines and played back again. At most three refinement
+passes are made, and an arc stops early when the next pass would take it past
+its deck limit of 140 decks, counting two for each grid point or edge midpoint
+(a full and an ideal-ground deck) and one for each playback point. An arc that
+still misses stands on signoff/pending by name with its measured error and the
+reason it stopped, and asxcap xtalk fails when those rows and its playback
+disagree.
+
+Input slew
+----------
+
+The tables are built at the nominal slew only, but a cell in the test design
+sees the slew that its input line delivers, which can reach several hundred
+picoseconds at the far end of 2000 um of Metal2 at ss. Each SDF IOPATH triple
+is to be written from a case deck run at the slew measured at that cell's
+input in the quiet ngspice run of the test-design path, and tables meant for
+other designs are to carry input slew as a third axis. The path delay summed
+from the typical values of the SDF is to lie within 10% of the quiet ngspice
+run of the same path, which is the specification's bound for whole timed
+paths. None of this is built.
+
+Not built
+---------
+
+The tables and their playback have been run at tt only, for CI's sample of
+sg13g2_inv_2 A on both edges. make xtalk builds the full set of 38 arcs and
+edges at one corner but has not been run to its end, and no written view
+carries crosstalk yet. Each part below stands on signoff/pending until it is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - Section
+     - signoff/pending key
+   * - bisection of crossing-count changes, break curves over load
+     - Breaks
+     - xtalk:load_breaks
+   * - bisection of each arc's noise boundary
+     - Alignment
+     - xtalk:noise_domain
+   * - SDF triples at the input slew that reaches each cell
+     - Input slew
+     - xtalk:input_slew
+   * - SDF with COND IOPATH entries for every side state
+     - Side states
+     - sdf:writer, xtalk:side_states, sdf:ordering
+   * - quiet path check of the SDF against ngspice
+     - Input slew
+     - sta:opensta
+   * - tables and playback of the other five cells and of corners ss and ff
+     - Side states
+     - xtalk:sg13g2_buf_8 and the other cells, xtalk:ss, xtalk:ff
+   * - a 2-core budget for the sample with refinement and sg13g2_xor2_1 A
+     - Refinement
+     - xtalk:ci_budget

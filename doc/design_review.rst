@@ -12,8 +12,16 @@ who had only the requirements and the design. Their figures come from short
 ngspice runs at ss on a static-limit Metal2 line, except the run counts, which
 are estimates. Rows 21 to 25 come from a second such review, of the built
 crosstalk decks, search, reader and playback, with ngspice runs at tt on the
-project's own decks. A row whose part is not built yet stands
-on signoff/pending until its test exists.
+project's own decks. Rows 26 to 30 come from a review of what had landed,
+by reading the code and probing its checks, with an independent
+implementation of the line model in Python. Rows 31 to 36 come from the same
+review's brute-force offset sweep and timing study of the crosstalk decks,
+and from one fresh reviewer of the amended refinement, step and stop rules,
+who worked the sample's cached tables and 14 ngspice runs. Rows 37 to 42
+record changes made while the crosstalk stage was built, each found in the
+project's own runs at tt. Each names the commit or run that recorded its
+figure, and the current code no longer reproduces those runs. A row whose part
+is not built yet stands on signoff/pending until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +304,185 @@ on signoff/pending until its test exists.
        segments suffice.
      - make check prints each stage's time; xtalk:ci_budget stands on
        signoff/pending.
+   * - 26
+     - cm depended on which strip was called 1. On w 1 and 3 um, s 2 um,
+       t 0.5 um, h 0.5 um the printed form of equation (3) gave cm
+       21.75 pF/m, and 15.04 pF/m with the strips relabelled (31%).
+     - high
+     - The mean of P12 and P21 stands in the determinant, cg1, cg2 and cm
+       (Line model, section Static capacitance). An exchange of r1 and r2
+       still exchanges cg1 and cg2 on an asymmetric pair.
+     - tests/line.test (relabelling to 1e-12); the r1 and r2 fault is still
+       caught by tests/hand.test.
+   * - 27
+     - An arc with no unseen point in its ok domain passed playback with
+       "misses 0" and "worst -1", and glitches at noise points were never
+       compared although a glitch is defined there.
+     - high
+     - Such an arc fails playback, is left out and is listed with its glitch
+       figures. Glitch peaks and widths are played back at every unseen
+       point, noise points included.
+     - tests/xtalk.test (all-noise table, a glitch missing at a noise
+       point, the worst pick in both orders).
+   * - 28
+     - Whether the help was read through its reciprocal was set by the last
+       point stored. Corners of -0.3 and +30 ps read -0.61 or 14.85 ps at
+       5.5 fF by storage order, and a help of exactly 0 raised a domain
+       error.
+     - high
+     - The reading is chosen per grid cell from its four corners. Corners of
+       mixed sign or with a zero are read linearly.
+     - tests/xtalk.test (mixed sign in both orders, zero help, a negative
+       help in another cell).
+   * - 29
+     - The pending check let any row starting "left out:" or "not built
+       yet" stand, so "xtalk:playback left out: every arc misses" and
+       "sta:paths not built yet: paths miss by 30%" both passed, and no
+       check noticed a missing row for an unbuilt cell, corner or view.
+     - medium
+     - A key that names an accuracy gate fails whatever its reason. A
+       "left out:" row names a cell, arc or corner and carries its measured
+       error, and a "not built yet" row carries no measured figure. The list
+       is compared with the specification's cells, corners, faults and
+       views.
+     - tests/pending.test (one case per form, a missing row, the project's
+       own list); asxcap pending in make check.
+   * - 30
+     - A test killed ngspice by pattern after 1.5 s of wall clock, and a
+       failed kill would have left a 10 ms transient at a 1 ps step running
+       for hours. The test runner also ignored a test file's exit status.
+     - medium
+     - The failing runs come from decks that end themselves within a count
+       limit, with no kill by name or clock. tests/all.tcl counts a file
+       that errors, exits non-zero or prints no totals as a failure.
+     - tests/ngspice.test (a deck that ends its own ngspice); tests/runner.test.
+   * - 31
+     - The helped delay missed playback because the load axis was read
+       linearly across a bend, not because the search missed. At 316 um the
+       help was 112.5, 95.3 and 96.3 ps at 24.5, 50 and 121 fF, and the table
+       read 107.7 ps at 50 fF; a brute-force sweep matched the project's own
+       direct run within 0.2 ps.
+     - high
+     - The grid is refined after each playback pass in the axis whose edge
+       midpoints show the miss, in at most three passes (Crosstalk
+       characterisation, section Refinement).
+     - tests/refine.test (a load bend gains a load line and no length line,
+       and the converse); the sample's playback in make check.
+   * - 32
+     - The solver's self-tests took 793 of 1,284 s of CI on 8 loaded cores,
+       with 15 BLAS threads in one process.
+     - medium
+     - numpy and scipy run on one thread (the Makefile exports
+       OPENBLAS_NUM_THREADS=1 and OMP_NUM_THREADS=1, and the self-tests refuse
+       to run otherwise); the self-tests took 38.5 CPU-s single-threaded.
+     - solver/tests/test_threads.py; the solver-tests stage time printed by
+       .ci/run.
+   * - 33
+     - Crosstalk runs were held to a 4.83 ps step and ran 10.5 ns where 3 ns
+       served; 34 of one deck's 37 runs were the search.
+     - medium
+     - The step is the committed result of a study, and each run's stop is
+       measured in the deck (Crosstalk characterisation, section Step and
+       stop). The study kept 4.83 ps, so only the stop rule shortens the
+       decks.
+     - tests/step.test (the study's limits, the stop against a hand
+       calculation); reports/xtalk_cost.md.
+   * - 34
+     - A stop tied to a multiple of the line's Elmore constant cannot serve,
+       because the driver sets settling on short lines: the multiple needed
+       runs from about 11 (2000 um, 600 fF) to about 1,300 (50 um, 1 fF), and
+       a searched run cut early reads an earlier crossing silently.
+     - high
+     - The first three runs stop at five driver-plus-line time constants
+       after the input edge and the slower driver's intrinsic delay, and each
+       searched run at its later edge plus the quiet delay, four slews and two
+       glitch widths. Every run, the searched ones included, passes the
+       settled check or fails.
+     - tests/step.test (a searched run cut early fails and caches nothing;
+       unsettled searched and held runs fail).
+   * - 35
+     - A step rule with a 1 mV peak limit had no passing candidate, and a step
+       chosen on each run could flip with an update and invalidate the cache.
+     - high
+     - The peak limit is 3 mV, the step a committed figure that decks read,
+       and make check compares it at one point. The study still found no
+       passing candidate until the peak was refined by a parabola and the
+       halved run kept the full run's offsets.
+     - tests/step.test (just past 0.5 ps and 3 mV, a garbled study); the
+       xtalk-step stage of make check.
+   * - 36
+     - Refinement that splits both axes on every miss blows the budget: 266
+       more decks per arc in the first pass on a 7x7 grid.
+     - high
+     - Only the axis whose midpoints miss is split, from a 7x5 start, and an
+       arc stops at a per-arc deck limit.
+     - tests/refine.test (an arc stops at its deck limit and is listed; a
+       fourth pass is never started).
+   * - 37
+     - Glitch peaks read like delays, linear in load and by the cubic in
+       ln L, missed their direct runs by up to 54 mV against the 10 mV bound
+       in the sample's playback (recorded with commit 4191445). A peak goes
+       as the coupling over the total capacitance, which is not affine in
+       load.
+     - high
+     - A glitch peak is read through its reciprocal, and the peak is its
+       inverse (Crosstalk characterisation, section Grid and
+       interpolation).
+     - tests/xtalk.test (glitch-reciprocal); the sample's playback in make
+       check.
+   * - 38
+     - Reading the help through its reciprocal in load (row 22) cut the
+       sample's playback misses only from 22 to 18, in its first playback,
+       before the noise verdict took both glitches (recorded with commit
+       7ea5b01).
+     - high
+     - The grid gains lines by axis after each playback pass, within three
+       passes and the arc's deck limit, and an arc that still misses is
+       listed with its error (Crosstalk characterisation, section
+       Refinement).
+     - tests/refine.test; the sample's playback in make check.
+   * - 39
+     - Taking the worse end over a whole grid interval whose crossing count
+       changes put the hurt delay up to 160 ps above its direct runs at
+       795 um (recorded with commit 4191445), because the receiver-based
+       search leaves little of the jump.
+     - high
+     - The reader interpolates across a change of crossing count and takes
+       the worse side only inside a stored break, and the playback judges the
+       result. The bisection that would store breaks is not built
+       (Crosstalk characterisation, section Breaks).
+     - tests/xtalk.test (break-larger-hurt, outside-break); xtalk:load_breaks
+       stands on signoff/pending.
+   * - 40
+     - A search of 5 offsets and two halving steps left the tables' helped
+       delay up to 15 ps less helped than a converged search at 316 um and
+       1 fF (recorded with commit 4191445).
+     - high
+     - The table decks scan 7 offsets and take 8 golden-section steps in
+       each direction, and a direct run of the playback scans 13 and takes
+       10, so a search that misses the extreme shows up as a playback miss
+       (Crosstalk characterisation, section Playback).
+     - The sample's playback in make check.
+   * - 41
+     - A weak victim puts much of its table outside the noise domain at tt
+       too. sg13g2_xor2_1 A rising, run in the sample before it was cut to
+       inv_2 A (recorded with commit 61f8c10), marked 14 of its 35 points
+       noise from 171 um on, against 8 of 35 from 585 um on for each inv_2 A
+       edge. At grid resolution the domain's edge is known only to the next
+       grid length.
+     - medium
+     - Each arc's noise boundary is to be bisected to 1 um along each load
+       (Crosstalk characterisation, section Alignment). Until then noise
+       points are marked and only their glitches are played back.
+     - Not built yet. xtalk:noise_domain stands on signoff/pending.
+   * - 42
+     - The sampled maximum of a held victim's glitch moved by 4.7 mV between
+       steps of 9.66 ps and 4.83 ps on a 50 um line, past the step study's
+       3 mV limit (study in the work tree, 2026-12-20).
+     - medium
+     - The peak is the largest sample refined by a parabola through it and
+       its two neighbours (Crosstalk characterisation, section Step and
+       stop). The study's run of 2026-12-20 then moved glitch peaks by at
+       most 2.41 mV at 9.66 ps and 1.03 mV at 4.83 ps (decks/xtalk_step.txt).
+     - The xtalk-step stage of make check at one point. No unit test holds
+       the parabola on its own.

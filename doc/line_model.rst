@@ -39,25 +39,47 @@ comes from the image method of the paper, section 2, equations (2) and (3).
      - P11 = ln((2 h1 - r1)/r1), P22 = ln((2 h2 - r2)/r2),
        P12 = ln(sqrt(d² + (h1 + h2 - r1)²) / sqrt(d² + (h1 - h2 - r1)²)),
        P21 = ln(sqrt(d² + (h2 + h1 - r2)²) / sqrt(d² + (h2 - h1 - r2)²))
+   * - mutual term
+     - Pm = (P12 + P21) / 2
    * - determinant
-     - A = P11 P22 - P12 P21
+     - A = P11 P22 - Pm²
    * - capacitances
-     - cg1 = 2 pi eps0 eps (P22 - P21) / A, cg2 = 2 pi eps0 eps (P11 - P12) / A,
-       cm = 2 pi eps0 eps P12 / A
+     - cg1 = 2 pi eps0 eps (P22 - Pm) / A, cg2 = 2 pi eps0 eps (P11 - Pm) / A,
+       cm = 2 pi eps0 eps Pm / A
    * - matrix
      - C11 = cg1 + cm, C22 = cg2 + cm, C12 = C21 = -cm
 
-The text copy of the paper lost the typesetting of equations (3a) to (3c). The
-reading adopted pairs r1 with P12 and r2 with P21, as the surviving fragments
-of equation (3) pair them, for example (h1 - h2 - r1eq) against
-(h2 - h1 - r2eq), and every term is symmetric when w1 equals w2. An exchange of
-r1 and r2 therefore changes nothing on a symmetric pair and shows only on an
-asymmetric one, which is why the hand calculation uses an asymmetric pair. The
-reading is to be judged against the reference solver, which is not built yet.
-With
-eps_above = 1 the permittivity is the paper's expression exactly. A geometry
-whose effective width, log argument or determinant is not positive is refused
-with its name, and no value is clamped.
+The text copy of the paper lost the typesetting of equations (3a) to (3c).
+P12 pairs with r1 and P21 with r2, as the surviving fragments of equation (3)
+pair them, for example (h1 - h2 - r1eq) against (h2 - h1 - r2eq). Read as
+printed, equation (3) puts P12 in cm and P21 in cg1, and the two terms differ
+when r1 differs from r2. The capacitance matrix of two strips does not change
+when the strips are numbered the other way round, so the model takes the mean
+Pm as the mutual term. The potential matrix is then symmetric and C does not
+depend on the labels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - cm, w 1.0 and 3.0 um, s 2.0, t 0.5, h 0.5 um
+     - strip 1 narrow
+     - strip 1 wide
+   * - equation (3) as printed
+     - 21.75 pF/m
+     - 15.04 pF/m
+   * - mean Pm
+     - 18.40 pF/m
+     - 18.40 pF/m
+
+The printed form thus moves cm by 31% of the larger value when the strips are
+relabelled. The figures come from the test relabel-printed-form in
+tests/line.test. Every term is symmetric when w1 equals w2, so the mean leaves
+the results of equal strips unchanged. An exchange of r1 and r2 exchanges cg1
+and cg2 and shows only on an asymmetric pair, which is why the hand
+calculation uses one. With eps_above = 1 the permittivity is the paper's
+expression exactly. A geometry whose effective width, log argument or
+determinant is not positive is refused with its name, and no value is clamped.
 
 Substrate admittance
 --------------------
@@ -116,6 +138,10 @@ frequency named, and the plots mark the band's top.
      - 2 S/m
      - 12.78 GHz, first failure at 13.43 GHz
 
+The band tops are those that make plots printed on 2026-12-20
+(reports/line_model.txt), and the first failure is the refusal that
+tests/line.test expects.
+
 At 2 S/m the phase of the logarithms turns once w eps0 eps_si exceeds
 sigma_si (3.0 GHz), and the substrate branches lose their conductance above
 the band. The higher band is left to the next release's clock-net work.
@@ -126,8 +152,10 @@ The paper's example
 The paper's example (w = 2.0 um, s = 2.0 um, tox = 0.50 um, eps_ox = 3.9,
 eps_si = 11.8, sigma_si = 100 S/m, 0 to 20 GHz) gives no strip thickness, so
 t = 0.5 um is taken and stated on each plot, and 0.1 um and 1.0 um are plotted
-as a sensitivity. The figures below come from make plots, whose output is
-reports/line_model.txt.
+as a sensitivity. The figures below are the model's values at exactly the
+frequencies named, given by ``::asxcap::line::quantities`` on the paper
+geometry in tclsh on 2026-12-20 (the 0 Hz row by ``::asxcap::line::admittance``,
+which returns the static limit there). The plots come from make plots.
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +170,17 @@ reports/line_model.txt.
      - 0
      - 200.34
    * - 1.0 GHz
-     - 0.0170
-     - 0.0105
+     - 0.0167
+     - 0.0103
      - 200.01
    * - 5.0 GHz
-     - 0.358
-     - 0.201
-     - 197.71
+     - 0.363
+     - 0.204
+     - 197.69
    * - 10 GHz
-     - 1.29
-     - 0.665
-     - 193.22
+     - 1.30
+     - 0.669
+     - 193.18
    * - 20 GHz
      - 4.20
      - 1.77
@@ -187,6 +215,11 @@ Checks
        and 100 S/m against an independent script in Python's cmath, to 1e-6
        relative
      - tests/hand.test, tests/cases/line
+   * - relabelling
+     - w1 and w2 exchanged on the 1.0 and 3.0 um pair and on the asymmetric
+       pair: cg1 and cg2 exchange, cm is equal, and G and C(w) at 0, 1, 7 and
+       20 GHz permute (11 and 22 exchange, 12 equal), to 1e-12 relative
+     - tests/line.test
    * - AC check
      - decks/line_segment.sp in ngspice, 40 frequencies from 0.5 GHz to 20 GHz
        or the band top, G and C self and mutual (and 22), within 1% at every
@@ -206,9 +239,12 @@ voltages, the oxide matrix [C] sits between those, and current-controlled
 sources return its currents into the substrate nodes, which carry the pi
 network of Ysi (Ysi11 + Ysi12 and Ysi22 + Ysi12 to ground, -Ysi12 between). At
 each frequency the substrate elements are altered to the model's Ysi in one
-deck. The run of asxcap accheck on 2026-12-19 gave a worst difference of
-0.0014% over the three geometries, about the resolution of the six digits that
-ngspice prints.
+deck. The run of asxcap accheck in make check on a fresh clone of commit
+61f8c10 on 2026-12-19 (reports/accheck.txt) gave a worst difference of
+0.0019% over the three geometries (G12 of the Metal2 pair at 11.83 GHz),
+about the resolution of the six digits that ngspice prints. That run predates
+the mean mutual term, so its asymmetric pair was checked against equation (3)
+as printed.
 
 Planted faults
 --------------
@@ -224,11 +260,11 @@ project and runs tests/hand.test, which must fail.
    * - Fault
      - Caught by
    * - r1 and r2 exchanged
-     - the hand calculation on the asymmetric pair
+     - the hand calculation on the asymmetric pair, where cg1 and cg2 exchange
    * - sign of the eps_eff exponent flipped
      - the hand calculation
    * - sigma_si read in S/cm
      - the hand calculation of G at 10 GHz
 
-The closed form evaluated each 200-point sweep in 58 to 98 ms in the last make plots
-(reports/line_model.txt).
+The closed form evaluated each sweep of 201 frequencies in 51.1 to 51.8 ms in
+the make plots run of 2026-12-20 in the work tree (reports/line_model.txt).

@@ -4,8 +4,9 @@ NLDM characterisation
 Each cell is characterised from the kit's own files at one corner. The arcs
 come from the cell's function, read from the kit's Verilog model, and every
 number in the written Liberty comes from an ngspice run of the kit's cell
-netlist with the kit's device models. The Liberty header is the kit's, copied
-attribute by attribute from the kit's Liberty of the same corner.
+netlist with the kit's device models. The Liberty header is taken from the
+kit's Liberty of the same corner, attribute by attribute, with the
+exceptions given in section Liberty header.
 
 Kit files
 ---------
@@ -33,6 +34,56 @@ Kit files
 The corner's supply and temperature are the header's nom_voltage and
 nom_temperature. A missing file, cell or attribute, or a line that cannot be
 parsed, stops the run with the file and line named.
+
+Liberty header
+--------------
+
+The written library is named after the kit's with the prefix asxcap\_. Every
+simple and complex attribute of the kit's library group is copied in the
+kit's order, except comment, date, revision, default_wire_load and
+default_wire_load_selection. The operating_conditions group named by
+default_operating_conditions, or the only one, is copied with its attributes.
+No other group of the kit's header is copied. asxcap writes its own comment,
+which names the corner and the command, and one lu_table_template for each
+grid that its tables use. For tt (sg13g2_stdcell_typ_1p20V_25C.lib) this
+gives the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Kit header item
+     - In the written Liberty
+   * - delay_model, in_place_swap_mode
+     - copied
+   * - capacitive_load_unit, current_unit, leakage_power_unit,
+       pulling_resistance_unit, time_unit, voltage_unit
+     - copied
+   * - default_cell_leakage_power, default_fanout_load,
+       default_inout_pin_cap, default_input_pin_cap,
+       default_leakage_power_density, default_max_capacitance,
+       default_max_fanout, default_max_transition, default_output_pin_cap
+     - copied
+   * - default_wire_load_area, default_wire_load_capacitance,
+       default_wire_load_mode, default_wire_load_resistance
+     - copied, although the wire-load groups are not
+   * - input_threshold_pct, output_threshold_pct, slew_lower_threshold_pct
+       and slew_upper_threshold_pct, each for rise and fall, and
+       slew_derate_from_library
+     - copied
+   * - nom_process, nom_temperature, nom_voltage,
+       default_operating_conditions
+     - copied
+   * - operating_conditions (sg13g2_stdcell_typ_1p20V_25C)
+     - copied with process, temperature and voltage
+   * - comment, date, revision
+     - not copied, and asxcap's own comment stands in their place
+   * - default_wire_load, default_wire_load_selection
+     - not copied
+   * - 12 wire_load groups and wire_load_selection (4_metls_routing)
+     - not copied
+   * - 3 lu_table_template and 2 power_lut_template groups
+     - not copied, and asxcap writes its own delay templates
 
 Arcs and side states
 --------------------

@@ -56,9 +56,12 @@ solver/tests).
    * - symmetric and mirrored pairs
      - cg1 = cg2 on a symmetric pair, values exchanged on a mirrored one
 
-Doubling the box moves cg of the Metal2 pair by 0.58%, the largest of these
-errors. A box of 160 x max(pitch, h) raises cg by 0.5% to 1.15% and lowers cm
-by up to 0.7% on the metal-stack geometries, which is inside the 1% bound.
+On the Metal2 pair, doubling the box moves cg by 0.58% and cm by 0.09%, and
+the next finer grid moves both by under 0.1%. A box of 160 x max(pitch, h)
+against the default raises cg by 0.51% (metal5_pair) to 1.00% (topmetal1_pair)
+and lowers cm by 0.06% to 0.30% on the eight metal-stack geometries. These
+figures come from solve_static of the work tree at each setting, run in Python
+on one BLAS thread on 2026-12-20.
 
 Ten geometries
 --------------
@@ -70,7 +73,9 @@ SG13G2. asxcap capacitance compares the closed form with the solver entry by
 entry. The target is 10% per entry. It does not fail CI, and every geometry
 that misses it stands on signoff/pending with its measured errors. The command
 fails when those rows and its comparison disagree. The table below is
-reports/capacitance.md, from the run named there.
+reports/capacitance.md, the work-tree run of 2026-12-20, which is the first
+with cm independent of the strips' labelling (the mean of P12 and P21 in the
+line model).
 
 .. list-table::
    :header-rows: 1
@@ -84,51 +89,52 @@ reports/capacitance.md, from the run named there.
      - -5.9%
      - -5.9%
      - +451.9%
+   * - asymmetric
+     - -6.1%
+     - +5.6%
+     - +369.1%
+   * - metal1_pair
+     - +0.2%
+     - +0.2%
+     - -48.8%
    * - metal2_pair
      - -0.9%
      - -0.9%
      - -47.1%
-   * - asymmetric
-     - -7.0%
-     - +6.9%
-     - +319.4%
    * - metal2_unequal
-     - -11.4%
-     - +7.3%
-     - -46.3%
-   * - wide_narrow
-     - +0.6%
-     - -2.6%
-     - -22.5%
-   * - metal1_pair
-     - +0.2%
-     - +0.2%
-     - -47.5%
+     - -9.7%
+     - +6.2%
+     - -45.8%
    * - metal2_double_spacing
      - -0.7%
      - -0.7%
      - -35.0%
    * - metal3_wide
-     - -3.3%
-     - -3.3%
-     - -40.4%
+     - -3.2%
+     - -3.2%
+     - -40.3%
+   * - metal4_unequal
+     - +3.3%
+     - -7.9%
+     - -22.7%
    * - metal5_pair
      - -1.9%
      - -1.9%
-     - -45.5%
-   * - thin_oxide_flat
-     - -20.8%
-     - -20.8%
-     - +152.6%
+     - -45.4%
+   * - topmetal1_pair
+     - +0.8%
+     - +0.8%
+     - -33.0%
 
-The ground capacitances lie within 10% on eight of the ten geometries. The
-mutual capacitance misses on all ten. On tall, narrow strips the equivalent
-cylinders are too small to see the facing sidewalls, and cm comes out about
-half the solver's value. On wide, flat strips close to the silicon the
-cylinders stand far above the strips' real height, and cm comes out several
-times too large. A thickness-aware conversion, fitted on a separate training
-set of solver geometries and judged on these ten, is the route back to the
-closed form, and it is not built.
+The ground capacitances lie within 10% on all ten geometries, metal2_unequal's
+cg1 closest to the bound at -9.7%. The mutual capacitance misses on all ten.
+On tall, narrow strips the equivalent cylinders are too small to see the
+facing sidewalls, and cm comes out about half the solver's value. On wide,
+flat strips close to the silicon (the paper's example and the asymmetric
+pair) the cylinders stand far above the strips' real height, and cm comes out
+several times too large. A thickness-aware conversion, fitted on a separate
+training set of solver geometries and judged on these ten, is the route back
+to the closed form, and it is not built.
 
 Capacitance source
 ------------------
@@ -139,24 +145,28 @@ geometries, and a line without a solver result cannot be used. The line takes
 solver, and from the solver otherwise. It keeps the closed-form substrate
 admittance either way. The choice and its reason travel with the line's data,
 for example "closed form misses the solver by cm -47.1%" for the Metal2 pair,
-which therefore takes the solver's cm of 0.1322 fF/um.
+which therefore takes the solver's cm of 0.1322 fF/um (reports/capacitance.md,
+the work-tree run of 2026-12-20).
 
 Lossy mode
 ----------
 
-The lossy mode is compared with the closed form as a trend only. For the
-paper's example both show G rising and C11 falling with frequency, and C12
-growing in magnitude. At 20 GHz the closed form gives G11 = 4.20 S/m and
-C11 = 181.7 pF/m against 6.53 S/m and 149.2 pF/m from the solver. The closed
+The lossy mode is compared with the closed form as a trend only. The figures
+below are reports/lossy.txt, written by make plots in the work tree on
+2026-12-20. For the paper's example both show G rising and C11 falling with
+frequency, and C12 growing in magnitude. At 20 GHz the closed form gives
+G11 = 4.20 S/m and C11 = 181.7 pF/m against 6.53 S/m and 149.2 pF/m from the
+solver. The closed
 form's static cm is several times the solver's on this geometry, so the two
 C12 curves start far apart and meet near 13 GHz.
 
 For the Metal2 pair at 2 S/m the two agree in trend only below about 3 GHz.
 The solver's G11 rises and levels off near 0.093 S/m above 10 GHz, while the
-closed form peaks at 0.071 S/m near 4 GHz and falls until it stops being
-passive at 12.8 GHz. This is the band limit of the line model, and the higher
-band is the next release's clock-net item. The plots are line/*_lossy_*.svg and
-the figures reports/lossy.txt, both written by make plots.
+closed form peaks at 0.070 S/m near 4 GHz and falls until its passive band
+ends at 12.78 GHz. This is the band limit of the line model, and the higher
+band is the next release's clock-net item. The plots are line/*_lossy_*.svg,
+written by the same make plots.
 
-The closed form's static solve took 20 us against 0.45 s for the solver on the
-paper's example, a ratio of about 23,000 (one run, reports/capacitance.md).
+The closed form's static solve took 43 us against 0.48 s for the solver on the
+paper's example, a ratio of 11,223 (one run each, reports/capacitance.md,
+the work-tree run of 2026-12-20).

@@ -49,20 +49,21 @@ listed below it and is embedded in the one above it, so its thickness does not
 add to the height. The height of a conductor is the sum of the dielectric
 thicknesses below it down to the top of Trench, which holds the active silicon
 and is not oxide over the substrate. This gives Metal1 at 1.08 um and Metal2 at
-2.00 um. Sheet resistance is taken at the corner temperature as
+2.00 um (reports/stack_sg13g2.md, from make check on a fresh clone of commit
+61f8c10, 2026-12-19). Sheet resistance is taken at the corner temperature as
 R(T) = R(27 C)(1 + TC1 (T - 27 C)), so Metal2 reads 0.118 ohm/sq at 125 C and
-0.067 ohm/sq at -40 C.
+0.067 ohm/sq at -40 C (the test sheet-resistance in tests/stack.test).
 
 Disagreements
 -------------
 
 Where two kit files differ by more than 1%, the ITF value is used and both are
-printed in the report with their sources. The last report,
-reports/stack_sg13g2.md, lists 21 of them. The largest are the tech LEF's sheet
-resistances (17% to 32% above the ITF and the process specification) and its
-heights (Metal2 at 1.88 um against 2.00 um). The Metal1 height is 1.04 um in
-the cross-section file against 1.08 um in the ITF, because the ITF carries a
-separate 0.04 um nitride under Metal1.
+printed in the report with their sources. The committed report,
+reports/stack_sg13g2.md from the same run, lists 21 of them. The largest are
+the tech LEF's sheet resistances (17% to 32% above the ITF and the process
+specification) and its heights (Metal2 at 1.88 um against 2.00 um). The Metal1
+height is 1.04 um in the cross-section file against 1.08 um in the ITF,
+because the ITF carries a separate 0.04 um nitride under Metal1.
 
 Kit wire tables
 ---------------
@@ -70,7 +71,7 @@ Kit wire tables
 The report sets the closed form and the solver beside the kit's OpenRCX rules
 for Metal1 to Metal5 at minimum width and spacing. The rules' coupling and
 fringe columns are read as fF per nm of wire, from which the report explains
-the evidence. Their coupling at minimum spacing is 0.45 to 0.48 fF/um, about
-3.5 times the solver's 0.13 fF/um and about twice the kit's own sidewall
-figure, which suggests that the file counts both neighbours. The comparison is
+the evidence. In the same report their coupling at minimum spacing is 0.45 to
+0.48 fF/um, about 3.5 times the solver's 0.13 fF/um and 5.3 to 5.6 times the
+parallel-plate term eps t / s between the facing sidewalls. The comparison is
 reported, not gated.

@@ -133,9 +133,9 @@ library (asxcap_sg13g2_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00671853;
-      rise_capacitance : 0.00671758;
-      fall_capacitance : 0.00671947;
+      capacitance : 0.00671848;
+      rise_capacitance : 0.00671753;
+      fall_capacitance : 0.00671943;
       max_transition : 2.5074;
     }
   }
@@ -282,16 +282,16 @@ library (asxcap_sg13g2_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00664168;
-      rise_capacitance : 0.00664101;
-      fall_capacitance : 0.00664234;
+      capacitance : 0.00664163;
+      rise_capacitance : 0.00664096;
+      fall_capacitance : 0.0066423;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00649842;
-      rise_capacitance : 0.00655238;
-      fall_capacitance : 0.00644446;
+      capacitance : 0.00648592;
+      rise_capacitance : 0.00655233;
+      fall_capacitance : 0.00641951;
       max_transition : 2.5074;
     }
   }

@@ -71,6 +71,36 @@ test failed-run {a failed ngspice run fails the check} -setup {
     set ::env(PATH) $saved
 } -returnCodes error -match glob -result {*ngspice ended with exit 3*}
 
+# worst value
+
+test worst-first-larger {the larger error wins when it comes first} -body {
+    ::asxcap::accheck::worst {{1e9 G11 1.0 1.005 0.5} {2e9 G12 1.0 1.002 0.2}}
+} -result {0.5 1e9 G11 1.0 1.005 0.5}
+
+test worst-second-larger {the larger error wins when it comes second} -body {
+    ::asxcap::accheck::worst {{2e9 G12 1.0 1.002 0.2} {1e9 G11 1.0 1.005 0.5}}
+} -result {0.5 1e9 G11 1.0 1.005 0.5}
+
+test worst-negative-second {a negative error of the largest magnitude wins when it comes second} -body {
+    ::asxcap::accheck::worst {{1e9 G11 1.0 1.004 0.4} {2e9 Cw12 1.0 0.993 -0.7}}
+} -result {0.7 2e9 Cw12 1.0 0.993 -0.7}
+
+test worst-negative-first {a negative error of the largest magnitude wins when it comes first} -body {
+    ::asxcap::accheck::worst {{2e9 Cw12 1.0 0.993 -0.7} {1e9 G11 1.0 1.004 0.4}}
+} -result {0.7 2e9 Cw12 1.0 0.993 -0.7}
+
+test worst-empty {no rows is an error} -body {
+    ::asxcap::accheck::worst {}
+} -returnCodes error -result {ac check: no values to pick the worst of}
+
+test worst-garbled {a row whose error is not a number fails} -body {
+    ::asxcap::accheck::worst {{1e9 G11 1.0 1.004 0.4} {2e9 G12 1.0 1.005 x}}
+} -returnCodes error -result {expected number but got "x"}
+
+test worst-short-row {a row without its error fails} -body {
+    ::asxcap::accheck::worst {{1e9 G11 1.0 1.004 0.4} {2e9 G12}}
+} -returnCodes error -result {expected number but got ""}
+
 test three-geometries {the paper's example, an asymmetric pair and the Metal2 pair in its band agree within 1%} -body {
     ::asxcap::ngspice::configure [makeDirectory build_ac]
     set result {}

@@ -44,7 +44,7 @@ set asymmetric [::asxcap::line::example asymmetric]
 test hand-every-quantity {every quantity of the asymmetric pair at 10 GHz agrees with the hand calculation to 1e-6} -body {
     set hand [hand_values [file join $top tests cases line hand_calculation.txt]]
     list [dict size $hand] [disagreements $hand [::asxcap::line::quantities $asymmetric 10e9] 1e-6]
-} -result {49 {}}
+} -result {50 {}}
 
 test hand-catches {a value off by 2e-6 is reported} -body {
     set hand [dict create cg1 1.0 cm 2.0]

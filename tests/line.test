@@ -23,7 +23,61 @@ test asymmetric-order {the wider strip has the larger ground capacitance, in bot
     list [expr {[dict get $wide_first cg1] > [dict get $wide_first cg2]}] \
         [expr {[dict get $wide_second cg2] > [dict get $wide_second cg1]}] \
         [format %.9e [dict get $wide_first cg1]] [format %.9e [dict get $wide_second cg2]]
-} -result {1 1 1.782310564e-10 1.782310564e-10}
+} -result {1 1 1.798609629e-10 1.798609629e-10}
+
+# the same pair with its strips exchanged
+proc relabelled {geometry} {
+    set widths [dict create w1_um [dict get $geometry w2_um] w2_um [dict get $geometry w1_um]]
+    return [::asxcap::line::geometry [dict merge $geometry $widths]]
+}
+
+# names of the entries that differ by more than tolerance, relative to the larger
+proc mismatches {first second names tolerance} {
+    set found {}
+    foreach {name other} $names {
+        foreach result [list $first $second] key [list $name $other] {
+            if {![dict exists $result $key]} {
+                error "no $key to compare"
+            }
+        }
+        set a [dict get $first $name]
+        set b [dict get $second $other]
+        if {abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
+            lappend found $name/$other
+        }
+    }
+    return $found
+}
+
+set exchanged {cg1 cg2 cg2 cg1 cm cm C11 C22 C22 C11 C12 C12}
+
+test relabel-static {exchanging w1 and w2 exchanges cg1 and cg2 and keeps cm, to 1e-12} -body {
+    lmap geometry [list [pair 1.0 3.0] [::asxcap::line::example asymmetric]] {
+        mismatches [::asxcap::line::static $geometry] [::asxcap::line::static [relabelled $geometry]] $exchanged 1e-12
+    }
+} -result {{} {}}
+
+test relabel-printed-form {equation (3) as printed gives cm 21.75 and 15.04 pF/m on w 1 and 3 um, 31% apart, and the mean 18.40 in both orders} -body {
+    set values {}
+    foreach geometry [list [pair 1.0 3.0] [pair 3.0 1.0]] {
+        set static [::asxcap::line::static $geometry]
+        dict with static {}
+        set printed [expr {2 * acos(-1) * $::asxcap::line::eps0 * $eps * $P12 / ($P11 * $P22 - $P12 * $P21)}]
+        lappend values [format %.2f [expr {$printed * 1e12}]] [format %.2f [expr {$cm * 1e12}]]
+    }
+    lassign $values first mean_first second mean_second
+    list $first $second [format %.0f [expr {100 * ($first - $second) / $first}]] $mean_first $mean_second
+} -result {21.75 15.04 31 18.40 18.40}
+
+test relabel-tolerance {an entry 1.1e-12 off is found in either order, one 0.9e-12 off is not} -body {
+    list [mismatches {cm 1.0} {cm 1.0000000000011} {cm cm} 1e-12] \
+        [mismatches {cm 1.0000000000011} {cm 1.0} {cm cm} 1e-12] \
+        [mismatches {cm 1.0} {cm 1.0000000000009} {cm cm} 1e-12]
+} -result {cm/cm cm/cm {}}
+
+test relabel-missing {an entry missing from either result fails} -body {
+    mismatches {cg1 1.0} {cg1 1.0} {cg1 cg2} 1e-12
+} -returnCodes error -result {no cg2 to compare}
 
 test thin-strip {zero thickness keeps the drawn width} -body {
     set static [::asxcap::line::static [pair 2.0 1.0 t_um 0]]
@@ -71,6 +125,19 @@ test symmetric-y {Y is symmetric on an asymmetric pair} -body {
     set result [::asxcap::line::admittance [::asxcap::line::example asymmetric] 7e9]
     expr {abs([dict get $result G12] - [dict get $result G21]) < 1e-12 * abs([dict get $result G12])}
 } -result 1
+
+test relabel-admittance {exchanging w1 and w2 permutes G and C at 0, 1, 7 and 20 GHz, to 1e-12} -body {
+    set found {}
+    foreach geometry [list [pair 1.0 3.0] [::asxcap::line::example asymmetric]] {
+        foreach frequency {0 1e9 7e9 20e9} {
+            set first [::asxcap::line::admittance $geometry $frequency]
+            set second [::asxcap::line::admittance [relabelled $geometry] $frequency]
+            lappend found {*}[mismatches $first $second \
+                {G11 G22 G22 G11 G12 G12 Cw11 Cw22 Cw22 Cw11 Cw12 Cw12} 1e-12]
+        }
+    }
+    set found
+} -result {}
 
 # passivity
 
@@ -126,7 +193,7 @@ test command-override {a geometry option overrides the example; w2 1 um gives th
     set out [makeDirectory lineout_override]
     ::asxcap::line_command [list --out $out --points 10 --w2-um 1.0 --sigma-si-s-per-m 10]
     lindex [split [::asxcap::read_file [file join $out paper.tsv]] \n] 1
-} -result "0\t0\t0\t0\t1.9185626e-10\t-1.3625204e-11\t1.4230652e-10"
+} -result "0\t0\t0\t0\t1.9510052e-10\t-1.5239556e-11\t1.4231997e-10"
 
 test command-override-not-number {a geometry option that is not a number fails clearly} -body {
     ::asxcap::line_command {--h-um thin}

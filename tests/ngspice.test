@@ -7,8 +7,10 @@ set ::asxcap::top $top
 
 set cases [file join $top tests cases ngspice]
 
+set builds 0
+
 proc fresh_build {} {
-    set folder [makeDirectory build[clock microseconds]]
+    set folder [makeDirectory build[incr ::builds]]
     ::asxcap::ngspice::configure $folder
     return $folder
 }
@@ -21,6 +23,30 @@ proc job {name path expected} {
 proc cache_entries {build} {
     return [glob -nocomplain -directory [file join $build cache] *]
 }
+
+# workers
+
+test workers-ignore-omp {the worker count is the core count, whatever OMP_NUM_THREADS says} -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(ASXCAP_JOBS)
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    ::asxcap::ngspice::configure [makeDirectory workers]
+    expr {$::asxcap::ngspice::workers == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    array unset ::env
+    array set ::env $saved
+} -result 1
+
+test workers-garbled {a garbled ASXCAP_JOBS fails} -setup {
+    set saved [array get ::env]
+    set ::env(ASXCAP_JOBS) two
+} -body {
+    ::asxcap::ngspice::configure [makeDirectory workers_garbled]
+} -cleanup {
+    array unset ::env
+    array set ::env $saved
+} -returnCodes error -result {ASXCAP_JOBS must be a positive whole number, not 'two'}
 
 # measurement parser
 
@@ -88,7 +114,6 @@ test cache-hit {the same deck again starts no ngspice} -setup {
 
 test killed-no-entry {a run killed part way leaves no cache entry} -body {
     set build [fresh_build]
-    after 1500 {catch {exec pkill -9 -f {ngspice -b killed.sp}}}
     set code [catch {::asxcap::ngspice::run [list [job killed [file join $cases killed.sp] ratio]]} message]
     list $code [string match "*killed by SIGKILL*" $message] [llength [cache_entries $build]] \
         [llength [glob -nocomplain -directory [file join $build cache] *.tmp*]]

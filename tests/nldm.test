@@ -40,6 +40,32 @@ test slowest-empty {no candidates is an error} -body {
     ::asxcap::nldm::slowest {}
 } -returnCodes error -result {slowest: no candidates}
 
+# pin capacitance over side states
+
+test pin-capacitance-first-larger {the larger capacitance of each edge wins when it comes first} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.31 2.17} A,fall {2.44 2.29}} sg13g2_nand2_2 A
+} -result {rise_capacitance 2.31 fall_capacitance 2.44 capacitance 2.375}
+
+test pin-capacitance-second-larger {the larger capacitance of each edge wins when it comes second} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.17 2.31} A,fall {2.29 2.44}} sg13g2_nand2_2 A
+} -result {rise_capacitance 2.31 fall_capacitance 2.44 capacitance 2.375}
+
+test pin-capacitance-mixed {rise and fall take their maxima from different side states} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.31 2.17} A,fall {2.29 2.44}} sg13g2_nand2_2 A
+} -result {rise_capacitance 2.31 fall_capacitance 2.44 capacitance 2.375}
+
+test pin-capacitance-missing {a pin with no measured capacitance fails} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.31} A,fall {2.44}} sg13g2_nand2_2 B
+} -returnCodes error -result {nldm: sg13g2_nand2_2 pin B has no arc, so no capacitance was measured}
+
+test pin-capacitance-missing-fall {a pin with a rise but no fall capacitance fails} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.31}} sg13g2_nand2_2 A
+} -returnCodes error -result {nldm: sg13g2_nand2_2 pin A has no arc, so no capacitance was measured}
+
+test pin-capacitance-garbled {a capacitance that is not a number fails} -body {
+    ::asxcap::nldm::pin_capacitance {A,rise {2.31 x} A,fall {2.44}} sg13g2_nand2_2 A
+} -returnCodes error -result {expected floating-point number but got "x"}
+
 # ramps, steps and point checks
 
 proc context {lower upper derate} {

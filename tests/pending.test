@@ -24,20 +24,113 @@ test pending-missing {a missing list fails} -body {
     ::asxcap::pending::parse /nonexistent/pending
 } -returnCodes error -match glob -result {*no such file*}
 
-test gate-reference {the kit median check can never stand on the list} -body {
-    ::asxcap::pending::accuracy_rows {{asxcap:reference:tt {not built yet}} {asxcap:liberty:ss/present {not built yet}}}
-} -result {{asxcap:reference:tt {not built yet}}}
+proc faulty {rows} {
+    lmap row [::asxcap::pending::faulty_rows $rows] {lindex $row 1}
+}
 
-test gate-built-playback {a built part's missed playback is a gate} -body {
-    ::asxcap::pending::accuracy_rows {{xtalk:playback {inv_2 A misses by 7% at unseen points}}}
-} -result {{xtalk:playback {inv_2 A misses by 7% at unseen points}}}
+test gate-reference {the kit median check can never stand on the list, whatever its reason} -body {
+    faulty {{asxcap:reference:tt {not built yet}} {asxcap:liberty:ss/present {not built yet}}}
+} -result {{names an accuracy gate, which never stands on the list}}
 
-test gate-unbuilt-part {a part not built yet may stand, whatever it will check} -body {
-    ::asxcap::pending::accuracy_rows {{sta:paths {not built yet: OpenSTA timed paths against ngspice}}}
+test gate-playback-whole {playback as a whole and timed paths never stand, in either form} -body {
+    faulty {{xtalk:playback {left out: every arc misses by 7%}} {sta:paths {not built yet: paths miss by 30%}}
+        {sta:timed_paths {not built yet}} {xtalk:unseen {tool: cannot run}}}
+} -result [lrepeat 4 {names an accuracy gate, which never stands on the list}]
+
+test gate-worded {a built part stating a playback figure outside the two forms is a gate} -body {
+    faulty {{xtalk:inverter {inv_2 A misses by 7% at unseen points}}}
+} -result {{states an accuracy gate's figure}}
+
+test unbuilt-part {a part not built yet may stand when it carries no figure} -body {
+    faulty {{sta:opensta {not built yet: OpenSTA timed on the test design}}
+        {asxcap:liberty:ss/present {not built yet: corner ss (1.08 V, 125 C) has no Liberty}}}
 } -result {}
 
-test gate-left-out {an arc left out of the views with its measured error may stand} -body {
-    ::asxcap::pending::accuracy_rows {{xtalk:sg13g2_inv_2_A_rise {left out: playback misses at 3 of 234 values}}}
+test unbuilt-with-figure {a row not built yet that quotes a measured figure fails} -body {
+    faulty {{xtalk:ci_budget {not built yet: the sample took 263 s}} {xtalk:refinement {not built yet: misses by 4.2%}}
+        {xtalk:glitch {not built yet: 12 mV off}}}
+} -result [lrepeat 3 {is not built yet but carries a measured figure}]
+
+test left-out {an arc left out with its measured error may stand} -body {
+    faulty {{xtalk:sg13g2_inv_2_A_rise {left out: playback misses at 3 of 234 values; worst 5.1 ps}}
+        {cells:ss/sg13g2_buf_8 {left out: kit median 31.0%}}}
 } -result {}
+
+test left-out-corner {a corner left out with its measured error may stand} -body {
+    faulty {{asxcap:liberty:ss/present {left out: delays off by 12.5% at ss}}}
+} -result {}
+
+test left-out-unnamed {a left-out row must name a cell, arc or corner} -body {
+    faulty {{xtalk:tables {left out: misses by 7.0 ps}}}
+} -result {{is left out but names no cell, arc or corner}}
+
+test left-out-no-figure {a left-out row must carry its measured error} -body {
+    faulty {{xtalk:sg13g2_inv_2_A_rise {left out: playback misses}}}
+} -result {{is left out without its measured error}}
+
+# completeness
+
+set configuration [makeFile {include = "signoff/asxcap.limits.toml"
+[[corner]]
+name = "tt"
+[library]
+cells = ["sg13g2_inv_2", "sg13g2_nand2_2"]
+[[fault]]
+name = "r1_r2_exchanged"
+} asxcap[clock microseconds].toml]
+
+proc state {{sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall}}} {
+    set victims [dict create]
+    foreach cell $::asxcap::pending::cells {
+        dict set victims $cell [list ${cell}_A_rise ${cell}_A_fall]
+    }
+    return [::asxcap::pending::state $::configuration $victims $sample]
+}
+
+proc complete_rows {} {
+    lmap {key description} [::asxcap::pending::required [state]] {list $key "not built yet: $description"}
+}
+
+test complete {a list that holds every unbuilt part lacks nothing} -body {
+    ::asxcap::pending::missing [complete_rows] [state]
+} -result {}
+
+test missing-row {a list without one unbuilt cell's crosstalk row fails} -body {
+    set rows [lmap row [complete_rows] {expr {[lindex $row 0] eq "xtalk:sg13g2_buf_8" ? [continue] : $row}}]
+    ::asxcap::pending::missing $rows [state]
+} -result {{xtalk:sg13g2_buf_8 is missing from signoff/pending (not built: the crosstalk tables and playback of sg13g2_buf_8)}}
+
+test required-parts {the list needs the unbuilt corners, cells, faults and views, and not the built ones} -body {
+    set keys [dict keys [::asxcap::pending::required [state]]]
+    list [expr {"asxcap:liberty:ss/present" in $keys}] [expr {"xtalk:ff" in $keys}] \
+        [expr {"cells:sg13g2_buf_8" in $keys}] [expr {"cells:sg13g2_inv_2" in $keys}] \
+        [expr {"xtalk:sg13g2_inv_2" in $keys}] [expr {"xtalk:sg13g2_xor2_1" in $keys}] \
+        [expr {"fault:r1_r2_exchanged" in $keys}] [expr {"fault:sdf_max_equals_typ" in $keys}] \
+        [expr {"sdf:writer" in $keys}] [expr {"asxcap:liberty:tt/present" in $keys}]
+} -result {1 1 1 0 0 1 0 1 1 0}
+
+test partial-sample {a cell with one victim outside the sample still needs its row} -body {
+    expr {"xtalk:sg13g2_inv_2" in [dict keys [::asxcap::pending::required [state sg13g2_inv_2_A_rise]]]}
+} -result 1
+
+test state-garbled {a configuration without a cells list fails} -body {
+    ::asxcap::pending::state [makeFile "name = x\n" garbled[clock microseconds].toml] {} {}
+} -returnCodes error -match glob -result {*no cells list}
+
+test state-no-victims {a cell without crosstalk victims fails} -body {
+    ::asxcap::pending::required [::asxcap::pending::state $configuration {} {}]
+} -returnCodes error -match glob -result {*has no crosstalk victims}
+
+test project-list {the project's own list is complete and holds no row that may not stand} -body {
+    set ::asxcap::top $top
+    set context [::asxcap::nldm::corner tt]
+    set victims [dict create]
+    foreach victim [::asxcap::xtalk::victims $context $::asxcap::pending::cells {}] {
+        dict lappend victims [dict get $victim cell] [::asxcap::xtalk::victim_name $victim]
+    }
+    set rows [::asxcap::pending::parse [file join $top signoff pending]]
+    list [::asxcap::pending::missing $rows [::asxcap::pending::state [file join $top signoff asxcap.toml] \
+        $victims $::asxcap::xtalk::sample]] [::asxcap::pending::faulty_rows $rows]
+} -result {{} {}}
 
 cleanupTests

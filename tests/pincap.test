@@ -7,9 +7,24 @@ set ::asxcap::top $top
 
 set context [::asxcap::nldm::corner tt]
 set library [file join $top build lib tt asxcap_tt.lib]
+set sources [list [file join $top tcl asxcap] [file join $top decks] [file join $top bin asxcap]]
+set builds 0
+
+# A Liberty left from older code or decks would compare another run's
+# numbers, so one older than any of its sources is refused.
+proc fresh {library sources} {
+    if {![file isfile $library]} {
+        error "$library is missing"
+    }
+    set newer [exec find {*}$sources -type f -newer $library]
+    if {$newer ne ""} {
+        error "$library is older than [lindex [split $newer \n] 0]"
+    }
+    return $library
+}
 
 proc written_capacitance {cell pin key} {
-    set text [::asxcap::read_file $::library]
+    set text [::asxcap::read_file [fresh $::library $::sources]]
     set start [string first "cell ($cell)" $text]
     set start [string first "pin ($pin)" $text $start]
     if {$start < 0 || ![regexp -start $start "\\m$key : (\[0-9.eE+-\]+);" $text -> value]} {
@@ -34,7 +49,7 @@ proc ac_capacitance {cell pin sides} {
         netlist [dict get $files netlist] vdd [dict get $::context vdd] temp [dict get $::context temp] \
         pin $pin sides [join $lines \n] connections [join $connections] cell $cell \
         output [lindex $ports 0] load 1e-15 steps 240]]
-    ::asxcap::ngspice::configure [makeDirectory build[clock microseconds]]
+    ::asxcap::ngspice::configure [makeDirectory build[incr ::builds]]
     set result [::asxcap::ngspice::run [list [dict create name ac_$cell deck $deck \
         spiceinit [dict get $::context spiceinit] expected charge_over_swing]]]
     return [expr {[dict get $result ac_$cell charge_over_swing] / [dict get $::context load_unit]}]
@@ -43,6 +58,48 @@ proc ac_capacitance {cell pin sides} {
 proc within {written reference percent} {
     return [expr {abs($written - $reference) <= $percent / 100.0 * $reference}]
 }
+
+# freshness of the Liberty
+
+proc dated {name seconds} {
+    set path [makeFile "" $name]
+    file mtime $path $seconds
+    return $path
+}
+
+test fresh-library {the Liberty is newer than every file of tcl/asxcap, decks and bin/asxcap} -body {
+    fresh $library $sources
+} -result $library
+
+test fresh-same-second {a Liberty written in the same second as its newest source is taken} -body {
+    set folder [makeDirectory same]
+    set first [dated [file join same first.tcl] 1700000000]
+    set second [dated [file join same second.tcl] 1699999000]
+    set built [dated same.lib 1700000000]
+    expr {[fresh $built [list $folder]] eq $built}
+} -result 1
+
+test stale-newest-first {a Liberty one second older than a source is refused, that source listed first} -body {
+    set folder [makeDirectory first]
+    set newest [dated [file join first newest.tcl] 1700000001]
+    set older [dated [file join first older.sp] 1699999000]
+    set built [dated first.lib 1700000000]
+    fresh $built [list $newest $older]
+} -returnCodes error -match glob -result {*first.lib is older than */first/newest.tcl}
+
+test stale-newest-last {a Liberty one second older than a source is refused, that source listed last} -body {
+    set folder [makeDirectory last]
+    set older [dated [file join last older.sp] 1699999000]
+    set newest [dated [file join last newest.tcl] 1700000001]
+    set built [dated last.lib 1700000000]
+    fresh $built [list $older $newest]
+} -returnCodes error -match glob -result {*last.lib is older than */last/newest.tcl}
+
+test stale-missing {a missing Liberty is refused} -body {
+    fresh [file join [temporaryDirectory] absent.lib] $sources
+} -returnCodes error -match glob -result {*absent.lib is missing}
+
+# capacitance against a second simulation
 
 test pincap-inv2 {inv_2 A rise and fall capacitance match the small-signal charge within 1%} -body {
     set reference [ac_capacitance sg13g2_inv_2 A {}]

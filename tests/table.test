@@ -70,4 +70,14 @@ test missing-point {a grid without one of its points fails} -body {
     ::asxcap::table::value $lengths $loads $values 300 5
 } -returnCodes error -result {table: no value at length 400, load 10}
 
+test just-past-last {a point just past the last grid line of either axis is refused} -body {
+    list [catch {read_table smooth 2000.001 10} message] $message [catch {read_table smooth 1500 100.0001} other] $other
+} -result {1 {table: 2000.001 lies outside 50 to 2000} 1 {table: 100.0001 lies outside 1 to 100}}
+
+test garbled-value {a garbled grid value fails, never reads as a number} -body {
+    set values [dict get $grids smooth]
+    dict set values {400 10} 1.2.3
+    ::asxcap::table::value $lengths $loads $values 300 5
+} -returnCodes error -result {table: the value at length 400, load 10 is not a number: '1.2.3'}
+
 cleanupTests

@@ -61,11 +61,12 @@ test glitch-run-fails {a deck whose glitch measurement fails is reported and not
     set build [makeDirectory build_glitch]
     ::asxcap::ngspice::configure $build
     set deck [::asxcap::xtalk::case_deck $context [line] [dict merge $inverter {length_um 50 load_f 1e-15 ideal 0 mode full}]]
-    set deck [string map {"meas tran m_peak max v(vfar)" "meas tran m_peak max v(nowhere)"} $deck]
+    set deck [string map {"let wave = v(vfar)" "let wave = v(nowhere)"} $deck]
+    set before [llength [glob -nocomplain -directory [file join $build cache] *]]
     set code [catch {::asxcap::ngspice::run [list [dict create name glitch deck $deck \
         spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected full]]]} message]
     list $code [string match "*deck*glitch.sp failed*" $message] \
-        [llength [glob -nocomplain -directory [file join $build cache] *]]
+        [expr {[llength [glob -nocomplain -directory [file join $build cache] *]] - $before}]
 } -result {1 1 0}
 
 test missing-crossing {a victim that never reaches its threshold fails and caches nothing} -body {
@@ -73,9 +74,10 @@ test missing-crossing {a victim that never reaches its threshold fails and cache
     ::asxcap::ngspice::configure $build
     set deck [::asxcap::xtalk::case_deck $context [line] [dict merge $inverter {length_um 50 load_f 1e-15 ideal 1 mode quiet}]]
     set deck [string map {"cload vfar 0 1e-15" "cload vfar 0 1e-15\nrclamp vfar vss 10"} $deck]
+    set before [llength [glob -nocomplain -directory [file join $build cache] *]]
     set code [catch {::asxcap::ngspice::run [list [dict create name crossing deck $deck \
         spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected quiet]]]} message]
-    list $code [llength [glob -nocomplain -directory [file join $build cache] *]]
+    list $code [expr {[llength [glob -nocomplain -directory [file join $build cache] *]] - $before}]
 } -result {1 0}
 
 test not-a-number {a non-numeric measurement fails} -body {
@@ -199,6 +201,163 @@ test glitch-reciprocal {a glitch peak is read through its reciprocal, affine in 
     }
     format %.6f [dict get [::asxcap::xtalk::read_table $table 150 5.5e-15] glitch_low_peak]
 } -result 0.153846
+
+# the reciprocal reading, chosen per grid cell
+
+proc help_table {helps} {
+    set points [dict create]
+    foreach point {{100 1e-15} {100 1e-14} {200 1e-15} {200 1e-14}} help $helps {
+        dict set points $point [dict create quiet_delay 50e-12 helped_delay [expr {50e-12 - $help}] \
+            hurt_delay 60e-12 glitch_low_peak 0.2 glitch_high_peak 0.3 glitch_low_width 40e-12 \
+            glitch_high_width 50e-12]
+    }
+    return [dict create lengths_um {100 200} loads_f {1e-15 1e-14} points $points]
+}
+
+proc help_at {table length load} {
+    format %.4g [expr {(50e-12 - [dict get [::asxcap::xtalk::read_table $table $length $load] helped_delay]) * 1e12}]
+}
+
+test help-mixed-sign {corners of mixed sign are read linearly, whatever the order they were stored in} -body {
+    set forward [help_table {-0.3e-12 30e-12 -0.3e-12 30e-12}]
+    set backward $forward
+    dict set backward points [dict create]
+    foreach point [lreverse [dict keys [dict get $forward points]]] {
+        dict set backward points $point [dict get $forward points $point]
+    }
+    list [help_at $forward 150 5.5e-15] [help_at $backward 150 5.5e-15]
+} -result {14.85 14.85}
+
+test help-zero {a zero help reads without a domain error, linearly} -body {
+    help_at [help_table {0 20e-12 0 20e-12}] 150 5.5e-15
+} -result 10
+
+test help-same-sign {corners of one sign are read through the reciprocal} -body {
+    list [help_at [help_table {10e-12 20e-12 10e-12 20e-12}] 150 5.5e-15] \
+        [help_at [help_table {-10e-12 -20e-12 -10e-12 -20e-12}] 150 5.5e-15]
+} -result {13.33 -13.33}
+
+proc three_length_table {helps} {
+    set points [dict create]
+    foreach length {100 200 400} help $helps {
+        foreach load {1e-15 1e-14} {
+            dict set points [list $length $load] [dict create quiet_delay 50e-12 \
+                helped_delay [expr {50e-12 - $help}] hurt_delay 60e-12 glitch_low_peak 0.2 \
+                glitch_high_peak 0.3 glitch_low_width 40e-12 glitch_high_width 50e-12]
+        }
+    }
+    return [dict create lengths_um {100 200 400} loads_f {1e-15 1e-14} points $points]
+}
+
+test help-span {a negative help in another cell leaves the reciprocal reading of a positive cell finite} -body {
+    set value [help_at [three_length_table {10e-12 20e-12 -5e-12}] 150 5e-15]
+    expr {$value > 10 && $value < 20}
+} -result 1
+
+test garbled-table {a garbled table value fails, never reads as a number} -body {
+    set table [small_table 60e-12 90e-12]
+    dict set table points {200 1e-14} hurt_delay abc
+    ::asxcap::xtalk::read_table $table 150 5e-15
+} -returnCodes error -match glob -result {table: the value at length 200, load 1e-14 is not a number: 'abc'}
+
+test past-last-line {a point just past the last grid line in either axis is refused} -body {
+    set table [small_table 60e-12 90e-12]
+    list [catch {::asxcap::xtalk::read_table $table 200.001 5e-15} message] $message \
+        [catch {::asxcap::xtalk::read_table $table 150 1.0001e-14}]
+} -result {1 {table: 200.001 lies outside 100 to 200} 1}
+
+# playback verdicts
+
+proc table_with {statuses} {
+    set table [small_table 60e-12 90e-12]
+    foreach point {{100 1e-15} {100 1e-14} {200 1e-15} {200 1e-14}} status $statuses {
+        dict set table points $point status $status
+    }
+    dict set table victim $::inverter
+    return $table
+}
+
+proc direct_runs {name table {tweaks {}}} {
+    set results [dict create]
+    foreach point [concat {*}[::asxcap::xtalk::playback_points $table]] {
+        set values [::asxcap::xtalk::read_table $table {*}$point]
+        set job [::asxcap::xtalk::playback_job $name $point]
+        if {[dict exists $tweaks $job]} {
+            set values [dict merge $values [dict get $tweaks $job]]
+        }
+        dict set results $job $values
+    }
+    return $results
+}
+
+test all-noise {an arc with no unseen point in its ok domain fails playback and is listed} -body {
+    set table [table_with {noise noise noise noise}]
+    set played [dict get [::asxcap::xtalk::judge_playback [dict create arc $table] [direct_runs arc $table]] arc]
+    list [dict get $played points] [dict get $played outside] [dict get $played passed] \
+        [lsort -unique [lmap row [dict get $played rows] {lindex $row 1}]] \
+        [string match "left out: no unseen point inside its ok domain*worst glitch_*" \
+            [lindex [::asxcap::xtalk::pending_row arc $played] 1]]
+} -result {0 3 0 {glitch_high_peak glitch_high_width glitch_low_peak glitch_low_width} 1}
+
+test noise-glitch-played {a glitch that misses at a noise point fails the arc} -body {
+    set table [table_with {ok ok noise ok}]
+    lassign [::asxcap::xtalk::playback_points $table] inside outside
+    set job [::asxcap::xtalk::playback_job arc [lindex $outside 0]]
+    set runs [direct_runs arc $table [dict create $job {glitch_low_peak 0.2150}]]
+    set played [dict get [::asxcap::xtalk::judge_playback [dict create arc $table] $runs] arc]
+    list [llength $inside] [dict get $played misses] [dict get $played passed] [lindex [dict get $played worst] 1]
+} -result {0 1 0 glitch_low_peak}
+
+test worst-pick {the worst row is the largest ratio to its bound, whichever point comes first} -body {
+    set table [table_with {ok ok ok ok}]
+    lassign [::asxcap::xtalk::playback_points $table] inside outside
+    set first [::asxcap::xtalk::playback_job arc [lindex $inside 0]]
+    set last [::asxcap::xtalk::playback_job arc [lindex $inside end]]
+    set picks {}
+    foreach {a b} {0.2080 0.1950 0.1950 0.2080} {
+        set runs [direct_runs arc $table [dict create $first [list glitch_low_peak $a] $last [list glitch_low_peak $b]]]
+        set played [dict get [::asxcap::xtalk::judge_playback [dict create arc $table] $runs] arc]
+        lappend picks [lindex [dict get $played worst] 0] [format %.2f [dict get $played worst_ratio]] \
+            [dict get $played passed]
+    }
+    list [expr {[lindex $picks 0] ne [lindex $picks 3]}] [lindex $picks 1] [lindex $picks 2] \
+        [lindex $picks 4] [lindex $picks 5]
+} -result {1 0.80 1 0.80 1}
+
+test playback-missing-run {a point without its direct run fails} -body {
+    set table [table_with {ok ok ok ok}]
+    ::asxcap::xtalk::judge_playback [dict create arc $table] {}
+} -returnCodes error -match glob -result {*has no direct run*}
+
+# segment rule
+
+proc fake_delays {delays count} {
+    if {![dict exists $delays $count]} {
+        error "no delay for $count segments"
+    }
+    return [dict get $delays $count]
+}
+
+test segments-just-past {a change of 0.501% at 8 segments moves the rule to 16} -body {
+    dict get [::asxcap::xtalk::pick_segments test [list fake_delays {8 100.0 16 100.501 32 100.6}]] segments
+} -result 16
+
+test segments-just-inside {a change of 0.499% keeps 8, the least count} -body {
+    list [dict get [::asxcap::xtalk::pick_segments test [list fake_delays {8 100.0 16 100.499 32 100.5}]] segments] \
+        [dict get [::asxcap::xtalk::pick_segments test [list fake_delays {8 100.0 16 99.501 32 99.5}]] segments]
+} -result {8 8}
+
+test segments-least {the least count that converges is taken, not a later one} -body {
+    dict get [::asxcap::xtalk::pick_segments test [list fake_delays {8 100 16 102 32 102.1 64 102.1 128 102.1}]] segments
+} -result 16
+
+test segments-refused {a line that needs more than 64 segments is refused} -body {
+    ::asxcap::xtalk::pick_segments test [list fake_delays {8 100 16 102 32 104 64 106 128 108}]
+} -returnCodes error -match glob -result {xtalk: test needs more than 64 segments (8 to 16: 2.000%*64 to 128: 1.887%)}
+
+test segments-garbled {a garbled delay fails} -body {
+    ::asxcap::xtalk::pick_segments test [list fake_delays {8 100 16 nan}]
+} -returnCodes error -match glob -result {*16 segments is 'nan', not a positive number}
 
 # second route
 

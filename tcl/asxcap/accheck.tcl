@@ -102,6 +102,14 @@ proc ::asxcap::accheck::misses {rows} {
     return [::asxcap::rows_beyond $rows 4 $limit_pct]
 }
 
+# the row of largest error magnitude, led by that magnitude
+proc ::asxcap::accheck::worst {rows} {
+    if {![llength $rows]} {
+        error "ac check: no values to pick the worst of"
+    }
+    return [lindex [lsort -real -decreasing -index 0 [lmap row $rows {list [expr {abs([lindex $row 4])}] {*}$row}]] 0]
+}
+
 # Runs the check on one geometry in one deck: 40 frequencies up to top
 # against the model, and the static limit, C at 1 MHz from ngspice and from
 # the model against [C].
@@ -145,7 +153,7 @@ proc ::asxcap::accheck_command {arguments} {
             set top [dict get $band top]
         }
         set rows [accheck::run $geometry $top]
-        set worst [lindex [lsort -real -decreasing -index 0 [lmap row $rows {list [expr {abs([lindex $row 4])}] {*}$row}]] 0]
+        set worst [accheck::worst $rows]
         set misses [accheck::misses $rows]
         lappend lines [format "%-12s %3d values to %5.2f GHz, worst %.4f%% (%s at %.4g GHz), %d past %.0f%%" \
             $name [llength $rows] [expr {$top / 1e9}] [lindex $worst 0] [lindex $worst 2] \

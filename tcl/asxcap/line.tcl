@@ -169,17 +169,21 @@ proc ::asxcap::line::static {geometry} {
     set P22 [logarithm $geometry P22 [expr {(2 * $h2 - $r2) / $r2}]]
     set P12 [logarithm $geometry P12 [expr {sqrt($d**2 + ($h1 + $h2 - $r1)**2) / sqrt($d**2 + ($h1 - $h2 - $r1)**2)}]]
     set P21 [logarithm $geometry P21 [expr {sqrt($d**2 + ($h2 + $h1 - $r2)**2) / sqrt($d**2 + ($h2 - $h1 - $r2)**2)}]]
-    set A [expr {$P11 * $P22 - $P12 * $P21}]
+
+    # P12 and P21 differ on unequal strips, and either one alone makes cm
+    # depend on which strip is called 1, so the mutual term is their mean.
+    set Pm [expr {($P12 + $P21) / 2.0}]
+    set A [expr {$P11 * $P22 - $Pm * $Pm}]
     if {$A <= 0} {
         refuse $geometry "determinant A = [::asxcap::format_number $A] is not positive"
     }
 
     set factor [expr {2 * $pi * $eps0 * $eps / $A}]
-    set cg1 [expr {$factor * ($P22 - $P21)}]
-    set cg2 [expr {$factor * ($P11 - $P12)}]
-    set cm [expr {$factor * $P12}]
+    set cg1 [expr {$factor * ($P22 - $Pm)}]
+    set cg2 [expr {$factor * ($P11 - $Pm)}]
+    set cm [expr {$factor * $Pm}]
     return [dict merge $result [dict create h1 $h1 h2 $h2 d $d eps $eps \
-        P11 $P11 P22 $P22 P12 $P12 P21 $P21 A $A cg1 $cg1 cg2 $cg2 cm $cm \
+        P11 $P11 P22 $P22 P12 $P12 P21 $P21 Pm $Pm A $A cg1 $cg1 cg2 $cg2 cm $cm \
         C11 [expr {$cg1 + $cm}] C12 [expr {-$cm}] C22 [expr {$cg2 + $cm}]]]
 }
 
@@ -245,7 +249,7 @@ proc ::asxcap::line::admittance {geometry frequency {static ""}} {
 # every quantity of one frequency by name, as the hand calculation prints them
 proc ::asxcap::line::quantities {geometry frequency} {
     set result [admittance $geometry $frequency]
-    set flat [dict filter [dict get $result static] key we? r? h? d eps P?? A cg? cm C??]
+    set flat [dict filter [dict get $result static] key we? r? h? d eps P?? Pm A cg? cm C??]
     foreach key {omega x G11 G12 G22 Cw11 Cw12 Cw22} {
         dict set flat $key [dict get $result $key]
     }

@@ -102,6 +102,7 @@ proc ::asxcap::main {top arguments} {
             geometries {geometries_command [lrange $arguments 1 end]}
             stack {stack_command [lrange $arguments 1 end]}
             xtalk {xtalk_command [lrange $arguments 1 end]}
+            xtalk-step {xtalk_step_command [lrange $arguments 1 end]}
             datasheet {datasheet_command [lrange $arguments 1 end]}
             default {error [usage]}
         }

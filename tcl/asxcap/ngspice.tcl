@@ -21,7 +21,8 @@ proc ::asxcap::ngspice::configure {build_folder} {
             error "ASXCAP_JOBS must be a positive whole number, not '$workers'"
         }
     } else {
-        set workers [exec nproc]
+        # nproc answers OMP_NUM_THREADS, which the Makefile sets to 1 for numpy
+        set workers [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     }
 }
 

@@ -88,11 +88,11 @@ proc ::asxcap::nldm::ramp_seconds {context slew edge} {
         * [dict get $header slew_derate_from_library] / $span}]
 }
 
-# a generous settling time; the deck's last sample proves it was enough
+# the deck's last sample proves the settling time was enough
 proc ::asxcap::nldm::stop_seconds {context slew load edge} {
     variable start_time
     set farads [expr {$load * [dict get $context load_unit]}]
-    return [expr {$start_time + [ramp_seconds $context $slew $edge] + 2e-9 + 4e4 * $farads}]
+    return [expr {$start_time + [ramp_seconds $context $slew $edge] + 0.5e-9 + 1e4 * $farads}]
 }
 
 proc ::asxcap::nldm::step_seconds {context slew} {
@@ -315,6 +315,18 @@ proc ::asxcap::nldm::slowest {candidates} {
         }
     }
     return $best
+}
+
+# the largest capacitance over the side states, for each input edge
+proc ::asxcap::nldm::pin_capacitance {capacitance cell pin} {
+    foreach edge {rise fall} {
+        if {![dict exists $capacitance $pin,$edge]} {
+            error "nldm: $cell pin $pin has no arc, so no capacitance was measured"
+        }
+    }
+    set rise [tcl::mathfunc::max {*}[dict get $capacitance $pin,rise]]
+    set fall [tcl::mathfunc::max {*}[dict get $capacitance $pin,fall]]
+    return [dict create rise_capacitance $rise fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]]
 }
 
 # characterisation
@@ -590,13 +602,7 @@ proc ::asxcap::nldm::cell_view {context state cell} {
 
     set inputs [dict create]
     foreach pin [dict get $plan function inputs] {
-        if {![dict exists $capacitance $pin,rise]} {
-            error "nldm: $cell pin $pin has no arc, so no capacitance was measured"
-        }
-        set rise [tcl::mathfunc::max {*}[dict get $capacitance $pin,rise]]
-        set fall [tcl::mathfunc::max {*}[dict get $capacitance $pin,fall]]
-        dict set inputs $pin [dict create rise_capacitance $rise fall_capacitance $fall \
-            capacitance [expr {($rise + $fall) / 2.0}]]
+        dict set inputs $pin [pin_capacitance $capacitance $cell $pin]
     }
     set max_slew 0.0
     set max_load 0.0

@@ -1,7 +1,22 @@
 namespace eval ::asxcap::pending {
-    # signoff checks and own parts whose figures are accuracy gates
-    variable gate_checks {reference arcs}
-    variable gate_words {median unseen playback path}
+    # accuracy gates: the kit median, unseen points and playback, timed paths
+    variable gate_checks {reference arcs median unseen playback paths timed_paths}
+    variable gate_words {median unseen playback {timed path}}
+    variable measured {[-+]?[0-9]+(\.[0-9]+)?(e[-+]?[0-9]+)? ?(%|ps|ns|fs|mV|uV|fF|pF|s)(?![A-Za-z])}
+    variable corners {tt ss ff}
+    variable cells {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
+    variable faults {r1_r2_exchanged eps_eff_exponent_sign sigma_si_s_per_cm sdf_max_equals_typ
+        xor2_rise_fall_swapped}
+    # views and parts of the specification, each built once its command exists
+    variable parts {
+        verilog:specify verilog {Verilog modules with specify blocks}
+        spef:writer spef {SPEF of the test design's nets}
+        sdf:writer sdf {SDF with helped, quiet and hurt triples}
+        sdf:ordering sdf {the SDF ordering test with unequal helped and hurt delays in both orders}
+        sta:opensta sta {OpenSTA reading the test design's Liberty, SPEF and SDF}
+        yosys:mapping yosys {Yosys mapping a small design with each Liberty written}
+        charlib:peer charlib {CharLib on the same cells, table differences reported}
+    }
 }
 
 proc ::asxcap::pending::parse {path} {
@@ -18,28 +33,119 @@ proc ::asxcap::pending::parse {path} {
     return $rows
 }
 
-# A row stands for an accuracy gate when it names one of the gating checks,
-# or an accuracy figure of a part that has been built. A part that is not
-# built yet has no figure, and an arc left out of the views carries its
-# measured error; each row says which first.
-proc ::asxcap::pending::accuracy_rows {rows} {
+proc ::asxcap::pending::has_figure {text} {
+    variable measured
+    return [regexp -nocase $measured $text]
+}
+
+# Each row that may not stand, with its reason. A row whose key names an
+# accuracy gate fails whatever it says. "left out:" is for a named cell, arc
+# or corner with its measured error, and "not built yet" carries no figure.
+proc ::asxcap::pending::faulty_rows {rows} {
     variable gate_checks
     variable gate_words
+    variable corners
     set found {}
     foreach row $rows {
         lassign $row key reason
-        set check [lindex [split $key :] 1]
-        # an arc left out of the views with its measured error may stand
-        set built [expr {![string match -nocase "not built yet*" $reason]
-            && ![string match -nocase "left out:*" $reason]}]
-        set worded 0
-        foreach word $gate_words {
-            if {[string match -nocase *$word* "$key $reason"]} {
-                set worded 1
+        set fields [lrange [split $key :] 1 end]
+        set gate 0
+        foreach field $fields {
+            if {[string tolower $field] in $gate_checks} {
+                set gate 1
             }
         }
-        if {$check in $gate_checks || ($worded && $built)} {
-            lappend found $row
+        if {$gate} {
+            lappend found [list $key "names an accuracy gate, which never stands on the list"]
+        } elseif {[string match -nocase "left out:*" $reason]} {
+            set named [expr {[regexp {sg13g2_\w+} $key] || [llength [lmap field $fields {
+                expr {[lindex [split $field /] 0] in $corners ? 1 : [continue]}
+            }]]}]
+            if {!$named} {
+                lappend found [list $key "is left out but names no cell, arc or corner"]
+            } elseif {![has_figure $reason]} {
+                lappend found [list $key "is left out without its measured error"]
+            }
+        } elseif {[string match -nocase "not built yet*" $reason]} {
+            if {[has_figure $reason]} {
+                lappend found [list $key "is not built yet but carries a measured figure"]
+            }
+        } elseif {![string match "tool:*" $reason]} {
+            foreach word $gate_words {
+                if {[string match -nocase *$word* $reason]} {
+                    lappend found [list $key "states an accuracy gate's figure"]
+                    break
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The project's state as the list needs it: the cells, corners and faults
+# of the sign-off configuration, each cell's crosstalk victims and those of
+# CI's sample, and the commands that exist.
+proc ::asxcap::pending::state {configuration victims sample} {
+    set text [::asxcap::read_file $configuration]
+    if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} $text -> cells]} {
+        error "$configuration: no cells list"
+    }
+    set corners [regexp -all -inline {(?n)^\[\[corner\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
+    set faults [regexp -all -inline {(?n)^\[\[fault\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
+    set commands {}
+    foreach command [info commands ::asxcap::*_command] {
+        lappend commands [string range [namespace tail $command] 0 end-8]
+    }
+    return [dict create cells [regexp -all -inline {[^\s",]+} $cells] \
+        corners [lmap {whole name} $corners {set name}] faults [lmap {whole name} $faults {set name}] \
+        victims $victims sample $sample commands $commands]
+}
+
+# Keys that must stand on the list for what the state has not built, each
+# with what it stands for.
+proc ::asxcap::pending::required {state} {
+    variable corners
+    variable cells
+    variable faults
+    variable parts
+    set rows {}
+    foreach corner $corners {
+        if {$corner ni [dict get $state corners]} {
+            lappend rows asxcap:liberty:$corner/present "the Liberty of corner $corner"
+            lappend rows xtalk:$corner "the crosstalk tables of corner $corner"
+        }
+    }
+    foreach cell $cells {
+        if {$cell ni [dict get $state cells]} {
+            lappend rows cells:$cell "the NLDM tables of $cell"
+        }
+        set victims [expr {[dict exists $state victims $cell] ? [dict get $state victims $cell] : {}}]
+        if {![llength $victims]} {
+            error "pending: $cell has no crosstalk victims"
+        }
+        if {[llength [lmap victim $victims {expr {$victim in [dict get $state sample] ? [continue] : 1}}]]} {
+            lappend rows xtalk:$cell "the crosstalk tables and playback of $cell"
+        }
+    }
+    foreach fault $faults {
+        if {$fault ni [dict get $state faults]} {
+            lappend rows fault:$fault "the planted fault $fault"
+        }
+    }
+    foreach {key command description} $parts {
+        if {$command ni [dict get $state commands]} {
+            lappend rows $key $description
+        }
+    }
+    return $rows
+}
+
+proc ::asxcap::pending::missing {rows state} {
+    set keys [lmap row $rows {lindex $row 0}]
+    set found {}
+    foreach {key description} [required $state] {
+        if {$key ni $keys} {
+            lappend found "$key is missing from signoff/pending (not built: $description)"
         }
     }
     return $found
@@ -66,20 +172,32 @@ proc ::asxcap::pending::disagreements {expected listed source extra} {
 }
 
 proc ::asxcap::pending_command {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: asxcap pending signoff/pending"
+    if {[llength $arguments] ni {1 2}} {
+        error "usage: asxcap pending signoff/pending ?signoff/asxcap.toml?"
     }
-    set rows [pending::parse [lindex $arguments 0]]
+    set path [lindex $arguments 0]
+    set configuration [expr {[llength $arguments] == 2 ? [lindex $arguments 1]
+        : [file join [file dirname $path] asxcap.toml]}]
+    set rows [pending::parse $path]
     say "signoff/pending: [llength $rows] rows"
     foreach row $rows {
         say [format "  %-40s %s" {*}$row]
     }
-    set gates [pending::accuracy_rows $rows]
-    if {[llength $gates]} {
-        foreach row $gates {
-            puts stderr "pending: an accuracy gate may not stand on the list: [lindex $row 0]"
-        }
-        error "[llength $gates] accuracy gates on signoff/pending"
+    set faults [pending::faulty_rows $rows]
+    foreach row $faults {
+        puts stderr "pending: [lindex $row 0] [lindex $row 1]"
+    }
+    set context [nldm::corner tt]
+    set victims [dict create]
+    foreach victim [xtalk::victims $context $pending::cells {}] {
+        dict lappend victims [dict get $victim cell] [xtalk::victim_name $victim]
+    }
+    set missing [pending::missing $rows [pending::state $configuration $victims $xtalk::sample]]
+    foreach line $missing {
+        puts stderr "pending: $line"
+    }
+    if {[llength $faults] || [llength $missing]} {
+        error "signoff/pending has [llength $faults] rows that may not stand and lacks [llength $missing] rows"
     }
     return 0
 }

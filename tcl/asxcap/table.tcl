@@ -83,15 +83,22 @@ proc ::asxcap::table::linear {xs ys x} {
 # monotone cubic in ln L across the lengths. values is a dict keyed by
 # {length load} over the full grid.
 proc ::asxcap::table::value {lengths loads values length load} {
+    interval $lengths $length
     set column {}
     foreach grid_length $lengths {
-        set row [lmap grid_load $loads {
-            if {![dict exists $values [list $grid_length $grid_load]]} {
-                error "table: no value at length $grid_length, load $grid_load"
-            }
-            dict get $values [list $grid_length $grid_load]
-        }]
+        set row [lmap grid_load $loads {point $values $grid_length $grid_load}]
         lappend column [linear $loads $row $load]
     }
     return [pchip [lmap grid_length $lengths {expr {log($grid_length)}}] $column [expr {log($length)}]]
+}
+
+proc ::asxcap::table::point {values length load} {
+    if {![dict exists $values [list $length $load]]} {
+        error "table: no value at length $length, load $load"
+    }
+    set value [dict get $values [list $length $load]]
+    if {![::asxcap::is_number $value]} {
+        error "table: the value at length $length, load $load is not a number: '$value'"
+    }
+    return $value
 }

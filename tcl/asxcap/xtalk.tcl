@@ -1,11 +1,28 @@
 namespace eval ::asxcap::xtalk {
+    # The largest sample of wave, refined by a parabola through it and its two
+    # neighbours, because a sampled peak moves with the step by several mV.
+    variable peak_block {let index = vector(length(wave))
+let top = vecmax(wave)
+let k = floor(mean((wave ge top) * index) / mean(wave ge top))
+if k > 0
+  if k < length(wave) - 1
+    let u0 = time[k - 1] - time[k]
+    let u2 = time[k + 1] - time[k]
+    let d0 = wave[k - 1] - wave[k]
+    let d2 = wave[k + 1] - wave[k]
+    let curve = (d0 / u0 - d2 / u2) / (u0 - u2)
+    if curve < 0
+      let slope = d0 / u0 - curve * u0
+      let top = wave[k] - slope * slope / (4 * curve)
+    end
+  end
+end}
     variable aggressor sg13g2_buf_8
     variable receiver sg13g2_inv_2
     variable receiver_load 5e-15
     variable aggressor_load 10e-15
     variable coarse 7
     variable golden 8
-    variable step_limit 10e-12
     # a misordered case by more than this is refused, never reordered
     variable order_tolerance 0.5e-12
 }
@@ -66,12 +83,12 @@ proc ::asxcap::xtalk::opposite {edge} {
 # Builds the deck of one case: a victim arc, side state and input edge, a
 # line length and a far-end load, with every run of the case in one deck.
 proc ::asxcap::xtalk::case_deck {context line case} {
+    variable peak_block
     variable aggressor
     variable receiver_load
     variable aggressor_load
     variable coarse
     variable golden
-    variable step_limit
     set header [dict get $context header]
     set files [dict get $context files]
     set vdd [dict get $context vdd]
@@ -105,12 +122,9 @@ proc ::asxcap::xtalk::case_deck {context line case} {
     # timing
     set slew [dict get $case slew]
     set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
-    set step [expr {min($step_limit, $slew * [dict get $context time_unit] / 20.0)}]
+    set step [expr {[dict exists $case step] ? [dict get $case step] : [committed_step $slew]}]
     set early [expr {300e-12 + $ramp}]
-    set capacitance [expr {[dict get $case length_um] * 1e-6 * ([dict get $line capacitance cg1]
-        + 2 * [dict get $line capacitance cm]) + [dict get $case load_f]}]
-    set resistance [expr {[dict get $line r1_ohm_per_m] * [dict get $case length_um] * 1e-6}]
-    set stop [expr {$early + $ramp + 1.5e-9 + 4e4 * $capacitance + 4 * $resistance * $capacitance}]
+    set stop [expr {$early + $ramp + [first_runs_settle $context $line $case]}]
 
     set slew_low [expr {$vdd * [dict get $header slew_lower_threshold_pct_$out_edge] / 100.0}]
     set slew_high [expr {$vdd * [dict get $header slew_upper_threshold_pct_$out_edge] / 100.0}]
@@ -119,6 +133,13 @@ proc ::asxcap::xtalk::case_deck {context line case} {
 
     set scan [expr {[dict exists $case coarse] ? [dict get $case coarse] : $coarse}]
     set steps [expr {[dict exists $case golden] ? [dict get $case golden] : $golden}]
+
+    # a case with fixed offsets runs each direction once, at its offset
+    set fixed [dict exists $case offsets]
+    set offsets [expr {$fixed ? [dict get $case offsets] : {same 0 opposite 0}}]
+    if {$fixed} {
+        set scan 1
+    }
 
     set state_text [expr {[dict size [dict get $arc state]] ? " with [::asxcap::nldm::when [dict get $arc state]]" : ""}]
     set text [::asxcap::deck::fill [::asxcap::deck::template xtalk.sp] [dict create \
@@ -134,10 +155,11 @@ proc ::asxcap::xtalk::case_deck {context line case} {
         load [format %.6g [dict get $case load_f]] aggressor_load $aggressor_load \
         receiver_load $receiver_load threshold $threshold step [format %.6g $step] stop [format %.6g $stop] \
         held_low $output_low_input held_high $output_high_input from $from to [expr {$vdd - $from}] \
-        edge $edge out_edge $out_edge receiver_edge [opposite $out_edge] \
+        peak $peak_block edge $edge out_edge $out_edge receiver_edge [opposite $out_edge] rail [expr {$out_edge eq "rise" ? $vdd : 0}] \
         slew_from [expr {$out_edge eq "rise" ? $slew_low : $slew_high}] \
         slew_to [expr {$out_edge eq "rise" ? $slew_high : $slew_low}] coarse $scan golden $steps \
-        full [expr {[dict get $case mode] eq "full" ? 1 : 0}] \
+        full [expr {[dict get $case mode] eq "full" ? 1 : 0}] fixed $fixed \
+        same_offset [format %.6g [dict get $offsets same]] opposite_offset [format %.6g [dict get $offsets opposite]] \
         same_from [lindex $same 0] same_to [lindex $same 1] same_delay [lindex $same 2] \
         opposite_from [lindex $against 0] opposite_to [lindex $against 1] opposite_delay [lindex $against 2]]]
     return [::asxcap::deck::with_digests $text [dict get $files osdi]]
@@ -150,9 +172,9 @@ proc ::asxcap::xtalk::expected {mode} {
     if {$mode eq "quiet"} {
         return $quiet
     }
-    return [concat {glitch_low_peak glitch_low_width aggressor_rise_delay glitch_high_peak glitch_high_width
-        aggressor_fall_delay} $quiet {helped_delay helped_offset helped_crossings
-        hurt_delay hurt_offset hurt_crossings runs_0 runs_1}]
+    return [concat {glitch_low_peak glitch_low_width glitch_low_settled aggressor_rise_delay glitch_high_peak
+        glitch_high_width glitch_high_settled aggressor_fall_delay} $quiet {helped_delay helped_offset
+        helped_crossings hurt_delay hurt_offset hurt_crossings runs_0 runs_1 search_unsettled}]
 }
 
 # the line of a layer
@@ -173,22 +195,34 @@ proc ::asxcap::xtalk::build_line {context layer solver segments} {
         r1_ohm_per_m $resistance r2_ohm_per_m $resistance sheet $sheet segments $segments]
 }
 
-# The smallest of 8, 16, 32 and 64 segments for which doubling moves the
-# quiet delay of the longest line by under 0.5%.
 proc ::asxcap::xtalk::segment_count {context layer solver victim longest} {
+    return [pick_segments "$layer on $longest um" \
+        [list ::asxcap::xtalk::segment_delay $context $layer $solver $victim $longest]]
+}
+
+proc ::asxcap::xtalk::segment_delay {context layer solver victim longest count} {
+    set line [build_line $context $layer $solver $count]
+    set case [dict merge $victim [dict create length_um $longest load_f 1e-15 ideal 0 mode quiet]]
+    set name segments_${layer}_$count
+    set results [::asxcap::ngspice::run [list [dict create name $name deck [case_deck $context $line $case] \
+        spiceinit [dict get $context spiceinit] expected [expected quiet]]]]
+    return [dict get $results $name quiet_delay]
+}
+
+# the least of 8, 16, 32 and 64 segments whose doubling moves the quiet
+# delay of the longest line by under 0.5%
+proc ::asxcap::xtalk::pick_segments {label measure} {
     set delays [dict create]
     set changes {}
     foreach count {8 16 32 64} {
         foreach run [list $count [expr {2 * $count}]] {
-            if {[dict exists $delays $run]} {
-                continue
+            if {![dict exists $delays $run]} {
+                set delay [{*}$measure $run]
+                if {![::asxcap::is_number $delay] || $delay <= 0} {
+                    error "xtalk: the quiet delay with $run segments is '$delay', not a positive number"
+                }
+                dict set delays $run $delay
             }
-            set line [build_line $context $layer $solver $run]
-            set case [dict merge $victim [dict create length_um $longest load_f 1e-15 ideal 0 mode quiet]]
-            set name segments_${layer}_$run
-            set results [::asxcap::ngspice::run [list [dict create name $name deck [case_deck $context $line $case] \
-                spiceinit [dict get $context spiceinit] expected [expected quiet]]]]
-            dict set delays $run [dict get $results $name quiet_delay]
         }
         set delay [dict get $delays $count]
         set finer [dict get $delays [expr {2 * $count}]]
@@ -198,7 +232,7 @@ proc ::asxcap::xtalk::segment_count {context layer solver victim longest} {
             return [dict create segments $count changes $changes]
         }
     }
-    error "xtalk: $layer needs more than 64 segments on $longest um ([join $changes {, }])"
+    error "xtalk: $label needs more than 64 segments ([join $changes {, }])"
 }
 
 # tables
@@ -260,60 +294,22 @@ proc ::asxcap::xtalk::verdict {values out_edge vdd threshold} {
     return ok
 }
 
-# Runs every case of the given victims on the grid, a lossy full deck and an
-# ideal-ground quiet deck a point, and returns the tables.
-proc ::asxcap::xtalk::characterise {context line victims lengths load_count} {
-    set vdd [dict get $context vdd]
-    set threshold [expr {[dict get $context header output_threshold_pct_rise] / 100.0}]
-    set jobs {}
-    set owners [dict create]
-    foreach victim $victims {
-        set loads [log_axis 1e-15 [expr {[dict get $victim max_load] * [dict get $context load_unit]}] $load_count]
-        set name [victim_name $victim]
-        foreach length $lengths {
-            foreach load $loads {
-                foreach ideal {0 1} mode {full quiet} {
-                    set case [dict merge $victim [dict create length_um $length load_f $load ideal $ideal mode $mode]]
-                    set job xt_${name}_${length}_[format %.4g [expr {$load * 1e15}]]_$mode
-                    lappend jobs [dict create name $job deck [case_deck $context $line $case] \
-                        spiceinit [dict get $context spiceinit] expected [expected $mode] \
-                        check [list ::asxcap::xtalk::check_settled $victim $vdd]]
-                    dict set owners $job [list $name $length $load $mode]
-                }
-            }
-        }
-    }
-    set started [clock milliseconds]
-    set results [::asxcap::ngspice::run $jobs]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    set tables [dict create]
-    foreach victim $victims {
-        set name [victim_name $victim]
-        set loads [log_axis 1e-15 [expr {[dict get $victim max_load] * [dict get $context load_unit]}] $load_count]
-        set out_edge [::asxcap::nldm::output_edge [dict get $victim arc sense] [dict get $victim edge]]
-        set points [dict create]
-        foreach length $lengths {
-            foreach load $loads {
-                set key [format %.4g [expr {$load * 1e15}]]
-                set full [dict get $results xt_${name}_${length}_${key}_full]
-                set quiet [dict get $results xt_${name}_${length}_${key}_quiet]
-                set values [dict merge $full [dict create ideal_quiet_delay [dict get $quiet quiet_delay]]]
-                dict set values status [verdict $full $out_edge $vdd $threshold]
-                dict set points [list $length $load] $values
-            }
-        }
-        dict set tables $name [dict create victim $victim out_edge $out_edge lengths_um $lengths \
-            loads_f $loads points $points]
-    }
-    return [dict create tables $tables decks [llength $jobs] seconds $seconds]
-}
-
+# Every run must end settled, the searched ones included, because a run cut
+# before its last crossing reads an earlier one.
 proc ::asxcap::xtalk::check_settled {victim vdd values} {
     set out_edge [::asxcap::nldm::output_edge [dict get $victim arc sense] [dict get $victim edge]]
     set rail [expr {$out_edge eq "rise" ? $vdd : 0.0}]
-    if {abs([dict get $values quiet_settled] - $rail) > 0.02 * $vdd} {
+    set limit [expr {0.02 * $vdd}]
+    if {abs([dict get $values quiet_settled] - $rail) > $limit} {
         error "xtalk: the quiet victim ends at [dict get $values quiet_settled] V, not settled at $rail V"
+    }
+    if {[dict exists $values search_unsettled] && [dict get $values search_unsettled] > $limit} {
+        error "xtalk: a searched run ends [dict get $values search_unsettled] V from its rail, not settled"
+    }
+    foreach {key rail} [list glitch_low_settled 0.0 glitch_high_settled $vdd] {
+        if {[dict exists $values $key] && abs([dict get $values $key] - $rail) > $limit} {
+            error "xtalk: the held victim of $key ends at [dict get $values $key] V, not settled at $rail V"
+        }
     }
 }
 
@@ -323,11 +319,14 @@ namespace eval ::asxcap::xtalk {
     variable six {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
     # CI's fixed sample, cut to fit its time limit; make xtalk runs the rest
     variable sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall}
+    # the step study's cases, a strong and a weak victim
+    variable study {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall sg13g2_xor2_1_A_B0_rise sg13g2_xor2_1_A_B0_fall}
 }
 
 proc ::asxcap::xtalk_command {arguments} {
     set options [options $arguments [dict create corner tt set sample layer Metal2 solver build/solver \
-        build build out "" report "" lengths 7 loads 5 run "" pending ""]]
+        build build out "" report "" lengths 7 loads 5 run "" pending "" deck-limit $xtalk::deck_limit \
+        passes $xtalk::passes]]
     set corner [dict get $options corner]
     set out [dict get $options out]
     if {$out eq ""} {
@@ -349,27 +348,48 @@ proc ::asxcap::xtalk_command {arguments} {
     }
 
     set started [clock milliseconds]
+    xtalk::measure_drivers $context [concat [lmap victim $victims {
+        list [dict get $victim cell] [dict get $victim arc] [dict get $victim edge] [dict get $victim slew]
+    }] [xtalk::fixed_drivers [dict get [lindex $victims 0] slew]]]
     set longest 2000
     set segments [xtalk::segment_count $context [dict get $options layer] [dict get $options solver] \
         [lindex $victims 0] $longest]
     set line [xtalk::build_line $context [dict get $options layer] [dict get $options solver] \
         [dict get $segments segments]]
     set lengths [xtalk::log_axis 50 $longest [dict get $options lengths]]
-    set result [xtalk::characterise $context $line $victims $lengths [dict get $options loads]]
-    set played [xtalk::playback $context $line [dict get $result tables]]
+    set named [dict create]
+    set out_edges [dict create]
+    set grids [dict create]
+    foreach victim $victims {
+        set name [xtalk::victim_name $victim]
+        dict set named $name $victim
+        dict set out_edges $name [nldm::output_edge [dict get $victim arc sense] [dict get $victim edge]]
+        dict set grids $name [dict create lengths $lengths loads [xtalk::log_axis 1e-15 \
+            [expr {[dict get $victim max_load] * [dict get $context load_unit]}] [dict get $options loads]]]
+    }
+    set limit [dict get $options deck-limit]
+    set built [xtalk::build_tables [list ::asxcap::xtalk::measure $context $line $named] $named $out_edges \
+        $grids $limit [dict get $options passes]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set tables [dict create]
+    set played [dict create]
+    set decks 0
+    dict for {name outcome} $built {
+        dict set tables $name [dict get $outcome table]
+        dict set played $name [dict get $outcome played]
+        incr decks [dict get $outcome decks]
+    }
 
     set command "asxcap xtalk [join $arguments]"
     set provenance [dict create command $command run [dict get $options run] corner $corner \
-        line $line segment_rule $segments decks [expr {[dict get $result decks] + [dict get $played decks]}] \
-        seconds $seconds]
+        line $line segment_rule $segments decks $decks seconds $seconds]
     write_file $out "# written by $command\n[list set xtalk($corner) [dict create provenance $provenance \
-        tables [dict get $result tables]]]\n"
+        tables $tables]]\n"
 
     set lines [list "written by $command[expr {[dict get $options run] ne "" ? ", in [dict get $options run]" : ""}]" \
         "crosstalk at $corner on [dict get $line name]: [llength $victims] victim arcs and edges,\
-        [dict get $result decks] table and [dict get $played decks] playback decks in [format %.0f $seconds] s\
-        on $ngspice::workers workers" \
+        $decks decks (grid, playback and edge midpoints) in [format %.0f $seconds] s on $ngspice::workers workers,\
+        at most [dict get $options passes] refinement passes and $limit decks an arc" \
         "  \[C\] from [dict get $line capacitance source]: [dict get $line capacitance reason]" \
         [format "  substrate fit to %.4g GHz: ground G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g); mutual G %.4g S/m (worst %.3g), C %.4g F/m (worst %.3g)" \
             [expr {[dict get $line fit band_top_hz] / 1e9}] \
@@ -378,7 +398,7 @@ proc ::asxcap::xtalk_command {arguments} {
             [dict get $line fit mutual G_s_per_m] [dict get $line fit mutual worst_G_s_per_m] \
             [dict get $line fit mutual C_f_per_m] [dict get $line fit mutual worst_C_f_per_m]] \
         "  [dict get $segments segments] segments ([join [dict get $segments changes] {, }] on $longest um)"]
-    dict for {name table} [dict get $result tables] {
+    dict for {name table} $tables {
         set counts [dict create ok 0 noise 0 misordered 0]
         set deltas {}
         set substrate {}
@@ -393,21 +413,27 @@ proc ::asxcap::xtalk_command {arguments} {
         }
         set range [expr {[llength $deltas] ? [format "%+.1f to %+.1f ps" [tcl::mathfunc::min {*}$deltas] \
             [tcl::mathfunc::max {*}$deltas]] : "none"}]
-        lappend lines [format "  %-28s ok %2d, noise %2d, misordered %2d; deltas %s; substrate on quiet %+.1f%% to %+.1f%%" \
-            $name [dict get $counts ok] [dict get $counts noise] [dict get $counts misordered] $range \
+        lappend lines [format "  %-28s %d lengths by %d loads, ok %2d, noise %2d, misordered %2d; deltas %s; substrate on quiet %+.1f%% to %+.1f%%" \
+            $name [llength [dict get $table lengths_um]] [llength [dict get $table loads_f]] \
+            [dict get $counts ok] [dict get $counts noise] [dict get $counts misordered] $range \
             [tcl::mathfunc::min {*}$substrate] [tcl::mathfunc::max {*}$substrate]]
+        lappend lines "    [dict get $built $name decks] decks"
+        foreach step [dict get $built $name history] {
+            lappend lines "    $step"
+        }
     }
 
     # playback: every arc that misses is left out and must stand on signoff/pending
     set expected {}
-    lappend lines "  playback at unseen points (5% or 2 ps, glitch peaks 10 mV):"
-    dict for {name outcome} [dict get $played played] {
+    lappend lines "  playback at unseen points (5% or 2 ps, glitch peaks 10 mV; an arc with no point in its ok domain fails):"
+    dict for {name outcome} $played {
         set worst [dict get $outcome worst]
-        lappend lines [format "    %-28s %2d points, %2d outside the noise domain, %3d misses, worst %.2f of its bound (%s at %s)" \
+        lappend lines [format "    %-28s %2d points in the ok domain, %2d outside it (glitches only), %3d misses, worst %.2f of its bound (%s at %s), %s" \
             $name [dict get $outcome points] [dict get $outcome outside] [dict get $outcome misses] \
-            [dict get $outcome worst_ratio] [lindex $worst 1] [lindex $worst 0]]
-        if {[dict get $outcome misses]} {
-            lappend expected [xtalk::pending_row $name $outcome]
+            [dict get $outcome worst_ratio] [lindex $worst 1] [lindex $worst 0] \
+            [expr {[dict get $outcome passed] ? "passes" : "fails"}]]
+        if {![dict get $outcome passed]} {
+            lappend expected [xtalk::pending_row $name $outcome [dict get $built $name history]]
         }
     }
     say [join $lines \n]
@@ -418,7 +444,7 @@ proc ::asxcap::xtalk_command {arguments} {
         set rows [lmap row [pending::parse [dict get $options pending]] {
             expr {[string match xtalk:sg13g2_* [lindex $row 0]] ? $row : [continue]}
         }]
-        set found [xtalk::disagreements $expected $rows [dict keys [dict get $played played]]]
+        set found [xtalk::disagreements $expected $rows [dict keys $played]]
         if {[llength $found]} {
             error "signoff/pending and the playback disagree:\n[join $found \n]\nrows the playback gives:\n[join [lmap row $expected {format {%-36s %s} {*}$row}] \n]"
         }
@@ -461,32 +487,29 @@ proc ::asxcap::xtalk::read_table {table length load} {
     set lengths [dict get $table lengths_um]
     set loads [dict get $table loads_f]
     set points [dict get $table points]
+
     # A glitch peak goes as the coupling over the total capacitance, so its
-    # reciprocal, not the peak, is affine in load and is what is interpolated.
-    # The helped delay is read as the quiet delay less the help, whose
-    # reciprocal is read in the same way.
+    # reciprocal is affine in load. The help (quiet less helped delay) is read
+    # the same way.
     set result [dict create]
     foreach quantity $quantities {
-        set reciprocal [string match glitch_*_peak $quantity]
         set values [dict create]
         dict for {point entry} $points {
             set value [dict get $entry $quantity]
             if {$quantity eq "helped_delay"} {
                 set value [expr {[dict get $entry quiet_delay] - $value}]
-                set reciprocal [expr {$value > 0}]
             }
             dict set values $point $value
         }
-        if {$reciprocal} {
-            dict for {point value} $values {
-                dict set values $point [expr {1.0 / $value}]
-            }
+        if {$quantity eq "helped_delay" || [string match glitch_*_peak $quantity]} {
+            set value [read_reciprocal $lengths $loads $values $length $load]
+        } else {
+            set value [::asxcap::table::value $lengths $loads $values $length $load]
         }
-        set value [::asxcap::table::value $lengths $loads $values $length $load]
-        dict set result $quantity [expr {$reciprocal ? 1.0 / $value : $value}]
         if {$quantity eq "helped_delay"} {
-            dict set result helped_delay [expr {[dict get $result quiet_delay] - [dict get $result helped_delay]}]
+            set value [expr {[dict get $result quiet_delay] - $value}]
         }
+        dict set result $quantity $value
     }
 
     dict set result break 0
@@ -506,6 +529,52 @@ proc ::asxcap::xtalk::read_table {table length load} {
     return $result
 }
 
+# The reciprocal reading is chosen per grid cell from its four corners: it is
+# taken when all four share one sign and none is zero, and the cell is read
+# linearly otherwise. The lengths that the cubic spans are the run around the
+# cell whose values at both bracketing loads keep that sign.
+proc ::asxcap::xtalk::read_reciprocal {lengths loads values length load} {
+    set i [::asxcap::table::interval $lengths $length]
+    set j [::asxcap::table::interval $loads $load]
+    set bracket [lrange $loads $j $j+1]
+    set signs {}
+    foreach grid_length [lrange $lengths $i $i+1] {
+        foreach grid_load $bracket {
+            lappend signs [::asxcap::table::sign [::asxcap::table::point $values $grid_length $grid_load]]
+        }
+    }
+    set sign [lindex $signs 0]
+    if {$sign == 0 || [llength [lsort -unique $signs]] != 1} {
+        return [::asxcap::table::value $lengths $loads $values $length $load]
+    }
+
+    set keeps [lmap grid_length $lengths {
+        set kept 1
+        foreach grid_load $bracket {
+            if {[::asxcap::table::sign [::asxcap::table::point $values $grid_length $grid_load]] != $sign} {
+                set kept 0
+            }
+        }
+        set kept
+    }]
+    set first $i
+    while {$first > 0 && [lindex $keeps $first-1]} {
+        incr first -1
+    }
+    set last [expr {$i + 1}]
+    while {$last < [llength $lengths] - 1 && [lindex $keeps $last+1]} {
+        incr last
+    }
+    set span [lrange $lengths $first $last]
+    set column [lmap grid_length $span {
+        ::asxcap::table::linear $bracket [lmap grid_load $bracket {
+            expr {1.0 / [::asxcap::table::point $values $grid_length $grid_load]}
+        }] $load
+    }]
+    return [expr {1.0 / [::asxcap::table::pchip [lmap grid_length $span {expr {log($grid_length)}}] \
+        $column [expr {log($length)}]]}]
+}
+
 # playback
 
 # Unseen points: the centre of every grid cell (midway in ln L and in load),
@@ -517,51 +586,65 @@ proc ::asxcap::xtalk::playback_points {table} {
     set points [dict get $table points]
     set inside {}
     set outside {}
-    for {set i 0} {$i < [llength $lengths] - 1} {incr i} {
-        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
-            set statuses {}
-            foreach l [lrange $lengths $i $i+1] {
-                foreach c [lrange $loads $j $j+1] {
-                    lappend statuses [dict get $points [list $l $c] status]
-                }
+    foreach {i j point} [unseen_points $lengths $loads] {
+        set statuses {}
+        foreach l [lrange $lengths $i $i+1] {
+            foreach c [lrange $loads $j $j+1] {
+                lappend statuses [dict get $points [list $l $c] status]
             }
-            set l0 [lindex $lengths $i]
-            set l1 [lindex $lengths $i+1]
-            set c0 [lindex $loads $j]
-            set c1 [lindex $loads $j+1]
-            set candidates [list [list [format %.4g [expr {sqrt($l0 * $l1)}]] [format %.4g [expr {($c0 + $c1) / 2}]]]]
-            if {$i == [llength $lengths] - 2 && $j == 0} {
-                lappend candidates [list [format %.4g [expr {exp(log($l0) + 0.75 * log(double($l1) / $l0))}]] [format %.4g $c0]]
-            }
-            if {$j == [llength $loads] - 2 && $i == 0} {
-                lappend candidates [list [format %.4g $l0] [format %.4g [expr {$c0 + 0.75 * ($c1 - $c0)}]]]
-            }
-            foreach candidate $candidates {
-                if {[lsort -unique $statuses] eq "ok"} {
-                    lappend inside $candidate
-                } else {
-                    lappend outside $candidate
-                }
-            }
+        }
+        if {[lsort -unique $statuses] eq "ok"} {
+            lappend inside $point
+        } else {
+            lappend outside $point
         }
     }
     return [list $inside $outside]
 }
 
-# rows of quantity, model, direct, error and bound, in seconds or volts
-proc ::asxcap::xtalk::compare_point {model direct} {
+# each unseen point with the indices of its grid cell
+proc ::asxcap::xtalk::unseen_points {lengths loads} {
+    set found {}
+    for {set i 0} {$i < [llength $lengths] - 1} {incr i} {
+        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+            set l0 [lindex $lengths $i]
+            set l1 [lindex $lengths $i+1]
+            set c0 [lindex $loads $j]
+            set c1 [lindex $loads $j+1]
+            lappend found $i $j [list [length_midpoint $l0 $l1] [load_midpoint $c0 $c1]]
+            if {$i == [llength $lengths] - 2 && $j == 0} {
+                lappend found $i $j [list [format %.4g [expr {exp(log($l0) + 0.75 * log(double($l1) / $l0))}]] [format %.4g $c0]]
+            }
+            if {$j == [llength $loads] - 2 && $i == 0} {
+                lappend found $i $j [list [format %.4g $l0] [format %.4g [expr {$c0 + 0.75 * ($c1 - $c0)}]]]
+            }
+        }
+    }
+    return $found
+}
+
+# rows of quantity, model, direct, error and bound, in seconds or volts; a
+# point outside the ok domain has no finite hurt delay, so only its glitches
+# are compared
+proc ::asxcap::xtalk::compare_point {model direct {domain ok}} {
     variable limit_pct
     variable limit_seconds
     variable limit_volts
     set rows {}
     set pairs [list]
-    foreach quantity {quiet_delay helped_delay hurt_delay glitch_low_width glitch_high_width} {
+    set timed {glitch_low_width glitch_high_width}
+    if {$domain eq "ok"} {
+        set timed [concat {quiet_delay helped_delay hurt_delay} $timed]
+    }
+    foreach quantity $timed {
         lappend pairs $quantity [dict get $model $quantity] [dict get $direct $quantity] time
     }
-    lappend pairs hurt_delta [expr {[dict get $model hurt_delay] - [dict get $model quiet_delay]}] \
-        [expr {[dict get $direct hurt_delay] - [dict get $direct quiet_delay]}] time
-    lappend pairs helped_delta [expr {[dict get $model quiet_delay] - [dict get $model helped_delay]}] \
-        [expr {[dict get $direct quiet_delay] - [dict get $direct helped_delay]}] time
+    if {$domain eq "ok"} {
+        lappend pairs hurt_delta [expr {[dict get $model hurt_delay] - [dict get $model quiet_delay]}] \
+            [expr {[dict get $direct hurt_delay] - [dict get $direct quiet_delay]}] time
+        lappend pairs helped_delta [expr {[dict get $model quiet_delay] - [dict get $model helped_delay]}] \
+            [expr {[dict get $direct quiet_delay] - [dict get $direct helped_delay]}] time
+    }
     foreach quantity {glitch_low_peak glitch_high_peak} {
         lappend pairs $quantity [dict get $model $quantity] [dict get $direct $quantity] volts
     }
@@ -582,39 +665,24 @@ proc ::asxcap::xtalk::playback_misses {rows} {
     return $found
 }
 
-# Runs a direct deck at every unseen point inside each table's domain, with
-# its own finer offset sweep, and compares the tables' reading with it.
-proc ::asxcap::xtalk::playback {context line tables} {
-    variable playback_coarse
-    variable playback_golden
-    set jobs {}
-    set owners [dict create]
-    dict for {name table} $tables {
-        lassign [playback_points $table] inside outside
-        foreach point $inside {
-            lassign $point length load
-            set case [dict merge [dict get $table victim] [dict create length_um $length load_f $load \
-                ideal 0 mode full coarse $playback_coarse golden $playback_golden]]
-            set job pb_${name}_${length}_[format %.4g [expr {$load * 1e15}]]
-            lappend jobs [dict create name $job deck [case_deck $context $line $case] \
-                spiceinit [dict get $context spiceinit] expected [expected full] \
-                check [list ::asxcap::xtalk::check_settled [dict get $table victim] [dict get $context vdd]]]
-            dict set owners $job [list $name $point]
-        }
-    }
-    set results [expr {[llength $jobs] ? [::asxcap::ngspice::run $jobs] : [dict create]}]
+proc ::asxcap::xtalk::playback_job {name point} {
+    lassign $point length load
+    return pb_${name}_${length}_[format %.4g [expr {$load * 1e15}]]
+}
 
+# Each arc's rows, misses and worst row by the ratio of error to bound. An
+# arc with no unseen point inside its ok domain has compared no delay, so it
+# fails.
+proc ::asxcap::xtalk::judge_playback {tables results} {
     set played [dict create]
     dict for {name table} $tables {
         lassign [playback_points $table] inside outside
         set rows {}
         foreach point $inside {
-            lassign $point length load
-            set direct [dict get $results pb_${name}_${length}_[format %.4g [expr {$load * 1e15}]]]
-            set model [read_table $table $length $load]
-            foreach row [compare_point $model $direct] {
-                lappend rows [list $point {*}$row]
-            }
+            lappend rows {*}[judge_point $name $table $results $point ok]
+        }
+        foreach point $outside {
+            lappend rows {*}[judge_point $name $table $results $point outside]
         }
         set worst {}
         set worst_ratio -1.0
@@ -630,20 +698,41 @@ proc ::asxcap::xtalk::playback {context line tables} {
             }
         }
         dict set played $name [dict create points [llength $inside] outside [llength $outside] \
-            rows $rows misses $misses worst $worst worst_ratio $worst_ratio]
+            rows $rows misses $misses worst $worst worst_ratio $worst_ratio \
+            passed [expr {[llength $inside] > 0 && $misses == 0}]]
     }
-    return [dict create played $played decks [llength $jobs]]
+    return $played
+}
+
+proc ::asxcap::xtalk::judge_point {name table results point domain} {
+    lassign $point length load
+    set job [playback_job $name $point]
+    if {![dict exists $results $job]} {
+        error "xtalk: playback of $name has no direct run at $length um and $load F"
+    }
+    set model [read_table $table $length $load]
+    return [lmap row [compare_point $model [dict get $results $job] $domain] {list $point {*}$row}]
 }
 
 # the pending row of an arc whose playback misses
-proc ::asxcap::xtalk::pending_row {name result} {
+proc ::asxcap::xtalk::pending_row {name result {history {}}} {
     lassign [dict get $result worst] point quantity model direct error bound
     set unit [expr {[string match glitch_*_peak $quantity] ? "mV" : "ps"}]
     set scale [expr {$unit eq "mV" ? 1e3 : 1e12}]
-    return [list xtalk:$name [format "left out: playback misses at %d of %d values; worst %s at %s um and %.4g fF, table %.1f against direct %.1f %s (bound %.1f %s)" \
-        [dict get $result misses] [llength [dict get $result rows]] $quantity [lindex $point 0] \
-        [expr {[lindex $point 1] * 1e15}] [expr {$model * $scale}] [expr {$direct * $scale}] $unit \
-        [expr {$bound * $scale}] $unit]]
+    set worst [format "worst %s at %s um and %.4g fF, table %.1f against direct %.1f %s (bound %.1f %s)" \
+        $quantity [lindex $point 0] [expr {[lindex $point 1] * 1e15}] [expr {$model * $scale}] \
+        [expr {$direct * $scale}] $unit [expr {$bound * $scale}] $unit]
+    set passes [llength [lsearch -all $history "pass *: splits *"]]
+    set stop [format " after %d refinement %s" $passes [expr {$passes == 1 ? "pass" : "passes"}]]
+    if {[regexp {deck limit of (\d+)} [lindex $history end] -> limit]} {
+        append stop ", stopped at its deck limit of $limit"
+    }
+    if {[dict get $result points] == 0} {
+        return [list xtalk:$name [format "left out: no unseen point inside its ok domain, so no delay was played back%s; %d glitch values at %d noise points, %s" \
+            $stop [llength [dict get $result rows]] [dict get $result outside] $worst]]
+    }
+    return [list xtalk:$name [format "left out: playback misses at %d of %d values%s; %s" \
+        [dict get $result misses] [llength [dict get $result rows]] $stop $worst]]
 }
 
 # datasheets

@@ -1,0 +1,327 @@
+namespace eval ::asxcap::xtalk {
+    variable passes 3
+    # decks an arc may use, grid, playback and edge midpoints together; set
+    # from the sample's measured CPU time so that its worst case fits its
+    # share of CI on 2 cores
+    variable deck_limit 280
+}
+
+# measurements
+
+proc ::asxcap::xtalk::load_key {load} {
+    return [format %.4g [expr {$load * 1e15}]]
+}
+
+# The grid decks (a lossy full deck and an ideal-ground quiet deck a point)
+# and the direct decks of each request, run together. A request is
+# {name kind length load} with kind grid or direct; the result is keyed the
+# same way.
+proc ::asxcap::xtalk::measure {context line victims requests} {
+    variable playback_coarse
+    variable playback_golden
+    set vdd [dict get $context vdd]
+    set threshold [expr {[dict get $context header output_threshold_pct_rise] / 100.0}]
+    set jobs {}
+    foreach request $requests {
+        lassign $request name kind length load
+        set victim [dict get $victims $name]
+        set check [list ::asxcap::xtalk::check_settled $victim $vdd]
+        set tag ${name}_${length}_[load_key $load]
+        if {$kind eq "grid"} {
+            foreach ideal {0 1} mode {full quiet} {
+                set case [dict merge $victim [dict create length_um $length load_f $load ideal $ideal mode $mode]]
+                lappend jobs [dict create name xt_${tag}_$mode deck [case_deck $context $line $case] \
+                    spiceinit [dict get $context spiceinit] expected [expected $mode] check $check]
+            }
+        } else {
+            set case [dict merge $victim [dict create length_um $length load_f $load ideal 0 mode full \
+                coarse $playback_coarse golden $playback_golden]]
+            lappend jobs [dict create name pb_$tag deck [case_deck $context $line $case] \
+                spiceinit [dict get $context spiceinit] expected [expected full] check $check]
+        }
+    }
+    set results [expr {[llength $jobs] ? [::asxcap::ngspice::run $jobs] : [dict create]}]
+
+    set measured [dict create]
+    foreach request $requests {
+        lassign $request name kind length load
+        set tag ${name}_${length}_[load_key $load]
+        if {$kind eq "grid"} {
+            set values [dict merge [dict get $results xt_${tag}_full] [dict create ideal_quiet_delay \
+                [dict get $results xt_${tag}_quiet quiet_delay]]]
+        } else {
+            set values [dict get $results pb_$tag]
+        }
+        set victim [dict get $victims $name]
+        set out_edge [::asxcap::nldm::output_edge [dict get $victim arc sense] [dict get $victim edge]]
+        dict set values status [verdict $values $out_edge $vdd $threshold]
+        dict set measured $request $values
+    }
+    return $measured
+}
+
+# tables and their refinement
+
+proc ::asxcap::xtalk::assemble {name victim out_edge grid measured} {
+    set points [dict create]
+    foreach length [dict get $grid lengths] {
+        foreach load [dict get $grid loads] {
+            dict set points [list $length $load] [dict get $measured [list $name grid $length $load]]
+        }
+    }
+    return [dict create victim $victim out_edge $out_edge lengths_um [dict get $grid lengths] \
+        loads_f [dict get $grid loads] points $points]
+}
+
+proc ::asxcap::xtalk::length_midpoint {low high} {
+    return [format %.4g [expr {sqrt($low * $high)}]]
+}
+
+proc ::asxcap::xtalk::load_midpoint {low high} {
+    return [format %.4g [expr {($low + $high) / 2.0}]]
+}
+
+# The grid cells holding an unseen point that misses, each as {i j}.
+proc ::asxcap::xtalk::missed_cells {table played} {
+    set cells {}
+    set owners [dict create]
+    foreach {i j point} [unseen_points [dict get $table lengths_um] [dict get $table loads_f]] {
+        dict set owners $point [list $i $j]
+    }
+    foreach row [dict get $played rows] {
+        lassign $row point quantity model direct error bound
+        if {abs($error) > $bound && [dict get $owners $point] ni $cells} {
+            lappend cells [dict get $owners $point]
+        }
+    }
+    return [lsort -index 0 -integer [lsort -index 1 -integer $cells]]
+}
+
+# The midpoints of a cell's four edges: two on its length edges (a new
+# length at each of the cell's loads) and two on its load edges.
+proc ::asxcap::xtalk::edge_midpoints {table cell} {
+    lassign $cell i j
+    lassign [lrange [dict get $table lengths_um] $i $i+1] l0 l1
+    lassign [lrange [dict get $table loads_f] $j $j+1] c0 c1
+    set length [length_midpoint $l0 $l1]
+    set load [load_midpoint $c0 $c1]
+    return [dict create length [list [list $length $c0] [list $length $c1]] \
+        load [list [list $l0 $load] [list $l1 $load]]]
+}
+
+# The axes to split for one missed cell, from the worst ratio of error to
+# bound at the midpoints of each axis. An axis whose midpoints miss is
+# split. When neither misses, the centre's miss lies between the edges, and
+# the axis with the larger ratio is split.
+proc ::asxcap::xtalk::split_axes {table cell direct} {
+    set ratios [dict create length 0.0 load 0.0]
+    dict for {axis points} [edge_midpoints $table $cell] {
+        foreach point $points {
+            set model [read_table $table {*}$point]
+            set domain [expr {[dict get $direct $point status] eq "ok" ? "ok" : "outside"}]
+            foreach row [compare_point $model [dict get $direct $point values] $domain] {
+                set ratio [expr {abs([lindex $row 3]) / [lindex $row 4]}]
+                dict set ratios $axis [expr {max([dict get $ratios $axis], $ratio)}]
+            }
+        }
+    }
+    set split [lmap axis {length load} {expr {[dict get $ratios $axis] > 1 ? $axis : [continue]}}]
+    if {![llength $split]} {
+        set split [expr {[dict get $ratios length] >= [dict get $ratios load] ? "length" : "load"}]
+    }
+    return [list $split $ratios]
+}
+
+proc ::asxcap::xtalk::insert_sorted {values value} {
+    if {$value in $values} {
+        return $values
+    }
+    return [lsort -real [concat $values [list $value]]]
+}
+
+# Grid and playback requests that a grid needs and the store lacks.
+proc ::asxcap::xtalk::requests_for {name table measured} {
+    set requests {}
+    foreach length [dict get $table lengths_um] {
+        foreach load [dict get $table loads_f] {
+            if {![dict exists $measured [list $name grid $length $load]]} {
+                lappend requests [list $name grid $length $load]
+            }
+        }
+    }
+    return $requests
+}
+
+proc ::asxcap::xtalk::playback_requests {name table measured} {
+    set requests {}
+    foreach point [concat {*}[playback_points $table]] {
+        if {![dict exists $measured [list $name direct {*}$point]]} {
+            lappend requests [list $name direct {*}$point]
+        }
+    }
+    return $requests
+}
+
+proc ::asxcap::xtalk::request_decks {requests} {
+    set count 0
+    foreach request $requests {
+        incr count [expr {[lindex $request 1] eq "grid" ? 2 : 1}]
+    }
+    return $count
+}
+
+# Builds, plays back and refines the tables of every victim. measure is a
+# command prefix that takes a list of requests and returns their values.
+# After each playback an arc that misses gains grid lines where its edge
+# midpoints show the miss, for at most the set number of passes and within
+# its deck limit; an arc that still misses is left out by its caller.
+proc ::asxcap::xtalk::build_tables {measure victims out_edges grids limit passes} {
+    set measured [dict create]
+    set decks [dict create]
+    set history [dict create]
+    set open [dict keys $victims]
+    set tables [dict create]
+    set played [dict create]
+    foreach name $open {
+        dict set decks $name 0
+        dict set history $name {}
+    }
+
+    for {set pass 0} {[llength $open]} {incr pass} {
+        # grid and playback of the open arcs
+        set requests {}
+        foreach name $open {
+            set grid [dict get $grids $name]
+            set needed [requests_for $name [dict create lengths_um [dict get $grid lengths] \
+                loads_f [dict get $grid loads]] $measured]
+            lappend requests {*}$needed
+        }
+        set measured [dict merge $measured [{*}$measure $requests]]
+        set requests {}
+        foreach name $open {
+            dict set tables $name [assemble $name [dict get $victims $name] [dict get $out_edges $name] \
+                [dict get $grids $name] $measured]
+            lappend requests {*}[playback_requests $name [dict get $tables $name] $measured]
+        }
+        set measured [dict merge $measured [{*}$measure $requests]]
+        foreach name $open {
+            dict set played $name [dict get [judge_playback [dict create $name [dict get $tables $name]] \
+                [direct_results $name $measured]] $name]
+        }
+        foreach name $open {
+            dict set decks $name [count_decks $name $measured]
+        }
+
+        # refinement of the arcs that miss
+        set next {}
+        set midpoint_requests {}
+        foreach name $open {
+            set outcome [dict get $played $name]
+            if {[dict get $outcome passed]} {
+                dict lappend history $name "pass $pass: passes"
+                continue
+            }
+            if {$pass >= $passes} {
+                dict lappend history $name "pass $pass: misses after $passes refinement passes"
+                continue
+            }
+            set cells [missed_cells [dict get $tables $name] $outcome]
+            if {![llength $cells]} {
+                dict lappend history $name "pass $pass: misses away from every cell centre, so no cell can be split"
+                continue
+            }
+            # midpoints run as grid points, so that a line they justify reuses them
+            set wanted {}
+            foreach cell $cells {
+                dict for {axis points} [edge_midpoints [dict get $tables $name] $cell] {
+                    foreach point $points {
+                        if {![dict exists $measured [list $name grid {*}$point]]} {
+                            lappend wanted [list $name grid {*}$point]
+                        }
+                    }
+                }
+            }
+            set wanted [lsort -unique $wanted]
+            if {[dict get $decks $name] + [request_decks $wanted] > $limit} {
+                dict lappend history $name "pass $pass: stops at its deck limit of $limit (edge midpoints would need [request_decks $wanted] more)"
+                continue
+            }
+            lappend midpoint_requests {*}$wanted
+            lappend next $name
+        }
+        set measured [dict merge $measured [{*}$measure $midpoint_requests]]
+
+        set open {}
+        foreach name $next {
+            set table [dict get $tables $name]
+            set grid [dict get $grids $name]
+            set direct [midpoint_values $name $measured]
+            set splits {}
+            foreach cell [missed_cells $table [dict get $played $name]] {
+                lassign [split_axes $table $cell $direct] axes ratios
+                lassign $cell i j
+                foreach axis $axes {
+                    if {$axis eq "length"} {
+                        dict set grid lengths [insert_sorted [dict get $grid lengths] \
+                            [length_midpoint {*}[lrange [dict get $table lengths_um] $i $i+1]]]
+                    } else {
+                        dict set grid loads [insert_sorted [dict get $grid loads] \
+                            [load_midpoint {*}[lrange [dict get $table loads_f] $j $j+1]]]
+                    }
+                }
+                lappend splits "cell $i,$j: [join $axes { and }]"
+            }
+            set needed [requests_for $name [dict create lengths_um [dict get $grid lengths] \
+                loads_f [dict get $grid loads]] $measured]
+            foreach {i j point} [unseen_points [dict get $grid lengths] [dict get $grid loads]] {
+                if {![dict exists $measured [list $name direct {*}$point]]} {
+                    lappend needed [list $name direct {*}$point]
+                }
+            }
+            set spent [count_decks $name $measured]
+            if {$spent + [request_decks $needed] > $limit} {
+                dict set decks $name $spent
+                dict lappend history $name "pass $pass: stops at its deck limit of $limit ([join $splits {, }] would need [request_decks $needed] more)"
+                continue
+            }
+            dict set grids $name $grid
+            dict lappend history $name "pass $pass: splits [join $splits {, }]"
+            lappend open $name
+        }
+    }
+
+    set result [dict create]
+    foreach name [dict keys $victims] {
+        dict set result $name [dict create table [dict get $tables $name] played [dict get $played $name] \
+            decks [count_decks $name $measured] history [dict get $history $name]]
+    }
+    return $result
+}
+
+proc ::asxcap::xtalk::direct_results {name measured} {
+    set results [dict create]
+    dict for {request values} $measured {
+        lassign $request owner kind length load
+        if {$owner eq $name && $kind eq "direct"} {
+            dict set results [playback_job $name [list $length $load]] $values
+        }
+    }
+    return $results
+}
+
+proc ::asxcap::xtalk::midpoint_values {name measured} {
+    set direct [dict create]
+    dict for {request values} $measured {
+        lassign $request owner kind length load
+        if {$owner eq $name && $kind eq "grid"} {
+            dict set direct [list $length $load] [dict create values $values status [dict get $values status]]
+        }
+    }
+    return $direct
+}
+
+proc ::asxcap::xtalk::count_decks {name measured} {
+    return [request_decks [lmap request [dict keys $measured] {
+        expr {[lindex $request 0] eq $name ? $request : [continue]}
+    }]]
+}

@@ -1,0 +1,4 @@
+package require tcltest
+namespace import ::tcltest::*
+
+cleanupTests

@@ -4,12 +4,14 @@ asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes th
 
 ## Set-up and use
 
-Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib and poppler-utils with apt and numpy, scipy and pytest with pip where they are missing, and stops if ngspice 45, the kit or `signoff` is missing.
+Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, which installs tcllib and poppler-utils with apt where they are missing, and, when the machine's Python lacks numpy, scipy or pytest, makes a virtual environment in `build/venv` (installing python3-venv with apt if needed) and installs them there with pip, because a fresh Debian Python refuses pip. It stops if ngspice 45, the kit or `signoff` is missing. The Makefile puts `build/venv/bin` first on PATH and runs numpy and scipy on one thread.
 
 | command | what it does |
 |---|---|
 | `make views` | characterises the cells built so far at tt and writes `build/lib/tt/asxcap_tt.lib` |
-| `make check` | rebuilds the Liberty from an empty cache, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check and the crosstalk sample with its playback, prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole |
+| `make check` | rebuilds the Liberty from an empty cache, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample with its refinement and playback, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+
+`make test` runs the unit tests alone, after building the solver results and the tt Liberty that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, and `make xtalk` builds the full crosstalk set.
 
 The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
 
@@ -28,7 +30,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
-| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, tables, reader, playback at unseen points, datasheets (`asxcap xtalk`, `asxcap datasheet`, `make xtalk`) | built; CI runs the sg13g2_inv_2 A sample, whose arcs miss playback and stand on `signoff/pending` with their errors; breaks, refinement, noise boundary and input slew not built |
+| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs the sg13g2_inv_2 A sample; breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending` |
 | the other four cells, corners ss and ff, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
 
 The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst` and `crosstalk.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
