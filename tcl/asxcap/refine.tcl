@@ -119,7 +119,7 @@ proc ::asxcap::xtalk::split_axes {table cell direct} {
         foreach point $points {
             set model [read_table $table {*}$point]
             set domain [expr {[dict get $direct $point status] eq "ok" ? "ok" : "outside"}]
-            foreach row [compare_point $model [dict get $direct $point values] $domain] {
+            foreach row [compare_point $model [dict get $direct $point] $domain] {
                 set ratio [expr {abs([lindex $row 3]) / [lindex $row 4]}]
                 dict set ratios $axis [expr {max([dict get $ratios $axis], $ratio)}]
             }
@@ -255,7 +255,7 @@ proc ::asxcap::xtalk::build_tables {measure victims out_edges grids limit passes
         foreach name $next {
             set table [dict get $tables $name]
             set grid [dict get $grids $name]
-            set direct [midpoint_values $name $measured]
+            set direct [measured_points $name grid $measured]
             set splits {}
             foreach cell [missed_cells $table [dict get $played $name]] {
                 lassign [split_axes $table $cell $direct] axes ratios
@@ -298,26 +298,24 @@ proc ::asxcap::xtalk::build_tables {measure victims out_edges grids limit passes
     return $result
 }
 
-proc ::asxcap::xtalk::direct_results {name measured} {
-    set results [dict create]
+# one arc's measured values of one kind, keyed by {length load}
+proc ::asxcap::xtalk::measured_points {name kind measured} {
+    set points [dict create]
     dict for {request values} $measured {
-        lassign $request owner kind length load
-        if {$owner eq $name && $kind eq "direct"} {
-            dict set results [playback_job $name [list $length $load]] $values
+        lassign $request owner request_kind length load
+        if {$owner eq $name && $request_kind eq $kind} {
+            dict set points [list $length $load] $values
         }
     }
-    return $results
+    return $points
 }
 
-proc ::asxcap::xtalk::midpoint_values {name measured} {
-    set direct [dict create]
-    dict for {request values} $measured {
-        lassign $request owner kind length load
-        if {$owner eq $name && $kind eq "grid"} {
-            dict set direct [list $length $load] [dict create values $values status [dict get $values status]]
-        }
+proc ::asxcap::xtalk::direct_results {name measured} {
+    set results [dict create]
+    dict for {point values} [measured_points $name direct $measured] {
+        dict set results [playback_job $name $point] $values
     }
-    return $direct
+    return $results
 }
 
 proc ::asxcap::xtalk::count_decks {name measured} {
