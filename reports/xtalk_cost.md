@@ -20,37 +20,33 @@ The NLDM decks stop at 0.5 ns plus 1e4 s/F times the load after the input edge. 
 
 ## CI sample
 
-The sample is sg13g2_inv_2 A on both edges, from a 7 by 5 grid, with at most three refinement passes and a deck limit of 280 decks an arc. Figures from the make check in the work tree on 5227ca7 with this change uncommitted, 2026-12-20, on 8 workers, continued with the same cache to the deck limit of 280:
+The sample is sg13g2_inv_2 A on both edges, from a 7 by 5 grid, with at most three refinement passes and a deck limit of 280 decks an arc. Figures from .ci/run (make check, empty cache) on a fresh clone of commit 96e4157, 2026-12-20, 8 cores:
 
 | arc | decks | refinement | playback |
 |---|---:|---|---|
 | sg13g2_inv_2_A_rise | 242 | one pass (two lengths, three loads); a second pass would need 81 more decks than the limit leaves | 9 misses of 390 values, worst 4.55 of its bound (helped delay at 501.5 um and 48.67 fF), left out |
 | sg13g2_inv_2_A_fall | 247 | two passes (six load lines) | passes, worst 0.83 of its bound |
 
-| part | decks | CPU-s |
-|---|---:|---:|
-| 7 by 5 grid and first playback, both arcs | 252 | 1,727 |
-| refinement to the deck limit | 237 | 2,234 |
-| sample in all | 489 | 3,961 |
+The stage ran 489 decks in 748 s of wall time and 3,370 CPU-s, 6.9 CPU-s a deck. The pool was busy 56% of the time on 8 workers, because each pass waits for its slowest deck. A work-tree run of the same tables on a more loaded machine measured 1,727 CPU-s for the 7 by 5 grids and first playback and 2,234 CPU-s for the refinement, with the same decks and results.
 
-The sample's worst case is both arcs at their deck limit, about 560 decks at the 8.1 CPU-s a deck measured here, about 4,500 CPU-s or 38 minutes on 2 cores. That misses the 20 minutes set for the sample. A limit of 140 decks an arc fits 20 minutes but leaves no room for a single refinement pass (each pass needs 65 to 81 decks an arc here), so neither arc could pass. The limit is 280, so that sg13g2_inv_2 A falling passes, and the miss stands on signoff/pending as xtalk:ci_budget.
+The sample's worst case is both arcs at their deck limit, 560 decks, about 3,860 CPU-s or 32 minutes on 2 cores. That misses the 20 minutes set for the sample. A limit of 140 decks an arc fits 20 minutes but leaves no room for a single refinement pass (each pass needs 65 to 81 decks an arc here), so neither arc could pass. The limit is 280, so that sg13g2_inv_2 A falling passes, and the miss stands on signoff/pending as xtalk:ci_budget.
 
-sg13g2_xor2_1 A is not in the CI sample. In the step study its table decks took 7 to 131 s each at 4.83 ps (mean 50 s, against 16 s for sg13g2_inv_2 A at the same points), so its 7 by 5 grid and first playback alone would take about 3,500 CPU-s an edge, more than the whole CI budget for crosstalk. It stays on signoff/pending with the other cells.
+sg13g2_xor2_1 A is not in the CI sample. In the step study its table decks took 7 to 131 s each at 4.83 ps (mean 50 s, against 16 s for sg13g2_inv_2 A at the same points), so its 7 by 5 grid and first playback alone would take about 3,500 CPU-s an edge, more than the crosstalk share of a 2-core CI run. It stays on signoff/pending with the other cells.
 
 ## CI stages
 
-CPU-seconds of each stage of make check, as tools/stage prints them, from the work-tree make check of 2026-12-20 on 8 cores (the xtalk row is the sample above at the deck limit of 280):
+CPU-seconds of each stage of make check, as tools/stage prints them, from the same fresh-clone run of 96e4157:
 
-| stage | CPU-s |
-|---|---:|
-| nldm (2 cells, tt, empty cache) | 184 |
-| geometries, solver, capacitance, wires, stack | 9 |
-| solver-tests | 39 |
-| tests | 63 |
-| accheck | 2 |
-| xtalk-step (one point) | 12 |
-| xtalk (sample) | 3,961 |
-| pending, signoff | 11 |
-| total | 4,281 |
+| stage | wall (s) | CPU-s |
+|---|---:|---:|
+| nldm (2 cells, tt, empty cache) | 46 | 180 |
+| geometries, solver, capacitance, wires, stack | 13 | 13 |
+| solver-tests | 41 | 41 |
+| tests | 53 | 68 |
+| accheck | 2 | 2 |
+| xtalk-step (one point) | 11 | 11 |
+| xtalk (sample) | 748 | 3,370 |
+| pending, signoff | 5 | 9 |
+| total | 921 | 3,693 |
 
-On 2 cores that is about 2,140 s, 36 minutes, before the install step (about 30 s for the virtual environment) and the serial tails of each pass, so a 2-core CI run is expected near 40 minutes, inside the 60-minute limit. No 2-core machine was tried.
+On 2 cores that is about 1,850 s, 31 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 36 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 40 minutes, inside the 60-minute limit. No 2-core machine was tried.
