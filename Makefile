@@ -35,7 +35,7 @@ check: setup
 	tools/stage tests tclsh tests/all.tcl
 	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
 	tools/stage xtalk-step bin/asxcap xtalk-step --check 1
-	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.txt \
+	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md \
 		--pending signoff/pending --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
@@ -43,7 +43,7 @@ check: setup
 # the full crosstalk set, outside CI
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
-	bin/asxcap xtalk --corner tt --set full --report reports/xtalk_tt_full.txt --run "$(RUN)"
+	bin/asxcap xtalk --corner tt --set full --report reports/xtalk_tt_full.md --run "$(RUN)"
 
 # the committed step of the crosstalk decks, outside CI
 xtalk-step: setup
@@ -51,15 +51,17 @@ xtalk-step: setup
 	bin/asxcap xtalk-step --corner tt --run "make xtalk-step on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)"
 
 # the line model's committed plots and reports, with the solver's lossy mode
+plots: PLOTS_RUN := make plots on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 plots:
 	bin/asxcap line --geometry paper --out doc/line --thickness-sensitivity-um "0.1 1.0" \
-		--note "strip thickness 0.5 um, not given in the paper" | tee reports/line_model.txt
-	bin/asxcap line --geometry asymmetric --out doc/line | tee -a reports/line_model.txt
-	bin/asxcap line --geometry metal2_pair --to-band 1 --out doc/line | tee -a reports/line_model.txt
+		--note "strip thickness 0.5 um, not given in the paper" --run "$(PLOTS_RUN)" | tee reports/line_model.txt
+	bin/asxcap line --geometry asymmetric --out doc/line --run "$(PLOTS_RUN)" | tee -a reports/line_model.txt
+	bin/asxcap line --geometry metal2_pair --to-band 1 --out doc/line --run "$(PLOTS_RUN)" \
+		| tee -a reports/line_model.txt
 	python3 -m solver lossy tests/cases/geometries.txt --only paper --f-max-ghz 20 --points 21 --out build/solver
 	python3 -m solver lossy tests/cases/geometries.txt --only metal2_pair --f-max-ghz 20 --points 21 --out build/solver
-	bin/asxcap lossy --geometry paper --out doc/line | tee reports/lossy.txt
-	bin/asxcap lossy --geometry metal2_pair --out doc/line | tee -a reports/lossy.txt
+	bin/asxcap lossy --geometry paper --out doc/line --run "$(PLOTS_RUN)" | tee reports/lossy.txt
+	bin/asxcap lossy --geometry metal2_pair --out doc/line --run "$(PLOTS_RUN)" | tee -a reports/lossy.txt
 	rm -f doc/line/*.tsv
 
 clean:

@@ -8,9 +8,11 @@ stack, and sg13g2_buf_8 drives the other strip as the aggressor, into a fixed
 10 fF. The victim's far end carries C_L and a receiver, sg13g2_inv_2 into 5 fF.
 The victim's side inputs are tied to the side state, and its input is a ramp at
 the library's nominal slew, which is the second index of the kit's slew grid.
-asxcap xtalk builds the tables from decks/xtalk.sp (tcl/asxcap/xtalk.tcl,
-refine.tcl, step.tcl, driver.tcl and table.tcl), and asxcap datasheet plots
-them.
+asxcap xtalk builds the tables from decks/xtalk.sp, and asxcap datasheet plots
+them. The code is in tcl/asxcap: the constants in xtalk.tcl, the coupled pair
+in line_subckt.tcl, the decks and their runs in xtalk_deck.tcl, the reader in
+xtalk_reader.tcl and table.tcl, and playback.tcl, refine.tcl, step.tcl and
+driver.tcl, with the commands in cmd.
 
 The line is decks/line_segment.sp in pi sections. Its [C] comes from the
 source rule (Reference solver and capacitance source, section Capacitance
@@ -302,3 +304,17 @@ built.
    * - a 2-core budget for the sample with refinement and sg13g2_xor2_1 A
      - Refinement
      - xtalk:ci_budget
+
+Report
+------
+
+asxcap xtalk --report writes the run as Markdown. Its first line names the
+command and the run that made it, once. A table of the run follows (arcs,
+decks, time, limits, the source of [C] and the segment count), then the
+substrate fit of each branch, and one row for each arc with its grid size,
+the decks it used, its ok, noise and misordered counts, the range of its helped and hurt deltas
+in ps over the ok points and the range of the substrate's own delta on the
+quiet delay in percent. Each refinement pass of each arc is a row of its own.
+The playback table gives, for each arc, its unseen points inside and outside
+the ok domain, its misses, its worst ratio of error to bound with the
+quantity and point where it falls, and whether the arc passes.

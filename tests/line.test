@@ -114,6 +114,29 @@ test static-limit {at 0 Hz the admittance is the static matrix with no conductan
         [expr {[dict get $result Cw12] == -[dict get $static cm]}]
 } -result {0.0 0.0 1 1}
 
+test quantities-static {at 0 Hz every quantity is the static limit, G 0 and C(0) = [C], and Z is left out} -body {
+    set static [::asxcap::line::static [::asxcap::line::example asymmetric]]
+    set flat [::asxcap::line::quantities [::asxcap::line::example asymmetric] 0]
+    list [dict get $flat omega] [dict get $flat G11] [dict get $flat G22] \
+        [expr {[dict get $flat Cw11] == [dict get $static C11] && [dict get $flat Cw12] == [dict get $static C12]
+            && [dict get $flat Cw22] == [dict get $static C22] && [dict get $flat cm] == [dict get $static cm]}] \
+        [dict get $flat Y11.re] [dict get $flat gamma.im] [dict exists $flat Z_ii.re] [dict exists $flat Ysi11.re]
+} -result {0.0 0.0 0.0 1 0.0 0.0 0 0}
+
+test quantities-static-centre {at 0 Hz the centre distance is the one the substrate uses at 1 Hz} -body {
+    set geometry [::asxcap::line::example asymmetric]
+    expr {[dict get [::asxcap::line::quantities $geometry 0] x] == [dict get [::asxcap::line::quantities $geometry 1] x]}
+} -result 1
+
+test quantities-negative {a frequency just below 0 Hz is refused with its number} -body {
+    list [catch {::asxcap::line::quantities [::asxcap::line::example paper] -1e-300} message options] $message \
+        [dict get $options -errorcode]
+} -result {1 {line quantities: frequency '-1e-300' is not a number of 0 Hz or more} {ASXCAP 408}}
+
+test quantities-garbled {a frequency that is not a number is refused} -body {
+    ::asxcap::line::quantities [::asxcap::line::example paper] ten
+} -returnCodes error -result {line quantities: frequency 'ten' is not a number of 0 Hz or more}
+
 test low-frequency {C at 1 MHz lies within 1% of the static matrix} -body {
     set geometry [::asxcap::line::example metal2_pair]
     set static [::asxcap::line::static $geometry]
@@ -181,9 +204,9 @@ test command-not-number {a non-numeric option fails clearly} -body {
     ::asxcap::line_command {--f-max-ghz twenty}
 } -returnCodes error -result {line: --f-max-ghz 'twenty' is not a number}
 
-test command-missing-value {an option without its value fails} -body {
+test command-missing-value {an option without its value fails, naming the option} -body {
     ::asxcap::line_command {--geometry}
-} -returnCodes error -match glob -result {usage: *}
+} -returnCodes error -result {option --geometry of asxcap line needs a value}
 
 test command-unknown-geometry {an unknown geometry fails} -body {
     ::asxcap::line_command {--geometry nokit}

@@ -22,6 +22,14 @@ proc well_formed {path} {
 
 proc tags_balanced {text} {
     regsub {^<\?xml[^?]*\?>} $text {} text
+
+    # a comment may not hold two hyphens together nor end in one
+    foreach {whole body} [regexp -all -inline {<!--(.*?)-->} $text] {
+        if {[string first -- $body] >= 0 || [string index $body end] eq "-"} {
+            return 0
+        }
+    }
+    regsub -all {<!--.*?-->} $text {} text
     if {[regexp {&(?!(amp|lt|gt|quot|apos|#[0-9]+|#x[0-9a-fA-F]+);)} $text]} {
         return 0
     }
@@ -84,6 +92,20 @@ test plot-two-series {two series are written as well-formed svg with legend, mar
         [string match "*>strip thickness 0.5 um (not given in the paper)</text>*" $text] \
         [string match "*>substrate loss from the fitted model</text>*" $text]
 } -result {1 2 1 1 1 1 1}
+
+test plot-comment {a comment option is written after the declaration, hyphen pairs split, and none without it} -body {
+    set path [file join $scratch commented.svg]
+    ::asxcap::svg::plot $path [dict merge $options {comment {written by asxcap line --out x in run -}}] $two_series
+    set lines [split [::asxcap::read_file $path] \n]
+    list [well_formed $path] [lindex $lines 1] \
+        [regexp {<!--} [::asxcap::svg::render $options $two_series]]
+} -result {1 {<!-- written by asxcap line - -out x in run -  -->} 0}
+
+test structure-comment {a comment with two hyphens together, or ending in one, is not well formed} -body {
+    lmap text {{<svg><!-- a - -b --></svg>} {<svg><!-- a --b --></svg>} {<svg><!-- a- --></svg>} {<svg><!-- a---></svg>}} {
+        tags_balanced $text
+    }
+} -result {1 0 1 0}
 
 test plot-svg-attributes {the root sets size, viewBox and a sans-serif font, and nothing is fetched} -body {
     set text [::asxcap::svg::render $options $two_series]

@@ -1,11 +1,10 @@
 namespace eval ::asxcap::accheck {
-    # the specification's bound for G and C against ngspice, at every frequency
+    # bound at every frequency
     variable limit_pct 1.0
     variable quantities {G11 G12 G21 G22 Cw11 Cw12 Cw21 Cw22}
     variable static_frequency 1e6
 }
 
-# 40 frequencies from 0.5 GHz in equal steps up to the top
 proc ::asxcap::accheck::frequencies {top} {
     set values {}
     for {set index 1} {$index <= 40} {incr index} {
@@ -14,20 +13,19 @@ proc ::asxcap::accheck::frequencies {top} {
     return $values
 }
 
-# A branch admittance g + jb per metre as a resistor and a capacitor in
-# parallel, with an inductor for a negative susceptance where allowed; an
-# element not needed is made an open circuit.
+# An inductor stands in for a negative susceptance where allowed, and an
+# element that a branch does not need is made an open circuit.
 proc ::asxcap::accheck::branch {label admittance omega inductive} {
     lassign $admittance g b
     if {$g < 0} {
-        error "substrate branch $label has conductance $g S/m, so the segment is not passive"
+        ::asxcap::fail 420 "substrate branch $label has conductance $g S/m, so the segment is not passive"
     }
     set resistance [expr {$g > 0 ? 1.0 / $g : 1e15}]
     if {$b >= 0} {
         return [list $resistance [expr {max($b / $omega, 1e-30)}] 1e6]
     }
     if {!$inductive} {
-        error "substrate branch $label has susceptance $b S/m, which its template cannot realise"
+        ::asxcap::fail 421 "substrate branch $label has susceptance $b S/m, which its template cannot realise"
     }
     return [list $resistance 1e-30 [expr {-1.0 / ($omega * $b)}]]
 }
@@ -71,7 +69,7 @@ proc ::asxcap::accheck::expected {count} {
     return $names
 }
 
-# rows of frequency, quantity, model, ngspice and error in percent of the model
+# error in percent of the model
 proc ::asxcap::accheck::compare {geometry frequencies measured} {
     variable quantities
     set static [::asxcap::line::static $geometry]
@@ -82,12 +80,12 @@ proc ::asxcap::accheck::compare {geometry frequencies measured} {
         foreach quantity $quantities {
             set name ${quantity}_$point
             if {![dict exists $measured $name]} {
-                error "ac check [dict get $geometry name]: no ngspice value $name"
+                ::asxcap::fail 422 "ac check [dict get $geometry name]: no ngspice value $name"
             }
             set expected [dict get $model $quantity]
             set value [dict get $measured $name]
             if {$expected == 0} {
-                error "ac check [dict get $geometry name]: model $quantity is zero at $frequency Hz"
+                ::asxcap::fail 423 "ac check [dict get $geometry name]: model $quantity is zero at $frequency Hz"
             }
             lappend rows [list $frequency $quantity $expected $value \
                 [expr {100.0 * ($value - $expected) / abs($expected)}]]
@@ -102,17 +100,16 @@ proc ::asxcap::accheck::misses {rows} {
     return [::asxcap::rows_beyond $rows 4 $limit_pct]
 }
 
-# the row of largest error magnitude, led by that magnitude
+# worst row, led by its magnitude
 proc ::asxcap::accheck::worst {rows} {
     if {![llength $rows]} {
-        error "ac check: no values to pick the worst of"
+        ::asxcap::fail 424 "ac check: no values to pick the worst of"
     }
     return [lindex [lsort -real -decreasing -index 0 [lmap row $rows {list [expr {abs([lindex $row 4])}] {*}$row}]] 0]
 }
 
-# Runs the check on one geometry in one deck: 40 frequencies up to top
-# against the model, and the static limit, C at 1 MHz from ngspice and from
-# the model against [C].
+# The static limit is checked at 1 MHz, from ngspice and from the model,
+# against [C].
 proc ::asxcap::accheck::run {geometry top} {
     variable static_frequency
     set frequencies [linsert [frequencies $top] 0 $static_frequency]
@@ -132,43 +129,4 @@ proc ::asxcap::accheck::run {geometry top} {
         }
     }
     return [concat $rows [compare $geometry $frequencies $measured]]
-}
-
-proc ::asxcap::accheck_command {arguments} {
-    set options [options $arguments [dict create geometries {paper asymmetric metal2_pair} \
-        f-max-ghz 20 build build report ""]]
-    if {![is_number [dict get $options f-max-ghz]]} {
-        error "accheck: --f-max-ghz '[dict get $options f-max-ghz]' is not a number"
-    }
-    ngspice::configure [dict get $options build]
-    set lines {}
-    set failed {}
-    foreach name [dict get $options geometries] {
-        set geometry [line::example $name]
-
-        # a line outside its passive band is checked up to the band's top
-        set top [expr {[dict get $options f-max-ghz] * 1e9}]
-        set band [line::band $geometry $top 200]
-        if {[dict get $band first_failing] ne ""} {
-            set top [dict get $band top]
-        }
-        set rows [accheck::run $geometry $top]
-        set worst [accheck::worst $rows]
-        set misses [accheck::misses $rows]
-        lappend lines [format "%-12s %3d values to %5.2f GHz, worst %.4f%% (%s at %.4g GHz), %d past %.0f%%" \
-            $name [llength $rows] [expr {$top / 1e9}] [lindex $worst 0] [lindex $worst 2] \
-            [expr {[lindex $worst 1] / 1e9}] [llength $misses] $accheck::limit_pct]
-        foreach row $misses {
-            lappend failed [format "%s %s at %.4g GHz: model %.6g, ngspice %.6g, %+.3f%%" $name \
-                [lindex $row 1] [expr {[lindex $row 0] / 1e9}] {*}[lrange $row 2 4]]
-        }
-    }
-    say [join $lines \n]
-    if {[dict get $options report] ne ""} {
-        write_file [dict get $options report] "[join $lines \n]\n"
-    }
-    if {[llength $failed]} {
-        error "ac check: [llength $failed] values past the bound\n[join $failed \n]"
-    }
-    return 0
 }

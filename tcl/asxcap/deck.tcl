@@ -13,7 +13,7 @@ proc ::asxcap::deck::fill {text values} {
     }
     set text [string map $map $text]
     if {[regexp {@[A-Z_0-9]+@} $text left]} {
-        error "deck template: no value for $left"
+        ::asxcap::fail 502 "deck template: no value for $left"
     }
     return $text
 }
@@ -43,15 +43,14 @@ proc ::asxcap::deck::direct_includes {text directory} {
         }
         set path [file normalize $path]
         if {![file isfile $path]} {
-            error "deck: included file $path is missing"
+            ::asxcap::fail 503 "deck: included file $path is missing"
         }
         lappend paths $path
     }
     return $paths
 }
 
-# Files a deck reads, followed to the last level. A kit file's own includes
-# are read once a run, as its digest is.
+# a kit file's own includes are read once a run, as its digest is
 proc ::asxcap::deck::included_files {text directory} {
     variable children
     set seen {}

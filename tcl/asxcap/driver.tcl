@@ -2,22 +2,20 @@ namespace eval ::asxcap::xtalk {
     variable drivers [dict create]
 }
 
-# A driver's resistance and intrinsic delay from an NLDM deck of its arc at
-# the given slew and at two of the kit's loads: the slope of delay in load is
-# ln 2 times the resistance, and the delay extrapolated to no load is the
-# intrinsic delay. The same deck gives the input pin's capacitance.
+# The slope of delay in load is ln 2 times the resistance, and the delay
+# extrapolated to no load is the intrinsic delay.
 proc ::asxcap::xtalk::driver_fit {load_low delay_low load_high delay_high} {
     foreach value [list $load_low $delay_low $load_high $delay_high] {
         if {![::asxcap::is_number $value]} {
-            error "xtalk: driver fit on '$value', not a number"
+            ::asxcap::fail 670 "xtalk: driver fit on '$value', not a number"
         }
     }
     if {$load_high <= $load_low} {
-        error "xtalk: driver fit needs two increasing loads, not $load_low and $load_high"
+        ::asxcap::fail 671 "xtalk: driver fit needs two increasing loads, not $load_low and $load_high"
     }
     set slope [expr {($delay_high - $delay_low) / ($load_high - $load_low)}]
     if {$slope <= 0} {
-        error "xtalk: the delay falls from [format %.4g $delay_low] to [format %.4g $delay_high] s as the load grows"
+        ::asxcap::fail 672 "xtalk: the delay falls from [format %.4g $delay_low] to [format %.4g $delay_high] s as the load grows"
     }
     return [dict create resistance [expr {$slope / log(2)}] \
         intrinsic [expr {max(0.0, $delay_low - $slope * $load_low)}]]
@@ -27,7 +25,6 @@ proc ::asxcap::xtalk::driver_key {context cell arc edge} {
     return [list [dict get $context name] $cell [dict get $arc pin] [dict get $arc state] $edge]
 }
 
-# Measures every driver not yet known, in one batch of decks.
 proc ::asxcap::xtalk::measure_drivers {context wanted} {
     variable drivers
     set jobs {}
@@ -69,7 +66,7 @@ proc ::asxcap::xtalk::driver {context cell arc edge slew} {
     return [dict get $drivers [driver_key $context $cell $arc $edge]]
 }
 
-# The aggressor's driver, the slower of its two edges.
+# slower of its two edges
 proc ::asxcap::xtalk::aggressor_driver {context slew} {
     variable aggressor
     set arc {output X pin A state {} sense positive_unate}
@@ -79,7 +76,7 @@ proc ::asxcap::xtalk::aggressor_driver {context slew} {
         intrinsic [expr {max([dict get $rise intrinsic], [dict get $fall intrinsic])}]]
 }
 
-# the receiver's input capacitance, the larger of its two edges
+# larger of its two edges
 proc ::asxcap::xtalk::receiver_capacitance {context slew} {
     variable receiver
     set arc {output Y pin A state {} sense negative_unate}
@@ -87,7 +84,6 @@ proc ::asxcap::xtalk::receiver_capacitance {context slew} {
         [dict get [driver $context $receiver $arc fall $slew] capacitance])}]
 }
 
-# the aggressor's and the receiver's arcs, both edges
 proc ::asxcap::xtalk::fixed_drivers {slew} {
     variable aggressor
     variable receiver

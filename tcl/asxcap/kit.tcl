@@ -13,20 +13,20 @@ namespace eval ::asxcap::kit {
 
 # errors and files
 
-proc ::asxcap::kit::fail {path line message} {
-    return -code error "$path:$line: $message"
+proc ::asxcap::kit::fail {number path line message} {
+    ::asxcap::fail $number "$path:$line: $message"
 }
 
 proc ::asxcap::kit::check_file {path} {
     if {![file isfile $path]} {
-        fail $path 0 "no such file"
+        fail 200 $path 0 "no such file"
     }
 }
 
 proc ::asxcap::kit::open_file {path} {
     check_file $path
     if {[catch {open $path r} channel]} {
-        fail $path 0 "cannot open: $channel"
+        fail 201 $path 0 "cannot open: $channel"
     }
     return $channel
 }
@@ -34,7 +34,7 @@ proc ::asxcap::kit::open_file {path} {
 proc ::asxcap::kit::number {path line text} {
     set value [string trim $text " \t\""]
     if {![string is double -strict $value]} {
-        fail $path $line "'$text' is not a number"
+        fail 202 $path $line "'$text' is not a number"
     }
     return $value
 }
@@ -47,7 +47,7 @@ proc ::asxcap::kit::number_list {path line text} {
         }
     }
     if {[llength $numbers] == 0} {
-        fail $path $line "no numbers in ($text)"
+        fail 203 $path $line "no numbers in ($text)"
     }
     return $numbers
 }
@@ -56,11 +56,11 @@ proc ::asxcap::kit::number_list {path line text} {
 
 proc ::asxcap::kit::root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
+        ::asxcap::fail 204 "PDK_ROOT is not set"
     }
     set folder [file normalize [file join $::env(PDK_ROOT) ihp-sg13g2]]
     if {![file isdirectory $folder]} {
-        fail $folder 0 "no such folder"
+        fail 205 $folder 0 "no such folder"
     }
     return $folder
 }
@@ -68,7 +68,7 @@ proc ::asxcap::kit::root {} {
 proc ::asxcap::kit::corner_files {corner} {
     variable corners
     if {![dict exists $corners $corner]} {
-        error "unknown corner '$corner', expected one of: [dict keys $corners]"
+        ::asxcap::fail 206 "unknown corner '$corner', expected one of: [dict keys $corners]"
     }
     set root [root]
     set cells [file join $root libs.ref sg13g2_stdcell]
@@ -91,7 +91,7 @@ proc ::asxcap::kit::corner_files {corner} {
     set folder [file join $ngspice osdi]
     set osdi [lsort [glob -nocomplain -types f -directory $folder *.osdi]]
     if {[llength $osdi] == 0} {
-        fail $folder 0 "no *.osdi files"
+        fail 207 $folder 0 "no *.osdi files"
     }
     dict set files osdi $osdi
     return $files

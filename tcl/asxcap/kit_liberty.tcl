@@ -53,10 +53,10 @@ proc ::asxcap::kit::liberty_line {reader_name} {
     }
     if {!$more} {
         if {$comment} {
-            fail $path $comment_line "comment is not closed"
+            fail 210 $path $comment_line "comment is not closed"
         }
         if {[string trim $pending] ne ""} {
-            fail $path $pending_line "file ends inside a statement"
+            fail 211 $path $pending_line "file ends inside a statement"
         }
         dict set reader queue [list [list eof $line {} {}]]
         return
@@ -107,7 +107,7 @@ proc ::asxcap::kit::liberty_line {reader_name} {
             ")" {
                 incr depth -1
                 if {$depth < 0} {
-                    fail $path $line "unbalanced ')'"
+                    fail 212 $path $line "unbalanced ')'"
                 }
             }
             ";" {
@@ -129,7 +129,7 @@ proc ::asxcap::kit::liberty_line {reader_name} {
             "\}" {
                 if {$depth == 0} {
                     if {[string trim $pending] ne ""} {
-                        fail $path $pending_line "missing ';' after '[string trim $pending]'"
+                        fail 213 $path $pending_line "missing ';' after '[string trim $pending]'"
                     }
                     lappend emitted [list end $line {} {}]
                     set pending ""
@@ -143,11 +143,11 @@ proc ::asxcap::kit::liberty_line {reader_name} {
     if {$continued || $comment} {
         append pending " "
     } elseif {$quote} {
-        fail $path $pending_line "string is not closed"
+        fail 214 $path $pending_line "string is not closed"
     } elseif {$depth > 0} {
-        fail $path $pending_line "'(' is not closed"
+        fail 215 $path $pending_line "'(' is not closed"
     } elseif {[string trim $pending] ne ""} {
-        fail $path $pending_line "cannot parse '[string trim $pending]'"
+        fail 216 $path $pending_line "cannot parse '[string trim $pending]'"
     }
 
     dict set reader position $position
@@ -168,12 +168,12 @@ proc ::asxcap::kit::liberty_statement {path line text} {
     if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*\((.*)\)\s*$} $text -> name value]} {
         return [list complex $line $name $value]
     }
-    fail $path $line "cannot parse '[string trim $text]'"
+    fail 217 $path $line "cannot parse '[string trim $text]'"
 }
 
 proc ::asxcap::kit::liberty_group {path line text} {
     if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*\((.*)\)\s*$} $text -> name value]} {
-        fail $path $line "cannot parse group header '[string trim $text]'"
+        fail 218 $path $line "cannot parse group header '[string trim $text]'"
     }
     return [list group $line $name [string trim $value " \t\""]]
 }
@@ -197,10 +197,10 @@ proc ::asxcap::kit::parse_header {reader_name} {
 
     lassign [liberty_next reader] kind line name value
     if {$kind eq "eof"} {
-        fail $path $line "no library group"
+        fail 219 $path $line "no library group"
     }
     if {$kind ne "group" || $name ne "library"} {
-        fail $path $line "expected 'library (NAME) \{', found $name"
+        fail 220 $path $line "expected 'library (NAME) \{', found $name"
     }
     set parsed [dict create name $value line $line attributes {} lines {} \
         conditions {} templates {}]
@@ -213,7 +213,7 @@ proc ::asxcap::kit::parse_header {reader_name} {
 
         switch -- $kind {
             eof {
-                fail $path $group_line "group $group_kind ($group_name) is not closed"
+                fail 221 $path $group_line "group $group_kind ($group_name) is not closed"
             }
             end {
                 set stack [lrange $stack 0 end-1]
@@ -232,12 +232,12 @@ proc ::asxcap::kit::parse_header {reader_name} {
             group {
                 if {$name eq "cell"} {
                     if {$depth > 1} {
-                        fail $path $group_line "group $group_kind ($group_name) is not closed before cell ($value) at line $line"
+                        fail 222 $path $group_line "group $group_kind ($group_name) is not closed before cell ($value) at line $line"
                     }
                     break
                 }
                 if {$name eq "library"} {
-                    fail $path $line "library group inside $group_kind"
+                    fail 223 $path $line "library group inside $group_kind"
                 }
                 lappend stack [list $name $value $line]
                 if {$depth == 1} {
@@ -285,11 +285,11 @@ proc ::asxcap::kit::header_values {path parsed} {
     # operating conditions
     set conditions [dict get $parsed conditions]
     if {[llength $conditions] == 0} {
-        fail $path $library_line "library $library has no operating_conditions group"
+        fail 224 $path $library_line "library $library has no operating_conditions group"
     }
     if {[llength $conditions] > 1} {
         if {![dict exists $values default_operating_conditions]} {
-            fail $path $library_line "several operating_conditions groups and no default_operating_conditions"
+            fail 225 $path $library_line "several operating_conditions groups and no default_operating_conditions"
         }
         set wanted [string trim [dict get $values default_operating_conditions] \"]
         set chosen {}
@@ -299,7 +299,7 @@ proc ::asxcap::kit::header_values {path parsed} {
             }
         }
         if {$chosen eq ""} {
-            fail $path [dict get $lines default_operating_conditions] "no operating_conditions ($wanted)"
+            fail 226 $path [dict get $lines default_operating_conditions] "no operating_conditions ($wanted)"
         }
         set conditions [list $chosen]
     }
@@ -309,7 +309,7 @@ proc ::asxcap::kit::header_values {path parsed} {
     # numeric attributes
     foreach name [concat $numeric_attributes [dict keys $unit_scales]] {
         if {![dict exists $values $name]} {
-            fail $path $library_line "library $library has no $name"
+            fail 227 $path $library_line "library $library has no $name"
         }
     }
     foreach name $numeric_attributes {
@@ -323,7 +323,7 @@ proc ::asxcap::kit::header_values {path parsed} {
         if {![regexp {^\(?\s*"?\s*([0-9.eE+-]+)\s*,?\s*([A-Za-z]+)\s*"?\s*\)?$} $text -> size unit]
                 || ![string is double -strict $size]
                 || ![dict exists $scales [string tolower $unit]]} {
-            fail $path $line "cannot read $name $text"
+            fail 228 $path $line "cannot read $name $text"
         }
         dict set header $name [expr {$size * [dict get $scales [string tolower $unit]]}]
     }
@@ -347,7 +347,7 @@ proc ::asxcap::kit::cell_grid {path cell} {
     set name [regsub -all {[][{}()*+?.\\^$|]} $cell {\\&}]
     set pattern "^\[ \t\]*cell\[ \t\]*\\(\[ \t\]*\"?$name\"?\[ \t\]*\\)"
     if {![regexp -line -indices $pattern $content match]} {
-        fail $path [llength [split [string trimright $content \n] \n]] "no cell ($cell)"
+        fail 229 $path [llength [split [string trimright $content \n] \n]] "no cell ($cell)"
     }
     set start [lindex $match 0]
     set line [expr {[llength [split [string range $content 0 $start-1] \n]] - 1}]
@@ -363,7 +363,7 @@ proc ::asxcap::kit::cell_grid {path cell} {
     set result {}
     foreach index {index_1 index_2} {
         if {![dict exists $grid $index]} {
-            fail $path $line "cell_rise ($template) of $cell has no $index"
+            fail 230 $path $line "cell_rise ($template) of $cell has no $index"
         }
         dict set result $index [dict get $grid $index]
     }
@@ -381,7 +381,7 @@ proc ::asxcap::kit::cell_rise_table {reader_name cell} {
         lassign [liberty_next reader] kind line name value
         switch -- $kind {
             eof {
-                fail $path $cell_line "cell ($cell) is not closed"
+                fail 231 $path $cell_line "cell ($cell) is not closed"
             }
             group {
                 incr depth
@@ -398,7 +398,7 @@ proc ::asxcap::kit::cell_rise_table {reader_name cell} {
                 }
                 incr depth -1
                 if {$depth == 0} {
-                    fail $path $cell_line "cell ($cell) has no cell_rise table"
+                    fail 232 $path $cell_line "cell ($cell) has no cell_rise table"
                 }
             }
             complex {

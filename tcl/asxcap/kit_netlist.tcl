@@ -26,7 +26,7 @@ proc ::asxcap::kit::subckt {netlist cell} {
         close $channel
     }
     if {!$found} {
-        fail $netlist $line "no .subckt $cell"
+        fail 290 $netlist $line "no .subckt $cell"
     }
 
     foreach field [regexp -all -inline {\S+} $fields] {
@@ -36,7 +36,7 @@ proc ::asxcap::kit::subckt {netlist cell} {
         lappend ports $field
     }
     if {[llength $ports] == 0} {
-        fail $netlist $found ".subckt $cell has no ports"
+        fail 291 $netlist $found ".subckt $cell has no ports"
     }
     return [dict create ports $ports]
 }
@@ -58,14 +58,14 @@ proc ::asxcap::kit::area {lef cell} {
                 return [expr {[number $lef $line $width] * [number $lef $line $height]}]
             }
             if {[regexp {^\s*END\s+(\S+)\s*$} $text -> name] && $name eq $cell} {
-                fail $lef $found "MACRO $cell has no SIZE"
+                fail 292 $lef $found "MACRO $cell has no SIZE"
             }
         }
     } finally {
         close $channel
     }
     if {$found} {
-        fail $lef $found "MACRO $cell has no END"
+        fail 293 $lef $found "MACRO $cell has no END"
     }
-    fail $lef $line "no MACRO $cell"
+    fail 294 $lef $line "no MACRO $cell"
 }

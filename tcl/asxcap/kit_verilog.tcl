@@ -27,7 +27,7 @@ proc ::asxcap::kit::verilog_block {path keyword name end_keyword {missing error}
             if {$missing eq "empty"} {
                 return {}
             }
-            fail $path $line "no $keyword $name"
+            fail 240 $path $line "no $keyword $name"
         }
         set header_line $line
 
@@ -63,7 +63,7 @@ proc ::asxcap::kit::verilog_block {path keyword name end_keyword {missing error}
             }
 
             if {!$in_specify && [string index [string trimleft $code] 0] eq "`"} {
-                fail $path $line "compiler directive inside $keyword $name"
+                fail 241 $path $line "compiler directive inside $keyword $name"
             }
 
             set position 0
@@ -87,7 +87,7 @@ proc ::asxcap::kit::verilog_block {path keyword name end_keyword {missing error}
                     set in_specify 0
                 } else {
                     if {[string trim $pending] ne ""} {
-                        fail $path $pending_line "missing ';' before $token"
+                        fail 242 $path $pending_line "missing ';' before $token"
                     }
                     lappend statements [list $line $token]
                     if {$token eq $end_keyword} {
@@ -103,7 +103,7 @@ proc ::asxcap::kit::verilog_block {path keyword name end_keyword {missing error}
             append pending $piece " "
 
             if {[gets $channel text] < 0} {
-                fail $path $header_line "$keyword $name has no $end_keyword"
+                fail 243 $path $header_line "$keyword $name has no $end_keyword"
             }
             incr line
         }
@@ -120,7 +120,7 @@ proc ::asxcap::kit::name_list {path line text} {
     foreach field [split $text ,] {
         set field [string trim $field]
         if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $field]} {
-            fail $path $line "cannot read name '$field'"
+            fail 244 $path $line "cannot read name '$field'"
         }
         lappend names $field
     }
@@ -204,7 +204,7 @@ proc ::asxcap::kit::primitive_definition {path name} {
 
     lassign [lindex $statements 0] header_line text
     if {![regexp {^primitive\s+\w+\s*\((.*)\)$} $text -> port_text]} {
-        fail $path $header_line "cannot read '$text'"
+        fail 245 $path $header_line "cannot read '$text'"
     }
     set ports [name_list $path $header_line $port_text]
     set directions {}
@@ -219,10 +219,10 @@ proc ::asxcap::kit::primitive_definition {path name} {
             }
             set row [regsub -all {\s} $text ""]
             if {[regexp {[():].*:|[()rRfFpPnN*-]} $row]} {
-                fail $path $line "primitive $name is sequential (row '$text')"
+                fail 246 $path $line "primitive $name is sequential (row '$text')"
             }
             if {![regexp {^([01xX?bB]+):([01xX])$} $row -> inputs output]} {
-                fail $path $line "cannot read table row '$text'"
+                fail 247 $path $line "cannot read table row '$text'"
             }
             lappend rows [list $line $inputs $output]
             continue
@@ -234,7 +234,7 @@ proc ::asxcap::kit::primitive_definition {path name} {
                 }
             }
             {^reg\M} - {^initial\M} {
-                fail $path $line "primitive $name is sequential ('$text')"
+                fail 248 $path $line "primitive $name is sequential ('$text')"
             }
             {^table$} {
                 set in_table 1
@@ -242,7 +242,7 @@ proc ::asxcap::kit::primitive_definition {path name} {
             {^endprimitive$} {
             }
             default {
-                fail $path $line "cannot read '$text'"
+                fail 249 $path $line "cannot read '$text'"
             }
         }
     }
@@ -250,27 +250,27 @@ proc ::asxcap::kit::primitive_definition {path name} {
     # port directions
     foreach port $ports {
         if {![dict exists $directions $port]} {
-            fail $path $header_line "port $port of primitive $name has no direction"
+            fail 250 $path $header_line "port $port of primitive $name has no direction"
         }
     }
     set output [lindex $ports 0]
     set inputs [lrange $ports 1 end]
     if {[dict get $directions $output] ne "output"} {
-        fail $path $header_line "first port $output of primitive $name is not an output"
+        fail 251 $path $header_line "first port $output of primitive $name is not an output"
     }
     foreach port $inputs {
         if {[dict get $directions $port] ne "input"} {
-            fail $path $header_line "port $port of primitive $name is not an input"
+            fail 252 $path $header_line "port $port of primitive $name is not an input"
         }
     }
     set count [llength $inputs]
     if {$count == 0 || $count > 12} {
-        fail $path $header_line "primitive $name has $count inputs"
+        fail 253 $path $header_line "primitive $name has $count inputs"
     }
     foreach row $rows {
         lassign $row line pattern
         if {[string length $pattern] != $count} {
-            fail $path $line "table row has [string length $pattern] inputs, primitive $name has $count"
+            fail 254 $path $line "table row has [string length $pattern] inputs, primitive $name has $count"
         }
     }
 
@@ -290,15 +290,15 @@ proc ::asxcap::kit::primitive_definition {path name} {
             lassign $row line pattern output
             set output [string tolower $output]
             if {$output eq "x"} {
-                fail $path $line "primitive $name gives x for inputs $combination"
+                fail 255 $path $line "primitive $name gives x for inputs $combination"
             }
             if {$value ne "" && $value ne $output} {
-                fail $path $line "table of primitive $name disagrees with itself for inputs $combination"
+                fail 256 $path $line "table of primitive $name disagrees with itself for inputs $combination"
             }
             set value $output
         }
         if {$value eq ""} {
-            fail $path $header_line "table of primitive $name leaves inputs $combination undefined"
+            fail 257 $path $header_line "table of primitive $name leaves inputs $combination undefined"
         }
     }
 
@@ -340,7 +340,7 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
 
     lassign [lindex $statements 0] header_line text
     if {![regexp {^module\s+\w+\s*(?:\((.*)\))?$} $text -> port_text]} {
-        fail $verilog $header_line "cannot read '$text'"
+        fail 258 $verilog $header_line "cannot read '$text'"
     }
     set ports [name_list $verilog $header_line $port_text]
 
@@ -356,22 +356,22 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
                 foreach net [name_list $verilog $line [lindex $match 2]] {
                     if {[lindex $match 1] ne "wire"} {
                         if {$net ni $ports} {
-                            fail $verilog $line "$net is declared [lindex $match 1] but is not a port"
+                            fail 259 $verilog $line "$net is declared [lindex $match 1] but is not a port"
                         }
                         dict set directions $net [lindex $match 1]
                     }
                 }
             }
             {^reg\M} {
-                fail $verilog $line "module $cell is sequential ('$text')"
+                fail 260 $verilog $line "module $cell is sequential ('$text')"
             }
             {^inout\M} {
-                fail $verilog $line "module $cell has an inout port ('$text')"
+                fail 261 $verilog $line "module $cell has an inout port ('$text')"
             }
             {^([A-Za-z_]\w*)\s*(?:[A-Za-z_]\w*\s*)?\((.*)\)$} {
                 set primitive [lindex $match 1]
                 if {$primitive in $unread_gates} {
-                    fail $verilog $line "cannot read primitive $primitive"
+                    fail 262 $verilog $line "cannot read primitive $primitive"
                 }
                 set terminals {}
                 foreach terminal [split [lindex $match 2] ,] {
@@ -381,11 +381,11 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
                     } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $terminal]} {
                         lappend terminals [list net $terminal]
                     } else {
-                        fail $verilog $line "cannot read terminal '$terminal'"
+                        fail 263 $verilog $line "cannot read terminal '$terminal'"
                     }
                 }
                 if {[llength $terminals] < 2} {
-                    fail $verilog $line "$primitive needs an output and an input"
+                    fail 264 $verilog $line "$primitive needs an output and an input"
                 }
 
                 if {$primitive in $gates} {
@@ -401,7 +401,7 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
                     if {![dict exists $primitives $primitive]} {
                         set definition [primitive_definition $udp $primitive]
                         if {$definition eq ""} {
-                            fail $verilog $line "unknown primitive $primitive"
+                            fail 265 $verilog $line "unknown primitive $primitive"
                         }
                         dict set primitives $primitive $definition
                     }
@@ -409,7 +409,7 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
                     set outputs [lrange $terminals 0 0]
                     set inputs [lrange $terminals 1 end]
                     if {[llength $inputs] != [llength [dict get $definition ports]]} {
-                        fail $verilog $line "$primitive takes [llength [dict get $definition ports]] inputs, not [llength $inputs]"
+                        fail 266 $verilog $line "$primitive takes [llength [dict get $definition ports]] inputs, not [llength $inputs]"
                     }
                     set driver [list $line $primitive $inputs $definition]
                 }
@@ -417,19 +417,19 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
                 foreach terminal $outputs {
                     lassign $terminal kind net
                     if {$kind ne "net"} {
-                        fail $verilog $line "$primitive drives a constant"
+                        fail 267 $verilog $line "$primitive drives a constant"
                     }
                     if {[dict exists $drivers $net]} {
-                        fail $verilog $line "net $net already driven at line [lindex [dict get $drivers $net] 0]"
+                        fail 268 $verilog $line "net $net already driven at line [lindex [dict get $drivers $net] 0]"
                     }
                     if {[dict exists $directions $net] && [dict get $directions $net] eq "input"} {
-                        fail $verilog $line "$primitive drives input $net"
+                        fail 269 $verilog $line "$primitive drives input $net"
                     }
                     dict set drivers $net $driver
                 }
             }
             default {
-                fail $verilog $line "cannot read '$text'"
+                fail 270 $verilog $line "cannot read '$text'"
             }
         }
     }
@@ -439,7 +439,7 @@ proc ::asxcap::kit::cell_function {verilog udp cell} {
     set outputs {}
     foreach port $ports {
         if {![dict exists $directions $port]} {
-            fail $verilog $header_line "port $port has no direction"
+            fail 271 $verilog $header_line "port $port has no direction"
         }
         if {[dict get $directions $port] eq "input"} {
             lappend inputs $port
@@ -469,10 +469,10 @@ proc ::asxcap::kit::resolve_net {context_name net line} {
         return [dict get $context memo $net]
     }
     if {[dict exists $context visiting $net]} {
-        fail $path $line "combinational loop through net $net"
+        fail 272 $path $line "combinational loop through net $net"
     }
     if {![dict exists $context drivers $net]} {
-        fail $path $line "net $net is not driven"
+        fail 273 $path $line "net $net is not driven"
     }
     dict set context visiting $net 1
 
@@ -521,7 +521,7 @@ proc ::asxcap::kit::evaluate {expression values} {
     set result [evaluate_or state]
     set position [dict get $state position]
     if {$position < [llength $tokens]} {
-        error "unexpected '[lindex $tokens $position]' in '$expression'"
+        ::asxcap::fail 274 "unexpected '[lindex $tokens $position]' in '$expression'"
     }
     return $result
 }
@@ -585,12 +585,12 @@ proc ::asxcap::kit::evaluate_primary {state_name} {
     set expression [dict get $state expression]
     set token [take state]
     if {$token eq ""} {
-        error "'$expression' ends early"
+        ::asxcap::fail 275 "'$expression' ends early"
     }
     if {$token eq "("} {
         set result [evaluate_or state]
         if {[take state] ne ")"} {
-            error "missing ')' in '$expression'"
+            ::asxcap::fail 276 "missing ')' in '$expression'"
         }
         return $result
     }
@@ -598,14 +598,14 @@ proc ::asxcap::kit::evaluate_primary {state_name} {
         return $token
     }
     if {![regexp {^[A-Za-z_]} $token]} {
-        error "unexpected '$token' in '$expression'"
+        ::asxcap::fail 277 "unexpected '$token' in '$expression'"
     }
     if {![dict exists $state values $token]} {
-        error "unknown pin $token in '$expression'"
+        ::asxcap::fail 278 "unknown pin $token in '$expression'"
     }
     set value [dict get $state values $token]
     if {$value ni {0 1}} {
-        error "pin $token is '$value', not 0 or 1"
+        ::asxcap::fail 279 "pin $token is '$value', not 0 or 1"
     }
     return $value
 }

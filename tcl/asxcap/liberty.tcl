@@ -26,8 +26,8 @@ proc ::asxcap::liberty::table {indent name template group key} {
     return [join $lines \n]
 }
 
-# Writes one library. The header attributes are the kit's, copied in file
-# order; only tables, pins and areas come from this project's runs.
+# The header attributes are the kit's, copied in file order. Only tables,
+# pins and areas come from this project's runs.
 proc ::asxcap::liberty::write {path context views command} {
     variable skipped
     set header [dict get $context header]

@@ -8,7 +8,7 @@ namespace eval ::asxcap::line {
     variable keys {name w1_um w2_um s_um t_um h_um eps_ox eps_above eps_si sigma_si_s_per_m}
 
     # The paper gives no strip thickness for its example, so 0.5 um is taken.
-    # Kit lines are never typed here; they come from the kit stack by layer.
+    # Kit lines come from the kit stack by layer and are never typed here.
     variable examples {
         paper {name paper w1_um 2.0 w2_um 2.0 s_um 2.0 t_um 0.5 h_um 0.5
             eps_ox 3.9 eps_above 1.0 eps_si 11.8 sigma_si_s_per_m 100}
@@ -27,7 +27,6 @@ proc ::asxcap::line::stack {} {
     return $stack
 }
 
-# a kit pair at minimum width and spacing from the stack, without its sources
 proc ::asxcap::line::kit_pair {name layer {spacing_factor 1}} {
     set geometry [::asxcap::stack::line_geometry [stack] $layer $spacing_factor]
     dict unset geometry sources
@@ -42,12 +41,12 @@ proc ::asxcap::line::example {name} {
         return [kit_pair $name [dict get $kit_examples $name]]
     }
     if {![dict exists $examples $name]} {
-        error "no example geometry '$name', expected one of: [concat [dict keys $examples] [dict keys $kit_examples]]"
+        ::asxcap::fail 400 "no example geometry '$name', expected one of: [concat [dict keys $examples] [dict keys $kit_examples]]"
     }
     return [geometry [dict get $examples $name]]
 }
 
-# complex 2 x 2 matrices, row by row
+# complex 2 x 2 matrices
 
 namespace eval ::asxcap::line::matrix {
     namespace path ::math::complexnumbers
@@ -76,7 +75,7 @@ proc ::asxcap::line::matrix::inverse {matrix} {
     lassign $matrix a b c d
     set determinant [- [* $a $d] [* $b $c]]
     if {[mod $determinant] == 0.0} {
-        error "singular 2 x 2 matrix"
+        ::asxcap::fail 401 "singular 2 x 2 matrix"
     }
     set zero [real 0.0]
     return [list [/ $d $determinant] [/ [- $zero $b] $determinant] \
@@ -90,34 +89,34 @@ proc ::asxcap::line::geometry {values} {
     set geometry [dict create]
     foreach key $keys {
         if {![dict exists $values $key]} {
-            error "line geometry: $key is missing"
+            ::asxcap::fail 402 "line geometry: $key is missing"
         }
         set value [dict get $values $key]
         if {$key ne "name" && ![::asxcap::is_number $value]} {
-            error "line geometry [dict get $values name]: $key '$value' is not a number"
+            ::asxcap::fail 403 "line geometry [dict get $values name]: $key '$value' is not a number"
         }
         dict set geometry $key $value
     }
     foreach key [dict keys $values] {
         if {$key ni $keys} {
-            error "line geometry [dict get $values name]: unknown key $key"
+            ::asxcap::fail 404 "line geometry [dict get $values name]: unknown key $key"
         }
     }
     foreach key {w1_um w2_um s_um h_um eps_ox eps_above eps_si} {
         if {[dict get $geometry $key] <= 0} {
-            error "line geometry [dict get $geometry name]: $key must be positive"
+            ::asxcap::fail 405 "line geometry [dict get $geometry name]: $key must be positive"
         }
     }
     foreach key {t_um sigma_si_s_per_m} {
         if {[dict get $geometry $key] < 0} {
-            error "line geometry [dict get $geometry name]: $key must not be negative"
+            ::asxcap::fail 406 "line geometry [dict get $geometry name]: $key must not be negative"
         }
     }
     return $geometry
 }
 
 proc ::asxcap::line::refuse {geometry what} {
-    error "line geometry [dict get $geometry name]: $what"
+    ::asxcap::fail 407 "line geometry [dict get $geometry name]: $what"
 }
 
 proc ::asxcap::line::logarithm {geometry label argument} {
@@ -127,7 +126,7 @@ proc ::asxcap::line::logarithm {geometry label argument} {
     return [expr {log($argument)}]
 }
 
-# static capacitance, the image method over a perfect ground (the paper, section 2)
+# static capacitance by images
 
 proc ::asxcap::line::static {geometry} {
     variable pi
@@ -164,7 +163,7 @@ proc ::asxcap::line::static {geometry} {
     set eps [expr {($eps_ox + $eps_above) / 2.0
         + ($eps_ox - $eps_above) * pow(1 + 12 * $h / $mean_width, -0.5) / 2.0}]
 
-    # potential terms, with r1 and r2 in the roles of equation (3)
+    # potential terms
     set P11 [logarithm $geometry P11 [expr {(2 * $h1 - $r1) / $r1}]]
     set P22 [logarithm $geometry P22 [expr {(2 * $h2 - $r2) / $r2}]]
     set P12 [logarithm $geometry P12 [expr {sqrt($d**2 + ($h1 + $h2 - $r1)**2) / sqrt($d**2 + ($h1 - $h2 - $r1)**2)}]]
@@ -187,7 +186,12 @@ proc ::asxcap::line::static {geometry} {
         C11 [expr {$cg1 + $cm}] C12 [expr {-$cm}] C22 [expr {$cg2 + $cm}]]]
 }
 
-# substrate admittance (the paper, equations 4 to 7)
+proc ::asxcap::line::centre_distance {geometry} {
+    variable micron
+    return [expr {([dict get $geometry s_um] + ([dict get $geometry w1_um] + [dict get $geometry w2_um]) / 2.0) * $micron}]
+}
+
+# substrate admittance
 
 proc ::asxcap::line::substrate {geometry frequency} {
     variable pi
@@ -196,7 +200,7 @@ proc ::asxcap::line::substrate {geometry frequency} {
     variable micron
     namespace upvar ::math::complexnumbers {} {}
     set h [expr {[dict get $geometry h_um] * $micron}]
-    set x [expr {([dict get $geometry s_um] + ([dict get $geometry w1_um] + [dict get $geometry w2_um]) / 2.0) * $micron}]
+    set x [centre_distance $geometry]
     set omega [expr {2 * $pi * $frequency}]
     set sigma [dict get $geometry sigma_si_s_per_m]
 
@@ -221,7 +225,7 @@ proc ::asxcap::line::substrate {geometry frequency} {
     return [dict create omega $omega gamma $gamma x $x Z_ii $self Z_ij $mutual Ysi $ysi]
 }
 
-# shunt admittance Y = (jwC)(jwC + Ysi)^-1 Ysi, and G and C(w) from it
+# shunt admittance Y = (jwC)(jwC + Ysi)^-1 Ysi
 
 proc ::asxcap::line::admittance {geometry frequency {static ""}} {
     if {$static eq ""} {
@@ -246,10 +250,26 @@ proc ::asxcap::line::admittance {geometry frequency {static ""}} {
     return $result
 }
 
-# every quantity of one frequency by name, as the hand calculation prints them
+# At 0 Hz the static limit stands (G = 0, C(0) = [C], Y = 0). The substrate's
+# Z and Ysi have no finite value there and are left out.
 proc ::asxcap::line::quantities {geometry frequency} {
+    if {![::asxcap::is_number $frequency] || $frequency < 0} {
+        ::asxcap::fail 408 "line quantities: frequency '$frequency' is not a number of 0 Hz or more"
+    }
     set result [admittance $geometry $frequency]
     set flat [dict filter [dict get $result static] key we? r? h? d eps P?? Pm A cg? cm C??]
+    if {$frequency == 0} {
+        dict set flat omega 0.0
+        dict set flat x [centre_distance $geometry]
+        foreach key {G11 G12 G22 Cw11 Cw12 Cw22} {
+            dict set flat $key [dict get $result $key]
+        }
+        foreach key {gamma Y11 Y12 Y22} {
+            dict set flat $key.re 0.0
+            dict set flat $key.im 0.0
+        }
+        return $flat
+    }
     foreach key {omega x G11 G12 G22 Cw11 Cw12 Cw22} {
         dict set flat $key [dict get $result $key]
     }
@@ -296,7 +316,7 @@ proc ::asxcap::line::frequencies {top count} {
     set values [list 0.0]
     set low 1e6
     if {$top <= $low} {
-        error "line sweep: the top frequency must be above 1 MHz"
+        ::asxcap::fail 409 "line sweep: the top frequency must be above 1 MHz"
     }
     for {set index 0} {$index < $count} {incr index} {
         lappend values [expr {$low * pow($top / $low, $index / double($count - 1))}]
@@ -304,8 +324,6 @@ proc ::asxcap::line::frequencies {top count} {
     return $values
 }
 
-# Sweeps the static limit and a log grid up to top, and refuses the request
-# where the model stops being passive below top.
 proc ::asxcap::line::sweep {geometry top count} {
     set static [static $geometry]
     set results {}
@@ -322,7 +340,6 @@ proc ::asxcap::line::sweep {geometry top count} {
     return $results
 }
 
-# the highest swept frequency below the first violation, up to top
 proc ::asxcap::line::band {geometry top count} {
     set static [static $geometry]
     set last 0.0
@@ -337,9 +354,6 @@ proc ::asxcap::line::band {geometry top count} {
 
 # substrate branches for the transient
 
-# The three branches of the substrate pi network, fitted each as a constant
-# conductance and capacitance per metre by least squares on a log grid from
-# 0.1 GHz to top. Returns G and C per branch with the worst misfit of each.
 proc ::asxcap::line::fit_substrate {geometry top {count 40}} {
     set low 1e8
     if {$top <= $low} {
@@ -390,7 +404,7 @@ proc ::asxcap::line::fit_substrate {geometry top {count 40}} {
     return $fit
 }
 
-# command line
+# sweep output
 
 proc ::asxcap::line::table {results} {
     set lines [list "frequency_hz\tG11_s_per_m\tG12_s_per_m\tG22_s_per_m\tC11_f_per_m\tC12_f_per_m\tC22_f_per_m"]
@@ -416,93 +430,4 @@ proc ::asxcap::line::notes {geometry} {
     dict with geometry {}
     return [list "w1 $w1_um um, w2 $w2_um um, s $s_um um, t $t_um um, h $h_um um" \
         "eps_ox $eps_ox, eps_above $eps_above, eps_si $eps_si, sigma_si $sigma_si_s_per_m S/m"]
-}
-
-proc ::asxcap::line_command {arguments} {
-    # an option named after a geometry key overrides the example's value
-    set overrides {w1-um w2-um s-um t-um h-um eps-ox eps-above eps-si sigma-si-s-per-m}
-    set defaults [dict create geometry paper f-max-ghz 20 points 200 out build/line \
-        thickness-sensitivity-um "" note "" to-band 0]
-    foreach key $overrides {
-        dict set defaults $key ""
-    }
-    set options [options $arguments $defaults]
-    dict for {key value} $options {
-        if {($key in {f-max-ghz points} || ($key in $overrides && $value ne "")) && ![is_number $value]} {
-            error "line: --$key '$value' is not a number"
-        }
-    }
-    set geometry [line::example [dict get $options geometry]]
-    foreach key $overrides {
-        if {[dict get $options $key] ne ""} {
-            dict set geometry [string map {- _} $key] [dict get $options $key]
-        }
-    }
-    set geometry [line::geometry $geometry]
-    set name [dict get $geometry name]
-    set top [expr {[dict get $options f-max-ghz] * 1e9}]
-    set count [dict get $options points]
-    set out [dict get $options out]
-
-    # --to-band 1 stops a sweep at the top of the passive band instead of refusing it
-    set band [line::band $geometry $top $count]
-    if {[dict get $options to-band] && [dict get $band first_failing] ne ""} {
-        set top [dict get $band top]
-    }
-
-    set started [clock microseconds]
-    set results [line::sweep $geometry $top $count]
-    set milliseconds [expr {([clock microseconds] - $started) / 1000.0}]
-    write_file [file join $out $name.tsv] [line::table $results]
-
-    set notes [line::notes $geometry]
-    if {[dict get $options note] ne ""} {
-        lappend notes [dict get $options note]
-    }
-    set marker {}
-    if {[dict get $band first_failing] ne ""} {
-        set marker [dict create x [expr {[dict get $band top] / 1e9}] \
-            label [format "passive band top, %.4g GHz" [expr {[dict get $band top] / 1e9}]]]
-    }
-    set common [dict create x_label "frequency (GHz)" notes $notes]
-    if {[dict size $marker]} {
-        dict set common marker $marker
-    }
-    svg::plot [file join $out ${name}_conductance.svg] [dict merge $common [dict create \
-        title "Shunt conductance per unit length, $name" y_label "G (S/m)"]] [list \
-        [line::series $results G11 "G11 (self, strip 1)" 1.0] \
-        [line::series $results G22 "G22 (self, strip 2)" 1.0] \
-        [line::series $results G12 "G12 (mutual)" 1.0]]
-    svg::plot [file join $out ${name}_capacitance.svg] [dict merge $common [dict create \
-        title "Shunt capacitance per unit length, $name" y_label "C (pF/m)"]] [list \
-        [line::series $results Cw11 "C11 (self, strip 1)" 1e12] \
-        [line::series $results Cw22 "C22 (self, strip 2)" 1e12] \
-        [line::series $results Cw12 "C12 (mutual)" 1e12]]
-
-    # self terms at other strip thicknesses
-    set thicknesses [dict get $options thickness-sensitivity-um]
-    if {[llength $thicknesses]} {
-        set conductance {}
-        set capacitance {}
-        foreach thickness [lsort -real -unique [concat $thicknesses [dict get $geometry t_um]]] {
-            set variant [line::geometry [dict replace $geometry t_um $thickness]]
-            set sweep [line::sweep $variant $top $count]
-            lappend conductance [line::series $sweep G11 "G11, t $thickness um" 1.0]
-            lappend capacitance [line::series $sweep Cw11 "C11, t $thickness um" 1e12]
-        }
-        svg::plot [file join $out ${name}_thickness.svg] [dict merge $common [dict create \
-            title "Self capacitance against strip thickness, $name" y_label "C11 (pF/m)"]] $capacitance
-        svg::plot [file join $out ${name}_thickness_conductance.svg] [dict merge $common [dict create \
-            title "Self conductance against strip thickness, $name" y_label "G11 (S/m)"]] $conductance
-    }
-
-    set last [lindex $results end]
-    say [format "line %s: %d frequencies to %.4g GHz in %.1f ms, written to %s; band top %s" $name \
-        [llength $results] [expr {$top / 1e9}] $milliseconds $out [expr {[dict get $band first_failing] eq "" \
-        ? "above the sweep" : [format "%.4g GHz" [expr {[dict get $band top] / 1e9}]]}]]
-    say [format "  static cg1 %.5g cg2 %.5g cm %.5g pF/m; at %.4g GHz G11 %.5g S/m, C11 %.5g pF/m" \
-        [expr {[dict get $last static cg1] * 1e12}] [expr {[dict get $last static cg2] * 1e12}] \
-        [expr {[dict get $last static cm] * 1e12}] [expr {$top / 1e9}] [dict get $last G11] \
-        [expr {[dict get $last Cw11] * 1e12}]]
-    return 0
 }

@@ -18,7 +18,7 @@ proc ::asxcap::ngspice::configure {build_folder} {
     if {[info exists ::env(ASXCAP_JOBS)] && $::env(ASXCAP_JOBS) ne ""} {
         set workers $::env(ASXCAP_JOBS)
         if {![string is integer -strict $workers] || $workers < 1} {
-            error "ASXCAP_JOBS must be a positive whole number, not '$workers'"
+            ::asxcap::fail 520 "ASXCAP_JOBS must be a positive whole number, not '$workers'"
         }
     } else {
         # nproc answers OMP_NUM_THREADS, which the Makefile sets to 1 for numpy
@@ -30,7 +30,7 @@ proc ::asxcap::ngspice::version {} {
     variable version
     if {$version eq ""} {
         if {[catch {exec ngspice -v} text]} {
-            error "ngspice -v failed: $text"
+            ::asxcap::fail 521 "ngspice -v failed: $text"
         }
         foreach line [split $text \n] {
             if {[regexp {ngspice-\d+} $line]} {
@@ -39,7 +39,7 @@ proc ::asxcap::ngspice::version {} {
             }
         }
         if {$version eq ""} {
-            error "ngspice -v printed no version line"
+            ::asxcap::fail 522 "ngspice -v printed no version line"
         }
     }
     return $version
@@ -68,7 +68,7 @@ proc ::asxcap::ngspice::parse {log expected} {
         }
     }
     if {[llength $problems]} {
-        error [join $problems \n]
+        ::asxcap::fail 523 [join $problems \n]
     }
     set result [dict create]
     foreach name $expected {
@@ -106,7 +106,7 @@ proc ::asxcap::ngspice::cache_load {key} {
             continue
         }
         if {[llength $line] != 2 || ![::asxcap::is_number [lindex $line 1]]} {
-            error "$path: garbled cache line '$line'"
+            ::asxcap::fail 524 "$path: garbled cache line '$line'"
         }
         dict set values {*}$line
     }
@@ -133,7 +133,7 @@ proc ::asxcap::ngspice::run {jobs} {
     variable total
     variable finished
     if {$build eq ""} {
-        error "ngspice: configure the build folder first"
+        ::asxcap::fail 525 "ngspice: configure the build folder first"
     }
     set spiceinit_text [dict get [lindex $jobs 0] spiceinit]
 
@@ -168,12 +168,12 @@ proc ::asxcap::ngspice::run {jobs} {
         vwait ::asxcap::ngspice::finished
     }
     if {[llength $failures]} {
-        error "ngspice: [llength $failures] of $total decks failed\n[join $failures \n]"
+        ::asxcap::fail 526 "ngspice: [llength $failures] of $total decks failed\n[join $failures \n]"
     }
     return $results
 }
 
-# a job may bring its own test of the values, such as a settled output
+# a job's own check of its values
 proc ::asxcap::ngspice::judge {job values} {
     if {[dict exists $job check]} {
         {*}[dict get $job check] $values
@@ -183,7 +183,7 @@ proc ::asxcap::ngspice::judge {job values} {
 proc ::asxcap::ngspice::check_cached {values expected} {
     foreach name $expected {
         if {![dict exists $values $name]} {
-            error "cache entry lacks $name"
+            ::asxcap::fail 527 "cache entry lacks $name"
         }
     }
 }

@@ -1,5 +1,5 @@
 namespace eval ::asxcap::nldm {
-    # the specification's arc bound: 5% or 2 ps, whichever is larger
+    # arc bound, 5% or 2 ps, whichever is larger
     variable limit_pct 5.0
     variable limit_seconds 2e-12
     variable max_passes 4
@@ -174,7 +174,6 @@ proc ::asxcap::nldm::bound {value} {
     return [expr {max($limit_pct / 100.0 * abs($value), $limit_seconds)}]
 }
 
-# the straight line between two grid points, at a point between them
 proc ::asxcap::nldm::line {x0 v0 x1 v1 x} {
     return [expr {$v0 + ($v1 - $v0) * ($x - $x0) / double($x1 - $x0)}]
 }
@@ -183,8 +182,8 @@ proc ::asxcap::nldm::misses {x0 v0 x1 v1 x value} {
     return [expr {[miss_ratio [line $x0 $v0 $x1 $v1 $x] $value] > 1}]
 }
 
-proc ::asxcap::nldm::middle {a b} {
-    return [format %.6g [expr {($a + $b) / 2.0}]]
+proc ::asxcap::nldm::middle {low high} {
+    return [format %.6g [expr {($low + $high) / 2.0}]]
 }
 
 proc ::asxcap::nldm::probes {slews loads} {
@@ -194,19 +193,19 @@ proc ::asxcap::nldm::probes {slews loads} {
             lappend points [list $slew $load]
         }
     }
-    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] {
+    foreach slew_low [lrange $slews 0 end-1] slew_high [lrange $slews 1 end] {
         foreach load $loads {
-            lappend points [list [middle $a $b] $load]
+            lappend points [list [middle $slew_low $slew_high] $load]
         }
     }
     foreach slew $slews {
-        foreach a [lrange $loads 0 end-1] b [lrange $loads 1 end] {
-            lappend points [list $slew [middle $a $b]]
+        foreach load_low [lrange $loads 0 end-1] load_high [lrange $loads 1 end] {
+            lappend points [list $slew [middle $load_low $load_high]]
         }
     }
-    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] {
-        foreach c [lrange $loads 0 end-1] d [lrange $loads 1 end] {
-            lappend points [list [middle $a $b] [middle $c $d]]
+    foreach slew_low [lrange $slews 0 end-1] slew_high [lrange $slews 1 end] {
+        foreach load_low [lrange $loads 0 end-1] load_high [lrange $loads 1 end] {
+            lappend points [list [middle $slew_low $slew_high] [middle $load_low $load_high]]
         }
     }
     return $points
@@ -214,33 +213,31 @@ proc ::asxcap::nldm::probes {slews loads} {
 
 proc ::asxcap::nldm::measured {values slew load quantity} {
     if {![dict exists $values [list $slew $load] $quantity]} {
-        error "nldm: no $quantity measured at slew $slew, load $load"
+        ::asxcap::fail 540 "nldm: no $quantity measured at slew $slew, load $load"
     }
     return [dict get $values [list $slew $load] $quantity]
 }
 
-# miss of an estimate as a share of the bound; above 1 is a miss
+# above 1 is a miss
 proc ::asxcap::nldm::miss_ratio {estimate value} {
     return [expr {abs($estimate - $value) / [bound $value]}]
 }
 
-# The intervals of one axis whose midpoint misses the straight line at any
-# point of the other axis, and the worst miss. With across set, the axis is
-# the load and the other axis the slew.
+# with across set, the axis is the load and the other axis the slew
 proc ::asxcap::nldm::axis_misses {axis others values quantity across} {
     set intervals {}
     set worst 0.0
     for {set i 0} {$i < [llength $axis] - 1} {incr i} {
-        lassign [lrange $axis $i $i+1] a b
-        set m [middle $a $b]
+        lassign [lrange $axis $i $i+1] low high
+        set midpoint [middle $low $high]
         foreach other $others {
             set at {}
-            foreach x [list $a $b $m] {
+            foreach x [list $low $high $midpoint] {
                 lappend at [expr {$across ? [measured $values $other $x $quantity]
                     : [measured $values $x $other $quantity]}]
             }
-            lassign $at value_a value_b value
-            set ratio [miss_ratio [line $a $value_a $b $value_b $m] $value]
+            lassign $at value_low value_high value
+            set ratio [miss_ratio [line $low $value_low $high $value_high $midpoint] $value]
             set worst [expr {max($worst, $ratio)}]
             if {$ratio > 1 && $i ni $intervals} {
                 lappend intervals $i
@@ -250,8 +247,7 @@ proc ::asxcap::nldm::axis_misses {axis others values quantity across} {
     return [list $intervals $worst]
 }
 
-# Returns the slew and load intervals (by lower index) that miss the bound
-# for any of the given quantities, and the worst miss as a share of the bound.
+# intervals by lower index
 proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
     set split_slews {}
     set split_loads {}
@@ -272,12 +268,15 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
     # a cell centre that misses splits both intervals, unless an edge already split one
     foreach quantity $quantities {
         for {set i 0} {$i <= $last_slew} {incr i} {
-            lassign [lrange $slews $i $i+1] a b
+            lassign [lrange $slews $i $i+1] slew_low slew_high
             for {set j 0} {$j <= $last_load} {incr j} {
-                lassign [lrange $loads $j $j+1] c d
-                set estimate [expr {([measured $values $a $c $quantity] + [measured $values $a $d $quantity]
-                    + [measured $values $b $c $quantity] + [measured $values $b $d $quantity]) / 4.0}]
-                set ratio [miss_ratio $estimate [measured $values [middle $a $b] [middle $c $d] $quantity]]
+                lassign [lrange $loads $j $j+1] load_low load_high
+                set estimate [expr {([measured $values $slew_low $load_low $quantity]
+                    + [measured $values $slew_low $load_high $quantity]
+                    + [measured $values $slew_high $load_low $quantity]
+                    + [measured $values $slew_high $load_high $quantity]) / 4.0}]
+                set ratio [miss_ratio $estimate [measured $values [middle $slew_low $slew_high] \
+                    [middle $load_low $load_high] $quantity]]
                 set worst [expr {max($worst, $ratio)}]
                 if {$ratio > 1 && $i ni $split_slews && $j ni $split_loads} {
                     lappend split_slews $i
@@ -306,7 +305,7 @@ proc ::asxcap::nldm::refined_axis {axis intervals} {
 # brings its own slew, so a group without when holds one real state per entry.
 proc ::asxcap::nldm::slowest {candidates} {
     if {![llength $candidates]} {
-        error "slowest: no candidates"
+        ::asxcap::fail 541 "slowest: no candidates"
     }
     set best [lindex $candidates 0]
     foreach candidate [lrange $candidates 1 end] {
@@ -317,11 +316,10 @@ proc ::asxcap::nldm::slowest {candidates} {
     return $best
 }
 
-# the largest capacitance over the side states, for each input edge
 proc ::asxcap::nldm::pin_capacitance {capacitance cell pin} {
     foreach edge {rise fall} {
         if {![dict exists $capacitance $pin,$edge]} {
-            error "nldm: $cell pin $pin has no arc, so no capacitance was measured"
+            ::asxcap::fail 542 "nldm: $cell pin $pin has no arc, so no capacitance was measured"
         }
     }
     set rise [tcl::mathfunc::max {*}[dict get $capacitance $pin,rise]]
@@ -362,9 +360,8 @@ proc ::asxcap::nldm::deck_name {cell arc edge pass} {
     return "${cell}_[dict get $arc output]_[dict get $arc pin]${state}_${edge}_p$pass"
 }
 
-# Characterises the cells of one corner. Every (output, pin) pair is refined
-# as one grid, shared by its side states and both edges. Returns a dict per
-# cell with the plan, the grids, the measured points and the refinement state.
+# Every (output, pin) pair is refined as one grid, shared by its side states
+# and both edges.
 proc ::asxcap::nldm::characterise {context cells} {
     variable max_passes
     set state [dict create]
@@ -449,10 +446,11 @@ proc ::asxcap::nldm::characterise {context cells} {
                 foreach arc $arcs {
                     foreach edge {rise fall} {
                         lassign [intervals_to_split $slews $loads \
-                            [dict get $state $cell points [list $arc $edge]] {delay slew}] s l w
-                        set split_slews [lsort -integer -unique [concat $split_slews $s]]
-                        set split_loads [lsort -integer -unique [concat $split_loads $l]]
-                        set worst [expr {max($worst, $w)}]
+                            [dict get $state $cell points [list $arc $edge]] {delay slew}] \
+                            slew_intervals load_intervals arc_worst
+                        set split_slews [lsort -integer -unique [concat $split_slews $slew_intervals]]
+                        set split_loads [lsort -integer -unique [concat $split_loads $load_intervals]]
+                        set worst [expr {max($worst, $arc_worst)}]
                     }
                 }
                 dict set state $cell worst $unit $worst
@@ -489,14 +487,14 @@ proc ::asxcap::nldm::point_values {context arc edge values index} {
     set settled [dict get $values settled_$index]
     set rail [expr {$out_edge eq "rise" ? $vdd : 0.0}]
     if {abs($settled - $rail) > $::asxcap::nldm::settled_fraction * $vdd} {
-        error "nldm: [dict get $arc pin] $edge point $index ends at $settled V, not settled at $rail V"
+        ::asxcap::fail 543 "nldm: [dict get $arc pin] $edge point $index ends at $settled V, not settled at $rail V"
     }
     set charge [dict get $values charge_$index]
     if {$edge eq "rise"} {
         set charge [expr {-$charge}]
     }
     if {$charge <= 0} {
-        error "nldm: [dict get $arc pin] $edge point $index draws no charge from its input ($charge C)"
+        ::asxcap::fail 544 "nldm: [dict get $arc pin] $edge point $index draws no charge from its input ($charge C)"
     }
     return [dict create delay [dict get $values delay_$index] \
         slew [expr {[dict get $values slew_$index] / [dict get $header slew_derate_from_library]}] \
@@ -505,8 +503,7 @@ proc ::asxcap::nldm::point_values {context arc edge values index} {
 
 # tables for the writer
 
-# Builds the Liberty view of one cell: pins, capacitances and timing groups,
-# in library units. A unit still open after the last pass is refused.
+# a unit still open after the last pass is refused
 proc ::asxcap::nldm::cell_view {context state cell} {
     set plan [dict get $state $cell plan]
     set time_unit [dict get $context time_unit]

@@ -7,7 +7,7 @@ namespace eval ::asxcap::pending {
     variable cells {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
     variable faults {r1_r2_exchanged eps_eff_exponent_sign sigma_si_s_per_cm sdf_max_equals_typ
         xor2_rise_fall_swapped}
-    # views and parts of the specification, each built once its command exists
+    # parts not built until their command exists
     variable parts {
         verilog:specify verilog {Verilog modules with specify blocks}
         spef:writer spef {SPEF of the test design's nets}
@@ -23,10 +23,10 @@ proc ::asxcap::pending::parse {path} {
     set rows {}
     foreach {number line} [::asxcap::data_lines $path] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            error "$path:$number: a row needs a key and a reason: '$line'"
+            ::asxcap::fail 700 "$path:$number: a row needs a key and a reason: '$line'"
         }
         if {![regexp {^[^:\s]+:[^:\s]+(:\S+)?$} $key]} {
-            error "$path:$number: '$key' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM"
+            ::asxcap::fail 701 "$path:$number: '$key' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM"
         }
         lappend rows [list $key $reason]
     }
@@ -38,9 +38,9 @@ proc ::asxcap::pending::has_figure {text} {
     return [regexp -nocase $measured $text]
 }
 
-# Each row that may not stand, with its reason. A row whose key names an
-# accuracy gate fails whatever it says. "left out:" is for a named cell, arc
-# or corner with its measured error, and "not built yet" carries no figure.
+# A row whose key names an accuracy gate fails whatever it says. "left out:"
+# is for a named cell, arc or corner with its measured error, and "not built
+# yet" carries no figure.
 proc ::asxcap::pending::faulty_rows {rows} {
     variable gate_checks
     variable gate_words
@@ -82,13 +82,10 @@ proc ::asxcap::pending::faulty_rows {rows} {
     return $found
 }
 
-# The project's state as the list needs it: the cells, corners and faults
-# of the sign-off configuration, each cell's crosstalk victims and those of
-# CI's sample, and the commands that exist.
 proc ::asxcap::pending::state {configuration victims sample} {
     set text [::asxcap::read_file $configuration]
     if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} $text -> cells]} {
-        error "$configuration: no cells list"
+        ::asxcap::fail 702 "$configuration: no cells list"
     }
     set corners [regexp -all -inline {(?n)^\[\[corner\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
     set faults [regexp -all -inline {(?n)^\[\[fault\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
@@ -101,8 +98,6 @@ proc ::asxcap::pending::state {configuration victims sample} {
         victims $victims sample $sample commands $commands]
 }
 
-# Keys that must stand on the list for what the state has not built, each
-# with what it stands for.
 proc ::asxcap::pending::required {state} {
     variable corners
     variable cells
@@ -121,7 +116,7 @@ proc ::asxcap::pending::required {state} {
         }
         set victims [expr {[dict exists $state victims $cell] ? [dict get $state victims $cell] : {}}]
         if {![llength $victims]} {
-            error "pending: $cell has no crosstalk victims"
+            ::asxcap::fail 703 "pending: $cell has no crosstalk victims"
         }
         if {[llength [lmap victim $victims {expr {$victim in [dict get $state sample] ? [continue] : 1}}]]} {
             lappend rows xtalk:$cell "the crosstalk tables and playback of $cell"
@@ -151,9 +146,7 @@ proc ::asxcap::pending::missing {rows state} {
     return $found
 }
 
-# Rows that a comparison gives against the rows in its scope on the list,
-# as {key reason} pairs and a dict of key and reason: every row must stand
-# there word for word, and no other row of the scope may.
+# every row must stand word for word, and no other row of the scope may
 proc ::asxcap::pending::disagreements {expected listed source extra} {
     set found {}
     foreach row $expected {
@@ -169,35 +162,4 @@ proc ::asxcap::pending::disagreements {expected listed source extra} {
         lappend found "$key stands on signoff/pending but $extra"
     }
     return $found
-}
-
-proc ::asxcap::pending_command {arguments} {
-    if {[llength $arguments] ni {1 2}} {
-        error "usage: asxcap pending signoff/pending ?signoff/asxcap.toml?"
-    }
-    set path [lindex $arguments 0]
-    set configuration [expr {[llength $arguments] == 2 ? [lindex $arguments 1]
-        : [file join [file dirname $path] asxcap.toml]}]
-    set rows [pending::parse $path]
-    say "signoff/pending: [llength $rows] rows"
-    foreach row $rows {
-        say [format "  %-40s %s" {*}$row]
-    }
-    set faults [pending::faulty_rows $rows]
-    foreach row $faults {
-        puts stderr "pending: [lindex $row 0] [lindex $row 1]"
-    }
-    set context [nldm::corner tt]
-    set victims [dict create]
-    foreach victim [xtalk::victims $context $pending::cells {}] {
-        dict lappend victims [dict get $victim cell] [xtalk::victim_name $victim]
-    }
-    set missing [pending::missing $rows [pending::state $configuration $victims $xtalk::sample]]
-    foreach line $missing {
-        puts stderr "pending: $line"
-    }
-    if {[llength $faults] || [llength $missing]} {
-        error "signoff/pending has [llength $faults] rows that may not stand and lacks [llength $missing] rows"
-    }
-    return 0
 }

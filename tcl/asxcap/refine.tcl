@@ -1,67 +1,3 @@
-namespace eval ::asxcap::xtalk {
-    variable passes 3
-    # decks an arc may use, grid, playback and edge midpoints together; set
-    # from the sample's measured CPU time so that its worst case fits its
-    # share of CI on 2 cores
-    variable deck_limit 280
-}
-
-# measurements
-
-proc ::asxcap::xtalk::load_key {load} {
-    return [format %.4g [expr {$load * 1e15}]]
-}
-
-# The grid decks (a lossy full deck and an ideal-ground quiet deck a point)
-# and the direct decks of each request, run together. A request is
-# {name kind length load} with kind grid or direct; the result is keyed the
-# same way.
-proc ::asxcap::xtalk::measure {context line victims requests} {
-    variable playback_coarse
-    variable playback_golden
-    set vdd [dict get $context vdd]
-    set threshold [expr {[dict get $context header output_threshold_pct_rise] / 100.0}]
-    set jobs {}
-    foreach request $requests {
-        lassign $request name kind length load
-        set victim [dict get $victims $name]
-        set check [list ::asxcap::xtalk::check_settled $victim $vdd]
-        set tag ${name}_${length}_[load_key $load]
-        if {$kind eq "grid"} {
-            foreach ideal {0 1} mode {full quiet} {
-                set case [dict merge $victim [dict create length_um $length load_f $load ideal $ideal mode $mode]]
-                lappend jobs [dict create name xt_${tag}_$mode deck [case_deck $context $line $case] \
-                    spiceinit [dict get $context spiceinit] expected [expected $mode] check $check]
-            }
-        } else {
-            set case [dict merge $victim [dict create length_um $length load_f $load ideal 0 mode full \
-                coarse $playback_coarse golden $playback_golden]]
-            lappend jobs [dict create name pb_$tag deck [case_deck $context $line $case] \
-                spiceinit [dict get $context spiceinit] expected [expected full] check $check]
-        }
-    }
-    set results [expr {[llength $jobs] ? [::asxcap::ngspice::run $jobs] : [dict create]}]
-
-    set measured [dict create]
-    foreach request $requests {
-        lassign $request name kind length load
-        set tag ${name}_${length}_[load_key $load]
-        if {$kind eq "grid"} {
-            set values [dict merge [dict get $results xt_${tag}_full] [dict create ideal_quiet_delay \
-                [dict get $results xt_${tag}_quiet quiet_delay]]]
-        } else {
-            set values [dict get $results pb_$tag]
-        }
-        set victim [dict get $victims $name]
-        set out_edge [::asxcap::nldm::output_edge [dict get $victim arc sense] [dict get $victim edge]]
-        dict set values status [verdict $values $out_edge $vdd $threshold]
-        dict set measured $request $values
-    }
-    return $measured
-}
-
-# tables and their refinement
-
 proc ::asxcap::xtalk::assemble {name victim out_edge grid measured} {
     set points [dict create]
     foreach length [dict get $grid lengths] {
@@ -81,7 +17,6 @@ proc ::asxcap::xtalk::load_midpoint {low high} {
     return [format %.4g [expr {($low + $high) / 2.0}]]
 }
 
-# The grid cells holding an unseen point that misses, each as {i j}.
 proc ::asxcap::xtalk::missed_cells {table played} {
     set cells {}
     set owners [dict create]
@@ -97,8 +32,6 @@ proc ::asxcap::xtalk::missed_cells {table played} {
     return [lsort -index 0 -integer [lsort -index 1 -integer $cells]]
 }
 
-# The midpoints of a cell's four edges: two on its length edges (a new
-# length at each of the cell's loads) and two on its load edges.
 proc ::asxcap::xtalk::edge_midpoints {table cell} {
     lassign $cell i j
     lassign [lrange [dict get $table lengths_um] $i $i+1] l0 l1
@@ -109,10 +42,8 @@ proc ::asxcap::xtalk::edge_midpoints {table cell} {
         load [list [list $l0 $load] [list $l1 $load]]]
 }
 
-# The axes to split for one missed cell, from the worst ratio of error to
-# bound at the midpoints of each axis. An axis whose midpoints miss is
-# split. When neither misses, the centre's miss lies between the edges, and
-# the axis with the larger ratio is split.
+# When neither axis misses at its midpoints, the centre's miss lies between
+# the edges, and the axis with the larger ratio is split.
 proc ::asxcap::xtalk::split_axes {table cell direct} {
     set ratios [dict create length 0.0 load 0.0]
     dict for {axis points} [edge_midpoints $table $cell] {
@@ -139,7 +70,6 @@ proc ::asxcap::xtalk::insert_sorted {values value} {
     return [lsort -real [concat $values [list $value]]]
 }
 
-# Grid and playback requests that a grid needs and the store lacks.
 proc ::asxcap::xtalk::requests_for {name table measured} {
     set requests {}
     foreach length [dict get $table lengths_um] {
@@ -170,11 +100,8 @@ proc ::asxcap::xtalk::request_decks {requests} {
     return $count
 }
 
-# Builds, plays back and refines the tables of every victim. measure is a
-# command prefix that takes a list of requests and returns their values.
-# After each playback an arc that misses gains grid lines where its edge
-# midpoints show the miss, for at most the set number of passes and within
-# its deck limit; an arc that still misses is left out by its caller.
+# measure is a command prefix that takes a list of requests and returns
+# their values
 proc ::asxcap::xtalk::build_tables {measure victims out_edges grids limit passes} {
     set measured [dict create]
     set decks [dict create]

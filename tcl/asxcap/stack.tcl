@@ -11,7 +11,7 @@ namespace eval ::asxcap::stack {
         openrcx libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules
     }
 
-    # conductor below, cross-section name and specification parameters
+    # conductor below, cross-section name and process specification names
     variable names {
         Metal1 {below Activ xsect metal1 thickness TMET1 isolator TILD0
             sheet RSMET1 tc1 TC1RSMET1 area CAMET1SUB}
@@ -37,24 +37,24 @@ namespace eval ::asxcap::stack {
 
 # values and sources
 
-proc ::asxcap::stack::Quantity {value unit source} {
+proc ::asxcap::stack::quantity {value unit source} {
     return [dict create value $value unit $unit source $source]
 }
 
-proc ::asxcap::stack::Round {value} {
+proc ::asxcap::stack::rounded {value} {
     return [expr {double(round($value * 1e6)) / 1e6}]
 }
 
-proc ::asxcap::stack::Number {path line text what} {
+proc ::asxcap::stack::parse_number {path line text what} {
     if {![::asxcap::is_number $text]} {
-        error "$path:$line: $what '$text' is not a number"
+        ::asxcap::fail 300 "$path:$line: $what '$text' is not a number"
     }
     return [expr {double($text)}]
 }
 
-proc ::asxcap::stack::Lines {path} {
+proc ::asxcap::stack::file_lines {path} {
     if {![file isfile $path]} {
-        error "$path: no such file"
+        ::asxcap::fail 301 "$path: no such file"
     }
     set channel [open $path r]
     fconfigure $channel -encoding utf-8
@@ -63,17 +63,17 @@ proc ::asxcap::stack::Lines {path} {
     return [split $text \n]
 }
 
-proc ::asxcap::stack::Spec {section parameter} {
+proc ::asxcap::stack::spec_source {section parameter} {
     variable title
     return "$title, section $section, $parameter"
 }
 
 # itf
 
-proc ::asxcap::stack::ReadItf {path} {
+proc ::asxcap::stack::read_itf {path} {
     set entries {}
     set number 0
-    foreach text [Lines $path] {
+    foreach text [file_lines $path] {
         incr number
         set text [string trim $text]
         if {$text eq "" || [string index $text 0] eq "\$"} {
@@ -83,11 +83,11 @@ proc ::asxcap::stack::ReadItf {path} {
             continue
         }
         if {![regexp {^(DIELECTRIC|CONDUCTOR|VIA)\s+(\S+)\s*\{([^{}]*)\}$} $text -> kind name body]} {
-            error "$path:$number: cannot parse '$text'"
+            ::asxcap::fail 302 "$path:$number: cannot parse '$text'"
         }
         regsub -all {(\w+)\s*=\s*([^\s=]+)} $body "" rest
         if {[string trim $rest] ne ""} {
-            error "$path:$number: cannot parse '$text'"
+            ::asxcap::fail 303 "$path:$number: cannot parse '$text'"
         }
         set fields [dict create]
         foreach {-> key value} [regexp -all -inline {(\w+)\s*=\s*([^\s=]+)} $body] {
@@ -96,20 +96,20 @@ proc ::asxcap::stack::ReadItf {path} {
         set required [dict get {DIELECTRIC {THICKNESS ER} CONDUCTOR {THICKNESS WMIN SMIN RPSQ} VIA {}} $kind]
         foreach key $required {
             if {![dict exists $fields $key]} {
-                error "$path:$number: $kind $name has no $key"
+                ::asxcap::fail 304 "$path:$number: $kind $name has no $key"
             }
-            dict set fields $key [Number $path $number [dict get $fields $key] "$name $key"]
+            dict set fields $key [parse_number $path $number [dict get $fields $key] "$name $key"]
         }
         if {$kind ne "VIA"} {
             lappend entries [dict create kind $kind name $name line $number fields $fields]
         }
     }
     if {[llength $entries] == 0} {
-        error "$path: no layers"
+        ::asxcap::fail 305 "$path: no layers"
     }
     set bottom [lindex $entries end]
     if {[dict get $bottom kind] ne "DIELECTRIC" || [dict get $bottom name] ne "Trench"} {
-        error "$path:[dict get $bottom line]: bottom layer is [dict get $bottom name], expected DIELECTRIC Trench"
+        ::asxcap::fail 306 "$path:[dict get $bottom line]: bottom layer is [dict get $bottom name], expected DIELECTRIC Trench"
     }
 
     # Heights are summed from the bottom up, leaving out Trench: it holds the
@@ -128,14 +128,14 @@ proc ::asxcap::stack::ReadItf {path} {
         }
         set name [dict get $entry name]
         if {[dict exists $conductors $name]} {
-            error "$path:[dict get $entry line]: CONDUCTOR $name is listed twice"
+            ::asxcap::fail 307 "$path:[dict get $entry line]: CONDUCTOR $name is listed twice"
         }
-        set below [ItfDielectric $path $entries $index 1]
-        set above [ItfDielectric $path $entries $index -1]
+        set below [itf_dielectric $path $entries $index 1]
+        set above [itf_dielectric $path $entries $index -1]
         dict set conductors $name [dict create line [dict get $entry line] \
             thickness [dict get $fields THICKNESS] wmin [dict get $fields WMIN] \
             smin [dict get $fields SMIN] rpsq [dict get $fields RPSQ] \
-            height [Round $height] height_lines [lsort -integer $height_lines] \
+            height [rounded $height] height_lines [lsort -integer $height_lines] \
             eps_below [dict get $below fields ER] eps_below_line [dict get $below line] \
             eps_above [dict get $above fields ER] eps_above_line [dict get $above line]]
     }
@@ -143,7 +143,7 @@ proc ::asxcap::stack::ReadItf {path} {
 }
 
 # nearest dielectric listed below (step 1) or above (step -1)
-proc ::asxcap::stack::ItfDielectric {path entries index step} {
+proc ::asxcap::stack::itf_dielectric {path entries index step} {
     set conductor [lindex $entries $index]
     for {incr index $step} {$index >= 0 && $index < [llength $entries]} {incr index $step} {
         set entry [lindex $entries $index]
@@ -152,20 +152,20 @@ proc ::asxcap::stack::ItfDielectric {path entries index step} {
         }
     }
     set side [expr {$step > 0 ? "below" : "above"}]
-    error "$path:[dict get $conductor line]: no dielectric $side CONDUCTOR [dict get $conductor name]"
+    ::asxcap::fail 308 "$path:[dict get $conductor line]: no dielectric $side CONDUCTOR [dict get $conductor name]"
 }
 
-proc ::asxcap::stack::ItfConductor {conductors path name} {
+proc ::asxcap::stack::itf_conductor {conductors path name} {
     if {![dict exists $conductors $name]} {
-        error "$path: no CONDUCTOR $name"
+        ::asxcap::fail 309 "$path: no CONDUCTOR $name"
     }
     return [dict get $conductors $name]
 }
 
 # tech lef
 
-proc ::asxcap::stack::ReadLef {path wanted} {
-    set lines [Lines $path]
+proc ::asxcap::stack::read_lef {path wanted} {
+    set lines [file_lines $path]
     set result [dict create]
     set count [llength $lines]
     for {set index 0} {$index < $count} {incr index} {
@@ -195,22 +195,22 @@ proc ::asxcap::stack::ReadLef {path wanted} {
             }
         }
         if {$index >= $count} {
-            error "$path:$start: LAYER $name has no END"
+            ::asxcap::fail 310 "$path:$start: LAYER $name has no END"
         }
         if {[llength $pending]} {
-            error "$path:$pending_line: LAYER $name: no ';' after '$pending'"
+            ::asxcap::fail 311 "$path:$pending_line: LAYER $name: no ';' after '$pending'"
         }
-        dict set result $name [LefLayer $path $start $name $statements]
+        dict set result $name [lef_layer $path $start $name $statements]
     }
     foreach name $wanted {
         if {![dict exists $result $name]} {
-            error "$path: no LAYER $name"
+            ::asxcap::fail 312 "$path: no LAYER $name"
         }
     }
     return $result
 }
 
-proc ::asxcap::stack::LefLayer {path start name statements} {
+proc ::asxcap::stack::lef_layer {path start name statements} {
     set found [dict create]
     foreach statement $statements {
         lassign $statement line words
@@ -238,7 +238,7 @@ proc ::asxcap::stack::LefLayer {path start name statements} {
             SPACINGTABLE {
                 set at [lsearch -exact $words WIDTH]
                 if {$at < 0} {
-                    error "$path:$line: LAYER $name SPACINGTABLE has no WIDTH row"
+                    ::asxcap::fail 313 "$path:$line: LAYER $name SPACINGTABLE has no WIDTH row"
                 }
                 set key spacing_table
                 set arguments [list [lindex $words $at+2]]
@@ -248,16 +248,16 @@ proc ::asxcap::stack::LefLayer {path start name statements} {
             continue
         }
         if {[llength $arguments] != 1} {
-            error "$path:$line: cannot parse LAYER $name '$words'"
+            ::asxcap::fail 314 "$path:$line: cannot parse LAYER $name '$words'"
         }
-        dict set found $key [dict create value [Number $path $line [lindex $arguments 0] "$name $keyword"] line $line]
+        dict set found $key [dict create value [parse_number $path $line [lindex $arguments 0] "$name $keyword"] line $line]
     }
     if {[dict exists $found spacing_table]} {
         dict set found spacing [dict get $found spacing_table]
     }
     foreach key {pitch width thickness height rpersq spacing} {
         if {![dict exists $found $key]} {
-            error "$path:$start: LAYER $name has no [dict get {pitch PITCH width WIDTH thickness THICKNESS
+            ::asxcap::fail 315 "$path:$start: LAYER $name has no [dict get {pitch PITCH width WIDTH thickness THICKNESS
                 height HEIGHT rpersq {RESISTANCE RPERSQ} spacing {SPACINGTABLE or SPACING}} $key]"
         }
     }
@@ -266,20 +266,20 @@ proc ::asxcap::stack::LefLayer {path start name statements} {
 
 # klayout cross-section script
 
-proc ::asxcap::stack::ReadXsect {path wanted} {
+proc ::asxcap::stack::read_xsect {path wanted} {
     set variables [dict create]
     set z ""
     set z_line 0
     set result [dict create]
     set number 0
-    foreach text [Lines $path] {
+    foreach text [file_lines $path] {
         incr number
         set text [string trim $text]
         if {$text eq "" || [string index $text 0] eq "#"} {
             continue
         }
         if {[regexp {^(t_\w+|z)\s*=\s*(.*)$} $text -> name expression]} {
-            set value [XsectValue $path $number $expression $variables $z]
+            set value [xsect_value $path $number $expression $variables $z]
             if {$name eq "z"} {
                 set z $value
                 set z_line $number
@@ -290,25 +290,25 @@ proc ::asxcap::stack::ReadXsect {path wanted} {
         }
         if {[regexp {^(\w+)\s*=\s*mask\(\w+\)\.grow\((\w+)\)$} $text -> name argument] && $name in $wanted} {
             if {$z eq ""} {
-                error "$path:$number: $name grows before z is set"
+                ::asxcap::fail 316 "$path:$number: $name grows before z is set"
             }
             if {![dict exists $variables $argument]} {
-                error "$path:$number: unknown thickness $argument"
+                ::asxcap::fail 317 "$path:$number: unknown thickness $argument"
             }
-            dict set result $name [dict create height [Round $z] height_line $z_line \
+            dict set result $name [dict create height [rounded $z] height_line $z_line \
                 thickness [dict get $variables $argument value] \
                 thickness_line [dict get $variables $argument line]]
         }
     }
     foreach name $wanted {
         if {![dict exists $result $name]} {
-            error "$path: no layer $name is grown"
+            ::asxcap::fail 318 "$path: no layer $name is grown"
         }
     }
     return $result
 }
 
-proc ::asxcap::stack::XsectValue {path line expression variables z} {
+proc ::asxcap::stack::xsect_value {path line expression variables z} {
     set arithmetic ""
     foreach token [regexp -all -inline {[A-Za-z_]\w*|[0-9.]+(?:[eE][-+]?\d+)?|\S} $expression] {
         if {[regexp {^[A-Za-z_]} $token]} {
@@ -317,44 +317,44 @@ proc ::asxcap::stack::XsectValue {path line expression variables z} {
             } elseif {[dict exists $variables $token]} {
                 append arithmetic [dict get $variables $token value]
             } else {
-                error "$path:$line: unknown name $token in '$expression'"
+                ::asxcap::fail 319 "$path:$line: unknown name $token in '$expression'"
             }
         } elseif {[regexp {^[0-9.]} $token]} {
-            append arithmetic [Number $path $line $token "value"]
+            append arithmetic [parse_number $path $line $token "value"]
         } elseif {$token in {+ - * / ( )}} {
             append arithmetic " $token "
         } else {
-            error "$path:$line: cannot parse '$expression'"
+            ::asxcap::fail 320 "$path:$line: cannot parse '$expression'"
         }
     }
     if {[catch {expr "double($arithmetic)"} value]} {
-        error "$path:$line: cannot parse '$expression'"
+        ::asxcap::fail 321 "$path:$line: cannot parse '$expression'"
     }
     return $value
 }
 
 # process specification
 
-proc ::asxcap::stack::SpecText {pdf text} {
+proc ::asxcap::stack::spec_text_lines {pdf text} {
     if {$text ne ""} {
-        return [Lines $text]
+        return [file_lines $text]
     }
     if {![file isfile $pdf]} {
-        error "$pdf: no such file"
+        ::asxcap::fail 322 "$pdf: no such file"
     }
     if {[auto_execok pdftotext] eq ""} {
-        error "pdftotext is not installed; it is needed to read $pdf"
+        ::asxcap::fail 323 "pdftotext is not installed; it is needed to read $pdf"
     }
     set channel [open |[list pdftotext -layout $pdf -] r]
     fconfigure $channel -encoding utf-8
     set content [::read $channel]
     if {[catch {close $channel} message]} {
-        error "pdftotext could not read $pdf: $message"
+        ::asxcap::fail 324 "pdftotext could not read $pdf: $message"
     }
     return [split $content \n]
 }
 
-proc ::asxcap::stack::SpecSections {lines} {
+proc ::asxcap::stack::spec_sections {lines} {
     variable title
     set sections [dict create]
     set section ""
@@ -372,23 +372,23 @@ proc ::asxcap::stack::SpecSections {lines} {
         }
     }
     if {!$titled} {
-        error "the process specification text does not name itself '$title'"
+        ::asxcap::fail 325 "the process specification text does not name itself '$title'"
     }
     return $sections
 }
 
-proc ::asxcap::stack::SpecLines {sections section} {
+proc ::asxcap::stack::section_lines {sections section} {
     variable title
     if {![dict exists $sections $section]} {
-        error "$title: no section $section"
+        ::asxcap::fail 326 "$title: no section $section"
     }
     return [dict get $sections $section]
 }
 
 # the target column: the middle of min, target, max or a lone value
-proc ::asxcap::stack::SpecParameter {sections section name unit_pattern} {
+proc ::asxcap::stack::spec_parameter {sections section name unit_pattern} {
     variable title
-    foreach text [SpecLines $sections $section] {
+    foreach text [section_lines $sections $section] {
         set words [regexp -all -inline {\S+} $text]
         set at [lsearch -exact $words $name]
         if {$at < 0} {
@@ -396,7 +396,7 @@ proc ::asxcap::stack::SpecParameter {sections section name unit_pattern} {
         }
         set unit [lindex $words $at+1]
         if {![string match $unit_pattern $unit]} {
-            error "[Spec $section $name]: unit '$unit' is not the expected $unit_pattern"
+            ::asxcap::fail 327 "[spec_source $section $name]: unit '$unit' is not the expected $unit_pattern"
         }
         set values {}
         foreach word [lrange $words $at+2 end] {
@@ -408,19 +408,19 @@ proc ::asxcap::stack::SpecParameter {sections section name unit_pattern} {
         switch -- [llength $values] {
             1 {set value [lindex $values 0]}
             3 {set value [lindex $values 1]}
-            default {error "[Spec $section $name]: cannot tell the target among '$values'"}
+            default {::asxcap::fail 328 "[spec_source $section $name]: cannot tell the target among '$values'"}
         }
-        return [dict create value [expr {double($value)}] source [Spec $section $name]]
+        return [dict create value [expr {double($value)}] source [spec_source $section $name]]
     }
-    error "$title, section $section: no row for $name"
+    ::asxcap::fail 329 "$title, section $section: no row for $name"
 }
 
-proc ::asxcap::stack::SpecEpi {sections} {
+proc ::asxcap::stack::spec_epi {sections} {
     variable title
-    set lines [SpecLines $sections 1.1]
+    set lines [section_lines $sections 1.1]
     set at [lsearch -regexp -nocase $lines {\mepi layer\M}]
     if {$at < 0} {
-        error "$title, section 1.1: no epi layer in the cross-section"
+        ::asxcap::fail 330 "$title, section 1.1: no epi layer in the cross-section"
     }
     # the bulk's own eR and resistivity follow a few lines further down
     set found [dict create]
@@ -437,7 +437,7 @@ proc ::asxcap::stack::SpecEpi {sections} {
     }
     foreach {key what} {eps eR rho resistivity thickness thickness} {
         if {![dict exists $found $key] || ![::asxcap::is_number [dict get $found $key]]} {
-            error "$title, section 1.1: no epi layer $what"
+            ::asxcap::fail 331 "$title, section 1.1: no epi layer $what"
         }
     }
     return $found
@@ -450,7 +450,7 @@ proc ::asxcap::stack::compare {layer quantity primary other} {
     set reference [dict get $primary value]
     set value [dict get $other value]
     if {$reference == 0} {
-        error "$layer $quantity: cannot compare with a zero value from [dict get $primary source]"
+        ::asxcap::fail 332 "$layer $quantity: cannot compare with a zero value from [dict get $primary source]"
     }
     set difference [expr {100.0 * ($value - $reference) / $reference}]
     if {abs($difference) <= $tolerance_pct} {
@@ -472,7 +472,7 @@ proc ::asxcap::stack::read {{root ""} {spec_text ""}} {
     if {$root eq ""} {
         set root [::asxcap::kit::root]
     } elseif {![file isdirectory $root]} {
-        error "$root: no such kit folder"
+        ::asxcap::fail 333 "$root: no such kit folder"
     }
     set root [file normalize $root]
     set files [dict create]
@@ -490,16 +490,16 @@ proc ::asxcap::stack::read {{root ""} {spec_text ""}} {
     set lef_name [dict get $files lef name]
     set xsect_name [dict get $files xsect name]
 
-    set conductors [ReadItf $itf]
-    set lef_layers [ReadLef $lef $layers]
+    set conductors [read_itf $itf]
+    set lef_layers [read_lef $lef $layers]
     set xsect_names [lmap layer $layers {dict get $names $layer xsect}]
-    set xsect_layers [ReadXsect $xsect $xsect_names]
-    set sections [SpecSections [SpecText [dict get $files spec path] $spec_text]]
+    set xsect_layers [read_xsect $xsect $xsect_names]
+    set sections [spec_sections [spec_text_lines [dict get $files spec path] $spec_text]]
 
     set result_layers [dict create]
     set disagreements {}
     foreach layer $layers {
-        set conductor [ItfConductor $conductors $itf $layer]
+        set conductor [itf_conductor $conductors $itf $layer]
         set line [dict get $conductor line]
         set spec_names [dict get $names $layer]
         set quantities [dict create]
@@ -509,45 +509,45 @@ proc ::asxcap::stack::read {{root ""} {spec_text ""}} {
         set thickness [dict get $conductor thickness]
         set height_lines [dict get $conductor height_lines]
         set top_lines [lsort -integer [concat $height_lines $line]]
-        dict set quantities thickness_um [Quantity $thickness um $itf_name:$line]
-        dict set quantities height_um [Quantity $height um $itf_name:[join $height_lines +]]
-        dict set quantities top_um [Quantity [Round [expr {$height + $thickness}]] um $itf_name:[join $top_lines +]]
-        dict set quantities eps_below [Quantity [dict get $conductor eps_below] relative \
+        dict set quantities thickness_um [quantity $thickness um $itf_name:$line]
+        dict set quantities height_um [quantity $height um $itf_name:[join $height_lines +]]
+        dict set quantities top_um [quantity [rounded [expr {$height + $thickness}]] um $itf_name:[join $top_lines +]]
+        dict set quantities eps_below [quantity [dict get $conductor eps_below] relative \
             $itf_name:[dict get $conductor eps_below_line]]
-        dict set quantities eps_above [Quantity [dict get $conductor eps_above] relative \
+        dict set quantities eps_above [quantity [dict get $conductor eps_above] relative \
             $itf_name:[dict get $conductor eps_above_line]]
-        dict set quantities sheet_ohm_per_sq [Quantity [dict get $conductor rpsq] ohm/sq $itf_name:$line]
-        dict set quantities min_width_um [Quantity [dict get $conductor wmin] um $itf_name:$line]
-        dict set quantities min_spacing_um [Quantity [dict get $conductor smin] um $itf_name:$line]
+        dict set quantities sheet_ohm_per_sq [quantity [dict get $conductor rpsq] ohm/sq $itf_name:$line]
+        dict set quantities min_width_um [quantity [dict get $conductor wmin] um $itf_name:$line]
+        dict set quantities min_spacing_um [quantity [dict get $conductor smin] um $itf_name:$line]
 
         # isolator down to the conductor below: the lines common to both sums cancel
-        set lower [ItfConductor $conductors $itf [dict get $spec_names below]]
+        set lower [itf_conductor $conductors $itf [dict get $spec_names below]]
         set lower_top_lines [concat [dict get $lower height_lines] [dict get $lower line]]
         set added [lmap number $height_lines {if {$number in $lower_top_lines} continue; set number}]
         set taken [lmap number $lower_top_lines {if {$number in $height_lines} continue; set number}]
-        set isolator [Round [expr {$height - [dict get $lower height] - [dict get $lower thickness]}]]
-        dict set quantities isolator_below_um [Quantity $isolator um \
+        set isolator [rounded [expr {$height - [dict get $lower height] - [dict get $lower thickness]}]]
+        dict set quantities isolator_below_um [quantity $isolator um \
             "$itf_name:[join [lsort -integer $added] +] minus [join [lsort -integer $taken] +]"]
 
         # tech lef
         set lef_layer [dict get $lef_layers $layer]
         foreach {key quantity unit} {pitch pitch_um um width lef_width_um um spacing lef_spacing_um um} {
-            dict set quantities $quantity [Quantity [dict get $lef_layer $key value] $unit \
+            dict set quantities $quantity [quantity [dict get $lef_layer $key value] $unit \
                 $lef_name:[dict get $lef_layer $key line]]
         }
 
-        # specification
-        set tc1 [SpecParameter $sections 2.13 [dict get $spec_names tc1] ppm/K]
-        dict set quantities tc1_per_k [Quantity [expr {[dict get $tc1 value] / 1e6}] 1/K [dict get $tc1 source]]
-        set area [SpecParameter $sections 2.17 [dict get $spec_names area] aF/*]
-        dict set quantities area_cap_below_af_per_um2 [Quantity [dict get $area value] aF/um^2 [dict get $area source]]
+        # process specification
+        set tc1 [spec_parameter $sections 2.13 [dict get $spec_names tc1] ppm/K]
+        dict set quantities tc1_per_k [quantity [expr {[dict get $tc1 value] / 1e6}] 1/K [dict get $tc1 source]]
+        set area [spec_parameter $sections 2.17 [dict get $spec_names area] aF/*]
+        dict set quantities area_cap_below_af_per_um2 [quantity [dict get $area value] aF/um^2 [dict get $area source]]
         dict set result_layers $layer $quantities
 
         # cross-checks
         set xsect_layer [dict get $xsect_layers [dict get $spec_names xsect]]
-        set spec_thickness [SpecParameter $sections 2.16 [dict get $spec_names thickness] nm]
-        set spec_isolator [SpecParameter $sections 2.16 [dict get $spec_names isolator] nm]
-        set spec_sheet [SpecParameter $sections 2.13 [dict get $spec_names sheet] m*]
+        set spec_thickness [spec_parameter $sections 2.16 [dict get $spec_names thickness] nm]
+        set spec_isolator [spec_parameter $sections 2.16 [dict get $spec_names isolator] nm]
+        set spec_sheet [spec_parameter $sections 2.13 [dict get $spec_names sheet] m*]
         set checks [list \
             height_um [dict get $xsect_layer height] $xsect_name:[dict get $xsect_layer height_line] \
             thickness_um [dict get $xsect_layer thickness] $xsect_name:[dict get $xsect_layer thickness_line] \
@@ -567,51 +567,51 @@ proc ::asxcap::stack::read {{root ""} {spec_text ""}} {
     }
 
     # substrate
-    set rsblk [SpecParameter $sections 2.13 RSBLK *cm]
+    set rsblk [spec_parameter $sections 2.13 RSBLK *cm]
     set rho [dict get $rsblk value]
     if {$rho <= 0} {
-        error "[dict get $rsblk source]: resistivity $rho is not positive"
+        ::asxcap::fail 334 "[dict get $rsblk source]: resistivity $rho is not positive"
     }
-    set epi [SpecEpi $sections]
+    set epi [spec_epi $sections]
     set substrate [dict create \
-        bulk_resistivity_ohm_cm [Quantity $rho "ohm cm" [dict get $rsblk source]] \
-        bulk_conductivity_s_per_m [Quantity [expr {100.0 / $rho}] S/m \
+        bulk_resistivity_ohm_cm [quantity $rho "ohm cm" [dict get $rsblk source]] \
+        bulk_conductivity_s_per_m [quantity [expr {100.0 / $rho}] S/m \
             "100 / bulk_resistivity_ohm_cm, from [dict get $rsblk source]"] \
-        epi_thickness_um [Quantity [expr {[dict get $epi thickness] / 1e3}] um [Spec 1.1 "epi layer thickness"]] \
-        epi_resistivity_ohm_cm [Quantity [expr {double([dict get $epi rho])}] "ohm cm" [Spec 1.1 "epi layer resistivity"]] \
-        eps_si [Quantity [expr {double([dict get $epi eps])}] relative [Spec 1.1 "epi layer eR"]]]
+        epi_thickness_um [quantity [expr {[dict get $epi thickness] / 1e3}] um [spec_source 1.1 "epi layer thickness"]] \
+        epi_resistivity_ohm_cm [quantity [expr {double([dict get $epi rho])}] "ohm cm" [spec_source 1.1 "epi layer resistivity"]] \
+        eps_si [quantity [expr {double([dict get $epi eps])}] relative [spec_source 1.1 "epi layer eR"]]]
 
     return [dict create layers $result_layers substrate $substrate \
         disagreements $disagreements files $files]
 }
 
-proc ::asxcap::stack::Layer {stack layer} {
+proc ::asxcap::stack::layer_quantities {stack layer} {
     if {![dict exists $stack layers $layer]} {
-        error "no layer '$layer' in the stack, expected one of: [dict keys [dict get $stack layers]]"
+        ::asxcap::fail 335 "no layer '$layer' in the stack, expected one of: [dict keys [dict get $stack layers]]"
     }
     return [dict get $stack layers $layer]
 }
 
 # The ITF states no temperature for RPSQ. Its values equal the process
-# specification's sheet resistance targets, measured at 27 C (section 1.2).
+# specification's sheet resistance targets, which are measured at 27 C.
 proc ::asxcap::stack::sheet_resistance {stack layer temperature_c} {
     variable reference_c
     if {![::asxcap::is_number $temperature_c]} {
-        error "temperature '$temperature_c' is not a number"
+        ::asxcap::fail 336 "temperature '$temperature_c' is not a number"
     }
-    set quantities [Layer $stack $layer]
+    set quantities [layer_quantities $stack $layer]
     set sheet [dict get $quantities sheet_ohm_per_sq]
     set tc1 [dict get $quantities tc1_per_k]
     set value [expr {[dict get $sheet value] * (1 + [dict get $tc1 value] * ($temperature_c - $reference_c))}]
-    return [Quantity $value ohm/sq \
+    return [quantity $value ohm/sq \
         "R(T) = R(27 C) (1 + TC1 (T - 27 C)), R(27 C) from [dict get $sheet source], TC1 from [dict get $tc1 source]"]
 }
 
 proc ::asxcap::stack::line_geometry {stack layer {spacing_factor 1}} {
     if {![::asxcap::is_number $spacing_factor] || $spacing_factor <= 0} {
-        error "spacing factor '$spacing_factor' is not a positive number"
+        ::asxcap::fail 337 "spacing factor '$spacing_factor' is not a positive number"
     }
-    set quantities [Layer $stack $layer]
+    set quantities [layer_quantities $stack $layer]
     set substrate [dict get $stack substrate]
     set name ${layer}_pair
     set spacing [dict get $quantities min_spacing_um]
@@ -623,7 +623,7 @@ proc ::asxcap::stack::line_geometry {stack layer {spacing_factor 1}} {
     set values [dict create \
         w1_um [dict get $quantities min_width_um] \
         w2_um [dict get $quantities min_width_um] \
-        s_um [Quantity [Round [expr {[dict get $spacing value] * $spacing_factor}]] um $spacing_source] \
+        s_um [quantity [rounded [expr {[dict get $spacing value] * $spacing_factor}]] um $spacing_source] \
         t_um [dict get $quantities thickness_um] \
         h_um [dict get $quantities height_um] \
         eps_ox [dict get $quantities eps_below] \
@@ -650,16 +650,16 @@ proc ::asxcap::stack::wire_tables {stack} {
     variable layers
     set path [dict get $stack files openrcx path]
     set name [dict get $stack files openrcx name]
-    set lines [Lines $path]
+    set lines [file_lines $path]
     set result [dict create]
     foreach layer [lrange $layers 0 4] {
-        set quantities [Layer $stack $layer]
+        set quantities [layer_quantities $stack $layer]
         set number [string index $layer end]
-        set table [RulesTable $path $lines $number]
+        set table [rules_table $path $lines $number]
         set width [dict get $quantities min_width_um value]
         set spacing [dict get $quantities min_spacing_um value]
         if {abs([dict get $table width] - $width) > 1e-9} {
-            error "$path:[dict get $table line]: Metal $number OVER 0 is for width [dict get $table width], the minimum is $width"
+            ::asxcap::fail 338 "$path:[dict get $table line]: Metal $number OVER 0 is for width [dict get $table width], the minimum is $width"
         }
         set nearest ""
         set isolated ""
@@ -673,21 +673,21 @@ proc ::asxcap::stack::wire_tables {stack} {
             }
         }
         if {$nearest eq ""} {
-            error "$path:[dict get $table line]: Metal $number OVER 0 has no row at the minimum spacing $spacing"
+            ::asxcap::fail 339 "$path:[dict get $table line]: Metal $number OVER 0 has no row at the minimum spacing $spacing"
         }
         if {$isolated eq ""} {
-            error "$path:[dict get $table line]: Metal $number OVER 0 has no row without a neighbour"
+            ::asxcap::fail 340 "$path:[dict get $table line]: Metal $number OVER 0 has no row without a neighbour"
         }
         lassign $nearest line distance coupling fringe
         set entry [dict create \
-            coupling_ff_per_um [Quantity [expr {$coupling * 1e3}] fF/um "$name:$line, coupling column times 1000"] \
-            ground_ff_per_um [Quantity [expr {$fringe * 1e3}] fF/um "$name:$line, fringe column times 1000"]]
+            coupling_ff_per_um [quantity [expr {$coupling * 1e3}] fF/um "$name:$line, coupling column times 1000"] \
+            ground_ff_per_um [quantity [expr {$fringe * 1e3}] fF/um "$name:$line, fringe column times 1000"]]
         lassign $isolated line distance coupling fringe
-        dict set entry isolated_ground_ff_per_um [Quantity [expr {$fringe * 1e3}] fF/um \
+        dict set entry isolated_ground_ff_per_um [quantity [expr {$fringe * 1e3}] fF/um \
             "$name:$line, fringe column times 1000 at $distance um"]
         if {$layer eq "Metal1"} {
             set area [dict get $quantities area_cap_below_af_per_um2]
-            dict set entry area_ground_ff_per_um [Quantity [expr {[dict get $area value] * $width / 1e3}] fF/um \
+            dict set entry area_ground_ff_per_um [quantity [expr {[dict get $area value] * $width / 1e3}] fF/um \
                 "[dict get $area source] times min_width_um from [dict get $quantities min_width_um source]"]
         }
         dict set result $layer $entry
@@ -695,43 +695,43 @@ proc ::asxcap::stack::wire_tables {stack} {
     return $result
 }
 
-proc ::asxcap::stack::RulesTable {path lines number} {
+proc ::asxcap::stack::rules_table {path lines number} {
     set at [lsearch -exact [lmap text $lines {string trim $text}] "Metal $number OVER 0"]
     if {$at < 0} {
-        error "$path: no block Metal $number OVER 0"
+        ::asxcap::fail 341 "$path: no block Metal $number OVER 0"
     }
     set header_line [expr {$at + 2}]
     if {![regexp {^\s*DIST\s+count\s+(\d+)\s+width\s+(\S+)\s*$} [lindex $lines $at+1] -> count width]} {
-        error "$path:$header_line: cannot parse '[lindex $lines $at+1]'"
+        ::asxcap::fail 342 "$path:$header_line: cannot parse '[lindex $lines $at+1]'"
     }
-    set width [Number $path $header_line $width width]
+    set width [parse_number $path $header_line $width width]
     set rows {}
     for {set index [expr {$at + 2}]} {$index < $at + 2 + $count} {incr index} {
         set line [expr {$index + 1}]
         set words [regexp -all -inline {\S+} [lindex $lines $index]]
         if {[llength $words] != 4} {
-            error "$path:$line: cannot parse '[lindex $lines $index]'"
+            ::asxcap::fail 343 "$path:$line: cannot parse '[lindex $lines $index]'"
         }
         lassign $words distance coupling fringe resistance
-        lappend rows [list $line [Number $path $line $distance distance] \
-            [Number $path $line $coupling coupling] [Number $path $line $fringe fringe]]
+        lappend rows [list $line [parse_number $path $line $distance distance] \
+            [parse_number $path $line $coupling coupling] [parse_number $path $line $fringe fringe]]
     }
     if {[string trim [lindex $lines $index]] ne "END DIST"} {
-        error "$path:[expr {$index + 1}]: expected END DIST after $count rows"
+        ::asxcap::fail 344 "$path:[expr {$index + 1}]: expected END DIST after $count rows"
     }
     return [dict create line $header_line width $width rows $rows]
 }
 
 # report
 
-proc ::asxcap::stack::Cell {text} {
+proc ::asxcap::stack::table_cell {text} {
     return [string map {| \\|} $text]
 }
 
 proc ::asxcap::stack::report {stack run} {
     variable eps0_ff_per_um
     set number ::asxcap::format_number
-    set lines [list "# Interconnect stack" "" "Run: [Cell $run]" ""]
+    set lines [list "# Interconnect stack" "" "Run: [table_cell $run]" ""]
 
     lappend lines "## Layers" "" \
         "Heights are above the top of Trench, the silicon. In ITF sources, a+b names lines whose\
@@ -740,14 +740,14 @@ proc ::asxcap::stack::report {stack run} {
     dict for {layer quantities} [dict get $stack layers] {
         dict for {quantity entry} $quantities {
             lappend lines "| $layer | $quantity | [$number [dict get $entry value]] | [dict get $entry unit] |\
-                [Cell [dict get $entry source]] |"
+                [table_cell [dict get $entry source]] |"
         }
     }
 
     lappend lines "" "## Substrate" "" "| quantity | value | unit | source |" "|---|---:|---|---|"
     dict for {quantity entry} [dict get $stack substrate] {
         lappend lines "| $quantity | [$number [dict get $entry value]] | [dict get $entry unit] |\
-            [Cell [dict get $entry source]] |"
+            [table_cell [dict get $entry source]] |"
     }
 
     lappend lines "" "## Disagreements beyond 1%" ""
@@ -760,8 +760,8 @@ proc ::asxcap::stack::report {stack run} {
         foreach entry [dict get $stack disagreements] {
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %+.1f%% |" \
                 [dict get $entry layer] [dict get $entry quantity] \
-                [$number [dict get $entry primary value]] [Cell [dict get $entry primary source]] \
-                [$number [dict get $entry other value]] [Cell [dict get $entry other source]] \
+                [$number [dict get $entry primary value]] [table_cell [dict get $entry primary source]] \
+                [$number [dict get $entry other value]] [table_cell [dict get $entry other source]] \
                 [dict get $entry difference_pct]]
         }
     }
@@ -787,64 +787,13 @@ proc ::asxcap::stack::report {stack run} {
         set coupling [dict get $entry coupling_ff_per_um]
         set ground [dict get $entry ground_ff_per_um]
         lappend lines [format "| %s | %s | %s | %s | %s | %.2f |" $layer \
-            [$number [dict get $coupling value]] [Cell [dict get $coupling source]] \
-            [$number [dict get $ground value]] [Cell [dict get $ground source]] \
+            [$number [dict get $coupling value]] [table_cell [dict get $coupling source]] \
+            [$number [dict get $ground value]] [table_cell [dict get $ground source]] \
             [expr {[dict get $coupling value] / $plate}]]
     }
     lappend lines "" "Metal1 bare area term: [$number $area] fF/um\
-        ([Cell [dict get $metal1 area_ground_ff_per_um source]]). Metal1 lone-wire ground:\
-        [$number $lone] fF/um ([Cell [dict get $metal1 isolated_ground_ff_per_um source]])." ""
+        ([table_cell [dict get $metal1 area_ground_ff_per_um source]]). Metal1 lone-wire ground:\
+        [$number $lone] fF/um ([table_cell [dict get $metal1 isolated_ground_ff_per_um source]])." ""
     return [join $lines \n]
 }
 
-# command line
-
-# Prints the stack and writes its report. With a solver folder that holds the
-# minimum-width pairs of tests/cases/wire_specs.txt, the report sets the closed
-# form and the solver beside the kit's own wire tables.
-proc ::asxcap::stack_command {arguments} {
-    set options [options $arguments [dict create report "" run "" wires tests/cases/wire_specs.txt \
-        solver "" corner tt]]
-    set stack [line::stack]
-    foreach {layer quantities} [dict get $stack layers] {
-        say [format "%-10s t %5s um  h %5s um  w %5s um  s %5s um  eps %s/%s  R %s ohm/sq (27 C)" $layer \
-            [dict get $quantities thickness_um value] [dict get $quantities height_um value] \
-            [dict get $quantities min_width_um value] [dict get $quantities min_spacing_um value] \
-            [dict get $quantities eps_below value] [dict get $quantities eps_above value] \
-            [dict get $quantities sheet_ohm_per_sq value]]
-    }
-    say "[llength [dict get $stack disagreements]] disagreements beyond 1% between kit files, in the report"
-    if {[dict get $options report] eq ""} {
-        return 0
-    }
-    if {[dict get $options run] eq ""} {
-        error "stack: a report needs --run naming the run that makes it"
-    }
-    set text [stack::report $stack [dict get $options run]]
-
-    # closed form and solver against the kit's tables
-    if {[dict get $options solver] ne ""} {
-        set tables [stack::wire_tables $stack]
-        set wires [capsource::expand_specs [dict get $options wires] $stack]
-        append text "\n## Closed form and solver against the kit's tables\n\n" \
-            "Minimum width and spacing, fF/um. This comparison is reported, not gated.\n\n" \
-            "| layer | cg closed form | cg solver | cg OpenRCX | cm closed form | cm solver | cm OpenRCX |\n" \
-            "|---|---:|---:|---:|---:|---:|---:|\n"
-        dict for {name geometry} $wires {
-            set layer [string totitle [string range $name 0 5]]
-            set static [line::static $geometry]
-            set solver [capsource::read_solver [capsource::solver_path [dict get $options solver] $name]]
-            append text [format "| %s | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f |\n" $layer \
-                [expr {[dict get $static cg1] * 1e9}] [expr {[dict get $solver cg1] * 1e9}] \
-                [dict get $tables $layer ground_ff_per_um value] \
-                [expr {[dict get $static cm] * 1e9}] [expr {[dict get $solver cm] * 1e9}] \
-                [dict get $tables $layer coupling_ff_per_um value]]
-        }
-        set metal2 [stack::sheet_resistance $stack Metal2 125]
-        append text "\nMetal2 sheet resistance at 125 C: [format %.4f [dict get $metal2 value]] ohm/sq\
-            ([dict get $metal2 source]).\n"
-    }
-    write_file [dict get $options report] $text
-    say "stack: report written to [dict get $options report]"
-    return 0
-}

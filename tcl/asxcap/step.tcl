@@ -1,11 +1,3 @@
-namespace eval ::asxcap::xtalk {
-    # halving the step may move a delay and a glitch peak by no more than these
-    variable step_delay_limit 0.5e-12
-    variable step_peak_limit 3e-3
-    variable step_file decks/xtalk_step.txt
-    variable step_quantities {quiet_delay helped_delay hurt_delay glitch_low_peak glitch_high_peak}
-}
-
 # the committed step
 
 proc ::asxcap::xtalk::read_step {path} {
@@ -13,13 +5,13 @@ proc ::asxcap::xtalk::read_step {path} {
     foreach {number line} [::asxcap::data_lines $path] {
         if {[llength $line] != 2 || [lindex $line 0] ni {slew step_seconds}
                 || ![::asxcap::is_number [lindex $line 1]] || [lindex $line 1] <= 0} {
-            error "$path:$number: garbled line '$line'"
+            ::asxcap::fail 680 "$path:$number: garbled line '$line'"
         }
         dict set values {*}$line
     }
     foreach key {slew step_seconds} {
         if {![dict exists $values $key]} {
-            error "$path: no $key"
+            ::asxcap::fail 681 "$path: no $key"
         }
     }
     return $values
@@ -29,7 +21,7 @@ proc ::asxcap::xtalk::committed_step {slew} {
     variable step_file
     set committed [read_step [file join $::asxcap::top $step_file]]
     if {[dict get $committed slew] != $slew} {
-        error "xtalk: the committed step was found at slew [dict get $committed slew], not $slew; run make xtalk-step"
+        ::asxcap::fail 682 "xtalk: the committed step was found at slew [dict get $committed slew], not $slew; run make xtalk-step"
     }
     return [dict get $committed step_seconds]
 }
@@ -60,8 +52,6 @@ proc ::asxcap::xtalk::first_runs_settle {context line case} {
 
 # the step study
 
-# Differences between runs at a step and at half of it that exceed the
-# limits, as {quantity difference limit} rows.
 proc ::asxcap::xtalk::step_changes {coarse fine} {
     variable step_delay_limit
     variable step_peak_limit
@@ -70,7 +60,7 @@ proc ::asxcap::xtalk::step_changes {coarse fine} {
     foreach quantity $step_quantities {
         foreach values [list $coarse $fine] {
             if {![dict exists $values $quantity] || ![::asxcap::is_number [dict get $values $quantity]]} {
-                error "xtalk: the step study has no number for $quantity"
+                ::asxcap::fail 683 "xtalk: the step study has no number for $quantity"
             }
         }
         set limit [expr {[string match glitch_*_peak $quantity] ? $step_peak_limit : $step_delay_limit}]
@@ -95,10 +85,8 @@ proc ::asxcap::xtalk::step_points {victim context} {
         [list 316.2 [format %.4g [expr {sqrt(1e-15 * $top)}]]]]
 }
 
-# Runs each case at a step, with its offset search, and at half the step at
-# the offsets that the search found, so that a search landing elsewhere is
-# not taken for the step's error. Returns the rows of change beyond the
-# limits, each with its case.
+# Half the step runs at the offsets that the search found, so that a search
+# landing elsewhere is not taken for the step's error.
 proc ::asxcap::xtalk::step_trial {context line cases step} {
     set coarse_jobs {}
     foreach case $cases {
@@ -136,61 +124,4 @@ proc ::asxcap::xtalk::step_job {context line case step name} {
     return [dict create name $name deck [case_deck $context $line [dict merge $case \
         [dict create step $step ideal 0 mode full]]] spiceinit [dict get $context spiceinit] \
         expected [expected full] check [list ::asxcap::xtalk::check_settled $case [dict get $context vdd]]]
-}
-
-proc ::asxcap::xtalk_step_command {arguments} {
-    set options [options $arguments [dict create corner tt layer Metal2 solver build/solver build build \
-        out $xtalk::step_file run "" check 0]]
-    ngspice::configure [dict get $options build]
-    set context [nldm::corner [dict get $options corner]]
-    set victims [lmap victim [xtalk::victims $context $xtalk::six {}] {
-        expr {[xtalk::victim_name $victim] in $xtalk::study ? $victim : [continue]}
-    }]
-    set line [xtalk::build_line $context [dict get $options layer] [dict get $options solver] 8]
-    set slew [dict get [lindex $victims 0] slew]
-
-    # one sample point against the committed step, for CI
-    if {[dict get $options check]} {
-        set step [xtalk::committed_step $slew]
-        set victim [lindex $victims 0]
-        set point [lindex [xtalk::step_points $victim $context] end]
-        set case [dict merge $victim [dict create length_um [lindex $point 0] load_f [lindex $point 1]]]
-        set trial [xtalk::step_trial $context $line [list $case] $step]
-        say [format "xtalk-step: committed step %.4g ps at [xtalk::victim_name $victim], %s um, %.4g fF: halving moves delays by %.3f ps and glitch peaks by %.2f mV at most" \
-            [expr {$step * 1e12}] [lindex $point 0] [expr {[lindex $point 1] * 1e15}] \
-            [expr {[dict get $trial worst delay] * 1e12}] [expr {[dict get $trial worst peak] * 1e3}]]
-        if {[llength [dict get $trial rows]]} {
-            error "xtalk-step: the committed step fails its own limits:\n[join [dict get $trial rows] \n]"
-        }
-        return 0
-    }
-
-    set cases {}
-    foreach victim $victims {
-        foreach point [xtalk::step_points $victim $context] {
-            lappend cases [dict merge $victim [dict create length_um [lindex $point 0] load_f [lindex $point 1]]]
-        }
-    }
-    set lines {}
-    foreach step [xtalk::step_candidates $context $slew] {
-        set trial [xtalk::step_trial $context $line $cases $step]
-        lappend lines [format "  %.4g ps: %d decks, halving moves delays by %.3f ps and glitch peaks by %.2f mV at most, %s" \
-            [expr {$step * 1e12}] [dict get $trial decks] [expr {[dict get $trial worst delay] * 1e12}] \
-            [expr {[dict get $trial worst peak] * 1e3}] \
-            [expr {[llength [dict get $trial rows]] ? "[llength [dict get $trial rows]] changes past the limits" : "passes"}]]
-        say [lindex $lines end]
-        foreach row [dict get $trial rows] {
-            lassign $row name length load quantity change limit
-            lappend lines [format "    %s at %s um and %.4g fF: %s moved by %.3g %s" $name $length \
-                [expr {$load * 1e15}] $quantity [expr {$change * ([string match glitch* $quantity] ? 1e3 : 1e12)}] \
-                [expr {[string match glitch* $quantity] ? "mV" : "ps"}]]
-            say [lindex $lines end]
-        }
-        if {![llength [dict get $trial rows]]} {
-            set command "asxcap xtalk-step --corner [dict get $options corner] --layer [dict get $options layer]"
-            write_file [dict get $options out] "# written by $command[expr {[dict get $options run] ne "" ? " in [dict get $options run]" : ""}]\n# the largest of 10 ps, slew/10 and slew/20 for which halving moved every delay under 0.5 ps and every glitch peak under 3 mV, over [llength $cases] cases of [join $xtalk::study {, }]\n[join [lmap line $lines {string cat "#" $line}] \n]\nslew $slew\nstep_seconds [format %.6g $step]\n"
-            return 0
-        }
-    }
-    error "xtalk-step: no step candidate passes:\n[join $lines \n]"
 }

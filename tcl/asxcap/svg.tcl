@@ -3,7 +3,7 @@ namespace eval ::asxcap::svg {
     variable plot_height 360
     variable colours {#1f77b4 #d62728 #2ca02c #ff7f0e #9467bd #8c564b #e377c2 #17becf}
     variable dashes {{} {8 4} {2 3} {8 3 2 3} {14 4} {8 3 2 3 2 3}}
-    variable option_keys {title x_label y_label notes marker x_range y_range}
+    variable option_keys {title x_label y_label notes marker x_range y_range comment}
     variable required_keys {title x_label y_label}
 }
 
@@ -24,6 +24,15 @@ proc ::asxcap::svg::escape {text} {
         set text $plain
     }
     return $text
+}
+
+# xml ends a comment at two hyphens, so each pair is split by a space
+proc ::asxcap::svg::comment_text {text} {
+    regsub -all {[\x00-\x08\x0b\x0c\x0e-\x1f]} $text {} text
+    while {[string first -- $text] >= 0} {
+        set text [string map {-- {- -}} $text]
+    }
+    return [regsub -- {-$} $text {- }]
 }
 
 # is_number lets 1e400 through, which reads as Inf
@@ -105,16 +114,16 @@ proc ::asxcap::svg::check_options {options} {
     variable required_keys
 
     if {[catch {dict size $options}]} {
-        error "plot options are not a dict: $options"
+        ::asxcap::fail 800 "plot options are not a dict: $options"
     }
     dict for {key value} $options {
         if {$key ni $option_keys} {
-            error "unknown plot option \"$key\", expected one of: [join $option_keys {, }]"
+            ::asxcap::fail 801 "unknown plot option \"$key\", expected one of: [join $option_keys {, }]"
         }
     }
     foreach key $required_keys {
         if {![dict exists $options $key]} {
-            error "plot options lack $key"
+            ::asxcap::fail 802 "plot options lack $key"
         }
     }
 
@@ -124,46 +133,46 @@ proc ::asxcap::svg::check_options {options} {
         }
         set range [dict get $options $key]
         if {[llength $range] != 2 || ![finite [lindex $range 0]] || ![finite [lindex $range 1]]} {
-            error "$key \"$range\" is not two finite numbers"
+            ::asxcap::fail 803 "$key \"$range\" is not two finite numbers"
         }
         lassign $range low high
         if {!($low < $high)} {
-            error "$key \"$range\": min is not below max"
+            ::asxcap::fail 804 "$key \"$range\": min is not below max"
         }
     }
 
     if {[dict exists $options marker]} {
         set marker [dict get $options marker]
         if {[catch {dict size $marker}] || ![dict exists $marker x] || ![dict exists $marker label]} {
-            error "marker \"$marker\" is not a dict with x and label"
+            ::asxcap::fail 805 "marker \"$marker\" is not a dict with x and label"
         }
         if {![finite [dict get $marker x]]} {
-            error "marker \"[dict get $marker label]\": x \"[dict get $marker x]\" is not a finite number"
+            ::asxcap::fail 806 "marker \"[dict get $marker label]\": x \"[dict get $marker x]\" is not a finite number"
         }
     }
 }
 
 proc ::asxcap::svg::check_series {series} {
     if {[llength $series] == 0} {
-        error "no series to plot"
+        ::asxcap::fail 807 "no series to plot"
     }
     set index 0
     foreach entry $series {
         if {[catch {dict size $entry}] || ![dict exists $entry label] || ![dict exists $entry points]} {
-            error "series $index is not a dict with label and points"
+            ::asxcap::fail 808 "series $index is not a dict with label and points"
         }
         set label [dict get $entry label]
         set points [dict get $entry points]
         if {[llength $points] == 0} {
-            error "series \"$label\" has no points"
+            ::asxcap::fail 809 "series \"$label\" has no points"
         }
         if {[llength $points] % 2} {
-            error "series \"$label\" has an odd number of coordinates ([llength $points])"
+            ::asxcap::fail 810 "series \"$label\" has an odd number of coordinates ([llength $points])"
         }
         set position 0
         foreach value $points {
             if {![finite $value]} {
-                error "series \"$label\": coordinate $position \"$value\" is not a finite number"
+                ::asxcap::fail 811 "series \"$label\": coordinate $position \"$value\" is not a finite number"
             }
             incr position
         }
@@ -223,7 +232,7 @@ proc ::asxcap::svg::render {options series} {
     if {[dict exists $options x_range]} {
         lassign [dict get $options x_range] xlow xhigh
         if {$marker ne "" && ([dict get $marker x] < $xlow || [dict get $marker x] > $xhigh)} {
-            error "marker \"[dict get $marker label]\" at x [dict get $marker x] is outside the x range $xlow to $xhigh"
+            ::asxcap::fail 812 "marker \"[dict get $marker label]\" at x [dict get $marker x] is outside the x range $xlow to $xhigh"
         }
     } else {
         if {$marker ne ""} {
@@ -267,6 +276,9 @@ proc ::asxcap::svg::render {options series} {
 
     set out {}
     lappend out {<?xml version="1.0" encoding="UTF-8"?>}
+    if {[dict exists $options comment]} {
+        lappend out "<!-- [comment_text [dict get $options comment]] -->"
+    }
     lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
         viewBox=\"0 0 $width $height\" font-family=\"sans-serif\" font-size=\"12\">"
     lappend out "<title>[escape $title]</title>"

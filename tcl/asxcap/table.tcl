@@ -8,7 +8,7 @@ proc ::asxcap::table::pchip_slopes {xs ys} {
     for {set k 0} {$k < $count - 1} {incr k} {
         set h [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
         if {$h <= 0} {
-            error "table: abscissae must increase, not [lindex $xs $k] then [lindex $xs $k+1]"
+            ::asxcap::fail 600 "table: abscissae must increase, not [lindex $xs $k] then [lindex $xs $k+1]"
         }
         lappend steps $h
         lappend secants [expr {([lindex $ys $k+1] - [lindex $ys $k]) / double($h)}]
@@ -50,7 +50,7 @@ proc ::asxcap::table::end_slope {h0 h1 secant0 secant1} {
 
 proc ::asxcap::table::interval {xs x} {
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
-        error "table: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+        ::asxcap::fail 601 "table: $x lies outside [lindex $xs 0] to [lindex $xs end]"
     }
     for {set k 0} {$k < [llength $xs] - 2} {incr k} {
         if {$x <= [lindex $xs $k+1]} {
@@ -79,9 +79,7 @@ proc ::asxcap::table::linear {xs ys x} {
     return [expr {[lindex $ys $k] + ([lindex $ys $k+1] - [lindex $ys $k]) * ($x - $x0) / double($x1 - $x0)}]
 }
 
-# A table value at length and load: linear in load at each grid length, then
-# monotone cubic in ln L across the lengths. values is a dict keyed by
-# {length load} over the full grid.
+# linear in load at each grid length, then monotone cubic in ln L
 proc ::asxcap::table::value {lengths loads values length load} {
     interval $lengths $length
     set column {}
@@ -94,11 +92,11 @@ proc ::asxcap::table::value {lengths loads values length load} {
 
 proc ::asxcap::table::point {values length load} {
     if {![dict exists $values [list $length $load]]} {
-        error "table: no value at length $length, load $load"
+        ::asxcap::fail 602 "table: no value at length $length, load $load"
     }
     set value [dict get $values [list $length $load]]
     if {![::asxcap::is_number $value]} {
-        error "table: the value at length $length, load $load is not a number: '$value'"
+        ::asxcap::fail 603 "table: the value at length $length, load $load is not a number: '$value'"
     }
     return $value
 }

@@ -6,6 +6,11 @@ namespace eval ::asxcap {
     variable digests [dict create]
 }
 
+# the number rides in the error code, so the message stays plain
+proc ::asxcap::fail {number message} {
+    return -code error -errorcode [list ASXCAP $number] $message
+}
+
 proc ::asxcap::say {message} {
     puts stdout $message
     flush stdout
@@ -13,7 +18,7 @@ proc ::asxcap::say {message} {
 
 proc ::asxcap::read_file {path} {
     if {![file isfile $path]} {
-        error "$path: no such file"
+        fail 500 "$path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -31,7 +36,7 @@ proc ::asxcap::write_file {path text} {
     file rename -force $temporary $path
 }
 
-# the lines of a table file that carry data, each with its line number
+# data lines with their numbers
 proc ::asxcap::data_lines {path} {
     set lines {}
     set number 0
@@ -45,7 +50,6 @@ proc ::asxcap::data_lines {path} {
     return $lines
 }
 
-# rows whose error in the given column lies beyond the limit, either side
 proc ::asxcap::rows_beyond {rows column limit} {
     set found {}
     foreach row $rows {
@@ -54,6 +58,33 @@ proc ::asxcap::rows_beyond {rows column limit} {
         }
     }
     return $found
+}
+
+# shell quoting
+proc ::asxcap::quoted {word} {
+    if {[regexp {^[-\w./:,+=@%]+$} $word]} {
+        return $word
+    }
+    return '[string map {' '\\''} $word]'
+}
+
+# a file names its run once, so the --run pair is left out of the command
+proc ::asxcap::command_text {name arguments} {
+    set words [list asxcap $name]
+    foreach {option value} $arguments {
+        if {$option ne "--run"} {
+            lappend words $option [quoted $value]
+        }
+    }
+    return [join $words]
+}
+
+proc ::asxcap::written_by {name arguments run} {
+    set text "written by [command_text $name $arguments]"
+    if {$run ne ""} {
+        append text " in $run"
+    }
+    return $text
 }
 
 proc ::asxcap::sha256 {text} {
@@ -68,7 +99,7 @@ proc ::asxcap::file_digest {path} {
     set path [file normalize $path]
     if {![dict exists $digests $path]} {
         if {![file isfile $path]} {
-            error "$path: no such file"
+            fail 501 "$path: no such file"
         }
         dict set digests $path [lindex [exec sha256sum $path] 0]
     }

@@ -1,0 +1,818 @@
+Messages
+========
+
+Every error that asxcap raises carries a number, and the command line prints
+it on the standard error as ``asxcap: Error NNN: message``. The number is kept
+in the error code, so the message reads the same when a caller catches it. A
+mistake on the command line exits with status 2, any other failure with
+status 1, and a finished command with status 0. ``asxcap help`` and
+``asxcap help COMMAND`` print to the standard output and exit with status 0,
+while asxcap without arguments prints its usage on the standard error and
+exits with status 2.
+
+The numbers are given in blocks by the part of asxcap that raises them. In the
+messages below, words in capitals stand for the values that the message
+carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Numbers
+     - Part
+   * - 101 to 199
+     - Command line
+   * - 200 to 299
+     - Kit files
+   * - 300 to 399
+     - Interconnect stack
+   * - 400 to 499
+     - Line model
+   * - 500 to 599
+     - Files, decks and runs
+   * - 600 to 699
+     - Crosstalk
+   * - 700 to 799
+     - Pending list
+   * - 800 to 899
+     - Plots
+
+Command line
+------------
+
+Errors 101 to 149 come from the command line itself and exit with status 2.
+Errors 150 to 199 end a command that ran, with status 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 101
+     - ``unknown command 'NAME'; asxcap help lists the commands``
+     - The first word is not a command of asxcap.
+   * - 102
+     - ``unknown option 'WORD' of asxcap NAME; asxcap help NAME lists its options``
+     - The option is not one that the command takes.
+   * - 103
+     - ``option WORD of asxcap NAME needs a value``
+     - The last option on the line has no value after it.
+   * - 104
+     - ``asxcap NAME takes N arguments, not COUNT: SYNOPSIS``
+     - The command takes positional arguments, and the line gives too few or too many.
+   * - 110
+     - ``line: --KEY 'VALUE' is not a number``
+     - A numeric option of asxcap line was given a value that is not a number.
+   * - 111
+     - ``accheck: --f-max-ghz 'F_MAX_GHZ' is not a number``
+     - The top frequency of asxcap accheck is not a number.
+   * - 112
+     - ``xtalk: --set is sample or full, not 'SET'``
+     - The victim set of asxcap xtalk is neither sample nor full.
+   * - 113
+     - ``stack: a report needs --run naming the run that makes it``
+     - The stack report names the run that made it, so --report needs --run.
+   * - 150
+     - ``signoff/pending has N rows that may not stand and lacks N rows``
+     - Rows of signoff/pending break its rules or are missing for parts not built. Each is printed before the error.
+   * - 151
+     - ``ac check: N values past the bound, then one line for each``
+     - The line model misses ngspice by more than 1% at the values listed.
+   * - 152
+     - ``signoff/pending and the comparison disagree, then the disagreements and the rows the comparison gives``
+     - The solver rows of signoff/pending differ from the geometries whose closed form misses the solver.
+   * - 153
+     - ``lossy: no geometry NAME in GEOMETRIES``
+     - The geometry named by --geometry is not in the geometry table.
+   * - 154
+     - ``PATH: not a lossy solver result``
+     - The solver's lossy result is missing or has no points. It is made by python3 -m solver lossy.
+   * - 155
+     - ``geometries: CHECK differs from what SPECS and the kit stack give; rerun bin/asxcap geometries --out CHECK``
+     - The committed geometry table differs from the one that the specifications and the kit stack give.
+   * - 156
+     - ``xtalk: the sample names a victim that the cells do not have``
+     - CI's sample names a victim that the six cells do not have.
+   * - 157
+     - ``signoff/pending and the playback disagree, then the disagreements and the rows the playback gives``
+     - The playback rows of signoff/pending differ from the arcs whose playback misses.
+   * - 158
+     - ``xtalk-step: the committed step fails its own limits, then the changes past the limits``
+     - Halving the committed step moves a delay or a glitch peak past its limit at the check point.
+   * - 159
+     - ``xtalk-step: no step candidate passes, then each candidate's result``
+     - No candidate step keeps every change under its limit, so no step file is written.
+   * - 160
+     - ``datasheet: PATH cannot be read: REASON``
+     - The tables file could not be sourced as Tcl.
+   * - 161
+     - ``datasheet: PATH holds no crosstalk tables for CORNER``
+     - The tables file holds no crosstalk tables for the corner asked for.
+   * - 199
+     - ``MESSAGE``
+     - An error raised without a number of its own, with the message that Tcl gave it, such as a missing key in a garbled tables file.
+
+Kit files
+---------
+
+These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A message that starts with a path and a line number points at the kit file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 200
+     - ``PATH:0: no such file``
+     - A kit file is missing.
+   * - 201
+     - ``PATH:0: cannot open: REASON``
+     - A kit file could not be opened.
+   * - 202
+     - ``PATH:LINE: 'TEXT' is not a number``
+     - A kit file holds text where a number belongs.
+   * - 203
+     - ``PATH:LINE: no numbers in (TEXT)``
+     - A kit list of numbers is empty.
+   * - 204
+     - ``PDK_ROOT is not set``
+     - The kit is found through PDK_ROOT, which is not set.
+   * - 205
+     - ``FOLDER:0: no such folder``
+     - The kit folder PDK_ROOT/ihp-sg13g2 is missing.
+   * - 206
+     - ``unknown corner 'CORNER', expected one of: CORNERS``
+     - The corner is not one whose kit Liberty asxcap knows.
+   * - 207
+     - ``FOLDER:0: no *.osdi files``
+     - The kit's ngspice OSDI folder holds no models.
+   * - 210
+     - ``PATH:LINE: comment is not closed``
+     - A comment in the kit Liberty is never closed.
+   * - 211
+     - ``PATH:LINE: file ends inside a statement``
+     - The kit Liberty ends inside a statement.
+   * - 212
+     - ``PATH:LINE: unbalanced ')'``
+     - A closing parenthesis in the kit Liberty has no opening one.
+   * - 213
+     - ``PATH:LINE: missing ';' after 'TEXT'``
+     - A statement in the kit Liberty lacks its semicolon.
+   * - 214
+     - ``PATH:LINE: string is not closed``
+     - A quoted string in the kit Liberty is never closed.
+   * - 215
+     - ``PATH:LINE: '(' is not closed``
+     - A parenthesis in the kit Liberty is never closed.
+   * - 216
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - A statement in the kit Liberty cannot be read.
+   * - 217
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - A statement in the kit Liberty cannot be read.
+   * - 218
+     - ``PATH:LINE: cannot parse group header 'TEXT'``
+     - A group header in the kit Liberty cannot be read.
+   * - 219
+     - ``PATH:LINE: no library group``
+     - The kit Liberty has no library group.
+   * - 220
+     - ``PATH:LINE: expected 'library (NAME) {', found NAME``
+     - The kit Liberty does not begin with its library group.
+   * - 221
+     - ``PATH:LINE: group KIND (NAME) is not closed``
+     - A group in the kit Liberty is never closed.
+   * - 222
+     - ``PATH:LINE: group KIND (NAME) is not closed before cell (CELL) at line LINE``
+     - A group in the kit Liberty is still open where the next cell begins.
+   * - 223
+     - ``PATH:LINE: library group inside KIND``
+     - The kit Liberty opens a library group inside another group.
+   * - 224
+     - ``PATH:LINE: library LIBRARY has no operating_conditions group``
+     - The kit Liberty has no operating conditions.
+   * - 225
+     - ``PATH:LINE: several operating_conditions groups and no default_operating_conditions``
+     - The kit Liberty has several operating conditions and names no default.
+   * - 226
+     - ``PATH:LINE: no operating_conditions (NAME)``
+     - The default operating conditions that the kit Liberty names are not among its groups.
+   * - 227
+     - ``PATH:LINE: library LIBRARY has no NAME``
+     - The kit Liberty lacks a header attribute that the written Liberty copies.
+   * - 228
+     - ``PATH:LINE: cannot read NAME TEXT``
+     - A numeric header attribute of the kit Liberty cannot be read.
+   * - 229
+     - ``PATH:LINE: no cell (CELL)``
+     - The cell is not in the kit Liberty.
+   * - 230
+     - ``PATH:LINE: cell_rise (TEMPLATE) of CELL has no INDEX``
+     - The kit's delay template lacks an index.
+   * - 231
+     - ``PATH:LINE: cell (CELL) is not closed``
+     - A cell group in the kit Liberty is never closed.
+   * - 232
+     - ``PATH:LINE: cell (CELL) has no cell_rise table``
+     - A cell in the kit Liberty has no cell_rise table to take its grid from.
+   * - 240
+     - ``PATH:LINE: no KEYWORD NAME``
+     - The module or primitive is not in the kit Verilog.
+   * - 241
+     - ``PATH:LINE: compiler directive inside KEYWORD NAME``
+     - A compiler directive stands inside a module or primitive of the kit Verilog.
+   * - 242
+     - ``PATH:LINE: missing ';' before TOKEN``
+     - A statement in the kit Verilog lacks its semicolon.
+   * - 243
+     - ``PATH:LINE: KEYWORD NAME has no END_KEYWORD``
+     - A module or primitive of the kit Verilog is never closed.
+   * - 244
+     - ``PATH:LINE: cannot read name 'FIELD'``
+     - A name in the kit Verilog cannot be read.
+   * - 245
+     - ``PATH:LINE: cannot read 'TEXT'``
+     - A primitive header in the kit Verilog cannot be read.
+   * - 246
+     - ``PATH:LINE: primitive NAME is sequential (row 'TEXT')``
+     - A primitive of the kit Verilog has a sequential table row.
+   * - 247
+     - ``PATH:LINE: cannot read table row 'TEXT'``
+     - A table row of a kit primitive cannot be read.
+   * - 248
+     - ``PATH:LINE: primitive NAME is sequential ('TEXT')``
+     - A kit primitive declares a reg or an initial block, so it is sequential.
+   * - 249
+     - ``PATH:LINE: cannot read 'TEXT'``
+     - A statement inside a kit primitive cannot be read.
+   * - 250
+     - ``PATH:LINE: port PORT of primitive NAME has no direction``
+     - A port of a kit primitive has no direction.
+   * - 251
+     - ``PATH:LINE: first port OUTPUT of primitive NAME is not an output``
+     - The first port of a kit primitive is not its output.
+   * - 252
+     - ``PATH:LINE: port PORT of primitive NAME is not an input``
+     - A port after the first of a kit primitive is not an input.
+   * - 253
+     - ``PATH:LINE: primitive NAME has COUNT inputs``
+     - A kit primitive has no inputs, or more than 12.
+   * - 254
+     - ``PATH:LINE: table row has N inputs, primitive NAME has COUNT``
+     - A table row of a kit primitive has the wrong number of inputs.
+   * - 255
+     - ``PATH:LINE: primitive NAME gives x for inputs COMBINATION``
+     - A kit primitive gives x for some inputs, so it has no Boolean function.
+   * - 256
+     - ``PATH:LINE: table of primitive NAME disagrees with itself for inputs COMBINATION``
+     - Two table rows of a kit primitive give different outputs for the same inputs.
+   * - 257
+     - ``PATH:LINE: table of primitive NAME leaves inputs COMBINATION undefined``
+     - The table of a kit primitive leaves some inputs without an output.
+   * - 258
+     - ``PATH:LINE: cannot read 'TEXT'``
+     - A module header in the kit Verilog cannot be read.
+   * - 259
+     - ``PATH:LINE: NET is declared DIRECTION but is not a port``
+     - A net of a kit module is declared with a direction but is not in its port list.
+   * - 260
+     - ``VERILOG:LINE: module CELL is sequential ('TEXT')``
+     - A kit module is sequential, which asxcap does not characterise.
+   * - 261
+     - ``VERILOG:LINE: module CELL has an inout port ('TEXT')``
+     - A kit module has an inout port.
+   * - 262
+     - ``PATH:LINE: cannot read primitive PRIMITIVE``
+     - A gate instance uses a primitive that asxcap does not read.
+   * - 263
+     - ``VERILOG:LINE: cannot read terminal 'TERMINAL'``
+     - A terminal of a gate instance cannot be read.
+   * - 264
+     - ``VERILOG:LINE: PRIMITIVE needs an output and an input``
+     - A gate instance lacks its output or input.
+   * - 265
+     - ``VERILOG:LINE: unknown primitive PRIMITIVE``
+     - A gate instance names a primitive that is neither built in nor in the kit's primitives.
+   * - 266
+     - ``PATH:LINE: PRIMITIVE takes N inputs, not COUNT``
+     - A gate instance has the wrong number of inputs for its primitive.
+   * - 267
+     - ``VERILOG:LINE: PRIMITIVE drives a constant``
+     - A gate instance drives a constant.
+   * - 268
+     - ``PATH:LINE: net NET already driven at line LINE``
+     - Two gate instances drive the same net.
+   * - 269
+     - ``VERILOG:LINE: PRIMITIVE drives input NET``
+     - A gate instance drives an input of the module.
+   * - 270
+     - ``PATH:LINE: cannot read 'TEXT'``
+     - A statement of a kit module cannot be read.
+   * - 271
+     - ``VERILOG:LINE: port PORT has no direction``
+     - A port of a kit module has no direction.
+   * - 272
+     - ``PATH:LINE: combinational loop through net NET``
+     - The gates of a kit module form a loop, so its function is not combinational.
+   * - 273
+     - ``PATH:LINE: net NET is not driven``
+     - A net of a kit module that an output needs is driven by nothing.
+   * - 274
+     - ``unexpected 'TOKEN' in 'EXPRESSION'``
+     - A cell function holds an unexpected token.
+   * - 275
+     - ``'EXPRESSION' ends early``
+     - A cell function ends before its expression does.
+   * - 276
+     - ``missing ')' in 'EXPRESSION'``
+     - A parenthesis in a cell function is never closed.
+   * - 277
+     - ``unexpected 'TOKEN' in 'EXPRESSION'``
+     - A cell function holds an unexpected token.
+   * - 278
+     - ``unknown pin TOKEN in 'EXPRESSION'``
+     - A cell function names a pin that the cell does not have.
+   * - 279
+     - ``pin TOKEN is 'VALUE', not 0 or 1``
+     - A pin is given a value other than 0 or 1.
+   * - 290
+     - ``NETLIST:LINE: no .subckt CELL``
+     - The cell is not in the kit's SPICE netlist.
+   * - 291
+     - ``NETLIST:LINE: .subckt CELL has no ports``
+     - A subcircuit of the kit netlist has no ports.
+   * - 292
+     - ``LEF:LINE: MACRO CELL has no SIZE``
+     - A MACRO of the kit LEF has no SIZE.
+   * - 293
+     - ``LEF:LINE: MACRO CELL has no END``
+     - A MACRO of the kit LEF is never closed.
+   * - 294
+     - ``LEF:LINE: no MACRO CELL``
+     - The cell is not in the kit LEF.
+
+Interconnect stack
+------------------
+
+These come from reading the kit's ITF file, tech LEF, cross-section script, process specification and OpenRCX rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 300
+     - ``PATH:LINE: WHAT 'TEXT' is not a number``
+     - A stack file holds text where a number belongs.
+   * - 301
+     - ``PATH: no such file``
+     - A stack file of the kit is missing.
+   * - 302
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - A line of the ITF file cannot be read.
+   * - 303
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - A line of the ITF file holds text besides its name and value pairs.
+   * - 304
+     - ``PATH:LINE: KIND NAME has no KEY``
+     - An ITF layer lacks a field that the stack needs.
+   * - 305
+     - ``PATH: no layers``
+     - The ITF file has no layers.
+   * - 306
+     - ``PATH:LINE: bottom layer is NAME, expected DIELECTRIC Trench``
+     - The ITF file does not end with the Trench dielectric, from which heights are summed.
+   * - 307
+     - ``PATH:LINE: CONDUCTOR NAME is listed twice``
+     - The ITF file lists a conductor twice.
+   * - 308
+     - ``PATH:LINE: no dielectric SIDE CONDUCTOR NAME``
+     - An ITF conductor has no dielectric on one side.
+   * - 309
+     - ``PATH: no CONDUCTOR NAME``
+     - The ITF file lacks a metal layer.
+   * - 310
+     - ``PATH:LINE: LAYER NAME has no END``
+     - A LAYER of the tech LEF is never closed.
+   * - 311
+     - ``PATH:LINE: LAYER NAME: no ';' after 'TEXT'``
+     - A LAYER statement of the tech LEF lacks its semicolon.
+   * - 312
+     - ``PATH: no LAYER NAME``
+     - The tech LEF lacks a metal layer.
+   * - 313
+     - ``PATH:LINE: LAYER NAME SPACINGTABLE has no WIDTH row``
+     - A SPACINGTABLE of the tech LEF has no WIDTH row.
+   * - 314
+     - ``PATH:LINE: cannot parse LAYER NAME 'WORDS'``
+     - A LAYER statement of the tech LEF has more than one value.
+   * - 315
+     - ``PATH:LINE: LAYER NAME has no KEYWORD``
+     - A LAYER of the tech LEF lacks a value that the stack needs.
+   * - 316
+     - ``PATH:LINE: NAME grows before z is set``
+     - The cross-section script grows a layer before it sets z.
+   * - 317
+     - ``PATH:LINE: unknown thickness NAME``
+     - The cross-section script grows a layer by an unknown thickness.
+   * - 318
+     - ``PATH: no layer NAME is grown``
+     - The cross-section script never grows a metal layer.
+   * - 319
+     - ``PATH:LINE: unknown name TOKEN in 'EXPRESSION'``
+     - An expression of the cross-section script names an unknown value.
+   * - 320
+     - ``PATH:LINE: cannot parse 'EXPRESSION'``
+     - An expression of the cross-section script holds an unexpected token.
+   * - 321
+     - ``PATH:LINE: cannot parse 'EXPRESSION'``
+     - An expression of the cross-section script does not evaluate.
+   * - 322
+     - ``PATH: no such file``
+     - The process specification PDF is missing.
+   * - 323
+     - ``pdftotext is not installed; it is needed to read PATH``
+     - The process specification is read with pdftotext, which is not installed.
+   * - 324
+     - ``pdftotext could not read PATH: REASON``
+     - pdftotext failed on the process specification.
+   * - 325
+     - ``the process specification text does not name itself 'TITLE'``
+     - The text given as the process specification does not carry its title.
+   * - 326
+     - ``TITLE: no section SECTION``
+     - The process specification lacks a section that the stack reads.
+   * - 327
+     - ``SOURCE: unit 'UNIT' is not the expected PATTERN``
+     - A parameter of the process specification has an unexpected unit.
+   * - 328
+     - ``SOURCE: cannot tell the target among 'VALUES'``
+     - A parameter row of the process specification has neither one value nor a minimum, target and maximum.
+   * - 329
+     - ``TITLE, section SECTION: no row for NAME``
+     - A section of the process specification lacks a parameter.
+   * - 330
+     - ``TITLE, section 1.1: no epi layer in the cross-section``
+     - The process specification's cross-section has no epi layer.
+   * - 331
+     - ``TITLE, section 1.1: no epi layer WHAT``
+     - The process specification's epi layer lacks its permittivity, resistivity or thickness.
+   * - 332
+     - ``LAYER QUANTITY: cannot compare with a zero value from SOURCE``
+     - A value to compare against is zero.
+   * - 333
+     - ``ROOT: no such kit folder``
+     - The kit folder given to the stack reader is missing.
+   * - 334
+     - ``SOURCE: resistivity RHO is not positive``
+     - The substrate resistivity of the process specification is not positive.
+   * - 335
+     - ``no layer 'LAYER' in the stack, expected one of: LAYERS``
+     - The layer is not one of the stack's metal layers.
+   * - 336
+     - ``temperature 'TEMPERATURE_C' is not a number``
+     - The temperature is not a number.
+   * - 337
+     - ``spacing factor 'SPACING_FACTOR' is not a positive number``
+     - The spacing factor of a kit pair is not a positive number.
+   * - 338
+     - ``PATH:LINE: Metal N OVER 0 is for width WIDTH, the minimum is MINIMUM``
+     - An OpenRCX block is for another width than the layer's minimum.
+   * - 339
+     - ``PATH:LINE: Metal N OVER 0 has no row at the minimum spacing SPACING``
+     - An OpenRCX block has no row at the layer's minimum spacing.
+   * - 340
+     - ``PATH:LINE: Metal N OVER 0 has no row without a neighbour``
+     - An OpenRCX block has no row for a lone wire.
+   * - 341
+     - ``PATH: no block Metal N OVER 0``
+     - The OpenRCX rules lack a block for a metal layer.
+   * - 342
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - The header of an OpenRCX block cannot be read.
+   * - 343
+     - ``PATH:LINE: cannot parse 'TEXT'``
+     - A row of an OpenRCX block does not hold four values.
+   * - 344
+     - ``PATH:LINE: expected END DIST after COUNT rows``
+     - An OpenRCX block has more rows than its header counts.
+
+Line model
+----------
+
+These come from the closed-form line model, its ac check against ngspice and the capacitance source rule with its geometry tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 400
+     - ``no example geometry 'NAME', expected one of: NAMES``
+     - The geometry is neither an example nor a kit pair.
+   * - 401
+     - ``singular 2 x 2 matrix``
+     - A 2 x 2 matrix of the substrate model has no inverse.
+   * - 402
+     - ``line geometry: KEY is missing``
+     - A line geometry lacks a key.
+   * - 403
+     - ``line geometry NAME: KEY 'VALUE' is not a number``
+     - A line geometry value is not a number.
+   * - 404
+     - ``line geometry NAME: unknown key KEY``
+     - A line geometry has a key that the model does not take.
+   * - 405
+     - ``line geometry NAME: KEY must be positive``
+     - A width, spacing, height or permittivity is not positive.
+   * - 406
+     - ``line geometry NAME: KEY must not be negative``
+     - A thickness or conductivity is negative.
+   * - 407
+     - ``line geometry NAME: REASON``
+     - The closed form fails on the geometry, for the reason given (a logarithm of a value that is not positive, a determinant that is not positive, a sweep past the passive band or a fit beyond it).
+   * - 408
+     - ``line quantities: frequency 'FREQUENCY' is not a number of 0 Hz or more``
+     - The frequency asked of the line model is not a number, or is negative.
+   * - 409
+     - ``line sweep: the top frequency must be above 1 MHz``
+     - A sweep's top frequency lies at or below its 1 MHz start.
+   * - 420
+     - ``substrate branch LABEL has conductance G S/m, so the segment is not passive``
+     - A substrate branch has a negative conductance, which the ac deck cannot hold.
+   * - 421
+     - ``substrate branch LABEL has susceptance B S/m, which its template cannot realise``
+     - A substrate branch has a negative susceptance where the ac deck has no inductor for it.
+   * - 422
+     - ``ac check NAME: no ngspice value NAME``
+     - The ac deck's log lacks a value.
+   * - 423
+     - ``ac check NAME: model QUANTITY is zero at FREQUENCY Hz``
+     - A model value is zero, so no relative error can be taken.
+   * - 424
+     - ``ac check: no values to pick the worst of``
+     - The check has no values.
+   * - 430
+     - ``PATH:LINE: header must be 'KEYS'``
+     - The first data line of a geometry table is not the expected header.
+   * - 431
+     - ``PATH:LINE: N fields, expected COUNT``
+     - A row of a geometry table has the wrong number of fields.
+   * - 432
+     - ``PATH:LINE: geometry NAME is given twice``
+     - A geometry table gives a name twice.
+   * - 433
+     - ``PATH:LINE: REASON``
+     - A row of a geometry table is not a valid line geometry.
+   * - 434
+     - ``PATH: no geometries``
+     - A geometry table has no rows.
+   * - 435
+     - ``PATH: not a solver result (RESULT)``
+     - A solver result is not JSON of the expected form.
+   * - 436
+     - ``PATH: KEY is missing``
+     - A solver result lacks a capacitance entry.
+   * - 437
+     - ``PATH: KEY 'VALUE' is not a positive number``
+     - A solver capacitance entry is not a positive number.
+   * - 438
+     - ``line NAME has no solver result (PATH), so no deck may use it``
+     - A line's capacitance source rule needs the solver's result for its geometry, which is missing. It is made by python3 -m solver static.
+   * - 439
+     - ``PATH:LINE: values must come as name and value pairs``
+     - A row of a geometry specification table has a name without its value.
+   * - 440
+     - ``PATH:LINE: geometry NAME is given twice``
+     - A geometry specification table gives a name twice.
+   * - 441
+     - ``PATH:LINE: a stack row needs KEY``
+     - A stack row lacks its layer, width factors or spacing factor.
+   * - 442
+     - ``PATH:LINE: KEY 'VALUE' is not a positive number``
+     - A factor of a stack row is not a positive number.
+   * - 443
+     - ``PATH:LINE: REASON``
+     - A stack row does not give a kit pair.
+   * - 444
+     - ``PATH:LINE: kind 'KIND' is neither explicit nor stack``
+     - A row's kind is neither explicit nor stack.
+   * - 445
+     - ``PATH:LINE: REASON``
+     - A row of a geometry specification table is not a valid line geometry.
+
+Files, decks and runs
+---------------------
+
+These come from file access, deck templates, the ngspice run queue and its cache, and NLDM characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 500
+     - ``PATH: no such file``
+     - A file that asxcap reads is missing.
+   * - 501
+     - ``PATH: no such file``
+     - A file to digest is missing.
+   * - 502
+     - ``deck template: no value for LEFT``
+     - A deck template has a placeholder that the deck does not fill.
+   * - 503
+     - ``deck: included file PATH is missing``
+     - A deck includes a file that is missing.
+   * - 520
+     - ``ASXCAP_JOBS must be a positive whole number, not 'VALUE'``
+     - ASXCAP_JOBS is not a positive whole number.
+   * - 521
+     - ``ngspice -v failed: REASON``
+     - ngspice could not be run.
+   * - 522
+     - ``ngspice -v printed no version line``
+     - ngspice -v printed no version, which the cache key needs.
+   * - 523
+     - ``measurement NAME is missing, or measurement NAME is not a number: 'VALUE', one line for each``
+     - A deck's log lacks a measurement or holds one that is not a number.
+   * - 524
+     - ``PATH: garbled cache line 'LINE'``
+     - A cache entry is garbled. Deleting the build's cache folder makes it again.
+   * - 525
+     - ``ngspice: configure the build folder first``
+     - ngspice was run before its build folder was set.
+   * - 526
+     - ``ngspice: N of TOTAL decks failed, then each failed deck with its log tail``
+     - Decks failed. Each is listed with its problems and the end of its log.
+   * - 527
+     - ``cache entry lacks NAME``
+     - A cache entry lacks a measurement.
+   * - 540
+     - ``nldm: no QUANTITY measured at slew SLEW, load LOAD``
+     - A point that the refinement needs was not measured.
+   * - 541
+     - ``slowest: no candidates``
+     - No side state gave a value.
+   * - 542
+     - ``nldm: CELL pin PIN has no arc, so no capacitance was measured``
+     - A pin has no arc, so no deck measured its capacitance.
+   * - 543
+     - ``nldm: PIN EDGE point INDEX ends at SETTLED V, not settled at RAIL V``
+     - An NLDM deck's output ends off its rail, so the run stopped too early.
+   * - 544
+     - ``nldm: PIN EDGE point INDEX draws no charge from its input (CHARGE C)``
+     - An NLDM deck draws no charge from its input, so the pin capacitance cannot be taken.
+
+Crosstalk
+---------
+
+These come from the crosstalk decks, tables, playback, drivers and step study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 600
+     - ``table: abscissae must increase, not X then X``
+     - A table axis does not increase.
+   * - 601
+     - ``table: X lies outside LOW to HIGH``
+     - A table is read outside its grid.
+   * - 602
+     - ``table: no value at length LENGTH, load LOAD``
+     - A table lacks a grid point.
+   * - 603
+     - ``table: the value at length LENGTH, load LOAD is not a number: 'VALUE'``
+     - A table holds a value that is not a number.
+   * - 610
+     - ``xtalk: the quiet delay with RUN segments is 'DELAY', not a positive number``
+     - The quiet delay of the segment study is not a positive number.
+   * - 611
+     - ``xtalk: LABEL needs more than 64 segments (CHANGES)``
+     - Doubling the segments still moves the quiet delay of the longest line by 0.5% or more at 64 segments.
+   * - 620
+     - ``xtalk: the decks take one delay threshold, but the header's KEY differs``
+     - The kit Liberty gives different delay thresholds, and the decks take one.
+   * - 621
+     - ``xtalk: the quiet victim ends at VALUE V, not settled at RAIL V``
+     - The quiet run's output ends off its rail, so its stop was too early.
+   * - 622
+     - ``xtalk: a searched run ends VALUE V from its rail, not settled``
+     - A run of the offset search ends off its rail.
+   * - 623
+     - ``xtalk: the held victim of KEY ends at VALUE V, not settled at RAIL V``
+     - A held victim ends off its rail after the glitch.
+   * - 650
+     - ``xtalk: playback of NAME has no direct run at LENGTH um and LOAD F``
+     - A playback point has no direct run.
+   * - 670
+     - ``xtalk: driver fit on 'VALUE', not a number``
+     - A driver fit is given a value that is not a number.
+   * - 671
+     - ``xtalk: driver fit needs two increasing loads, not LOAD_LOW and LOAD_HIGH``
+     - A driver fit needs two increasing loads.
+   * - 672
+     - ``xtalk: the delay falls from DELAY to DELAY s as the load grows``
+     - A driver's delay falls as its load grows, so no resistance can be fitted.
+   * - 680
+     - ``PATH:LINE: garbled line 'TEXT'``
+     - A line of the committed step file cannot be read.
+   * - 681
+     - ``PATH: no KEY``
+     - The committed step file lacks its slew or step.
+   * - 682
+     - ``xtalk: the committed step was found at slew SLEW, not SLEW; run make xtalk-step``
+     - The committed step was found at another slew. make xtalk-step finds it again.
+   * - 683
+     - ``xtalk: the step study has no number for QUANTITY``
+     - A run of the step study lacks a measurement.
+
+Pending list
+------------
+
+These come from reading signoff/pending and the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 700
+     - ``PATH:LINE: a row needs a key and a reason: 'TEXT'``
+     - A row of signoff/pending lacks its reason.
+   * - 701
+     - ``PATH:LINE: 'KEY' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM``
+     - A key of signoff/pending is not of the form NAME:CHECK or NAME:CHECK:ITEM.
+   * - 702
+     - ``PATH: no cells list``
+     - The sign-off configuration has no cells list.
+   * - 703
+     - ``pending: CELL has no crosstalk victims``
+     - A cell of the pending check has no crosstalk victims.
+
+Plots
+-----
+
+These come from the SVG plotter, and a command that passes it bad data raises them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 800
+     - ``plot options are not a dict: OPTIONS``
+     - The plot options are not a dict.
+   * - 801
+     - ``unknown plot option "KEY", expected one of: KEYS``
+     - A plot option is not one that the plotter takes.
+   * - 802
+     - ``plot options lack KEY``
+     - The plot options lack a title or an axis label.
+   * - 803
+     - ``KEY "RANGE" is not two finite numbers``
+     - A plot range is not two finite numbers.
+   * - 804
+     - ``KEY "RANGE": min is not below max``
+     - A plot range is empty or reversed.
+   * - 805
+     - ``marker "MARKER" is not a dict with x and label``
+     - A plot marker lacks its x or label.
+   * - 806
+     - ``marker "LABEL": x "X" is not a finite number``
+     - A plot marker's x is not a finite number.
+   * - 807
+     - ``no series to plot``
+     - A plot has no series.
+   * - 808
+     - ``series INDEX is not a dict with label and points``
+     - A plot series lacks its label or points.
+   * - 809
+     - ``series "LABEL" has no points``
+     - A plot series has no points.
+   * - 810
+     - ``series "LABEL" has an odd number of coordinates (N)``
+     - A plot series has an odd number of coordinates.
+   * - 811
+     - ``series "LABEL": coordinate POSITION "VALUE" is not a finite number``
+     - A plot coordinate is not a finite number.
+   * - 812
+     - ``marker "LABEL" at x X is outside the x range LOW to HIGH``
+     - A plot marker lies outside the x range given.

@@ -1,0 +1,243 @@
+namespace eval ::asxcap {
+    # Each command has a summary, its positional arguments (name and help, the
+    # name in ? ? when it may be left out) and its options (name, default and
+    # help). Defaults that name a variable are read when the table is loaded.
+    variable commands [subst -nocommands -nobackslashes {
+        nldm {
+            summary {characterise the cells at one corner and write their Liberty}
+            arguments {}
+            options {
+                corner tt {process corner: tt, ss or ff}
+                cells {sg13g2_inv_2 sg13g2_nand2_2} {cells to characterise}
+                build build {build folder for runs, cache, reports and the Liberty}
+                out {} {Liberty path, BUILD/lib/CORNER/asxcap_CORNER.lib when empty}
+            }
+        }
+        pending {
+            summary {check and print the list of what is not built or left out}
+            arguments {
+                PENDING {the list, signoff/pending}
+                ?CONFIGURATION? {sign-off configuration, asxcap.toml beside the list by default}
+            }
+            options {}
+        }
+        line {
+            summary {sweep the line model of one geometry, with its table and plots}
+            arguments {}
+            options {
+                geometry paper {example geometry: paper, asymmetric or metal2_pair}
+                f-max-ghz 20 {top of the sweep in GHz}
+                points 200 {frequencies of the sweep above 0 Hz}
+                out build/line {folder for the table and plots}
+                thickness-sensitivity-um {} {strip thicknesses in um for the self term plots}
+                note {} {extra note line on the plots}
+                to-band 0 {1 ends the sweep at the top of the passive band instead of refusing it}
+                w1-um {} {strip 1 width in um, overriding the example}
+                w2-um {} {strip 2 width in um, overriding the example}
+                s-um {} {spacing in um, overriding the example}
+                t-um {} {strip thickness in um, overriding the example}
+                h-um {} {oxide height in um, overriding the example}
+                eps-ox {} {oxide permittivity, overriding the example}
+                eps-above {} {permittivity above the strips, overriding the example}
+                eps-si {} {silicon permittivity, overriding the example}
+                sigma-si-s-per-m {} {silicon conductivity in S/m, overriding the example}
+                run {} {run named in the written files}
+            }
+        }
+        accheck {
+            summary {check the line model's shunt admittance against ngspice}
+            arguments {}
+            options {
+                geometries {paper asymmetric metal2_pair} {example geometries to check}
+                f-max-ghz 20 {top frequency in GHz, lowered to a geometry's passive band}
+                build build {build folder for runs and cache}
+                report {} {report path}
+            }
+        }
+        capacitance {
+            summary {compare the closed-form capacitance with the solver}
+            arguments {}
+            options {
+                geometries tests/cases/geometries.txt {geometry table}
+                solver build/solver {folder of solver results}
+                report {} {Markdown report path}
+                pending signoff/pending {list whose solver rows must match the comparison}
+            }
+        }
+        lossy {
+            summary {plot the closed form against the solver's lossy mode}
+            arguments {}
+            options {
+                geometries tests/cases/geometries.txt {geometry table}
+                geometry paper {geometry of the table to plot}
+                solver build/solver {folder of solver results}
+                out build/line {folder for the plots}
+                run {} {run named in the written files}
+            }
+        }
+        geometries {
+            summary {expand a table of geometry specifications from the kit stack}
+            arguments {}
+            options {
+                specs tests/cases/geometry_specs.txt {specification table}
+                out {} {path of the explicit table to write}
+                check {} {committed explicit table that must match}
+            }
+        }
+        stack {
+            summary {print the kit's interconnect stack and write its report}
+            arguments {}
+            options {
+                report {} {Markdown report path}
+                run {} {run named in the report, needed with --report}
+                wires tests/cases/wire_specs.txt {wire specifications for the solver comparison}
+                solver {} {folder of solver results for the wire comparison}
+                corner tt {accepted and not used}
+            }
+        }
+        xtalk {
+            summary {build, play back and refine the crosstalk tables}
+            arguments {}
+            options {
+                corner tt {process corner}
+                set sample {victims: sample (CI's) or full}
+                layer Metal2 {metal layer of the line}
+                solver build/solver {folder of solver results}
+                build build {build folder for runs and cache}
+                out {} {tables path, BUILD/xtalk/CORNER.tcl when empty}
+                report {} {Markdown report path}
+                lengths 7 {line lengths on the first grid}
+                loads 5 {far-end loads on the first grid}
+                run {} {run named in the tables and report}
+                pending {} {list whose playback rows must match the run}
+                deck-limit $::asxcap::xtalk::deck_limit {decks an arc may use}
+                passes $::asxcap::xtalk::passes {refinement passes at most}
+            }
+        }
+        xtalk-step {
+            summary {find the crosstalk decks' time step, or check the committed one}
+            arguments {}
+            options {
+                corner tt {process corner}
+                layer Metal2 {metal layer of the line}
+                solver build/solver {folder of solver results}
+                build build {build folder for runs and cache}
+                out $::asxcap::xtalk::step_file {path of the step file to write}
+                run {} {run named in the step file}
+                check 0 {1 checks the committed step at one point instead}
+            }
+        }
+        datasheet {
+            summary {write a crosstalk datasheet for each cell of a tables file}
+            arguments {}
+            options {
+                tables build/xtalk/tt.tcl {tables file written by asxcap xtalk}
+                corner tt {process corner}
+                out doc/datasheets {folder for the pages and plots}
+                source {} {source named on the pages, the tables path when empty}
+            }
+        }
+        help {
+            summary {print the usage of asxcap or of one command}
+            arguments {
+                ?COMMAND? {command to describe}
+            }
+            options {}
+        }
+    }]
+}
+
+proc ::asxcap::command_proc {name} {
+    return ::asxcap::[string map {- _} $name]_command
+}
+
+proc ::asxcap::command_entry {name} {
+    variable commands
+    if {![dict exists $commands $name]} {
+        fail 101 "unknown command '$name'; asxcap help lists the commands"
+    }
+    return [dict get $commands $name]
+}
+
+proc ::asxcap::synopsis {name} {
+    set entry [command_entry $name]
+    set words [list asxcap $name]
+    foreach {argument help} [dict get $entry arguments] {
+        lappend words $argument
+    }
+    foreach {option default help} [dict get $entry options] {
+        set value [expr {$default eq "" ? [string toupper [string map {- _} $option]] : [list $default]}]
+        lappend words "?--$option $value?"
+    }
+    return [join $words]
+}
+
+proc ::asxcap::usage {} {
+    variable commands
+    set lines [list "usage: asxcap COMMAND ?ARGUMENTS?" ""]
+    dict for {name entry} $commands {
+        lappend lines [format "  %-12s %s" $name [dict get $entry summary]]
+    }
+    lappend lines "" "asxcap help COMMAND lists the options of a command."
+    return [join $lines \n]
+}
+
+proc ::asxcap::command_usage {name} {
+    set entry [command_entry $name]
+    set lines [list "usage: [synopsis $name]" "" [dict get $entry summary]]
+    set rows {}
+    foreach {argument help} [dict get $entry arguments] {
+        lappend rows $argument $help
+    }
+    foreach {option default help} [dict get $entry options] {
+        set value [expr {$default eq "" ? [string toupper [string map {- _} $option]] : [list $default]}]
+        lappend rows "--$option $value" $help
+    }
+    if {[llength $rows]} {
+        lappend lines ""
+    }
+    foreach {label help} $rows {
+        lappend lines [format "  %-40s %s" $label $help]
+    }
+    return [join $lines \n]
+}
+
+# parsed options with the table's defaults
+proc ::asxcap::options {name arguments} {
+    set entry [command_entry $name]
+    set options [dict create]
+    foreach {option default help} [dict get $entry options] {
+        dict set options $option $default
+    }
+    for {set index 0} {$index < [llength $arguments]} {incr index 2} {
+        set word [lindex $arguments $index]
+        set key [string range $word 2 end]
+        if {![string match --* $word] || ![dict exists $options $key]} {
+            fail 102 "unknown option '$word' of asxcap $name; asxcap help $name lists its options"
+        }
+        if {$index + 1 == [llength $arguments]} {
+            fail 103 "option $word of asxcap $name needs a value"
+        }
+        dict set options $key [lindex $arguments $index+1]
+    }
+    return $options
+}
+
+proc ::asxcap::positional {name arguments} {
+    set entry [command_entry $name]
+    set least 0
+    set most 0
+    foreach {argument help} [dict get $entry arguments] {
+        incr most
+        if {[string index $argument 0] ne "?"} {
+            incr least
+        }
+    }
+    set count [llength $arguments]
+    if {$count < $least || $count > $most} {
+        set wanted [expr {$least == $most ? $least : ($most == $least + 1 ? "$least or $most" : "$least to $most")}]
+        set noun [expr {$most == 1 ? "argument" : "arguments"}]
+        fail 104 "asxcap $name takes $wanted $noun, not $count: [synopsis $name]"
+    }
+    return $arguments
+}

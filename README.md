@@ -13,6 +13,8 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 `make test` runs the unit tests alone, after building the solver results and the tt Liberty that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, and `make xtalk` builds the full crosstalk set.
 
+`bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
+
 The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
 
 ## Sign-off
