@@ -266,5 +266,5 @@ project and runs tests/hand.test, which must fail.
    * - sigma_si read in S/cm
      - the hand calculation of G at 10 GHz
 
-The closed form evaluated each sweep of 201 frequencies in 51.1 to 51.8 ms in
-the make plots run of 2026-12-20 in the work tree (reports/line_model.txt).
+The closed form evaluated each sweep of 201 frequencies in 31.4 to 55.3 ms in
+the make plots run on f3f26d9, 2026-12-20 (reports/line_model.txt).
