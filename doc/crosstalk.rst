@@ -17,16 +17,15 @@ driver.tcl, with the commands in cmd.
 The line is decks/line_segment.sp in pi sections. Its [C] comes from the
 source rule (Reference solver and capacitance source, section Capacitance
 source), which gives the solver's matrix on the Metal2 pair because the closed
-form's cm misses there by -47.1% (reports/capacitance.md, the work-tree run of
-2026-12-20). Its substrate branches are the closed-form Ysi fitted as a
+form's cm misses there by -47.1% (reports/capacitance.md, the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20). Its substrate branches are the closed-form Ysi fitted as a
 constant conductance and capacitance per metre by least squares on a log grid
 from 0.1 GHz to the top of the passive band (12.78 GHz in
 reports/line_model.txt), and its strip resistance is the stack's sheet
 resistance at the corner temperature. The fit's worst errors are printed with
 every table. The segment count is the smallest of 8, 16, 32 and 64 for which
 doubling moves the quiet delay of a 2000 um line by under 0.5%. On Metal2 it is
-8, where doubling moved that delay by 0.075% in the sample run of make check on
-a fresh clone of commit 61f8c10, 2026-12-19 (reports/xtalk_tt_sample.txt). A
+8, where doubling moved that delay by 0.075% in the sample run of the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20
+(reports/xtalk_tt_sample.md). A
 second deck per point runs the quiet case with the substrate branches shorted,
 so the substrate's own effect on delay is a measured difference.
 
@@ -112,9 +111,9 @@ stay in the table, marked, and are never reordered. The noise boundary, the
 greatest length at each load where both held peaks stay below the threshold,
 is to be found by bisection to 1 um along each load, so that it bounds the
 table's domain for the reader and the playback. That bisection is not built,
-and noise points are only marked. In the sample run of make check on a fresh
-clone of commit 61f8c10, 2026-12-19 (reports/xtalk_tt_sample.txt), 8 of each
-inv_2 A edge's 35 points are noise, from 585 um on at the lighter loads.
+and noise points are only marked. In the sample run of the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20
+(reports/xtalk_tt_sample.md), 11 of the 63 points of the refined rising table
+and 10 of the 70 of the falling one are noise.
 
 Side states
 -----------
@@ -148,7 +147,8 @@ halving it moves every delay by under 0.5 ps and every glitch peak by under
 sg13g2_inv_2 A and sg13g2_xor2_1 A with B low, on both edges. The halved run
 is made at the offsets that the full run's search found, so that a search
 landing elsewhere is not taken for the step's error. The study fails when no
-candidate passes. Its run in the work tree on 2026-12-20, recorded in
+candidate passes. Its run in the work tree on 5227ca7 with the study not yet
+committed, 2026-12-20, recorded in
 decks/xtalk_step.txt, refused 10 ps (a held-high glitch moved 4.65 mV, a
 helped delay 1.21 ps) and 9.66 ps (a helped delay of sg13g2_xor2_1 A falling
 at 316 um moved 0.68 ps) and committed 4.83 ps. make check runs the same

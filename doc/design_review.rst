@@ -247,11 +247,12 @@ is not built yet stands on signoff/pending until its test exists.
        sample of six arcs and edges would take about 150 CPU-minutes, far
        past the 60-minute limit (estimate from measured run times).
      - high
-     - CI's sample shrinks to inv_2 A on both edges and one xor2_1 A state and
-       edge, the fine playback sweep runs only in make xtalk, and the stage
-       prints its deck count and measured deck time (Crosstalk
-       characterisation, section Budget).
-     - Not built yet. The case stands on signoff/pending.
+     - CI's sample is inv_2 A on both edges, each arc held to a deck limit,
+       and make check prints each stage's wall and CPU time
+       (reports/xtalk_cost.md). sg13g2_xor2_1 A does not fit and runs only in
+       make xtalk.
+     - .ci/run's stage times; xtalk:ci_budget on signoff/pending, because the
+       sample's worst case at its deck limit is over its 20 minutes.
    * - 20
      - Digesting the kit files for every deck's key with a pure-Tcl SHA-256
        takes about 14 s a deck, in the main process and for cache hits too.

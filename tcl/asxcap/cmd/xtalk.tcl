@@ -54,7 +54,7 @@ proc ::asxcap::xtalk_command {arguments} {
         incr decks [dict get $outcome decks]
     }
 
-    set command "asxcap xtalk [join $arguments]"
+    set command [command_text xtalk $arguments]
     set provenance [dict create command $command run [dict get $options run] corner $corner \
         line $line segment_rule $segments decks $decks seconds $seconds]
     write_file $out "# written by $command\n[list set xtalk($corner) [dict create provenance $provenance \

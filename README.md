@@ -32,14 +32,14 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
-| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs the sg13g2_inv_2 A sample; breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending` |
+| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs the sg13g2_inv_2 A sample, where the falling edge passes playback after two refinement passes and the rising edge misses at its deck limit and stands on `signoff/pending`; breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending` |
 | the other four cells, corners ss and ff, Verilog, SPEF, SDF, OpenSTA, Yosys, CharLib, the SDF and xor2 faults | not built, each a row of `signoff/pending` |
 
-The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst` and `crosstalk.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
 ## Reference figures
 
-These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 74b8179 on 2026-12-19, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 96 s on 8 workers), and `reports/accheck.txt` the line model's AC check.
+These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 1ae7ab1 on 2026-12-20, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 31.9 s on 8 workers), `reports/accheck.txt` the line model's AC check, `reports/xtalk_tt_sample.md` the crosstalk sample and `reports/xtalk_cost.md` the cost of the crosstalk decks and of each CI stage. The whole run took 631 s on 8 cores and 3,427 CPU-s in its stages, of which the crosstalk sample took 3,182; a 2-core machine was not tried.
 
 | figure | value |
 |---|---|

@@ -1,4 +1,4 @@
-Written by bin/asxcap capacitance in the work tree of commit 5227ca7 with the line model's mean mutual term not yet committed, 2026-12-20, 8 cores. Solver results from python3 -m solver static of a make check in the same work tree.
+Written by bin/asxcap capacitance in the .ci/run (make check) on a fresh clone of commit 1ae7ab1, 2026-12-20, 8 cores, from an empty cache. Solver results from python3 -m solver static of the same run.
 
 | geometry | entry | closed form (fF/um) | solver (fF/um) | error |
 |---|---|---:|---:|---:|
@@ -33,4 +33,4 @@ Written by bin/asxcap capacitance in the work tree of commit 5227ca7 with the li
 | topmetal1_pair | cg2 | 0.0548 | 0.0544 | +0.8% |
 | topmetal1_pair | cm | 0.0595 | 0.0889 | -33.0% |
 
-Closed form 43 us against solver 0.48 s for paper, a ratio of 11223.
+Closed form 20 us against solver 0.31 s for paper, a ratio of 15201.

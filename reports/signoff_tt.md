@@ -1,6 +1,6 @@
 # Sign-off figures
 
-Written by tools/signoff_report.tcl from the report.json of the signoff run of .ci/run (make check) on a fresh clone of commit 74b8179, 2026-12-19, 8 cores.
+Written by tools/signoff_report.tcl from the report.json of the signoff run of .ci/run (make check) on a fresh clone of commit 1ae7ab1, 2026-12-20, 8 cores.
 The verdict of that run was SIGNOFF OPEN.
 
 - kit_median_error_tt_plain_pct: 6.27
@@ -34,6 +34,6 @@ The verdict of that run was SIGNOFF OPEN.
 
 | item | result |
 |---|---|
-| sg13g2_inv_2/tt/capacitance/A | capacitance is 6.719 fF; charge over swing in ngspice is 6.718 to 6.719 fF |
+| sg13g2_inv_2/tt/capacitance/A | capacitance is 6.718 fF; charge over swing in ngspice is 6.718 to 6.719 fF |
 | sg13g2_nand2_2/tt/capacitance/A | capacitance is 6.642 fF; charge over swing in ngspice is 4.046 to 6.642 fF |
-| sg13g2_nand2_2/tt/capacitance/B | capacitance is 6.498 fF; charge over swing in ngspice is 5.001 to 6.551 fF |
+| sg13g2_nand2_2/tt/capacitance/B | capacitance is 6.486 fF; charge over swing in ngspice is 5.001 to 6.551 fF |

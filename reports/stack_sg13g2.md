@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on 61f8c10, 2026-12-19
+Run: make check on 1ae7ab1, 2026-12-20
 
 ## Layers
 

@@ -35,18 +35,18 @@ sg13g2_xor2_1 A is not in the CI sample. In the step study its table decks took 
 
 ## CI stages
 
-CPU-seconds of each stage of make check, as tools/stage prints them, from the same fresh-clone run of 96e4157:
+CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit 1ae7ab1, 2026-12-20, 8 cores, the last run of this work. Its crosstalk sample gave the same tables, refinement and playback as the run of 96e4157 above, in 501 s and 3,182 CPU-s on a less loaded machine.
 
 | stage | wall (s) | CPU-s |
 |---|---:|---:|
-| nldm (2 cells, tt, empty cache) | 46 | 180 |
-| geometries, solver, capacitance, wires, stack | 13 | 13 |
-| solver-tests | 41 | 41 |
-| tests | 53 | 68 |
-| accheck | 2 | 2 |
-| xtalk-step (one point) | 11 | 11 |
-| xtalk (sample) | 748 | 3,370 |
-| pending, signoff | 5 | 9 |
-| total | 921 | 3,693 |
+| nldm (2 cells, tt, empty cache) | 32 | 135 |
+| geometries, solver, capacitance, wires, stack | 9 | 9 |
+| solver-tests | 29 | 29 |
+| tests | 43 | 54 |
+| accheck | 1 | 1 |
+| xtalk-step (one point) | 8 | 8 |
+| xtalk (sample) | 501 | 3,182 |
+| pending, signoff | 7 | 10 |
+| total | 631 | 3,427 |
 
-On 2 cores that is about 1,850 s, 31 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 36 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 40 minutes, inside the 60-minute limit. No 2-core machine was tried.
+On 2 cores that is about 1,710 s, 29 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 33 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 35 to 40 minutes, inside the 60-minute limit. No 2-core machine was tried.

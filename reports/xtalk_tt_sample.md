@@ -1,0 +1,49 @@
+# Crosstalk at tt on metal2_pair
+
+Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on 1ae7ab1, 2026-12-20.
+
+## Run
+
+| quantity | value |
+|---|---|
+| victim arcs and edges | 2 |
+| decks, grid, playback and edge midpoints | 489 |
+| time | 500 s on 8 workers |
+| refinement passes, at most | 3 |
+| decks an arc, at most | 280 |
+| [C] source | solver: closed form misses the solver by cm -47.1% |
+| segments | 8 (8 to 16: 0.075% on 2000 um) |
+
+## Substrate fit to 12.78 GHz
+
+| branch | G (S/m) | worst G misfit (S/m) | C (F/m) | worst C misfit (F/m) |
+|---|---:|---:|---:|---:|
+| ground1 | 0.6247 | 0.606 | 5.151e-11 | 7.29e-11 |
+| ground2 | 0.6247 | 0.606 | 5.151e-11 | 7.29e-11 |
+| mutual | 304.9 | 0.301 | 1.606e-08 | 3.64e-11 |
+
+## Tables
+
+| arc | grid, lengths by loads | decks | ok | noise | misordered | helped and hurt deltas (ps) | substrate on quiet (%) |
+|---|---|---:|---:|---:|---:|---|---|
+| sg13g2_inv_2_A_rise | 9 x 7 | 242 | 52 | 11 | 0 | -585.6 to +706.7 | -3.2 to -0.0 |
+| sg13g2_inv_2_A_fall | 7 x 10 | 247 | 60 | 10 | 0 | -740.4 to +1455.4 | -2.9 to -0.0 |
+
+## Refinement
+
+| arc | pass | outcome |
+|---|---:|---|
+| sg13g2_inv_2_A_rise | 0 | splits cell 1,1: load, cell 2,0: length, cell 2,2: load, cell 3,2: length and load |
+| sg13g2_inv_2_A_rise | 1 | stops at its deck limit of 280 (cell 2,3: load, cell 3,3: load, cell 4,1: load, cell 4,3: load, cell 5,3: load, cell 7,4: length would need 81 more) |
+| sg13g2_inv_2_A_fall | 0 | splits cell 0,1: load, cell 1,1: load, cell 3,2: load, cell 5,3: load |
+| sg13g2_inv_2_A_fall | 1 | splits cell 3,3: load, cell 5,5: load |
+| sg13g2_inv_2_A_fall | 2 | passes |
+
+## Playback
+
+Unseen points are bound to 5% or 2 ps on delays and widths and to 10 mV on glitch peaks. Outside the ok domain only the glitches are compared, and an arc with no point inside it fails.
+
+| arc | points in the ok domain | points outside | misses | worst error / bound | worst quantity | worst point | verdict |
+|---|---:|---:|---:|---:|---|---|---|
+| sg13g2_inv_2_A_rise | 38 | 12 | 9 | 4.55 | helped_delay | 501.5 um, 48.67 fF | fails |
+| sg13g2_inv_2_A_fall | 45 | 11 | 0 | 0.83 | helped_delay | 1470 um, 60.76 fF | passes |
