@@ -47,6 +47,10 @@ let highest = 0
 let coarse = @COARSE@
 let golden = 0.6180339887
 let best_trial = 0
+let flat = 0
+let last_score = 0
+let flat_tolerance = 0.1e-12
+let drop_tolerance = 2e-12
 let phase = 0
 let steps = 0
 let which = 1
@@ -239,6 +243,22 @@ while direction < 2 * @FULL@
     if runs = 0
       let best_score = score - 1
     end
+    * Two coarse runs in a row with one score, below the best, end the scan:
+    * the aggressor then comes too late to move the victim's last crossing,
+    * and the later offsets, the longest runs, would give that score again.
+    let flat = 0
+    if phase = 0
+      if trial > 0
+        if abs(score - last_score) < flat_tolerance
+          if score < best_score - drop_tolerance
+            if last_score < best_score - drop_tolerance
+              let flat = 1
+            end
+          end
+        end
+      end
+    end
+    let last_score = score
     if score > best_score
       let best_score = score
       let best_offset = offset
@@ -253,6 +273,9 @@ while direction < 2 * @FULL@
 
     if phase = 0
       let trial = trial + 1
+      if flat = 1
+        let trial = coarse
+      end
       if trial = coarse
         let low_end = first + (best_trial - 1) * spacing
         if best_trial = 0

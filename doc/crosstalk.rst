@@ -80,7 +80,23 @@ The window runs from two glitch widths before the aligned crossing to one
 glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
 slew divided by 0.6). Seven evenly spaced offsets are run across it, and the
 interval around the best is then narrowed by 8 golden-section steps, 17 runs in
-each direction. The best offset ever run is the one reported. The window's
+each direction. The best offset ever run is the one reported. The coarse scan
+ends early once two of its runs in a row score within 0.1 ps of each other and
+both lie more than 2 ps below the best: the aggressor then comes too late to
+move the victim's last crossing, and the later offsets, which are the longest
+runs, would give the same score again. The interval around the best is the same
+as with the whole scan, so the reported values are too; at 8 points of each
+sample arc, the decks of commit 3f653ae and those with the early end gave the
+same values to the last printed digit, with 9% fewer searched runs and 9% less
+time (reports/xtalk_cost.md, section Offset search). The scores peak sharply:
+a same-direction aggressor gives a V whose point is the least delay, and an
+opposite-direction one raises the receiver's crossing until, a little later, it
+no longer reaches the victim in time and the crossing falls back to the quiet
+one. On 32 of the 64 curves of a sweep of 61 offsets (section Offset search of
+the cost report) the score falls by more than 20 ps within one step beside its
+best. The search therefore narrows by golden-section steps, which need only one
+peak in the bracket, and not by parabolic steps, which assume a smooth one. The
+window's
 early end is clipped to the earliest offset whose aggressor edge still starts
 after time zero, because ngspice would otherwise step the aggressor's input at
 zero instead of ramping it. Because the window is bounded in time by the quiet
@@ -220,8 +236,9 @@ delay exists, so only its glitch peaks and widths are compared there. An arc
 with no unseen point inside its domain has compared no delay, so it fails
 playback and is listed with its glitch figures. A direct run does not reuse
 the model's alignment. The table decks scan 7 offsets and take 8
-golden-section steps in each direction, and a direct run scans 13 and takes
-10, so a search that misses the extreme shows up as a playback miss. Each
+golden-section steps in each direction, and a direct run scans 13 and takes 8
+from a bracket half as wide, so a search that misses the extreme shows up as a
+playback miss. Each
 played-back point must meet the bounds below against its direct run.
 
 .. list-table::
@@ -248,7 +265,7 @@ midpoints miss gains that grid line across the whole table. When neither
 does, the axis whose midpoints come nearer their bound is split. The table is
 then run on its new lines and played back again. At most three refinement
 passes are made, and an arc stops early when the next pass would take it past
-its deck limit of 140 decks, counting two for each grid point or edge midpoint
+its deck limit of 280 decks, counting two for each grid point or edge midpoint
 (a full and an ideal-ground deck) and one for each playback point. An arc that
 still misses stands on signoff/pending by name with its measured error and the
 reason it stopped, and asxcap xtalk fails when those rows and its playback
@@ -271,9 +288,10 @@ Not built
 ---------
 
 The tables and their playback have been run at tt only, for CI's sample of
-sg13g2_inv_2 A on both edges. make xtalk builds the full set of 38 arcs and
-edges at one corner but has not been run to its end, and no written view
-carries crosstalk yet. Each part below stands on signoff/pending until it is
+sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling, and
+once, outside CI, for sg13g2_xor2_1 A rising (reports/xtalk_cost.md, section
+CI sample). make xtalk builds the full set of 38 arcs and edges at one corner
+but has not been run to its end, and no written view carries crosstalk yet. Each part below stands on signoff/pending until it is
 built.
 
 .. list-table::
@@ -301,7 +319,8 @@ built.
    * - tables and playback of the other five cells and of corners ss and ff
      - Side states
      - xtalk:sg13g2_buf_8 and the other cells, xtalk:ss, xtalk:ff
-   * - a 2-core budget for the sample with refinement and sg13g2_xor2_1 A
+   * - a 2-core budget of 20 minutes for the sample with refinement, and
+       sg13g2_xor2_1 A rising in it
      - Refinement
      - xtalk:ci_budget
 

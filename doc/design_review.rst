@@ -487,3 +487,36 @@ is not built yet stands on signoff/pending until its test exists.
        most 2.41 mV at 9.66 ps and 1.03 mV at 4.83 ps (decks/xtalk_step.txt).
      - The xtalk-step stage of make check at one point. No unit test holds
        the parabola on its own.
+   * - 43
+     - The coarse scan of the offset search ran its latest offsets, the
+       longest runs of a deck, where the aggressor comes too late to move the
+       victim and the score no longer changes (sweep of 61 offsets by
+       tools/offset_sweep.tcl, reports/xtalk_cost.md, section Offset search).
+     - medium
+     - The scan ends once two of its runs in a row score within 0.1 ps of each
+       other, both more than 2 ps below the best; the bracket is that of the
+       whole scan (Crosstalk characterisation, section Alignment). A direct run
+       of the playback takes 8 golden-section steps instead of 10.
+     - tests/search.test (flat-just-inside, flat-just-past, drop-just-inside,
+       drop-just-past, flat-then-best); the side-by-side run of
+       reports/xtalk_cost.md, section Offset search.
+   * - 44
+     - No test held the offset search on its own: a search that missed the
+       extreme showed only as a playback miss, and only where the playback's
+       finer search found better.
+     - medium
+     - The product's deck is run with its circuit replaced by behavioural
+       sources whose score at every offset is known, and the search must find
+       the best, between coarse offsets too.
+     - tests/search.test (synthetic-quiet, best-between-offsets).
+   * - 45
+     - sg13g2_xor2_1 A rising, built with the other three arcs of the step
+       study, took 6,007 of their 9,584 CPU-s, 80 minutes on 2 cores for the
+       four; its runs end four quiet slews of up to several ns after a quiet
+       delay near 8 ns, at the 4.83 ps step (reports/xtalk_cost.md, section CI
+       sample).
+     - high
+     - CI's sample is sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B
+       low, falling; A rising runs in make xtalk.
+     - xtalk:ci_budget on signoff/pending, because the sample's worst case at
+       its deck limit, 41 minutes on 2 cores, is over its 20 minutes.

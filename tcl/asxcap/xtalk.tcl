@@ -6,17 +6,21 @@ namespace eval ::asxcap::xtalk {
     variable receiver_load 5e-15
     variable aggressor_load 10e-15
 
-    # CI's fixed sample, cut to fit its time limit; make xtalk runs the rest
-    variable sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall}
+    # CI's fixed sample, the same on every run: sg13g2_inv_2 A on both edges
+    # and sg13g2_xor2_1 A with B low, falling. A rising, its other edge, took
+    # 6,007 of the 9,584 CPU-s of the four arcs in the run recorded in
+    # reports/xtalk_cost.md and does not fit CI; make xtalk runs it and the rest.
+    variable sample {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall sg13g2_xor2_1_A_B0_fall}
     # a strong and a weak victim
     variable study {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall sg13g2_xor2_1_A_B0_rise sg13g2_xor2_1_A_B0_fall}
 
     # offset search
     variable coarse 7
     variable golden 8
-    # a direct run sweeps finer than the tables, and on other offsets
+    # a direct run scans finer than the tables, on other offsets, and narrows
+    # a bracket half as wide by as many steps
     variable playback_coarse 13
-    variable playback_golden 10
+    variable playback_golden 8
 
     # a case misordered by more than this is marked, never reordered
     variable order_tolerance 0.5e-12
@@ -31,7 +35,7 @@ namespace eval ::asxcap::xtalk {
     # refinement
     variable passes 3
     # Grid, playback and edge midpoints together. 280 lets sg13g2_inv_2 A
-    # falling pass, at the cost in reports/xtalk_cost.md.
+    # falling pass (247 decks), at the cost in reports/xtalk_cost.md.
     variable deck_limit 280
 
     # step study

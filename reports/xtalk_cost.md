@@ -18,20 +18,42 @@ The quiet and helped delays are the same to 0.01 ps before and after. The step s
 
 The NLDM decks stop at 0.5 ns plus 1e4 s/F times the load after the input edge. The tt Liberty of sg13g2_inv_2 and sg13g2_nand2_2 took 44.5 s on 6 workers against 83.3 s on 8 workers before (reports/nldm_tt.txt of 61f8c10). Every delay and slew of the written Liberty is unchanged; pin capacitances moved in the sixth significant figure (0.00671853 to 0.00671848 pF on sg13g2_inv_2 A), because the charge integral ends earlier.
 
+## Offset search
+
+Each direction of a table deck scans 7 offsets and narrows the bracket around the best by 8 golden-section steps; a direct run of the playback scans 13. The scan now ends early once two of its runs in a row score within 0.1 ps of each other and both lie more than 2 ps below the best (Crosstalk characterisation, section Alignment), and a direct run takes 8 golden-section steps instead of 10.
+
+tools/offset_sweep.tcl ran the whole scan at 61 offsets, without its early end, at 8 points of each of the four arcs of the step study (50 and 2000 um at 1 fF and at the kit's largest load, 316.2 um at the middle load, 585 um at 50 fF, 501.5 um at 48.67 fF and 1081 um at 4.95 fF), with the work tree on top of commit 3f653ae, 2026-12-20, 8 workers. Of its 64 curves (two directions at 32 points):
+
+- past the best, the score stays within 0.1 ps of its last value over 0 to 0.75 of the window, half of it at the median: the aggressor then comes too late to move the victim's last crossing, and these are the longest runs, because each ends after the later of the two edges;
+- on 32 the score drops by more than 20 ps within one of the 61 steps beside the best, so the best sits at a cusp or before a cliff rather than at a smooth peak;
+- on all 32 helped curves the product's search (7 offsets and 8 steps) found a helped delay at or below the least of the 61 offsets, by up to 68.9 ps (sg13g2_xor2_1 A rising at 2000 um and 1 fF, -168.74 against -99.88 ps), because the cusps are narrower than a 61st of the window.
+
+The decks of commit 3f653ae and those of the work tree were run side by side at the same 32 points, on 4 workers each, by a script not kept in the repository:
+
+| decks | searched runs before / after | CPU-s before / after | ratio | values |
+|---|---|---|---:|---|
+| table (7 offsets, 8 steps) | 1,088 / 987 | 571 / 518 | 0.91 | every delay, peak and width the same to the last printed digit |
+| direct (13 offsets, 10 steps before and 8 after) | 1,600 / 1,186 | 814 / 593 | 0.73 | worst change 0.28 of its playback bound: sg13g2_xor2_1 A rising at 2000 um and 1 fF, helped delay -171.15 ps before and -168.74 ps after |
+
+The early end keeps the bracket of the whole scan, so a table value can change only where a later coarse offset would have been the best; tests/search.test holds the rule at its limits on a synthetic circuit.
+
 ## CI sample
 
-The sample is sg13g2_inv_2 A on both edges, from a 7 by 5 grid, with at most three refinement passes and a deck limit of 280 decks an arc. Figures from .ci/run (make check, empty cache) on a fresh clone of commit 96e4157, 2026-12-20, 8 cores:
+Before the sample was chosen, the four arcs of the step study were built together from an empty cache with a deck limit of 1,000, so that each ran to the end of its refinement: `asxcap xtalk --set sample` with the four arcs in the sample, in the work tree on top of commit 3f653ae, 2026-12-20, 8 workers, 1,495 s of wall time. CPU-s are the sums of the decks' own times:
 
-| arc | decks | refinement | playback |
-|---|---:|---|---|
-| sg13g2_inv_2_A_rise | 242 | one pass (two lengths, three loads); a second pass would need 81 more decks than the limit leaves | 9 misses of 390 values, worst 4.55 of its bound (helped delay at 501.5 um and 48.67 fF), left out |
-| sg13g2_inv_2_A_fall | 247 | two passes (six load lines) | passes, worst 0.83 of its bound |
+| arc | decks | CPU-s | CPU-s a deck | grid after refinement | refinement | playback |
+|---|---:|---:|---:|---|---|---|
+| sg13g2_inv_2_A_rise | 413 | 1,504 | 3.6 | 10 x 11 | three passes | 4 misses, worst 2.00 of its bound (helped delay, 795.1 um, 54.71 fF) |
+| sg13g2_inv_2_A_fall | 247 | 1,197 | 4.8 | 7 x 10 | two passes | passes, worst 0.83 |
+| sg13g2_xor2_1_A_B0_rise | 316 | 6,007 | 19.0 | 10 x 9 | three passes | 1 miss, worst 1.07 of its bound (helped delay, 927.1 um, 86.29 fF) |
+| sg13g2_xor2_1_A_B0_fall | 96 | 869 | 9.1 | 7 x 5 | none | passes, worst 0.53 |
+| all four | 1,072 | 9,584 | | | | |
 
-The stage ran 489 decks in 748 s of wall time and 3,370 CPU-s, 6.9 CPU-s a deck. The pool was busy 56% of the time on 8 workers, because each pass waits for its slowest deck. A work-tree run of the same tables on a more loaded machine measured 1,727 CPU-s for the 7 by 5 grids and first playback and 2,234 CPU-s for the refinement, with the same decks and results.
+The four arcs together come to 9,584 CPU-s, 80 minutes on 2 cores, beyond the whole 60 minutes of CI. sg13g2_xor2_1 A rising alone is 6,007 CPU-s: its output at 300 fF on 2000 um has a quiet delay near 8 ns, and every run ends four quiet slews after it at the committed 4.83 ps step. The sample is therefore sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling; A rising runs in make xtalk.
 
-The sample's worst case is both arcs at their deck limit, 560 decks, about 3,860 CPU-s or 32 minutes on 2 cores. That misses the 20 minutes set for the sample. A limit of 140 decks an arc fits 20 minutes but leaves no room for a single refinement pass (each pass needs 65 to 81 decks an arc here), so neither arc could pass. The limit is 280, so that sg13g2_inv_2 A falling passes, and the miss stands on signoff/pending as xtalk:ci_budget.
+With a deck limit of 280 an arc, the sample's worst case, every arc at its limit at the CPU-s a deck above, is 280 x (3.6 + 4.8 + 9.1) = 4,900 CPU-s, 41 minutes on 2 cores. That misses the 20 minutes set for the sample. A limit that fits 20 minutes, 137 decks, is below the 247 decks with which sg13g2_inv_2 A falling passes, so the limit stays at 280 and the miss stands on signoff/pending as xtalk:ci_budget. sg13g2_inv_2 A rising stops at the limit after one refinement pass, as before, and is left out and listed; given 413 decks it still misses after three passes, so a larger limit would not make it pass.
 
-sg13g2_xor2_1 A is not in the CI sample. In the step study its table decks took 7 to 131 s each at 4.83 ps (mean 50 s, against 16 s for sg13g2_inv_2 A at the same points), so its 7 by 5 grid and first playback alone would take about 3,500 CPU-s an edge, more than the crosstalk share of a 2-core CI run. It stays on signoff/pending with the other cells.
+CI_SAMPLE_RUN
 
 ## CI stages
 
