@@ -127,9 +127,10 @@ stay in the table, marked, and are never reordered. The noise boundary, the
 greatest length at each load where both held peaks stay below the threshold,
 is to be found by bisection to 1 um along each load, so that it bounds the
 table's domain for the reader and the playback. That bisection is not built,
-and noise points are only marked. In the sample run of the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20
-(reports/xtalk_tt_sample.md), 11 of the 63 points of the refined rising table
-and 10 of the 70 of the falling one are noise.
+and noise points are only marked. In the sample run of the fresh-clone .ci/run of commit cc3dd41, 2026-12-20
+(reports/xtalk_tt_sample.md), 11 of the 63 points of the refined sg13g2_inv_2 A
+rising table and 10 of the 70 of the falling one are noise, and 14 of the 35 of
+sg13g2_xor2_1 A falling with B low.
 
 Side states
 -----------

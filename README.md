@@ -39,7 +39,7 @@ The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `
 
 ## Reference figures
 
-These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 1ae7ab1 on 2026-12-20, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 31.9 s on 8 workers), `reports/accheck.txt` the line model's AC check, `reports/xtalk_tt_sample.md` the crosstalk sample and `reports/xtalk_cost.md` the cost of the crosstalk decks and of each CI stage. The whole run took 631 s on 8 cores and 3,427 CPU-s in its stages, of which the crosstalk sample took 3,182; a 2-core machine was not tried.
+These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 1ae7ab1 on 2026-12-20, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 31.9 s on 8 workers), `reports/accheck.txt` the line model's AC check, while `reports/xtalk_tt_sample.md` (the crosstalk sample) and the CI stages of `reports/xtalk_cost.md` come from the same command on a fresh clone of commit cc3dd41, whose sign-off figures below are the same: that run took 562 s on 8 cores and 3,056 CPU-s in its stages, of which the crosstalk sample took 2,872; a 2-core machine was not tried.
 
 | figure | value |
 |---|---|

@@ -53,22 +53,30 @@ The four arcs together come to 9,584 CPU-s, 80 minutes on 2 cores, beyond the wh
 
 With a deck limit of 280 an arc, the sample's worst case, every arc at its limit at the CPU-s a deck above, is 280 x (3.6 + 4.8 + 9.1) = 4,900 CPU-s, 41 minutes on 2 cores. That misses the 20 minutes set for the sample. A limit that fits 20 minutes, 137 decks, is below the 247 decks with which sg13g2_inv_2 A falling passes, so the limit stays at 280 and the miss stands on signoff/pending as xtalk:ci_budget. sg13g2_inv_2 A rising stops at the limit after one refinement pass, as before, and is left out and listed; given 413 decks it still misses after three passes, so a larger limit would not make it pass.
 
-CI_SAMPLE_RUN
+The sample as committed, from .ci/run (make check, empty cache) on a fresh clone of commit cc3dd41, 2026-12-20, 8 cores (reports/xtalk_tt_sample.md is that run's report):
+
+| arc | decks | CPU-s | refinement | playback |
+|---|---:|---:|---|---|
+| sg13g2_inv_2_A_rise | 242 | 810 | one pass; the second would need 81 more decks than the limit leaves | 9 misses of 390 values, worst 4.55 of its bound (helped delay at 501.5 um and 48.67 fF), left out |
+| sg13g2_inv_2_A_fall | 247 | 1,159 | two passes | passes, worst 0.83 |
+| sg13g2_xor2_1_A_B0_fall | 96 | 877 | none | passes, worst 0.53 |
+
+The stage ran 585 decks in 450 s of wall time and 2,872 CPU-s. Both sg13g2_inv_2 A edges give the same tables, refinement and playback as in the run of commit 1ae7ab1, whose sample of those two arcs took 3,182 CPU-s.
 
 ## CI stages
 
-CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit 1ae7ab1, 2026-12-20, 8 cores, the last run of this work. Its crosstalk sample gave the same tables, refinement and playback as the run of 96e4157 above, in 501 s and 3,182 CPU-s on a less loaded machine.
+CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit cc3dd41, 2026-12-20, 8 cores (562 s in all):
 
 | stage | wall (s) | CPU-s |
 |---|---:|---:|
-| nldm (2 cells, tt, empty cache) | 32 | 135 |
-| geometries, solver, capacitance, wires, stack | 9 | 9 |
-| solver-tests | 29 | 29 |
-| tests | 43 | 54 |
-| accheck | 1 | 1 |
-| xtalk-step (one point) | 8 | 8 |
-| xtalk (sample) | 501 | 3,182 |
-| pending, signoff | 7 | 10 |
-| total | 631 | 3,427 |
+| nldm (2 cells, tt, empty cache) | 26 | 104 |
+| geometries, solver, capacitance, wires, stack | 5 | 5 |
+| solver-tests | 14 | 14 |
+| tests | 35 | 42 |
+| accheck | 0 | 1 |
+| xtalk-step (one point) | 7 | 7 |
+| xtalk (sample) | 450 | 2,872 |
+| pending, signoff | 8 | 12 |
+| total | 545 | 3,056 |
 
-On 2 cores that is about 1,710 s, 29 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 33 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 35 to 40 minutes, inside the 60-minute limit. No 2-core machine was tried.
+On 2 cores that is about 1,530 s, 26 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 30 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 30 to 35 minutes, inside the 60-minute limit; its worst case, every sample arc at its deck limit, adds about 2,000 CPU-s, some 17 minutes. No 2-core machine was tried.

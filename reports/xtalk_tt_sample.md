@@ -1,14 +1,14 @@
 # Crosstalk at tt on metal2_pair
 
-Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on 1ae7ab1, 2026-12-20.
+Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on cc3dd41, 2026-12-20.
 
 ## Run
 
 | quantity | value |
 |---|---|
-| victim arcs and edges | 2 |
-| decks, grid, playback and edge midpoints | 489 |
-| time | 500 s on 8 workers |
+| victim arcs and edges | 3 |
+| decks, grid, playback and edge midpoints | 585 |
+| time | 449 s on 8 workers |
 | refinement passes, at most | 3 |
 | decks an arc, at most | 280 |
 | [C] source | solver: closed form misses the solver by cm -47.1% |
@@ -28,6 +28,7 @@ Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_t
 |---|---|---:|---:|---:|---:|---|---|
 | sg13g2_inv_2_A_rise | 9 x 7 | 242 | 52 | 11 | 0 | -585.6 to +706.7 | -3.2 to -0.0 |
 | sg13g2_inv_2_A_fall | 7 x 10 | 247 | 60 | 10 | 0 | -740.4 to +1455.4 | -2.9 to -0.0 |
+| sg13g2_xor2_1_A_B0_fall | 7 x 5 | 96 | 21 | 14 | 0 | -1130.6 to +1341.5 | -1.9 to -0.0 |
 
 ## Refinement
 
@@ -38,6 +39,7 @@ Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_t
 | sg13g2_inv_2_A_fall | 0 | splits cell 0,1: load, cell 1,1: load, cell 3,2: load, cell 5,3: load |
 | sg13g2_inv_2_A_fall | 1 | splits cell 3,3: load, cell 5,5: load |
 | sg13g2_inv_2_A_fall | 2 | passes |
+| sg13g2_xor2_1_A_B0_fall | 0 | passes |
 
 ## Playback
 
@@ -47,3 +49,4 @@ Unseen points are bound to 5% or 2 ps on delays and widths and to 10 mV on glitc
 |---|---:|---:|---:|---:|---|---|---|
 | sg13g2_inv_2_A_rise | 38 | 12 | 9 | 4.55 | helped_delay | 501.5 um, 48.67 fF | fails |
 | sg13g2_inv_2_A_fall | 45 | 11 | 0 | 0.83 | helped_delay | 1470 um, 60.76 fF | passes |
+| sg13g2_xor2_1_A_B0_fall | 11 | 15 | 0 | 0.53 | helped_delta | 232.5 um, 44.7 fF | passes |
