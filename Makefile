@@ -10,20 +10,23 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
+	bin/asxcap verilog --corner $(CORNER)
 
 setup:
 	tools/setup
 
-# the solver results and the tt Liberty that the tests read, made by this run
+# the solver results, the tt Liberty and the Verilog modules that the tests read, made by this run
 test: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	bin/asxcap nldm --corner tt
+	bin/asxcap verilog --corner tt
 	tclsh tests/all.tcl
 
 # the models are built from an empty cache, so every number comes from this run
 check: setup
-	rm -rf build/cache build/lib build/runs build/solver build/xtalk
+	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog
 	tools/stage nldm bin/asxcap nldm --corner tt
+	tools/stage verilog bin/asxcap verilog --corner tt
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
 	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver

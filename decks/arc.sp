@@ -15,24 +15,48 @@ compose ramps values @RAMPS@
 compose loads values @LOADS@
 compose steps values @STEPS@
 compose stops values @STOPS@
+* vectors made before the first run live in the constant plot, so they
+* survive "destroy all"
 let point = 0
-while point < length(ramps)
+let settled = 0
+let doublings = 0
+let done = 0
+while point < @COUNT@
   let ramp = ramps[point]
   let load = loads[point]
   let step = steps[point]
   let stop = stops[point]
   alterparam tramp = $&ramp
   alterparam cload = $&load
-  reset
-  tran $&step $&stop 0 $&step
+  * A point whose output has not settled is run again with the time after
+  * its input edge doubled, at most @DOUBLINGS@ times; the caller judges the
+  * last run's end.
+  let doublings = 0
+  let done = 0
+  while done = 0
+    reset
+    tran $&step $&stop 0 $&step
+    let settled = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
+    if abs(settled - @RAIL@) <= @SETTLE_LIMIT@
+      let done = 1
+    else
+      if doublings = @DOUBLINGS@
+        let done = 1
+      else
+        let stop = @TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)
+        let doublings = doublings + 1
+        destroy all
+      end
+    end
+  end
   meas tran delay trig v(@INPUT@) val=@INPUT_THRESHOLD@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=LAST
   meas tran slew trig v(@OUTPUT@) val=@SLEW_FROM@ @OUTPUT_EDGE@=LAST targ v(@OUTPUT@) val=@SLEW_TO@ @OUTPUT_EDGE@=LAST
   meas tran charge integ i(vin) from=0 to=$&stop
-  let settled = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   echo "asxmeas delay_$&point $&delay"
   echo "asxmeas slew_$&point $&slew"
   echo "asxmeas charge_$&point $&charge"
   echo "asxmeas settled_$&point $&settled"
+  echo "asxmeas doublings_$&point $&doublings"
   destroy all
   let point = point + 1
 end

@@ -20,7 +20,9 @@ and from one fresh reviewer of the amended refinement, step and stop rules,
 who worked the sample's cached tables and 14 ngspice runs. Rows 37 to 42
 record changes made while the crosstalk stage was built, each found in the
 project's own runs at tt. Each names the commit or run that recorded its
-figure, and the current code no longer reproduces those runs. A row whose part
+figure, and the current code no longer reproduces those runs. Rows 43 to 47
+record the changes to the offset search, the CI sample and the NLDM stop,
+each found in the project's own runs at tt or in its tests. A row whose part
 is not built yet stands on signoff/pending until its test exists.
 
 .. list-table::
@@ -520,3 +522,21 @@ is not built yet stands on signoff/pending until its test exists.
        low, falling; A rising runs in make xtalk.
      - xtalk:ci_budget on signoff/pending, because the sample's worst case at
        its deck limit, 41 minutes on 2 cores, is over its 20 minutes.
+   * - 46
+     - The NLDM stop, 0.5 ns plus 1e4 s/F times the load after the input
+       ramp, was set on sg13g2_inv_2 and sg13g2_nand2_2. sg13g2_xor2_1 A
+       rising with B low at 0.0186 ns and 0.3 pF ends at 1.02 V of 1.2 V there,
+       and 13 of the 38 first decks of the six cells failed the settled check.
+     - high
+     - A point that has not settled is run again with the time after its input
+       ramp doubled, at most three times, and reports its doublings
+       (NLDM characterisation, section Arc decks).
+     - tests/nldm.test (settle-no-doubling, settle-one-doubling).
+   * - 47
+     - An NLDM deck of one point lists each of its sweep values once, and
+       ngspice cannot index a vector of one value, so such a deck fails. A
+       refinement pass that needs one point would stop the run.
+     - medium
+     - The deck loops over a count written into it, and a lone point's values
+       are listed twice.
+     - tests/nldm.test (settle-one-doubling runs a deck of one point).

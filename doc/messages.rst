@@ -36,6 +36,8 @@ carries.
      - Pending list
    * - 800 to 899
      - Plots
+   * - 900 to 949
+     - Verilog models
 
 Command line
 ------------
@@ -816,3 +818,65 @@ These come from the SVG plotter, and a command that passes it bad data raises th
    * - 812
      - ``marker "LABEL" at x X is outside the x range LOW to HIGH``
      - A plot marker lies outside the x range given.
+
+Verilog models
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 901
+     - ``verilog: no Liberty at PATH``
+     - The Liberty to read does not exist.
+   * - 902
+     - ``verilog: PATH:LINE: a group closes that was never opened``
+     - The Liberty's braces do not balance.
+   * - 903
+     - ``verilog: PATH holds no single library group``
+     - The file is not one Liberty library.
+   * - 904
+     - ``verilog: PATH:LINE: NAME holds 'WORD', not a number``
+     - An index or table value is not a number.
+   * - 905
+     - ``verilog: PATH:LINE: TABLE has N values for I by J indices``
+     - A table's values do not fill its indices.
+   * - 906
+     - ``verilog: PATH:LINE: CELL timing of PIN to OUTPUT has N TABLE tables``
+     - A timing group lacks its cell_rise or cell_fall table, or has two.
+   * - 907
+     - ``verilog: PATH:LINE: pin PIN of CELL has direction 'DIRECTION'``
+     - A pin is neither an input nor an output.
+   * - 908
+     - ``verilog: unexpected 'TOKEN' in function 'FUNCTION'``
+     - A Liberty function cannot be read.
+   * - 909
+     - ``verilog: missing ')' in function 'FUNCTION'``
+     - A Liberty function has an open parenthesis.
+   * - 910
+     - ``verilog: function 'FUNCTION' ends early``
+     - A Liberty function ends inside an operation.
+   * - 911
+     - ``verilog: WHAT has no entry at input transition SLEW and load LOAD``
+     - A table lacks the nominal slew or the named load, and is never interpolated.
+   * - 912
+     - ``verilog: CELL has no timing arc, so no specify block can be written``
+     - A cell has no timing group.
+   * - 913
+     - ``verilog: output PIN of CELL has no function``
+     - An output pin has no function.
+   * - 914
+     - ``verilog: PATH holds no cell``
+     - The Liberty has no cell group.
+   * - 915
+     - ``verilog: the Liberty's time unit is UNIT s, and the modules are written in ns``
+     - The corner's time unit is not 1 ns.
+   * - 916
+     - ``verilog: PATH: N groups are not closed``
+     - The Liberty ends inside a group.
+   * - 917
+     - ``verilog: 'TOKEN' cannot start an operand in function 'FUNCTION'``
+     - A Liberty function has an operator where a pin or parenthesis belongs.

@@ -1,7 +1,9 @@
 NLDM characterisation
 =====================
 
-Each cell is characterised from the kit's own files at one corner. The arcs
+Each cell is characterised from the kit's own files at one corner. The six
+cells are sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
+sg13g2_mux2_1 and sg13g2_xor2_1. The arcs
 come from the cell's function, read from the kit's Verilog model, and every
 number in the written Liberty comes from an ngspice run of the kit's cell
 netlist with the kit's device models. The Liberty header is taken from the
@@ -112,9 +114,19 @@ crossing of input_threshold_pct to the output's last crossing of
 output_threshold_pct. Output slew runs between the slew thresholds and is
 divided by the derate. The transient step limit is min(10 ps, slew / 20).
 
+Each run stops 0.5 ns plus 1e4 s/F times the load after the end of the input
+ramp, which settles sg13g2_inv_2 and sg13g2_nand2_2 at every point of their
+grids. Weaker cells do not always settle in that time. sg13g2_xor2_1 A rising
+with B low, at 0.0186 ns and 0.3 pF, ends at 1.02 V of 1.2 V at the first stop
+and at 1.193 V after one doubling, with the same delay (tests/nldm.test), and
+in the first run of the six cells at tt, 13 of the 38 first decks of
+sg13g2_a21oi_1 and sg13g2_xor2_1 failed this way. A point whose output has not settled within 2% of the
+supply at its rail is therefore run again with the time after its input ramp
+doubled, at most three times, and reports how many doublings it took.
+
 Each point also reports the charge drawn from the input source and the output
-voltage at the end of the run. A point whose output has not settled within 2%
-of the supply at its rail fails the run. Pin capacitance is that charge over
+voltage at the end of its last run. A point whose output has still not settled
+within 2% of the supply at its rail fails the run. Pin capacitance is that charge over
 the supply voltage, at the first slew and load of the kit's grid. The written
 rise_capacitance and fall_capacitance are the largest over the pin's side
 states, and capacitance is their mean.
@@ -133,6 +145,29 @@ centre that misses splits both of its intervals unless an edge has already
 split one of them. At most four refinement passes follow the first. A pin whose
 grid still misses after them is left out of the Liberty, and the cell stands on
 signoff/pending with its worst miss.
+
+Verilog models
+--------------
+
+asxcap verilog writes one module a cell of a written Liberty, to
+build/verilog/CORNER/CELL.v, which the sign-off configuration names as the
+cells' Verilog. The module's ports are the Liberty's output pins and then its
+input pins, in file order. Its body is the Liberty function of each output as
+gate primitives (and, or, xor, their negations, not and buf), with a wire for
+each inner term.
+
+The specify block has one path a timing group. Its rise and fall delays are
+the group's cell_rise and cell_fall entries at the kit's nominal input
+transition and a named load of each cell, the second index value of each axis
+of the cell's first kit table (0.0966 ns for all six cells, and 0.0468 pF for
+sg13g2_inv_2, 0.1872 pF for sg13g2_buf_8, 0.0468 pF for sg13g2_nand2_2 and
+0.0234 pF for the other three). The refined grid keeps the kit's index values,
+so the entry is read, never interpolated, and a table without it stops the
+command. A group with when takes its sdf_cond as the path's condition, and the
+group without when beside such groups becomes the ifnone path, with the
+slowest state's delays. The delays are in ns under a timescale of 1ns/1fs, so
+the Liberty's six significant figures are kept, and the command refuses a
+Liberty whose time unit is not 1 ns.
 
 Run queue and cache
 -------------------

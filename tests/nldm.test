@@ -36,6 +36,15 @@ test slowest-second-larger {the larger delay wins when it comes second} -body {
     ::asxcap::nldm::slowest {{delay 20e-12 slew 50e-12 state b} {delay 30e-12 slew 10e-12 state a}}
 } -result {delay 30e-12 slew 10e-12 state a}
 
+# the slowest side state of the mux2 S arc, in both orders
+test slowest-mux2-s {the group without when takes the slower S state with its own slew, in either order} -body {
+    set first [dict create state {A0 0 A1 1} delay 0.151 slew 0.060]
+    set second [dict create state {A0 1 A1 0} delay 0.163 slew 0.055]
+    list [dict get [::asxcap::nldm::slowest [list $first $second]] state] \
+        [dict get [::asxcap::nldm::slowest [list $second $first]] state] \
+        [dict get [::asxcap::nldm::slowest [list $second $first]] slew]
+} -result {{A0 1 A1 0} {A0 1 A1 0} 0.055}
+
 test slowest-empty {no candidates is an error} -body {
     ::asxcap::nldm::slowest {}
 } -returnCodes error -result {slowest: no candidates}
@@ -111,6 +120,37 @@ test point-just-settled {an output 1.9% short of its rail passes} -body {
     dict get [::asxcap::nldm::point_values [context 20 80 1] $arc fall \
         {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.1772} 0] delay
 } -result 2e-11
+
+# A weak cell at its largest load does not settle by the first stop. The
+# limit on doublings is set to 0 and to 1 around a point that needs one.
+proc doubling_run {name doublings} {
+    set kit [::asxcap::nldm::corner tt]
+    ::asxcap::ngspice::configure [makeDirectory build_$name]
+    set plan [::asxcap::nldm::cell_plan $kit sg13g2_xor2_1]
+    set function [::asxcap::kit::cell_function [dict get $kit files verilog] [dict get $kit files udp] sg13g2_xor2_1]
+    set xor_arc [lindex [::asxcap::nldm::arcs $function] 0]
+    set saved $::asxcap::nldm::stop_doublings
+    set ::asxcap::nldm::stop_doublings $doublings
+    try {
+        set results [::asxcap::ngspice::run [list [dict create name $name \
+            deck [::asxcap::nldm::deck_text $kit sg13g2_xor2_1 [dict get $plan ports] $xor_arc rise {{0.0186 0.3}}] \
+            spiceinit [dict get $kit spiceinit] expected [::asxcap::nldm::expected 1] \
+            check [list ::asxcap::nldm::check_points $kit $xor_arc rise 1]]]]
+    } finally {
+        set ::asxcap::nldm::stop_doublings $saved
+    }
+    set values [dict get $results $name]
+    return [list [dict get $values doublings_0] [format %.3f [dict get $values settled_0]] \
+        [format %.1f [expr {[dict get $values delay_0] * 1e12}]]]
+}
+
+test settle-no-doubling {xor2_1 A rising at 0.0186 ns and 0.3 pF, short of its rail at the first stop, fails with no doubling} -body {
+    doubling_run no_doubling 0
+} -returnCodes error -match glob -result {*A rise point 0 ends at 1.02* V, not settled at 1.2 V*}
+
+test settle-one-doubling {the same point settles after one doubling, with the delay of the shorter run} -body {
+    doubling_run one_doubling 1
+} -result {1.0 1.193 1789.0}
 
 test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \

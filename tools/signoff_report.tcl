@@ -1,4 +1,5 @@
-# writes the arcs and reference figures of a signoff report.json as a short Markdown table
+# writes the arcs and reference figures of a signoff report.json as a short Markdown table, with
+# each cell's median error from the reference comparison written beside it
 package require json
 
 lassign $argv report_path out_path run
@@ -16,6 +17,42 @@ set lines [list "# Sign-off figures" "" \
 dict for {name value} [dict get $report figures] {
     lappend lines "- $name: [format %.2f $value]"
 }
+# the median of each cell, from the comparison that the reference check wrote beside the report
+foreach path [lsort [glob -nocomplain -directory [file join [file dirname $report_path] models] reference.*.csv]] {
+    set corner [lindex [split [file tail $path] .] 1]
+    set channel [open $path r]
+    set header [split [gets $channel] ,]
+    set errors [dict create]
+    while {[gets $channel line] >= 0} {
+        set row [split $line ,]
+        if {[llength $row] != [llength $header]} {
+            puts stderr "$path: garbled line '$line'"
+            exit 1
+        }
+        foreach name $header value $row {
+            set field($name) $value
+        }
+        if {![string is double -strict $field(own_ps)] || ![string is double -strict $field(kit_ps)] || $field(kit_ps) == 0} {
+            puts stderr "$path: garbled line '$line'"
+            exit 1
+        }
+        dict lappend errors $field(cell) [expr {abs($field(own_ps) - $field(kit_ps)) / abs($field(kit_ps))}]
+    }
+    close $channel
+    if {![dict size $errors]} {
+        puts stderr "$path: no rows"
+        exit 1
+    }
+    lappend lines "" "| cell | median error against the kit's $corner tables | entries |" "|---|---:|---:|"
+    dict for {cell values} $errors {
+        set values [lsort -real $values]
+        set count [llength $values]
+        set middle [expr {$count % 2 ? [lindex $values [expr {$count / 2}]]
+            : ([lindex $values [expr {$count / 2 - 1}]] + [lindex $values [expr {$count / 2}]]) / 2.0}]
+        lappend lines [format "| %s | %.2f%% | %d |" $cell [expr {100.0 * $middle}] $count]
+    }
+}
+
 lappend lines "" "| item | table (ps) | ngspice (ps) | error |" "|---|---:|---:|---:|"
 foreach item [dict get $report checks arcs items] {
     if {![dict exists $item table_ps]} {

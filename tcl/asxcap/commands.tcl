@@ -8,7 +8,7 @@ namespace eval ::asxcap {
             arguments {}
             options {
                 corner tt {process corner: tt, ss or ff}
-                cells {sg13g2_inv_2 sg13g2_nand2_2} {cells to characterise}
+                cells {$::asxcap::pending::cells} {cells to characterise}
                 build build {build folder for runs, cache, reports and the Liberty}
                 out {} {Liberty path, BUILD/lib/CORNER/asxcap_CORNER.lib when empty}
             }
@@ -112,6 +112,16 @@ namespace eval ::asxcap {
                 pending {} {list whose playback rows must match the run}
                 deck-limit $::asxcap::xtalk::deck_limit {decks an arc may use}
                 passes $::asxcap::xtalk::passes {refinement passes at most}
+            }
+        }
+        verilog {
+            summary {write a Verilog module with specify delays for each cell of a Liberty}
+            arguments {}
+            options {
+                corner tt {process corner}
+                build build {build folder}
+                lib {} {Liberty to read, BUILD/lib/CORNER/asxcap_CORNER.lib when empty}
+                out {} {folder for the modules, BUILD/verilog/CORNER when empty}
             }
         }
         xtalk-step {

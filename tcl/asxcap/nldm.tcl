@@ -6,6 +6,8 @@ namespace eval ::asxcap::nldm {
     variable step_limit 10e-12
     variable start_time 50e-12
     variable settled_fraction 0.02
+    # a point that has not settled is run again with its settling time doubled
+    variable stop_doublings 3
 }
 
 # corner context
@@ -136,6 +138,14 @@ proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
         lappend stops [format %.6g [stop_seconds $context $slew $load $edge]]
     }
 
+    # ngspice cannot index a vector of one value, so a lone point is listed twice
+    set count [llength $points]
+    if {$count == 1} {
+        foreach name {ramps loads steps stops} {
+            lappend $name [lindex [set $name] 0]
+        }
+    }
+
     if {$out_edge eq "rise"} {
         set slew_from [expr {$vdd * [dict get $header slew_lower_threshold_pct_rise] / 100.0}]
         set slew_to [expr {$vdd * [dict get $header slew_upper_threshold_pct_rise] / 100.0}]
@@ -150,18 +160,19 @@ proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
         netlist [dict get $files netlist] vdd $vdd temp [dict get $context temp] \
         tstart $start_time sources [join $sources \n] connections [join $connections] \
         cell $cell output $output input $pin \
-        ramps $ramps loads $loads steps $steps stops $stops \
+        ramps $ramps loads $loads steps $steps stops $stops count $count \
         input_threshold [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}] \
         input_edge $edge output_edge $out_edge \
         output_threshold [expr {$vdd * [dict get $header output_threshold_pct_$out_edge] / 100.0}] \
-        slew_from $slew_from slew_to $slew_to]]
+        slew_from $slew_from slew_to $slew_to rail [expr {$out_edge eq "rise" ? $vdd : 0}] \
+        settle_limit [expr {$::asxcap::nldm::settled_fraction * $vdd}] doublings $::asxcap::nldm::stop_doublings]]
     return [::asxcap::deck::with_digests $text [dict get $files osdi]]
 }
 
 proc ::asxcap::nldm::expected {count} {
     set names {}
     for {set point 0} {$point < $count} {incr point} {
-        lappend names delay_$point slew_$point charge_$point settled_$point
+        lappend names delay_$point slew_$point charge_$point settled_$point doublings_$point
     }
     return $names
 }

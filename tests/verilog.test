@@ -1,0 +1,145 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+set sample [file join $top samples asxcap_tt.lib]
+
+# a small Liberty of one cell, its timing groups given as text
+proc liberty_text {cell function timings} {
+    return "library (test) \{
+  cell ($cell) \{
+    pin (Y) \{
+      direction : output;
+      function : \"$function\";
+$timings
+    \}
+    pin (A) \{
+      direction : input;
+    \}
+    pin (B) \{
+      direction : input;
+    \}
+  \}
+\}
+"
+}
+
+proc timing_text {pin when sdf_cond rise fall {index_1 {0.01, 0.0966}} {index_2 {0.001, 0.0468}}} {
+    set text "      timing () \{\n        related_pin : \"$pin\";\n        timing_sense : non_unate;\n"
+    if {$when ne ""} {
+        append text "        when : \"$when\";\n        sdf_cond : \"$sdf_cond\";\n"
+    }
+    foreach key {cell_rise cell_fall} value [list $rise $fall] {
+        append text "        $key (t) \{\n          index_1 (\"$index_1\");\n          index_2 (\"$index_2\");\n"
+        append text "          values (\"1, 2\", \"3, $value\");\n        \}\n"
+    }
+    append text "      \}"
+    return $text
+}
+
+proc write_liberty {name text} {
+    set path [makeFile {} $name]
+    ::asxcap::write_file $path $text
+    return $path
+}
+
+# which table entry each delay is
+test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 3 (0.0966 ns) and column 6 (0.0468 pF)} -body {
+    set cell [dict get [::asxcap::verilog::cells $sample] sg13g2_inv_2]
+    set group [lindex [dict get $cell groups] 0]
+    set rise [dict get $group cell_rise]
+    set fall [dict get $group cell_fall]
+    list [lindex [dict get $rise index_1] 2] [lindex [dict get $rise index_2] 5] \
+        [lindex [dict get $rise rows] 2 5] [lindex [dict get $fall rows] 2 5] \
+        [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
+} -result {0.0966 0.0468 0.114307 0.102182 {{    (A => Y) = (0.114307, 0.102182);}}}
+
+test when-ifnone {groups with when take their sdf_cond, and the group without when beside them is ifnone} -body {
+    set path [write_liberty when.lib [liberty_text xo A^B [join [list \
+        [timing_text A !B {B == 1'b0} 40 50] [timing_text A B {B == 1'b1} 41 51] [timing_text A "" "" 41 51]] \n]]]
+    ::asxcap::verilog::specify xo [dict get [::asxcap::verilog::cells $path] xo] 0.0966 0.0468
+} -result {{    if (B == 1'b0) (A => Y) = (40, 50);} {    if (B == 1'b1) (A => Y) = (41, 51);} {    ifnone (A => Y) = (41, 51);}}
+
+test no-arc {a cell with no timing arc gets no module} -body {
+    set path [write_liberty noarc.lib [liberty_text tie A ""]]
+    ::asxcap::verilog::specify tie [dict get [::asxcap::verilog::cells $path] tie] 0.0966 0.0468
+} -returnCodes error -result {verilog: tie has no timing arc, so no specify block can be written}
+
+test no-nominal-slew {a table without the nominal slew fails, never interpolates} -body {
+    set path [write_liberty noslew.lib [liberty_text g A&B [timing_text A "" "" 4 5 {0.01, 0.1}]]]
+    ::asxcap::verilog::specify g [dict get [::asxcap::verilog::cells $path] g] 0.0966 0.0468
+} -returnCodes error -result {verilog: g A to Y cell_rise has no entry at input transition 0.0966 and load 0.0468}
+
+test no-nominal-load {a table without the named load fails} -body {
+    set path [write_liberty noload.lib [liberty_text g A&B [timing_text A "" "" 4 5 {0.01, 0.0966} {0.001, 0.05}]]]
+    ::asxcap::verilog::specify g [dict get [::asxcap::verilog::cells $path] g] 0.0966 0.0468
+} -returnCodes error -result {verilog: g A to Y cell_rise has no entry at input transition 0.0966 and load 0.0468}
+
+test garbled-value {a table value that is not a number fails} -body {
+    set path [write_liberty garbled.lib [string map {"3, 40" "3, x4"} [liberty_text g A&B [timing_text A "" "" 40 5]]]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *garbled.lib:*: values holds 'x4', not a number}
+
+test unclosed {a Liberty whose groups do not close fails} -body {
+    set path [write_liberty unclosed.lib [string range [liberty_text g A&B [timing_text A "" "" 4 5]] 0 end-3]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *unclosed.lib: 1 groups are not closed}
+
+test missing-liberty {a missing Liberty fails} -body {
+    ::asxcap::verilog::cells [file join [temporaryDirectory] none.lib]
+} -returnCodes error -match glob -result {verilog: no Liberty at *none.lib}
+
+test bad-function {a function with an open parenthesis fails} -body {
+    ::asxcap::verilog::parse {!(A&B}
+} -returnCodes error -result {verilog: missing ')' in function '!(A&B'}
+
+# The primitives of each function are simulated with Icarus Verilog through
+# every input vector and compared with the function itself.
+proc simulate {function inputs {reference ""}} {
+    if {$reference eq ""} {
+        set reference $function
+    }
+    set state [dict create lines {} wires {}]
+    ::asxcap::verilog::gates [::asxcap::verilog::parse $function] Y state
+    set folder [makeDirectory sim_[llength [glob -nocomplain -directory [temporaryDirectory] sim_*]]]
+    set vectors [expr {1 << [llength $inputs]}]
+    set lines [list "module bench;" "  reg \[[expr {[llength $inputs] - 1}]:0\] v;" "  wire [join $inputs {, }], Y;"]
+    if {[dict size [dict get $state wires]]} {
+        lappend lines "  wire [join [dict keys [dict get $state wires]] {, }];"
+    }
+    foreach input $inputs index [::asxcap::verilog::range [llength $inputs]] {
+        lappend lines "  assign $input = v\[$index\];"
+    }
+    lappend lines {*}[lmap line [dict get $state lines] {string cat "  " $line}]
+    lappend lines "  integer i;" "  initial begin" "    for (i = 0; i < $vectors; i = i + 1) begin" \
+        "      v = i; #1 \$display(\"%0d %b\", i, Y);" "    end" "  end" "endmodule"
+    ::asxcap::write_file [file join $folder bench.v] "[join $lines \n]\n"
+    exec iverilog -o [file join $folder bench.vvp] [file join $folder bench.v]
+    set misses 0
+    foreach line [split [string trim [exec vvp -n [file join $folder bench.vvp]]] \n] {
+        lassign $line vector output
+        set values [dict create]
+        foreach input $inputs index [::asxcap::verilog::range [llength $inputs]] {
+            dict set values $input [expr {($vector >> $index) & 1}]
+        }
+        if {$output ne [::asxcap::kit::evaluate $reference $values]} {
+            incr misses
+        }
+    }
+    return $misses
+}
+
+test primitives-six {the primitives of the six cells' functions agree with the functions at every input vector} -body {
+    list [simulate !A {A}] [simulate A {A}] [simulate !(A&B) {A B}] [simulate !((A1&A2)|B1) {A1 A2 B1}] \
+        [simulate (A0&!S)|(A1&S) {A0 A1 S}] [simulate A^B {A B}]
+} -result {0 0 0 0 0 0}
+
+test primitives-catch {the comparison counts the vectors where primitives and function differ} -body {
+    # a21oi's primitives against the function with its and written as or
+    simulate !((A1&A2)|B1) {A1 A2 B1} !((A1|A2)|B1)
+} -result 2
+
+cleanupTests
