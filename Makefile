@@ -27,6 +27,7 @@ check: setup
 	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog
 	tools/stage nldm bin/asxcap nldm --corner tt
 	tools/stage verilog bin/asxcap verilog --corner tt
+	tools/stage yosys bin/asxcap yosys --corner tt --report build/reports/mapping_tt.md
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
 	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver

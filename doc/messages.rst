@@ -38,6 +38,8 @@ carries.
      - Plots
    * - 900 to 949
      - Verilog models
+   * - 950 to 999
+     - Mapping
 
 Command line
 ------------
@@ -880,3 +882,59 @@ Verilog models
    * - 917
      - ``verilog: 'TOKEN' cannot start an operand in function 'FUNCTION'``
      - A Liberty function has an operator where a pin or parenthesis belongs.
+
+Mapping
+-------
+
+These come from asxcap yosys, which maps the test designs with the Liberty and
+checks the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 950
+     - ``yosys: TOOL is not on PATH``
+     - yosys or OpenSTA's sta is not found on PATH.
+   * - 956
+     - ``yosys: PATH has no cell CELLS``
+     - The Liberty lacks one or more of the six cells, each named.
+   * - 957
+     - ``yosys: TOOL failed with REASON, the last lines of LOG:``
+     - yosys or sta exited with a non-zero status, as it does on a Liberty or netlist that it cannot read. The last 15 lines of its log follow the message.
+   * - 958
+     - ``yosys: LOG gives no chip area``
+     - The mapping log lacks the area line of stat -liberty.
+   * - 959
+     - ``yosys: the mapped netlist holds NAMES, not one of the six cells``
+     - The mapped netlist instantiates a cell outside the six, an internal yosys cell such as $_AND_, or logic left as an expression.
+   * - 960
+     - ``yosys: the mapped netlist holds no cells``
+     - The mapped netlist has no cell instance.
+   * - 961
+     - ``yosys: NETLIST is not equivalent to DESIGN, see LOG``
+     - The SAT proof found inputs on which the mapped netlist and its RTL differ. The log shows them.
+   * - 962
+     - ``yosys: the proof of NETLIST against DESIGN did not finish, see LOG``
+     - The proof's log carries no verdict.
+   * - 963
+     - ``yosys: OpenSTA reports N warnings or errors, then the lines``
+     - The OpenSTA log has a line with Warning or Error.
+   * - 964
+     - ``yosys: OpenSTA does not report its time unit as 1ps``
+     - The OpenSTA log does not confirm the ps time unit that the arrival time is read in.
+   * - 965
+     - ``yosys: OpenSTA reports no path``
+     - The OpenSTA log lacks the path's start point, end point or data arrival time.
+   * - 966
+     - ``yosys: OpenSTA gives the arrival time 'VALUE'``
+     - The path's data arrival time is not a number above 0 ps.
+   * - 967
+     - ``yosys: DESIGN: no such design``
+     - A design file named by --designs is missing.
+   * - 968
+     - ``yosys: LOG holds N warnings, then the lines``
+     - A yosys log has a warning other than ABC's note that the network is combinational.

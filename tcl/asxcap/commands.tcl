@@ -147,6 +147,17 @@ namespace eval ::asxcap {
                 source {} {source named on the pages, the tables path when empty}
             }
         }
+        yosys {
+            summary {map small designs with Yosys, prove them and report a path with OpenSTA}
+            arguments {}
+            options {
+                corner tt {process corner}
+                lib {} {Liberty path, BUILD/lib/CORNER/asxcap_CORNER.lib when empty}
+                designs {tests/cases/yosys/adder8.v tests/cases/yosys/comparator8.v} {Verilog designs, one top module each named after its file}
+                build build {build folder for the runs}
+                report {} {Markdown report path}
+            }
+        }
         help {
             summary {print the usage of asxcap or of one command}
             arguments {

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 `bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
 
-The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
+The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `asxcap yosys` also needs `yosys` and OpenSTA's `sta` on PATH, and the tests need Icarus Verilog (`iverilog` and `vvp`); `tools/setup` stops when any of them is missing. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
 
 ## Sign-off
 
@@ -33,9 +33,10 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
 | crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: inv_2 A falling passes playback after two refinement passes, xor2_1 A falling passes without one, and inv_2 A rising misses at its deck limit and stands on `signoff/pending`; xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending` |
-| corners ss and ff, SPEF, SDF, OpenSTA paths, Yosys mapping, CharLib, the SDF fault | not built, each a row of `signoff/pending` |
+| mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
+| corners ss and ff, SPEF, SDF, OpenSTA with SPEF and SDF, CharLib, the SDF fault | not built, each a row of `signoff/pending` |
 
-The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst`, `mapping.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
 ## Reference figures
 
