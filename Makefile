@@ -24,7 +24,7 @@ test: setup
 
 # the models are built from an empty cache, so every number comes from this run
 check: setup
-	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog
+	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog build/spef build/sdf build/sta build/yosys
 	tools/stage nldm bin/asxcap nldm --corner tt
 	tools/stage verilog bin/asxcap verilog --corner tt
 	tools/stage yosys bin/asxcap yosys --corner tt --report build/reports/mapping_tt.md
@@ -41,6 +41,9 @@ check: setup
 	tools/stage xtalk-step bin/asxcap xtalk-step --check 1
 	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md \
 		--pending signoff/pending --run "$(RUN)"
+	tools/stage spef bin/asxcap spef --corner tt
+	tools/stage sdf bin/asxcap sdf --corner tt
+	tools/stage sta bin/asxcap sta --corner tt --report build/reports/sta_tt.md --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 

@@ -243,16 +243,20 @@ while direction < 2 * @FULL@
     if runs = 0
       let best_score = score - 1
     end
-    * Two coarse runs in a row with one score, below the best, end the scan:
-    * the aggressor then comes too late to move the victim's last crossing,
-    * and the later offsets, the longest runs, would give that score again.
+    * Two coarse runs in a row with one score, below the best and both after
+    * the aligned crossing, end the scan: the aggressor then comes too late to
+    * move the victim's last crossing, and the later offsets, the longest runs,
+    * would give that score again. Before the aligned crossing a flat stretch
+    * can still precede the best.
     let flat = 0
     if phase = 0
       if trial > 0
-        if abs(score - last_score) < flat_tolerance
-          if score < best_score - drop_tolerance
-            if last_score < best_score - drop_tolerance
-              let flat = 1
+        if offset - spacing > 0
+          if abs(score - last_score) < flat_tolerance
+            if score < best_score - drop_tolerance
+              if last_score < best_score - drop_tolerance
+                let flat = 1
+              end
             end
           end
         end

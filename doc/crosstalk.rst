@@ -81,8 +81,9 @@ glitch width plus the quiet far-end 0 to 100% time after it (the 20 to 80%
 slew divided by 0.6). Seven evenly spaced offsets are run across it, and the
 interval around the best is then narrowed by 8 golden-section steps, 17 runs in
 each direction. The best offset ever run is the one reported. The coarse scan
-ends early once two of its runs in a row score within 0.1 ps of each other and
-both lie more than 2 ps below the best: the aggressor then comes too late to
+ends early once two of its runs in a row, both after the aligned crossing,
+score within 0.1 ps of each other and lie more than 2 ps below the best: the
+aggressor then comes too late to
 move the victim's last crossing, and the later offsets, which are the longest
 runs, would give the same score again. The interval around the best is the same
 as with the whole scan, so the reported values are too; at 8 points of each
@@ -141,11 +142,12 @@ output. On sg13g2_xor2_1, X rises through two stages when A rises with B low,
 and through one when A falls with B high. The S pin of sg13g2_mux2_1 behaves in
 the same way, and B1 of sg13g2_a21oi_1 has three sensitising states.
 
-The SDF is not built. It is to carry one COND IOPATH entry for each side
-state, with the sdf_cond of the matching Liberty timing group as its
-condition, followed by an unconditioned IOPATH entry with the least helped,
-the slowest quiet and the greatest hurt delay over the states, which keeps
-min, typ and max in order.
+In the SDF, a victim arc with a side state is written as a COND IOPATH entry
+with the sdf_cond of the matching Liberty timing group as its condition
+(section SPEF and SDF). Each net of the test design names one arc, so one
+state. The unconditioned IOPATH entry that is to follow the conditioned ones,
+with the least helped, the slowest quiet and the greatest hurt delay over the
+states, is not built.
 
 Counted by input pin and side state, the six cells have 19 arcs, which gives 38
 victim arcs and edges. The first pass of an arc takes 96 decks on its 7 by 5
@@ -237,9 +239,11 @@ delay exists, so only its glitch peaks and widths are compared there. An arc
 with no unseen point inside its domain has compared no delay, so it fails
 playback and is listed with its glitch figures. A direct run does not reuse
 the model's alignment. The table decks scan 7 offsets and take 8
-golden-section steps in each direction, and a direct run scans 13 and takes 8
-from a bracket half as wide, so a search that misses the extreme shows up as a
-playback miss. Each
+golden-section steps in each direction, and a direct run scans 13 and takes 8,
+usually from a bracket half as wide, so a search that misses the extreme shows
+up as a playback miss. Where both searches find their best at the window's
+first offset, their brackets are the same and they run the same offsets, so a
+miss there is not seen (Design review, row 51). Each
 played-back point must meet the bounds below against its direct run.
 
 .. list-table::
@@ -272,6 +276,215 @@ still misses stands on signoff/pending by name with its measured error and the
 reason it stopped, and asxcap xtalk fails when those rows and its playback
 disagree.
 
+SPEF and SDF
+------------
+
+asxcap spef and asxcap sdf carry the line and the tables into the test design
+in tests/cases/path. Its netlist (xtalk_path.v) holds the cells, and nets.txt
+beside it lists the nets that run on a coupled line, one line each, with the
+fields below. A victim net must connect its driver and its receiver and
+nothing else, and an aggressor net its driver and one far end, a port or a
+cell input. Drivers must be cell outputs and receivers cell inputs by the
+kit's cell functions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Field
+     - Content
+   * - net
+     - victim net
+   * - driver
+     - victim driver pin, as INSTANCE/PIN
+   * - arc
+     - table name prefix of the driver's arc, without _rise or _fall
+   * - length_um
+     - length of the line in um
+   * - load_ff
+     - far-end load of the victim in fF, besides the receiver's pin
+   * - receiver
+     - victim receiver pin
+   * - aggressor
+     - aggressor net beside the victim over its whole length
+   * - aggressor_driver
+     - aggressor driver pin
+
+The SPEF (IEEE 1481-1998, in ns, pF and ohm) holds one D_NET for each victim
+and each aggressor, and none for the other nets of the netlist. Each pair is
+cut as the decks' line is, into the segment count that the tables file
+records, with a half segment at each end. Strip 1 is the victim and strip 2
+the aggressor. Node k of each net carries its share of cg1 or cg2 to ground
+and of cm to node k of the other net, and each segment carries the strip
+resistance at the corner temperature. The victim's far node also carries
+load_ff, and the aggressor's far node the decks' 10 fF. Pin capacitances are
+left to the Liberty. A net's totals are therefore exactly the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - capacitance of a victim
+     - L (cg1 + cm) + load
+   * - capacitance of an aggressor
+     - L (cg2 + cm) + 10 fF
+   * - resistance of either
+     - r L
+
+The line is built again from the solver results and must match the line
+recorded in the tables file to 1e-9 in cg1, cg2, cm and r, so the SPEF holds
+the line that the decks measured. Its comments name the source of [C] and the
+reason for it. The substrate branches are left out, because SPEF has no shunt
+conductance, and the comments say so. The capacitances then go straight to
+ground, as in the decks' ideal-ground line.
+
+The SDF (version 3.0, TIMESCALE 1ns as in the Liberty) holds one IOPATH entry
+for each victim's driver, from the arc's input pin to the driver pin, with one
+triple for the output's rise and one for its fall. Each triple is the helped,
+quiet and hurt delay as min, typ and max, read with the tables reader at the
+net's length and load. The input edge of each output edge follows from the
+arc's sense. A table's delay runs from the cell's input to the far end of the
+line, so the whole delay is placed on the IOPATH, and every victim net gets an
+INTERCONNECT of zero from its driver to its receiver. SDF has no comments, so
+this rule is stated here and not in the file. The aggressors' drivers and the
+receivers are not annotated, and OpenSTA times them from the Liberty and the
+SPEF.
+
+An arc on the tables' left_out list, whose playback missed, or one that the
+tables do not hold, gets an empty triple () for its edge, and asxcap sdf
+prints each such edge. OpenSTA then takes that edge from the Liberty. A tables
+file without left_out is refused. A net whose point lies outside its table's
+grid, or in a grid cell with a noise or misordered corner (the playback's
+domain rule), fails, because no finite hurt delay is known there. A triple
+whose helped delay exceeds its quiet delay, or whose quiet delay exceeds its
+hurt delay, fails with Error 1063 or 1064 and is never reordered.
+
+tests/spef.test works the totals of v1 and agg_out2 by hand, and
+tests/sdf.test checks the ordering with unequal delays in both orders, the
+empty triples, the domain and the tables file. Both have OpenSTA read the
+Liberty, the netlist, the SPEF and (in sdf.test) the SDF, and fail on any log
+line with Warning or Error. tests/sdf.test also compares v1's triple with one
+direct run of its arc at 250 um and 30 fF, searched as in playback, within the
+playback bounds. On the tables of make check on cc3dd41 (the sample, in
+which v1's falling edge is the only one of its arc), that run, made in the
+work tree on 7f615b9 with these commands not yet committed, gave the
+following, and v1's rising edge and v2's falling edge were written as ().
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Quantity
+     - SDF (ps)
+     - Direct run (ps)
+     - Bound (ps)
+   * - helped delay
+     - 135.19
+     - 141.14
+     - 7.06
+   * - quiet delay
+     - 295.05
+     - 295.13
+     - 14.76
+   * - hurt delay
+     - 457.02
+     - 457.33
+     - 22.87
+
+Timed paths
+-----------
+
+asxcap sta times the test design with OpenSTA and runs the same path in
+ngspice. The path runs from the input port that feeds the first victim's
+driver through every victim net of nets.txt, each net's receiver driving the
+next, to the last receiver's input pin (u_rcv/A). The ngspice deck holds the
+netlist's cells at transistor level, the coupled line of each victim and its
+aggressor as in the case decks, with the substrate branch, the far-end loads
+and the aggressors' 10 fF, and the ports under case analysis held at their
+level. The start port ramps at the SDC's input transition, and the path delay
+runs from its 50% crossing to the last crossing of the last far end. The step
+is the committed crosstalk step, and the run ends five time constants of each
+net after the slower driver's intrinsic delay, summed over the nets, and fails
+when a far end has not settled at a rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - OpenSTA
+     - Against
+   * - quiet path, each start edge
+     - Liberty, netlist, SDC and SPEF, max arrival at the end pin
+     - ngspice run with every aggressor held low, within 10%
+   * - SDF min and max
+     - the same with the SDF read, min and max arrival
+     - the sums of the helped and of the hurt values of the triples along
+       the path, to 1e-5 ns
+   * - hurt path
+     - the SDF's max arrival
+     - ngspice run with each aggressor switching against its victim, within
+       10%
+
+In the hurt run, each aggressor in turn switches against its victim, its far
+end crossing at the victim's crossing in the run before plus the hurt offset
+that the tables give at that net's length and load (read linearly from the
+table's offsets). The aggressor's own delay to its far end comes from a run
+with its victim held. An edge whose triples are empty along the path, because
+its arc is left out of the tables, gets no SDF check, and the report says so.
+
+OpenSTA keeps one slew a pin and transition, the largest over every arc into
+the pin, and it counts in that largest the arcs that case analysis turns off
+and the arcs without when beside conditional ones. On the test design, the
+xor2's output would then carry the slew of its B-high state, 0.462 ns against
+0.253 ns with B low, and the quiet path from a falling start came out 13.4%
+above ngspice (Design review, row 48). The script therefore sets
+cond_default_arcs_enabled off and disables with set_disable_timing every edge
+that OpenSTA reports as disabled by a constant or as a default arc beside
+conditional ones. Every OpenSTA log is read, and a warning or an error fails
+the check.
+
+The run of the work tree on 7f615b9, 2026-12-20, with the sample's tables of
+that tree gave the following (build/reports/sta_tt.md of make check gives the
+figures of each CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Check
+     - OpenSTA (ps)
+     - Reference (ps)
+     - Error
+   * - quiet, start rising
+     - 970.18
+     - 966.56
+     - +0.37%
+   * - quiet, start falling
+     - 575.36
+     - 581.18
+     - -1.00%
+   * - SDF min, start falling
+     - 169.566
+     - 169.566 (sum)
+     - 0
+   * - SDF max, start falling
+     - 826.956
+     - 826.956 (sum)
+     - 0
+   * - hurt, start falling
+     - 826.96
+     - 913.35
+     - -9.46%
+
+The hurt path lies 9.5% below ngspice, near the bound, because the triples are
+read at the nominal input slew while the inverter sees the slower slew of its
+input line (section Input slew). A rising start has no SDF check, because
+sg13g2_xor2_1 A rising and sg13g2_inv_2 A rising are not in the sample's
+passed tables.
+
 Input slew
 ----------
 
@@ -283,7 +496,8 @@ input in the quiet ngspice run of the test-design path, and tables meant for
 other designs are to carry input slew as a third axis. The path delay summed
 from the typical values of the SDF is to lie within 10% of the quiet ngspice
 run of the same path, which is the specification's bound for whole timed
-paths. None of this is built.
+paths. None of this is built, and the hurt path of section Timed paths shows
+its cost.
 
 Not built
 ---------
@@ -292,7 +506,8 @@ The tables and their playback have been run at tt only, for CI's sample of
 sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling, and
 once, outside CI, for sg13g2_xor2_1 A rising (reports/xtalk_cost.md, section
 CI sample). make xtalk builds the full set of 38 arcs and edges at one corner
-but has not been run to its end, and no written view carries crosstalk yet. Each part below stands on signoff/pending until it is
+but has not been run to its end, so the SDF carries only the sample's arcs
+that passed playback. Each part below stands on signoff/pending until it is
 built.
 
 .. list-table::
@@ -311,9 +526,9 @@ built.
    * - SDF triples at the input slew that reaches each cell
      - Input slew
      - xtalk:input_slew
-   * - SDF with COND IOPATH entries for every side state
+   * - the unconditioned SDF entry over every side state of an arc
      - Side states
-     - sdf:writer, xtalk:side_states, sdf:ordering
+     - xtalk:side_states
    * - quiet path check of the SDF against ngspice
      - Input slew
      - sta:opensta

@@ -22,8 +22,11 @@ record changes made while the crosstalk stage was built, each found in the
 project's own runs at tt. Each names the commit or run that recorded its
 figure, and the current code no longer reproduces those runs. Rows 43 to 47
 record the changes to the offset search, the CI sample and the NLDM stop,
-each found in the project's own runs at tt or in its tests. A row whose part
-is not built yet stands on signoff/pending until its test exists.
+each found in the project's own runs at tt or in its tests. Row 48 comes from
+the first run of the timed-path check. Rows 49 to 55 come from one fresh
+reviewer of the changed search, NLDM stop and Verilog models, who ran ngspice,
+Icarus Verilog and Yosys on them. A row whose part is not built yet stands on
+signoff/pending until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -540,3 +543,72 @@ is not built yet stands on signoff/pending until its test exists.
      - The deck loops over a count written into it, and a lone point's values
        are listed twice.
      - tests/nldm.test (settle-one-doubling runs a deck of one point).
+   * - 48
+     - OpenSTA keeps one slew a pin and transition, the largest over every
+       arc into the pin, including arcs that case analysis turns off and
+       default arcs beside conditional ones. With B held low, sg13g2_xor2_1's
+       output took the 0.462 ns slew of its B-high state against 0.253 ns, and
+       the quiet path from a falling start came out 13.4% above ngspice (run
+       of asxcap sta in the work tree on 7f615b9, 2026-12-20).
+     - high
+     - The OpenSTA script sets cond_default_arcs_enabled off and disables with
+       set_disable_timing every edge that is disabled by a constant or is a
+       default arc beside conditional ones (Crosstalk characterisation,
+       section Timed paths). The path then came out 1.0% below ngspice.
+     - The sta stage of make check.
+   * - 49
+     - Yosys does not read ifnone, so read_verilog -specify stopped at the
+       sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xor2_1 modules.
+     - high
+     - The path without when is written under the condition that none of the
+       other conditions of the same path holds.
+     - tests/verilog.test (yosys-reads-modules, when-complement).
+   * - 50
+     - Yosys keeps a specify delay written as a real number only as a string,
+       so its own timing of a chain of two sg13g2_inv_2 came out at
+       1751539822.
+     - medium
+     - Delays are whole femtoseconds under a timescale of 1fs/1fs. signoff's
+       Liberty check reads them in that unit: a delay planted at 114.3 ns was
+       refused against tables of 0.01538 to 1.923 ns.
+     - tests/verilog.test (inv-entry); the liberty check of signoff run.
+   * - 51
+     - Where both the table's search and a direct run find their best at the
+       window's first offset, their brackets are the same and they run the
+       same offsets (sg13g2_inv_2 A rising, 2000 um, 1 fF: both give
+       -198.162 ps), so the playback does not see a search miss there. The
+       errors shown were 0.15 and 0.39 ps against bounds of 9.9 and 64 ps.
+     - low
+     - None yet. Crosstalk characterisation, section Playback, states it.
+     - The case stands as a weakness of the playback.
+   * - 52
+     - The early end of the coarse scan could drop a later, better peak: on
+       the synthetic circuit with shifts of -10, 0, 0, -30, 0, 0 and 0 ps it
+       stopped after 13 runs at -10 ps, against a best of -30 ps.
+     - low
+     - The scan ends early only where both flat runs lie after the aligned
+       crossing. All early ends of the sweep of 61 offsets lie there.
+     - tests/search.test (flat-before-best).
+   * - 53
+     - asxcap verilog took the time unit from the kit's Liberty, not from the
+       Liberty that it read, so a Liberty in ps was written as ns.
+     - medium
+     - The units are read from the library group of the Liberty read, and
+       anything but 1ns and (1,pf) is refused.
+     - tests/verilog.test (units-ps, units-ff, units-sample).
+   * - 54
+     - A timing group without related_pin, with an unknown related_pin, or
+       with when but no sdf_cond was written into a module that Icarus
+       refused or that lost its condition.
+     - low
+     - Each fails with its own numbered error, as do two groups of one path
+       under one condition.
+     - tests/verilog.test (when-without-sdf-cond, unknown-related-pin,
+       empty-related-pin, twice-one-condition).
+   * - 55
+     - The gates of sg13g2_mux2_1 give x where the kit's mux primitive gives
+       1, for A0 = A1 = 1 and an unknown S. Every 0 and 1 vector agrees.
+     - low
+     - None. The gates follow the Liberty function, which has no consensus
+       term.
+     - tests/verilog.test (primitives-six) for 0 and 1 vectors.

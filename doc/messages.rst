@@ -40,6 +40,12 @@ carries.
      - Verilog models
    * - 950 to 999
      - Mapping
+   * - 1000 to 1049
+     - Test design and SPEF
+   * - 1050 to 1099
+     - Tables file and SDF
+   * - 1100 to 1149
+     - Timed paths
 
 Command line
 ------------
@@ -874,14 +880,23 @@ Verilog models
      - ``verilog: PATH holds no cell``
      - The Liberty has no cell group.
    * - 915
-     - ``verilog: the Liberty's time unit is UNIT s, and the modules are written in ns``
-     - The corner's time unit is not 1 ns.
+     - ``verilog: PATH has time_unit 'UNIT' and capacitive_load_unit 'UNIT', and the modules are written for 1ns and (1,pf)``
+     - The Liberty read is not in ns and pF.
    * - 916
      - ``verilog: PATH: N groups are not closed``
      - The Liberty ends inside a group.
    * - 917
      - ``verilog: 'TOKEN' cannot start an operand in function 'FUNCTION'``
      - A Liberty function has an operator where a pin or parenthesis belongs.
+   * - 918
+     - ``verilog: PATH:LINE: a timing group of CELL has when or sdf_cond without the other``
+     - A conditional timing group lacks the condition that its path would need.
+   * - 919
+     - ``verilog: PATH:LINE: a timing group of CELL names related_pin 'PIN', which is not one of its inputs``
+     - A timing group's related pin is missing or unknown.
+   * - 920
+     - ``verilog: PATH:LINE: CELL has two timing groups from PIN to OUTPUT under one condition``
+     - Two timing groups would write the same specify path.
 
 Mapping
 -------
@@ -938,3 +953,246 @@ checks the result.
    * - 968
      - ``yosys: LOG holds N warnings, then the lines``
      - A yosys log has a warning other than ABC's note that the network is combinational.
+
+Test design and SPEF
+--------------------
+
+These come from reading the test design's netlist and nets.txt, which asxcap
+spef and asxcap sdf share, and from the SPEF writer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 1000
+     - ``design: FOLDER holds N Verilog netlists, not one``
+     - The design folder must hold exactly one ``.v`` file beside its nets.txt.
+   * - 1001
+     - ``design: PATH: buses are not read: 'STATEMENT'``
+     - The netlist declares or connects a bus, and the reader takes single bits only.
+   * - 1002
+     - ``design: PATH holds more than one module``
+     - The netlist holds a second module, and the reader takes one flat module.
+   * - 1003
+     - ``design: PATH: NET is declared KIND but is not a port of MODULE``
+     - An input or output declaration names a net that the module header lacks.
+   * - 1004
+     - ``design: PATH: instance INSTANCE is given twice``
+     - Two instances share a name.
+   * - 1005
+     - ``design: PATH: instance INSTANCE has the connection 'TEXT', not .PIN(NET)``
+     - An instance connects a pin by position or by an expression.
+   * - 1006
+     - ``design: PATH: cannot read 'STATEMENT'``
+     - A statement of the netlist is neither a declaration nor a cell instance.
+   * - 1007
+     - ``design: PATH holds no module``
+     - The netlist has no module.
+   * - 1008
+     - ``design: PATH: port PORT of MODULE has no direction``
+     - A port of the module header is not declared input or output.
+   * - 1009
+     - ``design: PATH: INSTANCE/PIN connects NET, which is neither a port nor a wire``
+     - An instance connects a net that is not declared.
+   * - 1010
+     - ``design: PATH: cannot read the name list 'TEXT'``
+     - A port or declaration list holds something other than plain names.
+   * - 1011
+     - ``design: PATH:LINE: N fields, expected 8 (FIELDS)``
+     - A line of nets.txt has the wrong number of fields.
+   * - 1012
+     - ``design: PATH:LINE: FIELD 'VALUE' is not a KIND number``
+     - A length is not a positive number, or a load not a non-negative one.
+   * - 1013
+     - ``design: PATH:LINE: arc 'ARC' is not a table name prefix``
+     - The arc field holds characters that no table name has.
+   * - 1014
+     - ``design: PATH:LINE: FIELD 'VALUE' is not INSTANCE/PIN``
+     - A driver, receiver or aggressor driver is not written as an instance and a pin.
+   * - 1015
+     - ``design: PATH:LINE: MODULE has no pin INSTANCE/PIN``
+     - A pin named in nets.txt is not connected in the netlist.
+   * - 1016
+     - ``design: PATH:LINE: MODULE has no net NET``
+     - A victim or aggressor net of nets.txt is not in the netlist.
+   * - 1017
+     - ``design: PATH:LINE: net NET is given a line twice``
+     - A net stands twice in nets.txt, as victim or aggressor.
+   * - 1018
+     - ``design: PATH:LINE: net NET connects PINS, not only PINS``
+     - A victim net connects other pins than its driver and its receiver, so one line does not model it.
+   * - 1019
+     - ``design: PATH:LINE: net NET connects PINS, not its driver PIN and one far end``
+     - An aggressor net does not run from its driver to exactly one port or pin.
+   * - 1020
+     - ``design: PATH lists no nets``
+     - nets.txt has no data line.
+   * - 1021
+     - ``design: FIELD PIN of net NET is not a cell DIRECTION``
+     - A driver is not an output of its cell, or a receiver not an input, by the kit's cell function.
+   * - 1022
+     - ``design: the far end PIN of net NET is not a cell input``
+     - The far end of an aggressor net is a pin that is not a cell input.
+   * - 1023
+     - ``design: the far end of net NET is the input port PORT``
+     - The far end of an aggressor net is an input port.
+   * - 1030
+     - ``spef: the tables' provenance names no line with its layer and segments``
+     - The tables file does not record the line that its decks used.
+   * - 1031
+     - ``spef: the tables were built on LAYER, not LAYER``
+     - The layer given differs from the tables' line.
+   * - 1032
+     - ``spef: the tables were built with KEY VALUE, the line here has VALUE``
+     - The line built from the solver results differs from the tables' line in cg1, cg2, cm, r1 or r2 by more than 1e-9 of its value, so the SPEF would not be the line that the decks measured.
+
+Tables file and SDF
+-------------------
+
+Errors 1050 to 1054 come from reading a tables file written by asxcap xtalk,
+which asxcap spef does too, and the rest from the SDF writer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 1050
+     - ``tables: PATH cannot be read: REASON``
+     - The tables file could not be run as Tcl.
+   * - 1051
+     - ``tables: PATH holds no crosstalk tables for CORNER``
+     - The tables file sets no xtalk entry for the corner.
+   * - 1052
+     - ``tables: PATH: the tables of CORNER are not a dict``
+     - The corner's entry is not a dict.
+   * - 1053
+     - ``tables: PATH: the tables of CORNER have no KEY``
+     - The entry lacks its provenance, tables or left_out. A file without left_out cannot say which arcs missed playback.
+   * - 1054
+     - ``tables: PATH: the tables of CORNER were not made at corner CORNER``
+     - The provenance names another corner.
+   * - 1055
+     - ``sdf: table NAME has no KEY``
+     - A table lacks its victim, output edge, axes or points.
+   * - 1056
+     - ``sdf: table NAME has the AXIS axis 'VALUES'``
+     - A table axis is empty or holds something other than numbers.
+   * - 1057
+     - ``sdf: table NAME has points that are not a dict``
+     - A table's points cannot be read.
+   * - 1058
+     - ``sdf: table NAME has no point at LENGTH um and LOAD F``
+     - A grid point of a table is missing.
+   * - 1059
+     - ``sdf: table NAME has no KEY at LENGTH um and LOAD F``
+     - A grid point lacks its status or a quantity that the reader takes.
+   * - 1060
+     - ``sdf: WHERE: LENGTH um and LOAD fF lie outside the grid of NAME (RANGES), and a table is never extrapolated``
+     - A net's length or load lies outside its table's grid.
+   * - 1061
+     - ``sdf: WHERE: LENGTH um and LOAD fF lie outside the ok domain of NAME, its grid cell having CORNERS``
+     - A corner of the grid cell around the net's point is marked noise or misordered.
+   * - 1062
+     - ``sdf: WHERE: the delay 'VALUE' is not a number``
+     - A delay read from a table is not a number.
+   * - 1063
+     - ``sdf: WHERE: the helped delay DELAY ps exceeds the quiet delay DELAY ps``
+     - The triple's minimum would lie above its typical value. It is never reordered.
+   * - 1064
+     - ``sdf: WHERE: the quiet delay DELAY ps exceeds the hurt delay DELAY ps``
+     - The triple's typical value would lie above its maximum. It is never reordered.
+   * - 1065
+     - ``sdf: net NET: arc ARC drives OUTPUT, not the driver pin PIN``
+     - The arc of nets.txt ends at another output of the cell than the driver pin.
+   * - 1066
+     - ``sdf: net NET: ARC is no victim arc of CELL``
+     - The arc of nets.txt names no input pin and side state of the driver's cell.
+   * - 1067
+     - ``sdf: table NAME holds ARC to EDGE, not the kit's arc ARC to EDGE``
+     - A table's victim or output edge differs from what its name stands for.
+   * - 1068
+     - ``sdf: the Liberty's time unit is UNIT s, and the SDF is written in ns``
+     - The corner's time unit is not 1 ns.
+
+Timed paths
+-----------
+
+These come from asxcap sta, which times the test design with OpenSTA and runs
+its path in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 1101
+     - ``path: PATH sets no input transition``
+     - The SDC has no set_input_transition.
+   * - 1102
+     - ``path: FOLDER has no SDC``
+     - The design folder has no SDC.
+   * - 1103
+     - ``path: net NET is not driven by the receiver of NET``
+     - The victim nets of nets.txt do not form one path.
+   * - 1104
+     - ``path: INSTANCE has no pin PIN``
+     - A pin that the path needs is not connected on its instance.
+   * - 1105
+     - ``path: no instance INSTANCE``
+     - The path names an instance that the netlist lacks.
+   * - 1106
+     - ``path: no instance INSTANCE``
+     - A net's driver is not an instance of the netlist.
+   * - 1107
+     - ``path: CELL has no arc ARC``
+     - nets.txt names an arc that the cell's function does not have.
+   * - 1108
+     - ``path: aggressor driver INSTANCE has N inputs, not one``
+     - An aggressor's driver is not a one-input cell.
+   * - 1109
+     - ``path: NAME (CELL) leaves port PORT unconnected``
+     - An instance of the netlist leaves a signal port open.
+   * - 1110
+     - ``path: net NET ends at V V, not settled at a rail``
+     - A path run ends before a far end has settled.
+   * - 1111
+     - ``path: the tables hold no TABLE for net NET``
+     - The crosstalk tables lack the arc and edge that a net's hurt run needs.
+   * - 1112
+     - ``path: the OpenSTA report gives N arrivals at PIN, not one``
+     - The path report does not show the end pin once.
+   * - 1113
+     - ``path: OpenSTA's sta is not on PATH``
+     - OpenSTA is not installed.
+   * - 1114
+     - ``path: sta failed on SCRIPT: MESSAGE``
+     - OpenSTA exited with an error.
+   * - 1115
+     - ``path: OpenSTA warned or failed reading the views (LOG): LINES``
+     - OpenSTA printed a warning or an error while reading the Liberty, netlist, SDC, SPEF or SDF.
+   * - 1116
+     - ``path: LABEL has no NAME delay ('VALUE')``
+     - A path delay, from OpenSTA or from ngspice, is missing or not positive.
+   * - 1117
+     - ``path: no SDF at PATH``
+     - The SDF to check is missing.
+   * - 1118
+     - ``path: PATH: instance INSTANCE has the triple '(TEXT)'``
+     - An SDF triple is neither empty nor three numbers.
+   * - 1119
+     - ``sta: no KIND file at PATH``
+     - A view or the tables file that the check reads is missing.
+   * - 1120
+     - ``sta: PATH holds no tables of corner CORNER``
+     - The tables file is of another corner.
+   * - 1121
+     - ``sta: LABELS outside its bound``
+     - A timed path misses its bound against ngspice, or OpenSTA's SDF path differs from the sum of the triples.

@@ -163,11 +163,15 @@ of the cell's first kit table (0.0966 ns for all six cells, and 0.0468 pF for
 sg13g2_inv_2, 0.1872 pF for sg13g2_buf_8, 0.0468 pF for sg13g2_nand2_2 and
 0.0234 pF for the other three). The refined grid keeps the kit's index values,
 so the entry is read, never interpolated, and a table without it stops the
-command. A group with when takes its sdf_cond as the path's condition, and the
-group without when beside such groups becomes the ifnone path, with the
-slowest state's delays. The delays are in ns under a timescale of 1ns/1fs, so
-the Liberty's six significant figures are kept, and the command refuses a
-Liberty whose time unit is not 1 ns.
+command. A group with when takes its sdf_cond as the path's condition. The
+group without when beside such groups holds when none of their conditions
+does, which is what ifnone means; it is written as that condition because
+Yosys does not read ifnone. The delays are whole femtoseconds under a
+timescale of 1fs/1fs, so the Liberty's six significant figures are kept and
+Yosys keeps them as numbers, and the command refuses a Liberty whose time unit
+is not 1 ns or whose load unit is not 1 pF. A group with when but no sdf_cond,
+or the reverse, a related pin that is not an input of the cell, and two groups
+of one path under one condition also stop it.
 
 Run queue and cache
 -------------------

@@ -46,7 +46,7 @@ proc source_numbers {} {
 
 proc document_numbers {text} {
     set counts [dict create]
-    foreach {whole number} [regexp -all -line -inline {^\s*\* - (\d{3})\s*$} $text] {
+    foreach {whole number} [regexp -all -line -inline {^\s*\* - (\d{3,4})\s*$} $text] {
         dict incr counts $number
     }
     return $counts
@@ -257,6 +257,10 @@ test messages-listed {every number used in tcl/asxcap stands once there and once
 test messages-check-catches {a number used twice, listed twice, unlisted or unused is reported} -body {
     number_problems {101 2 102 1 103 1} [document_numbers "   * - 101\n   * - 102\n   * - 102\n   * - 199\n   * - 104\n"]
 } -result {{101 is used 2 times} {103 is not in doc/messages.rst} {102 is listed 2 times} {104 is listed but not used}}
+
+test messages-four-digits {numbers from 1000 on are read from doc/messages.rst as well} -body {
+    number_problems {1063 1} [document_numbers "   * - 1063\n   * - 1064\n"]
+} -result {{1064 is listed but not used}}
 
 # generated files
 

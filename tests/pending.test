@@ -106,8 +106,8 @@ test required-parts {the list needs the unbuilt corners, cells, faults and views
         [expr {"cells:sg13g2_buf_8" in $keys}] [expr {"cells:sg13g2_inv_2" in $keys}] \
         [expr {"xtalk:sg13g2_inv_2" in $keys}] [expr {"xtalk:sg13g2_xor2_1" in $keys}] \
         [expr {"fault:r1_r2_exchanged" in $keys}] [expr {"fault:sdf_max_equals_typ" in $keys}] \
-        [expr {"sdf:writer" in $keys}] [expr {"asxcap:liberty:tt/present" in $keys}]
-} -result {1 1 1 0 0 1 0 1 1 0}
+        [expr {"charlib:peer" in $keys}] [expr {"sdf:writer" in $keys}] [expr {"asxcap:liberty:tt/present" in $keys}]
+} -result {1 1 1 0 0 1 0 1 1 0 0}
 
 test partial-sample {a cell with one victim outside the sample still needs its row} -body {
     expr {"xtalk:sg13g2_inv_2" in [dict keys [::asxcap::pending::required [state sg13g2_inv_2_A_rise]]]}

@@ -93,6 +93,10 @@ test drop-just-inside {a flat tail 1.9 ps below the best does not end the scan} 
     run_search drop_inside {-1 -1.9 -1 0 0 0 0}
 } -result {17 -1.90 -61.67}
 
+test flat-before-best {a flat pair before the aligned crossing does not end the scan, so a later best is found} -body {
+    run_search second_peak {-10 0 0 -30 0 0 0}
+} -result {16 -30.00 15.00}
+
 # a flat run of scores at the start, equal to the best so far, never ends the
 # scan, so a later best is still found; and the search finds a best between
 # coarse offsets, in either order of the flat part and the best

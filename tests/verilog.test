@@ -55,13 +55,64 @@ test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 
     list [lindex [dict get $rise index_1] 2] [lindex [dict get $rise index_2] 5] \
         [lindex [dict get $rise rows] 2 5] [lindex [dict get $fall rows] 2 5] \
         [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
-} -result {0.0966 0.0468 0.114307 0.102182 {{    (A => Y) = (0.114307, 0.102182);}}}
+} -result {0.0966 0.0468 0.114307 0.102182 {{    (A => Y) = (114307, 102182);}}}
 
-test when-ifnone {groups with when take their sdf_cond, and the group without when beside them is ifnone} -body {
+test when-complement {groups with when take their sdf_cond, and the group without when beside them holds when none of theirs does} -body {
     set path [write_liberty when.lib [liberty_text xo A^B [join [list \
         [timing_text A !B {B == 1'b0} 40 50] [timing_text A B {B == 1'b1} 41 51] [timing_text A "" "" 41 51]] \n]]]
     ::asxcap::verilog::specify xo [dict get [::asxcap::verilog::cells $path] xo] 0.0966 0.0468
-} -result {{    if (B == 1'b0) (A => Y) = (40, 50);} {    if (B == 1'b1) (A => Y) = (41, 51);} {    ifnone (A => Y) = (41, 51);}}
+} -result {{    if (B == 1'b0) (A => Y) = (40000000, 50000000);} {    if (B == 1'b1) (A => Y) = (41000000, 51000000);} {    if (!(B == 1'b0) && !(B == 1'b1)) (A => Y) = (41000000, 51000000);}}
+
+test when-without-sdf-cond {a group with when but no sdf_cond fails, so no condition is lost} -body {
+    set path [write_liberty nocond.lib [liberty_text g A&B [string map {"        sdf_cond : \"B == 1'b1\";\n" ""} \
+        [timing_text A B {B == 1'b1} 41 51]]]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *nocond.lib:*: a timing group of g has when or sdf_cond without the other}
+
+test unknown-related-pin {a group whose related_pin is not an input of the cell fails} -body {
+    set path [write_liberty unknown.lib [liberty_text g A&B [timing_text C "" "" 4 5]]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *unknown.lib:*: a timing group of g names related_pin 'C', which is not one of its inputs}
+
+test empty-related-pin {a group without related_pin fails} -body {
+    set path [write_liberty empty.lib [liberty_text g A&B [string map {"related_pin : \"A\";" ""} [timing_text A "" "" 4 5]]]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *empty.lib:*: a timing group of g names related_pin '', which is not one of its inputs}
+
+test twice-one-condition {two groups of one path under one condition fail} -body {
+    set path [write_liberty twice.lib [liberty_text g A&B [join [list [timing_text A "" "" 4 5] [timing_text A "" "" 6 7]] \n]]]
+    ::asxcap::verilog::cells $path
+} -returnCodes error -match glob -result {verilog: *twice.lib:*: g has two timing groups from A to Y under one condition}
+
+test units-ps {a Liberty in ps is refused, as the modules are written for 1ns} -body {
+    set path [write_liberty ps.lib [string map {"library (test) \{" "library (test) \{\n  time_unit : \"1ps\";\n  capacitive_load_unit (1,pf);"} \
+        [liberty_text g A&B [timing_text A "" "" 4 5]]]]
+    ::asxcap::verilog::check_units $path
+} -returnCodes error -match glob -result {verilog: *ps.lib has time_unit '1ps' and capacitive_load_unit '1,pf', and the modules are written for 1ns and (1,pf)}
+
+test units-ff {a Liberty with loads in fF is refused} -body {
+    set path [write_liberty ff.lib [string map {"library (test) \{" "library (test) \{\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,ff);"} \
+        [liberty_text g A&B [timing_text A "" "" 4 5]]]]
+    ::asxcap::verilog::check_units $path
+} -returnCodes error -match glob -result {verilog: *ff.lib has time_unit '1ns' and capacitive_load_unit '1,ff', *}
+
+test units-sample {the written Liberty's units are taken} -body {
+    ::asxcap::verilog::check_units $sample
+} -result {}
+
+# the written modules, read by the tools that use them
+test yosys-reads-modules {Yosys reads every written module with its specify block, without a warning} -body {
+    set folder [file join $top build verilog tt]
+    set found [lsort [glob -nocomplain -directory $folder *.v]]
+    set problems {}
+    foreach path $found {
+        set log [exec yosys -q -p "read_verilog -specify $path" 2>@1]
+        if {[string trim $log] ne ""} {
+            lappend problems "[file tail $path]: $log"
+        }
+    }
+    list [llength $found] $problems
+} -result {6 {}}
 
 test no-arc {a cell with no timing arc gets no module} -body {
     set path [write_liberty noarc.lib [liberty_text tie A ""]]

@@ -124,6 +124,21 @@ namespace eval ::asxcap {
                 out {} {folder for the modules, BUILD/verilog/CORNER when empty}
             }
         }
+        sta {
+            summary {time the test design with OpenSTA and hold its paths against ngspice}
+            arguments {}
+            options {
+                corner tt {process corner}
+                design tests/cases/path {folder of the test design: netlist, SDC and nets.txt}
+                build build {build folder for runs, cache and OpenSTA's scripts and logs}
+                lib {} {Liberty, BUILD/lib/CORNER/asxcap_CORNER.lib when empty}
+                spef {} {SPEF, BUILD/spef/CORNER/xtalk_path.spef when empty}
+                sdf {} {SDF, BUILD/sdf/CORNER/xtalk_path.sdf when empty}
+                tables {} {crosstalk tables, BUILD/xtalk/CORNER.tcl when empty}
+                report {} {Markdown report path}
+                run {} {run named in the report}
+            }
+        }
         xtalk-step {
             summary {find the crosstalk decks' time step, or check the committed one}
             arguments {}
@@ -156,6 +171,30 @@ namespace eval ::asxcap {
                 designs {tests/cases/yosys/adder8.v tests/cases/yosys/comparator8.v} {Verilog designs, one top module each named after its file}
                 build build {build folder for the runs}
                 report {} {Markdown report path}
+            }
+        }
+        spef {
+            summary {write the SPEF of the test design's coupled lines}
+            arguments {}
+            options {
+                corner tt {process corner}
+                design tests/cases/path {folder with nets.txt and the design's one Verilog netlist}
+                layer Metal2 {metal layer of the lines}
+                solver build/solver {folder of solver results}
+                build build {build folder}
+                tables {} {tables file whose line is cut, BUILD/xtalk/CORNER.tcl when empty}
+                out {} {SPEF path, BUILD/spef/CORNER/DESIGN.spef when empty}
+            }
+        }
+        sdf {
+            summary {write the SDF of the test design's victim drivers from the crosstalk tables}
+            arguments {}
+            options {
+                corner tt {process corner}
+                design tests/cases/path {folder with nets.txt and the design's one Verilog netlist}
+                build build {build folder}
+                tables {} {tables file, BUILD/xtalk/CORNER.tcl when empty}
+                out {} {SDF path, BUILD/sdf/CORNER/DESIGN.sdf when empty}
             }
         }
         help {

@@ -48,6 +48,17 @@ proc ::asxcap::verilog::liberty_tree {path} {
     return [lindex $libraries 0]
 }
 
+# the modules are written in ns, and a load is named in pF
+proc ::asxcap::verilog::check_units {path} {
+    set library [liberty_tree $path]
+    set time [string map {" " ""} [string tolower [attribute $library time_unit]]]
+    set load [string map {" " ""} [string tolower [attribute $library capacitive_load_unit]]]
+    if {$time ne "1ns" || $load ne "1,pf"} {
+        ::asxcap::fail 915 "verilog: $path has time_unit '[attribute $library time_unit]' and capacitive_load_unit\
+            '[attribute $library capacitive_load_unit]', and the modules are written for 1ns and (1,pf)"
+    }
+}
+
 proc ::asxcap::verilog::attribute {group name {default ""}} {
     foreach pair [dict get $group attributes] {
         if {[lindex $pair 0] eq $name} {
@@ -115,6 +126,10 @@ proc ::asxcap::verilog::cells {path} {
                         set group [dict create output $name pin [attribute $timing related_pin] \
                             sense [attribute $timing timing_sense] when [attribute $timing when] \
                             sdf_cond [attribute $timing sdf_cond] line [dict get $timing line]]
+                        if {([dict get $group when] eq "") != ([dict get $group sdf_cond] eq "")} {
+                            ::asxcap::fail 918 "verilog: $path:[dict get $timing line]: a timing group of\
+                                [dict get $cell value] has when or sdf_cond without the other"
+                        }
                         foreach key {cell_rise cell_fall} {
                             set found [subgroups $timing $key]
                             if {[llength $found] != 1} {
@@ -131,6 +146,21 @@ proc ::asxcap::verilog::cells {path} {
                         has direction '[attribute $pin direction]'"
                 }
             }
+        }
+        foreach group $groups {
+            if {[dict get $group pin] ni $inputs} {
+                ::asxcap::fail 919 "verilog: $path:[dict get $group line]: a timing group of [dict get $cell value]\
+                    names related_pin '[dict get $group pin]', which is not one of its inputs"
+            }
+        }
+        set seen {}
+        foreach group $groups {
+            set key [list [dict get $group pin] [dict get $group output] [dict get $group sdf_cond]]
+            if {$key in $seen} {
+                ::asxcap::fail 920 "verilog: $path:[dict get $group line]: [dict get $cell value] has two timing\
+                    groups from [dict get $group pin] to [dict get $group output] under one condition"
+            }
+            lappend seen $key
         }
         dict set cells [dict get $cell value] [dict create outputs $outputs inputs $inputs \
             functions $functions groups $groups]
@@ -252,6 +282,11 @@ proc ::asxcap::verilog::entry {table slew load what} {
     return [lindex [dict get $table rows] $row $column]
 }
 
+# Yosys keeps a real delay only as a string, so delays are whole fs
+proc ::asxcap::verilog::femtoseconds {nanoseconds} {
+    return [expr {round($nanoseconds * 1e6)}]
+}
+
 proc ::asxcap::verilog::range {count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
@@ -272,12 +307,13 @@ proc ::asxcap::verilog::specify {name cell slew load} {
         }
         set rise [entry [dict get $group cell_rise] $slew $load "$what cell_rise"]
         set fall [entry [dict get $group cell_fall] $slew $load "$what cell_fall"]
-        set path "([dict get $group pin] => [dict get $group output]) = ([::asxcap::format_number $rise],\
-            [::asxcap::format_number $fall]);"
+        set path "([dict get $group pin] => [dict get $group output]) = ([femtoseconds $rise], [femtoseconds $fall]);"
+        set others [conditions $cell $group]
         if {[dict get $group sdf_cond] ne ""} {
             lappend lines "    if ([dict get $group sdf_cond]) $path"
-        } elseif {[conditional $cell $group]} {
-            lappend lines "    ifnone $path"
+        } elseif {[llength $others]} {
+            # Yosys reads no ifnone, so the path holds when no other condition does
+            lappend lines "    if ([join [lmap condition $others {string cat "!(" $condition ")"}] { && }]) $path"
         } else {
             lappend lines "    $path"
         }
@@ -285,20 +321,21 @@ proc ::asxcap::verilog::specify {name cell slew load} {
     return $lines
 }
 
-# a group without when beside groups with one
-proc ::asxcap::verilog::conditional {cell group} {
+# the conditions of the other groups of the same path
+proc ::asxcap::verilog::conditions {cell group} {
+    set found {}
     foreach other [dict get $cell groups] {
         if {[dict get $other pin] eq [dict get $group pin] && [dict get $other output] eq [dict get $group output]
                 && [dict get $other sdf_cond] ne ""} {
-            return 1
+            lappend found [dict get $other sdf_cond]
         }
     }
-    return 0
+    return $found
 }
 
 proc ::asxcap::verilog::module {name cell slew load comment} {
     set ports [concat [dict get $cell outputs] [dict get $cell inputs]]
-    set lines [list {*}[lmap line [split $comment \n] {string cat "// " $line}] "`timescale 1ns/1fs" \
+    set lines [list {*}[lmap line [split $comment \n] {string cat "// " $line}] "`timescale 1fs/1fs" \
         "`celldefine" "module $name ([join $ports {, }]);"]
     lappend lines "  output [join [dict get $cell outputs] {, }];" "  input [join [dict get $cell inputs] {, }];" ""
     set state [dict create lines {} wires {}]

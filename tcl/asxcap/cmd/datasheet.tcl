@@ -28,7 +28,7 @@ proc ::asxcap::datasheet_command {arguments} {
             threshold, and points marked misordered. The glitch and substrate plots show every grid length." \
             "Every tabulated arc is plotted, whether or not its playback against direct runs passed; the playback\
             report of the same run and signoff/pending name the arcs that missed, with their measured error.\
-            No written view carries crosstalk yet, because the SDF is not built." ""]
+            asxcap sdf writes the tables into the test design's SDF and leaves out the arcs that missed." ""]
         foreach name $names {
             set table [dict get $data tables $name]
             set loads [dict get $table loads_f]

@@ -11,9 +11,7 @@ proc ::asxcap::verilog_command {arguments} {
         set out [file join $build verilog $corner]
     }
     set context [nldm::corner $corner]
-    if {[dict get $context time_unit] != 1e-9} {
-        fail 915 "verilog: the Liberty's time unit is [dict get $context time_unit] s, and the modules are written in ns"
-    }
+    verilog::check_units $lib
     set cells [verilog::cells $lib]
     if {![dict size $cells]} {
         fail 914 "verilog: $lib holds no cell"

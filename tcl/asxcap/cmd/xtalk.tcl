@@ -54,11 +54,13 @@ proc ::asxcap::xtalk_command {arguments} {
         incr decks [dict get $outcome decks]
     }
 
+    # arcs whose playback misses stay in the file for study, marked as left out
+    set left_out [lsort [dict keys [dict filter $played script {name outcome} {expr {![dict get $outcome passed]}}]]]
     set command [command_text xtalk $arguments]
     set provenance [dict create command $command run [dict get $options run] corner $corner \
         line $line segment_rule $segments decks $decks seconds $seconds]
     write_file $out "# written by $command\n[list set xtalk($corner) [dict create provenance $provenance \
-        tables $tables]]\n"
+        tables $tables left_out $left_out]]\n"
 
     # every arc that misses is left out and must stand on signoff/pending
     set expected {}

@@ -1,0 +1,24 @@
+proc ::asxcap::sdf_command {arguments} {
+    set options [options sdf $arguments]
+    set corner [dict get $options corner]
+    set build [dict get $options build]
+    set tables [dict get $options tables]
+    if {$tables eq ""} {
+        set tables [file join $build xtalk $corner.tcl]
+    }
+    set context [nldm::corner $corner]
+    set design [design::read [dict get $options design] $context]
+    set data [sdf::load_tables $tables $corner]
+    set written [sdf::text $context $design $data]
+
+    set out [dict get $options out]
+    if {$out eq ""} {
+        set out [file join $build sdf $corner [dict get $design netlist name].sdf]
+    }
+    write_file $out [dict get $written text]
+    foreach note [dict get $written notes] {
+        say "sdf: $note, written ()"
+    }
+    say "sdf: [llength [dict get $design nets]] victim drivers from $tables written to $out"
+    return 0
+}

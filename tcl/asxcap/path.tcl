@@ -1,0 +1,457 @@
+namespace eval ::asxcap::path {
+    # whole timed paths, against ngspice
+    variable limit_pct 10.0
+    # the SDF's sums, read back from printed digits, in the Liberty's time unit
+    variable sum_tolerance 1e-5
+}
+
+# test design
+
+# the input transition and the ports held by case analysis
+proc ::asxcap::path::constraints {path} {
+    set text [::asxcap::read_file $path]
+    if {![regexp {set_input_transition\s+(\S+)} $text -> slew] || ![::asxcap::is_number $slew]} {
+        ::asxcap::fail 1101 "path: $path sets no input transition"
+    }
+    set held [dict create]
+    foreach {whole value port} [regexp -all -inline {set_case_analysis\s+([01])\s+\[get_ports\s+(\w+)\]} $text] {
+        dict set held $port $value
+    }
+    return [dict create slew $slew held $held]
+}
+
+proc ::asxcap::path::design {folder context} {
+    set read [::asxcap::design::read $folder $context]
+    set netlist [dict get $read netlist]
+    set sdc [lindex [glob -nocomplain -directory $folder *.sdc] 0]
+    if {$sdc eq ""} {
+        ::asxcap::fail 1102 "path: $folder has no SDC"
+    }
+    set instances {}
+    dict for {name entry} [dict get $netlist instances] {
+        lappend instances [list [dict get $entry cell] $name [dict get $entry pins]]
+    }
+    set design [dict create folder $folder top [dict get $netlist name] netlist [dict get $netlist path] sdc $sdc \
+        instances $instances nets {} constraints [constraints $sdc]]
+
+    # each net's driving cell and its crosstalk arc
+    set nets {}
+    foreach net [dict get $read nets] {
+        set cell [instance_cell $design [lindex [split [dict get $net driver] /] 0]]
+        dict set net cell $cell
+        dict set net victim [find_arc $context $cell [dict get $net arc]]
+        lappend nets $net
+    }
+    dict set design nets $nets
+    return $design
+}
+
+# The timed path runs from the first net's driver input through every victim
+# net, each net's receiver driving the next; its start is the input port that
+# feeds the first driver.
+proc ::asxcap::path::route {design} {
+    set nets [dict get $design nets]
+    set first [lindex $nets 0]
+    lassign [split [dict get $first driver] /] instance pin
+    set arc [victim_arc $design $first]
+    set start [instance_net $design $instance [dict get $arc pin]]
+    foreach net [lrange $nets 1 end] previous [lrange $nets 0 end-1] {
+        lassign [split [dict get $net driver] /] instance
+        if {[lindex [split [dict get $previous receiver] /] 0] ne $instance} {
+            ::asxcap::fail 1103 "path: net [dict get $net net] is not driven by the receiver of [dict get $previous net]"
+        }
+    }
+    return [dict create start $start end [dict get [lindex $nets end] receiver]]
+}
+
+proc ::asxcap::path::instance_net {design instance pin} {
+    foreach entry [dict get $design instances] {
+        lassign $entry cell name pins
+        if {$name eq $instance} {
+            if {![dict exists $pins $pin]} {
+                ::asxcap::fail 1104 "path: $instance has no pin $pin"
+            }
+            return [dict get $pins $pin]
+        }
+    }
+    ::asxcap::fail 1105 "path: no instance $instance"
+}
+
+proc ::asxcap::path::instance_cell {design instance} {
+    foreach entry [dict get $design instances] {
+        if {[lindex $entry 1] eq $instance} {
+            return [lindex $entry 0]
+        }
+    }
+    ::asxcap::fail 1106 "path: no instance $instance"
+}
+
+# the crosstalk arc of a net's driver: its cell, pin, side state and sense
+proc ::asxcap::path::find_arc {context cell name} {
+    set function [::asxcap::kit::cell_function [dict get $context files verilog] [dict get $context files udp] $cell]
+    foreach arc [::asxcap::nldm::arcs $function] {
+        set state {}
+        dict for {side value} [dict get $arc state] {
+            append state _$side$value
+        }
+        if {"${cell}_[dict get $arc pin]$state" eq $name} {
+            return $arc
+        }
+    }
+    ::asxcap::fail 1107 "path: $cell has no arc $name"
+}
+
+proc ::asxcap::path::victim_arc {design net} {
+    return [dict get $net victim]
+}
+
+# ngspice decks of the path
+
+# One run of the path at transistor level: the start port ramps on edge, the
+# ports under case analysis are held, and each aggressor either stays low or
+# switches at the start time given for its net.
+proc ::asxcap::path::deck {context line design edge starts} {
+    set files [dict get $context files]
+    set vdd [dict get $context vdd]
+    set constraints [dict get $design constraints]
+    set slew [dict get $constraints slew]
+    set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
+    set route [route $design]
+    set early [expr {300e-12 + $ramp}]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+
+    # far-end nodes of the victim and aggressor nets
+    set far [dict create]
+    foreach net [dict get $design nets] {
+        foreach key {net aggressor} {
+            dict set far [dict get $net $key] [dict get $net $key]_far
+        }
+    }
+    set receivers [dict create]
+    foreach net [dict get $design nets] {
+        dict set receivers [dict get $net receiver] [dict get $net net]_far
+    }
+
+    set lines [list "* path [dict get $design top] from [dict get $route start] $edge, corner [dict get $context name]" \
+        ".lib [dict get $files models] [dict get $files section]" ".include [dict get $files netlist]" \
+        ".include [file join $::asxcap::top decks line_segment.sp]" ".temp [dict get $context temp]" "" \
+        "vdd vdd 0 $vdd" "vss vss 0 0" \
+        "vin [dict get $route start] 0 pwl(0 $from [format %.6g $early] $from [format %.6g [expr {$early + $ramp}]] [expr {$vdd - $from}])"]
+    dict for {port value} [dict get $constraints held] {
+        lappend lines "v$port $port 0 [expr {$value ? $vdd : 0}]"
+    }
+
+    # aggressor inputs, held low or switching at their start
+    foreach net [dict get $design nets] {
+        lassign [split [dict get $net aggressor_driver] /] instance pin
+        set inputs {}
+        foreach entry [dict get $design instances] {
+            lassign $entry cell name pins
+            if {$name eq $instance} {
+                set inputs [dict values [dict remove $pins $pin]]
+            }
+        }
+        if {[llength $inputs] != 1} {
+            ::asxcap::fail 1108 "path: aggressor driver $instance has [llength $inputs] inputs, not one"
+        }
+        set input [lindex $inputs 0]
+        set start [expr {[dict exists $starts [dict get $net net]] ? [dict get $starts [dict get $net net]] : ""}]
+        if {$start eq ""} {
+            lappend lines "v$input $input 0 0"
+        } else {
+            lassign $start time rising
+            set low [expr {$rising ? 0 : $vdd}]
+            lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $ramp}]] [expr {$vdd - $low}])"
+        }
+    }
+
+    # cells, with each receiver on its net's far end
+    foreach entry [dict get $design instances] {
+        lassign $entry cell name pins
+        set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+        set nodes {}
+        foreach port $ports {
+            switch -- [string toupper $port] {
+                VDD {lappend nodes vdd}
+                VSS {lappend nodes vss}
+                default {
+                    if {[dict exists $receivers $name/$port]} {
+                        lappend nodes [dict get $receivers $name/$port]
+                    } elseif {[dict exists $pins $port]} {
+                        lappend nodes [dict get $pins $port]
+                    } else {
+                        ::asxcap::fail 1109 "path: $name ($cell) leaves port $port unconnected"
+                    }
+                }
+            }
+        }
+        lappend lines "x$name [join $nodes] $cell"
+    }
+
+    # coupled lines and far-end loads
+    foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+        set name coupled_line_$index
+        lappend lines [string map [list coupled_line $name] [::asxcap::xtalk::line_subckt $line \
+            [dict get $net length_um] [dict get $line segments] 0]]
+        set victim [dict get $net net]
+        set aggressor [dict get $net aggressor]
+        lappend lines "xline_$index $victim $aggressor [dict get $far $victim] [dict get $far $aggressor] $name" \
+            "cload_$index [dict get $far $victim] 0 [format %.6g [expr {[dict get $net load_ff] * 1e-15}]]" \
+            "caggressor_$index [dict get $far $aggressor] 0 $::asxcap::xtalk::aggressor_load"
+    }
+
+    # crossings of the start and of every far end
+    set threshold [expr {$vdd * [dict get $context header output_threshold_pct_rise] / 100.0}]
+    set step [::asxcap::xtalk::committed_step $slew]
+    set stop [expr {$early + $ramp + [settle_time $context $line $design]}]
+    lappend lines "" ".control" "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]" \
+        "meas tran t_start when v([dict get $route start])=$threshold cross=1"
+    foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+        set node [dict get $far [dict get $net net]]
+        set aggressor_node [dict get $far [dict get $net aggressor]]
+        lappend lines "meas tran t_net$index when v($node)=$threshold cross=LAST" \
+            "let end_net$index = v($node)\[length(v($node)) - 1\]" \
+            "echo \"asxmeas net${index}_crossing \$&t_net$index\"" \
+            "echo \"asxmeas net${index}_end \$&end_net$index\""
+        if {[dict exists $starts [dict get $net net]]} {
+            lappend lines "meas tran t_aggressor$index when v($aggressor_node)=$threshold cross=LAST" \
+                "echo \"asxmeas aggressor${index}_crossing \$&t_aggressor$index\""
+        }
+    }
+    lappend lines "echo \"asxmeas start_crossing \$&t_start\"" ".endc" ".end"
+    return [::asxcap::deck::with_digests "[join $lines \n]\n" [dict get $files osdi]]
+}
+
+# five time constants of each net in turn, after the slower driver's own delay
+proc ::asxcap::path::settle_time {context line design} {
+    set total 0.0
+    foreach net [dict get $design nets] {
+        set arc [victim_arc $design $net]
+        set victim [dict create cell [dict get $net cell] arc $arc edge rise slew [dict get $design constraints slew]]
+        set case [dict merge $victim [dict create length_um [dict get $net length_um] \
+            load_f [expr {[dict get $net load_ff] * 1e-15}]]]
+        set total [expr {$total + [::asxcap::xtalk::first_runs_settle $context $line $case]}]
+    }
+    return $total
+}
+
+proc ::asxcap::path::expected {design starts} {
+    set names {start_crossing}
+    foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+        lappend names net${index}_crossing net${index}_end
+        if {[dict exists $starts [dict get $net net]]} {
+            lappend names aggressor${index}_crossing
+        }
+    }
+    return $names
+}
+
+# every far end must have settled at a rail
+proc ::asxcap::path::check_settled {vdd design values} {
+    foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+        set end [dict get $values net${index}_end]
+        if {min(abs($end), abs($end - $vdd)) > 0.02 * $vdd} {
+            ::asxcap::fail 1110 "path: net [dict get $net net] ends at $end V, not settled at a rail"
+        }
+    }
+}
+
+proc ::asxcap::path::run {context line design edge starts name} {
+    set vdd [dict get $context vdd]
+    set results [::asxcap::ngspice::run [list [dict create name $name \
+        deck [deck $context $line $design $edge $starts] spiceinit [dict get $context spiceinit] \
+        expected [expected $design $starts] check [list ::asxcap::path::check_settled $vdd $design]]]]
+    return [dict get $results $name]
+}
+
+# delay from the start's crossing to the far end of the last net
+proc ::asxcap::path::path_delay {values design} {
+    set last [expr {[llength [dict get $design nets]] - 1}]
+    return [expr {[dict get $values net${last}_crossing] - [dict get $values start_crossing]}]
+}
+
+# The output edge of each net for a start edge, from the senses along the path.
+proc ::asxcap::path::net_edges {design edge} {
+    set edges {}
+    set input $edge
+    foreach net [dict get $design nets] {
+        set arc [victim_arc $design $net]
+        lappend edges [dict get $net net] [list $input [::asxcap::nldm::output_edge [dict get $arc sense] $input]]
+        set input [lindex [dict get $edges [dict get $net net]] 1]
+    }
+    return $edges
+}
+
+# The hurt run: each aggressor in turn switches against its victim, its far
+# end crossing at the victim's crossing in the run before plus the offset that
+# the tables give for the worst receiver. The aggressor's own far-end delay is
+# taken from a run with the victim held.
+proc ::asxcap::path::hurt_run {context line design edge tables} {
+    set vdd [dict get $context vdd]
+    set starts [dict create]
+    set previous [run $context $line $design $edge {} path_${edge}_quiet]
+    set edges [net_edges $design $edge]
+    foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+        lassign [dict get $edges [dict get $net net]] input output
+        set name [dict get $net arc]_$input
+        if {![dict exists $tables $name]} {
+            ::asxcap::fail 1111 "path: the tables hold no $name for net [dict get $net net]"
+        }
+        set table [dict get $tables $name]
+        set offset [::asxcap::table::value [dict get $table lengths_um] [dict get $table loads_f] \
+            [quantity $table hurt_offset] [dict get $net length_um] [expr {[dict get $net load_ff] * 1e-15}]]
+
+        # against the victim: the aggressor rises where the victim falls
+        set rising [expr {$output eq "fall"}]
+        set probe [run $context $line $design $edge [dict merge $starts [dict create [dict get $net net] \
+            [list 1e-9 $rising]]] path_${edge}_probe_$index]
+        set delay [expr {[dict get $probe aggressor${index}_crossing] - 1e-9}]
+        set target [expr {[dict get $previous net${index}_crossing] + $offset}]
+        dict set starts [dict get $net net] [list [expr {$target - $delay}] $rising]
+        set previous [run $context $line $design $edge $starts path_${edge}_hurt_$index]
+    }
+    return $previous
+}
+
+proc ::asxcap::path::quantity {table name} {
+    set values [dict create]
+    dict for {point entry} [dict get $table points] {
+        dict set values $point [dict get $entry $name]
+    }
+    return $values
+}
+
+# OpenSTA
+
+# A script that reads the views, then reports the path through the end pin
+# from the start port's edge, with input pins listed.
+# OpenSTA keeps one slew a pin and transition, the largest over every arc into
+# the pin, and it counts the arcs that case analysis turns off, and the arcs
+# without when beside conditional ones, in that largest. The side state of a
+# cell under case analysis would then bring the slew of its slowest state, so
+# the script disables those arcs outright.
+proc ::asxcap::path::sta_script {design liberty spef sdf edge type} {
+    set route [route $design]
+    set lines [list "sta::set_cond_default_arcs_enabled 0" "read_liberty $liberty" \
+        "read_verilog [dict get $design netlist]" \
+        "link_design [dict get $design top]" "read_sdc [dict get $design sdc]"]
+    if {$spef ne ""} {
+        lappend lines "read_spef $spef"
+    }
+    if {$sdf ne ""} {
+        lappend lines "read_sdf $sdf"
+    }
+    lappend lines "foreach cell \[get_cells *\] \{" \
+        "  foreach edge \[concat {*}\[get_timing_edges -of_objects \$cell\]\] \{" \
+        "    if {\[\$edge is_disabled_constant\] || \[\$edge is_disabled_cond_default\]} \{" \
+        "      set_disable_timing \$edge" "    \}" "  \}" "\}"
+    lappend lines "report_checks -${edge}_from \[get_ports [dict get $route start]\] -through \[get_pins [dict get $route end]\]\
+        -path_delay $type -format full -digits 6 -fields {input_pins}" "exit"
+    return "[join $lines \n]\n"
+}
+
+# Every warning or error that OpenSTA prints fails the read.
+proc ::asxcap::path::read_problems {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(warning|error)\y} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# the arrival time at a pin, in the Liberty's time unit, from a path report
+proc ::asxcap::path::arrival {log pin} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+[v^]\s+(\S+)\s} $line -> delay time name] && $name eq $pin} {
+            lappend found $time
+        }
+    }
+    if {[llength $found] != 1} {
+        ::asxcap::fail 1112 "path: the OpenSTA report gives [llength $found] arrivals at $pin, not one"
+    }
+    return [lindex $found 0]
+}
+
+proc ::asxcap::path::sta {folder design liberty spef sdf edge type} {
+    if {[auto_execok sta] eq ""} {
+        ::asxcap::fail 1113 "path: OpenSTA's sta is not on PATH"
+    }
+    file mkdir $folder
+    set script [file join $folder ${edge}_$type[expr {$sdf ne "" ? "_sdf" : ""}].tcl]
+    ::asxcap::write_file $script [sta_script $design $liberty $spef $sdf $edge $type]
+    set log "[file rootname $script].log"
+    if {[catch {exec env OMP_NUM_THREADS=1 sta -no_init -no_splash -threads 1 -exit $script > $log 2>@1} message]} {
+        ::asxcap::fail 1114 "path: sta failed on $script: $message"
+    }
+    set text [::asxcap::read_file $log]
+    set problems [read_problems $text]
+    if {[llength $problems]} {
+        ::asxcap::fail 1115 "path: OpenSTA warned or failed reading the views ($log):\n[join $problems \n]"
+    }
+    return [arrival $text [lindex [dict get [route $design] end] 0]]
+}
+
+# checks
+
+proc ::asxcap::path::compare {label sta ngspice} {
+    variable limit_pct
+    foreach {name value} [list OpenSTA $sta ngspice $ngspice] {
+        if {![::asxcap::is_number $value] || $value <= 0} {
+            ::asxcap::fail 1116 "path: $label has no $name delay ('$value')"
+        }
+    }
+    set error [expr {100.0 * ($sta - $ngspice) / $ngspice}]
+    return [dict create label $label sta $sta ngspice $ngspice error_pct $error passed [expr {abs($error) <= $limit_pct}]]
+}
+
+# IOPATH triples of the SDF, keyed by instance, each {rise {min typ max} fall {...}}
+proc ::asxcap::path::sdf_triples {path} {
+    if {![file isfile $path]} {
+        ::asxcap::fail 1117 "path: no SDF at $path"
+    }
+    set text [::asxcap::read_file $path]
+    set found [dict create]
+    foreach cell [lrange [split [regsub -all {\(CELL\s} $text \x01] \x01] 1 end] {
+        if {![regexp {\(INSTANCE\s+([^)\s]+)\s*\)} $cell -> instance]} {
+            continue
+        }
+        foreach {whole rise fall} [regexp -all -inline {\(IOPATH\s+\S+\s+\S+\s+\(([^)]*)\)\s*\(([^)]*)\)\s*\)} $cell] {
+            set triples [dict create]
+            foreach edge {rise fall} text [list $rise $fall] {
+                set values [split [string trim $text] :]
+                if {[string trim $text] eq ""} {
+                    set values {}
+                } elseif {[llength $values] != 3 || [llength [lmap value $values {expr {[::asxcap::is_number $value] ? 1 : [continue]}}]] != 3} {
+                    ::asxcap::fail 1118 "path: $path: instance $instance has the triple '($text)'"
+                }
+                dict set triples $edge $values
+            }
+            dict set found $instance $triples
+        }
+    }
+    return $found
+}
+
+# min and max along the path are the sums of the helped and hurt of each
+# net's driver at that net's output edge
+proc ::asxcap::path::sdf_sums {triples design edge} {
+    set sums [dict create min 0.0 max 0.0]
+    dict for {net edges} [net_edges $design $edge] {
+        foreach entry [dict get $design nets] {
+            if {[dict get $entry net] eq $net} {
+                set instance [lindex [split [dict get $entry driver] /] 0]
+            }
+        }
+        set output [lindex $edges 1]
+        if {![dict exists $triples $instance] || ![llength [dict get $triples $instance $output]]} {
+            return {}
+        }
+        lassign [dict get $triples $instance $output] helped quiet hurt
+        dict set sums min [expr {[dict get $sums min] + $helped}]
+        dict set sums max [expr {[dict get $sums max] + $hurt}]
+    }
+    return $sums
+}

@@ -1,0 +1,118 @@
+package require tcltest
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+
+set context [::asxcap::nldm::corner tt]
+set design_folder [file join $top tests cases path]
+
+proc write_case {name text} {
+    set path [makeFile {} $name]
+    ::asxcap::write_file $path $text
+    return $path
+}
+
+# the test design
+
+test design-route {the path runs from port in through both victim nets to u_rcv/A} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    list [::asxcap::path::route $design] [::asxcap::path::net_edges $design fall] [::asxcap::path::net_edges $design rise]
+} -result {{start in end u_rcv/A} {v1 {fall fall} v2 {fall rise}} {v1 {rise rise} v2 {rise fall}}}
+
+test sdc-no-transition {constraints without an input transition fail} -body {
+    ::asxcap::path::constraints [write_case bare.sdc "create_clock -name vclk -period 10\n"]
+} -returnCodes error -match glob -result {path: *bare.sdc sets no input transition}
+
+# OpenSTA's log and report
+
+test read-clean {a log with no warning or error passes the read check} -body {
+    ::asxcap::path::read_problems "Startpoint: in\n   0.1 0.1 v u_xor/X (sg13g2_xor2_1)\n"
+} -result {}
+
+test read-warning {a SPEF that OpenSTA warns on fails the read check} -body {
+    ::asxcap::path::read_problems "Warning: xtalk_path.spef line 40, net v9 not found.\nStartpoint: in\n"
+} -result {{Warning: xtalk_path.spef line 40, net v9 not found.}}
+
+test read-error {an SDF error fails the read check} -body {
+    ::asxcap::path::read_problems "Error: xtalk_path.sdf line 12, syntax error\n"
+} -result {{Error: xtalk_path.sdf line 12, syntax error}}
+
+set report "    0.000000    0.000000 v in (in)
+    0.000000    0.000000 v u_xor/A (sg13g2_xor2_1)
+    0.133800    0.133800 v u_xor/X (sg13g2_xor2_1)
+    0.012000    0.145800 v u_inv/A (sg13g2_inv_2)
+    0.041300    0.187100 ^ u_inv/Y (sg13g2_inv_2)
+    0.020000    0.207100 ^ u_rcv/A (sg13g2_inv_2)
+"
+
+test arrival-pin {the arrival at the end pin is read from its own line} -body {
+    ::asxcap::path::arrival $report u_rcv/A
+} -result 0.207100
+
+test arrival-missing {a report without the end pin fails} -body {
+    ::asxcap::path::arrival $report u_out/A
+} -returnCodes error -result {path: the OpenSTA report gives 0 arrivals at u_out/A, not one}
+
+# the 10% bound on whole paths
+
+test bound-just-inside {an OpenSTA delay 9.9% above ngspice passes} -body {
+    dict get [::asxcap::path::compare test 109.9e-12 100e-12] passed
+} -result 1
+
+test bound-just-past {an OpenSTA delay 10.1% above ngspice fails} -body {
+    dict get [::asxcap::path::compare test 110.1e-12 100e-12] passed
+} -result 0
+
+test bound-just-past-below {an OpenSTA delay 10.1% below ngspice fails} -body {
+    dict get [::asxcap::path::compare test 89.9e-12 100e-12] passed
+} -result 0
+
+test bound-missing-run {a path check with a missing ngspice run fails} -body {
+    ::asxcap::path::compare test 100e-12 ""
+} -returnCodes error -result {path: test has no ngspice delay ('')}
+
+# SDF triples along the path
+
+set sdf_text {(DELAYFILE
+ (SDFVERSION "3.0")
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sg13g2_xor2_1")
+  (INSTANCE u_xor)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X () (0.135:0.295:0.457))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_inv_2")
+  (INSTANCE u_inv)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.034:0.193:0.370) ())
+   )
+  )
+ )
+)
+}
+
+test sdf-sums {the min and max of a falling start are the sums of the helped and hurt of its edges} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    set triples [::asxcap::path::sdf_triples [write_case sums.sdf $sdf_text]]
+    set sums [::asxcap::path::sdf_sums $triples $design fall]
+    list [format %.3f [dict get $sums min]] [format %.3f [dict get $sums max]] \
+        [::asxcap::path::sdf_sums $triples $design rise]
+} -result {0.169 0.827 {}}
+
+test sdf-garbled {a triple that is not three numbers fails} -body {
+    ::asxcap::path::sdf_triples [write_case garbled.sdf [string map {0.457 x} $sdf_text]]
+} -returnCodes error -match glob -result {path: *garbled.sdf: instance u_xor has the triple '(0.135:0.295:x)'}
+
+test sdf-missing {a missing SDF fails} -body {
+    ::asxcap::path::sdf_triples [file join [temporaryDirectory] none.sdf]
+} -returnCodes error -match glob -result {path: no SDF at *none.sdf}
+
+cleanupTests
