@@ -42,7 +42,7 @@ check: setup
 	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md \
 		--pending signoff/pending --run "$(RUN)"
 	tools/stage spef bin/asxcap spef --corner tt
-	tools/stage sdf bin/asxcap sdf --corner tt
+	tools/stage sdf bin/asxcap sdf --corner tt --source path
 	tools/stage sta bin/asxcap sta --corner tt --report build/reports/sta_tt.md --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml

@@ -354,8 +354,10 @@ SPEF.
 
 An arc on the tables' left_out list, whose playback missed, or one that the
 tables do not hold, gets an empty triple () for its edge, and asxcap sdf
-prints each such edge. OpenSTA then takes that edge from the Liberty. A tables
-file without left_out is refused. A net whose point lies outside its table's
+prints each such edge. OpenSTA then takes that edge from the Liberty, and the
+INTERCONNECT of that edge is () too, so its wire delay comes from the SPEF. A
+tables file without left_out is refused. With --source path the triples come
+from case decks instead (section Input slew), and every edge is written. A net whose point lies outside its table's
 grid, or in a grid cell with a noise or misordered corner (the playback's
 domain rule), fails, because no finite hurt delay is known there. A triple
 whose helped delay exceeds its quiet delay, or whose quiet delay exceeds its
@@ -423,17 +425,24 @@ when a far end has not settled at a rail.
      - the same with the SDF read, min and max arrival
      - the sums of the helped and of the hurt values of the triples along
        the path, to 1e-5 ns
+   * - SDF typ sum
+     - the sum of the quiet values of the triples along the path
+     - the quiet ngspice run, within 10%
    * - hurt path
      - the SDF's max arrival
      - ngspice run with each aggressor switching against its victim, within
        10%
 
-In the hurt run, each aggressor in turn switches against its victim, its far
-end crossing at the victim's crossing in the run before plus the hurt offset
-that the tables give at that net's length and load (read linearly from the
-table's offsets). The aggressor's own delay to its far end comes from a run
-with its victim held. An edge whose triples are empty along the path, because
-its arc is left out of the tables, gets no SDF check, and the report says so.
+In the hurt run, each aggressor in turn switches against its victim at the
+offset that makes its receiver's output cross last, searched in the path deck
+as the case decks search it: a coarse scan of 7 offsets over the decks'
+window, its glitch width from the net's case deck, then 8 golden-section
+steps. The offset is the aggressor's far-end crossing less the victim's
+crossing in the run before, and the aggressor's own delay to its far end
+comes from a run whose start port is held. The path delay of the hurt run is
+the last crossing at the end pin in the run that scores best for the last
+net. Every check needs every triple along the path, and a missing or empty
+one fails.
 
 OpenSTA keeps one slew a pin and transition, the largest over every arc into
 the pin, and it counts in that largest the arcs that case analysis turns off
@@ -446,9 +455,10 @@ that OpenSTA reports as disabled by a constant or as a default arc beside
 conditional ones. Every OpenSTA log is read, and a warning or an error fails
 the check.
 
-The run of the work tree on 7f615b9, 2026-12-20, with the sample's tables of
-that tree gave the following (build/reports/sta_tt.md of make check gives the
-figures of each CI run).
+The run of the work tree on top of 81975ee, 2026-12-20, with the SDF written by
+asxcap sdf --source path, gave the following (build/reports/sta_tt.md of make
+check gives the figures of each CI run, and reports/sta_tt.md those of the
+run named there).
 
 .. list-table::
    :header-rows: 1
@@ -462,42 +472,45 @@ figures of each CI run).
      - 970.18
      - 966.56
      - +0.37%
+   * - SDF typ sum, start rising
+     - 951.70
+     - 966.56
+     - -1.54%
+   * - hurt, start rising
+     - 1561.58
+     - 1567.98
+     - -0.41%
    * - quiet, start falling
      - 575.36
      - 581.18
      - -1.00%
-   * - SDF min, start falling
-     - 169.566
-     - 169.566 (sum)
-     - 0
-   * - SDF max, start falling
-     - 826.956
-     - 826.956 (sum)
-     - 0
+   * - SDF typ sum, start falling
+     - 554.75
+     - 581.18
+     - -4.55%
    * - hurt, start falling
-     - 826.96
-     - 913.35
-     - -9.46%
+     - 892.97
+     - 937.82
+     - -4.78%
 
-The hurt path lies 9.5% below ngspice, near the bound, because the triples are
-read at the nominal input slew while the inverter sees the slower slew of its
-input line (section Input slew). A rising start has no SDF check, because
-sg13g2_xor2_1 A rising and sg13g2_inv_2 A rising are not in the sample's
-passed tables.
+OpenSTA's SDF min and max equal the sums of the helped and hurt values of the
+triples to the printed digits on both edges. The helped path is not held
+against ngspice.
 
 Input slew
 ----------
 
 The tables are built at the nominal slew only, but a cell in the test design
-sees the slew that its input line delivers, which can reach several hundred
-picoseconds at the far end of 2000 um of Metal2 at ss. Each SDF IOPATH triple
-is to be written from a case deck run at the slew measured at that cell's
-input in the quiet ngspice run of the test-design path, and tables meant for
-other designs are to carry input slew as a third axis. The path delay summed
-from the typical values of the SDF is to lie within 10% of the quiet ngspice
-run of the same path, which is the specification's bound for whole timed
-paths. None of this is built, and the hurt path of section Timed paths shows
-its cost.
+sees the slew that its input line delivers. On the test design the inverter
+sees 250 ps (falling start) and 673 ps (rising start) between 20 and 80%,
+against the nominal 96.6 ps. Triples read from the tables at the nominal slew
+put the hurt path from a falling start 11.9% below a searched ngspice run of
+the path, past the bound (Design review, row 56). asxcap sdf --source path
+therefore writes each triple from a case deck run at the slew that reaches
+that driver in the quiet ngspice run of the path, at the net's length and
+load, with the playback's search, and make check writes the test design's
+SDF that way. Tables meant for other designs are to carry input slew as a
+third axis, which is not built.
 
 Not built
 ---------
@@ -523,15 +536,12 @@ built.
    * - bisection of each arc's noise boundary
      - Alignment
      - xtalk:noise_domain
-   * - SDF triples at the input slew that reaches each cell
+   * - input slew as an axis of the tables
      - Input slew
      - xtalk:input_slew
    * - the unconditioned SDF entry over every side state of an arc
      - Side states
      - xtalk:side_states
-   * - quiet path check of the SDF against ngspice
-     - Input slew
-     - sta:opensta
    * - tables and playback of the other five cells and of corners ss and ff
      - Side states
      - xtalk:sg13g2_buf_8 and the other cells, xtalk:ss, xtalk:ff

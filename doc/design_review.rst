@@ -25,8 +25,10 @@ record the changes to the offset search, the CI sample and the NLDM stop,
 each found in the project's own runs at tt or in its tests. Row 48 comes from
 the first run of the timed-path check. Rows 49 to 55 come from one fresh
 reviewer of the changed search, NLDM stop and Verilog models, who ran ngspice,
-Icarus Verilog and Yosys on them. A row whose part is not built yet stands on
-signoff/pending until its test exists.
+Icarus Verilog and Yosys on them. Rows 56 to 62 come from one fresh reviewer
+of the test design, its SPEF and SDF and the timed-path check, who ran them
+with OpenSTA and reran the path decks. A row whose part is not built yet
+stands on signoff/pending until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -612,3 +614,59 @@ signoff/pending until its test exists.
      - None. The gates follow the Liberty function, which has no consensus
        term.
      - tests/verilog.test (primitives-six) for 0 and 1 vectors.
+   * - 56
+     - The hurt path was run with each aggressor at the offset that the tables
+       give at the nominal slew. The inverter sees a slower edge on the path,
+       so a later aggressor still pulled its victim back: 60 ps later the path
+       came out at 938.79 ps, 11.9% above OpenSTA's SDF max of 826.96 ps.
+     - high
+     - The hurt run searches each aggressor's offset in the path deck, for the
+       latest crossing of the receiver's output, and the test design's SDF is
+       written from case decks at the slews that reach its drivers. The falling
+       start's hurt path then came out 4.8% above OpenSTA's SDF max
+       (Crosstalk characterisation, sections Timed paths and Input slew).
+     - The sta stage of make check.
+   * - 57
+     - An SDF without the path's IOPATH entries, one word or the first 22
+       lines, passed asxcap sta with exit 0: the sums were empty and reported
+       as not compared.
+     - high
+     - Every triple along the path must be present and not empty, or the check
+       fails. OpenSTA reads the SDF for both start edges.
+     - tests/sta.test (sdf-sums-empty, sdf-sums-missing-instance).
+   * - 58
+     - The zero INTERCONNECT covered both edges, so an edge whose IOPATH was ()
+       and fell back to the Liberty also lost its SPEF wire delay: a rising
+       start reached u_rcv/A at 951.322 ps against 970.184 ps without the SDF.
+     - medium
+     - The INTERCONNECT is written a edge, () where the driver's IOPATH edge is
+       ().
+     - tests/sdf.test (interconnect).
+   * - 59
+     - set_case_analysis 0 [get_ports {side_b}] was not read, so the path deck
+       left side_b floating and its quiet falling path came out at 853.06 ps
+       against 581.18 ps.
+     - low
+     - The port may be in braces, any other set_case_analysis line fails, and a
+       design input without a source in the deck fails.
+     - tests/sta.test (sdc-case-braces, sdc-case-garbled). The deck's check of
+       unsourced inputs has no test of its own.
+   * - 60
+     - The aggressor's own far-end delay was measured while its victim was
+       still switching, 192.52 ps against 189.21 ps with the victim settled.
+     - low
+     - The run that measures it holds the start port.
+     - The sta stage of make check.
+   * - 61
+     - asxcap sta ran the tables file as a script in its own interpreter, so a
+       file holding exit 0 ended it with exit 0 and no report.
+     - low
+     - The tables are read as asxcap sdf reads them, in a safe interpreter.
+     - tests/sdf.test (the tables-file tests of asxcap sdf).
+   * - 62
+     - The 1e-5 ns tolerance of the SDF sums had no test, and the document
+       named a pending key that does not exist.
+     - low
+     - The comparison is a procedure with tests just inside and just past,
+       and the document names xtalk:input_slew.
+     - tests/sta.test (sum-just-inside, sum-just-past, sum-garbled).

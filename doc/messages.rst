@@ -1119,6 +1119,9 @@ which asxcap spef does too, and the rest from the SDF writer.
    * - 1068
      - ``sdf: the Liberty's time unit is UNIT s, and the SDF is written in ns``
      - The corner's time unit is not 1 ns.
+   * - 1069
+     - ``sdf: --source is tables or path, not 'SOURCE'``
+     - The source of the triples is neither the tables nor case decks at the path's slews.
 
 Timed paths
 -----------
@@ -1164,8 +1167,8 @@ its path in ngspice.
      - ``path: net NET ends at V V, not settled at a rail``
      - A path run ends before a far end has settled.
    * - 1111
-     - ``path: the tables hold no TABLE for net NET``
-     - The crosstalk tables lack the arc and edge that a net's hurt run needs.
+     - ``path: no direct case of net NET for its output EDGE``
+     - The hurt run lacks the case deck whose glitch width sets its window.
    * - 1112
      - ``path: the OpenSTA report gives N arrivals at PIN, not one``
      - The path report does not show the end pin once.
@@ -1191,8 +1194,23 @@ its path in ngspice.
      - ``sta: no KIND file at PATH``
      - A view or the tables file that the check reads is missing.
    * - 1120
-     - ``sta: PATH holds no tables of corner CORNER``
-     - The tables file is of another corner.
+     - ``sta: PATH records no line``
+     - The tables file does not record the line that its decks used.
    * - 1121
      - ``sta: LABELS outside its bound``
      - A timed path misses its bound against ngspice, or OpenSTA's SDF path differs from the sum of the triples.
+   * - 1122
+     - ``path: the receiver PIN drives no single output net``
+     - A victim's receiver has no single output whose last crossing can be scored.
+   * - 1123
+     - ``path: the SDF has no EDGE triple for INSTANCE, so the path from a EDGE start cannot be summed``
+     - An SDF triple along the path is missing or empty.
+   * - 1124
+     - ``path: 'VALUE' is not a delay``
+     - An arrival or a sum that is compared is not a number.
+   * - 1125
+     - ``path: PATH: cannot read 'LINE'``
+     - A set_case_analysis line of the SDC is not on a port with 0 or 1.
+   * - 1126
+     - ``path: input port PORT of DESIGN has no source in the path deck``
+     - An input port of the design would float in the path deck.

@@ -122,7 +122,7 @@ test iopaths {each victim driver's IOPATH carries helped:quiet:hurt, with the Li
 test interconnect {each victim net gets an INTERCONNECT of zero from driver to receiver, and no other net one} -body {
     lassign [write_sdf interconnect [fixture]] status text err sdf
     regexp -all -inline -line {^\s*\(INTERCONNECT .*$} $sdf
-} -result {{        (INTERCONNECT u_xor/X u_inv/A (0:0:0))} {        (INTERCONNECT u_inv/Y u_rcv/A (0:0:0))}}
+} -result {{        (INTERCONNECT u_xor/X u_inv/A () (0:0:0))} {        (INTERCONNECT u_inv/Y u_rcv/A (0:0:0) ())}}
 
 test left-out {an arc on left_out gives () although its table is there, an absent one too, and both are printed} -body {
     lassign [write_sdf left [fixture]] status text err sdf

@@ -103,9 +103,40 @@ test sdf-sums {the min and max of a falling start are the sums of the helped and
     set design [::asxcap::path::design $design_folder $context]
     set triples [::asxcap::path::sdf_triples [write_case sums.sdf $sdf_text]]
     set sums [::asxcap::path::sdf_sums $triples $design fall]
-    list [format %.3f [dict get $sums min]] [format %.3f [dict get $sums max]] \
-        [::asxcap::path::sdf_sums $triples $design rise]
-} -result {0.169 0.827 {}}
+    list [format %.3f [dict get $sums min]] [format %.3f [dict get $sums typ]] [format %.3f [dict get $sums max]]
+} -result {0.169 0.488 0.827}
+
+test sdf-sums-empty {an empty triple on the path fails the sum, never skips it} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    ::asxcap::path::sdf_sums [::asxcap::path::sdf_triples [write_case empty.sdf $sdf_text]] $design rise
+} -returnCodes error -result {path: the SDF has no rise triple for u_xor, so the path from a rise start cannot be summed}
+
+test sdf-sums-missing-instance {an SDF without a driver's IOPATH fails} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    ::asxcap::path::sdf_sums [::asxcap::path::sdf_triples [write_case word.sdf "(DELAYFILE)\n"]] $design fall
+} -returnCodes error -result {path: the SDF has no fall triple for u_xor, so the path from a fall start cannot be summed}
+
+test sum-just-inside {an arrival 1e-5 ns from the sum agrees} -body {
+    ::asxcap::path::sums_agree 0.82697 0.82696
+} -result 1
+
+test sum-just-past {an arrival 1.1e-5 ns from the sum does not agree} -body {
+    ::asxcap::path::sums_agree 0.826971 0.82696
+} -result 0
+
+test sum-garbled {an arrival that is not a number fails} -body {
+    ::asxcap::path::sums_agree x 0.82696
+} -returnCodes error -result {path: 'x' is not a delay}
+
+test sdc-case-braces {a case analysis with the port in braces is read} -body {
+    dict get [::asxcap::path::constraints [write_case braces.sdc \
+        "set_input_transition 0.0966 \[get_ports in\]\nset_case_analysis 0 \[get_ports {side_b}\]\n"]] held
+} -result {side_b 0}
+
+test sdc-case-garbled {a case analysis that cannot be read fails, never leaves its port open} -body {
+    ::asxcap::path::constraints [write_case case.sdc \
+        "set_input_transition 0.0966 \[get_ports in\]\nset_case_analysis 0 \[get_pins u_xor/B\]\n"]
+} -returnCodes error -match glob -result {path: *case.sdc: cannot read 'set_case_analysis 0 \[get_pins u_xor/B\]'}
 
 test sdf-garbled {a triple that is not three numbers fails} -body {
     ::asxcap::path::sdf_triples [write_case garbled.sdf [string map {0.457 x} $sdf_text]]

@@ -187,13 +187,14 @@ namespace eval ::asxcap {
             }
         }
         sdf {
-            summary {write the SDF of the test design's victim drivers from the crosstalk tables}
+            summary {write the SDF of the test design's victim drivers from the crosstalk tables or case decks}
             arguments {}
             options {
                 corner tt {process corner}
                 design tests/cases/path {folder with nets.txt and the design's one Verilog netlist}
                 build build {build folder}
                 tables {} {tables file, BUILD/xtalk/CORNER.tcl when empty}
+                source tables {tables, or path: case decks at the slews that reach the drivers}
                 out {} {SDF path, BUILD/sdf/CORNER/DESIGN.sdf when empty}
             }
         }

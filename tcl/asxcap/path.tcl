@@ -3,6 +3,9 @@ namespace eval ::asxcap::path {
     variable limit_pct 10.0
     # the SDF's sums, read back from printed digits, in the Liberty's time unit
     variable sum_tolerance 1e-5
+    # the hurt run's offset search, as in the case decks
+    variable coarse 7
+    variable golden 8
 }
 
 # test design
@@ -14,7 +17,13 @@ proc ::asxcap::path::constraints {path} {
         ::asxcap::fail 1101 "path: $path sets no input transition"
     }
     set held [dict create]
-    foreach {whole value port} [regexp -all -inline {set_case_analysis\s+([01])\s+\[get_ports\s+(\w+)\]} $text] {
+    foreach line [split $text \n] {
+        if {![regexp {^\s*set_case_analysis\y} $line]} {
+            continue
+        }
+        if {![regexp {^\s*set_case_analysis\s+([01])\s+\[get_ports\s+\{?\s*(\w+)\s*\}?\s*\]\s*$} $line -> value port]} {
+            ::asxcap::fail 1125 "path: $path: cannot read '[string trim $line]'"
+        }
         dict set held $port $value
     }
     return [dict create slew $slew held $held]
@@ -31,8 +40,9 @@ proc ::asxcap::path::design {folder context} {
     dict for {name entry} [dict get $netlist instances] {
         lappend instances [list [dict get $entry cell] $name [dict get $entry pins]]
     }
+    set inputs [dict keys [dict filter [dict get $netlist ports] value input]]
     set design [dict create folder $folder top [dict get $netlist name] netlist [dict get $netlist path] sdc $sdc \
-        instances $instances nets {} constraints [constraints $sdc]]
+        instances $instances inputs $inputs nets {} constraints [constraints $sdc]]
 
     # each net's driving cell and its crosstalk arc
     set nets {}
@@ -40,6 +50,7 @@ proc ::asxcap::path::design {folder context} {
         set cell [instance_cell $design [lindex [split [dict get $net driver] /] 0]]
         dict set net cell $cell
         dict set net victim [find_arc $context $cell [dict get $net arc]]
+        dict set net receiver_output [receiver_output $context $netlist [dict get $net receiver]]
         lappend nets $net
     }
     dict set design nets $nets
@@ -86,6 +97,19 @@ proc ::asxcap::path::instance_cell {design instance} {
     ::asxcap::fail 1106 "path: no instance $instance"
 }
 
+# the net that the receiver of a victim drives
+proc ::asxcap::path::receiver_output {context netlist pin} {
+    lassign [split $pin /] instance
+    set entry [dict get $netlist instances $instance]
+    set function [::asxcap::kit::cell_function [dict get $context files verilog] [dict get $context files udp] \
+        [dict get $entry cell]]
+    set outputs [dict get $function outputs]
+    if {[llength $outputs] != 1 || ![dict exists $entry pins [lindex $outputs 0]]} {
+        ::asxcap::fail 1122 "path: the receiver $pin drives no single output net"
+    }
+    return [dict get $entry pins [lindex $outputs 0]]
+}
+
 # the crosstalk arc of a net's driver: its cell, pin, side state and sense
 proc ::asxcap::path::find_arc {context cell name} {
     set function [::asxcap::kit::cell_function [dict get $context files verilog] [dict get $context files udp] $cell]
@@ -115,10 +139,13 @@ proc ::asxcap::path::deck {context line design edge starts} {
     set vdd [dict get $context vdd]
     set constraints [dict get $design constraints]
     set slew [dict get $constraints slew]
+    set held [string match held_* $edge]
+    set edge [string map {held_ ""} $edge]
     set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
     set route [route $design]
     set early [expr {300e-12 + $ramp}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$held ? $from : $vdd - $from}]
 
     # far-end nodes of the victim and aggressor nets
     set far [dict create]
@@ -136,7 +163,7 @@ proc ::asxcap::path::deck {context line design edge starts} {
         ".lib [dict get $files models] [dict get $files section]" ".include [dict get $files netlist]" \
         ".include [file join $::asxcap::top decks line_segment.sp]" ".temp [dict get $context temp]" "" \
         "vdd vdd 0 $vdd" "vss vss 0 0" \
-        "vin [dict get $route start] 0 pwl(0 $from [format %.6g $early] $from [format %.6g [expr {$early + $ramp}]] [expr {$vdd - $from}])"]
+        "vin [dict get $route start] 0 pwl(0 $from [format %.6g $early] $from [format %.6g [expr {$early + $ramp}]] $to)"]
     dict for {port value} [dict get $constraints held] {
         lappend lines "v$port $port 0 [expr {$value ? $vdd : 0}]"
     }
@@ -162,6 +189,19 @@ proc ::asxcap::path::deck {context line design edge starts} {
             lassign $start time rising
             set low [expr {$rising ? 0 : $vdd}]
             lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $ramp}]] [expr {$vdd - $low}])"
+        }
+    }
+
+    # every input port has its source
+    set driven [list [dict get $route start] {*}[dict keys [dict get $constraints held]]]
+    foreach text $lines {
+        if {[regexp {^v(\w+) (\w+) 0 } $text -> name node]} {
+            lappend driven $node
+        }
+    }
+    foreach port [dict get $design inputs] {
+        if {$port ni $driven} {
+            ::asxcap::fail 1126 "path: input port $port of [dict get $design top] has no source in the path deck"
         }
     }
 
@@ -204,21 +244,36 @@ proc ::asxcap::path::deck {context line design edge starts} {
     set threshold [expr {$vdd * [dict get $context header output_threshold_pct_rise] / 100.0}]
     set step [::asxcap::xtalk::committed_step $slew]
     set stop [expr {$early + $ramp + [settle_time $context $line $design]}]
-    lappend lines "" ".control" "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]" \
-        "meas tran t_start when v([dict get $route start])=$threshold cross=1"
+    set low [expr {$vdd * [dict get $context header slew_lower_threshold_pct_rise] / 100.0}]
+    set high [expr {$vdd * [dict get $context header slew_upper_threshold_pct_rise] / 100.0}]
+    set edges [net_edges $design $edge]
+    lappend lines "" ".control" "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]"
+    if {!$held} {
+        lappend lines "meas tran t_start when v([dict get $route start])=$threshold cross=1" \
+            "echo \"asxmeas start_crossing \$&t_start\""
+    }
     foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
         set node [dict get $far [dict get $net net]]
         set aggressor_node [dict get $far [dict get $net aggressor]]
-        lappend lines "meas tran t_net$index when v($node)=$threshold cross=LAST" \
-            "let end_net$index = v($node)\[length(v($node)) - 1\]" \
-            "echo \"asxmeas net${index}_crossing \$&t_net$index\"" \
+        lappend lines "let end_net$index = v($node)\[length(v($node)) - 1\]" \
             "echo \"asxmeas net${index}_end \$&end_net$index\""
+        if {!$held} {
+            set out_edge [lindex [dict get $edges [dict get $net net]] 1]
+            set span [expr {$out_edge eq "rise" ? "val=$low rise=LAST targ v($node) val=$high rise=LAST"
+                : "val=$high fall=LAST targ v($node) val=$low fall=LAST"}]
+            lappend lines "meas tran t_net$index when v($node)=$threshold cross=LAST" \
+                "meas tran s_net$index trig v($node) $span" \
+                "meas tran t_receiver$index when v([dict get $net receiver_output])=$threshold cross=LAST" \
+                "echo \"asxmeas net${index}_crossing \$&t_net$index\"" \
+                "echo \"asxmeas net${index}_slew \$&s_net$index\"" \
+                "echo \"asxmeas receiver${index}_crossing \$&t_receiver$index\""
+        }
         if {[dict exists $starts [dict get $net net]]} {
             lappend lines "meas tran t_aggressor$index when v($aggressor_node)=$threshold cross=LAST" \
                 "echo \"asxmeas aggressor${index}_crossing \$&t_aggressor$index\""
         }
     }
-    lappend lines "echo \"asxmeas start_crossing \$&t_start\"" ".endc" ".end"
+    lappend lines ".endc" ".end"
     return [::asxcap::deck::with_digests "[join $lines \n]\n" [dict get $files osdi]]
 }
 
@@ -235,10 +290,13 @@ proc ::asxcap::path::settle_time {context line design} {
     return $total
 }
 
-proc ::asxcap::path::expected {design starts} {
-    set names {start_crossing}
+proc ::asxcap::path::expected {design starts held} {
+    set names [expr {$held ? {} : {start_crossing}}]
     foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
-        lappend names net${index}_crossing net${index}_end
+        lappend names net${index}_end
+        if {!$held} {
+            lappend names net${index}_crossing net${index}_slew receiver${index}_crossing
+        }
         if {[dict exists $starts [dict get $net net]]} {
             lappend names aggressor${index}_crossing
         }
@@ -260,7 +318,8 @@ proc ::asxcap::path::run {context line design edge starts name} {
     set vdd [dict get $context vdd]
     set results [::asxcap::ngspice::run [list [dict create name $name \
         deck [deck $context $line $design $edge $starts] spiceinit [dict get $context spiceinit] \
-        expected [expected $design $starts] check [list ::asxcap::path::check_settled $vdd $design]]]]
+        expected [expected $design $starts [string match held_* $edge]] \
+        check [list ::asxcap::path::check_settled $vdd $design]]]]
     return [dict get $results $name]
 }
 
@@ -282,35 +341,129 @@ proc ::asxcap::path::net_edges {design edge} {
     return $edges
 }
 
-# The hurt run: each aggressor in turn switches against its victim, its far
-# end crossing at the victim's crossing in the run before plus the offset that
-# the tables give for the worst receiver. The aggressor's own far-end delay is
-# taken from a run with the victim held.
-proc ::asxcap::path::hurt_run {context line design edge tables} {
-    set vdd [dict get $context vdd]
+# One case deck a victim net and output edge, at the net's length and load and
+# at the slew that reaches its driver in the quiet run of the path: the
+# start's transition for the first net, and the far-end slew of the net
+# before it for the others. The search is the playback's.
+proc ::asxcap::path::direct_cases {context line design} {
+    set derate [dict get $context header slew_derate_from_library]
+    set step [::asxcap::xtalk::committed_step [dict get $design constraints slew]]
+    set jobs {}
+    set owners [dict create]
+    foreach edge {rise fall} {
+        set quiet [run $context $line $design $edge {} path_${edge}_quiet]
+        set edges [net_edges $design $edge]
+        set slew [dict get $design constraints slew]
+        foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+            lassign [dict get $edges [dict get $net net]] input output
+            if {$index > 0} {
+                set slew [format %.6g [expr {[dict get $quiet net[expr {$index - 1}]_slew] \
+                    / ([dict get $context time_unit] * $derate)}]]
+            }
+            set case [dict create cell [dict get $net cell] arc [dict get $net victim] edge $input slew $slew \
+                length_um [dict get $net length_um] load_f [expr {[dict get $net load_ff] * 1e-15}] ideal 0 \
+                mode full coarse $::asxcap::xtalk::playback_coarse golden $::asxcap::xtalk::playback_golden \
+                step $step]
+            set name direct_[dict get $net net]_$output
+            lappend jobs [dict create name $name deck [::asxcap::xtalk::case_deck $context $line $case] \
+                spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected full] \
+                check [list ::asxcap::xtalk::check_settled $case [dict get $context vdd]]]
+            dict set owners $name [list [dict get $net net] $output $slew]
+        }
+    }
+    set results [::asxcap::ngspice::run $jobs]
+    set found [dict create]
+    dict for {name owner} $owners {
+        lassign $owner net output slew
+        dict set found $net $output [dict merge [dict get $results $name] [dict create slew $slew]]
+    }
+    return $found
+}
+
+# The hurt run: each aggressor in turn switches against its victim at the
+# offset that makes its receiver's output cross last, as the case decks
+# search it: a coarse scan of 7 offsets over the decks' window (its glitch
+# width from the net's direct case), then 8
+# golden-section steps around the best. The offset is the aggressor's far-end
+# crossing less the victim's crossing in the run before, with the aggressor's
+# own far-end delay taken from a run whose start port is held.
+proc ::asxcap::path::hurt_run {context line design edge direct} {
+    variable coarse
+    variable golden
     set starts [dict create]
     set previous [run $context $line $design $edge {} path_${edge}_quiet]
     set edges [net_edges $design $edge]
     foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
         lassign [dict get $edges [dict get $net net]] input output
-        set name [dict get $net arc]_$input
-        if {![dict exists $tables $name]} {
-            ::asxcap::fail 1111 "path: the tables hold no $name for net [dict get $net net]"
+        if {![dict exists $direct [dict get $net net] $output]} {
+            ::asxcap::fail 1111 "path: no direct case of net [dict get $net net] for its output $output"
         }
-        set table [dict get $tables $name]
-        set offset [::asxcap::table::value [dict get $table lengths_um] [dict get $table loads_f] \
-            [quantity $table hurt_offset] [dict get $net length_um] [expr {[dict get $net load_ff] * 1e-15}]]
+        set read [dict get $direct [dict get $net net] $output]
+        set width [expr {max([dict get $read glitch_low_width], [dict get $read glitch_high_width])}]
+        set slew [dict get $previous net${index}_slew]
+        set lowest [expr {-2 * $width}]
+        set highest [expr {$width + $slew / 0.6}]
 
         # against the victim: the aggressor rises where the victim falls
         set rising [expr {$output eq "fall"}]
-        set probe [run $context $line $design $edge [dict merge $starts [dict create [dict get $net net] \
+        set probe [run $context $line $design held_$edge [dict merge $starts [dict create [dict get $net net] \
             [list 1e-9 $rising]]] path_${edge}_probe_$index]
         set delay [expr {[dict get $probe aggressor${index}_crossing] - 1e-9}]
-        set target [expr {[dict get $previous net${index}_crossing] + $offset}]
-        dict set starts [dict get $net net] [list [expr {$target - $delay}] $rising]
-        set previous [run $context $line $design $edge $starts path_${edge}_hurt_$index]
+        set crossing [dict get $previous net${index}_crossing]
+        set score [list apply {{context line design edge starts net index crossing delay rising offset} {
+            set trial [dict merge $starts [dict create [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]]]
+            set values [::asxcap::path::run $context $line $design $edge $trial \
+                path_${edge}_hurt_${index}_[format %.4g [expr {$offset * 1e12}]]]
+            return [list [dict get $values receiver${index}_crossing] $values]
+        }} $context $line $design $edge $starts $net $index $crossing $delay $rising]
+        lassign [search $score $lowest $highest $coarse $golden] offset best
+        dict set starts [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]
+        set previous $best
     }
     return $previous
+}
+
+# the offset search of the case decks, on a command that returns a score and
+# the run's values for an offset
+proc ::asxcap::path::search {score lowest highest coarse golden} {
+    set spacing [expr {($highest - $lowest) / ($coarse - 1)}]
+    set best_score ""
+    for {set trial 0} {$trial < $coarse} {incr trial} {
+        set offset [expr {$lowest + $trial * $spacing}]
+        lassign [{*}$score $offset] value values
+        if {$best_score eq "" || $value > $best_score} {
+            lassign [list $value $values $offset $trial] best_score best_values best_offset best_trial
+        }
+    }
+    set low [expr {$best_trial == 0 ? $lowest : $best_offset - $spacing}]
+    set high [expr {$best_trial == $coarse - 1 ? $highest : $best_offset + $spacing}]
+    set ratio 0.6180339887
+    set x1 [expr {$high - $ratio * ($high - $low)}]
+    set x2 [expr {$low + $ratio * ($high - $low)}]
+    lassign [{*}$score $x1] f1 v1
+    lassign [{*}$score $x2] f2 v2
+    for {set step 0} {$step <= $golden} {incr step} {
+        foreach {value values offset} [list $f1 $v1 $x1 $f2 $v2 $x2] {
+            if {$value > $best_score} {
+                lassign [list $value $values $offset] best_score best_values best_offset
+            }
+        }
+        if {$step == $golden} {
+            break
+        }
+        if {$f1 > $f2} {
+            set high $x2
+            lassign [list $x1 $f1 $v1] x2 f2 v2
+            set x1 [expr {$high - $ratio * ($high - $low)}]
+            lassign [{*}$score $x1] f1 v1
+        } else {
+            set low $x1
+            lassign [list $x2 $f2 $v2] x1 f1 v1
+            set x2 [expr {$low + $ratio * ($high - $low)}]
+            lassign [{*}$score $x2] f2 v2
+        }
+    }
+    return [list $best_offset $best_values]
 }
 
 proc ::asxcap::path::quantity {table name} {
@@ -435,10 +588,20 @@ proc ::asxcap::path::sdf_triples {path} {
     return $found
 }
 
-# min and max along the path are the sums of the helped and hurt of each
-# net's driver at that net's output edge
+proc ::asxcap::path::sums_agree {arrival sum} {
+    variable sum_tolerance
+    foreach value [list $arrival $sum] {
+        if {![::asxcap::is_number $value]} {
+            ::asxcap::fail 1124 "path: '$value' is not a delay"
+        }
+    }
+    return [expr {abs($arrival - $sum) <= $sum_tolerance}]
+}
+
+# min, typ and max along the path are the sums of the helped, quiet and hurt
+# of each net's driver at that net's output edge
 proc ::asxcap::path::sdf_sums {triples design edge} {
-    set sums [dict create min 0.0 max 0.0]
+    set sums [dict create min 0.0 typ 0.0 max 0.0]
     dict for {net edges} [net_edges $design $edge] {
         foreach entry [dict get $design nets] {
             if {[dict get $entry net] eq $net} {
@@ -447,10 +610,11 @@ proc ::asxcap::path::sdf_sums {triples design edge} {
         }
         set output [lindex $edges 1]
         if {![dict exists $triples $instance] || ![llength [dict get $triples $instance $output]]} {
-            return {}
+            ::asxcap::fail 1123 "path: the SDF has no $output triple for $instance, so the path from a $edge start cannot be summed"
         }
         lassign [dict get $triples $instance $output] helped quiet hurt
         dict set sums min [expr {[dict get $sums min] + $helped}]
+        dict set sums typ [expr {[dict get $sums typ] + $quiet}]
         dict set sums max [expr {[dict get $sums max] + $hurt}]
     }
     return $sums

@@ -140,6 +140,11 @@ proc ::asxcap::sdf::victim_arc {context row netlist} {
 # One output edge of a driver: a triple, or () where its table is left out
 # or absent.
 proc ::asxcap::sdf::edge_entry {data row arc out_edge where} {
+    if {[dict exists $data direct [dict get $row net] $out_edge]} {
+        set values [dict get $data direct [dict get $row net] $out_edge]
+        return [list [triple $where [dict get $values helped_delay] [dict get $values quiet_delay] \
+            [dict get $values hurt_delay]] ""]
+    }
     set input_edge [expr {[dict get $arc sense] eq "positive_unate" ? $out_edge
         : [::asxcap::xtalk::opposite $out_edge]}]
     set name [dict get $row arc]_$input_edge
@@ -199,6 +204,8 @@ proc ::asxcap::sdf::text {context design data} {
             }
         }
         set iopath "(IOPATH [dict get $arc pin] $output [join $entries])"
+        # an edge that OpenSTA takes from the Liberty keeps its wire delay from the SPEF
+        set wires [lmap entry $entries {expr {$entry eq "()" ? "()" : "(0:0:0)"}}]
         if {[dict size [dict get $arc state]]} {
             set iopath "(COND [::asxcap::nldm::sdf_cond [dict get $arc state]] $iopath)"
         }
@@ -206,7 +213,7 @@ proc ::asxcap::sdf::text {context design data} {
             "    (CELLTYPE \"[dict get $netlist instances $instance cell]\")" \
             "    (INSTANCE $instance)" \
             "    (DELAY" "      (ABSOLUTE" "        $iopath" "      )" "    )" "  )"
-        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] (0:0:0))"
+        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] [join $wires])"
     }
     lappend lines "  (CELL" \
         "    (CELLTYPE \"[dict get $netlist name]\")" \

@@ -9,6 +9,19 @@ proc ::asxcap::sdf_command {arguments} {
     set context [nldm::corner $corner]
     set design [design::read [dict get $options design] $context]
     set data [sdf::load_tables $tables $corner]
+    switch -- [dict get $options source] {
+        tables {}
+        path {
+            # triples from case decks at the slews that reach the drivers
+            ngspice::configure $build
+            set line [dict get $data provenance line]
+            dict set data direct [path::direct_cases $context $line \
+                [path::design [dict get $options design] $context]]
+        }
+        default {
+            fail 1069 "sdf: --source is tables or path, not '[dict get $options source]'"
+        }
+    }
     set written [sdf::text $context $design $data]
 
     set out [dict get $options out]
@@ -19,6 +32,6 @@ proc ::asxcap::sdf_command {arguments} {
     foreach note [dict get $written notes] {
         say "sdf: $note, written ()"
     }
-    say "sdf: [llength [dict get $design nets]] victim drivers from $tables written to $out"
+    say "sdf: [llength [dict get $design nets]] victim drivers from [expr {[dict get $options source] eq "path" ? "case decks at the path's slews" : $tables}] written to $out"
     return 0
 }

@@ -18,15 +18,14 @@ proc ::asxcap::sta_command {arguments} {
     set design [path::design [dict get $options design] $context]
 
     # the line of the tables, with their segment count
-    uplevel #0 [list source [dict get $options tables]]
-    if {![info exists ::xtalk($corner)]} {
-        fail 1120 "sta: [dict get $options tables] holds no tables of corner $corner"
+    set data [sdf::load_tables [dict get $options tables] $corner]
+    if {![dict exists $data provenance line]} {
+        fail 1120 "sta: [dict get $options tables] records no line"
     }
-    set data $::xtalk($corner)
     set line [dict get $data provenance line]
-    set tables [dict get $data tables]
 
     set folder [file join $build sta $corner]
+    set direct [path::direct_cases $context $line $design]
     set rows {}
     set misses {}
     set triples [path::sdf_triples [dict get $options sdf]]
@@ -38,24 +37,22 @@ proc ::asxcap::sta_command {arguments} {
             [path::path_delay $quiet $design]]
         lappend rows $row
 
-        # with the SDF: the sums of the triples, and the hurt path against ngspice
+        # with the SDF: the sums of the triples, the quiet sum against the
+        # quiet run, and the hurt path against the searched hurt run
         set sums [path::sdf_sums $triples $design $edge]
-        if {![dict size $sums]} {
-            lappend rows [dict create label "SDF, start $edge" note "a net's triple for this edge is empty, its arc being left out of the tables"]
-            continue
-        }
         foreach type {min max} {
             set arrival [path::sta $folder $design [dict get $options lib] [dict get $options spef] \
                 [dict get $options sdf] $edge $type]
-            set difference [expr {$arrival - [dict get $sums $type]}]
             lappend rows [dict create label "SDF $type, start $edge" sta [expr {$arrival * [dict get $context time_unit]}] \
                 sum [expr {[dict get $sums $type] * [dict get $context time_unit]}] \
-                passed [expr {abs($difference) <= $path::sum_tolerance}]]
+                passed [path::sums_agree $arrival [dict get $sums $type]]]
             if {$type eq "max"} {
                 set max_arrival $arrival
             }
         }
-        set hurt [path::hurt_run $context $line $design $edge $tables]
+        lappend rows [path::compare "SDF typ sum, start $edge" [expr {[dict get $sums typ] * [dict get $context time_unit]}] \
+            [path::path_delay $quiet $design]]
+        set hurt [path::hurt_run $context $line $design $edge $direct]
         lappend rows [path::compare "hurt, start $edge" [expr {$max_arrival * [dict get $context time_unit]}] \
             [path::path_delay $hurt $design]]
     }

@@ -34,7 +34,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
 | crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: inv_2 A falling passes playback after two refinement passes, xor2_1 A falling passes without one, and inv_2 A rising misses at its deck limit and stands on `signoff/pending`; xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending` |
 | mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
-| test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with helped:quiet:hurt triples from the crosstalk tables (`asxcap sdf`), OpenSTA's quiet and hurt paths against ngspice runs of the same path and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the triples are at the nominal input slew only (`xtalk:input_slew`), and an edge whose arc is left out of the tables gets an empty triple |
+| test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), and an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them |
 | corners ss and ff, CharLib | not built, each a row of `signoff/pending` |
 
 The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst`, `mapping.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
