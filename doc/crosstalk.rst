@@ -455,10 +455,9 @@ that OpenSTA reports as disabled by a constant or as a default arc beside
 conditional ones. Every OpenSTA log is read, and a warning or an error fails
 the check.
 
-The run of the work tree on top of 81975ee, 2026-12-20, with the SDF written by
-asxcap sdf --source path, gave the following (build/reports/sta_tt.md of make
-check gives the figures of each CI run, and reports/sta_tt.md those of the
-run named there).
+The fresh-clone .ci/run of commit 2f5e7ab, 2026-12-20, with the SDF written by
+asxcap sdf --source path, gave the following (reports/sta_tt.md is that run's
+report; build/reports/sta_tt.md of make check gives the figures of each run).
 
 .. list-table::
    :header-rows: 1

@@ -53,14 +53,23 @@ foreach path [lsort [glob -nocomplain -directory [file join [file dirname $repor
     }
 }
 
+# An arc without when gives ngspice's range over its side states, and a
+# table inside the range has no error; outside, it is taken against the
+# nearer end.
 lappend lines "" "| item | table (ps) | ngspice (ps) | error |" "|---|---:|---:|---:|"
 foreach item [dict get $report checks arcs items] {
     if {![dict exists $item table_ps]} {
         continue
     }
     set table [dict get $item table_ps]
-    set simulated [lindex [dict get $item ngspice_ps] 0]
-    lappend lines [format "| %s | %.2f | %.2f | %+.2f%% |" [dict get $item name] $table $simulated \
+    set values [dict get $item ngspice_ps]
+    set simulated [lindex $values 0]
+    if {[llength $values] == 2} {
+        lassign [lsort -real $values] low high
+        set simulated [expr {$table < $low ? $low : ($table > $high ? $high : $table)}]
+    }
+    set shown [join [lmap value $values {format %.2f $value}] " to "]
+    lappend lines [format "| %s | %.2f | %s | %+.2f%% |" [dict get $item name] $table $shown \
         [expr {100.0 * ($table - $simulated) / $simulated}]]
 }
 lappend lines "" "| item | result |" "|---|---|"

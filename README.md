@@ -41,23 +41,30 @@ The design is described in `doc/` (`nldm.rst`, `line_model.rst`, `solver.rst`, `
 
 ## Reference figures
 
-These figures come from the `signoff run` in `.ci/run` (`make check`) on a fresh clone of commit 1ae7ab1 on 2026-12-20, on an 8-core machine, with the models built from an empty cache. `reports/signoff_tt.md` lists every item of that run, `reports/nldm_tt.txt` gives the NLDM stage's deck count and time (28 decks of 2,158 points in 31.9 s on 8 workers), `reports/accheck.txt` the line model's AC check, while `reports/xtalk_tt_sample.md` (the crosstalk sample) and the CI stages of `reports/xtalk_cost.md` come from the same command on a fresh clone of commit cc3dd41, whose sign-off figures below are the same: that run took 562 s on 8 cores and 3,056 CPU-s in its stages, of which the crosstalk sample took 2,872; a 2-core machine was not tried.
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit 2f5e7ab on 2026-12-20, on an 8-core machine, with the models built from an empty cache. The run took 909 s on 8 cores and 4,263 CPU-s in its stages, of which the NLDM stage took 1,129 and the crosstalk sample 2,798; a 2-core machine was not tried (`reports/xtalk_cost.md`). `reports/signoff_tt.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for corners ss and ff), `reports/nldm_tt.txt` gives the NLDM stage (112 decks of 10,274 points in 179.2 s on 8 workers), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md` the timed paths and `reports/mapping_tt.md` the mapping check. `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` come from the same command on commit 1ae7ab1 and are unchanged since.
 
 | figure | value |
 |---|---|
-| median error against the kit's tt tables (plain netlists, bound 25%) | 6.27% |
-| arcs items passed (bound 5% or 2 ps) | 27 of 27 |
-| largest delay or slew error | 1.64% (sg13g2_inv_2 A to Y fall, slew, between grid points) |
+| median error against the kit's tt tables, six cells (plain netlists, bound 25%) | 2.78% |
+| arcs items passed (bound 5% or 2 ps) | 236 of 236 |
+| largest delay or slew error | 3.69% (sg13g2_mux2_1 A1 to X fall with !A0&S, delay between grid points, 192.19 against 199.55 ps) |
+| planted faults caught | 5 of 5 |
 
-| arc | slew, load | table (ps) | ngspice (ps) |
-|---|---|---:|---:|
-| sg13g2_inv_2 A to Y fall | 329.4 ps, 1 fF | 52.06 | 52.08 |
-| sg13g2_inv_2 A to Y fall, between grid points | 2196 ps, 18.17 fF | 299.08 | 302.87 |
-| sg13g2_inv_2 A to Y rise | 57.6 ps, 78 fF | 140.68 | 140.88 |
-| sg13g2_inv_2 A to Y rise, between grid points | 251.7 ps, 103.8 fF | 260.40 | 260.64 |
-| sg13g2_nand2_2 A to Y fall | 174 ps, 12.45 fF | 103.39 | 103.32 |
-| sg13g2_nand2_2 A to Y rise | 135.3 ps, 360 fF | 564.95 | 565.84 |
-| sg13g2_nand2_2 B to Y fall | 57.6 ps, 600 fF | 1299.49 | 1302.23 |
-| sg13g2_nand2_2 B to Y rise, between grid points | 1574 ps, 288 fF | 1055.93 | 1070.91 |
+| cell | median error against the kit's tt tables | table entries |
+|---|---:|---:|
+| sg13g2_inv_2 | 7.33% | 396 |
+| sg13g2_buf_8 | 5.51% | 256 |
+| sg13g2_nand2_2 | 6.03% | 800 |
+| sg13g2_a21oi_1 | 4.72% | 2,212 |
+| sg13g2_mux2_1 | 1.59% | 1,932 |
+| sg13g2_xor2_1 | 1.92% | 1,836 |
 
-Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` within 1% of a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve.
+The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes.
+
+| timed path of the test design, OpenSTA against ngspice (bound 10%) | rising start | falling start |
+|---|---:|---:|
+| quiet path, Liberty and SPEF | +0.37% | -1.00% |
+| sum of the SDF's quiet values | -1.54% | -4.55% |
+| hurt path, SDF max against a searched hurt run | -0.41% | -4.78% |
+
+Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` within 1% of a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve, for sg13g2_inv_2 A and sg13g2_nand2_2 A only; the other four cells' pin capacitances have no such test.

@@ -65,18 +65,21 @@ The stage ran 585 decks in 450 s of wall time and 2,872 CPU-s. Both sg13g2_inv_2
 
 ## CI stages
 
-CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit cc3dd41, 2026-12-20, 8 cores (562 s in all):
+CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit 2f5e7ab, 2026-12-20, 8 cores (909 s in all). The crosstalk sample gave the same tables, refinement and playback as the run of cc3dd41 above.
 
 | stage | wall (s) | CPU-s |
 |---|---:|---:|
-| nldm (2 cells, tt, empty cache) | 26 | 104 |
-| geometries, solver, capacitance, wires, stack | 5 | 5 |
-| solver-tests | 14 | 14 |
-| tests | 35 | 42 |
-| accheck | 0 | 1 |
-| xtalk-step (one point) | 7 | 7 |
-| xtalk (sample) | 450 | 2,872 |
-| pending, signoff | 8 | 12 |
-| total | 545 | 3,056 |
+| nldm (6 cells, tt, empty cache) | 179 | 1,129 |
+| verilog, yosys | 2 | 2 |
+| geometries, solver, capacitance, wires, stack | 5 | 6 |
+| solver-tests | 17 | 17 |
+| tests | 78 | 88 |
+| accheck | 1 | 1 |
+| xtalk-step (one point) | 9 | 8 |
+| xtalk (sample) | 444 | 2,798 |
+| spef, sdf (case decks at the path's slews) | 17 | 38 |
+| sta (path decks, searched hurt runs, OpenSTA) | 77 | 77 |
+| pending, signoff | 62 | 99 |
+| total | 891 | 4,263 |
 
-On 2 cores that is about 1,530 s, 26 minutes, if both cores stay busy. Taking the crosstalk stage at 85% use of 2 cores instead, the run comes to about 30 minutes, and the install step (about 30 s for the virtual environment on a fresh machine) adds little, so a 2-core CI run is expected near 30 to 35 minutes, inside the 60-minute limit; its worst case, every sample arc at its deck limit, adds about 2,000 CPU-s, some 17 minutes. No 2-core machine was tried.
+On 2 cores that is about 2,130 s, 36 minutes, if both cores stay busy. The sta stage runs its decks one after another on one core, and each crosstalk pass waits for its slowest deck, so a 2-core run is expected near 40 minutes. Its worst case, every sample arc at its deck limit, adds about 2,100 CPU-s to the crosstalk stage, some 18 minutes, and would come close to the 60-minute limit. No 2-core machine was tried.
