@@ -1154,9 +1154,6 @@ its path in ngspice.
    * - 1106
      - ``path: no instance INSTANCE``
      - A net's driver is not an instance of the netlist.
-   * - 1107
-     - ``path: CELL has no arc ARC``
-     - nets.txt names an arc that the cell's function does not have.
    * - 1108
      - ``path: aggressor driver INSTANCE has N inputs, not one``
      - An aggressor's driver is not a one-input cell.

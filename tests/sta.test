@@ -25,6 +25,35 @@ test sdc-no-transition {constraints without an input transition fail} -body {
     ::asxcap::path::constraints [write_case bare.sdc "create_clock -name vclk -period 10\n"]
 } -returnCodes error -match glob -result {path: *bare.sdc sets no input transition}
 
+# the hurt run's offset search, on scores known in closed form
+
+proc peak_score {peak offset} {
+    return [list [expr {-abs($offset - $peak)}] [list offset $offset]]
+}
+
+test search-peak-between {the search finds a peak between coarse offsets, within 1 ps} -body {
+    lassign [::asxcap::path::search {peak_score 37e-12} -100e-12 200e-12 7 8] offset values
+    expr {abs($offset - 37e-12) < 1e-12}
+} -result 1
+
+test search-first-or-last {a peak at either end of the window is found, in both orders} -body {
+    lassign [::asxcap::path::search {peak_score -100e-12} -100e-12 200e-12 7 8] low
+    lassign [::asxcap::path::search {peak_score 200e-12} -100e-12 200e-12 7 8] high
+    list [format %.1f [expr {$low * 1e12}]] [format %.1f [expr {$high * 1e12}]]
+} -result {-100.0 200.0}
+
+proc two_peaks {early late offset} {
+    set first [expr {$early - abs($offset + 50e-12)}]
+    set second [expr {$late - abs($offset - 150e-12)}]
+    return [list [expr {max($first, $second)}] {}]
+}
+
+test search-higher-peak {of two peaks the higher is taken, whichever comes first} -body {
+    lassign [::asxcap::path::search {two_peaks 10e-12 20e-12} -100e-12 200e-12 7 8] later
+    lassign [::asxcap::path::search {two_peaks 20e-12 10e-12} -100e-12 200e-12 7 8] earlier
+    list [format %.0f [expr {$later * 1e12}]] [format %.0f [expr {$earlier * 1e12}]]
+} -result {150 -50}
+
 # OpenSTA's log and report
 
 test read-clean {a log with no warning or error passes the read check} -body {

@@ -49,7 +49,7 @@ proc ::asxcap::path::design {folder context} {
     foreach net [dict get $read nets] {
         set cell [instance_cell $design [lindex [split [dict get $net driver] /] 0]]
         dict set net cell $cell
-        dict set net victim [find_arc $context $cell [dict get $net arc]]
+        dict set net victim [::asxcap::sdf::victim_arc $context $net $netlist]
         dict set net receiver_output [receiver_output $context $netlist [dict get $net receiver]]
         lappend nets $net
     }
@@ -108,21 +108,6 @@ proc ::asxcap::path::receiver_output {context netlist pin} {
         ::asxcap::fail 1122 "path: the receiver $pin drives no single output net"
     }
     return [dict get $entry pins [lindex $outputs 0]]
-}
-
-# the crosstalk arc of a net's driver: its cell, pin, side state and sense
-proc ::asxcap::path::find_arc {context cell name} {
-    set function [::asxcap::kit::cell_function [dict get $context files verilog] [dict get $context files udp] $cell]
-    foreach arc [::asxcap::nldm::arcs $function] {
-        set state {}
-        dict for {side value} [dict get $arc state] {
-            append state _$side$value
-        }
-        if {"${cell}_[dict get $arc pin]$state" eq $name} {
-            return $arc
-        }
-    }
-    ::asxcap::fail 1107 "path: $cell has no arc $name"
 }
 
 proc ::asxcap::path::victim_arc {design net} {
