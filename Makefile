@@ -6,7 +6,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: views setup test check xtalk xtalk-step plots clean
+.PHONY: views setup test check xtalk xtalk-step plots charlib clean
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
@@ -70,6 +70,32 @@ plots:
 	bin/asxcap lossy --geometry paper --out doc/line --run "$(PLOTS_RUN)" | tee reports/lossy.txt
 	bin/asxcap lossy --geometry metal2_pair --out doc/line --run "$(PLOTS_RUN)" | tee -a reports/lossy.txt
 	rm -f doc/line/*.tsv
+
+# CharLib 1.0.0 and PySpice 1.5 in an environment of their own; charlib/run.py
+# depends on PySpice's internals, so both versions are pinned
+CHARLIB_VENV := build/charlib-venv
+CHARLIB_LIB := build/charlib/results/charlib_sg13g2_stdcell_typ_1p20V_25C.lib
+
+$(CHARLIB_VENV)/bin/charlib:
+	python3 -c 'import ensurepip, venv' 2>/dev/null || \
+		{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv; }
+	python3 -m venv --clear $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/python3 -m pip install --quiet --no-cache-dir charlib==1.0.0 PySpice==1.5
+
+# CharLib on the six cells at tt beside asxcap nldm from an empty cache, outside CI.
+# CharLib reads the .spiceinit in its working folder, which loads the kit's OSDI
+# models, and its recognised functions need a fixed string hash.
+charlib: SHELL := /bin/bash
+charlib: .SHELLFLAGS := -o pipefail -c
+charlib: CHARLIB_RUN := make charlib on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d), $(shell env -u OMP_NUM_THREADS nproc) cores
+charlib: setup $(CHARLIB_VENV)/bin/charlib
+	rm -rf build/charlib
+	bin/asxcap charlib --corner tt --out build/charlib
+	tools/stage nldm bin/asxcap nldm --corner tt --build build/charlib/asxcap | tee build/charlib/stages.txt
+	cd build/charlib && PYTHONHASHSEED=0 OMP_NUM_THREADS=1 ../../tools/stage charlib \
+		../charlib-venv/bin/python3 ../../charlib/run.py run config | tee charlib.log | grep -v '^Running ' | tee -a stages.txt
+	bin/asxcap compare build/charlib/asxcap/lib/tt/asxcap_tt.lib $(CHARLIB_LIB) --b-transition ramp \
+		--stages build/charlib/stages.txt --report reports/charlib_tt.md --run "$(CHARLIB_RUN)"
 
 clean:
 	rm -rf build

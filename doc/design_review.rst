@@ -27,8 +27,9 @@ the first run of the timed-path check. Rows 49 to 55 come from one fresh
 reviewer of the changed search, NLDM stop and Verilog models, who ran ngspice,
 Icarus Verilog and Yosys on them. Rows 56 to 62 come from one fresh reviewer
 of the test design, its SPEF and SDF and the timed-path check, who ran them
-with OpenSTA and reran the path decks. A row whose part is not built yet
-stands on signoff/pending until its test exists.
+with OpenSTA and reran the path decks. Row 63 comes from the first runs of
+CharLib as a peer. A row whose part is not built yet stands on
+signoff/pending until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -670,3 +671,17 @@ stands on signoff/pending until its test exists.
      - The comparison is a procedure with tests just inside and just past,
        and the document names xtalk:input_slew.
      - tests/sta.test (sum-just-inside, sum-just-past, sum-garbled).
+   * - 63
+     - CharLib 1.0.0 with PySpice 1.5 does not run here as published: PySpice
+       never returns the .measure results that CharLib reads, it fails a run
+       on a gmin-stepping note that ngspice writes to its standard error
+       (sg13g2_a21oi_1's input capacitance), and CharLib's stored test
+       vectors depend on Python's string hashing (with PYTHONHASHSEED=2,
+       sg13g2_a21oi_1 got vectors that do not switch its output).
+     - medium
+     - charlib/run.py reads the measurements from ngspice's printed output,
+       accepts a run whose standard error holds only notes and warnings, and
+       stops before any simulation when a stored vector does not switch the
+       output as it states; make charlib fixes the hash seed (Comparison with
+       CharLib, section Running CharLib).
+     - The make charlib run named in reports/charlib_tt.md, outside CI.

@@ -46,6 +46,8 @@ carries.
      - Tables file and SDF
    * - 1100 to 1149
      - Timed paths
+   * - 1150 to 1199
+     - CharLib configuration and Liberty comparison
 
 Command line
 ------------
@@ -1211,3 +1213,64 @@ its path in ngspice.
    * - 1126
      - ``path: input port PORT of DESIGN has no source in the path deck``
      - An input port of the design would float in the path deck.
+
+CharLib configuration and Liberty comparison
+--------------------------------------------
+
+These come from asxcap charlib, which writes CharLib's configuration, and
+asxcap compare, which lists the table differences between two Liberty files.
+The comparison fails only on an input that it cannot read or match, never on
+the size of a difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 1151
+     - ``charlib: the kit's WHAT unit is VALUE, which CharLib's configuration is not written for``
+     - The kit's time unit is not 1 ns or 1 ps, or its load unit is not 1 pF or 1 fF.
+   * - 1152
+     - ``charlib: the kit's FIRST is VALUE and SECOND is VALUE, and CharLib takes one value for both``
+     - CharLib has one slew threshold for both edges and one delay threshold for input and output, and the kit's header gives two.
+   * - 1153
+     - ``charlib: CELL has ports 'PORTS' besides its inputs and outputs, and CharLib is given VDD and VSS``
+     - The cell's netlist has supply or other ports that are not exactly VDD and VSS.
+   * - 1160
+     - ``compare: PATH cannot be read: REASON``
+     - The Liberty is missing, its groups do not close, it holds no single library group, or a table index or value is not a number or does not fill the table.
+   * - 1161
+     - ``compare: PATH has NAME 'VALUE', which is not a unit that the comparison reads``
+     - The time unit is not one of fs to s, or the load unit is not one of fF to uF.
+   * - 1162
+     - ``compare: PATH has different slew thresholds for rise and fall, so its ramp index cannot be turned into one slew``
+     - With --b-transition ramp, B must have one slew span for both edges.
+   * - 1163
+     - ``compare: PATH:LINE: CELL has two timing groups LABEL``
+     - Two timing groups of one cell have the same output, related pin, timing type and condition, so the match would be ambiguous.
+   * - 1164
+     - ``compare: PATH:LINE: TABLE of CELL LABEL has template TEMPLATE over 'V1' and 'V2', and only input_net_transition by total_output_net_capacitance is compared``
+     - A table's template has other variables or the reverse order.
+   * - 1165
+     - ``compare: PATH holds no cell``
+     - The library group has no cell group.
+   * - 1166
+     - ``compare: PATH holds N finished stages, and the run times need two``
+     - The --stages log must hold exactly two finished stages, the run of A's tool and then the run of B's.
+   * - 1167
+     - ``compare: --b-transition is slew or ramp, not 'VALUE'``
+     - The option names neither form of B's input transition index.
+   * - 1168
+     - ``compare: PATH has NAME 'VALUE', not a number``
+     - With --b-transition ramp, a slew threshold or the derate of B is not a number.
+   * - 1169
+     - ``compare: PATH:LINE: CELL LABEL has two TABLE tables``
+     - A timing group holds two tables of one kind.
+   * - 1170
+     - ``compare: PATH:LINE: cell CELL stands twice``
+     - Two cells have the same name, without regard to case.
+   * - 1171
+     - ``compare: stage NAME in PATH ended with exit STATUS``
+     - A stage of the --stages log failed, so it has no run time to compare.

@@ -101,13 +101,23 @@ test missing-row {a list without one unbuilt cell's crosstalk row fails} -body {
 } -result {{xtalk:sg13g2_buf_8 is missing from signoff/pending (not built: the crosstalk tables and playback of sg13g2_buf_8)}}
 
 test required-parts {the list needs the unbuilt corners, cells, faults and views, and not the built ones} -body {
-    set keys [dict keys [::asxcap::pending::required [state]]]
+    # a part is unbuilt while its command is missing, here the charlib command
+    set unbuilt [state]
+    dict set unbuilt commands [lsearch -all -inline -not -exact [dict get $unbuilt commands] charlib]
+    set keys [dict keys [::asxcap::pending::required $unbuilt]]
     list [expr {"asxcap:liberty:ss/present" in $keys}] [expr {"xtalk:ff" in $keys}] \
         [expr {"cells:sg13g2_buf_8" in $keys}] [expr {"cells:sg13g2_inv_2" in $keys}] \
         [expr {"xtalk:sg13g2_inv_2" in $keys}] [expr {"xtalk:sg13g2_xor2_1" in $keys}] \
         [expr {"fault:r1_r2_exchanged" in $keys}] [expr {"fault:sdf_max_equals_typ" in $keys}] \
         [expr {"charlib:peer" in $keys}] [expr {"sdf:writer" in $keys}] [expr {"asxcap:liberty:tt/present" in $keys}]
 } -result {1 1 1 0 0 1 0 1 1 0 0}
+
+test required-parts-built {with every command present no part is required} -body {
+    set keys [dict keys [::asxcap::pending::required [state]]]
+    lmap key {verilog:specify spef:writer sdf:writer sdf:ordering sta:opensta yosys:mapping charlib:peer} {
+        expr {$key in $keys}
+    }
+} -result {0 0 0 0 0 0 0}
 
 test partial-sample {a cell with one victim outside the sample still needs its row} -body {
     expr {"xtalk:sg13g2_inv_2" in [dict keys [::asxcap::pending::required [state sg13g2_inv_2_A_rise]]]}

@@ -198,6 +198,28 @@ namespace eval ::asxcap {
                 out {} {SDF path, BUILD/sdf/CORNER/DESIGN.sdf when empty}
             }
         }
+        charlib {
+            summary {write CharLib's configuration for the cells at one corner from the kit's files}
+            arguments {}
+            options {
+                corner tt {process corner}
+                cells {$::asxcap::pending::cells} {cells to configure}
+                out build/charlib {folder for the configuration, the .spiceinit and CharLib's results}
+            }
+        }
+        compare {
+            summary {list the table differences between two Liberty files and the arcs one side lacks}
+            arguments {
+                A {Liberty that the differences are taken against}
+                B {Liberty compared with A}
+            }
+            options {
+                b-transition slew {B's input transition index: slew, or ramp for the whole 0 to 100% time (CharLib)}
+                stages {} {tools/stage log of one run of A's tool and then one of B's, for the run times}
+                report {} {Markdown report path}
+                run {} {run named in the report}
+            }
+        }
         help {
             summary {print the usage of asxcap or of one command}
             arguments {

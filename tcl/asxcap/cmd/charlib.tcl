@@ -1,0 +1,12 @@
+proc ::asxcap::charlib_command {arguments} {
+    set options [options charlib $arguments]
+    set out [file normalize [dict get $options out]]
+    set context [nldm::corner [dict get $options corner]]
+    set text [charlib::configuration $context [dict get $options cells] [file join $out results]]
+    set header "# written by [command_text charlib $arguments] from the kit's files at corner\
+        [dict get $options corner]\n# slews are whole ramp times, the table slew times the derate over the slew thresholds' span\n"
+    write_file [file join $out config charlib.yml] $header$text
+    write_file [file join $out .spiceinit] [dict get $context spiceinit]
+    say "charlib: configuration of [llength [dict get $options cells]] cells written to [file join $out config charlib.yml]"
+    return 0
+}
