@@ -29,9 +29,11 @@ while point < @COUNT@
   alterparam tramp = $&ramp
   alterparam cload = $&load
   * A point whose output has not settled is run again with the time after
-  * its input edge doubled, at most @DOUBLINGS@ times; the caller judges the
-  * last run's end.
+  * its input edge doubled, at most @DOUBLINGS@ times. The deck judges the
+  * last run's end and prints its verdict, because the printed end value is
+  * rounded to six digits and cannot be judged again at the limit.
   let doublings = 0
+  let unsettled = 0
   let done = 0
   while done = 0
     reset
@@ -42,6 +44,7 @@ while point < @COUNT@
     else
       if doublings = @DOUBLINGS@
         let done = 1
+        let unsettled = 1
       else
         let stop = @TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)
         let doublings = doublings + 1
@@ -57,6 +60,7 @@ while point < @COUNT@
   echo "asxmeas charge_$&point $&charge"
   echo "asxmeas settled_$&point $&settled"
   echo "asxmeas doublings_$&point $&doublings"
+  echo "asxmeas unsettled_$&point $&unsettled"
   destroy all
   let point = point + 1
 end

@@ -162,6 +162,12 @@ These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A mes
    * - 207
      - ``FOLDER:0: no *.osdi files``
      - The kit's ngspice OSDI folder holds no models.
+   * - 208
+     - ``corner CORNER: the kit has no Liberty PATH``
+     - The kit lacks the Liberty of the corner's supply and temperature, whose header the corner's Liberty copies.
+   * - 209
+     - ``corner CORNER: the kit Liberty gives NAME VALUE, the corner WANT``
+     - The kit Liberty's nominal supply or temperature is not the corner's.
    * - 210
      - ``PATH:LINE: comment is not closed``
      - A comment in the kit Liberty is never closed.
@@ -680,10 +686,13 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - A pin has no arc, so no deck measured its capacitance.
    * - 543
      - ``nldm: PIN EDGE point INDEX ends at SETTLED V, not settled at RAIL V``
-     - An NLDM deck's output ends off its rail, so the run stopped too early.
+     - An NLDM deck's output ends more than 2% of the supply off its rail after its last doubling, by the deck's own verdict, so the run stopped too early.
    * - 544
      - ``nldm: PIN EDGE point INDEX draws no charge from its input (CHARGE C)``
      - An NLDM deck draws no charge from its input, so the pin capacitance cannot be taken.
+   * - 545
+     - ``nldm: PIN EDGE point INDEX has settled verdict 'VALUE', not 0 or 1``
+     - An NLDM deck printed a garbled verdict on whether its output settled.
 
 Crosstalk
 ---------

@@ -180,4 +180,47 @@ test kit-6.3 {unknown corner} -body {
     asxcap::kit::corner_files nokit
 } -returnCodes error -match glob -result {unknown corner 'nokit'*}
 
+# each corner's header is copied from the kit Liberty of its supply and temperature
+test kit-6.4 {ss and ff headers: supply, temperature and operating conditions of their kit Liberty} -body {
+    lmap corner {ss ff} {
+        set context [asxcap::nldm::corner $corner]
+        set header [dict get $context header]
+        list $corner [dict get $context vdd] [dict get $context temp] \
+            [file tail [dict get $context files lib]] [dict get $context files section] \
+            [dict get $header nom_voltage] [dict get $header nom_temperature] \
+            [dict get $header operating_conditions]
+    }
+} -result {{ss 1.08 125 sg13g2_stdcell_slow_1p08V_125C.lib mos_ss 1.08 125 {name sg13g2_stdcell_slow_1p08V_125C\
+ attributes {{process 1} {temperature 125} {voltage 1.08}}}} {ff 1.32 -40 sg13g2_stdcell_fast_1p32V_m40C.lib mos_ff\
+ 1.32 -40 {name sg13g2_stdcell_fast_1p32V_m40C attributes {{process 1} {temperature -40} {voltage 1.32}}}}}
+
+# a corner whose Liberty the kit lacks: a copy of the corner table with one
+# more corner, nokit, naming a file the kit does not have
+test kit-6.5 {a corner with no kit Liberty fails, naming the corner} -setup {
+    set saved $asxcap::kit::corners
+    dict set asxcap::kit::corners nokit {lib sg13g2_stdcell_nokit.lib section mos_tt vdd 1.2 temp 25}
+} -body {
+    asxcap::nldm::corner nokit
+} -cleanup {
+    set asxcap::kit::corners $saved
+} -returnCodes error -match glob -result {corner nokit: the kit has no Liberty */sg13g2_stdcell_nokit.lib}
+
+test kit-6.6 {a corner whose kit Liberty names another supply fails} -setup {
+    set saved $asxcap::kit::corners
+    dict set asxcap::kit::corners nokit {lib sg13g2_stdcell_slow_1p08V_125C.lib section mos_ss vdd 1.2 temp 125}
+} -body {
+    asxcap::nldm::corner nokit
+} -cleanup {
+    set asxcap::kit::corners $saved
+} -returnCodes error -result {corner nokit: the kit Liberty gives nom_voltage 1.08, the corner 1.2}
+
+test kit-6.7 {a corner whose kit Liberty names another temperature fails} -setup {
+    set saved $asxcap::kit::corners
+    dict set asxcap::kit::corners nokit {lib sg13g2_stdcell_fast_1p32V_m40C.lib section mos_ff vdd 1.32 temp 25}
+} -body {
+    asxcap::nldm::corner nokit
+} -cleanup {
+    set asxcap::kit::corners $saved
+} -returnCodes error -result {corner nokit: the kit Liberty gives nom_temperature -40, the corner 25}
+
 cleanupTests

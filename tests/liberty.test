@@ -58,6 +58,17 @@ test header-writer {a written header equals the kit's, attribute by attribute} -
     differences $kit_header [::asxcap::kit::liberty_header $path]
 } -result {}
 
+test header-writer-corners {at ss and ff the written header equals the kit's of that corner} -body {
+    lmap corner {ss ff} {
+        set corner_context [::asxcap::nldm::corner $corner]
+        set path [makeFile "" written_$corner[clock microseconds].lib]
+        ::asxcap::liberty::write $path $corner_context [list [small_view]] "asxcap test"
+        set written [::asxcap::kit::liberty_header $path]
+        list $corner [differences [dict get $corner_context header] $written] \
+            [dict get $written nom_voltage] [dict get $written nom_temperature]
+    }
+} -result {{ss {} 1.08 125} {ff {} 1.32 -40}}
+
 test header-differs {a changed threshold is found} -body {
     set path [makeFile "" written[clock microseconds].lib]
     ::asxcap::liberty::write $path $context [list [small_view]] "asxcap test"
@@ -72,6 +83,15 @@ test header-built {the library built for tt has the kit's header, attribute by a
     set written [::asxcap::kit::liberty_header $path]
     list [differences $kit_header $written] [string match "*written by asxcap nldm*" [dict get $written attributes]]
 } -result {{} 1}
+
+test header-built-corners {the libraries built for ss and ff have their kit Liberty's headers} -body {
+    lmap corner {ss ff} {
+        set path [file join $top build lib $corner asxcap_$corner.lib]
+        set written [::asxcap::kit::liberty_header $path]
+        list $corner [differences [dict get [::asxcap::nldm::corner $corner] header] $written] \
+            [string match "*written by asxcap nldm --corner $corner*" [dict get $written attributes]]
+    }
+} -result {{ss {} 1} {ff {} 1}}
 
 test table-layout {a table is written row by row, slews down and loads across} -body {
     set path [makeFile "" written[clock microseconds].lib]

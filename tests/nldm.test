@@ -102,24 +102,36 @@ set arc {output Y pin A state {} sense negative_unate}
 
 test point-values {a rising input of an inverter gives a falling output, charge drawn from the source} -body {
     set point [::asxcap::nldm::point_values [context 20 80 1] $arc rise \
-        {delay_0 2e-11 slew_0 3e-11 charge_0 -8.064e-15 settled_0 1e-6} 0]
+        {delay_0 2e-11 slew_0 3e-11 charge_0 -8.064e-15 settled_0 1e-6 unsettled_0 0} 0]
     list [dict get $point delay] [dict get $point slew] [format %.3e [dict get $point capacitance]]
 } -result {2e-11 3e-11 6.720e-15}
 
 test point-derated-slew {the measured slew is divided by the derate} -body {
     dict get [::asxcap::nldm::point_values [context 20 80 0.5] $arc fall \
-        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.2} 0] slew
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.2 unsettled_0 0} 0] slew
 } -result 6e-11
 
-test point-not-settled {an output 3% short of its rail fails} -body {
+test point-not-settled {a point the deck judged unsettled fails, naming its end} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \
-        {delay_0 2e-11 slew_0 3e-11 charge_0 -8e-15 settled_0 0.036} 0
-} -returnCodes error -match glob -result {*not settled*}
+        {delay_0 2e-11 slew_0 3e-11 charge_0 -8e-15 settled_0 0.036 unsettled_0 1} 0
+} -returnCodes error -match glob -result {*point 0 ends at 0.036 V, not settled at 0.0 V*}
 
-test point-just-settled {an output 1.9% short of its rail passes} -body {
+# sg13g2_xor2_1 B rising at ss printed 1.0584 of 1.08 V, on the 2% limit
+# after rounding to six digits; the deck had judged the unrounded end settled
+test point-settled-on-limit {a point the deck judged settled passes although its printed end rounds onto the limit} -body {
     dict get [::asxcap::nldm::point_values [context 20 80 1] $arc fall \
-        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.1772} 0] delay
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.176 unsettled_0 0} 0] delay
 } -result 2e-11
+
+test point-verdict-garbled {a settled verdict other than 0 or 1 fails} -body {
+    ::asxcap::nldm::point_values [context 20 80 1] $arc fall \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.2 unsettled_0 yes} 0
+} -returnCodes error -match glob -result {*settled verdict 'yes', not 0 or 1*}
+
+test point-verdict-missing {a point without the deck's settled verdict fails} -body {
+    ::asxcap::nldm::point_values [context 20 80 1] $arc fall \
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 1.2} 0
+} -returnCodes error -match glob -result {*unsettled_0*}
 
 # A weak cell at its largest load does not settle by the first stop. The
 # limit on doublings is set to 0 and to 1 around a point that needs one.
@@ -154,7 +166,7 @@ test settle-one-doubling {the same point settles after one doubling, with the de
 
 test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \
-        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 0} 0
+        {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 0 unsettled_0 0} 0
 } -returnCodes error -match glob -result {*draws no charge*}
 
 # grid refinement rule

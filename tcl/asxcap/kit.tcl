@@ -4,10 +4,12 @@ namespace eval ::asxcap::kit {
     namespace export root corner_files liberty_header cell_grid cell_function \
         evaluate subckt area
 
+    # the three corners of the specification, each with the kit's Liberty of
+    # its supply and temperature and the device models' section
     variable corners {
-        tt {lib sg13g2_stdcell_typ_1p20V_25C.lib section mos_tt}
-        ss {lib sg13g2_stdcell_slow_1p08V_125C.lib section mos_ss}
-        ff {lib sg13g2_stdcell_fast_1p32V_m40C.lib section mos_ff}
+        tt {lib sg13g2_stdcell_typ_1p20V_25C.lib section mos_tt vdd 1.2 temp 25}
+        ss {lib sg13g2_stdcell_slow_1p08V_125C.lib section mos_ss vdd 1.08 temp 125}
+        ff {lib sg13g2_stdcell_fast_1p32V_m40C.lib section mos_ff vdd 1.32 temp -40}
     }
 }
 
@@ -82,6 +84,9 @@ proc ::asxcap::kit::corner_files {corner} {
         verilog [file join $cells verilog sg13g2_stdcell.v] \
         udp [file join $cells verilog sg13g2_udp.v] \
         lef [file join $cells lef sg13g2_stdcell.lef]]
+    if {![file isfile [dict get $files lib]]} {
+        ::asxcap::fail 208 "corner $corner: the kit has no Liberty [dict get $files lib]"
+    }
     dict for {key path} $files {
         if {$key ne "section"} {
             check_file $path
@@ -95,4 +100,16 @@ proc ::asxcap::kit::corner_files {corner} {
     }
     dict set files osdi $osdi
     return $files
+}
+
+# the corner's supply and temperature must be those of its kit Liberty's header
+proc ::asxcap::kit::check_corner {corner header} {
+    variable corners
+    foreach {key name} {vdd nom_voltage temp nom_temperature} {
+        set want [dict get $corners $corner $key]
+        if {![dict exists $header $name] || [dict get $header $name] != $want} {
+            set have [expr {[dict exists $header $name] ? [dict get $header $name] : "nothing"}]
+            ::asxcap::fail 209 "corner $corner: the kit Liberty gives $name $have, the corner $want"
+        }
+    }
 }

@@ -15,6 +15,7 @@ namespace eval ::asxcap::nldm {
 proc ::asxcap::nldm::corner {name} {
     set files [::asxcap::kit::corner_files $name]
     set header [::asxcap::kit::liberty_header [dict get $files lib]]
+    ::asxcap::kit::check_corner $name $header
     return [dict create name $name files $files header $header \
         vdd [dict get $header nom_voltage] temp [dict get $header nom_temperature] \
         time_unit [dict get $header time_unit] load_unit [dict get $header capacitive_load_unit] \
@@ -172,7 +173,7 @@ proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
 proc ::asxcap::nldm::expected {count} {
     set names {}
     for {set point 0} {$point < $count} {incr point} {
-        lappend names delay_$point slew_$point charge_$point settled_$point doublings_$point
+        lappend names delay_$point slew_$point charge_$point settled_$point doublings_$point unsettled_$point
     }
     return $names
 }
@@ -497,7 +498,13 @@ proc ::asxcap::nldm::point_values {context arc edge values index} {
     set out_edge [output_edge [dict get $arc sense] $edge]
     set settled [dict get $values settled_$index]
     set rail [expr {$out_edge eq "rise" ? $vdd : 0.0}]
-    if {abs($settled - $rail) > $::asxcap::nldm::settled_fraction * $vdd} {
+    # the deck's verdict on the last run's end, 0 or 1; the printed end value
+    # is rounded and only named in the message
+    set unsettled [dict get $values unsettled_$index]
+    if {![string is double -strict $unsettled] || ($unsettled != 0 && $unsettled != 1)} {
+        ::asxcap::fail 545 "nldm: [dict get $arc pin] $edge point $index has settled verdict '$unsettled', not 0 or 1"
+    }
+    if {$unsettled == 1} {
         ::asxcap::fail 543 "nldm: [dict get $arc pin] $edge point $index ends at $settled V, not settled at $rail V"
     }
     set charge [dict get $values charge_$index]
