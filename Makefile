@@ -1,4 +1,7 @@
 CORNER ?= tt
+# the test design's cells, which make check characterises at ss and ff; make
+# corners takes all six there, because they do not fit CI's time
+CORNER_CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_xor2_1
 RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
 # one thread a process, and the Python of tools/setup's environment where it made one
@@ -6,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: views setup test check xtalk xtalk-step plots charlib clean
+.PHONY: views setup test check corners xtalk xtalk-sample xtalk-step plots charlib clean
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
@@ -15,10 +18,12 @@ views: setup
 setup:
 	tools/setup
 
-# the solver results, the tt Liberty and the Verilog modules that the tests read, made by this run
+# the solver results, the Liberty of each corner and the Verilog modules that the tests read, made by this run
 test: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	bin/asxcap nldm --corner tt
+	bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)"
+	bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)"
 	bin/asxcap verilog --corner tt
 	tclsh tests/all.tcl
 
@@ -26,7 +31,11 @@ test: setup
 check: setup
 	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog build/spef build/sdf build/sta build/yosys
 	tools/stage nldm bin/asxcap nldm --corner tt
+	tools/stage nldm-ss bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)"
+	tools/stage nldm-ff bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)"
 	tools/stage verilog bin/asxcap verilog --corner tt
+	tools/stage verilog-ss bin/asxcap verilog --corner ss
+	tools/stage verilog-ff bin/asxcap verilog --corner ff
 	tools/stage yosys bin/asxcap yosys --corner tt --report build/reports/mapping_tt.md
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
@@ -44,13 +53,34 @@ check: setup
 	tools/stage spef bin/asxcap spef --corner tt
 	tools/stage sdf bin/asxcap sdf --corner tt --source path
 	tools/stage sta bin/asxcap sta --corner tt --report build/reports/sta_tt.md --run "$(RUN)"
+	tools/stage spef-ss bin/asxcap spef --corner ss --line built
+	tools/stage sdf-ss bin/asxcap sdf --corner ss --source path --line built
+	tools/stage sta-ss bin/asxcap sta --corner ss --line built --report build/reports/sta_ss.md --run "$(RUN)"
+	tools/stage spef-ff bin/asxcap spef --corner ff --line built
+	tools/stage sdf-ff bin/asxcap sdf --corner ff --source path --line built
+	tools/stage sta-ff bin/asxcap sta --corner ff --line built --report build/reports/sta_ff.md --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 
+# the six cells at every corner, judged by signoff, outside CI
+corners: setup
+	bin/asxcap nldm --corner tt
+	bin/asxcap nldm --corner ss --build build/corners
+	bin/asxcap nldm --corner ff --build build/corners
+	bin/asxcap verilog --corner tt
+	signoff run signoff/asxcap_corners.toml
+
 # the full crosstalk set, outside CI
+xtalk: XTALK_RUN := make xtalk on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
-	bin/asxcap xtalk --corner tt --set full --report reports/xtalk_tt_full.md --run "$(RUN)"
+	bin/asxcap xtalk --corner $(CORNER) --set full --report reports/xtalk_$(CORNER)_full.md --run "$(XTALK_RUN)"
+
+# CI's crosstalk sample at another corner, outside CI
+xtalk-sample: XTALK_RUN := make xtalk-sample on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
+xtalk-sample: setup
+	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	bin/asxcap xtalk --corner $(CORNER) --set sample --report reports/xtalk_$(CORNER)_sample.md --run "$(XTALK_RUN)"
 
 # the committed step of the crosstalk decks, outside CI
 xtalk-step: setup

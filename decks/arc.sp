@@ -20,12 +20,18 @@ compose stops values @STOPS@
 let point = 0
 let settled = 0
 let doublings = 0
+let unsettled = 0
+let refined = 0
 let done = 0
 while point < @COUNT@
   let ramp = ramps[point]
   let load = loads[point]
   let step = steps[point]
-  let stop = stops[point]
+  * Every run ends half a step past a whole number of steps. A run of 850 ps
+  * at 2.6 ps steps aborted at its end with "timestep too small", and so did
+  * runs stopped on a whole number of steps whose rounding left a last step
+  * of 1e-23 s.
+  let stop = (ceil(stops[point] / step) + 0.5) * step
   alterparam tramp = $&ramp
   alterparam cload = $&load
   * A point whose output has not settled is run again with the time after
@@ -46,14 +52,31 @@ while point < @COUNT@
         let done = 1
         let unsettled = 1
       else
-        let stop = @TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)
+        let stop = (ceil((@TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)) / step) + 0.5) * step
         let doublings = doublings + 1
         destroy all
       end
     end
   end
-  meas tran delay trig v(@INPUT@) val=@INPUT_THRESHOLD@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=LAST
+  * The device models give ngspice no truncation error, so the step never
+  * shrinks by itself: an output edge that spans fewer than
+  * @COARSE_STEPS@ steps is run again with a step of a @FINE_STEPS@th of it.
   meas tran slew trig v(@OUTPUT@) val=@SLEW_FROM@ @OUTPUT_EDGE@=LAST targ v(@OUTPUT@) val=@SLEW_TO@ @OUTPUT_EDGE@=LAST
+  let refined = 0
+  if slew < @COARSE_STEPS@ * step
+    let step = slew / @FINE_STEPS@
+    let stop = (ceil(stop / step) + 0.5) * step
+    let refined = 1
+    destroy all
+    reset
+    tran $&step $&stop 0 $&step
+    let settled = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
+    if abs(settled - @RAIL@) > @SETTLE_LIMIT@
+      let unsettled = 1
+    end
+    meas tran slew trig v(@OUTPUT@) val=@SLEW_FROM@ @OUTPUT_EDGE@=LAST targ v(@OUTPUT@) val=@SLEW_TO@ @OUTPUT_EDGE@=LAST
+  end
+  meas tran delay trig v(@INPUT@) val=@INPUT_THRESHOLD@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=LAST
   meas tran charge integ i(vin) from=0 to=$&stop
   echo "asxmeas delay_$&point $&delay"
   echo "asxmeas slew_$&point $&slew"
@@ -61,6 +84,7 @@ while point < @COUNT@
   echo "asxmeas settled_$&point $&settled"
   echo "asxmeas doublings_$&point $&doublings"
   echo "asxmeas unsettled_$&point $&unsettled"
+  echo "asxmeas refined_$&point $&refined"
   destroy all
   let point = point + 1
 end

@@ -496,6 +496,43 @@ OpenSTA's SDF min and max equal the sums of the helped and hurt values of the
 triples to the printed digits on both edges. The helped path is not held
 against ngspice.
 
+Corners without tables
+----------------------
+
+The crosstalk tables are too costly for CI at ss and ff, but the SPEF, the
+SDF from case decks and the timed path are made at every corner. asxcap spef,
+asxcap sdf --source path and asxcap sta therefore take --line built, which
+builds the line at the corner from the stack and the solver results instead
+of reading it from build/xtalk/CORNER.tcl, so no tables file is needed. Its
+segment count comes from the segment rule of asxcap xtalk, run as asxcap
+xtalk --set sample runs it: on the sample's first victim (sg13g2_inv_2 A
+rising, which is also the first of the full set) and the 2000 um line, at the
+corner's supply and temperature. asxcap xtalk and the three commands take
+the line from one proc, ::asxcap::xtalk::rule_line. The strip resistance follows the corner
+temperature, so Metal2 has 590920 ohm/m at 125 C against 436920 ohm/m at
+25 C. The SPEF's first comment names the corner and the segment count instead
+of the tables file. --line tables, the default, reads the line from the
+tables. asxcap sdf --source tables reads its triples from the tables and
+refuses --line built (Error 1070).
+
+At tt the built line has the 8 segments that
+tests/cases/xtalk/tables_tt.tcl records, and tests/spef.test checks that the
+SPEF written both ways differs only in that comment. It also checks the strip
+resistance at ss against the hand value above. The three commands build the
+line independently, and nothing checks that the SPEF, the SDF and the timed
+path of one corner were made with the same --layer and --solver.
+
+At tt, asxcap sta --line built in the work tree on 6f4cb2e, with these
+commands not yet committed, printed the same table as reports/sta_tt.md. At
+ss, with the Liberty of asxcap nldm --corner ss, the rule chose 8 segments
+(doubling moved the delay by 0.069%), and asxcap spef and asxcap sdf --source
+path passed. asxcap sta failed with Error 526 in the hurt run from a falling
+start. Its first coarse offset for v1, -839 ps (twice the glitch width of the
+net's case deck), puts the aggressor's ramp 45 ps before the deck's time
+zero, and ngspice warns on the PWL source's non-increasing time points. The
+path decks start their input 300 ps plus the ramp after time zero, which at
+tt leaves room for the whole window.
+
 Input slew
 ----------
 

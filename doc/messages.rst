@@ -1059,6 +1059,9 @@ spef and asxcap sdf share, and from the SPEF writer.
    * - 1032
      - ``spef: the tables were built with KEY VALUE, the line here has VALUE``
      - The line built from the solver results differs from the tables' line in cg1, cg2, cm, r1 or r2 by more than 1e-9 of its value, so the SPEF would not be the line that the decks measured.
+   * - 1033
+     - ``COMMAND: --line is tables or built, not 'LINE'``
+     - asxcap spef, sdf or sta was given a line source other than the tables' line or one built at the corner.
 
 Tables file and SDF
 -------------------
@@ -1133,6 +1136,9 @@ which asxcap spef does too, and the rest from the SDF writer.
    * - 1069
      - ``sdf: --source is tables or path, not 'SOURCE'``
      - The source of the triples is neither the tables nor case decks at the path's slews.
+   * - 1070
+     - ``sdf: --source tables reads the triples from the tables, so it cannot take --line built``
+     - Triples read from the tables need the tables' own line, so a built line is used with --source path only.
 
 Timed paths
 -----------
@@ -1222,6 +1228,12 @@ its path in ngspice.
    * - 1126
      - ``path: input port PORT of DESIGN has no source in the path deck``
      - An input port of the design would float in the path deck.
+   * - 1127
+     - ``path: the aggressor of net NET starts at TIME s, before the run``
+     - A path deck would start an aggressor's ramp before time zero.
+   * - 1128
+     - ``path: the hurt run's aggressors still start before time zero after N leads``
+     - Starting the path later did not bring every aggressor of the hurt run's search after time zero.
 
 CharLib configuration and Liberty comparison
 --------------------------------------------

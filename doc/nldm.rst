@@ -37,6 +37,37 @@ The corner's supply and temperature are the header's nom_voltage and
 nom_temperature. A missing file, cell or attribute, or a line that cannot be
 parsed, stops the run with the file and line named.
 
+Corners
+-------
+
+The three corners are those of the sign-off configuration. Each takes its
+header from the kit's Liberty of the same supply and temperature and its
+devices from the matching section of cornerMOSlv.lib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 52
+
+   * - Corner
+     - Supply (V)
+     - Temperature (C)
+     - Kit Liberty and model section
+   * - tt
+     - 1.20
+     - 25
+     - sg13g2_stdcell_typ_1p20V_25C.lib, mos_tt
+   * - ss
+     - 1.08
+     - 125
+     - sg13g2_stdcell_slow_1p08V_125C.lib, mos_ss
+   * - ff
+     - 1.32
+     - -40
+     - sg13g2_stdcell_fast_1p32V_m40C.lib, mos_ff
+
+A corner whose kit Liberty is missing stops the run with the corner named, and
+so does a kit Liberty whose nom_voltage or nom_temperature is not the corner's.
+
 Liberty header
 --------------
 
@@ -114,6 +145,18 @@ crossing of input_threshold_pct to the output's last crossing of
 output_threshold_pct. Output slew runs between the slew thresholds and is
 divided by the derate. The transient step limit is min(10 ps, slew / 20).
 
+The device models give ngspice no truncation error, so the step stays at its
+limit through the output edge, and an edge much faster than the input ramp is
+sampled by a few points. sg13g2_mux2_1 S falling with A0 high and A1 low at
+ff, at 0.174 ns and 1 fF, has a 13.6 ps output edge (at a 0.2 ps step), and the
+8.7 ps step gave 15.9 ps, so signoff's arcs check failed that entry. A point
+whose output slew spans fewer than five steps is therefore run again with a
+step of a tenth of that slew (tests/nldm.test, refined-step and
+refined-step-limit). Every run ends half a step past a whole number of steps.
+A run of 850 ps at 2.6 ps steps aborted at its end with "timestep too small",
+and so did two sg13g2_buf_8 decks at ff stopped on a whole number of steps,
+whose rounding left a last step of 1.25e-23 s.
+
 Each run stops 0.5 ns plus 1e4 s/F times the load after the end of the input
 ramp, which settles sg13g2_inv_2 and sg13g2_nand2_2 at every point of their
 grids. Weaker cells do not always settle in that time. sg13g2_xor2_1 A rising
@@ -126,7 +169,10 @@ doubled, at most three times, and reports how many doublings it took.
 
 Each point also reports the charge drawn from the input source and the output
 voltage at the end of its last run. A point whose output has still not settled
-within 2% of the supply at its rail fails the run. Pin capacitance is that charge over
+within 2% of the supply at its rail fails the run. The deck makes that
+judgement and prints it, because the printed end voltage is rounded to six
+digits: sg13g2_xor2_1 B rising at ss printed 1.0584 V, on the 2% limit of
+1.08 V, after the deck had judged the unrounded value settled. Pin capacitance is that charge over
 the supply voltage, at the first slew and load of the kit's grid. The written
 rise_capacitance and fall_capacitance are the largest over the pin's side
 states, and capacitance is their mean.
@@ -142,7 +188,7 @@ interval at every grid slew, and the centre of every cell. An interval is split
 at its midpoint when linear interpolation between its ends misses a simulated
 midpoint delay or slew by more than 5% or 2 ps, whichever is larger. A cell
 centre that misses splits both of its intervals unless an edge has already
-split one of them. At most four refinement passes follow the first. A pin whose
+split one of them. At most five refinement passes follow the first. A pin whose
 grid still misses after them is left out of the Liberty, and the cell stands on
 signoff/pending with its worst miss.
 

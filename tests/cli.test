@@ -167,6 +167,16 @@ test stack-run {a stack report without --run is Error 113, exit 2} -body {
     failure stack --report [file join $scratch stack.md]
 } -result {2 1 {asxcap: Error 113: stack: a report needs --run naming the run that makes it}}
 
+test line-value {a line source other than tables or built is Error 1033 on spef, sdf and sta, exit 1} -body {
+    lmap {command value} {spef cut sdf Built sta {}} {
+        failure $command --line $value --build [file join $scratch build]
+    }
+} -result {{1 1 {asxcap: Error 1033: spef: --line is tables or built, not 'cut'}} {1 1 {asxcap: Error 1033: sdf: --line is tables or built, not 'Built'}} {1 1 {asxcap: Error 1033: sta: --line is tables or built, not ''}}}
+
+test sdf-line-source {sdf with --source tables and --line built is Error 1070, exit 1} -body {
+    failure sdf --line built --build [file join $scratch build]
+} -result {1 1 {asxcap: Error 1070: sdf: --source tables reads the triples from the tables, so it cannot take --line built}}
+
 test exit-status-limits {101 and 149 exit 2, and 100, 150 and 199 exit 1} -body {
     lmap number {100 101 149 150 199} {::asxcap::exit_status $number}
 } -result {1 2 2 1 1}

@@ -164,6 +164,52 @@ test settle-one-doubling {the same point settles after one doubling, with the de
     doubling_run one_doubling 1
 } -result {1.0 1.193 1789.0}
 
+# The models give ngspice no truncation error, so the step stays at its limit
+# through the output edge. sg13g2_mux2_1 S falling with A0 high and A1 low at
+# ff, 0.174 ns and 1 fF: the output edge spans under two 8.7 ps steps, and its
+# slew came out 15.9 ps against 13.6 ps at a 0.2 ps step.
+proc mux_s_run {name step_limit points} {
+    set kit [::asxcap::nldm::corner ff]
+    ::asxcap::ngspice::configure [makeDirectory build_$name]
+    set plan [::asxcap::nldm::cell_plan $kit sg13g2_mux2_1]
+    set function [::asxcap::kit::cell_function [dict get $kit files verilog] [dict get $kit files udp] sg13g2_mux2_1]
+    foreach candidate [::asxcap::nldm::arcs $function] {
+        if {[dict get $candidate pin] eq "S" && [dict get $candidate state] eq {A0 1 A1 0}} {
+            set mux_arc $candidate
+        }
+    }
+    set saved $::asxcap::nldm::step_limit
+    set ::asxcap::nldm::step_limit $step_limit
+    try {
+        set results [::asxcap::ngspice::run [list [dict create name $name \
+            deck [::asxcap::nldm::deck_text $kit sg13g2_mux2_1 [dict get $plan ports] $mux_arc fall $points] \
+            spiceinit [dict get $kit spiceinit] expected [::asxcap::nldm::expected [llength $points]]]]]
+    } finally {
+        set ::asxcap::nldm::step_limit $saved
+    }
+    set values [dict get $results $name]
+    set found {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        lappend found [list [dict get $values slew_$index] [expr {int([dict get $values refined_$index])}]]
+    }
+    return $found
+}
+
+test refined-step {a fast output edge is run again at a finer step and matches a run at a 0.2 ps step; a slow one is not} -body {
+    set points {{0.174 0.001} {0.174 0.3}}
+    lassign [mux_s_run refined_coarse 10e-12 $points] fast slow
+    lassign [mux_s_run refined_fine 0.2e-12 $points] fast_reference slow_reference
+    list [lindex $fast 1] [lindex $slow 1] \
+        [expr {abs([lindex $fast 0] / [lindex $fast_reference 0] - 1) < 0.01}] \
+        [expr {abs([lindex $slow 0] / [lindex $slow_reference 0] - 1) < 0.01}] \
+        [expr {[lindex $fast 0] < 14.5e-12 && [lindex $fast 0] > 12.5e-12}]
+} -result {1 0 1 1 1}
+
+test refined-step-limit {the same edge, about 13.6 ps, spans just over five 2.6 ps steps and is kept, and just under five 2.9 ps steps and is run again} -body {
+    list [lindex [mux_s_run refined_kept 2.6e-12 {{0.174 0.001}}] 0 1] \
+        [lindex [mux_s_run refined_again 2.9e-12 {{0.174 0.001}}] 0 1]
+} -result {0 1}
+
 test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \
         {delay_0 2e-11 slew_0 3e-11 charge_0 8e-15 settled_0 0 unsettled_0 0} 0

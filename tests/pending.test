@@ -119,6 +119,24 @@ test required-parts-built {with every command present no part is required} -body
     }
 } -result {0 0 0 0 0 0 0}
 
+test corner-without-tables {a corner with its Liberty but no crosstalk tables still needs its crosstalk row} -body {
+    set three [makeFile {include = "signoff/asxcap.limits.toml"
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss"
+[[corner]]
+name = "ff"
+[library]
+cells = ["sg13g2_inv_2"]
+} three[clock microseconds].toml]
+    set keys [dict keys [::asxcap::pending::required [::asxcap::pending::state $three \
+        [dict get [state] victims] {}]]]
+    lmap key {asxcap:liberty:ss/present asxcap:liberty:ff/present xtalk:tt xtalk:ss xtalk:ff} {
+        expr {$key in $keys}
+    }
+} -result {0 0 0 1 1}
+
 test partial-sample {a cell with one victim outside the sample still needs its row} -body {
     expr {"xtalk:sg13g2_inv_2" in [dict keys [::asxcap::pending::required [state sg13g2_inv_2_A_rise]]]}
 } -result 1

@@ -246,6 +246,23 @@ test table-victim {a table that holds another arc than its name fails with Error
     lindex [write_sdf victim $data] 2
 } -match glob -result {asxcap: Error 1067: sdf: table sg13g2_xor2_1_A_B0_fall holds *}
 
+# line built at the corner
+
+test line-built-tables-source {--source tables with --line built fails with Error 1070, since the triples need the tables} -body {
+    lassign [run sdf --source tables --line built --design $path_design --out [file join $scratch built.sdf]] \
+        status text err
+    list $status $err [file exists [file join $scratch built.sdf]]
+} -result {1 {asxcap: Error 1070: sdf: --source tables reads the triples from the tables, so it cannot take --line built} 0}
+
+test line-built-reads-no-tables {--source path with --line built never reads the tables, and with --line tables it must} -body {
+    set folder [design_folder no_sdc "v1 u_xor/X sg13g2_xor2_1_A_B0 250 30 u_inv/A agg_out1 u_agg1/X\n"]
+    set none [file join $scratch none.tcl]
+    set out [file join $scratch no_sdc.sdf]
+    list [lindex [run sdf --source path --line built --tables $none --design $folder --out $out] 2] \
+        [lindex [run sdf --source path --line tables --tables $none --design $folder --out $out] 2]
+} -result [list "asxcap: Error 1102: path: [file join $scratch no_sdc] has no SDC" \
+    "asxcap: Error 500: [file join $scratch none.tcl]: no such file"]
+
 # the tables of the project's own run of the CI sample
 
 proc built_tables {} {

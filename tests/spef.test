@@ -205,6 +205,95 @@ test half-ends {the end segments carry half the ground capacitance of an inner o
     list [expr {abs(2 * $first - $inner) <= 1e-12 * $inner}] [expr {abs($last - $first - 0.030) <= 1e-12}]
 } -result {1 1}
 
+# line built at the corner
+
+set build [file join $top build]
+set fixture_tables [file join $top tests cases xtalk tables_tt.tcl]
+set spef_texts [dict create]
+
+# the SPEF of the test design at one corner from one line source, written once
+proc corner_spef {corner source} {
+    if {[dict exists $::spef_texts $corner $source]} {
+        return [dict get $::spef_texts $corner $source]
+    }
+    set out [file join $::scratch ${corner}_$source.spef]
+    set line [expr {$source eq "built" ? [list --line built] : [list --tables $::fixture_tables]}]
+    lassign [run spef --corner $corner {*}$line --build $::build --solver $::solver --design $::path_design \
+        --out $out] status text err
+    if {$status} {
+        error "asxcap spef --corner $corner failed: $err"
+    }
+    dict set ::spef_texts $corner $source [::asxcap::read_file $out]
+    return [dict get $::spef_texts $corner $source]
+}
+
+test rule-victim {the rule runs on the sample's first victim, which is the full set's first too} -body {
+    list [::asxcap::xtalk::victim_name [lindex [::asxcap::xtalk::run_victims $context sample] 0]] \
+        [::asxcap::xtalk::victim_name [lindex [::asxcap::xtalk::run_victims $context full] 0]]
+} -result {sg13g2_inv_2_A_rise sg13g2_inv_2_A_rise}
+
+test built-segments-tt {the line built at tt has the segment count that the committed tables record} -body {
+    set recorded [dict get [::asxcap::sdf::load_tables $fixture_tables tt] provenance line segments]
+    set pattern {^// written by asxcap spef .*, line built at corner tt by the segment rule, (\d+) segments$}
+    if {![regexp -line $pattern [corner_spef tt built] -> segments]} {
+        error "the built SPEF does not name its line"
+    }
+    puts "built-segments-tt: $segments segments built, $recorded recorded in $fixture_tables"
+    expr {$segments == $recorded}
+} -result 1
+
+test built-same-spef-tt {at tt the built line and the tables' line give the same SPEF but for the line's source} -body {
+    set built [split [corner_spef tt built] \n]
+    set tables [split [corner_spef tt tables] \n]
+    set differences {}
+    foreach one $built other $tables {
+        if {$one ne $other && ![string match {\*DATE *} $one]} {
+            lappend differences [regsub {^// written by .*, (line [^,]+).*$} $one {\1}] \
+                [regsub {^// written by .*, (line [^,]+).*$} $other {\1}]
+        }
+    }
+    list [expr {[llength $built] == [llength $tables]}] $differences
+} -result [list 1 [list {line built at corner tt by the segment rule} "line from [file join $top tests cases xtalk tables_tt.tcl]"]]
+
+test built-resistance-ss {at ss the strip resistance is the Metal2 sheet at 125 C over its 0.2 um width} -body {
+    # R(27 C) 0.088 ohm/sq and TC1 0.0035/K (reports/stack_sg13g2.md) give
+    # 0.088 (1 + 0.0035 (125 - 27)) / 0.2e-6 m = 590920 ohm/m. A 25 C
+    # reference would give 594000, a negative TC1 289080 and tt's 25 C 436920.
+    set hand 590920.0
+    set sheet [::asxcap::stack::sheet_resistance [::asxcap::line::stack] Metal2 125]
+    set stack [expr {[dict get $sheet value] / 0.2e-6}]
+    set text [corner_spef ss built]
+    set spef [expr {[net_sum [parse_spef $text] v1 resistors 2] / 250e-6}]
+    if {![regexp -line {^// strip resistance (\S+) ohm/m at (\S+) C$} $text -> comment temperature]} {
+        error "the SPEF at ss gives no strip resistance"
+    }
+    puts [format "built-resistance-ss: hand %.6f, stack %.6f, SPEF v1 %.6f, comment %s ohm/m at %s C" \
+        $hand $stack $spef $comment $temperature]
+    concat [lmap value [list $stack $spef $comment] {expr {abs($value - $hand) <= 1e-6 * $hand}}] $temperature
+} -result {1 1 1 125}
+
+test built-missing-solver {a built line without the Metal2 pair's solver result fails with Error 438} -body {
+    set empty [file join $scratch empty_built_solver]
+    file mkdir $empty
+    lassign [run spef --line built --build $build --solver $empty --design $path_design \
+        --out [file join $scratch built_solver.spef]] status out err
+    list $status [string match "asxcap: Error 438: line metal2_pair has no solver result*" $err]
+} -result {1 1}
+
+test built-no-tables {--line built writes the SPEF with no tables file at the default path} -body {
+    set empty [file join $scratch empty_build]
+    file mkdir $empty
+    set out [file join $scratch no_tables.spef]
+    lassign [run spef --line built --build $empty --solver $solver --design $path_design --out $out] status text err
+    list $status [file isfile [file join $empty xtalk tt.tcl]] [file isfile $out]
+} -result {0 0 1}
+
+test line-value {a --line other than tables or built fails with Error 1033} -body {
+    lassign [run spef --line cut --solver $solver --design $path_design --out [file join $scratch cut.spef]] \
+        status out err
+    list $status $err
+} -result {1 {asxcap: Error 1033: spef: --line is tables or built, not 'cut'}}
+
 # failures
 
 test garbled-nets {a nets.txt line with a length that is not a number fails with Error 1012} -body {

@@ -5,8 +5,28 @@ lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
+set bin [file join $top bin asxcap]
 set context [::asxcap::nldm::corner tt]
 set design_folder [file join $top tests cases path]
+set scratch [makeDirectory sta[pid]]
+set runs 0
+
+# exit status, standard output and standard error of one bin/asxcap run,
+# less the last newline
+proc run {args} {
+    set out [file join $::scratch out[incr ::runs].txt]
+    set err [file join $::scratch err$::runs.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::bin {*}$args > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status [string trimright [::asxcap::read_file $out] \n] \
+        [string trimright [::asxcap::read_file $err] \n]]
+}
 
 proc write_case {name text} {
     set path [makeFile {} $name]
@@ -24,6 +44,30 @@ test design-route {the path runs from port in through both victim nets to u_rcv/
 test sdc-no-transition {constraints without an input transition fail} -body {
     ::asxcap::path::constraints [write_case bare.sdc "create_clock -name vclk -period 10\n"]
 } -returnCodes error -match glob -result {path: *bare.sdc sets no input transition}
+
+# line built at the corner
+
+# Views that exist, a build folder without tables and a design folder
+# without its SDC, so a run that passes the file checks stops at Error 1102.
+test line-built-no-tables {--line built needs no tables file, and --line tables fails without one} -body {
+    set folder [file join $scratch no_sdc]
+    file mkdir $folder
+    foreach name {xtalk_path.v nets.txt} {
+        file copy -force [file join $design_folder $name] $folder
+    }
+    set views {}
+    foreach kind {lib spef sdf} {
+        lappend views --$kind [write_case view.$kind "\n"]
+    }
+    set build [file join $scratch build]
+    list [lindex [run sta --line built --build $build --design $folder {*}$views] 2] \
+        [lindex [run sta --line tables --build $build --design $folder {*}$views] 2]
+} -result [list "asxcap: Error 1102: path: [file join $scratch no_sdc] has no SDC" \
+    "asxcap: Error 1119: sta: no tables file at [file join $scratch build xtalk tt.tcl]"]
+
+test line-value {a --line other than tables or built fails with Error 1033 before any file is read} -body {
+    run sta --line Built --build [file join $scratch build]
+} -result {1 {} {asxcap: Error 1033: sta: --line is tables or built, not 'Built'}}
 
 # the hurt run's offset search, on scores known in closed form
 
@@ -55,6 +99,31 @@ test search-higher-peak {of two peaks the higher is taken, whichever comes first
 } -result {150 -50}
 
 # OpenSTA's log and report
+
+# path decks at their start: the line of the committed tables fixture
+set fixture_line [dict get [::asxcap::sdf::load_tables [file join $top tests cases xtalk tables_tt.tcl] tt] provenance line]
+set path_design [::asxcap::path::design $design_folder $context]
+::asxcap::ngspice::configure [file join $scratch deck_build]
+
+proc input_times {text} {
+    regexp {(?n)^vin \S+ 0 pwl\(0 \S+ (\S+) \S+ (\S+) } $text -> begin end
+    return [list $begin $end]
+}
+
+test deck-lead {a lead of 0.5 ns starts the input ramp 0.5 ns later and keeps its length} -body {
+    lassign [input_times [::asxcap::path::deck $context $fixture_line $path_design rise {}]] begin end
+    lassign [input_times [::asxcap::path::deck $context $fixture_line [dict merge $path_design {lead 0.5e-9}] rise {}]] \
+        late_begin late_end
+    list [format %.4g [expr {($late_begin - $begin) * 1e12}]] [expr {abs(($late_end - $late_begin) - ($end - $begin)) < 1e-15}]
+} -result {500 1}
+
+test deck-aggressor-before-zero {an aggressor that would start before time zero fails} -body {
+    ::asxcap::path::deck $context $fixture_line $path_design rise {v1 {-1e-12 1}}
+} -returnCodes error -match glob -result {*aggressor of net v1 starts at -1e-12 s, before the run*}
+
+test deck-aggressor-at-zero {an aggressor that starts at time zero is written} -body {
+    regexp {pwl\(0 0 0 0 } [::asxcap::path::deck $context $fixture_line $path_design rise {v1 {0.0 1}}]
+} -result 1
 
 test read-clean {a log with no warning or error passes the read check} -body {
     ::asxcap::path::read_problems "Startpoint: in\n   0.1 0.1 v u_xor/X (sg13g2_xor2_1)\n"

@@ -135,6 +135,9 @@ namespace eval ::asxcap {
                 spef {} {SPEF, BUILD/spef/CORNER/xtalk_path.spef when empty}
                 sdf {} {SDF, BUILD/sdf/CORNER/xtalk_path.sdf when empty}
                 tables {} {crosstalk tables, BUILD/xtalk/CORNER.tcl when empty}
+                line tables {tables: the line that the tables record, or built: the segment rule's line at the corner}
+                layer Metal2 {metal layer of the line with --line built}
+                solver build/solver {folder of solver results with --line built}
                 report {} {Markdown report path}
                 run {} {run named in the report}
             }
@@ -183,6 +186,7 @@ namespace eval ::asxcap {
                 solver build/solver {folder of solver results}
                 build build {build folder}
                 tables {} {tables file whose line is cut, BUILD/xtalk/CORNER.tcl when empty}
+                line tables {tables: the line that the tables record, or built: the segment rule's line at the corner}
                 out {} {SPEF path, BUILD/spef/CORNER/DESIGN.spef when empty}
             }
         }
@@ -195,6 +199,9 @@ namespace eval ::asxcap {
                 build build {build folder}
                 tables {} {tables file, BUILD/xtalk/CORNER.tcl when empty}
                 source tables {tables, or path: case decks at the slews that reach the drivers}
+                line tables {tables: the line that the tables record, or built: the segment rule's line at the corner, with --source path}
+                layer Metal2 {metal layer of the line with --line built}
+                solver build/solver {folder of solver results with --line built}
                 out {} {SDF path, BUILD/sdf/CORNER/DESIGN.sdf when empty}
             }
         }

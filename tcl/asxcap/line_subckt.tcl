@@ -62,6 +62,28 @@ proc ::asxcap::xtalk::segment_count {context layer solver victim longest} {
         [list ::asxcap::xtalk::segment_delay $context $layer $solver $victim $longest]]
 }
 
+# The segment rule of asxcap xtalk, on the first victim of its run and the
+# grid's longest line. The crosstalk tables and every line built without them
+# take their segment count from here.
+proc ::asxcap::xtalk::rule_line {context layer solver victims} {
+    variable longest
+    set rule [segment_count $context $layer $solver [lindex $victims 0] $longest]
+    return [dict create line [build_line $context $layer $solver [dict get $rule segments]] rule $rule]
+}
+
+# the line that asxcap xtalk --set sample would build at the corner
+proc ::asxcap::xtalk::corner_line {context layer solver} {
+    return [rule_line $context $layer $solver [run_victims $context sample]]
+}
+
+# --line of the commands that cut the line into the test design
+proc ::asxcap::xtalk::line_source {command value} {
+    if {$value ni {tables built}} {
+        ::asxcap::fail 1033 "$command: --line is tables or built, not '$value'"
+    }
+    return $value
+}
+
 proc ::asxcap::xtalk::segment_delay {context layer solver victim longest count} {
     set line [build_line $context $layer $solver $count]
     set case [dict merge $victim [dict create length_um $longest load_f 1e-15 ideal 0 mode quiet]]

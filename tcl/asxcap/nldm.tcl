@@ -2,12 +2,16 @@ namespace eval ::asxcap::nldm {
     # arc bound, 5% or 2 ps, whichever is larger
     variable limit_pct 5.0
     variable limit_seconds 2e-12
-    variable max_passes 4
+    variable max_passes 5
     variable step_limit 10e-12
     variable start_time 50e-12
     variable settled_fraction 0.02
     # a point that has not settled is run again with its settling time doubled
     variable stop_doublings 3
+    # an output edge shorter than coarse_steps steps is run again at a
+    # fine_steps-th of it
+    variable coarse_steps 5
+    variable fine_steps 10
 }
 
 # corner context
@@ -166,14 +170,16 @@ proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
         input_edge $edge output_edge $out_edge \
         output_threshold [expr {$vdd * [dict get $header output_threshold_pct_$out_edge] / 100.0}] \
         slew_from $slew_from slew_to $slew_to rail [expr {$out_edge eq "rise" ? $vdd : 0}] \
-        settle_limit [expr {$::asxcap::nldm::settled_fraction * $vdd}] doublings $::asxcap::nldm::stop_doublings]]
+        settle_limit [expr {$::asxcap::nldm::settled_fraction * $vdd}] doublings $::asxcap::nldm::stop_doublings \
+        coarse_steps $::asxcap::nldm::coarse_steps fine_steps $::asxcap::nldm::fine_steps]]
     return [::asxcap::deck::with_digests $text [dict get $files osdi]]
 }
 
 proc ::asxcap::nldm::expected {count} {
     set names {}
     for {set point 0} {$point < $count} {incr point} {
-        lappend names delay_$point slew_$point charge_$point settled_$point doublings_$point unsettled_$point
+        lappend names delay_$point slew_$point charge_$point settled_$point doublings_$point unsettled_$point \
+            refined_$point
     }
     return $names
 }

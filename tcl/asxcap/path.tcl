@@ -6,6 +6,9 @@ namespace eval ::asxcap::path {
     # the hurt run's offset search, as in the case decks
     variable coarse 7
     variable golden 8
+    # an aggressor's earliest start is kept this far after time zero
+    variable lead_margin 200e-12
+    variable lead_attempts 3
 }
 
 # test design
@@ -128,7 +131,8 @@ proc ::asxcap::path::deck {context line design edge starts} {
     set edge [string map {held_ ""} $edge]
     set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
     set route [route $design]
-    set early [expr {300e-12 + $ramp}]
+    set lead [expr {[dict exists $design lead] ? [dict get $design lead] : 0.0}]
+    set early [expr {300e-12 + $ramp + $lead}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$held ? $from : $vdd - $from}]
 
@@ -172,6 +176,10 @@ proc ::asxcap::path::deck {context line design edge starts} {
             lappend lines "v$input $input 0 0"
         } else {
             lassign $start time rising
+            if {$time < 0} {
+                ::asxcap::fail 1127 "path: the aggressor of net [dict get $net net] starts at [format %.4g $time] s,\
+                    before the run"
+            }
             set low [expr {$rising ? 0 : $vdd}]
             lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $ramp}]] [expr {$vdd - $low}])"
         }
@@ -372,7 +380,26 @@ proc ::asxcap::path::direct_cases {context line design} {
 # golden-section steps around the best. The offset is the aggressor's far-end
 # crossing less the victim's crossing in the run before, with the aggressor's
 # own far-end delay taken from a run whose start port is held.
+# The search window opens twice the glitch width before the victim's
+# crossing, which at ss came before time zero on v1 (-839 ps). The runs are
+# then all made again with the path started that much later.
 proc ::asxcap::path::hurt_run {context line design edge direct} {
+    variable lead_margin
+    variable lead_attempts
+    set lead 0.0
+    for {set attempt 0} {$attempt < $lead_attempts} {incr attempt} {
+        dict set design lead $lead
+        set outcome [hurt_search $context $line $design $edge $direct]
+        if {[dict exists $outcome values]} {
+            return [dict get $outcome values]
+        }
+        set lead [expr {$lead - [dict get $outcome earliest] + $lead_margin}]
+    }
+    ::asxcap::fail 1128 "path: the hurt run's aggressors still start before time zero after $lead_attempts leads"
+}
+
+# the search, or the earliest aggressor start when one falls before zero
+proc ::asxcap::path::hurt_search {context line design edge direct} {
     variable coarse
     variable golden
     set starts [dict create]
@@ -395,6 +422,10 @@ proc ::asxcap::path::hurt_run {context line design edge direct} {
             [list 1e-9 $rising]]] path_${edge}_probe_$index]
         set delay [expr {[dict get $probe aggressor${index}_crossing] - 1e-9}]
         set crossing [dict get $previous net${index}_crossing]
+        set earliest [expr {$crossing + $lowest - $delay}]
+        if {$earliest < 0} {
+            return [dict create earliest $earliest]
+        }
         set score [list apply {{context line design edge starts net index crossing delay rising offset} {
             set trial [dict merge $starts [dict create [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]]]
             set values [::asxcap::path::run $context $line $design $edge $trial \
@@ -405,7 +436,7 @@ proc ::asxcap::path::hurt_run {context line design edge direct} {
         dict set starts [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]
         set previous $best
     }
-    return $previous
+    return [dict create values $previous]
 }
 
 # the offset search of the case decks, on a command that returns a score and

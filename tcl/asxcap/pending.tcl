@@ -4,6 +4,8 @@ namespace eval ::asxcap::pending {
     variable gate_words {median unseen playback {timed path}}
     variable measured {[-+]?[0-9]+(\.[0-9]+)?(e[-+]?[0-9]+)? ?(%|ps|ns|fs|mV|uV|fF|pF|s)(?![A-Za-z])}
     variable corners {tt ss ff}
+    # corners whose crosstalk tables make check builds
+    variable xtalk_corners {tt}
     variable cells {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
     variable faults {r1_r2_exchanged eps_eff_exponent_sign sigma_si_s_per_cm sdf_max_equals_typ
         xor2_rise_fall_swapped}
@@ -100,6 +102,7 @@ proc ::asxcap::pending::state {configuration victims sample} {
 
 proc ::asxcap::pending::required {state} {
     variable corners
+    variable xtalk_corners
     variable cells
     variable faults
     variable parts
@@ -107,6 +110,8 @@ proc ::asxcap::pending::required {state} {
     foreach corner $corners {
         if {$corner ni [dict get $state corners]} {
             lappend rows asxcap:liberty:$corner/present "the Liberty of corner $corner"
+        }
+        if {$corner ni [dict get $state corners] || $corner ni $xtalk_corners} {
             lappend rows xtalk:$corner "the crosstalk tables of corner $corner"
         }
     }

@@ -32,6 +32,9 @@ namespace eval ::asxcap::xtalk {
     variable limit_seconds 2e-12
     variable limit_volts 0.010
 
+    # the segment rule's line, the longest of the grid, in um
+    variable longest 2000
+
     # refinement
     variable passes 3
     # Grid, playback and edge midpoints together. 280 lets sg13g2_inv_2 A

@@ -151,6 +151,22 @@ proc ::asxcap::xtalk::victims {context cells pins} {
     return $victims
 }
 
+# every victim of the cells, or CI's sample of them
+proc ::asxcap::xtalk::run_victims {context set} {
+    variable victim_cells
+    variable sample
+    set victims [victims $context $victim_cells {}]
+    if {$set eq "sample"} {
+        set victims [lmap victim $victims {
+            expr {[victim_name $victim] in $sample ? $victim : [continue]}
+        }]
+        if {[llength $victims] != [llength $sample]} {
+            ::asxcap::fail 156 "xtalk: the sample names a victim that the cells do not have"
+        }
+    }
+    return $victims
+}
+
 proc ::asxcap::xtalk::victim_name {victim} {
     set state {}
     dict for {pin value} [dict get $victim arc state] {

@@ -2,21 +2,38 @@ proc ::asxcap::sdf_command {arguments} {
     set options [options sdf $arguments]
     set corner [dict get $options corner]
     set build [dict get $options build]
+    set line_source [xtalk::line_source sdf [dict get $options line]]
+    if {$line_source eq "built" && [dict get $options source] eq "tables"} {
+        fail 1070 "sdf: --source tables reads the triples from the tables, so it cannot take --line built"
+    }
     set tables [dict get $options tables]
     if {$tables eq ""} {
         set tables [file join $build xtalk $corner.tcl]
     }
     set context [nldm::corner $corner]
     set design [design::read [dict get $options design] $context]
-    set data [sdf::load_tables $tables $corner]
+
+    # a corner without tables has only the direct cases
+    if {$line_source eq "built"} {
+        set data [dict create provenance [dict create corner $corner] tables {} left_out {}]
+    } else {
+        set data [sdf::load_tables $tables $corner]
+    }
     switch -- [dict get $options source] {
         tables {}
         path {
             # triples from case decks at the slews that reach the drivers
             ngspice::configure $build
-            set line [dict get $data provenance line]
-            dict set data direct [path::direct_cases $context $line \
-                [path::design [dict get $options design] $context]]
+            set path_design [path::design [dict get $options design] $context]
+            if {$line_source eq "built"} {
+                set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
+                set line [dict get $chosen line]
+                say "sdf: line built at corner $corner by the segment rule, [dict get $line segments] segments\
+                    ([join [dict get $chosen rule changes] {, }])"
+            } else {
+                set line [dict get $data provenance line]
+            }
+            dict set data direct [path::direct_cases $context $line $path_design]
         }
         default {
             fail 1069 "sdf: --source is tables or path, not '[dict get $options source]'"

@@ -2,20 +2,30 @@ proc ::asxcap::spef_command {arguments} {
     set options [options spef $arguments]
     set corner [dict get $options corner]
     set build [dict get $options build]
+    set source [xtalk::line_source spef [dict get $options line]]
     set tables [dict get $options tables]
     if {$tables eq ""} {
         set tables [file join $build xtalk $corner.tcl]
     }
     set context [nldm::corner $corner]
     set design [design::read [dict get $options design] $context]
-    set data [sdf::load_tables $tables $corner]
-    set line [spef::line $context [dict get $data provenance] [dict get $options layer] [dict get $options solver]]
+    if {$source eq "built"} {
+        ngspice::configure $build
+        set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
+        set line [dict get $chosen line]
+        set origin "line built at corner $corner by the segment rule, [dict get $line segments] segments"
+        say "spef: $origin ([join [dict get $chosen rule changes] {, }])"
+    } else {
+        set data [sdf::load_tables $tables $corner]
+        set line [spef::line $context [dict get $data provenance] [dict get $options layer] [dict get $options solver]]
+        set origin "line from $tables"
+    }
 
     set out [dict get $options out]
     if {$out eq ""} {
         set out [file join $build spef $corner [dict get $design netlist name].spef]
     }
-    write_file $out [spef::text $design $line $context "[written_by spef $arguments {}], line from $tables"]
+    write_file $out [spef::text $design $line $context "[written_by spef $arguments {}], $origin"]
     say "spef: [llength [dict get $design nets]] victim nets and their aggressors on [dict get $line name],\
         [dict get $line segments] segments, \[C\] from the [dict get $line capacitance source], written to $out"
     return 0

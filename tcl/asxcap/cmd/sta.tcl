@@ -2,9 +2,12 @@ proc ::asxcap::sta_command {arguments} {
     set options [options sta $arguments]
     set corner [dict get $options corner]
     set build [dict get $options build]
+    set line_source [xtalk::line_source sta [dict get $options line]]
     set defaults [dict create lib [file join $build lib $corner asxcap_$corner.lib] \
-        spef [file join $build spef $corner xtalk_path.spef] sdf [file join $build sdf $corner xtalk_path.sdf] \
-        tables [file join $build xtalk $corner.tcl]]
+        spef [file join $build spef $corner xtalk_path.spef] sdf [file join $build sdf $corner xtalk_path.sdf]]
+    if {$line_source eq "tables"} {
+        dict set defaults tables [file join $build xtalk $corner.tcl]
+    }
     dict for {key path} $defaults {
         if {[dict get $options $key] eq ""} {
             dict set options $key $path
@@ -17,12 +20,19 @@ proc ::asxcap::sta_command {arguments} {
     set context [nldm::corner $corner]
     set design [path::design [dict get $options design] $context]
 
-    # the line of the tables, with their segment count
-    set data [sdf::load_tables [dict get $options tables] $corner]
-    if {![dict exists $data provenance line]} {
-        fail 1120 "sta: [dict get $options tables] records no line"
+    # the line of the tables, with their segment count, or one built by the same rule
+    if {$line_source eq "built"} {
+        set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
+        set line [dict get $chosen line]
+        say "sta: line built at corner $corner by the segment rule, [dict get $line segments] segments\
+            ([join [dict get $chosen rule changes] {, }])"
+    } else {
+        set data [sdf::load_tables [dict get $options tables] $corner]
+        if {![dict exists $data provenance line]} {
+            fail 1120 "sta: [dict get $options tables] records no line"
+        }
+        set line [dict get $data provenance line]
     }
-    set line [dict get $data provenance line]
 
     set folder [file join $build sta $corner]
     set direct [path::direct_cases $context $line $design]

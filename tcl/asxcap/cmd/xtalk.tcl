@@ -11,25 +11,16 @@ proc ::asxcap::xtalk_command {arguments} {
     ngspice::configure [dict get $options build]
     set context [nldm::corner $corner]
 
-    set victims [xtalk::victims $context $xtalk::victim_cells {}]
-    if {[dict get $options set] eq "sample"} {
-        set victims [lmap victim $victims {
-            expr {[xtalk::victim_name $victim] in $xtalk::sample ? $victim : [continue]}
-        }]
-        if {[llength $victims] != [llength $xtalk::sample]} {
-            fail 156 "xtalk: the sample names a victim that the cells do not have"
-        }
-    }
+    set victims [xtalk::run_victims $context [dict get $options set]]
 
     set started [clock milliseconds]
     xtalk::measure_drivers $context [concat [lmap victim $victims {
         list [dict get $victim cell] [dict get $victim arc] [dict get $victim edge] [dict get $victim slew]
     }] [xtalk::fixed_drivers [dict get [lindex $victims 0] slew]]]
-    set longest 2000
-    set segments [xtalk::segment_count $context [dict get $options layer] [dict get $options solver] \
-        [lindex $victims 0] $longest]
-    set line [xtalk::build_line $context [dict get $options layer] [dict get $options solver] \
-        [dict get $segments segments]]
+    set longest $xtalk::longest
+    set chosen [xtalk::rule_line $context [dict get $options layer] [dict get $options solver] $victims]
+    set segments [dict get $chosen rule]
+    set line [dict get $chosen line]
     set lengths [xtalk::log_axis 50 $longest [dict get $options lengths]]
     set named [dict create]
     set out_edges [dict create]
