@@ -522,16 +522,47 @@ resistance at ss against the hand value above. The three commands build the
 line independently, and nothing checks that the SPEF, the SDF and the timed
 path of one corner were made with the same --layer and --solver.
 
-At tt, asxcap sta --line built in the work tree on 6f4cb2e, with these
-commands not yet committed, printed the same table as reports/sta_tt.md. At
-ss, with the Liberty of asxcap nldm --corner ss, the rule chose 8 segments
-(doubling moved the delay by 0.069%), and asxcap spef and asxcap sdf --source
-path passed. asxcap sta failed with Error 526 in the hurt run from a falling
-start. Its first coarse offset for v1, -839 ps (twice the glitch width of the
-net's case deck), puts the aggressor's ramp 45 ps before the deck's time
-zero, and ngspice warns on the PWL source's non-increasing time points. The
-path decks start their input 300 ps plus the ramp after time zero, which at
-tt leaves room for the whole window.
+At tt, asxcap sta --line built on 6f4cb2e printed the same table as the
+tables' line. At ss the
+rule chose 8 segments (doubling moved the delay by 0.069%) and at ff 8
+(0.072%).
+
+The hurt run's search window opens twice the glitch width before the victim's
+crossing. At ss the first coarse offset for v1, -839 ps from a falling start,
+put the aggressor's ramp 45 ps before the path deck's time zero, where ngspice
+refuses the source. A path deck never starts an aggressor before time zero
+(Error 1127). When the search would, the whole hurt run is made again with the
+path started later by that much and 200 ps more, at most three times
+(Error 1128). At tt no lead is needed, so the tt decks are unchanged.
+
+The timed paths at ss and ff, from asxcap sta --line built in the work tree on
+951b90c on 2026-12-20 with the Liberty of the test design's cells, against the
+bound of 10%:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - check
+     - ss, rising start
+     - ss, falling start
+     - ff, rising start
+     - ff, falling start
+   * - quiet path, Liberty and SPEF
+     - -0.62%
+     - -1.63%
+     - +0.58%
+     - -0.49%
+   * - sum of the SDF's quiet values
+     - -1.95%
+     - -4.74%
+     - -1.26%
+     - -4.31%
+   * - hurt path, SDF max against a searched hurt run
+     - -2.27%
+     - -4.09%
+     - +1.50%
+     - -4.69%
 
 Input slew
 ----------

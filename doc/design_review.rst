@@ -28,7 +28,8 @@ reviewer of the changed search, NLDM stop and Verilog models, who ran ngspice,
 Icarus Verilog and Yosys on them. Rows 56 to 62 come from one fresh reviewer
 of the test design, its SPEF and SDF and the timed-path check, who ran them
 with OpenSTA and reran the path decks. Row 63 comes from the first runs of
-CharLib as a peer. A row whose part is not built yet stands on
+CharLib as a peer. Rows 64 to 70 come from the first runs at corners ss and
+ff and of the full crosstalk set. A row whose part is not built yet stands on
 signoff/pending until its test exists.
 
 .. list-table::
@@ -685,3 +686,72 @@ signoff/pending until its test exists.
        output as it states; make charlib fixes the hash seed (Comparison with
        CharLib, section Running CharLib).
      - The make charlib run named in reports/charlib_tt.md, outside CI.
+   * - 64
+     - sg13g2_xor2_1 B rising at ss printed an end voltage of 1.0584 V, on the
+       2% limit of 1.08 V after rounding to six digits. The deck had judged
+       the unrounded value settled and stopped doubling, and the caller,
+       judging the printed value again, failed the run.
+     - medium
+     - The deck judges settling and prints its verdict, which the caller
+       reads; the printed voltage is only named in the message.
+     - tests/nldm.test (point-settled-on-limit, point-verdict-garbled,
+       point-verdict-missing, settle-no-doubling).
+   * - 65
+     - The device models give ngspice no truncation error, so the step stays
+       at min(10 ps, slew / 20) through the output edge. sg13g2_mux2_1 S
+       falling with A0 high and A1 low at ff, 0.174 ns and 1 fF: a 13.6 ps
+       edge at an 8.7 ps step came out 15.9 ps, and signoff's arcs check
+       failed the entry (+16.5%, 2.25 ps). .options trtol changed nothing.
+     - high
+     - A point whose output slew spans fewer than five steps is run again at
+       a step of a tenth of its slew. The NLDM stage took about 23% more CPU
+       at ff (698 against 856 CPU-s on a loaded machine).
+     - tests/nldm.test (refined-step against a 0.2 ps run, refined-step-limit
+       at 2.6 and 2.9 ps); signoff's arcs check at all three corners.
+   * - 66
+     - A run of 850 ps at 2.6 ps steps aborted at its end with "timestep too
+       small". Rounding every stop up to a whole number of steps then aborted
+       two sg13g2_buf_8 decks at ff, whose rounding left a last step of
+       1.25e-23 s.
+     - medium
+     - Every run ends half a step past a whole number of steps, so the last
+       step is half a step long whatever the rounding.
+     - tests/nldm.test (refined-step-limit runs 850 ps at 2.6 ps); the NLDM
+       stages of make check at three corners.
+   * - 67
+     - sg13g2_nand2_2 A at ff still missed between grid points after four
+       refinement passes (1.06 of its bound) and was left out.
+     - medium
+     - At most five refinement passes; it passes at 0.68 after the fifth.
+       The tt and ss grids close within four, so their tables are unchanged
+       by the limit.
+     - make corners in the work tree on 951b90c (reports/signoff_corners.md).
+   * - 68
+     - The hurt run's window opens twice the glitch width before the victim's
+       crossing. At ss, from a falling start, the first coarse offset for v1
+       (-839 ps) put the aggressor's ramp 45 ps before the path deck's time
+       zero, and ngspice refused the source.
+     - medium
+     - A path deck refuses an aggressor before time zero (Error 1127). The
+       hurt run is made again with the path started later by the shortfall
+       and 200 ps, at most three times. No lead is needed at tt.
+     - tests/sta.test (deck-lead, deck-aggressor-before-zero,
+       deck-aggressor-at-zero); the sta-ss stage of make check.
+   * - 69
+     - The six cells at ss and ff in make check would add about 2,400 CPU-s
+       (ss 1,272, ff 856, after row 65), bringing 2-core CI to about
+       59 minutes with the crosstalk sample.
+     - high
+     - make check characterises the test design's cells (sg13g2_inv_2,
+       sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, and make corners all six,
+       judged by signoff/asxcap_corners.toml. The other three cells at ss
+       and ff stand on signoff/pending. The crosstalk tables at ss and ff
+       are not in make check (xtalk:ss, xtalk:ff).
+     - CI's stage times (reports/xtalk_cost.md, section CI stages).
+   * - 70
+     - make xtalk passed make check's run name to the full report, so the
+       report of the full set would have named make check.
+     - low
+     - make xtalk and make xtalk-sample name themselves. The full set's run
+       was restarted from its cache with its own name.
+     - The full set's report (reports/xtalk_tt_full.md).
