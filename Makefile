@@ -25,6 +25,8 @@ test: setup
 	bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)"
 	bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)"
 	bin/asxcap verilog --corner tt
+	bin/asxcap verilog --corner ss
+	bin/asxcap verilog --corner ff
 	tclsh tests/all.tcl
 
 # the models are built from an empty cache, so every number comes from this run

@@ -27,11 +27,7 @@ while point < @COUNT@
   let ramp = ramps[point]
   let load = loads[point]
   let step = steps[point]
-  * Every run ends half a step past a whole number of steps. A run of 850 ps
-  * at 2.6 ps steps aborted at its end with "timestep too small", and so did
-  * runs stopped on a whole number of steps whose rounding left a last step
-  * of 1e-23 s.
-  let stop = (ceil(stops[point] / step) + 0.5) * step
+  let stop = stops[point]
   alterparam tramp = $&ramp
   alterparam cload = $&load
   * A point whose output has not settled is run again with the time after
@@ -52,7 +48,7 @@ while point < @COUNT@
         let done = 1
         let unsettled = 1
       else
-        let stop = (ceil((@TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)) / step) + 0.5) * step
+        let stop = @TSTART@ + ramp + 2 * (stop - @TSTART@ - ramp)
         let doublings = doublings + 1
         destroy all
       end
@@ -65,7 +61,6 @@ while point < @COUNT@
   let refined = 0
   if slew < @COARSE_STEPS@ * step
     let step = slew / @FINE_STEPS@
-    let stop = (ceil(stop / step) + 0.5) * step
     let refined = 1
     destroy all
     reset

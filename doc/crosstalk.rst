@@ -530,14 +530,15 @@ rule chose 8 segments (doubling moved the delay by 0.069%) and at ff 8
 The hurt run's search window opens twice the glitch width before the victim's
 crossing. At ss the first coarse offset for v1, -839 ps from a falling start,
 put the aggressor's ramp 45 ps before the path deck's time zero, where ngspice
-refuses the source. A path deck never starts an aggressor before time zero
-(Error 1127). When the search would, the whole hurt run is made again with the
-path started later by that much and 200 ps more, at most three times
-(Error 1128). At tt no lead is needed, so the tt decks are unchanged.
+refuses the source. The window is therefore clipped where the aggressor's
+edge would start 20 ps into the run, as the case decks clip theirs, and a
+path deck refuses an aggressor that starts at or before time zero (Error
+1127). A window clipped past its last offset fails (Error 1128).
 
 The timed paths at ss and ff, from asxcap sta --line built in the work tree on
 951b90c on 2026-12-20 with the Liberty of the test design's cells, against the
-bound of 10%:
+bound of 10%, before the window was clipped (the path was then started later
+instead, where the search would start an aggressor before zero):
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,9 @@ Icarus Verilog and Yosys on them. Rows 56 to 62 come from one fresh reviewer
 of the test design, its SPEF and SDF and the timed-path check, who ran them
 with OpenSTA and reran the path decks. Row 63 comes from the first runs of
 CharLib as a peer. Rows 64 to 70 come from the first runs at corners ss and
-ff and of the full crosstalk set. A row whose part is not built yet stands on
+ff and of the full crosstalk set, and rows 71 to 73 and the second half of
+rows 66 and 68 from one fresh reviewer of those changes, who reran the NLDM
+and path decks at ss and ff. A row whose part is not built yet stands on
 signoff/pending until its test exists.
 
 .. list-table::
@@ -651,8 +653,8 @@ signoff/pending until its test exists.
      - low
      - The port may be in braces, any other set_case_analysis line fails, and a
        design input without a source in the deck fails.
-     - tests/sta.test (sdc-case-braces, sdc-case-garbled). The deck's check of
-       unsourced inputs has no test of its own.
+     - tests/sta.test (sdc-case-braces, sdc-case-garbled,
+       deck-unsourced-input).
    * - 60
      - The aggressor's own far-end delay was measured while its victim was
        still switching, 192.52 ps against 189.21 ps with the victim settled.
@@ -709,15 +711,20 @@ signoff/pending until its test exists.
      - tests/nldm.test (refined-step against a 0.2 ps run, refined-step-limit
        at 2.6 and 2.9 ps); signoff's arcs check at all three corners.
    * - 66
-     - A run of 850 ps at 2.6 ps steps aborted at its end with "timestep too
-       small". Rounding every stop up to a whole number of steps then aborted
-       two sg13g2_buf_8 decks at ff, whose rounding left a last step of
-       1.25e-23 s.
-     - medium
-     - Every run ends half a step past a whole number of steps, so the last
-       step is half a step long whatever the rounding.
-     - tests/nldm.test (refined-step-limit runs 850 ps at 2.6 ps); the NLDM
-       stages of make check at three corners.
+     - ngspice can end a run with "timestep too small" when its steps leave a
+       sliver of about 1e-24 s before a breakpoint. sg13g2_mux2_1 S at ff,
+       0.174 ns and 1 fF, did so at 2.6 ps steps (850 ps). Rounding every
+       stop up to a whole step aborted two sg13g2_buf_8 decks at ff, and
+       rounding it to half a step past a whole step 4 of 57 step limits from
+       0.2 to 3 ps against 1 of 57 unrounded. The first run of the full
+       crosstalk set stopped on one such deck of 2,660 (6.04e-24 s).
+     - high
+     - Stops are left unrounded. The run queue takes a last step below
+       1e-20 s with the abort line that follows it; every deck's settled
+       check fails a run cut short before its output settles.
+     - tests/ngspice.test (log-sliver, log-sliver-just-inside,
+       log-sliver-just-past, log-abort-alone, log-sliver-then-error,
+       log-sliver-garbled); tests/nldm.test (end-of-run-sliver).
    * - 67
      - sg13g2_nand2_2 A at ff still missed between grid points after four
        refinement passes (1.06 of its bound) and was left out.
@@ -730,13 +737,19 @@ signoff/pending until its test exists.
      - The hurt run's window opens twice the glitch width before the victim's
        crossing. At ss, from a falling start, the first coarse offset for v1
        (-839 ps) put the aggressor's ramp 45 ps before the path deck's time
-       zero, and ngspice refused the source.
+       zero, and ngspice refused the source. Starting the path later, the
+       first fix, searched another window than the case decks (from -839 ps
+       against their -774 ps at ss), and an aggressor starting at exactly 0
+       was written although ngspice refuses it.
      - medium
-     - A path deck refuses an aggressor before time zero (Error 1127). The
-       hurt run is made again with the path started later by the shortfall
-       and 200 ps, at most three times. No lead is needed at tt.
-     - tests/sta.test (deck-lead, deck-aggressor-before-zero,
-       deck-aggressor-at-zero); the sta-ss stage of make check.
+     - The window is clipped where the aggressor's edge would start 20 ps
+       into the run, as the case decks clip theirs. A path deck refuses an
+       aggressor at or before time zero (Error 1127), and an empty window
+       fails (Error 1128).
+     - tests/sta.test (window-open, window-clipped, window-just-clipped,
+       window-just-open, window-empty, deck-aggressor-before-zero,
+       deck-aggressor-at-zero, deck-aggressor-just-after-zero); the sta-ss
+       stage of make check.
    * - 69
      - The six cells at ss and ff in make check would add about 2,400 CPU-s
        (ss 1,272, ff 856, after row 65), bringing 2-core CI to about
@@ -755,3 +768,28 @@ signoff/pending until its test exists.
      - make xtalk and make xtalk-sample name themselves. The full set's run
        was restarted from its cache with its own name.
      - The full set's report (reports/xtalk_tt_full.md).
+   * - 71
+     - The committed samples of ss and ff held all six cells from an earlier
+       deck, while make check builds three, so signoff's rebuilt check failed;
+       their sg13g2_mux2_1 S entry was the 15.9 ps of row 65.
+     - high
+     - The samples are written from the three-cell Liberty that make check
+       builds, with the committed decks.
+     - signoff's rebuilt check in make check.
+   * - 72
+     - The corners' stages add about 1,330 CPU-s (nldm-ss 556, nldm-ff 393,
+       sdf and sta at both corners 372, measured on 2 workers), so make check
+       comes to about 46 minutes on 2 cores, and about 64 in the worst case
+       of the crosstalk sample at its deck limit.
+     - medium
+     - Stated in reports/xtalk_cost.md and on signoff/pending
+       (xtalk:ci_budget). No cut was found that keeps every stage's method.
+     - CI's stage times.
+   * - 73
+     - The Verilog modules of ss and ff were written but never compared with
+       their Liberty; signoff reads the tt modules at every corner, so a
+       corner mixed up in the writer would pass.
+     - low
+     - A test holds each corner's inv_2 module to its own Liberty at the
+       kit's nominal slew and load, and the three corners to differ.
+     - tests/verilog.test (corner-modules).

@@ -1229,11 +1229,11 @@ its path in ngspice.
      - ``path: input port PORT of DESIGN has no source in the path deck``
      - An input port of the design would float in the path deck.
    * - 1127
-     - ``path: the aggressor of net NET starts at TIME s, before the run``
-     - A path deck would start an aggressor's ramp before time zero.
+     - ``path: the aggressor of net NET starts at TIME s, not after the run's start``
+     - A path deck would start an aggressor's ramp at or before time zero, where ngspice refuses the source.
    * - 1128
-     - ``path: the hurt run's aggressors still start before time zero after N leads``
-     - Starting the path later did not bring every aggressor of the hurt run's search after time zero.
+     - ``path: the hurt window of net NET is empty once its aggressor starts 20 ps into the run``
+     - The hurt run's search window, clipped as the case decks clip theirs, holds no offset.
 
 CharLib configuration and Liberty comparison
 --------------------------------------------

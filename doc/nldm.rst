@@ -152,10 +152,16 @@ ff, at 0.174 ns and 1 fF, has a 13.6 ps output edge (at a 0.2 ps step), and the
 8.7 ps step gave 15.9 ps, so signoff's arcs check failed that entry. A point
 whose output slew spans fewer than five steps is therefore run again with a
 step of a tenth of that slew (tests/nldm.test, refined-step and
-refined-step-limit). Every run ends half a step past a whole number of steps.
-A run of 850 ps at 2.6 ps steps aborted at its end with "timestep too small",
-and so did two sg13g2_buf_8 decks at ff stopped on a whole number of steps,
-whose rounding left a last step of 1.25e-23 s.
+refined-step-limit).
+
+ngspice can end a run with "timestep too small", when its steps leave a
+sliver of about 1e-24 s before a breakpoint, and then reports the run aborted.
+The point above did so at one of 57 step limits from 0.2 to 3 ps (2.6 ps), and
+at four when every stop was rounded to half a step past a whole step, so no
+rounding of the stop avoids it. The run queue takes such an end when the last
+step is below 1e-20 s (doc section Run queue and cache), because the run is
+whole; a run cut short before its output has settled still fails its settled
+check (tests/nldm.test, end-of-run-sliver).
 
 Each run stops 0.5 ns plus 1e4 s/F times the load after the end of the input
 ramp, which settles sg13g2_inv_2 and sg13g2_nand2_2 at every point of their
@@ -226,6 +232,13 @@ Decks run in a pool of workers, one per core unless ASXCAP_JOBS sets the count.
 Each worker owns build/runs/wN with a .spiceinit that sets num_threads=1 and
 loads the kit's OSDI models, and runs ngspice -b there. There is no wall-clock
 limit. Limits are counts of workers, refinement passes and the transient step.
+
+A log line of ngspice's that names an error, a failed measurement, a singular
+matrix, a too small time step, an aborted run or a PWL source whose time runs
+backwards fails the deck. The one exception is a time step below 1e-20 s with
+the abort line that follows it, which is rounding at a breakpoint: the full
+crosstalk run met it once in 2,660 decks (sg13g2_mux2_1 A0 rising with A1 high
+and S low, 316.2 um and 4.16 fF, a last step of 6.04e-24 s at 2.83 ns).
 
 A job's cache key is the SHA-256 of the deck text, the .spiceinit text and
 ngspice's version line. Every deck carries a comment line with the SHA-256 of

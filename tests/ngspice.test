@@ -70,6 +70,33 @@ test log-errors {ngspice's error lines are found} -body {
     ::asxcap::ngspice::log_errors "Circuit: x\nError: &late: no such variable.\n meas tran late failed!\nNo. of Data Rows : 1"
 } -result {{Error: &late: no such variable.} {meas tran late failed!}}
 
+# the end of the full crosstalk run's mux2_1 deck at 316.2 um and 4.162 fF
+set sliver_log "    vdd#branch -6.42343e-10\ndoAnalyses: TRAN:  Timestep too small; time = 2.82928e-09, timestep = 6.0375e-24: trouble with node \"v.xline.xs0.vox2#branch\"\n\ntran simulation(s) aborted\n Reference value :  1.46252e-10\n"
+
+test log-sliver {a last step of 6e-24 s and the abort that follows it are taken} -body {
+    ::asxcap::ngspice::log_errors $sliver_log
+} -result {}
+
+test log-sliver-just-inside {a last step of 0.9e-20 s is taken} -body {
+    ::asxcap::ngspice::log_errors [string map {6.0375e-24 0.9e-20} $sliver_log]
+} -result {}
+
+test log-sliver-just-past {a last step of 1.1e-20 s fails the run with its abort} -body {
+    llength [::asxcap::ngspice::log_errors [string map {6.0375e-24 1.1e-20} $sliver_log]]
+} -result 2
+
+test log-abort-alone {an abort without a sliver step before it fails the run} -body {
+    ::asxcap::ngspice::log_errors "No. of Data Rows : 5\ntran simulation(s) aborted\n"
+} -result {{tran simulation(s) aborted}}
+
+test log-sliver-then-error {a sliver step does not cover a later error} -body {
+    ::asxcap::ngspice::log_errors "$sliver_log\nError: measure m_delay failed\n"
+} -result {{Error: measure m_delay failed}}
+
+test log-sliver-garbled {a timestep that is not a number fails the run} -body {
+    llength [::asxcap::ngspice::log_errors [string map {6.0375e-24 tiny} $sliver_log]]
+} -result 2
+
 # runs and cache
 
 test run-and-cache {a good deck is measured and cached} -body {

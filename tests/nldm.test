@@ -205,10 +205,21 @@ test refined-step {a fast output edge is run again at a finer step and matches a
         [expr {[lindex $fast 0] < 14.5e-12 && [lindex $fast 0] > 12.5e-12}]
 } -result {1 0 1 1 1}
 
-test refined-step-limit {the same edge, about 13.6 ps, spans just over five 2.6 ps steps and is kept, and just under five 2.9 ps steps and is run again} -body {
-    list [lindex [mux_s_run refined_kept 2.6e-12 {{0.174 0.001}}] 0 1] \
-        [lindex [mux_s_run refined_again 2.9e-12 {{0.174 0.001}}] 0 1]
+test refined-step-limit {the same edge, about 13.6 ps, spans just over five 2.55 ps steps and is kept, and just under five 2.95 ps steps and is run again} -body {
+    list [lindex [mux_s_run refined_kept 2.55e-12 {{0.174 0.001}}] 0 1] \
+        [lindex [mux_s_run refined_again 2.95e-12 {{0.174 0.001}}] 0 1]
 } -result {0 1}
+
+# ngspice ends some runs with "timestep too small" at a sliver of 1e-24 s
+# before a breakpoint. Of 57 step limits from 0.2 to 3 ps at this point, 2.6 ps
+# did (850 ps). The run is complete, and the harness takes it. A deck whose
+# every run ends so makes ngspice exit with 1, so the point has a second one.
+test end-of-run-sliver {850 ps at 2.6 ps steps ends on a sliver, is taken, and agrees with 2.55 ps steps within 1%} -body {
+    set sliver [lindex [mux_s_run end_sliver 2.6e-12 {{0.174 0.001} {0.174 0.3}}] 0 0]
+    set beside [lindex [mux_s_run end_beside 2.55e-12 {{0.174 0.001} {0.174 0.3}}] 0 0]
+    set log [::asxcap::read_file [file join [temporaryDirectory] build_end_sliver runs w0 end_sliver.log]]
+    list [regexp {Timestep too small; time = 8.5e-10} $log] [expr {abs($sliver / $beside - 1) < 0.01}]
+} -result {1 1}
 
 test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \

@@ -113,6 +113,47 @@ test pincap-nand2 {nand2_2 A with B high matches the small-signal charge within 
         [within [written_capacitance sg13g2_nand2_2 A fall_capacitance] $reference 1]
 } -result {1 1}
 
+# The written value is the largest over the pin's sensitising side states,
+# so the reference is the largest small-signal charge over the same states.
+proc largest_ac {cell pin states} {
+    set largest 0.0
+    foreach sides $states {
+        set largest [expr {max($largest, [ac_capacitance $cell $pin $sides])}]
+    }
+    return $largest
+}
+
+test pincap-buf8 {buf_8 A matches the small-signal charge within 1%} -body {
+    set reference [ac_capacitance sg13g2_buf_8 A {}]
+    list [within [written_capacitance sg13g2_buf_8 A rise_capacitance] $reference 1] \
+        [within [written_capacitance sg13g2_buf_8 A fall_capacitance] $reference 1]
+} -result {1 1}
+
+# xor2_1 A and mux2_1 S miss the 1% of the cells above. At tt, with B high,
+# the transient charge of xor2_1 A is 2.4 to 3.5% below the small-signal
+# charge rising and 1.3 to 1.5% falling, at input slews of 0.0186, 0.3 and
+# 2.5 ns; mux2_1 S with A1 high is 1.2 to 1.4% below. The cause is not found,
+# so these two are held to 5%, which still catches a factor of 2.
+test pincap-xor2 {xor2_1 A is within 5% of the larger small-signal charge of B low and B high, a listed miss of 1%} -body {
+    set reference [largest_ac sg13g2_xor2_1 A {{B 0} {B 1}}]
+    list [within [written_capacitance sg13g2_xor2_1 A rise_capacitance] $reference 5] \
+        [within [written_capacitance sg13g2_xor2_1 A fall_capacitance] $reference 5] \
+        [within [written_capacitance sg13g2_xor2_1 A rise_capacitance] $reference 1]
+} -result {1 1 0}
+
+test pincap-a21oi {a21oi_1 B1 matches the largest small-signal charge of its three side states within 1%} -body {
+    set reference [largest_ac sg13g2_a21oi_1 B1 {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}]
+    list [within [written_capacitance sg13g2_a21oi_1 B1 rise_capacitance] $reference 1] \
+        [within [written_capacitance sg13g2_a21oi_1 B1 fall_capacitance] $reference 1]
+} -result {1 1}
+
+test pincap-mux2 {mux2_1 S is within 5% of the larger small-signal charge of its two side states, a listed miss of 1%} -body {
+    set reference [largest_ac sg13g2_mux2_1 S {{A0 0 A1 1} {A0 1 A1 0}}]
+    list [within [written_capacitance sg13g2_mux2_1 S rise_capacitance] $reference 5] \
+        [within [written_capacitance sg13g2_mux2_1 S fall_capacitance] $reference 5] \
+        [within [written_capacitance sg13g2_mux2_1 S rise_capacitance] $reference 1]
+} -result {1 1 0}
+
 test pincap-halved {a capacitance off by a factor of 2 is caught} -body {
     set reference [ac_capacitance sg13g2_inv_2 A {}]
     within [expr {[written_capacitance sg13g2_inv_2 A rise_capacitance] / 2}] $reference 1

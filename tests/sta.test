@@ -105,25 +105,44 @@ set fixture_line [dict get [::asxcap::sdf::load_tables [file join $top tests cas
 set path_design [::asxcap::path::design $design_folder $context]
 ::asxcap::ngspice::configure [file join $scratch deck_build]
 
-proc input_times {text} {
-    regexp {(?n)^vin \S+ 0 pwl\(0 \S+ (\S+) \S+ (\S+) } $text -> begin end
-    return [list $begin $end]
-}
-
-test deck-lead {a lead of 0.5 ns starts the input ramp 0.5 ns later and keeps its length} -body {
-    lassign [input_times [::asxcap::path::deck $context $fixture_line $path_design rise {}]] begin end
-    lassign [input_times [::asxcap::path::deck $context $fixture_line [dict merge $path_design {lead 0.5e-9}] rise {}]] \
-        late_begin late_end
-    list [format %.4g [expr {($late_begin - $begin) * 1e12}]] [expr {abs(($late_end - $late_begin) - ($end - $begin)) < 1e-15}]
-} -result {500 1}
-
 test deck-aggressor-before-zero {an aggressor that would start before time zero fails} -body {
     ::asxcap::path::deck $context $fixture_line $path_design rise {v1 {-1e-12 1}}
-} -returnCodes error -match glob -result {*aggressor of net v1 starts at -1e-12 s, before the run*}
+} -returnCodes error -match glob -result {*aggressor of net v1 starts at -1e-12 s, not after the run's start*}
 
-test deck-aggressor-at-zero {an aggressor that starts at time zero is written} -body {
-    regexp {pwl\(0 0 0 0 } [::asxcap::path::deck $context $fixture_line $path_design rise {v1 {0.0 1}}]
+test deck-aggressor-at-zero {an aggressor that would start at time zero fails, because ngspice refuses the source} -body {
+    ::asxcap::path::deck $context $fixture_line $path_design rise {v1 {0.0 1}}
+} -returnCodes error -match glob -result {*aggressor of net v1 starts at 0 s, not after the run's start*}
+
+test deck-aggressor-just-after-zero {an aggressor that starts 1 fs into the run is written} -body {
+    regexp {pwl\(0 0 1e-15 0 } [::asxcap::path::deck $context $fixture_line $path_design rise {v1 {1e-15 1}}]
 } -result 1
+
+test deck-unsourced-input {an input port with no source in the path deck fails} -body {
+    set design $path_design
+    dict lappend design inputs side_c
+    ::asxcap::path::deck $context $fixture_line $design rise {}
+} -returnCodes error -match glob -result {*input port side_c of xtalk_path has no source in the path deck*}
+
+# hurt windows in seconds: glitch width, victim slew, aggressor delay, crossing
+test window-open {a window whose first offset starts the aggressor late enough is not clipped} -body {
+    lmap value [::asxcap::path::window v1 100e-12 60e-12 50e-12 800e-12] {format %.4g [expr {$value * 1e12}]}
+} -result {-200 200}
+
+test window-clipped {a window whose first offset would start the aggressor before 20 ps is clipped there} -body {
+    lmap value [::asxcap::path::window v1 400e-12 60e-12 100e-12 500e-12] {format %.4g [expr {$value * 1e12}]}
+} -result {-380 500}
+
+test window-just-clipped {with the victim crossing 1 ps too early the first offset moves by that 1 ps} -body {
+    lmap value [::asxcap::path::window v1 100e-12 60e-12 50e-12 269e-12] {format %.4g [expr {$value * 1e12}]}
+} -result {-199 200}
+
+test window-just-open {with the victim crossing 1 ps later than that the window is whole} -body {
+    lmap value [::asxcap::path::window v1 100e-12 60e-12 50e-12 271e-12] {format %.4g [expr {$value * 1e12}]}
+} -result {-200 200}
+
+test window-empty {a window clipped past its last offset fails} -body {
+    ::asxcap::path::window v1 10e-12 6e-12 500e-12 100e-12
+} -returnCodes error -match glob -result {*hurt window of net v1 is empty once its aggressor starts 20 ps into the run*}
 
 test read-clean {a log with no warning or error passes the read check} -body {
     ::asxcap::path::read_problems "Startpoint: in\n   0.1 0.1 v u_xor/X (sg13g2_xor2_1)\n"

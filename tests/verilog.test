@@ -57,6 +57,30 @@ test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 
         [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
 } -result {0.0966 0.0468 0.114307 0.102182 {{    (A => Y) = (114307, 102182);}}}
 
+# each corner's modules take that corner's Liberty, so a corner mixed up in
+# the writer shows as a delay of another corner
+proc module_delays {corner} {
+    set text [::asxcap::read_file [file join $::top build verilog $corner sg13g2_inv_2.v]]
+    if {![regexp {\(A => Y\) = \((\d+), (\d+)\);} $text -> rise fall]} {
+        error "no A to Y delay in the $corner module"
+    }
+    return [list $rise $fall]
+}
+
+proc liberty_delays {corner} {
+    set context [::asxcap::nldm::corner $corner]
+    set grid [::asxcap::kit::cell_grid [dict get $context files lib] sg13g2_inv_2]
+    set cell [dict get [::asxcap::verilog::cells [file join $::top build lib $corner asxcap_$corner.lib]] sg13g2_inv_2]
+    set line [::asxcap::verilog::specify sg13g2_inv_2 $cell [lindex [dict get $grid index_1] 1] [lindex [dict get $grid index_2] 1]]
+    regexp {\((\d+), (\d+)\)} $line -> rise fall
+    return [list $rise $fall]
+}
+
+test corner-modules {the tt, ss and ff modules of inv_2 hold their own corner's entries, and the three differ} -body {
+    set found [lmap corner {tt ss ff} {expr {[module_delays $corner] eq [liberty_delays $corner]}}]
+    lappend found [llength [lsort -unique [lmap corner {tt ss ff} {module_delays $corner}]]]
+} -result {1 1 1 3}
+
 test when-complement {groups with when take their sdf_cond, and the group without when beside them holds when none of theirs does} -body {
     set path [write_liberty when.lib [liberty_text xo A^B [join [list \
         [timing_text A !B {B == 1'b0} 40 50] [timing_text A B {B == 1'b1} 41 51] [timing_text A "" "" 41 51]] \n]]]

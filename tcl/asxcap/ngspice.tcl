@@ -2,6 +2,8 @@ namespace eval ::asxcap::ngspice {
     variable version ""
     variable build ""
     variable workers 0
+    # a last step this short is rounding, not a failing circuit
+    variable sliver_seconds 1e-20
     variable queue {}
     variable running [dict create]
     variable results [dict create]
@@ -77,9 +79,28 @@ proc ::asxcap::ngspice::parse {log expected} {
     return $result
 }
 
+# ngspice can end a run with "timestep too small" when its steps leave a
+# sliver of about 1e-24 s before a breakpoint, and then reports the run
+# aborted. A step below sliver_seconds, with the abort line that follows it,
+# is taken; every deck's own settled check fails a run cut short before its
+# output has settled.
 proc ::asxcap::ngspice::log_errors {log} {
+    variable sliver_seconds
     set errors {}
+    set sliver 0
     foreach line [split $log \n] {
+        if {[regexp -nocase {timestep too small; time = (\S+), timestep = ([^:\s]+)} $line -> time step]
+            && [string is double -strict $step] && $step < $sliver_seconds} {
+            set sliver 1
+            continue
+        }
+        if {$sliver && [regexp -nocase {^\s*tran simulation\(s\) aborted\s*$} $line]} {
+            set sliver 0
+            continue
+        }
+        if {[string trim $line] ne ""} {
+            set sliver 0
+        }
         # a pwl source with time running backwards is stepped, not ramped
         if {[regexp -nocase {(^|\s)error\M|failed!|singular matrix|timestep too small|aborted|non-increasing pwl} $line]} {
             lappend errors [string trim $line]

@@ -6,9 +6,8 @@ namespace eval ::asxcap::path {
     # the hurt run's offset search, as in the case decks
     variable coarse 7
     variable golden 8
-    # an aggressor's earliest start is kept this far after time zero
-    variable lead_margin 200e-12
-    variable lead_attempts 3
+    # the earliest aggressor start of the hurt search, as in the case decks
+    variable earliest_start 20e-12
 }
 
 # test design
@@ -131,8 +130,7 @@ proc ::asxcap::path::deck {context line design edge starts} {
     set edge [string map {held_ ""} $edge]
     set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
     set route [route $design]
-    set lead [expr {[dict exists $design lead] ? [dict get $design lead] : 0.0}]
-    set early [expr {300e-12 + $ramp + $lead}]
+    set early [expr {300e-12 + $ramp}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$held ? $from : $vdd - $from}]
 
@@ -176,9 +174,9 @@ proc ::asxcap::path::deck {context line design edge starts} {
             lappend lines "v$input $input 0 0"
         } else {
             lassign $start time rising
-            if {$time < 0} {
+            if {$time <= 0} {
                 ::asxcap::fail 1127 "path: the aggressor of net [dict get $net net] starts at [format %.4g $time] s,\
-                    before the run"
+                    not after the run's start"
             }
             set low [expr {$rising ? 0 : $vdd}]
             lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $ramp}]] [expr {$vdd - $low}])"
@@ -379,27 +377,11 @@ proc ::asxcap::path::direct_cases {context line design} {
 # width from the net's direct case), then 8
 # golden-section steps around the best. The offset is the aggressor's far-end
 # crossing less the victim's crossing in the run before, with the aggressor's
-# own far-end delay taken from a run whose start port is held.
-# The search window opens twice the glitch width before the victim's
-# crossing, which at ss came before time zero on v1 (-839 ps). The runs are
-# then all made again with the path started that much later.
+# own far-end delay taken from a run whose start port is held. The window
+# opens twice the glitch width before the victim's crossing, but never before
+# the aggressor's edge would start 20 ps into the run, as in the case decks;
+# at ss that clips v1's window from a falling start.
 proc ::asxcap::path::hurt_run {context line design edge direct} {
-    variable lead_margin
-    variable lead_attempts
-    set lead 0.0
-    for {set attempt 0} {$attempt < $lead_attempts} {incr attempt} {
-        dict set design lead $lead
-        set outcome [hurt_search $context $line $design $edge $direct]
-        if {[dict exists $outcome values]} {
-            return [dict get $outcome values]
-        }
-        set lead [expr {$lead - [dict get $outcome earliest] + $lead_margin}]
-    }
-    ::asxcap::fail 1128 "path: the hurt run's aggressors still start before time zero after $lead_attempts leads"
-}
-
-# the search, or the earliest aggressor start when one falls before zero
-proc ::asxcap::path::hurt_search {context line design edge direct} {
     variable coarse
     variable golden
     set starts [dict create]
@@ -413,8 +395,6 @@ proc ::asxcap::path::hurt_search {context line design edge direct} {
         set read [dict get $direct [dict get $net net] $output]
         set width [expr {max([dict get $read glitch_low_width], [dict get $read glitch_high_width])}]
         set slew [dict get $previous net${index}_slew]
-        set lowest [expr {-2 * $width}]
-        set highest [expr {$width + $slew / 0.6}]
 
         # against the victim: the aggressor rises where the victim falls
         set rising [expr {$output eq "fall"}]
@@ -422,10 +402,7 @@ proc ::asxcap::path::hurt_search {context line design edge direct} {
             [list 1e-9 $rising]]] path_${edge}_probe_$index]
         set delay [expr {[dict get $probe aggressor${index}_crossing] - 1e-9}]
         set crossing [dict get $previous net${index}_crossing]
-        set earliest [expr {$crossing + $lowest - $delay}]
-        if {$earliest < 0} {
-            return [dict create earliest $earliest]
-        }
+        lassign [window [dict get $net net] $width $slew $delay $crossing] lowest highest
         set score [list apply {{context line design edge starts net index crossing delay rising offset} {
             set trial [dict merge $starts [dict create [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]]]
             set values [::asxcap::path::run $context $line $design $edge $trial \
@@ -436,7 +413,20 @@ proc ::asxcap::path::hurt_search {context line design edge direct} {
         dict set starts [dict get $net net] [list [expr {$crossing + $offset - $delay}] $rising]
         set previous $best
     }
-    return [dict create values $previous]
+    return $previous
+}
+
+# offsets of the hurt search, clipped where the aggressor would start before
+# earliest_start
+proc ::asxcap::path::window {net width slew delay crossing} {
+    variable earliest_start
+    set lowest [expr {max(-2 * $width, $delay - $crossing + $earliest_start)}]
+    set highest [expr {$width + $slew / 0.6}]
+    if {$lowest >= $highest} {
+        ::asxcap::fail 1128 "path: the hurt window of net $net is empty once its aggressor starts\
+            [format %.3g [expr {$earliest_start * 1e12}]] ps into the run"
+    }
+    return [list $lowest $highest]
 }
 
 # the offset search of the case decks, on a command that returns a score and

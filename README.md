@@ -1,6 +1,6 @@
 # asxcap
 
-asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib), with a Python reference solver. It turns the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate, with the stack taken from the kit's own files, into crosstalk tables, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor; the SDF and SPEF that carry them to STA are still to come.
+asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib), with a Python reference solver. It turns the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate, with the stack taken from the kit's own files, into crosstalk tables, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor, and writes the SPEF and the SDF (min:typ:max = helped:quiet:hurt) that carry them to STA. The corners are tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C).
 
 ## Set-up and use
 
@@ -8,12 +8,13 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 | command | what it does |
 |---|---|
-| `make views` | characterises the cells built so far at tt and writes `build/lib/tt/asxcap_tt.lib` |
-| `make check` | rebuilds the Liberty from an empty cache, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample with its refinement and playback, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+| `make views` | characterises the six cells at tt (or `CORNER=ss`, `CORNER=ff`) and writes `build/lib/CORNER/asxcap_CORNER.lib` and the Verilog modules |
+| `make check` | rebuilds from an empty cache the Liberty of the six cells at tt and of the test design's cells (sg13g2_inv_2, sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample at tt with its refinement and playback, writes the test design's SPEF and SDF and times its paths at every corner, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+| `make corners` | characterises all six cells at ss and ff as well, outside CI, and runs `signoff run signoff/asxcap_corners.toml`, which judges the six cells at all three corners |
 
 `make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Its run of 2026-12-20 took 3,092 s and 3,090 CPU-s for CharLib against 134 s and 878 CPU-s for asxcap's NLDM stage on 8 workers, a CPU ratio of 3.5; over 2,352 common points the median difference is 0.00%, and the largest, +251% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
 
-`make test` runs the unit tests alone, after building the solver results and the tt Liberty that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, and `make xtalk` builds the full crosstalk set. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search).
+`make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search).
 
 `bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
 
@@ -21,7 +22,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 
 ## Sign-off
 
-`signoff run signoff/asxcap.toml` simulates the Liberty again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN today, because corners ss and ff have no Liberty yet, and those failures stand on `signoff/pending`. `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
+`signoff run signoff/asxcap.toml` simulates the Liberty of every corner again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run in `make check` ends in SIGNOFF OPEN, because sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_mux2_1 are characterised at ss and ff only by `make corners`, outside CI's time, and those six rows stand on `signoff/pending`. `signoff run signoff/asxcap_corners.toml`, which `make corners` runs, judges the six cells at all three corners; its run in the work tree on commit 951b90c ended in SIGNOFF PASS (`reports/signoff_corners.md`). `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
 
 ## What is built
 
@@ -29,7 +30,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 |---|---|
 | kit reader: Liberty header, index grids, cell function from the kit's Verilog, netlist ports, LEF area | built |
 | arc decks, ngspice run queue and cache | built |
-| NLDM Liberty for the six cells at tt (`asxcap nldm`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built |
+| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
@@ -38,7 +39,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
 | test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), and an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them |
 | CharLib 1.0.0 on the six cells at tt with the kit's grid, slews and thresholds (`asxcap charlib`, `make charlib`), the comparison of two Liberty files table by table (`asxcap compare`) | built, outside CI, report committed; `charlib/run.py` reads CharLib's measurements from ngspice's output, because PySpice 1.5 does not return them |
-| corners ss and ff | not built, each a row of `signoff/pending` |
+| corners ss and ff: Liberty, Verilog, SPEF, SDF from case decks and the timed paths, the line at each corner's temperature built by the segment rule (`--line built`) | built; the crosstalk tables and their playback at ss and ff are not in CI (`xtalk:ss`, `xtalk:ff`) |
 
 The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst`, `mapping.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
 
@@ -64,10 +65,19 @@ These figures come from `.ci/run` (`make check`) on a fresh clone of commit 2f5e
 
 The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes.
 
+The six cells at all three corners come from `make corners` in the work tree on commit 951b90c on 2026-12-20 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
+
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| median error against the kit's tables of the corner (plain netlists, bound 25%) | 2.80% | 2.23% | 3.05% |
+| arcs items passed (bound 5% or 2 ps) | 236 of 236 | 236 of 236 | 236 of 236 |
+
+The largest delay or slew error of that run is 4.82% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.21 against 23.10 ps).
+
 | timed path of the test design, OpenSTA against ngspice (bound 10%) | rising start | falling start |
 |---|---:|---:|
 | quiet path, Liberty and SPEF | +0.37% | -1.00% |
 | sum of the SDF's quiet values | -1.54% | -4.55% |
 | hurt path, SDF max against a searched hurt run | -0.41% | -4.78% |
 
-Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` within 1% of a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve, for sg13g2_inv_2 A and sg13g2_nand2_2 A only; the other four cells' pin capacitances have no such test.
+Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` against a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve (largest over the pin's side states), at tt: within 1% for sg13g2_inv_2 A, sg13g2_nand2_2 A, sg13g2_buf_8 A and sg13g2_a21oi_1 B1, and within 5% for sg13g2_xor2_1 A and sg13g2_mux2_1 S, which miss 1%: their transient charge is 1.2 to 3.5% below the small-signal charge, for a reason not found. Other pins and the ss and ff corners have no such test.
