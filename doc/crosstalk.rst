@@ -536,9 +536,8 @@ path deck refuses an aggressor that starts at or before time zero (Error
 1127). A window clipped past its last offset fails (Error 1128).
 
 The timed paths at ss and ff, from asxcap sta --line built in the work tree on
-951b90c on 2026-12-20 with the Liberty of the test design's cells, against the
-bound of 10%, before the window was clipped (the path was then started later
-instead, where the search would start an aggressor before zero):
+c5e4e1a on 2026-12-20 with the Liberty of the test design's cells, against the
+bound of 10%:
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +560,7 @@ instead, where the search would start an aggressor before zero):
      - -4.31%
    * - hurt path, SDF max against a searched hurt run
      - -2.27%
-     - -4.09%
+     - -4.16%
      - +1.50%
      - -4.69%
 

@@ -732,7 +732,7 @@ signoff/pending until its test exists.
      - At most five refinement passes; it passes at 0.68 after the fifth.
        The tt and ss grids close within four, so their tables are unchanged
        by the limit.
-     - make corners in the work tree on 951b90c (reports/signoff_corners.md).
+     - make corners in the work tree on c5e4e1a (reports/signoff_corners.md).
    * - 68
      - The hurt run's window opens twice the glitch width before the victim's
        crossing. At ss, from a falling start, the first coarse offset for v1

@@ -616,16 +616,16 @@ library (asxcap_sg13g2_stdcell_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00623367;
-      rise_capacitance : 0.00617996;
-      fall_capacitance : 0.00628737;
+      capacitance : 0.00623364;
+      rise_capacitance : 0.00617992;
+      fall_capacitance : 0.00628735;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
       capacitance : 0.00563149;
-      rise_capacitance : 0.00565602;
-      fall_capacitance : 0.00560695;
+      rise_capacitance : 0.005656;
+      fall_capacitance : 0.00560698;
       max_transition : 2.5074;
     }
   }

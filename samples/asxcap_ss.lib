@@ -604,16 +604,16 @@ library (asxcap_sg13g2_stdcell_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00550323;
-      rise_capacitance : 0.0054587;
-      fall_capacitance : 0.00554775;
+      capacitance : 0.00550319;
+      rise_capacitance : 0.00545867;
+      fall_capacitance : 0.00554771;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
       capacitance : 0.00507513;
-      rise_capacitance : 0.00508634;
-      fall_capacitance : 0.00506393;
+      rise_capacitance : 0.0050863;
+      fall_capacitance : 0.00506396;
       max_transition : 2.5074;
     }
   }

@@ -22,7 +22,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 
 ## Sign-off
 
-`signoff run signoff/asxcap.toml` simulates the Liberty of every corner again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run in `make check` ends in SIGNOFF OPEN, because sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_mux2_1 are characterised at ss and ff only by `make corners`, outside CI's time, and those six rows stand on `signoff/pending`. `signoff run signoff/asxcap_corners.toml`, which `make corners` runs, judges the six cells at all three corners; its run in the work tree on commit 951b90c ended in SIGNOFF PASS (`reports/signoff_corners.md`). `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
+`signoff run signoff/asxcap.toml` simulates the Liberty of every corner again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run in `make check` ends in SIGNOFF OPEN, because sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_mux2_1 are characterised at ss and ff only by `make corners`, outside CI's time, and those six rows stand on `signoff/pending`. `signoff run signoff/asxcap_corners.toml`, which `make corners` runs, judges the six cells at all three corners; its run in the work tree on commit c5e4e1a ended in SIGNOFF PASS (`reports/signoff_corners.md`). `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
 
 ## What is built
 
@@ -65,7 +65,7 @@ These figures come from `.ci/run` (`make check`) on a fresh clone of commit 2f5e
 
 The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes.
 
-The six cells at all three corners come from `make corners` in the work tree on commit 951b90c on 2026-12-20 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
+The six cells at all three corners come from `make corners` in the work tree on commit c5e4e1a on 2026-12-20 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|

@@ -1,6 +1,6 @@
 # Sign-off figures
 
-Written by tools/signoff_report.tcl from the report.json of make corners in the work tree on 951b90c, 2026-12-20.
+Written by tools/signoff_report.tcl from the report.json of make corners in the work tree on c5e4e1a, 2026-12-20.
 The verdict of that run was SIGNOFF PASS.
 
 - kit_median_error_tt_plain_pct: 2.80
