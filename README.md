@@ -45,23 +45,24 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit 2f5e7ab on 2026-12-20, on an 8-core machine, with the models built from an empty cache. The run took 909 s on 8 cores and 4,263 CPU-s in its stages, of which the NLDM stage took 1,129 and the crosstalk sample 2,798; a 2-core machine was not tried (`reports/xtalk_cost.md`). `reports/signoff_tt.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for corners ss and ff), `reports/nldm_tt.txt` gives the NLDM stage (112 decks of 10,274 points in 179.2 s on 8 workers), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md` the timed paths and `reports/mapping_tt.md` the mapping check. `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` come from the same command on commit 1ae7ab1 and are unchanged since.
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit d74f6dc on 2026-12-20, on an 8-core machine that was also running the full crosstalk set, with the models built from an empty cache. The run took 1,597 s and 5,706 CPU-s in its stages, of which the NLDM stages took 1,196 at tt, 566 at ss and 395 at ff, and the crosstalk sample 2,893; a 2-core machine was not tried, and the stage times give about 50 minutes there (`reports/xtalk_cost.md`, section CI stages). `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (112 decks of 10,274 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths and `reports/mapping_tt.md` the mapping check. `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` come from the same command on commit 1ae7ab1 and are unchanged since.
 
 | figure | value |
 |---|---|
-| median error against the kit's tt tables, six cells (plain netlists, bound 25%) | 2.78% |
-| arcs items passed (bound 5% or 2 ps) | 236 of 236 |
-| largest delay or slew error | 3.69% (sg13g2_mux2_1 A1 to X fall with !A0&S, delay between grid points, 192.19 against 199.55 ps) |
+| median error against the kit's tables, six cells at tt (plain netlists, bound 25%) | 2.80% |
+| the same, the test design's three cells at ss and at ff | 2.47% and 3.01% |
+| arcs items passed (bound 5% or 2 ps), tt, ss and ff | 420 of 420 |
+| largest delay or slew error | 4.82% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.21 against 23.10 ps) |
 | planted faults caught | 5 of 5 |
 
 | cell | median error against the kit's tt tables | table entries |
 |---|---:|---:|
-| sg13g2_inv_2 | 7.33% | 396 |
+| sg13g2_inv_2 | 7.28% | 396 |
 | sg13g2_buf_8 | 5.51% | 256 |
-| sg13g2_nand2_2 | 6.03% | 800 |
+| sg13g2_nand2_2 | 6.04% | 800 |
 | sg13g2_a21oi_1 | 4.72% | 2,212 |
-| sg13g2_mux2_1 | 1.59% | 1,932 |
-| sg13g2_xor2_1 | 1.92% | 1,836 |
+| sg13g2_mux2_1 | 1.60% | 1,932 |
+| sg13g2_xor2_1 | 1.95% | 1,836 |
 
 The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes.
 
@@ -74,10 +75,10 @@ The six cells at all three corners come from `make corners` in the work tree on 
 
 The largest delay or slew error of that run is 4.82% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.21 against 23.10 ps).
 
-| timed path of the test design, OpenSTA against ngspice (bound 10%) | rising start | falling start |
-|---|---:|---:|
-| quiet path, Liberty and SPEF | +0.37% | -1.00% |
-| sum of the SDF's quiet values | -1.54% | -4.55% |
-| hurt path, SDF max against a searched hurt run | -0.41% | -4.78% |
+| timed path of the test design, OpenSTA against ngspice (bound 10%), rising and falling start | tt | ss | ff |
+|---|---|---|---|
+| quiet path, Liberty and SPEF | +0.37%, -1.00% | -0.62%, -1.63% | +0.58%, -0.49% |
+| sum of the SDF's quiet values | -1.54%, -4.55% | -1.95%, -4.74% | -1.26%, -4.31% |
+| hurt path, SDF max against a searched hurt run | -0.41%, -4.78% | -2.27%, -4.16% | +1.50%, -4.69% |
 
 Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` against a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve (largest over the pin's side states), at tt: within 1% for sg13g2_inv_2 A, sg13g2_nand2_2 A, sg13g2_buf_8 A and sg13g2_a21oi_1 B1, and within 5% for sg13g2_xor2_1 A and sg13g2_mux2_1 S, which miss 1%: their transient charge is 1.2 to 3.5% below the small-signal charge, for a reason not found. Other pins and the ss and ff corners have no such test.

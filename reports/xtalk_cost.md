@@ -65,21 +65,24 @@ The stage ran 585 decks in 450 s of wall time and 2,872 CPU-s. Both sg13g2_inv_2
 
 ## CI stages
 
-CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit 2f5e7ab, 2026-12-20, 8 cores (909 s in all). The crosstalk sample gave the same tables, refinement and playback as the run of cc3dd41 above.
+CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit d74f6dc, 2026-12-20, 8 cores, while the full crosstalk set ran beside it at a lower priority (1,597 s in all). The crosstalk sample gave the same tables, refinement and playback as the run of cc3dd41 above.
 
 | stage | wall (s) | CPU-s |
 |---|---:|---:|
-| nldm (6 cells, tt, empty cache) | 179 | 1,129 |
-| verilog, yosys | 2 | 2 |
-| geometries, solver, capacitance, wires, stack | 5 | 6 |
-| solver-tests | 17 | 17 |
-| tests | 78 | 88 |
+| nldm (6 cells, tt, empty cache) | 240 | 1,196 |
+| nldm-ss, nldm-ff (the test design's 3 cells) | 228 | 961 |
+| verilog at three corners, yosys | 3 | 3 |
+| geometries, solver, capacitance, wires, stack | 9 | 8 |
+| solver-tests | 22 | 22 |
+| tests | 133 | 141 |
 | accheck | 1 | 1 |
-| xtalk-step (one point) | 9 | 8 |
-| xtalk (sample) | 444 | 2,798 |
-| spef, sdf (case decks at the path's slews) | 17 | 38 |
-| sta (path decks, searched hurt runs, OpenSTA) | 77 | 77 |
-| pending, signoff | 62 | 99 |
-| total | 891 | 4,263 |
+| xtalk-step (one point) | 7 | 6 |
+| xtalk (sample at tt) | 584 | 2,893 |
+| spef, sdf (case decks at the path's slews) at tt | 16 | 38 |
+| sta at tt (path decks, searched hurt runs, OpenSTA) | 73 | 72 |
+| spef, sdf, sta at ss | 112 | 145 |
+| spef, sdf, sta at ff | 79 | 95 |
+| pending, signoff | 72 | 124 |
+| total | 1,579 | 5,706 |
 
-On 2 cores that is about 2,130 s, 36 minutes, if both cores stay busy. The sta stage runs its decks one after another on one core, and each crosstalk pass waits for its slowest deck, so a 2-core run is expected near 40 minutes. Its worst case, every sample arc at its deck limit, adds about 2,100 CPU-s to the crosstalk stage, some 18 minutes, and would come close to the 60-minute limit. No 2-core machine was tried.
+On 2 cores that is about 2,850 s, 48 minutes, if both cores stay busy. The three sta stages run their decks one after another on one core (205 s of wall time here), and each crosstalk pass waits for its slowest deck, so a 2-core run is expected near 50 minutes. The CPU-s were measured on a loaded machine, and the stages of commit 2f5e7ab on an idle one came to 4,263 CPU-s without the corners. The corners added about 1,330 CPU-s, the finer step of fast output edges (doc/nldm.rst, section Arc decks) about 70 at tt. The worst case, every sample arc at its deck limit, adds about 2,100 CPU-s to the crosstalk stage and would take make check to about 64 minutes on 2 cores, past the 60-minute limit (xtalk:ci_budget on signoff/pending). No 2-core machine was tried.
