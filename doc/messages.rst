@@ -785,6 +785,12 @@ These come from reading signoff/pending and the sign-off configuration.
    * - 703
      - ``pending: CELL has no crosstalk victims``
      - A cell of the pending check has no crosstalk victims.
+   * - 704
+     - ``PATH:LINE: a playback row needs 8 fields ending in passes or fails: 'LINE'``
+     - A row of the full crosstalk report's playback table cannot be read.
+   * - 705
+     - ``PATH: no playback rows``
+     - The full crosstalk report holds no playback verdict.
 
 Plots
 -----

@@ -137,6 +137,58 @@ cells = ["sg13g2_inv_2"]
     }
 } -result {0 0 0 1 1}
 
+# the playback table of a full crosstalk report, two of buf_8's victims in it
+proc full_report {rows} {
+    set text "# Crosstalk at tt\n\n## Playback\n\n| arc | points in the ok domain | points outside | misses | worst error / bound | worst quantity | worst point | verdict |\n|---|---:|---:|---:|---:|---|---|---|\n"
+    foreach row $rows {
+        append text "$row\n"
+    }
+    return [makeFile "$text\n## Next\n\n| sg13g2_x | 1 |\n" full[clock microseconds].md]
+}
+
+test full-outcomes {the verdicts of the full report's playback table are read} -body {
+    ::asxcap::pending::full_outcomes [full_report {
+        {| sg13g2_buf_8_A_rise | 40 | 10 | 0 | 0.80 | helped_delay | 50 um, 1 fF | passes |}
+        {| sg13g2_buf_8_A_fall | 40 | 10 | 2 | 1.30 | hurt_delay | 50 um, 1 fF | fails |}}]
+} -result {sg13g2_buf_8_A_rise 1 sg13g2_buf_8_A_fall 0}
+
+test full-outcomes-garbled {a playback row without its verdict fails} -body {
+    ::asxcap::pending::full_outcomes [full_report {{| sg13g2_buf_8_A_rise | 40 | 10 | 0 | 0.80 | helped_delay | 50 um, 1 fF | |}}]
+} -returnCodes error -match glob -result {*a playback row needs 8 fields ending in passes or fails*}
+
+test full-outcomes-empty {a report with no playback row fails} -body {
+    ::asxcap::pending::full_outcomes [full_report {}]
+} -returnCodes error -match glob -result {*no playback rows}
+
+test full-outcomes-absent {with no full report every verdict is unknown} -body {
+    ::asxcap::pending::full_outcomes [file join [temporaryDirectory] absent.md]
+} -result {}
+
+proc full_state {full} {
+    set victims [dict create]
+    foreach cell $::asxcap::pending::cells {
+        dict set victims $cell [list ${cell}_A_rise ${cell}_A_fall]
+    }
+    return [::asxcap::pending::state $::configuration $victims {sg13g2_inv_2_A_rise sg13g2_inv_2_A_fall} $full]
+}
+
+test full-passes {a cell whose victims all pass in the full set needs no row, in either order} -body {
+    list [dict exists [::asxcap::pending::required [full_state {sg13g2_buf_8_A_rise 1 sg13g2_buf_8_A_fall 1}]] xtalk:sg13g2_buf_8] \
+        [dict exists [::asxcap::pending::required [full_state {sg13g2_buf_8_A_fall 1 sg13g2_buf_8_A_rise 1}]] xtalk:sg13g2_buf_8]
+} -result {0 0}
+
+test full-one-fails {a victim that fails in the full set needs its own row, in either order} -body {
+    lmap full {{sg13g2_buf_8_A_rise 1 sg13g2_buf_8_A_fall 0} {sg13g2_buf_8_A_rise 0 sg13g2_buf_8_A_fall 1}} {
+        set keys [dict keys [::asxcap::pending::required [full_state $full]]]
+        list [expr {"xtalk:sg13g2_buf_8" in $keys}] [expr {"xtalk:sg13g2_buf_8_A_fall" in $keys}] \
+            [expr {"xtalk:sg13g2_buf_8_A_rise" in $keys}]
+    }
+} -result {{0 1 0} {0 0 1}}
+
+test full-one-absent {a victim missing from the full set keeps the cell's row} -body {
+    dict exists [::asxcap::pending::required [full_state {sg13g2_buf_8_A_rise 1}]] xtalk:sg13g2_buf_8
+} -result 1
+
 test partial-sample {a cell with one victim outside the sample still needs its row} -body {
     expr {"xtalk:sg13g2_inv_2" in [dict keys [::asxcap::pending::required [state sg13g2_inv_2_A_rise]]]}
 } -result 1
@@ -157,8 +209,9 @@ test project-list {the project's own list is complete and holds no row that may 
         dict lappend victims [dict get $victim cell] [::asxcap::xtalk::victim_name $victim]
     }
     set rows [::asxcap::pending::parse [file join $top signoff pending]]
+    set full [::asxcap::pending::full_outcomes [file join $top reports xtalk_tt_full.md]]
     list [::asxcap::pending::missing $rows [::asxcap::pending::state [file join $top signoff asxcap.toml] \
-        $victims $::asxcap::xtalk::sample]] [::asxcap::pending::faulty_rows $rows]
+        $victims $::asxcap::xtalk::sample $full]] [::asxcap::pending::faulty_rows $rows]
 } -result {{} {}}
 
 cleanupTests

@@ -84,7 +84,41 @@ proc ::asxcap::pending::faulty_rows {rows} {
     return $found
 }
 
-proc ::asxcap::pending::state {configuration victims sample} {
+# The playback verdict of each arc in the committed report of make xtalk, an
+# empty dict where there is no such report. An arc there that passes needs no
+# row; one that fails stands on the list by name.
+proc ::asxcap::pending::full_outcomes {path} {
+    set outcomes [dict create]
+    if {![file exists $path]} {
+        return $outcomes
+    }
+    set inside 0
+    set number 0
+    foreach line [split [::asxcap::read_file $path] \n] {
+        incr number
+        if {[string match "## Playback*" $line]} {
+            set inside 1
+            continue
+        }
+        if {[string match "## *" $line]} {
+            set inside 0
+        }
+        if {!$inside || ![string match "| sg13g2_*" $line]} {
+            continue
+        }
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {[llength $fields] != 8 || [lindex $fields 7] ni {passes fails}} {
+            ::asxcap::fail 704 "$path:$number: a playback row needs 8 fields ending in passes or fails: '$line'"
+        }
+        dict set outcomes [lindex $fields 0] [expr {[lindex $fields 7] eq "passes"}]
+    }
+    if {![dict size $outcomes]} {
+        ::asxcap::fail 705 "$path: no playback rows"
+    }
+    return $outcomes
+}
+
+proc ::asxcap::pending::state {configuration victims sample {full {}}} {
     set text [::asxcap::read_file $configuration]
     if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} $text -> cells]} {
         ::asxcap::fail 702 "$configuration: no cells list"
@@ -97,7 +131,7 @@ proc ::asxcap::pending::state {configuration victims sample} {
     }
     return [dict create cells [regexp -all -inline {[^\s",]+} $cells] \
         corners [lmap {whole name} $corners {set name}] faults [lmap {whole name} $faults {set name}] \
-        victims $victims sample $sample commands $commands]
+        victims $victims sample $sample commands $commands full $full]
 }
 
 proc ::asxcap::pending::required {state} {
@@ -123,8 +157,17 @@ proc ::asxcap::pending::required {state} {
         if {![llength $victims]} {
             ::asxcap::fail 703 "pending: $cell has no crosstalk victims"
         }
-        if {[llength [lmap victim $victims {expr {$victim in [dict get $state sample] ? [continue] : 1}}]]} {
+        set full [expr {[dict exists $state full] ? [dict get $state full] : {}}]
+        set unplayed [lmap victim $victims {
+            expr {$victim in [dict get $state sample] || [dict exists $full $victim] ? [continue] : $victim}
+        }]
+        if {[llength $unplayed]} {
             lappend rows xtalk:$cell "the crosstalk tables and playback of $cell"
+        }
+        foreach victim $victims {
+            if {$victim ni [dict get $state sample] && [dict exists $full $victim] && ![dict get $full $victim]} {
+                lappend rows xtalk:$victim "the crosstalk arc $victim, which misses playback in the full set"
+            }
         }
     }
     foreach fault $faults {

@@ -17,7 +17,8 @@ proc ::asxcap::pending_command {arguments} {
     foreach victim [xtalk::victims $context $pending::cells {}] {
         dict lappend victims [dict get $victim cell] [xtalk::victim_name $victim]
     }
-    set missing [pending::missing $rows [pending::state $configuration $victims $xtalk::sample]]
+    set full [pending::full_outcomes [file join $::asxcap::top reports xtalk_tt_full.md]]
+    set missing [pending::missing $rows [pending::state $configuration $victims $xtalk::sample $full]]
     foreach line $missing {
         puts stderr "pending: $line"
     }
