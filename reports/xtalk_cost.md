@@ -63,6 +63,18 @@ The sample as committed, from .ci/run (make check, empty cache) on a fresh clone
 
 The stage ran 585 decks in 450 s of wall time and 2,872 CPU-s. Both sg13g2_inv_2 A edges give the same tables, refinement and playback as in the run of commit 1ae7ab1, whose sample of those two arcs took 3,182 CPU-s.
 
+## Full set
+
+The full set at tt has 38 victim arcs and edges. It was run with `asxcap xtalk --corner tt --set full` (the command of make xtalk) in a clone on 2026-12-20, 8 workers at a lower priority beside the CI runs, first on commit ff2ff36, then from that run's cache on c5e4e1a, after ngspice had ended one deck on a sliver step (doc/nldm.rst, section Run queue and cache). CPU-s are the sums of the decks' own times, from the runs' logs:
+
+| decks | count | CPU-s | CPU-s a deck | planned a deck (asxcap architecture, section Budgets) |
+|---|---:|---:|---:|---:|
+| table decks of the first grid | 1,330 | 34,459 | 25.9 | 17 |
+| quiet decks with an ideal ground | 1,330 | 1,692 | 1.27 | |
+| playback decks of the first pass, the first 512 of 988 | 512 | 13,829 | 27.0 | |
+
+The table decks took 1.5 times the planned time a deck, on a machine that also ran two CI runs and the NLDM corners. The first pass alone, grid and playback, comes to about 63,000 CPU-s, 2.2 hours on 8 cores, against the plan's 45 minutes before refinement. The run had not reached its end when this report was written, so the refinement passes, the playback verdicts and the full set's report are not here.
+
 ## CI stages
 
 CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/run on a fresh clone of commit d74f6dc, 2026-12-20, 8 cores, while the full crosstalk set ran beside it at a lower priority (1,597 s in all). The crosstalk sample gave the same tables, refinement and playback as the run of cc3dd41 above.
