@@ -587,8 +587,9 @@ sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling, and
 once, outside CI, for sg13g2_xor2_1 A rising (reports/xtalk_cost.md, section
 CI sample). make xtalk builds the full set of 38 arcs and edges at one corner
 but has not been run to its end, so the SDF carries only the sample's arcs
-that passed playback. Each part below stands on signoff/pending until it is
-built.
+that passed playback. At ss and ff only the SPEF, the SDF from case decks and
+the timed path are made (section Corners without tables). Each part below
+stands on signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
