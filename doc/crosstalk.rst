@@ -585,9 +585,10 @@ Not built
 The tables and their playback have been run at tt only, for CI's sample of
 sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling, and
 once, outside CI, for sg13g2_xor2_1 A rising (reports/xtalk_cost.md, section
-CI sample). make xtalk builds the full set of 38 arcs and edges at one corner
-but has not been run to its end, so the SDF carries only the sample's arcs
-that passed playback. At ss and ff only the SPEF, the SDF from case decks and
+CI sample). make xtalk builds the full set of 38 arcs and edges at one corner;
+its run of 2026-12-20 passes playback on 20 and leaves 18 out
+(reports/xtalk_tt_full.md), and the SDF of make check carries only the
+sample's arcs that passed playback. At ss and ff only the SPEF, the SDF from case decks and
 the timed path are made (section Corners without tables). Each part below
 stands on signoff/pending until it is built.
 

@@ -767,8 +767,7 @@ signoff/pending until its test exists.
      - low
      - make xtalk and make xtalk-sample name themselves. The full set's run
        was restarted from its cache with its own name.
-     - The Makefile's xtalk target; no full report is committed yet, because
-       the full set's run has not reached its end.
+     - The full set's report (reports/xtalk_tt_full.md).
    * - 71
      - The committed samples of ss and ff held all six cells from an earlier
        deck, while make check builds three, so signoff's rebuilt check failed;

@@ -73,7 +73,7 @@ The full set at tt has 38 victim arcs and edges. It was run with `asxcap xtalk -
 | quiet decks with an ideal ground | 1,330 | 1,692 | 1.27 | |
 | playback decks of the first pass, the first 512 of 988 | 512 | 13,829 | 27.0 | |
 
-The table decks took 1.5 times the planned time a deck, on a machine that also ran two CI runs and the NLDM corners. The first pass alone, grid and playback, comes to about 63,000 CPU-s, 2.2 hours on 8 cores, against the plan's 45 minutes before refinement. The run had not reached its end when this report was written, so the refinement passes, the playback verdicts and the full set's report are not here.
+The table decks took 1.5 times the planned time a deck, on a machine that also ran two CI runs and the NLDM corners. The whole run, three refinement passes and their playback included, came to 7,587 decks in its report (7,660 run, counting the decks of the stopped first run that were run again) and 118,462 CPU-s, about 4.1 hours on 8 cores against the plan's hour with refinement. reports/xtalk_tt_full.md is its report: 20 of the 38 arcs and edges pass playback and 18 miss, each left out and listed on signoff/pending with its measured error.
 
 ## CI stages
 
