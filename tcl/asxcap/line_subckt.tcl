@@ -71,9 +71,17 @@ proc ::asxcap::xtalk::rule_line {context layer solver victims} {
     return [dict create line [build_line $context $layer $solver [dict get $rule segments]] rule $rule]
 }
 
-# the line that asxcap xtalk --set sample would build at the corner
-proc ::asxcap::xtalk::corner_line {context layer solver} {
-    return [rule_line $context $layer $solver [run_victims $context sample]]
+# the line that asxcap xtalk --set sample would build at the corner, named
+# in the command's output with the rule's steps
+proc ::asxcap::xtalk::corner_line {command context layer solver} {
+    set chosen [rule_line $context $layer $solver [run_victims $context sample]]
+    set line [dict get $chosen line]
+    ::asxcap::say "$command: [built_origin $context $line] ([join [dict get $chosen rule changes] {, }])"
+    return $line
+}
+
+proc ::asxcap::xtalk::built_origin {context line} {
+    return "line built at corner [dict get $context name] by the segment rule, [dict get $line segments] segments"
 }
 
 # --line of the commands that cut the line into the test design

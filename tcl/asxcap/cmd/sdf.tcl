@@ -26,10 +26,7 @@ proc ::asxcap::sdf_command {arguments} {
             ngspice::configure $build
             set path_design [path::design [dict get $options design] $context]
             if {$line_source eq "built"} {
-                set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
-                set line [dict get $chosen line]
-                say "sdf: line built at corner $corner by the segment rule, [dict get $line segments] segments\
-                    ([join [dict get $chosen rule changes] {, }])"
+                set line [xtalk::corner_line sdf $context [dict get $options layer] [dict get $options solver]]
             } else {
                 set line [dict get $data provenance line]
             }

@@ -11,10 +11,8 @@ proc ::asxcap::spef_command {arguments} {
     set design [design::read [dict get $options design] $context]
     if {$source eq "built"} {
         ngspice::configure $build
-        set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
-        set line [dict get $chosen line]
-        set origin "line built at corner $corner by the segment rule, [dict get $line segments] segments"
-        say "spef: $origin ([join [dict get $chosen rule changes] {, }])"
+        set line [xtalk::corner_line spef $context [dict get $options layer] [dict get $options solver]]
+        set origin [xtalk::built_origin $context $line]
     } else {
         set data [sdf::load_tables $tables $corner]
         set line [spef::line $context [dict get $data provenance] [dict get $options layer] [dict get $options solver]]

@@ -22,10 +22,7 @@ proc ::asxcap::sta_command {arguments} {
 
     # the line of the tables, with their segment count, or one built by the same rule
     if {$line_source eq "built"} {
-        set chosen [xtalk::corner_line $context [dict get $options layer] [dict get $options solver]]
-        set line [dict get $chosen line]
-        say "sta: line built at corner $corner by the segment rule, [dict get $line segments] segments\
-            ([join [dict get $chosen rule changes] {, }])"
+        set line [xtalk::corner_line sta $context [dict get $options layer] [dict get $options solver]]
     } else {
         set data [sdf::load_tables [dict get $options tables] $corner]
         if {![dict exists $data provenance line]} {

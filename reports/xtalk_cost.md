@@ -67,13 +67,13 @@ The stage ran 585 decks in 450 s of wall time and 2,872 CPU-s. Both sg13g2_inv_2
 
 The full set at tt has 38 victim arcs and edges. It was run with `asxcap xtalk --corner tt --set full` (the command of make xtalk) in a clone on 2026-12-20, 8 workers at a lower priority beside the CI runs, first on commit ff2ff36, then from that run's cache on c5e4e1a, after ngspice had ended one deck on a sliver step (doc/nldm.rst, section Run queue and cache). CPU-s are the sums of the decks' own times, from the runs' logs:
 
-| decks | count | CPU-s | CPU-s a deck | planned a deck (asxcap architecture, section Budgets) |
+| decks | count | CPU-s | CPU-s a deck | estimate a deck (asxcap architecture, section Budgets) |
 |---|---:|---:|---:|---:|
 | table decks of the first grid | 1,330 | 34,459 | 25.9 | 17 |
 | quiet decks with an ideal ground | 1,330 | 1,692 | 1.27 | |
 | playback decks of the first pass, the first 512 of 988 | 512 | 13,829 | 27.0 | |
 
-The table decks took 1.5 times the planned time a deck, on a machine that also ran two CI runs and the NLDM corners. The whole run, three refinement passes and their playback included, came to 7,587 decks in its report (7,660 run, counting the decks of the stopped first run that were run again) and 118,462 CPU-s, about 4.1 hours on 8 cores against the plan's hour with refinement. reports/xtalk_tt_full.md is its report: 20 of the 38 arcs and edges pass playback and 18 miss, each left out and listed on signoff/pending with its measured error.
+The table decks took 1.5 times the estimated time a deck, on a machine that also ran two CI runs and the NLDM corners. The whole run, three refinement passes and their playback included, came to 7,587 decks in its report (7,660 run, counting the decks of the stopped first run that were run again) and 118,462 CPU-s, about 4.1 hours on 8 cores against the estimated hour with refinement. reports/xtalk_tt_full.md is its report: 20 of the 38 arcs and edges pass playback and 18 miss, each left out and listed on signoff/pending with its measured error.
 
 ## CI stages
 
