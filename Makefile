@@ -4,12 +4,16 @@ CORNER ?= tt
 CORNER_CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_xor2_1
 RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
+# a recipe line that pipes fails when any command of its pipe fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 # one thread a process, and the Python of tools/setup's environment where it made one
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: views setup test check corners xtalk xtalk-sample xtalk-step plots charlib clean
+.PHONY: views setup test check corners xtalk xtalk-sample xtalk-step plots publish-check charlib clean
 
 views: setup
 	bin/asxcap nldm --corner $(CORNER)
@@ -29,38 +33,46 @@ test: setup
 	bin/asxcap verilog --corner ff
 	tclsh tests/all.tcl
 
-# the models are built from an empty cache, so every number comes from this run
+# The models are built from an empty cache, so every number comes from this
+# run. make check has a build folder of its own, so that it never deletes the
+# runs and cache of a make xtalk on the same clone.
+check: CHECK := build/check
+# tests resolve a relative ASXCAP_BUILD against the project root
+check: export ASXCAP_BUILD := build/check
 check: setup
-	rm -rf build/cache build/lib build/runs build/solver build/xtalk build/verilog build/spef build/sdf build/sta build/yosys
-	tools/stage nldm bin/asxcap nldm --corner tt
-	tools/stage nldm-ss bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)"
-	tools/stage nldm-ff bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)"
-	tools/stage verilog bin/asxcap verilog --corner tt
-	tools/stage verilog-ss bin/asxcap verilog --corner ss
-	tools/stage verilog-ff bin/asxcap verilog --corner ff
-	tools/stage yosys bin/asxcap yosys --corner tt --report build/reports/mapping_tt.md
+	rm -rf $(CHECK)
+	tools/stage nldm bin/asxcap nldm --corner tt --build $(CHECK)
+	tools/stage nldm-ss bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)" --build $(CHECK)
+	tools/stage nldm-ff bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)" --build $(CHECK)
+	tools/stage verilog bin/asxcap verilog --corner tt --build $(CHECK)
+	tools/stage verilog-ss bin/asxcap verilog --corner ss --build $(CHECK)
+	tools/stage verilog-ff bin/asxcap verilog --corner ff --build $(CHECK)
+	tools/stage yosys bin/asxcap yosys --corner tt --build $(CHECK) --report $(CHECK)/reports/mapping_tt.md
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
-	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out build/solver
-	tools/stage capacitance bin/asxcap capacitance --report build/reports/capacitance.md
-	bin/asxcap geometries --specs tests/cases/wire_specs.txt --out build/wires.txt
-	tools/stage wires python3 -m solver static build/wires.txt --out build/solver
-	tools/stage stack bin/asxcap stack --solver build/solver --report build/reports/stack_sg13g2.md \
+	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out $(CHECK)/solver
+	tools/stage capacitance bin/asxcap capacitance --solver $(CHECK)/solver --report $(CHECK)/reports/capacitance.md
+	bin/asxcap geometries --specs tests/cases/wire_specs.txt --out $(CHECK)/wires.txt
+	tools/stage wires python3 -m solver static $(CHECK)/wires.txt --out $(CHECK)/solver
+	tools/stage stack bin/asxcap stack --solver $(CHECK)/solver --report $(CHECK)/reports/stack_sg13g2.md \
 		--run "$(RUN)"
 	tools/stage tests tclsh tests/all.tcl
-	tools/stage accheck bin/asxcap accheck --report build/reports/accheck.txt
-	tools/stage xtalk-step bin/asxcap xtalk-step --check 1
-	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md \
-		--pending signoff/pending --run "$(RUN)"
-	tools/stage spef bin/asxcap spef --corner tt
-	tools/stage sdf bin/asxcap sdf --corner tt --source path
-	tools/stage sta bin/asxcap sta --corner tt --report build/reports/sta_tt.md --run "$(RUN)"
-	tools/stage spef-ss bin/asxcap spef --corner ss --line built
-	tools/stage sdf-ss bin/asxcap sdf --corner ss --source path --line built
-	tools/stage sta-ss bin/asxcap sta --corner ss --line built --report build/reports/sta_ss.md --run "$(RUN)"
-	tools/stage spef-ff bin/asxcap spef --corner ff --line built
-	tools/stage sdf-ff bin/asxcap sdf --corner ff --source path --line built
-	tools/stage sta-ff bin/asxcap sta --corner ff --line built --report build/reports/sta_ff.md --run "$(RUN)"
+	tools/stage accheck bin/asxcap accheck --build $(CHECK) --report $(CHECK)/reports/accheck.txt
+	tools/stage xtalk-step bin/asxcap xtalk-step --check 1 --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --build $(CHECK) --solver $(CHECK)/solver \
+		--report $(CHECK)/reports/xtalk_tt_sample.md --pending signoff/pending --run "$(RUN)"
+	tools/stage spef bin/asxcap spef --corner tt --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage sdf bin/asxcap sdf --corner tt --source path --build $(CHECK)
+	tools/stage sta bin/asxcap sta --corner tt --build $(CHECK) --solver $(CHECK)/solver \
+		--report $(CHECK)/reports/sta_tt.md --run "$(RUN)"
+	tools/stage spef-ss bin/asxcap spef --corner ss --line built --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage sdf-ss bin/asxcap sdf --corner ss --source path --line built --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage sta-ss bin/asxcap sta --corner ss --line built --build $(CHECK) --solver $(CHECK)/solver \
+		--report $(CHECK)/reports/sta_ss.md --run "$(RUN)"
+	tools/stage spef-ff bin/asxcap spef --corner ff --line built --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage sdf-ff bin/asxcap sdf --corner ff --source path --line built --build $(CHECK) --solver $(CHECK)/solver
+	tools/stage sta-ff bin/asxcap sta --corner ff --line built --build $(CHECK) --solver $(CHECK)/solver \
+		--report $(CHECK)/reports/sta_ff.md --run "$(RUN)"
 	tools/stage pending bin/asxcap pending signoff/pending
 	tools/stage signoff signoff run signoff/asxcap.toml
 
@@ -72,36 +84,75 @@ corners: setup
 	bin/asxcap verilog --corner tt
 	signoff run signoff/asxcap_corners.toml
 
-# the full crosstalk set, outside CI
+# the full crosstalk set, outside CI; its report is published from staging
 xtalk: XTALK_RUN := make xtalk on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
-	bin/asxcap xtalk --corner $(CORNER) --set full --report reports/xtalk_$(CORNER)_full.md --run "$(XTALK_RUN)"
+	set -e; \
+	staging=$$(mkdir -p build/staging && mktemp -d build/staging/xtalk.XXXXXX); \
+	trap 'rm -rf "$$staging"' EXIT; \
+	bin/asxcap xtalk --corner $(CORNER) --set full --report "$$staging/xtalk_$(CORNER)_full.md" --run "$(XTALK_RUN)"; \
+	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_full --run "$(XTALK_RUN)"
 
 # CI's crosstalk sample at another corner, outside CI
 xtalk-sample: XTALK_RUN := make xtalk-sample on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 xtalk-sample: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
-	bin/asxcap xtalk --corner $(CORNER) --set sample --report reports/xtalk_$(CORNER)_sample.md --run "$(XTALK_RUN)"
+	set -e; \
+	staging=$$(mkdir -p build/staging && mktemp -d build/staging/xtalk.XXXXXX); \
+	trap 'rm -rf "$$staging"' EXIT; \
+	bin/asxcap xtalk --corner $(CORNER) --set sample --report "$$staging/xtalk_$(CORNER)_sample.md" --run "$(XTALK_RUN)"; \
+	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_sample --run "$(XTALK_RUN)"
+
+# make check's reports, sign-off figures and Liberty samples, committed as two
+# whole sets after a green make check; CHECK_RUN names that run
+CHECK_REPORTS := accheck.txt capacitance.md mapping_tt.md nldm_tt.txt nldm_ss.txt nldm_ff.txt stack_sg13g2.md \
+	sta_tt.md sta_ss.md sta_ff.md xtalk_tt_sample.md
+publish-check:
+	@test -n "$(CHECK_RUN)" || { echo "make publish-check needs CHECK_RUN, the run that made build/check" >&2; exit 2; }
+	set -e; \
+	staging=$$(mkdir -p build/staging && mktemp -d build/staging/check.XXXXXX); \
+	trap 'rm -rf "$$staging"' EXIT; \
+	mkdir "$$staging/reports" "$$staging/samples"; \
+	for name in $(CHECK_REPORTS); do cp build/check/reports/$$name "$$staging/reports/"; done; \
+	tclsh tools/signoff_report.tcl build/signoff/asxcap/report.json "$$staging/reports/signoff_check.md" "$(CHECK_RUN)"; \
+	for corner in tt ss ff; do cp build/check/lib/$$corner/asxcap_$$corner.lib "$$staging/samples/"; done; \
+	bin/asxcap publish "$$staging/reports" reports --set check --run "$(CHECK_RUN)"; \
+	bin/asxcap publish "$$staging/samples" samples --set samples --run "$(CHECK_RUN)"
 
 # the committed step of the crosstalk decks, outside CI
 xtalk-step: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	bin/asxcap xtalk-step --corner tt --run "make xtalk-step on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)"
 
-# the line model's committed plots and reports, with the solver's lossy mode
+# The line model's committed plots and reports, with the solver's lossy mode.
+# Every file is made in one staging folder and published as whole sets, so a
+# failing step leaves doc/line and the reports as they were.
 plots: PLOTS_RUN := make plots on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 plots:
-	bin/asxcap line --geometry paper --out doc/line --thickness-sensitivity-um "0.1 1.0" \
-		--note "strip thickness 0.5 um, not given in the paper" --run "$(PLOTS_RUN)" | tee reports/line_model.txt
-	bin/asxcap line --geometry asymmetric --out doc/line --run "$(PLOTS_RUN)" | tee -a reports/line_model.txt
-	bin/asxcap line --geometry metal2_pair --to-band 1 --out doc/line --run "$(PLOTS_RUN)" \
-		| tee -a reports/line_model.txt
-	python3 -m solver lossy tests/cases/geometries.txt --only paper --f-max-ghz 20 --points 21 --out build/solver
-	python3 -m solver lossy tests/cases/geometries.txt --only metal2_pair --f-max-ghz 20 --points 21 --out build/solver
-	bin/asxcap lossy --geometry paper --out doc/line --run "$(PLOTS_RUN)" | tee reports/lossy.txt
-	bin/asxcap lossy --geometry metal2_pair --out doc/line --run "$(PLOTS_RUN)" | tee -a reports/lossy.txt
-	rm -f doc/line/*.tsv
+	set -e; \
+	staging=$$(mkdir -p build/staging && mktemp -d build/staging/plots.XXXXXX); \
+	trap 'rm -rf "$$staging"' EXIT; \
+	bin/asxcap line --geometry paper --out "$$staging/line" --thickness-sensitivity-um "0.1 1.0" \
+		--note "strip thickness 0.5 um, not given in the paper" --run "$(PLOTS_RUN)" \
+		--report "$$staging/reports/line_paper.txt"; \
+	bin/asxcap line --geometry asymmetric --out "$$staging/line" --run "$(PLOTS_RUN)" \
+		--report "$$staging/reports/line_asymmetric.txt"; \
+	bin/asxcap line --geometry metal2_pair --to-band 1 --out "$$staging/line" --run "$(PLOTS_RUN)" \
+		--report "$$staging/reports/line_metal2_pair.txt"; \
+	cat "$$staging/reports/line_paper.txt" "$$staging/reports/line_asymmetric.txt" \
+		"$$staging/reports/line_metal2_pair.txt" > "$$staging/reports/line_model.txt"; \
+	python3 -m solver lossy tests/cases/geometries.txt --only paper --f-max-ghz 20 --points 21 --out build/solver; \
+	python3 -m solver lossy tests/cases/geometries.txt --only metal2_pair --f-max-ghz 20 --points 21 --out build/solver; \
+	bin/asxcap lossy --geometry paper --out "$$staging/line" --run "$(PLOTS_RUN)" \
+		--report "$$staging/reports/lossy_paper.txt"; \
+	bin/asxcap lossy --geometry metal2_pair --out "$$staging/line" --run "$(PLOTS_RUN)" \
+		--report "$$staging/reports/lossy_metal2_pair.txt"; \
+	cat "$$staging/reports/lossy_paper.txt" "$$staging/reports/lossy_metal2_pair.txt" \
+		> "$$staging/reports/lossy.txt"; \
+	rm -f "$$staging"/line/*.tsv; \
+	bin/asxcap publish "$$staging/line" doc/line --set line --run "$(PLOTS_RUN)"; \
+	bin/asxcap publish "$$staging/reports" reports --set plots --files "line_model.txt lossy.txt" --run "$(PLOTS_RUN)"
 
 # CharLib 1.0.0 and PySpice 1.5 in an environment of their own; charlib/run.py
 # depends on PySpice's internals, so both versions are pinned
@@ -117,8 +168,6 @@ $(CHARLIB_VENV)/bin/charlib:
 # CharLib on the six cells at tt beside asxcap nldm from an empty cache, outside CI.
 # CharLib reads the .spiceinit in its working folder, which loads the kit's OSDI
 # models, and its recognised functions need a fixed string hash.
-charlib: SHELL := /bin/bash
-charlib: .SHELLFLAGS := -o pipefail -c
 charlib: CHARLIB_RUN := make charlib on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d), $(shell env -u OMP_NUM_THREADS nproc) cores
 charlib: setup $(CHARLIB_VENV)/bin/charlib
 	rm -rf build/charlib
@@ -126,8 +175,12 @@ charlib: setup $(CHARLIB_VENV)/bin/charlib
 	tools/stage nldm bin/asxcap nldm --corner tt --build build/charlib/asxcap | tee build/charlib/stages.txt
 	cd build/charlib && PYTHONHASHSEED=0 OMP_NUM_THREADS=1 ../../tools/stage charlib \
 		../charlib-venv/bin/python3 ../../charlib/run.py run config | tee charlib.log | grep -v '^Running ' | tee -a stages.txt
+	set -e; \
+	staging=$$(mkdir -p build/staging && mktemp -d build/staging/charlib.XXXXXX); \
+	trap 'rm -rf "$$staging"' EXIT; \
 	bin/asxcap compare build/charlib/asxcap/lib/tt/asxcap_tt.lib $(CHARLIB_LIB) --b-transition ramp \
-		--stages build/charlib/stages.txt --report reports/charlib_tt.md --run "$(CHARLIB_RUN)"
+		--stages build/charlib/stages.txt --report "$$staging/charlib_tt.md" --run "$(CHARLIB_RUN)"; \
+	bin/asxcap publish "$$staging" reports --set charlib_tt --run "$(CHARLIB_RUN)"
 
 clean:
 	rm -rf build

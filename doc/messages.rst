@@ -116,15 +116,21 @@ Errors 150 to 199 end a command that ran, with status 1.
    * - 159
      - ``xtalk-step: no step candidate passes, then each candidate's result``
      - No candidate step keeps every change under its limit, so no step file is written.
-   * - 160
-     - ``datasheet: PATH cannot be read: REASON``
-     - The tables file could not be sourced as Tcl.
-   * - 161
-     - ``datasheet: PATH holds no crosstalk tables for CORNER``
-     - The tables file holds no crosstalk tables for the corner asked for.
+   * - 162
+     - ``datasheet: PATH, table NAME, at LENGTH um and LOAD fF: QUANTITY 'VALUE' is not a number``
+     - A value that a datasheet plots is not a number. The run stops before it writes anything, so the pages in --out stay as they were.
+   * - 163
+     - ``datasheet: PATH, table NAME, at LENGTH um and LOAD fF: no QUANTITY``
+     - A table point lacks a value that a datasheet plots, such as ideal_quiet_delay, which the table check of asxcap sdf does not ask for.
+   * - 164
+     - ``datasheet: PATH: the provenance of the tables of CORNER has no KEY``
+     - The provenance lacks the run, the command, the line name or the line's capacitance source or reason, which the pages name.
+   * - 165
+     - ``datasheet: PATH: table NAME has no victim KEY``
+     - A table's victim lacks its cell, edge, pin or side state, which the pages name.
    * - 199
      - ``MESSAGE``
-     - An error raised without a number of its own, with the message that Tcl gave it, such as a missing key in a garbled tables file.
+     - An error raised without a number of its own, with the message that Tcl gave it, such as a point of a lossy solver result that lacks G11.
 
 Kit files
 ---------
@@ -630,7 +636,7 @@ These come from the closed-form line model, its ac check against ngspice and the
 Files, decks and runs
 ---------------------
 
-These come from file access, deck templates, the ngspice run queue and its cache, and NLDM characterisation.
+These come from file access, deck templates, the ngspice run queue and its cache, NLDM characterisation and the publishing of committed sets.
 
 .. list-table::
    :header-rows: 1
@@ -670,11 +676,26 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - ``ngspice: configure the build folder first``
      - ngspice was run before its build folder was set.
    * - 526
-     - ``ngspice: N of TOTAL decks failed, then each failed deck with its log tail``
-     - Decks failed. Each is listed with its problems and the end of its log.
+     - ``ngspice: N of TOTAL decks failed; their decks and logs are under BUILD/failed/RUN``, then up to five failed decks, each with its path, problems and the last 15 lines of its log, then ``and N more under BUILD/failed/RUN``
+     - Decks failed. Each failed deck and its log are kept under BUILD/failed, in a folder named after the run folder.
    * - 527
      - ``cache entry lacks NAME``
      - A cache entry lacks a measurement.
+   * - 528
+     - ``ngspice: deck NAME has no .control line to carry its key``
+     - The deck has no .control block, so the line that echoes its cache key into the log cannot be placed.
+   * - 529
+     - ``log carries COUNT key lines, not one``
+     - A deck's log has no key line or more than one, so it cannot be matched to its job. It is listed under 526 and not cached.
+   * - 530
+     - ``log carries key FOUND, not the job's key KEY``
+     - The log belongs to another deck, as when two runs write into one folder. It is listed under 526 and not cached.
+   * - 531
+     - ``PATH: checksum does not match the entry's key and values``
+     - A cache entry was changed after it was written. Deleting the entry runs its deck again.
+   * - 532
+     - ``ngspice: cannot make run folder PATH: REASON``
+     - The run folder could not be made, or its name was already taken.
    * - 540
      - ``nldm: no QUANTITY measured at slew SLEW, load LOAD``
      - A point that the refinement needs was not measured.
@@ -693,6 +714,54 @@ These come from file access, deck templates, the ngspice run queue and its cache
    * - 545
      - ``nldm: PIN EDGE point INDEX has settled verdict 'VALUE', not 0 or 1``
      - An NLDM deck printed a garbled verdict on whether its output settled.
+   * - 550
+     - ``publish: 'NAME' is not a set name; a set is named by letters, digits, _ and -``
+     - The set name, which also names the set's manifest, holds other characters.
+   * - 551
+     - ``publish: set NAME names no run, and its manifest records the run that made it``
+     - asxcap publish was given no --run.
+   * - 552
+     - ``publish: STAGING is not a folder``
+     - The staging folder is missing or is a file.
+   * - 553
+     - ``publish: STAGING holds no files``
+     - The staging folder is empty. Publishing it would remove every file of the set.
+   * - 554
+     - ``publish: 'NAME' is refused as the name of a file of a set``
+     - A file of a set may not be hidden, begin with ~, hold a slash, a backslash or a newline, end in .manifest or .journal, or begin with publish.lock.
+   * - 555
+     - ``publish: STAGING has no file NAME``
+     - --files names a file that the staging folder does not hold.
+   * - 556
+     - ``publish: PATH is not a plain file, and a set holds plain files only``
+     - The staging folder holds a folder or another entry that is not a plain file. A set is moved one plain file at a time, never as a folder.
+   * - 557
+     - ``publish: TARGET is not a folder``
+     - The target exists and is a file.
+   * - 558
+     - ``publish: STAGING and TARGET lie on different file systems, so a move would be a copy``
+     - A rename across file systems is a copy, which a kill can leave half written. Staging folders belong under build/staging of the same clone.
+   * - 559
+     - ``publish: PATH is a folder, and the file NAME of set SET cannot replace it``
+     - The target holds a folder where a file of the set goes. A rename onto a folder would move the file into it.
+   * - 560
+     - ``publish: sha256sum gave no digest of every file of FOLDER: OUTPUT``
+     - sha256sum is missing, failed, or printed a line that is not a digest of the file asked for.
+   * - 561
+     - ``publish: PATH line N is not a manifest line: 'LINE'``
+     - A manifest or journal in the target holds a line that is neither ``# run RUN`` nor a SHA-256, two spaces and a plain file name. Nothing is moved or deleted.
+   * - 562
+     - ``publish: TARGET is locked by process PID on HOST since TIME``
+     - Another publish holds TARGET/publish.lock, or a publish of another host, whose process cannot be seen, left it. A lock whose process on this host has ended is removed with a note instead.
+   * - 563
+     - ``publish: TARGET is locked by LOCK, which names no owner; remove it once no publish runs``
+     - The lock file is empty or garbled, as a kill just after it was made can leave it.
+   * - 564
+     - ``publish: NAME of set SET is a file of set OTHER in TARGET``
+     - The manifest or journal of another set in the target names the file, and a set never replaces another set's file.
+   * - 565
+     - ``publish: PATH differs from its staged file after the move``
+     - A moved file's SHA-256 is not that of its staged file, so something else wrote into the target during the publish. The journal stays and no manifest is written, so the next publish rewrites the set whole.
 
 Crosstalk
 ---------
@@ -717,7 +786,10 @@ These come from the crosstalk decks, tables, playback, drivers and step study.
      - A table lacks a grid point.
    * - 603
      - ``table: the value at length LENGTH, load LOAD is not a number: 'VALUE'``
-     - A table holds a value that is not a number.
+     - A table given to the interpolator holds a value that is not a number.
+   * - 604
+     - ``WHERE: the QUANTITY value at length LENGTH um, load LOAD F is not a number: 'VALUE'``
+     - A crosstalk table holds a value that is not a number. WHERE names the tables file and the table when the table was read from a file (asxcap sdf), and is ``table`` for a table in memory. Every value of the table is checked before any is read, so a garbled value never reaches Tcl's arithmetic as Error 199.
    * - 610
      - ``xtalk: the quiet delay with RUN segments is 'DELAY', not a positive number``
      - The quiet delay of the segment study is not a positive number.
@@ -791,6 +863,12 @@ These come from reading signoff/pending and the sign-off configuration.
    * - 705
      - ``PATH: no playback rows``
      - The full crosstalk report holds no playback verdict.
+   * - 706
+     - ``PATH:LINE: 'KEY' begins with 'PREFIX', which is none of the list's names: NAMES``
+     - A row's key starts with a name that is neither one of signoff's configurations (asxcap, asxcap_corners) nor a part of the project (cells, charlib, fault, line, sdf, solver, spef, sta, verilog, xtalk, yosys).
+   * - 707
+     - ``PATH:LINE: 'KEY' stands already on line FIRST``
+     - A key is listed twice. Each unmet figure stands on the list once.
 
 Plots
 -----
@@ -1095,8 +1173,8 @@ which asxcap spef does too, and the rest from the SDF writer.
      - ``tables: PATH: the tables of CORNER have no KEY``
      - The entry lacks its provenance, tables or left_out. A file without left_out cannot say which arcs missed playback.
    * - 1054
-     - ``tables: PATH: the tables of CORNER were not made at corner CORNER``
-     - The provenance names another corner.
+     - ``tables: PATH: the tables stored as xtalk(CORNER) name corner 'MADE' in their provenance, and corner CORNER was asked for``
+     - The provenance names another corner than the one asked for, or none (``name no corner``).
    * - 1055
      - ``sdf: table NAME has no KEY``
      - A table lacks its victim, output edge, axes or points.

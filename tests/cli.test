@@ -192,14 +192,17 @@ test failed-run-geometry {an unknown geometry fails the run with Error 400, exit
     list $status [string match "asxcap: Error 400: no example geometry 'nokit', expected one of: *" $err]
 } -result {1 1}
 
-test failed-run-garbled {a garbled tables file fails the datasheet with Error 161, exit 1} -body {
+test failed-run-garbled {a tables file without the corner fails the datasheet with Error 1051, exit 1} -body {
     set tables [makeFile {set other(tt) {}} tables_other.tcl $scratch]
     failure datasheet --tables $tables --out $scratch
-} -result [list 1 1 "asxcap: Error 161: datasheet: [file join $scratch tables_other.tcl] holds no crosstalk tables for tt"]
+} -result [list 1 1 "asxcap: Error 1051: tables: [file join $scratch tables_other.tcl] holds no crosstalk tables for tt"]
 
 test failed-run-unnumbered {an error without a number is printed as Error 199, exit 1} -body {
-    set tables [makeFile {set xtalk(tt) {provenance}} tables_odd.tcl $scratch]
-    lassign [failure datasheet --tables $tables --out $scratch] status count line
+    set solver [file join $scratch solver_odd]
+    file mkdir $solver
+    ::asxcap::write_file [file join $solver paper_lossy.json] {{"name": "paper", "points": [{"frequency_hz": 0.0}]}}
+    lassign [failure lossy --geometries [file join $top tests cases geometries.txt] --solver $solver \
+        --out [file join $scratch lossy_odd]] status count line
     list $status [string match "asxcap: Error 199: *" $line]
 } -result {1 1}
 
@@ -278,6 +281,11 @@ test written-by {the command is quoted as typed, less its --run, and the run fol
     list [::asxcap::written_by line {--geometry paper --note {a b's} --run {make plots on abc}} {make plots on abc}] \
         [::asxcap::written_by lossy {--geometry paper} {}] [::asxcap::written_by line {--note {}} {}]
 } -result {{written by asxcap line --geometry paper --note 'a b'\''s' in make plots on abc} {written by asxcap lossy --geometry paper} {written by asxcap line --note ''}}
+
+test written-by-staging {a path into build/staging is left out of the command, relative or absolute, and other paths stay} -body {
+    list [::asxcap::written_by line {--geometry paper --out build/staging/plots.a1/line --report /w/build/staging/plots.a1/reports/x.txt} {make plots on abc}] \
+        [::asxcap::written_by line {--out build/line --report build/stagingx/x.txt} {}]
+} -result {{written by asxcap line --geometry paper in make plots on abc} {written by asxcap line --out build/line --report build/stagingx/x.txt}}
 
 test svg-comment-hyphens {an svg comment holds no two hyphens together and does not end in one} -body {
     list [::asxcap::svg::comment_text "a --b ---c d-"] [::asxcap::svg::comment_text "plain"]

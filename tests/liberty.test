@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -79,14 +81,14 @@ test header-differs {a changed threshold is found} -body {
 } -result {{slew_upper_threshold_pct_rise kit 80 written 70}}
 
 test header-built {the library built for tt has the kit's header, attribute by attribute} -body {
-    set path [file join $top build lib tt asxcap_tt.lib]
+    set path [file join $project_build lib tt asxcap_tt.lib]
     set written [::asxcap::kit::liberty_header $path]
     list [differences $kit_header $written] [string match "*written by asxcap nldm*" [dict get $written attributes]]
 } -result {{} 1}
 
 test header-built-corners {the libraries built for ss and ff have their kit Liberty's headers} -body {
     lmap corner {ss ff} {
-        set path [file join $top build lib $corner asxcap_$corner.lib]
+        set path [file join $project_build lib $corner asxcap_$corner.lib]
         set written [::asxcap::kit::liberty_header $path]
         list $corner [differences [dict get [::asxcap::nldm::corner $corner] header] $written] \
             [string match "*written by asxcap nldm --corner $corner*" [dict get $written attributes]]

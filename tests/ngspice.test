@@ -34,7 +34,7 @@ test workers-ignore-omp {the worker count is the core count, whatever OMP_NUM_TH
     ::asxcap::ngspice::configure [makeDirectory workers]
     expr {$::asxcap::ngspice::workers == [exec env -u OMP_NUM_THREADS nproc]}
 } -cleanup {
-    array unset ::env
+    array unset ::env *
     array set ::env $saved
 } -result 1
 
@@ -44,7 +44,7 @@ test workers-garbled {a garbled ASXCAP_JOBS fails} -setup {
 } -body {
     ::asxcap::ngspice::configure [makeDirectory workers_garbled]
 } -cleanup {
-    array unset ::env
+    array unset ::env *
     array set ::env $saved
 } -returnCodes error -result {ASXCAP_JOBS must be a positive whole number, not 'two'}
 
@@ -102,14 +102,18 @@ test log-sliver-garbled {a timestep that is not a number fails the run} -body {
 test run-and-cache {a good deck is measured and cached} -body {
     set build [fresh_build]
     set result [::asxcap::ngspice::run [list [job divider [file join $cases divider.sp] ratio]]]
-    list [format %.4f [dict get $result divider ratio]] [llength [cache_entries $build]]
-} -result {0.7500 1}
+    list [format %.4f [dict get $result divider ratio]] [llength [cache_entries $build]] \
+        [glob -nocomplain -directory [file join $build runs] *]
+} -result {0.7500 1 {}}
 
 test failing-not-cached {a failing deck is reported with its path and log tail, and not cached} -body {
     set build [fresh_build]
     set code [catch {::asxcap::ngspice::run [list [job failing [file join $cases failing.sp] late]]} message]
-    list $code [string match "*deck */w0/failing.sp failed*log tail*" $message] [llength [cache_entries $build]]
-} -result {1 1 0}
+    regexp {deck (\S+) failed} $message -> kept
+    list $code [string match "*/failed/run.*/failing.sp" $kept] [string match "*log tail*" $message] \
+        [file isfile $kept] [file isfile [file rootname $kept].log] [llength [cache_entries $build]] \
+        [glob -nocomplain -directory [file join $build runs] *]
+} -result {1 1 1 1 1 0 {}}
 
 test check-refuses {values that fail the job's own test are reported and not cached} -body {
     set build [fresh_build]
@@ -156,14 +160,210 @@ test stale-temporary {a temporary file left by an interrupted store is never rea
     ::asxcap::ngspice::cache_load $key
 } -result {}
 
-test garbled-entry {a garbled cache entry fails} -body {
+test garbled-entry {a garbled line under a good checksum fails} -body {
     set build [fresh_build]
-    file mkdir [file join $build cache]
-    set channel [open [file join $build cache abc] w]
-    puts $channel "ratio"
-    close $channel
+    ::asxcap::write_file [file join $build cache abc] "ratio\nchecksum [::asxcap::ngspice::checksum abc ratio]\n"
     ::asxcap::ngspice::cache_load abc
 } -returnCodes error -match glob -result {*garbled cache line*}
+
+# a stand-in ngspice that prints the deck's key line and a ratio; ASXCAP_STUB
+# twice prints the key line twice, and late and early are the two queues of
+# the shared folder test, which meet on the fifos in ASXCAP_STUB_FIFOS
+set stub [makeDirectory stub]
+file attributes [makeFile {#!/bin/sh
+if [ "$1" = -v ]; then
+    echo "ngspice-45 stand-in for the run queue tests"
+    exit 0
+fi
+if [ "$ASXCAP_STUB" = late ]; then
+    echo ready > "$ASXCAP_STUB_FIFOS/ready"
+    read word < "$ASXCAP_STUB_FIFOS/go"
+fi
+key=$(sed -n 's/^echo "\(asxkey .*\)"$/\1/p' "$2")
+echo "$key"
+if [ "$ASXCAP_STUB" = twice ]; then
+    echo "$key"
+fi
+echo "asxmeas ratio 0.75"
+if [ "$ASXCAP_STUB" = late ]; then
+    echo done > "$ASXCAP_STUB_FIFOS/done"
+elif [ "$ASXCAP_STUB" = early ]; then
+    echo go > "$ASXCAP_STUB_FIFOS/go"
+    read word < "$ASXCAP_STUB_FIFOS/done"
+fi} [file join $stub ngspice]] -permissions 0755
+
+proc stub_on {role} {
+    set ::saved_path $::env(PATH)
+    set ::env(PATH) $::stub:$::saved_path
+    set ::env(ASXCAP_STUB) $role
+    set ::asxcap::ngspice::version ""
+}
+
+proc stub_off {} {
+    set ::env(PATH) $::saved_path
+    unset -nocomplain ::env(ASXCAP_STUB) ::env(ASXCAP_STUB_FIFOS)
+    set ::asxcap::ngspice::version ""
+}
+
+# the first queue of the shared folder test, in a process of its own
+set first_queue [makeFile {
+lassign $argv top build forced deck answer
+lappend auto_path [file join $top tcl]
+package require asxcap
+set ::asxcap::top $top
+::asxcap::ngspice::configure $build
+proc ::asxcap::ngspice::make_run_folder {runs} "file mkdir [list $forced]\nreturn [list $forced]"
+set code [catch {::asxcap::ngspice::run [list [dict create name divider deck [::asxcap::read_file $deck] \
+    spiceinit "set num_threads=1\n" expected ratio]]} message options]
+::asxcap::write_file $answer [list $code [dict get [dict merge {-errorcode {}} $options] -errorcode] $message]
+} first_queue.tcl]
+
+# The first queue writes its deck and its ngspice waits. The second queue
+# then writes its own deck over it in the same folder, and while its ngspice
+# holds, the first one reads that deck.
+test shared-folder {of two queues forced into one folder, the one whose log carries the other's key fails naming both, and caches nothing} -setup {
+    stub_on late
+    set saved [list [info args ::asxcap::ngspice::make_run_folder] [info body ::asxcap::ngspice::make_run_folder]]
+    set build [fresh_build]
+    set forced [file join $build runs forced]
+    set fifos [makeDirectory fifos]
+    foreach name {ready go done} {
+        exec mkfifo [file join $fifos $name]
+    }
+    set ::env(ASXCAP_STUB_FIFOS) $fifos
+    set ::child_output ""
+    proc ::asxcap::ngspice::make_run_folder {runs} "file mkdir [list $forced]\nreturn [list $forced]"
+} -body {
+    set spiceinit "set num_threads=1\n"
+    set first [::asxcap::read_file [file join $cases divider.sp]]
+    set second "* the second queue's deck\n$first"
+    set answer [file join $build answer]
+    # opened for writing too, so that a child that dies early ends the wait and does not hang it
+    set ready [open [file join $fifos ready] {RDWR NONBLOCK}]
+    set child [open |[list tclsh $first_queue $top $build $forced [file join $cases divider.sp] $answer 2>@1] r]
+    fconfigure $child -blocking 0
+    set ::meeting ""
+    fileevent $ready readable {set ::meeting ready}
+    fileevent $child readable [list apply {{channel} {
+        append ::child_output [read $channel]
+        if {[eof $channel]} {
+            set ::meeting "ended: $::child_output"
+        }
+    }} $child]
+    vwait ::meeting
+    fileevent $child readable {}
+    close $ready
+    if {$::meeting ne "ready"} {
+        error "the first queue $::meeting"
+    }
+
+    set ::env(ASXCAP_STUB) early
+    set result [::asxcap::ngspice::run [list [dict create name divider deck $second spiceinit $spiceinit expected ratio]]]
+    fconfigure $child -blocking 1
+    read $child
+    close $child
+    lassign [::asxcap::read_file $answer] code errorcode message
+    set first_key [::asxcap::ngspice::key $first $spiceinit]
+    set second_key [::asxcap::ngspice::key $second $spiceinit]
+    list $code $errorcode [string match "*log carries key $second_key, not the job's key $first_key*" $message] \
+        [expr {[lmap path [cache_entries $build] {file tail $path}] eq [list $second_key]}] \
+        [format %.4f [dict get $result divider ratio]]
+} -cleanup {
+    proc ::asxcap::ngspice::make_run_folder {*}$saved
+    stub_off
+} -result {1 {ASXCAP 526} 1 1 0.7500}
+
+test two-key-lines {a log with two key lines is refused and nothing is cached} -setup {
+    stub_on twice
+} -body {
+    set build [fresh_build]
+    set code [catch {::asxcap::ngspice::run [list [job divider [file join $cases divider.sp] ratio]]} message]
+    list $code [string match "*log carries 2 key lines, not one*" $message] [llength [cache_entries $build]]
+} -cleanup {
+    stub_off
+} -result {1 1 0}
+
+test no-control {a deck without a .control line fails before any run} -body {
+    fresh_build
+    catch {::asxcap::ngspice::run [list [dict create name bare deck "* bare\nv1 a 0 1\n.end\n" \
+        spiceinit "" expected v]]} message options
+    list [dict get $options -errorcode] $message
+} -result {{ASXCAP 528} {ngspice: deck bare has no .control line to carry its key}}
+
+test entry-changed {a cache entry with one value changed fails, naming its path} -body {
+    set build [fresh_build]
+    set request [job divider [file join $cases divider.sp] ratio]
+    ::asxcap::ngspice::run [list $request]
+    set path [lindex [cache_entries $build] 0]
+    set text [::asxcap::read_file $path]
+    regsub -line {^ratio .*$} $text {ratio 0.5} text
+    ::asxcap::write_file $path $text
+    catch {::asxcap::ngspice::run [list $request]} message options
+    list [dict get $options -errorcode] [expr {$message eq "$path: checksum does not match the entry's key and values"}]
+} -result {{ASXCAP 531} 1}
+
+test entry-without-checksum {an entry without its checksum line, or with a malformed one, runs its deck again} -body {
+    set build [fresh_build]
+    set request [job divider [file join $cases divider.sp] ratio]
+    ::asxcap::ngspice::run [list $request]
+    set path [lindex [cache_entries $build] 0]
+    set found {}
+    foreach last {"" "checksum 0.5\n"} {
+        ::asxcap::write_file $path "ratio 0.5\n$last"
+        set result [::asxcap::ngspice::run [list $request]]
+        lappend found [format %.4f [dict get $result divider ratio]] \
+            [regexp {\nchecksum [0-9a-f]{64}\n$} [::asxcap::read_file $path]]
+    }
+    set found
+} -result {0.7500 1 0.7500 1}
+
+test entry-old-format {an entry as written before the checksum, under the job's key, is run again and not used} -body {
+    set build [fresh_build]
+    set request [job divider [file join $cases divider.sp] ratio]
+    set path [::asxcap::ngspice::cache_path [::asxcap::ngspice::key [dict get $request deck] [dict get $request spiceinit]]]
+    file mkdir [file dirname $path]
+    file copy [file join $cases old_entry.txt] $path
+    set result [::asxcap::ngspice::run [list $request]]
+    list [format %.4f [dict get $result divider ratio]] [regexp {\nchecksum [0-9a-f]{64}\n$} [::asxcap::read_file $path]]
+} -result {0.7500 1}
+
+# run folders
+
+test sweep-ended {at start a run folder whose owner on this host has ended is removed; one without owner and one of a live process stay} -body {
+    set build [fresh_build]
+    set runs [file join $build runs]
+    set started [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S%z]
+    foreach {name process} [list ended [exec sh -c {echo $$}] alive [pid]] {
+        ::asxcap::write_file [file join $runs $name owner] "host [info hostname]\npid $process\nstarted $started\n"
+    }
+    file mkdir [file join $runs unowned]
+    ::asxcap::ngspice::run [list [job divider [file join $cases divider.sp] ratio]]
+    lsort [lmap path [glob -directory $runs *] {file tail $path}]
+} -match glob -output "ngspice: removed run folders of ended processes under *: ended\n*" -result {alive unowned}
+
+test create-existing {making a run folder on a name that exists fails} -body {
+    set folder [makeDirectory taken]
+    catch {::asxcap::ngspice::create_folder $folder} message options
+    list [dict get $options -errorcode] [string match "ngspice: cannot make run folder $folder: *" $message]
+} -result {{ASXCAP 532} 1}
+
+test failures-bounded {of seven failed decks five are listed, each by its deck under failed/ and its log tail, then the count of the rest} -body {
+    set build [fresh_build]
+    set jobs {}
+    foreach index {1 2 3 4 5 6 7} {
+        lappend jobs [job failing_$index [file join $cases failing.sp] late]
+    }
+    catch {::asxcap::ngspice::run $jobs} message options
+    set kept [glob -directory [file join $build failed] run.*]
+    set lines [split $message \n]
+    set tail [lrange [split [string trimright [::asxcap::read_file [file join $kept failing_1.log]]] \n] end-14 end]
+    list [dict get $options -errorcode] \
+        [expr {[lindex $lines 0] eq "ngspice: 7 of 7 decks failed; their decks and logs are under $kept"}] \
+        [regexp -all -line "^deck [string map {. \\.} $kept]/failing_\\d\\.sp failed:$" $message] \
+        [string match "*log tail:\n    [join $tail "\n    "]\n*" $message] \
+        [expr {[lindex $lines end] eq "and 2 more under $kept"}] [llength [glob -directory $kept *]] \
+        [glob -nocomplain -directory [file join $build runs] *]
+} -result {{ASXCAP 526} 1 5 1 1 14 {}}
 
 # included files
 

@@ -214,12 +214,20 @@ test refined-step-limit {the same edge, about 13.6 ps, spans just over five 2.55
 # before a breakpoint. Of 57 step limits from 0.2 to 3 ps at this point, 2.6 ps
 # did (850 ps). The run is complete, and the harness takes it. A deck whose
 # every run ends so makes ngspice exit with 1, so the point has a second one.
-test end-of-run-sliver {850 ps at 2.6 ps steps ends on a sliver, is taken, and agrees with 2.55 ps steps within 1%} -body {
+test end-of-run-sliver {850 ps at 2.6 ps steps ends on a sliver, is taken, and agrees with 2.55 ps steps within 1%} -setup {
+    # a log is deleted once its values are cached, so it is taken as the queue judges it
+    set ::judged {}
+    set catcher [list apply {{command operation} {lappend ::judged [lindex $command 1]}}]
+    trace add execution ::asxcap::ngspice::log_errors enter $catcher
+} -body {
     set sliver [lindex [mux_s_run end_sliver 2.6e-12 {{0.174 0.001} {0.174 0.3}}] 0 0]
+    set logs $::judged
     set beside [lindex [mux_s_run end_beside 2.55e-12 {{0.174 0.001} {0.174 0.3}}] 0 0]
-    set log [::asxcap::read_file [file join [temporaryDirectory] build_end_sliver runs w0 end_sliver.log]]
-    list [regexp {Timestep too small; time = 8.5e-10} $log] [expr {abs($sliver / $beside - 1) < 0.01}]
-} -result {1 1}
+    list [llength $logs] [regexp {Timestep too small; time = 8.5e-10} [lindex $logs 0]] \
+        [expr {abs($sliver / $beside - 1) < 0.01}]
+} -cleanup {
+    trace remove execution ::asxcap::ngspice::log_errors enter $catcher
+} -result {1 1 1}
 
 test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
     ::asxcap::nldm::point_values [context 20 80 1] $arc rise \

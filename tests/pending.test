@@ -20,6 +20,18 @@ test pending-bad-key {a key without a check fails} -body {
     rows "linemodel  not built yet\n"
 } -returnCodes error -match glob -result {*not a key of the form*}
 
+test pending-duplicate {a key that stands twice fails, naming both lines} -body {
+    rows "xtalk:ss  not built yet: tables at ss\nxtalk:ff  not built yet: tables at ff\nxtalk:ss  not built yet: again\n"
+} -returnCodes error -match glob -result {*:3: 'xtalk:ss' stands already on line 1}
+
+test pending-unknown-prefix {a key whose first field the list does not know fails} -body {
+    rows "xtalk:ss  not built yet: tables at ss\nbogus:thing  not built yet\n"
+} -returnCodes error -match glob -result {*:2: 'bogus:thing' begins with 'bogus', which is none of the list's names: *}
+
+test pending-known-prefixes {every name the list knows is taken, signoff's two configurations among them} -body {
+    llength [rows [join [lmap prefix $::asxcap::pending::prefixes {string cat $prefix ":part  not built yet"}] \n]]
+} -result [llength $::asxcap::pending::prefixes]
+
 test pending-missing {a missing list fails} -body {
     ::asxcap::pending::parse /nonexistent/pending
 } -returnCodes error -match glob -result {*no such file*}

@@ -1,12 +1,14 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
 set context [::asxcap::nldm::corner tt]
-set library [file join $top build lib tt asxcap_tt.lib]
+set library [file join $project_build lib tt asxcap_tt.lib]
 set sources [list [file join $top tcl asxcap] [file join $top decks] [file join $top bin asxcap]]
 set builds 0
 

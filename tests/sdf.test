@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -8,9 +10,9 @@ source [file join $top tests opensta.tcl]
 
 set bin [file join $top bin asxcap]
 set context [::asxcap::nldm::corner tt]
-set solver [file join $top build solver]
+set solver [file join $project_build solver]
 set path_design [file join $top tests cases path]
-set liberty [file join $top build lib tt asxcap_tt.lib]
+set liberty [file join $project_build lib tt asxcap_tt.lib]
 # the CI sample's tables as asxcap xtalk wrote them, committed as a test input
 set built_tables [file join $top tests cases xtalk tables_tt.tcl]
 set scratch [makeDirectory sdf[pid]]
@@ -222,6 +224,18 @@ test other-corner {a tables file without the corner fails with Error 1051} -body
 test no-left-out {a tables file without left_out fails with Error 1053, since it cannot say which arcs missed} -body {
     lindex [write_sdf no_left [dict remove [fixture] left_out]] 2
 } -match glob -result {asxcap: Error 1053: tables: *no_left.tcl: the tables of tt have no left_out}
+
+test made-elsewhere {tables made at ss but stored as tt fail with Error 1054, naming both corners} -body {
+    set data [fixture]
+    dict set data provenance corner ss
+    lindex [write_sdf elsewhere $data] 2
+} -match glob -result {asxcap: Error 1054: tables: *elsewhere.tcl: the tables stored as xtalk(tt) name corner 'ss' in their provenance, and corner tt was asked for}
+
+test garbled-value {a table value that is not a number fails with Error 604, naming the file, the table and the point} -body {
+    set data [fixture]
+    dict set data tables sg13g2_xor2_1_A_B0_fall points {171 1.732e-14} hurt_delay 1.2e-1O
+    lindex [write_sdf garbled_value $data] 2
+} -match glob -result {asxcap: Error 604: tables *garbled_value.tcl, table sg13g2_xor2_1_A_B0_fall: the hurt_delay value at length 171 um, load 1.732e-14 F is not a number: '1.2e-1O'}
 
 test table-key {a table without its points fails with Error 1055} -body {
     set data [fixture]

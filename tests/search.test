@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -20,7 +22,7 @@ set ::asxcap::top $top
 # victim's input edge.
 
 set context [::asxcap::nldm::corner tt]
-set solver [file join $top build solver]
+set solver [file join $project_build solver]
 set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
     edge rise slew 0.0966]
 set coarse_offsets_ps {-100 -61.667 -23.333 15 53.333 91.667 130}

@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -8,9 +10,9 @@ source [file join $top tests opensta.tcl]
 
 set bin [file join $top bin asxcap]
 set context [::asxcap::nldm::corner tt]
-set solver [file join $top build solver]
+set solver [file join $project_build solver]
 set path_design [file join $top tests cases path]
-set liberty [file join $top build lib tt asxcap_tt.lib]
+set liberty [file join $project_build lib tt asxcap_tt.lib]
 set scratch [makeDirectory spef[pid]]
 set runs 0
 
@@ -207,7 +209,7 @@ test half-ends {the end segments carry half the ground capacitance of an inner o
 
 # line built at the corner
 
-set build [file join $top build]
+set build $project_build
 set fixture_tables [file join $top tests cases xtalk tables_tt.tcl]
 set spef_texts [dict create]
 

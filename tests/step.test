@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -114,7 +116,7 @@ test search-cut-early {a deck whose searched runs stop before the victim settles
     set context [::asxcap::nldm::corner tt]
     set build [makeDirectory build_cut]
     ::asxcap::ngspice::configure $build
-    set line [::asxcap::xtalk::build_line $context Metal2 [file join $::top build solver] 8]
+    set line [::asxcap::xtalk::build_line $context Metal2 [file join $::project_build solver] 8]
     set victim [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} edge rise slew 0.0966]
     set deck [::asxcap::xtalk::case_deck $context $line [dict merge $victim {length_um 200 load_f 50e-15 ideal 0 mode full}]]
     set cut [string map {"let stop = stop + ramp + quiet_delay + 4 * quiet_slew + 2 * width"

@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -60,7 +62,7 @@ test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 
 # each corner's modules take that corner's Liberty, so a corner mixed up in
 # the writer shows as a delay of another corner
 proc module_delays {corner} {
-    set text [::asxcap::read_file [file join $::top build verilog $corner sg13g2_inv_2.v]]
+    set text [::asxcap::read_file [file join $::project_build verilog $corner sg13g2_inv_2.v]]
     if {![regexp {\(A => Y\) = \((\d+), (\d+)\);} $text -> rise fall]} {
         error "no A to Y delay in the $corner module"
     }
@@ -70,7 +72,7 @@ proc module_delays {corner} {
 proc liberty_delays {corner} {
     set context [::asxcap::nldm::corner $corner]
     set grid [::asxcap::kit::cell_grid [dict get $context files lib] sg13g2_inv_2]
-    set cell [dict get [::asxcap::verilog::cells [file join $::top build lib $corner asxcap_$corner.lib]] sg13g2_inv_2]
+    set cell [dict get [::asxcap::verilog::cells [file join $::project_build lib $corner asxcap_$corner.lib]] sg13g2_inv_2]
     set line [::asxcap::verilog::specify sg13g2_inv_2 $cell [lindex [dict get $grid index_1] 1] [lindex [dict get $grid index_2] 1]]
     regexp {\((\d+), (\d+)\)} $line -> rise fall
     return [list $rise $fall]
@@ -126,7 +128,7 @@ test units-sample {the written Liberty's units are taken} -body {
 
 # the written modules, read by the tools that use them
 test yosys-reads-modules {Yosys reads every written module with its specify block, without a warning} -body {
-    set folder [file join $top build verilog tt]
+    set folder [file join $project_build verilog tt]
     set found [lsort [glob -nocomplain -directory $folder *.v]]
     set problems {}
     foreach path $found {

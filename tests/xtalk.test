@@ -1,12 +1,14 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
 set context [::asxcap::nldm::corner tt]
-set solver [file join $top build solver]
+set solver [file join $project_build solver]
 set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
     edge rise slew 0.0966]
 
@@ -258,7 +260,7 @@ test garbled-table {a garbled table value fails, never reads as a number} -body 
     set table [small_table 60e-12 90e-12]
     dict set table points {200 1e-14} hurt_delay abc
     ::asxcap::xtalk::read_table $table 150 5e-15
-} -returnCodes error -match glob -result {table: the value at length 200, load 1e-14 is not a number: 'abc'}
+} -returnCodes error -result {table: the hurt_delay value at length 200 um, load 1e-14 F is not a number: 'abc'}
 
 test past-last-line {a point just past the last grid line in either axis is refused} -body {
     set table [small_table 60e-12 90e-12]

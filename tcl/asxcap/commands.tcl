@@ -31,6 +31,7 @@ namespace eval ::asxcap {
                 out build/line {folder for the table and plots}
                 thickness-sensitivity-um {} {strip thicknesses in um for the self term plots}
                 note {} {extra note line on the plots}
+                report {} {path of a copy of the printed text}
                 to-band 0 {1 ends the sweep at the top of the passive band instead of refusing it}
                 w1-um {} {strip 1 width in um, overriding the example}
                 w2-um {} {strip 2 width in um, overriding the example}
@@ -72,6 +73,7 @@ namespace eval ::asxcap {
                 geometry paper {geometry of the table to plot}
                 solver build/solver {folder of solver results}
                 out build/line {folder for the plots}
+                report {} {path of a copy of the printed text}
                 run {} {run named in the written files}
             }
         }
@@ -163,6 +165,18 @@ namespace eval ::asxcap {
                 corner tt {process corner}
                 out doc/datasheets {folder for the pages and plots}
                 source {} {source named on the pages, the tables path when empty}
+            }
+        }
+        publish {
+            summary {move a staged set of files into a folder and write its manifest there}
+            arguments {
+                STAGING {folder that holds the set}
+                TARGET {folder that the set is published into}
+            }
+            options {
+                set {} {name of the set, which names its manifest TARGET/SET.manifest}
+                run {} {run named in the manifest}
+                files {} {files of STAGING that make the set, every file when empty}
             }
         }
         yosys {

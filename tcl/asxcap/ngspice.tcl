@@ -11,6 +11,11 @@ namespace eval ::asxcap::ngspice {
     variable total 0
     variable finished 0
     variable tail_lines 15
+    variable failures_listed 5
+    # a new tag keeps every entry written under an older key layout from being looked up
+    variable key_tag "asxcap-cache 2"
+    variable run_folder ""
+    variable logs [dict create]
 }
 
 proc ::asxcap::ngspice::configure {build_folder} {
@@ -48,7 +53,33 @@ proc ::asxcap::ngspice::version {} {
 }
 
 proc ::asxcap::ngspice::key {deck spiceinit} {
-    return [::asxcap::sha256 "$deck\n$spiceinit\n[version]"]
+    variable key_tag
+    return [::asxcap::sha256 [join [list $key_tag $deck $spiceinit [version]] \n]]
+}
+
+# the key rides into the log on the first line after .control, so a log of
+# another deck in the same folder is caught
+proc ::asxcap::ngspice::keyed {name deck key} {
+    if {![regexp -nocase -line -indices {^[ \t]*\.control[ \t]*$} $deck where]} {
+        ::asxcap::fail 528 "ngspice: deck $name has no .control line to carry its key"
+    }
+    set end [lindex $where 1]
+    return "[string range $deck 0 $end]\necho \"asxkey $key\"[string range $deck [expr {$end + 1}] end]"
+}
+
+proc ::asxcap::ngspice::check_key {log key} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^asxkey(?:\s+(.*))?$} [string trim $line] -> value]} {
+            lappend found [string trim $value]
+        }
+    }
+    if {[llength $found] != 1} {
+        ::asxcap::fail 529 "log carries [llength $found] key lines, not one"
+    }
+    if {[lindex $found 0] ne $key} {
+        ::asxcap::fail 530 "log carries key [lindex $found 0], not the job's key $key"
+    }
 }
 
 # measurements
@@ -116,16 +147,33 @@ proc ::asxcap::ngspice::cache_path {key} {
     return [file join $build cache $key]
 }
 
+proc ::asxcap::ngspice::checksum {key lines} {
+    return [::asxcap::sha256 [join [list $key {*}$lines] \n]]
+}
+
+# An entry without a well-formed checksum line, as all entries were before
+# the checksum, is a miss and its deck runs again. A checksum that disagrees
+# means the file was changed after it was written, and fails.
 proc ::asxcap::ngspice::cache_load {key} {
     set path [cache_path $key]
     if {![file isfile $path]} {
         return ""
     }
-    set values [dict create]
+    set lines {}
     foreach line [split [::asxcap::read_file $path] \n] {
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend lines $line
         }
+    }
+    if {![regexp {^checksum ([0-9a-f]{64})$} [lindex $lines end] -> sum]} {
+        return ""
+    }
+    set lines [lrange $lines 0 end-1]
+    if {$sum ne [checksum $key $lines]} {
+        ::asxcap::fail 531 "$path: checksum does not match the entry's key and values"
+    }
+    set values [dict create]
+    foreach line $lines {
         if {[llength $line] != 2 || ![::asxcap::is_number [lindex $line 1]]} {
             ::asxcap::fail 524 "$path: garbled cache line '$line'"
         }
@@ -139,7 +187,67 @@ proc ::asxcap::ngspice::cache_store {key values} {
     dict for {name value} $values {
         lappend lines "$name $value"
     }
+    lappend lines "checksum [checksum $key $lines]"
     ::asxcap::write_file [cache_path $key] "[join $lines \n]\n"
+}
+
+# run folders
+
+# mktemp -u only picks a free name; mkdir without -p then fails on a name
+# that another invocation made in between, so no two runs share a folder
+proc ::asxcap::ngspice::make_run_folder {runs} {
+    file mkdir $runs
+    set path [exec mktemp -u -p $runs run.XXXXXX]
+    create_folder $path
+    return $path
+}
+
+proc ::asxcap::ngspice::create_folder {path} {
+    if {[catch {exec mkdir -- $path} message]} {
+        ::asxcap::fail 532 "ngspice: cannot make run folder $path: $message"
+    }
+}
+
+proc ::asxcap::ngspice::write_owner {path} {
+    set started [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S%z]
+    ::asxcap::write_file [file join $path owner] "host [info hostname]\npid [pid]\nstarted $started\n"
+}
+
+proc ::asxcap::ngspice::owner {path} {
+    set fields [dict create]
+    if {[catch {::asxcap::read_file [file join $path owner]} text]} {
+        return $fields
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) (.+)$} $line -> field value]} {
+            dict set fields $field $value
+        }
+    }
+    return $fields
+}
+
+# A folder without an owner file is left alone, because its invocation may
+# be between making it and writing the owner. Without /proc every owner would
+# look ended, so then nothing is removed.
+proc ::asxcap::ngspice::sweep {runs} {
+    if {![file isdirectory /proc/[pid]]} {
+        return
+    }
+    set removed {}
+    foreach path [lsort [glob -nocomplain -types d -directory $runs *]] {
+        set owner [owner $path]
+        if {![dict exists $owner host] || ![dict exists $owner pid]} {
+            continue
+        }
+        set process [dict get $owner pid]
+        if {[dict get $owner host] eq [info hostname] && [string is integer -strict $process]
+                && ![file isdirectory /proc/$process] && ![catch {file delete -force $path}]} {
+            lappend removed [file tail $path]
+        }
+    }
+    if {[llength $removed]} {
+        ::asxcap::say "ngspice: removed run folders of ended processes under $runs: [join $removed]"
+    }
 }
 
 # run queue
@@ -153,10 +261,12 @@ proc ::asxcap::ngspice::run {jobs} {
     variable failures
     variable total
     variable finished
+    variable run_folder
     if {$build eq ""} {
         ::asxcap::fail 525 "ngspice: configure the build folder first"
     }
-    set spiceinit_text [dict get [lindex $jobs 0] spiceinit]
+    set runs [file join $build runs]
+    sweep $runs
 
     set queue {}
     set results [dict create]
@@ -175,23 +285,63 @@ proc ::asxcap::ngspice::run {jobs} {
             incr finished
             continue
         }
+        dict set job deck [keyed [dict get $job name] $deck $key]
         lappend queue $job
     }
     if {$finished} {
         ::asxcap::say "ngspice: $finished of $total decks from the cache"
     }
-
-    set running [dict create]
-    for {set worker 0} {$worker < $workers && [llength $queue]} {incr worker} {
-        start $worker
+    if {![llength $queue]} {
+        return $results
     }
-    while {[dict size $running]} {
-        vwait ::asxcap::ngspice::finished
+
+    set queued [lmap job $queue {dict get $job name}]
+    set run_folder [make_run_folder $runs]
+    set running [dict create]
+    try {
+        write_owner $run_folder
+        for {set worker 0} {$worker < $workers && [llength $queue]} {incr worker} {
+            start $worker
+        }
+        while {[dict size $running]} {
+            vwait ::asxcap::ngspice::finished
+        }
+    } finally {
+        # A folder with ngspice still running in it, or one that cannot be
+        # removed now, keeps its owner file, so a sweep takes it once this
+        # process has ended.
+        if {![dict size $running]} {
+            catch {file delete -force $run_folder}
+        }
+    }
+
+    # a job that an error in the queue's own handlers lost is a failure too
+    set failed [lmap failure $failures {lindex $failure 0}]
+    foreach name $queued {
+        if {![dict exists $results $name] && $name ni $failed} {
+            lappend failures [list $name "deck $name failed:\n  the queue ended without its result"]
+        }
     }
     if {[llength $failures]} {
-        ::asxcap::fail 526 "ngspice: [llength $failures] of $total decks failed\n[join $failures \n]"
+        ::asxcap::fail 526 [failure_report]
     }
     return $results
+}
+
+proc ::asxcap::ngspice::failure_report {} {
+    variable failures
+    variable failures_listed
+    variable total
+    set kept [failed_folder]
+    set lines [list "ngspice: [llength $failures] of $total decks failed; their decks and logs are under $kept"]
+    foreach failure [lrange $failures 0 [expr {$failures_listed - 1}]] {
+        lappend lines [lindex $failure 1]
+    }
+    set more [expr {[llength $failures] - $failures_listed}]
+    if {$more > 0} {
+        lappend lines "and $more more under $kept"
+    }
+    return [join $lines \n]
 }
 
 # a job's own check of its values
@@ -209,37 +359,52 @@ proc ::asxcap::ngspice::check_cached {values expected} {
     }
 }
 
-proc ::asxcap::ngspice::start {worker} {
+proc ::asxcap::ngspice::failed_folder {} {
     variable build
+    variable run_folder
+    return [file join $build failed [file tail $run_folder]]
+}
+
+proc ::asxcap::ngspice::start {worker} {
+    variable run_folder
     variable queue
     variable running
+    variable logs
     set job [lindex $queue 0]
     set queue [lrange $queue 1 end]
 
-    set folder [file join $build runs w$worker]
+    set folder [file join $run_folder w$worker]
     file mkdir $folder
     ::asxcap::write_file [file join $folder .spiceinit] [dict get $job spiceinit]
     set name [dict get $job name]
     set deck_path [file join $folder $name.sp]
     set log_path [file join $folder $name.log]
     ::asxcap::write_file $deck_path [dict get $job deck]
-    file delete $log_path
 
     set log [open $log_path w]
     set channel [open |[list env -C $folder ngspice -b $name.sp 2>@1] r]
     fconfigure $channel -blocking 0
-    dict set job worker $worker
     dict set job deck_path $deck_path
     dict set job log_path $log_path
     dict set job started [clock milliseconds]
     dict set running $worker [list $channel $log $job]
+    dict set logs $worker ""
     fileevent $channel readable [list ::asxcap::ngspice::drain $worker]
 }
 
+# The log is kept in memory as well as on disk, and the job is judged on
+# that copy, which no other process can change.
 proc ::asxcap::ngspice::drain {worker} {
+    variable queue
     variable running
+    variable logs
+    variable failures
+    variable total
+    variable finished
     lassign [dict get $running $worker] channel log job
-    puts -nonewline $log [read $channel]
+    set text [read $channel]
+    puts -nonewline $log $text
+    dict append logs $worker $text
     if {![eof $channel]} {
         return
     }
@@ -254,49 +419,71 @@ proc ::asxcap::ngspice::drain {worker} {
         }
     }
     close $log
+    set text [dict get $logs $worker]
     dict unset running $worker
-    finish $worker $job $status
+    dict unset logs $worker
+
+    set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
+    if {[catch {finish $job $status $text} outcome]} {
+        lappend failures [list [dict get $job name] "deck [dict get $job name] failed:\n  $outcome"]
+        set outcome 1
+    }
+    set done [expr {$finished + 1}]
+    ::asxcap::say [format "ngspice: %d done, %d left: %s (%.1f s%s)" $done [expr {$total - $done}] \
+        [dict get $job name] $seconds [expr {$outcome ? ", failed" : ""}]]
+    set finished $done
+    if {[llength $queue]} {
+        start $worker
+    }
 }
 
-proc ::asxcap::ngspice::finish {worker job status} {
-    variable queue
+# 1 when the job failed
+proc ::asxcap::ngspice::finish {job status log} {
     variable results
     variable failures
-    variable total
-    variable finished
     variable tail_lines
 
-    set log [::asxcap::read_file [dict get $job log_path]]
     set problems {}
     if {$status ne "0"} {
         lappend problems "ngspice ended with $status"
     }
-    foreach line [log_errors $log] {
-        lappend problems "log: $line"
+    if {[catch {check_key $log [dict get $job key]} message]} {
+        lappend problems $message
+    } else {
+        foreach line [log_errors $log] {
+            lappend problems "log: $line"
+        }
     }
     if {![llength $problems]} {
-        if {[catch {parse $log [dict get $job expected]} message]} {
+        if {[catch {parse $log [dict get $job expected]} values]} {
+            lappend problems $values
+        } elseif {[catch {judge $job $values} message]} {
             lappend problems $message
-        } elseif {[catch {judge $job $message} message]} {
-            lappend problems $message
+        } elseif {[catch {cache_store [dict get $job key] $values} message]} {
+            lappend problems "cache: $message"
+        } else {
+            dict set results [dict get $job name] $values
         }
     }
 
-    set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
-    if {[llength $problems]} {
-        set tail [lrange [split [string trimright $log] \n] end-[expr {$tail_lines - 1}] end]
-        lappend failures "deck [dict get $job deck_path] failed:\n  [join [lrange $problems 0 9] "\n  "]\n  log tail:\n    [join $tail "\n    "]"
-    } else {
-        set values [parse $log [dict get $job expected]]
-        cache_store [dict get $job key] $values
-        dict set results [dict get $job name] $values
+    if {![llength $problems]} {
+        file delete [dict get $job deck_path] [dict get $job log_path]
+        return 0
     }
+    set kept [keep_failed $job $log]
+    set tail [lrange [split [string trimright $log] \n] end-[expr {$tail_lines - 1}] end]
+    lappend failures [list [dict get $job name] \
+        "deck $kept failed:\n  [join [lrange $problems 0 9] "\n  "]\n  log tail:\n    [join $tail "\n    "]"]
+    return 1
+}
 
-    if {[llength $queue]} {
-        start $worker
-    }
-    set done [expr {$finished + 1}]
-    ::asxcap::say [format "ngspice: %d done, %d left: %s (%.1f s%s)" $done [expr {$total - $done}] \
-        [dict get $job name] $seconds [expr {[llength $problems] ? ", failed" : ""}]]
-    set finished $done
+# Written from the queue's own copies, so the deck and log kept are this
+# job's even when its folder was changed under it.
+proc ::asxcap::ngspice::keep_failed {job log} {
+    set kept [failed_folder]
+    set deck_path [file join $kept [file tail [dict get $job deck_path]]]
+    ::asxcap::write_file $deck_path [dict get $job deck]
+    ::asxcap::write_file [file join $kept [file tail [dict get $job log_path]]] $log
+    file delete [dict get $job deck_path] [dict get $job log_path]
+    return $deck_path
 }

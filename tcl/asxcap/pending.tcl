@@ -6,6 +6,8 @@ namespace eval ::asxcap::pending {
     variable corners {tt ss ff}
     # corners whose crosstalk tables make check builds
     variable xtalk_corners {tt}
+    # the first field of a key: signoff's configuration names and the project's own parts
+    variable prefixes {asxcap asxcap_corners cells charlib fault line sdf solver spef sta verilog xtalk yosys}
     variable cells {sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1}
     variable faults {r1_r2_exchanged eps_eff_exponent_sign sigma_si_s_per_cm sdf_max_equals_typ
         xor2_rise_fall_swapped}
@@ -22,14 +24,24 @@ namespace eval ::asxcap::pending {
 }
 
 proc ::asxcap::pending::parse {path} {
+    variable prefixes
     set rows {}
+    set seen [dict create]
     foreach {number line} [::asxcap::data_lines $path] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             ::asxcap::fail 700 "$path:$number: a row needs a key and a reason: '$line'"
         }
-        if {![regexp {^[^:\s]+:[^:\s]+(:\S+)?$} $key]} {
+        if {![regexp {^([^:\s]+):[^:\s]+(:\S+)?$} $key -> prefix]} {
             ::asxcap::fail 701 "$path:$number: '$key' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM"
         }
+        if {$prefix ni $prefixes} {
+            ::asxcap::fail 706 "$path:$number: '$key' begins with '$prefix', which is none of the list's names:\
+                [join $prefixes {, }]"
+        }
+        if {[dict exists $seen $key]} {
+            ::asxcap::fail 707 "$path:$number: '$key' stands already on line [dict get $seen $key]"
+        }
+        dict set seen $key $number
         lappend rows [list $key $reason]
     }
     return $rows

@@ -30,9 +30,12 @@ proc ::asxcap::sdf::load_tables {path corner} {
             ::asxcap::fail 1053 "tables: $path: the tables of $corner have no $key"
         }
     }
+    set made [expr {[dict exists $data provenance corner] ? "corner '[dict get $data provenance corner]'" : "no corner"}]
     if {![dict exists $data provenance corner] || [dict get $data provenance corner] ne $corner} {
-        ::asxcap::fail 1054 "tables: $path: the tables of $corner were not made at corner $corner"
+        ::asxcap::fail 1054 "tables: $path: the tables stored as xtalk($corner) name $made in their provenance,\
+            and corner $corner was asked for"
     }
+    dict set data file $path
     return $data
 }
 
@@ -163,7 +166,7 @@ proc ::asxcap::sdf::edge_entry {data row arc out_edge where} {
     set length [dict get $row length_um]
     set load [dict get $row load_f]
     check_domain $where $name $table $length $load
-    set values [::asxcap::xtalk::read_table $table $length $load]
+    set values [::asxcap::xtalk::read_table $table $length $load "tables [dict get $data file], table $name"]
     return [list [triple $where [dict get $values helped_delay] [dict get $values quiet_delay] \
         [dict get $values hurt_delay]] ""]
 }

@@ -68,11 +68,13 @@ proc ::asxcap::quoted {word} {
     return '[string map {' '\\''} $word]'
 }
 
-# a file names its run once, so the --run pair is left out of the command
+# A file names its run once, so the --run pair is left out of the command.
+# So is a path into build/staging, which is gone once its set is published.
 proc ::asxcap::command_text {name arguments} {
     set words [list asxcap $name]
     foreach {option value} $arguments {
-        if {$option ne "--run"} {
+        if {$option ne "--run" && ![string match build/staging/* $value]
+                && ![string match */build/staging/* $value]} {
             lappend words $option [quoted $value]
         }
     }

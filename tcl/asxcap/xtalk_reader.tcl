@@ -2,11 +2,22 @@
 # threshold, and the hurt delay may jump there. A table's breaks, each a load
 # and the lengths on either side of such a change, make the reader take the
 # larger hurt and the smaller helped delay of the two sides inside them.
-proc ::asxcap::xtalk::read_table {table length load} {
+proc ::asxcap::xtalk::read_table {table length load {where table}} {
     variable quantities
     set lengths [dict get $table lengths_um]
     set loads [dict get $table loads_f]
     set points [dict get $table points]
+
+    # every value is checked before any is read, so a garbled one is named
+    dict for {point entry} $points {
+        foreach quantity $quantities {
+            set value [dict get $entry $quantity]
+            if {![::asxcap::is_number $value]} {
+                ::asxcap::fail 604 "$where: the $quantity value at length [lindex $point 0] um, load\
+                    [lindex $point 1] F is not a number: '$value'"
+            }
+        }
+    }
 
     # A glitch peak goes as the coupling over the total capacitance, so its
     # reciprocal is affine in load. The help (quiet less helped delay) is read

@@ -1,24 +1,51 @@
+namespace eval ::asxcap::datasheet {}
+
+# one plotted value of a table point
+proc ::asxcap::datasheet::value {path name entry length load quantity} {
+    set where "$path, table $name, at $length um and [format %.4g [expr {$load * 1e15}]] fF"
+    if {![dict exists $entry $quantity]} {
+        ::asxcap::fail 163 "datasheet: $where: no $quantity"
+    }
+    set value [dict get $entry $quantity]
+    if {![::asxcap::is_number $value]} {
+        ::asxcap::fail 162 "datasheet: $where: $quantity '$value' is not a number"
+    }
+    return $value
+}
+
 proc ::asxcap::datasheet_command {arguments} {
     set options [options datasheet $arguments]
     set path [dict get $options tables]
     set source [expr {[dict get $options source] ne "" ? [dict get $options source] : $path}]
     set corner [dict get $options corner]
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        fail 160 "datasheet: $path cannot be read: [string range $message 0 200]"
-    }
-    if {![info exists ::xtalk($corner)]} {
-        fail 161 "datasheet: $path holds no crosstalk tables for $corner"
-    }
-    set data $::xtalk($corner)
-    set provenance [dict get $data provenance]
-    set run [dict get $provenance run]
     set out [dict get $options out]
+
+    # every table is checked before anything is written
+    set data [sdf::load_tables $path $corner]
+    set provenance [dict get $data provenance]
+    foreach key {run command {line name} {line capacitance source} {line capacitance reason}} {
+        if {![dict exists $provenance {*}$key]} {
+            fail 164 "datasheet: $path: the provenance of the tables of $corner has no [join $key]"
+        }
+    }
+    dict for {name table} [dict get $data tables] {
+        sdf::check_table $name $table
+        foreach key {cell edge {arc pin} {arc state}} {
+            if {![dict exists $table victim {*}$key]} {
+                fail 165 "datasheet: $path: table $name has no victim [join $key]"
+            }
+        }
+    }
+    set run [dict get $provenance run]
     set comment "[written_by datasheet $arguments {}] from $source, made in $run"
     set cells [dict create]
     dict for {name table} [dict get $data tables] {
         dict lappend cells [dict get $table victim cell] $name
     }
 
+    # pages and plots
+    set pages [dict create]
+    set plots {}
     dict for {cell names} $cells {
         set lines [list "# $cell crosstalk at $corner" "" \
             "Written by asxcap datasheet from $source, made by `[dict get $provenance command]` in $run." \
@@ -33,6 +60,7 @@ proc ::asxcap::datasheet_command {arguments} {
             set table [dict get $data tables $name]
             set loads [dict get $table loads_f]
             set picked [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]]]
+            set peak [expr {[dict get $table out_edge] eq "rise" ? "glitch_high_peak" : "glitch_low_peak"}]
             set delays {}
             set glitches {}
             set substrate {}
@@ -43,7 +71,8 @@ proc ::asxcap::datasheet_command {arguments} {
                     foreach length [dict get $table lengths_um] {
                         set entry [dict get $table points [list $length $load]]
                         if {[dict get $entry status] eq "ok"} {
-                            lappend points $length [expr {[dict get $entry $quantity] * 1e12}]
+                            lappend points $length [expr {[datasheet::value $path $name $entry $length $load \
+                                $quantity] * 1e12}]
                         }
                     }
                     if {[llength $points]} {
@@ -54,27 +83,45 @@ proc ::asxcap::datasheet_command {arguments} {
                 set delta {}
                 foreach length [dict get $table lengths_um] {
                     set entry [dict get $table points [list $length $load]]
-                    lappend glitch $length [expr {[dict get $entry [expr {[dict get $table out_edge] eq "rise" \
-                        ? "glitch_high_peak" : "glitch_low_peak"}]] * 1e3}]
-                    lappend delta $length [expr {([dict get $entry quiet_delay] - [dict get $entry ideal_quiet_delay]) * 1e12}]
+                    set quiet [datasheet::value $path $name $entry $length $load quiet_delay]
+                    set ideal [datasheet::value $path $name $entry $length $load ideal_quiet_delay]
+                    lappend glitch $length [expr {[datasheet::value $path $name $entry $length $load $peak] * 1e3}]
+                    lappend delta $length [expr {($quiet - $ideal) * 1e12}]
                 }
                 lappend glitches [dict create label "against the edge, $tag" points $glitch]
                 lappend substrate [dict create label $tag points $delta]
             }
             set note [list "$name, corner $corner, $run"]
-            svg::plot [file join $out ${name}_delay.svg] [dict create title "Victim delay, $name" \
+            lappend plots ${name}_delay.svg [dict create title "Victim delay, $name" \
                 x_label "line length (um)" y_label "delay (ps)" notes $note comment $comment] $delays
-            svg::plot [file join $out ${name}_glitch.svg] [dict create title "Held victim's glitch peak, $name" \
+            lappend plots ${name}_glitch.svg [dict create title "Held victim's glitch peak, $name" \
                 x_label "line length (um)" y_label "peak (mV)" notes $note comment $comment] $glitches
-            svg::plot [file join $out ${name}_substrate.svg] [dict create title "Substrate's own delta on the quiet delay, $name" \
+            lappend plots ${name}_substrate.svg [dict create title "Substrate's own delta on the quiet delay, $name" \
                 x_label "line length (um)" y_label "lossy less ideal ground (ps)" notes $note comment $comment] $substrate
             lappend lines "## [dict get $table victim arc pin] [dict get $table victim edge], output [dict get $table out_edge]\
                 [expr {[dict size [dict get $table victim arc state]] ? "with [nldm::when [dict get $table victim arc state]]" : ""}]" "" \
                 "!\[delay\](${name}_delay.svg)" "" "!\[glitch\](${name}_glitch.svg)" "" \
                 "!\[substrate\](${name}_substrate.svg)" ""
         }
-        write_file [file join $out $cell.md] "[join $lines \n]\n"
-        say "datasheet: [file join $out $cell.md]"
+        dict set pages $cell.md "[join $lines \n]\n"
+    }
+
+    # A failing run leaves the committed pages as they were, because the set
+    # is written whole into a staging folder and only then published.
+    set staging [publish::staging datasheet]
+    try {
+        foreach {file settings series} $plots {
+            svg::plot [file join $staging $file] $settings $series
+        }
+        dict for {file text} $pages {
+            write_file [file join $staging $file] $text
+        }
+        publish::publish $staging $out datasheets $comment
+    } finally {
+        file delete -force $staging
+    }
+    foreach file [dict keys $pages] {
+        say "datasheet: [file join $out $file]"
     }
     return 0
 }

@@ -73,13 +73,19 @@ proc ::asxcap::line_command {arguments} {
     }
 
     set last [lindex $results end]
-    say $provenance
-    say [format "line %s: %d frequencies to %.4g GHz in %.1f ms, written to %s; band top %s" $name \
-        [llength $results] [expr {$top / 1e9}] $milliseconds $out [expr {[dict get $band first_failing] eq "" \
+    set lines [list $provenance]
+    lappend lines [format "line %s: %d frequencies to %.4g GHz in %.1f ms; band top %s" $name \
+        [llength $results] [expr {$top / 1e9}] $milliseconds [expr {[dict get $band first_failing] eq "" \
         ? "above the sweep" : [format "%.4g GHz" [expr {[dict get $band top] / 1e9}]]}]]
-    say [format "  static cg1 %.5g cg2 %.5g cm %.5g pF/m; at %.4g GHz G11 %.5g S/m, C11 %.5g pF/m" \
+    lappend lines [format "  static cg1 %.5g cg2 %.5g cm %.5g pF/m; at %.4g GHz G11 %.5g S/m, C11 %.5g pF/m" \
         [expr {[dict get $last static cg1] * 1e12}] [expr {[dict get $last static cg2] * 1e12}] \
         [expr {[dict get $last static cm] * 1e12}] [expr {$top / 1e9}] [dict get $last G11] \
         [expr {[dict get $last Cw11] * 1e12}]]
+    foreach line $lines {
+        say $line
+    }
+    if {[dict get $options report] ne ""} {
+        write_file [dict get $options report] "[join $lines \n]\n"
+    }
     return 0
 }

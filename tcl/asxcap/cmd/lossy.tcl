@@ -56,8 +56,10 @@ proc ::asxcap::lossy_command {arguments} {
             [expr {[dict get $model Cw12] * 1e12}] [expr {[dict get $point C12] * 1e12}] \
             [expr {[llength [line::violations $model]] ? "  (closed form beyond its band)" : ""}]]
     }
-    say $provenance
-    say "closed form / solver"
+    set lines [linsert $lines 0 $provenance "closed form / solver"]
     say [join $lines \n]
+    if {[dict get $options report] ne ""} {
+        write_file [dict get $options report] "[join $lines \n]\n"
+    }
     return 0
 }
