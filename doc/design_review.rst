@@ -31,8 +31,13 @@ with OpenSTA and reran the path decks. Row 63 comes from the first runs of
 CharLib as a peer. Rows 64 to 70 come from the first runs at corners ss and
 ff and of the full crosstalk set, and rows 71 to 73 and the second half of
 rows 66 and 68 from one fresh reviewer of those changes, who reran the NLDM
-and path decks at ss and ff. A row whose part is not built yet stands on
-signoff/pending until its test exists.
+and path decks at ss and ff. Rows 74 to 78 come from a reliability probe of
+b271b01 (bad input, interruption, a failing ngspice run and two runs at once,
+each in its own clone, with the project's own commands), and rows 79 to 86
+from one fresh reviewer of the amended run queue and committed sets, who
+drove the run queue with a stub ngspice and ran make and Tcl's file commands.
+A row whose part is not built yet stands on signoff/pending until its test
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -793,3 +798,139 @@ signoff/pending until its test exists.
      - A test holds each corner's inv_2 module to its own Liberty at the
        kit's nominal slew and load, and the three corners to differ.
      - tests/verilog.test (corner-modules).
+   * - 74
+     - Two runs on one clone shared build/runs/wK, and deck names carry no
+       corner. A tt run and an ss run of two cells at once both exited 1,
+       and the tt cache entry of sg13g2_buf_8 A falling held the ss values
+       (delay_0 7.56433e-11 against 5.1719e-11), so every later tt run on
+       that clone failed until build/cache was deleted. Two tt runs at once
+       both failed (Error 526, 4 and 10 of 38 decks).
+     - high
+     - Each call of the run queue makes a run folder of its own by
+       exclusive creation, with an owner file, and a result is cached only
+       under the key that its log carries (row 82).
+     - tests/concurrent.test (two-corners-at-once: tt and ss of
+       sg13g2_inv_2 at once on one empty cache, each Liberty byte for byte
+       that of its clean run); tests/ngspice.test (shared-folder).
+   * - 75
+     - A cache entry edited to another valid number was used silently: exit
+       0, and the Liberty differed from the clean run's.
+     - medium
+     - Every entry ends in a checksum over its key and its value lines. A
+       wrong checksum stops the run with Error 531 naming the entry.
+     - tests/ngspice.test (entry-changed).
+   * - 76
+     - asxcap datasheet on a tables file whose second table was garbled
+       exited 1, but had rewritten the first cell's page and six plots in
+       doc/datasheets.
+     - high
+     - The tables are loaded and checked whole before anything is written
+       (Errors 162 to 165, and 1050 to 1054 by the SDF writer's reader, so a
+       file without left_out is refused too). The pages are written under
+       build/staging and published as one set (row 80).
+     - tests/publish.test (datasheet-garbled, the target unchanged byte for
+       byte; datasheet-no-left-out; datasheet-no-quantity).
+   * - 77
+     - Messages named the wrong thing or nothing. Error 1054 printed the
+       asked corner twice, a garbled value in a tables file surfaced as
+       Error 199 or as Error 603 with no file or table, and Error 526 ran to
+       3,643 lines.
+     - medium
+     - Error 1054 names the corner stored and the one asked for. A crosstalk
+       table's values are checked before any is read, and Error 604 names
+       the file, the table, the quantity and the point. Error 526 lists at
+       most five failed decks, each with its path under build/failed and the
+       last 15 lines of its log, and counts the rest.
+     - tests/sdf.test (made-elsewhere, garbled-value); tests/xtalk.test
+       (garbled-table); tests/ngspice.test (failures-bounded).
+   * - 78
+     - asxcap pending took a repeated row and a row bogus:thing with exit 0.
+     - low
+     - A key that stands twice fails with Error 707 naming both lines, and
+       a key whose first field is neither one of signoff's configurations
+       nor a part of the project fails with Error 706.
+     - tests/pending.test (pending-duplicate, pending-unknown-prefix,
+       pending-known-prefixes).
+   * - 79
+     - make plots wrote committed reports through tee without pipefail.
+       Under make, false | tee out.txt emptied out.txt, ran the next command
+       and exited 0, so a failing asxcap line would truncate
+       reports/line_model.txt with make plots green.
+     - high
+     - Every recipe runs in bash with pipefail. asxcap line and asxcap
+       lossy write their reports by --report into the staged set, which is
+       published only when every command of the recipe has passed.
+     - tests/publish.test (plots-failing-line: make plots in a copy whose
+       asxcap line fails exits non-zero and leaves reports and doc/line
+       unchanged byte for byte; line-report, lossy-report).
+   * - 80
+     - Moving a set into place was neither one operation nor defined.
+       doc/line is written by five invocations, so a folder swap deletes
+       four of them, file rename -force of a folder onto an existing one
+       moved it inside with no error, a kill after k of 120 renames left a
+       silent mix, two writers interleaved, and an arc that left the tables
+       left its plots behind.
+     - high
+     - Sets are staged under build/staging and published by asxcap publish:
+       a lock by exclusive creation, a journal of the incoming files, plain
+       files renamed one by one, stale files of the old manifest and of a
+       killed run's journal deleted, and the manifest, naming the run and
+       each file's SHA-256, written last.
+     - tests/publish.test (publish-killed, publish-killed-twice,
+       publish-second-writer, publish-stale-lock, publish-shrink,
+       datasheet-arc-leaves).
+   * - 81
+     - A checksum alone said nothing of entries already in caches, one of
+       which held another corner's values. A key taken without the key line
+       equals the old key, so the poisoned entry of row 74 would still be
+       found, and an error on a missing checksum would stop every existing
+       clone.
+     - high
+     - The key hashes a cache-format tag (asxcap-cache 2) as well, so no
+       older entry is looked up, and an entry without a checksum line, or
+       with a malformed one, is a miss that runs its deck again.
+     - tests/ngspice.test (entry-old-format, with an entry of the old form
+       in tests/cases/ngspice; entry-without-checksum).
+   * - 82
+     - A deck that prints its own key, where the key hashes the deck, is
+       circular.
+     - medium
+     - The key hashes the deck without its key line, and the key line is
+       then placed at the start of the deck's .control block. A result is
+       cached only when its log carries exactly one key line, equal to the
+       job's. A deck without a .control block fails (Error 528).
+     - tests/ngspice.test (two-key-lines, shared-folder, no-control).
+   * - 83
+     - Run folders made for each invocation would never be removed. A
+       crosstalk deck and its log average 13,912 and 118,773 bytes, so the
+       full tt set would leave about 1.0 GB, and a folder stays for ever
+       after SIGKILL.
+     - medium
+     - A deck and its log are deleted once cached, failed ones move to
+       build/failed/RUN, the run folder is removed at the end, and at start
+       the folders whose owner on this host has ended are removed.
+     - tests/ngspice.test (run-and-cache, failing-not-cached, sweep-ended).
+   * - 84
+     - make check's rm -rf of build/cache, build/runs and build/solver
+       would cut a running make xtalk on the same clone.
+     - medium
+     - make check builds in build/check, and the tests read it through
+       ASXCAP_BUILD.
+     - make check in CI.
+   * - 85
+     - A folder name unique to the process is not unique across hosts or
+       containers, and file mkdir on an existing folder raises nothing. Two
+       containers on one bind mount both run as process 1.
+     - medium
+     - The run folder's name comes from mktemp and the folder is made by
+       mkdir without -p, which fails on a name that exists (Error 532). The
+       owner file names the host, and only folders of this host are swept.
+     - tests/ngspice.test (create-existing, sweep-ended).
+   * - 86
+     - The covering test of row 74 depends on timing: unique folders alone
+       pass it, so a regression of the key check fails it only by chance.
+     - low
+     - A test with a stub ngspice drives two real queues into one forced
+       folder through fifos, with no sleeps. The first queue fails naming
+       both keys and only the second queue's entry is cached.
+     - tests/ngspice.test (shared-folder).

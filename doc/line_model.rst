@@ -265,4 +265,4 @@ project and runs tests/hand.test, which must fail.
      - the hand calculation of G at 10 GHz
 
 The closed form evaluated each sweep of 201 frequencies in 31.4 to 55.3 ms in
-the make plots run on f3f26d9, 2026-12-20 (reports/line_model.txt).
+the make plots run on 6246f14, 2026-12-20 (reports/line_model.txt).

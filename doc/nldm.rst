@@ -229,9 +229,19 @@ Run queue and cache
 -------------------
 
 Decks run in a pool of workers, one per core unless ASXCAP_JOBS sets the count.
-Each worker owns build/runs/wN with a .spiceinit that sets num_threads=1 and
-loads the kit's OSDI models, and runs ngspice -b there. There is no wall-clock
-limit. Limits are counts of workers, refinement passes and the transient step.
+Each call of the queue makes a run folder of its own, build/runs/run.XXXXXX,
+by exclusive creation, and writes an owner file there with the host, the
+process id and the start time. Each worker runs in a subfolder wN of it, with a
+.spiceinit that sets num_threads=1 and loads the kit's OSDI models, and runs
+ngspice -b there. Deck names carry no corner, so two invocations on one clone
+that shared a folder overwrote each other's decks, and a tt run and an ss run
+at once once left the ss values of sg13g2_buf_8 A falling under the tt key. A
+deck and its log are deleted once their result is cached. A failed deck and
+its log are moved to build/failed/RUN, where RUN is the run folder's name. At
+start, run folders whose owner on this host has ended are removed, and a
+folder without an owner file is left alone, because another invocation may be
+about to write it. There is no wall-clock limit. Limits are counts of workers,
+refinement passes and the transient step.
 
 A log line of ngspice's that names an error, a failed measurement, a singular
 matrix, a too small time step, an aborted run or a PWL source whose time runs
@@ -240,15 +250,57 @@ the abort line that follows it, which is rounding at a breakpoint: the full
 crosstalk run met it once in 2,660 decks (sg13g2_mux2_1 A0 rising with A1 high
 and S low, 316.2 um and 4.16 fF, a last step of 6.04e-24 s at 2.83 ns).
 
-A job's cache key is the SHA-256 of the deck text, the .spiceinit text and
-ngspice's version line. Every deck carries a comment line with the SHA-256 of
-each file it loads by .lib or .include, followed to the last level, and of each
-OSDI file, so an edited model or netlist changes the key. The measured values
-are stored under build/cache as one name and value a line, written to a
-temporary file and renamed.
+A job's cache key is the SHA-256 of the cache format's tag (asxcap-cache 2),
+the deck text, the .spiceinit text and ngspice's version line. The tag keeps
+every entry written before the key line and checksum from being looked up.
+Every deck carries a comment line with the SHA-256 of each file it loads by
+.lib or .include, followed to the last level, and of each OSDI file, so an
+edited model or netlist changes the key. The key is then written into the deck
+as a line that echoes it at the start of the .control block, and a result is
+cached only when the log carries exactly one key line, equal to the job's. A
+log with another deck's key or with two key lines fails the job.
+
+An entry under build/cache holds one name and value a line and ends in a
+checksum line, the SHA-256 of the key and the value lines. It is written to a
+temporary file and renamed. An entry without a checksum line, or with a
+malformed one, is a miss: the deck runs again and the entry is overwritten. A
+checksum that is present and wrong stops the run with Error 531 naming the
+entry, because the entry was changed after it was written.
 
 A run fails when ngspice exits non-zero or is killed, when its log holds an
-error or a failed measurement, or when an expected value is missing or not a
-number. A failed run is never cached. The command ends non-zero and prints the
-deck's path and the last lines of its log. One progress line is printed for
-each finished deck.
+error, a failed measurement or a key other than its own, or when an expected
+value is missing or not a number. A failed run is never cached. The command
+ends non-zero and prints, for at most five failed decks, the path under
+build/failed and the last 15 lines of the log, and counts the rest. One
+progress line is printed for each finished deck.
+
+Committed sets
+--------------
+
+Every command that writes a set of committed files (the datasheets, the line
+model's plots and reports, make check's reports and the Liberty samples) writes
+it under build/staging first. asxcap publish then moves the set into its
+folder one plain file at a time, in this order:
+
+#. A lock, TARGET/publish.lock, is made by exclusive creation and holds the
+   host, the process id and the start time. A second writer on the same folder
+   fails by name (Error 562). A lock whose owner on this host has ended is
+   removed with a note.
+#. A journal of the incoming files, TARGET/SET.journal, is written.
+#. The files are renamed into place.
+#. Files of the set's previous manifest, and of a journal left by a killed
+   run, that the new set lacks are deleted.
+#. The manifest, TARGET/SET.manifest, is written last. It names the run and
+   the SHA-256 of every file, so sha256sum -c checks it. The journal and the
+   lock are then removed.
+
+A set whose manifest does not name its files is incomplete, and the next
+publish rewrites it whole. Files of other sets and files that no manifest names
+are left in place, so a file that stood in a folder before its first manifest
+is not removed when the set no longer writes it.
+
+Every make target runs its recipe in bash with pipefail, and no committed file
+is written through a pipe. Reports are written by each command's own --report
+option. make check builds in build/check, so that it never deletes the runs and
+cache of a make xtalk on the same clone, and make publish-check CHECK_RUN=RUN
+publishes its reports and Liberty samples afterwards.

@@ -152,7 +152,7 @@ Lossy mode
 ----------
 
 The lossy mode is compared with the closed form as a trend only. The figures
-below are reports/lossy.txt, written by make plots on f3f26d9, 2026-12-20. For the paper's example both show G rising and C11 falling with
+below are reports/lossy.txt, written by make plots on 6246f14, 2026-12-20. For the paper's example both show G rising and C11 falling with
 frequency, and C12 growing in magnitude. At 20 GHz the closed form gives
 G11 = 4.20 S/m and C11 = 181.7 pF/m against 6.53 S/m and 149.2 pF/m from the
 solver. The closed

@@ -9,7 +9,8 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 | command | what it does |
 |---|---|
 | `make views` | characterises the six cells at tt (or `CORNER=ss`, `CORNER=ff`) and writes `build/lib/CORNER/asxcap_CORNER.lib` and the Verilog modules |
-| `make check` | rebuilds from an empty cache the Liberty of the six cells at tt and of the test design's cells (sg13g2_inv_2, sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample at tt with its refinement and playback, writes the test design's SPEF and SDF and times its paths at every corner, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+| `make check` | rebuilds in `build/check`, from an empty cache, the Liberty of the six cells at tt and of the test design's cells (sg13g2_inv_2, sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample at tt with its refinement and playback, writes the test design's SPEF and SDF and times its paths at every corner, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+| `make publish-check CHECK_RUN=RUN` | after a green `make check`, publishes its reports, the sign-off figures and the Liberty samples into `reports` and `samples` as two whole sets, each with a manifest naming `RUN` |
 | `make corners` | characterises all six cells at ss and ff as well, outside CI, and runs `signoff run signoff/asxcap_corners.toml`, which judges the six cells at all three corners |
 
 `make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Its run of 2026-12-20 took 3,092 s and 3,090 CPU-s for CharLib against 134 s and 878 CPU-s for asxcap's NLDM stage on 8 workers, a CPU ratio of 3.5; over 2,352 common points the median difference is 0.00%, and the largest, +251% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
@@ -18,7 +19,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 `bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
 
-The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `asxcap yosys` also needs `yosys` and OpenSTA's `sta` on PATH, and the tests need Icarus Verilog (`iverilog` and `vvp`); `tools/setup` stops when any of them is missing. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each worker runs one single-threaded ngspice at a time in its own folder under `build/runs`, and results are cached under `build/cache`.
+The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`, the sign-off command that this project needs. `asxcap yosys` also needs `yosys` and OpenSTA's `sta` on PATH, and the tests need Icarus Verilog (`iverilog` and `vvp`); `tools/setup` stops when any of them is missing. `ASXCAP_JOBS` sets the number of ngspice workers (default: the core count). Each invocation makes a run folder of its own under `build/runs`, in which each worker runs one single-threaded ngspice at a time. Results are cached under `build/cache` with a checksum, a failed deck is kept with its log under `build/failed`, and the rest are deleted once cached (`doc/nldm.rst`, section Run queue and cache).
 
 ## Sign-off
 
@@ -29,7 +30,8 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | part | state |
 |---|---|
 | kit reader: Liberty header, index grids, cell function from the kit's Verilog, netlist ports, LEF area | built |
-| arc decks, ngspice run queue and cache | built |
+| arc decks, ngspice run queue and cache: a run folder for each invocation, a key line that the log must carry, checksummed entries, failed decks kept under `build/failed` | built |
+| committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built; `doc/datasheets` and `doc/line` have no manifest until `asxcap datasheet` and `make plots` run again, so files that stood there before a first manifest are not removed by it |
 | NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
@@ -41,7 +43,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | CharLib 1.0.0 on the six cells at tt with the kit's grid, slews and thresholds (`asxcap charlib`, `make charlib`), the comparison of two Liberty files table by table (`asxcap compare`) | built, outside CI, report committed; `charlib/run.py` reads CharLib's measurements from ngspice's output, because PySpice 1.5 does not return them |
 | corners ss and ff: Liberty, Verilog, SPEF, SDF from case decks and the timed paths, the line at each corner's temperature built by the segment rule (`--line built`) | built; the crosstalk tables and their playback at ss and ff are not in CI (`xtalk:ss`, `xtalk:ff`) |
 
-The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst`, `mapping.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt`.
+The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, `solver.rst`, `stack.rst`, `crosstalk.rst`, `mapping.rst` and `messages.rst`), with the crosstalk datasheets in `doc/datasheets`, and `doc/design_review.rst` holds the review table. `make plots` rewrites the line model's committed plots in `doc/line` and `reports/line_model.txt` and `reports/lossy.txt`. Every target that writes committed files (plots, datasheets, reports, samples) writes them under `build/staging` and moves them in with `asxcap publish`, which takes a lock on the folder, writes a journal, deletes the files that the set no longer holds and writes the set's manifest last (`doc/nldm.rst`, section Committed sets). Every recipe runs in bash with pipefail.
 
 ## Reference figures
 
