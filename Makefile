@@ -94,9 +94,11 @@ xtalk: setup
 	bin/asxcap xtalk --corner $(CORNER) --set full --report "$$staging/xtalk_$(CORNER)_full.md" --run "$(XTALK_RUN)"; \
 	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_full --run "$(XTALK_RUN)"
 
-# CI's crosstalk sample at another corner, outside CI
+# CI's crosstalk sample at another corner, outside CI; the sample at tt is
+# make check's, published by publish-check
 xtalk-sample: XTALK_RUN := make xtalk-sample on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 xtalk-sample: setup
+	@test "$(CORNER)" != tt || { echo "make xtalk-sample is for ss or ff; make check builds the sample at tt" >&2; exit 2; }
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	set -e; \
 	staging=$$(mkdir -p build/staging && mktemp -d build/staging/xtalk.XXXXXX); \
@@ -110,6 +112,8 @@ CHECK_REPORTS := accheck.txt capacitance.md mapping_tt.md nldm_tt.txt nldm_ss.tx
 	sta_tt.md sta_ss.md sta_ff.md xtalk_tt_sample.md
 publish-check:
 	@test -n "$(CHECK_RUN)" || { echo "make publish-check needs CHECK_RUN, the run that made build/check" >&2; exit 2; }
+	@test build/signoff/asxcap/report.json -nt build/check/lib/tt/asxcap_tt.lib || \
+		{ echo "make publish-check: build/signoff/asxcap/report.json is older than build/check's Liberty" >&2; exit 2; }
 	set -e; \
 	staging=$$(mkdir -p build/staging && mktemp -d build/staging/check.XXXXXX); \
 	trap 'rm -rf "$$staging"' EXIT; \

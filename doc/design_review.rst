@@ -36,7 +36,10 @@ b271b01 (bad input, interruption, a failing ngspice run and two runs at once,
 each in its own clone, with the project's own commands), and rows 79 to 86
 from one fresh reviewer of the amended run queue and committed sets, who
 drove the run queue with a stub ngspice and ran make and Tcl's file commands.
-A row whose part is not built yet stands on signoff/pending until its test
+Rows 87 to 95 come from one fresh reviewer of the built run queue and
+publishing on 6246f14, who killed child processes at chosen points, ran two
+and three writers at once, published through a bind mount and ran the make
+targets in copies with stubbed commands. A row whose part is not built yet stands on signoff/pending until its test
 exists.
 
 .. list-table::
@@ -934,3 +937,86 @@ exists.
        folder through fifos, with no sleeps. The first queue fails naming
        both keys and only the second queue's entry is cached.
      - tests/ngspice.test (shared-folder).
+   * - 87
+     - Writer B judged a lock stale, writer A then broke it and took the
+       target, and B renamed A's live lock aside and was killed before it put
+       it back. A third writer then published while A was in the middle of
+       its set, both exited 0, and publish.lock.stale17231 was left in the
+       folder.
+     - medium
+     - A stale lock is removed only under a second lock taken by exclusive
+       creation (publish.lock.break), and only while it still holds the text
+       judged stale. A breaker of a live process is Error 566, one of an
+       ended process is removed, and one without an owner is Error 567.
+     - tests/publish.test (publish-lock-taken-between,
+       publish-breaker-live, publish-breaker-ended,
+       publish-breaker-unowned).
+   * - 88
+     - Staging and target on a bind mount of one file system share st_dev,
+       so Error 558 did not fire, and rename(2) answered EXDEV. Tcl's file
+       rename then copied the 50 MB file with O_TRUNC and exited 0, so a
+       reader or a kill could meet it half written.
+     - medium
+     - Files are moved by mv -T --no-copy, which refuses where a rename is
+       not possible (Error 568).
+     - tests/publish.test (publish-no-copy, a move from /dev/shm refused
+       with the staged file kept and the target empty). A bind mount needs
+       privileges that the tests do not take, so the reviewer's case itself
+       is not rerun.
+   * - 89
+     - make publish-check and make xtalk-sample at the default corner both
+       publish reports/xtalk_tt_sample.md, so whichever ran second failed
+       with Error 564 after its whole run, and in one order samples were
+       never published.
+     - medium
+     - make xtalk-sample refuses CORNER=tt. The sample at tt is make
+       check's, and publish-check publishes it.
+     - make xtalk-sample CORNER=tt, run once in the work tree with this
+       change on a97299a: exit 2 with the message, before any deck.
+   * - 90
+     - A lock or run folder naming pid 1 with a start in 2020 was held for
+       ever, because pid 1 runs again after a reboot.
+     - low
+     - An owner has ended also when the process now holding its id started
+       after the owner's start time (/proc/PID/stat field 22 and the boot
+       time).
+     - tests/publish.test (publish-reused-pid); tests/ngspice.test
+       (sweep-by-name, the reused folder).
+   * - 91
+     - A run killed after making its folder and before writing the owner
+       file, or between the owner's temporary file and its rename, left a
+       folder that no sweep removed.
+     - low
+     - The folder's name carries the host and the process id, and a folder
+       without an owner file is judged by them.
+     - tests/ngspice.test (sweep-by-name).
+   * - 92
+     - A publish killed while it wrote its manifest left
+       alpha.manifest.tmp18110 in the committed folder after the next
+       publish.
+     - low
+     - Under the lock, temporary manifest and journal files of the set are
+       removed, because no other writer of the folder can own them.
+     - tests/publish.test (publish-temporary-leftovers).
+   * - 93
+     - A staged file named a, carriage return, b gave Error 560 from
+       sha256sum's escaped line instead of the refusal of its name.
+     - low
+     - A carriage return in a file name is refused (Error 554).
+     - tests/publish.test (publish-carriage-return).
+   * - 94
+     - A deck whose .control line carries a comment after a semicolon, or
+       whose lines end in a carriage return, failed with Error 528, though
+       ngspice runs both. The project's own decks have neither.
+     - low
+     - The key line is placed after such a .control line too.
+     - tests/ngspice.test (control-comment).
+   * - 95
+     - make publish-check read build/signoff/asxcap/report.json without
+       checking which run wrote it, so a report of an older run would be
+       published under the new run's name. signoff writes that folder by its
+       own rule, outside build/check.
+     - low
+     - make publish-check refuses a report.json older than build/check's tt
+       Liberty. The report's own run is still not compared with CHECK_RUN.
+     - make publish-check after the fresh-clone make check of this change.

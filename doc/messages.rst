@@ -683,7 +683,7 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - A cache entry lacks a measurement.
    * - 528
      - ``ngspice: deck NAME has no .control line to carry its key``
-     - The deck has no .control block, so the line that echoes its cache key into the log cannot be placed.
+     - The deck has no .control line (which may carry a comment after a semicolon), so the line that echoes its cache key into the log cannot be placed.
    * - 529
      - ``log carries COUNT key lines, not one``
      - A deck's log has no key line or more than one, so it cannot be matched to its job. It is listed under 526 and not cached.
@@ -728,7 +728,7 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - The staging folder is empty. Publishing it would remove every file of the set.
    * - 554
      - ``publish: 'NAME' is refused as the name of a file of a set``
-     - A file of a set may not be hidden, begin with ~, hold a slash, a backslash or a newline, end in .manifest or .journal, or begin with publish.lock.
+     - A file of a set may not be hidden, begin with ~, hold a slash, a backslash, a carriage return or a newline, end in .manifest or .journal, or begin with publish.lock.
    * - 555
      - ``publish: STAGING has no file NAME``
      - --files names a file that the staging folder does not hold.
@@ -752,7 +752,7 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - A manifest or journal in the target holds a line that is neither ``# run RUN`` nor a SHA-256, two spaces and a plain file name. Nothing is moved or deleted.
    * - 562
      - ``publish: TARGET is locked by process PID on HOST since TIME``
-     - Another publish holds TARGET/publish.lock, or a publish of another host, whose process cannot be seen, left it. A lock whose process on this host has ended is removed with a note instead.
+     - Another publish holds TARGET/publish.lock, or a publish of another host, whose process cannot be seen, left it. A lock whose process on this host has ended, or whose process id now belongs to a process that started after the lock was taken, is removed with a note instead.
    * - 563
      - ``publish: TARGET is locked by LOCK, which names no owner; remove it once no publish runs``
      - The lock file is empty or garbled, as a kill just after it was made can leave it.
@@ -762,6 +762,15 @@ These come from file access, deck templates, the ngspice run queue and its cache
    * - 565
      - ``publish: PATH differs from its staged file after the move``
      - A moved file's SHA-256 is not that of its staged file, so something else wrote into the target during the publish. The journal stays and no manifest is written, so the next publish rewrites the set whole.
+   * - 566
+     - ``publish: the stale lock of TARGET is being broken by process PID on HOST since TIME``
+     - Another publish holds TARGET/publish.lock.break while it removes a stale lock. A stale lock is removed only under this second lock, and only while it still holds the text judged stale, so a writer that took the target in between keeps its lock.
+   * - 567
+     - ``publish: TARGET is being unlocked by PATH, which names no owner; remove it once no publish runs``
+     - The lock breaker file is empty or garbled, as a kill just after it was made can leave it.
+   * - 568
+     - ``publish: cannot rename FROM to TO: REASON``
+     - mv --no-copy could not rename a staged file into place, as across a bind mount of one file system, where Tcl's own rename would have copied it.
 
 Crosstalk
 ---------

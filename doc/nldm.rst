@@ -229,18 +229,20 @@ Run queue and cache
 -------------------
 
 Decks run in a pool of workers, one per core unless ASXCAP_JOBS sets the count.
-Each call of the queue makes a run folder of its own, build/runs/run.XXXXXX,
-by exclusive creation, and writes an owner file there with the host, the
-process id and the start time. Each worker runs in a subfolder wN of it, with a
+Each call of the queue makes a run folder of its own,
+build/runs/run.HOST.PID.XXXXXX, by exclusive creation, and writes an owner
+file there with the host, the process id and the start time. Each worker runs in a subfolder wN of it, with a
 .spiceinit that sets num_threads=1 and loads the kit's OSDI models, and runs
 ngspice -b there. Deck names carry no corner, so two invocations on one clone
 that shared a folder overwrote each other's decks, and a tt run and an ss run
 at once once left the ss values of sg13g2_buf_8 A falling under the tt key. A
 deck and its log are deleted once their result is cached. A failed deck and
 its log are moved to build/failed/RUN, where RUN is the run folder's name. At
-start, run folders whose owner on this host has ended are removed, and a
-folder without an owner file is left alone, because another invocation may be
-about to write it. There is no wall-clock limit. Limits are counts of workers,
+start, run folders whose owner on this host has ended are removed. An owner
+has ended when its process is gone, or when the process that now holds its id
+started after the owner's start time, so the id was reused. A folder without
+an owner file is judged by the host and process id in its name, and is left
+alone while that process runs, because it may be about to write the file. There is no wall-clock limit. Limits are counts of workers,
 refinement passes and the transient step.
 
 A log line of ngspice's that names an error, a failed measurement, a singular
@@ -285,9 +287,13 @@ folder one plain file at a time, in this order:
 #. A lock, TARGET/publish.lock, is made by exclusive creation and holds the
    host, the process id and the start time. A second writer on the same folder
    fails by name (Error 562). A lock whose owner on this host has ended is
-   removed with a note.
+   removed with a note, under a second lock (publish.lock.break) and only
+   while it still holds the text judged stale, so a writer that took the
+   folder in between keeps its lock.
 #. A journal of the incoming files, TARGET/SET.journal, is written.
-#. The files are renamed into place.
+#. The files are renamed into place by mv --no-copy. Tcl's own rename
+   copies where the system call answers EXDEV, as across a bind mount of one
+   file system, and a copy can be seen or killed half written.
 #. Files of the set's previous manifest, and of a journal left by a killed
    run, that the new set lacks are deleted.
 #. The manifest, TARGET/SET.manifest, is written last. It names the run and

@@ -341,6 +341,26 @@ test sweep-ended {at start a run folder whose owner on this host has ended is re
     lsort [lmap path [glob -directory $runs *] {file tail $path}]
 } -match glob -output "ngspice: removed run folders of ended processes under *: ended\n*" -result {alive unowned}
 
+test sweep-by-name {a folder without owner file is judged by the host and process in its name, and a reused process id counts as ended} -body {
+    set build [fresh_build]
+    set runs [file join $build runs]
+    set host [info hostname]
+    set ended [exec sh -c {echo $$}]
+    foreach name [list run.$host.$ended.killed run.$host.[pid].starting run.elsewhere.$ended.other reused] {
+        file mkdir [file join $runs $name]
+    }
+    ::asxcap::write_file [file join $runs reused owner] "host $host\npid 1\nstarted 2020-01-01T00:00:00+0000\n"
+    ::asxcap::ngspice::run [list [job divider [file join $cases divider.sp] ratio]]
+    lsort [lmap path [glob -directory $runs *] {file tail $path}]
+} -match glob -output "ngspice: removed run folders of ended processes under *: reused run.*.killed\n*" \
+    -result [list run.elsewhere.*.other run.[info hostname].[pid].starting]
+
+test control-comment {a .control line with a comment or a carriage return carries the key} -body {
+    lmap deck [list "* t\n.control ; the runs\nrun\n.endc\n" "* t\r\n.control\r\nrun\r\n.endc\r\n"] {
+        lindex [split [::asxcap::ngspice::keyed t $deck abc] \n] 2
+    }
+} -result {{echo "asxkey abc"} {echo "asxkey abc"}}
+
 test create-existing {making a run folder on a name that exists fails} -body {
     set folder [makeDirectory taken]
     catch {::asxcap::ngspice::create_folder $folder} message options

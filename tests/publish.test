@@ -88,8 +88,8 @@ proc problems {target set} {
     return $found
 }
 
-proc lock_text {host pid} {
-    return "host $host\npid $pid\nstarted 2026-12-20T10:00:00+0000\n"
+proc lock_text {host pid {started 2026-12-20T10:00:00+0000}} {
+    return "host $host\npid $pid\nstarted $started\n"
 }
 
 # a process id that has ended
@@ -175,11 +175,70 @@ test publish-killed-twice {files that the first of two killed publishes moved in
 } -result {{{CHILDKILLED SIGKILL} {CHILDKILLED SIGKILL}} {a.txt alpha.journal alpha.manifest d.txt e.txt g.txt publish.lock} 0 {alpha.manifest b.txt} {}}
 
 test publish-second-writer {a second writer is refused by Error 562, naming the target and the live owner, and the target is left as it was} -body {
-    set target [stage second_target a.txt A publish.lock [lock_text [info hostname] [pid]]]
+    set stamp [::asxcap::owner_stamp]
+    set target [stage second_target a.txt A publish.lock [lock_text [info hostname] [pid] $stamp]]
     set before [snapshot $target]
     lassign [failure publish [stage second_staging a.txt B] $target --set alpha --run "test run"] status line
-    list $status $line [expr {[snapshot $target] eq $before}]
-} -result [list 1 "asxcap: Error 562: publish: $scratch/second_target is locked by process [pid] on [info hostname] since 2026-12-20T10:00:00+0000" 1]
+    list $status [expr {$line eq "asxcap: Error 562: publish: $target is locked by process [pid] on [info hostname] since $stamp"}] \
+        [expr {[snapshot $target] eq $before}]
+} -result {1 1 1}
+
+test publish-reused-pid {a lock whose process id now belongs to a process started after the lock was taken is stale} -body {
+    set target [stage reused_target publish.lock [lock_text [info hostname] 1 2020-01-01T00:00:00+0000]]
+    lassign [run publish [stage reused_staging a.txt A] $target --set alpha --run "test run"] status out err
+    list $status [lindex [split $out \n] 0] [listing $target]
+} -match glob -result {0 {publish: removed the stale lock of *reused_target, held by process 1 on * since 2020-01-01T00:00:00+0000, which has ended} {a.txt alpha.manifest}}
+
+test publish-breaker-live {a stale lock that a live process is breaking is Error 566, and the target is left as it was} -body {
+    set target [stage breaker_target publish.lock [lock_text [info hostname] [ended_pid]] \
+        publish.lock.break [lock_text [info hostname] [pid] [::asxcap::owner_stamp]]]
+    set before [snapshot $target]
+    lassign [failure publish [stage breaker_staging a.txt A] $target --set alpha --run "test run"] status line
+    list $status [string match "asxcap: Error 566: publish: the stale lock of $target is being broken by process [pid] on *" $line] \
+        [expr {[snapshot $target] eq $before}]
+} -result {1 1 1}
+
+test publish-breaker-ended {a breaker left by an ended process is removed with the stale lock, and the set is published} -body {
+    set target [stage ended_breaker_target publish.lock [lock_text [info hostname] [ended_pid]] \
+        publish.lock.break [lock_text [info hostname] [ended_pid]]]
+    lassign [run publish [stage ended_breaker_staging a.txt A] $target --set alpha --run "test run"] status out err
+    list $status [lmap line [split [string trim $out] \n] {lrange $line 0 3}] [listing $target]
+} -result {0 {{publish: removed the lock} {publish: removed the stale} {publish: set alpha, 1}} {a.txt alpha.manifest}}
+
+test publish-breaker-unowned {a breaker that names no owner is Error 567} -body {
+    set target [stage unowned_breaker_target publish.lock [lock_text [info hostname] [ended_pid]] publish.lock.break ""]
+    failure publish [stage unowned_breaker_staging a.txt A] $target --set alpha --run "test run"
+} -match glob -result {1 {asxcap: Error 567: publish: *unowned_breaker_target is being unlocked by *publish.lock.break, which names no owner; remove it once no publish runs}}
+
+test publish-lock-taken-between {a lock that a writer took after it was judged stale is kept} -body {
+    set stale [lock_text [info hostname] [ended_pid]]
+    set live [lock_text [info hostname] [pid] [::asxcap::owner_stamp]]
+    set target [stage between_target publish.lock $live]
+    ::asxcap::publish::break_stale $target [file join $target publish.lock] $stale [lock_text [info hostname] [pid]]
+    list [expr {[bytes [file join $target publish.lock]] eq $live}] [listing $target]
+} -result {1 publish.lock}
+
+test publish-carriage-return {a file name with a carriage return is Error 554} -body {
+    set staging [stage return_staging "a\rb" A]
+    lindex [failure publish $staging [stage return_target] --set alpha --run "test run"] 0
+} -result 1
+
+test publish-no-copy {a move that rename(2) cannot make is Error 568, never a copy} -setup {
+    set staging [exec mktemp -d /dev/shm/publish.XXXXXX]
+    ::asxcap::write_file [file join $staging a.txt] A
+} -body {
+    set target [stage no_copy_target]
+    catch {::asxcap::publish::move [file join $staging a.txt] [file join $target a.txt]} message options
+    list [dict get $options -errorcode] [file exists [file join $staging a.txt]] [listing $target]
+} -cleanup {
+    file delete -force $staging
+} -result {{ASXCAP 568} 1 {}}
+
+test publish-temporary-leftovers {temporary files that a killed run of the set left are removed, another set's stay} -body {
+    set target [stage leftover_target alpha.manifest.tmp99999 x alpha.journal.tmp99999 y beta.manifest.tmp1 z]
+    lassign [run publish [stage leftover_staging a.txt A] $target --set alpha --run "test run"] status out err
+    list $status [listing $target]
+} -result {0 {a.txt alpha.manifest beta.manifest.tmp1}}
 
 test publish-other-host {a lock of another host is never broken, since its owner cannot be seen} -body {
     set target [stage host_target publish.lock [lock_text elsewhere.example [ended_pid]]]

@@ -60,7 +60,7 @@ proc ::asxcap::ngspice::key {deck spiceinit} {
 # the key rides into the log on the first line after .control, so a log of
 # another deck in the same folder is caught
 proc ::asxcap::ngspice::keyed {name deck key} {
-    if {![regexp -nocase -line -indices {^[ \t]*\.control[ \t]*$} $deck where]} {
+    if {![regexp -nocase -line -indices {^[ \t]*\.control[ \t\r]*(;[^\n]*)?$} $deck where]} {
         ::asxcap::fail 528 "ngspice: deck $name has no .control line to carry its key"
     }
     set end [lindex $where 1]
@@ -194,10 +194,12 @@ proc ::asxcap::ngspice::cache_store {key values} {
 # run folders
 
 # mktemp -u only picks a free name; mkdir without -p then fails on a name
-# that another invocation made in between, so no two runs share a folder
+# that another invocation made in between, so no two runs share a folder.
+# The name carries the host and process id, so a folder whose invocation was
+# killed before it wrote its owner file can still be judged.
 proc ::asxcap::ngspice::make_run_folder {runs} {
     file mkdir $runs
-    set path [exec mktemp -u -p $runs run.XXXXXX]
+    set path [exec mktemp -u -p $runs run.[info hostname].[pid].XXXXXX]
     create_folder $path
     return $path
 }
@@ -209,8 +211,7 @@ proc ::asxcap::ngspice::create_folder {path} {
 }
 
 proc ::asxcap::ngspice::write_owner {path} {
-    set started [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S%z]
-    ::asxcap::write_file [file join $path owner] "host [info hostname]\npid [pid]\nstarted $started\n"
+    ::asxcap::write_file [file join $path owner] "host [info hostname]\npid [pid]\nstarted [::asxcap::owner_stamp]\n"
 }
 
 proc ::asxcap::ngspice::owner {path} {
@@ -226,9 +227,9 @@ proc ::asxcap::ngspice::owner {path} {
     return $fields
 }
 
-# A folder without an owner file is left alone, because its invocation may
-# be between making it and writing the owner. Without /proc every owner would
-# look ended, so then nothing is removed.
+# A folder without an owner file is judged by the host and process id in its
+# name, and left alone while that process runs, because it may be between
+# making the folder and writing the owner. Without /proc nothing is removed.
 proc ::asxcap::ngspice::sweep {runs} {
     if {![file isdirectory /proc/[pid]]} {
         return
@@ -236,12 +237,15 @@ proc ::asxcap::ngspice::sweep {runs} {
     set removed {}
     foreach path [lsort [glob -nocomplain -types d -directory $runs *]] {
         set owner [owner $path]
-        if {![dict exists $owner host] || ![dict exists $owner pid]} {
+        if {[dict exists $owner host] && [dict exists $owner pid] && [dict exists $owner started]} {
+            set ended [::asxcap::owner_ended [dict get $owner host] [dict get $owner pid] [dict get $owner started]]
+        } elseif {![file exists [file join $path owner]]
+                && [regexp {^run\.(.+)\.(\d+)\.[^.]+$} [file tail $path] -> host process]} {
+            set ended [expr {$host eq [info hostname] && ![file exists /proc/$process]}]
+        } else {
             continue
         }
-        set process [dict get $owner pid]
-        if {[dict get $owner host] eq [info hostname] && [string is integer -strict $process]
-                && ![file isdirectory /proc/$process] && ![catch {file delete -force $path}]} {
+        if {$ended && ![catch {file delete -force $path}]} {
             lappend removed [file tail $path]
         }
     }

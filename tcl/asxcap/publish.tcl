@@ -18,7 +18,7 @@ proc ::asxcap::publish::staging {prefix} {
 proc ::asxcap::publish::plain_name {name} {
     variable lock_name
     return [expr {$name ne "" && $name eq [file tail $name] && [string index $name 0] ni {. ~}
-        && ![regexp {[\n\\]} $name] && [file extension $name] ni {.manifest .journal}
+        && ![regexp {[\n\r\\]} $name] && [file extension $name] ni {.manifest .journal}
         && ![string match $lock_name* $name]}]
 }
 
@@ -132,11 +132,8 @@ proc ::asxcap::publish::owner_text {owner} {
     return "process [dict get $owner pid] on [dict get $owner host] since [dict get $owner started]"
 }
 
-# Only a process of this host can be seen to have ended, and only through
-# /proc; without it every owner is taken to be alive.
 proc ::asxcap::publish::ended {owner} {
-    return [expr {[dict get $owner host] eq [info hostname] && [file isdirectory /proc/self]
-        && ![file exists /proc/[dict get $owner pid]]}]
+    return [::asxcap::owner_ended [dict get $owner host] [dict get $owner pid] [dict get $owner started]]
 }
 
 proc ::asxcap::publish::read_lock {path} {
@@ -149,7 +146,7 @@ proc ::asxcap::publish::read_lock {path} {
 proc ::asxcap::publish::lock {target} {
     variable lock_name
     set path [file join $target $lock_name]
-    set text "host [info hostname]\npid [pid]\nstarted [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S%z]\n"
+    set text "host [info hostname]\npid [pid]\nstarted [::asxcap::owner_stamp]\n"
     for {set attempt 1} {1} {incr attempt} {
         if {![catch {open $path {WRONLY CREAT EXCL}} channel options]} {
             puts -nonewline $channel $text
@@ -165,18 +162,11 @@ proc ::asxcap::publish::lock {target} {
             break
         }
 
-        # A stale lock is renamed aside and read again before it is deleted,
-        # so a writer that took the target in between keeps its lock.
+        # A stale lock is broken only under a second lock, and only while it
+        # still holds the text judged stale, so a writer that took the target
+        # in between keeps its lock.
         if {[dict size $owner] && [ended $owner]} {
-            set aside $path.stale[pid]
-            if {![catch {file rename $path $aside}]} {
-                if {[read_lock $aside] eq $held} {
-                    file delete $aside
-                    ::asxcap::say "publish: removed the stale lock of $target, held by [owner_text $owner], which has ended"
-                } else {
-                    catch {file rename $aside $path}
-                }
-            }
+            break_stale $target $path $held $text
         } elseif {[file exists $path]} {
             break
         }
@@ -185,6 +175,33 @@ proc ::asxcap::publish::lock {target} {
         ::asxcap::fail 563 "publish: $target is locked by $path, which names no owner; remove it once no publish runs"
     }
     ::asxcap::fail 562 "publish: $target is locked by [owner_text $owner]"
+}
+
+proc ::asxcap::publish::break_stale {target path held text} {
+    set breaker $path.break
+    if {[catch {open $breaker {WRONLY CREAT EXCL}} channel]} {
+        set owner [owner [read_lock $breaker]]
+        if {![dict size $owner]} {
+            ::asxcap::fail 567 "publish: $target is being unlocked by $breaker, which names no owner;\
+                remove it once no publish runs"
+        }
+        if {![ended $owner]} {
+            ::asxcap::fail 566 "publish: the stale lock of $target is being broken by [owner_text $owner]"
+        }
+        file delete $breaker
+        ::asxcap::say "publish: removed the lock breaker of $target, held by [owner_text $owner], which has ended"
+        return
+    }
+    puts -nonewline $channel $text
+    close $channel
+    try {
+        if {[read_lock $path] eq $held} {
+            file delete $path
+            ::asxcap::say "publish: removed the stale lock of $target, held by [owner_text [owner $held]], which has ended"
+        }
+    } finally {
+        file delete $breaker
+    }
 }
 
 proc ::asxcap::publish::unlock {target text} {
@@ -199,8 +216,12 @@ proc ::asxcap::publish::unlock {target text} {
 
 # One file a rename, so a reader sees the old file or the new one. A folder
 # is never renamed, because a rename onto a folder that exists moves into it.
+# Tcl's file rename copies where rename(2) answers EXDEV, as across a bind
+# mount of one file system, so mv is told never to copy.
 proc ::asxcap::publish::move {from to} {
-    file rename -force $from $to
+    if {[catch {exec mv -T --no-copy -- $from $to} message]} {
+        ::asxcap::fail 568 "publish: cannot rename $from to $to: $message"
+    }
 }
 
 proc ::asxcap::publish::publish {staging target set run {files {}}} {
@@ -234,6 +255,11 @@ proc ::asxcap::publish::publish {staging target set run {files {}}} {
             if {[dict exists $owners $name]} {
                 ::asxcap::fail 564 "publish: $name of set $set is a file of set [dict get $owners $name] in $target"
             }
+        }
+
+        # temporary files of a killed run, which no other writer can own under the lock
+        foreach leftover [glob -nocomplain -directory $target $set.manifest.tmp* $set.journal.tmp*] {
+            file delete $leftover
         }
 
         # the files of the last manifest and of a journal that a killed run left

@@ -116,3 +116,51 @@ proc ::asxcap::is_number {value} {
 proc ::asxcap::format_number {value} {
     return [format %.6g $value]
 }
+
+# owners of run folders and locks
+
+proc ::asxcap::owner_stamp {} {
+    return [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S%z]
+}
+
+# The start of a process of this host in seconds since the epoch, from
+# /proc/PID/stat (field 22, in clock ticks after boot) and the boot time in
+# /proc/stat; empty where either cannot be read.
+proc ::asxcap::process_start {pid} {
+    if {[catch {
+        set channel [open /proc/$pid/stat r]
+        set stat [read $channel]
+        close $channel
+        set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
+        set ticks [lindex $fields 19]
+        set channel [open /proc/stat r]
+        set text [read $channel]
+        close $channel
+        regexp -line {^btime (\d+)$} $text -> boot
+        set rate [exec getconf CLK_TCK]
+        set start [expr {$boot + $ticks / double($rate)}]
+    }]} {
+        return ""
+    }
+    return $start
+}
+
+# An owner has ended when it is of this host and its process is gone, or when
+# the process now holding its id started after the owner wrote its start, so
+# the id was reused. Only this host's processes can be seen, and only through
+# /proc; any other owner is taken to be alive.
+proc ::asxcap::owner_ended {host pid started} {
+    if {$host ne [info hostname] || ![file isdirectory /proc/self] || ![string is integer -strict $pid]} {
+        return 0
+    }
+    if {![file exists /proc/$pid]} {
+        return 1
+    }
+    if {[catch {clock scan $started -format %Y-%m-%dT%H:%M:%S%z} recorded]} {
+        return 0
+    }
+    set begun [process_start $pid]
+
+    # the boot time and the stamp are whole seconds
+    return [expr {$begun ne "" && $begun > $recorded + 2}]
+}
