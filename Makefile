@@ -8,6 +8,9 @@ RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell da
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+# a staging folder of the recipe's own, removed when the recipe's shell ends
+staging = staging=$$(mkdir -p build/staging && mktemp -d build/staging/$(1).XXXXXX); trap 'rm -rf "$$staging"' EXIT
+
 # one thread a process, and the Python of tools/setup's environment where it made one
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
@@ -89,8 +92,7 @@ xtalk: XTALK_RUN := make xtalk on $(shell git rev-parse --short HEAD 2>/dev/null
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	set -e; \
-	staging=$$(mkdir -p build/staging && mktemp -d build/staging/xtalk.XXXXXX); \
-	trap 'rm -rf "$$staging"' EXIT; \
+	$(call staging,xtalk); \
 	bin/asxcap xtalk --corner $(CORNER) --set full --report "$$staging/xtalk_$(CORNER)_full.md" --run "$(XTALK_RUN)"; \
 	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_full --run "$(XTALK_RUN)"
 
@@ -101,8 +103,7 @@ xtalk-sample: setup
 	@test "$(CORNER)" != tt || { echo "make xtalk-sample is for ss or ff; make check builds the sample at tt" >&2; exit 2; }
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
 	set -e; \
-	staging=$$(mkdir -p build/staging && mktemp -d build/staging/xtalk.XXXXXX); \
-	trap 'rm -rf "$$staging"' EXIT; \
+	$(call staging,xtalk); \
 	bin/asxcap xtalk --corner $(CORNER) --set sample --report "$$staging/xtalk_$(CORNER)_sample.md" --run "$(XTALK_RUN)"; \
 	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_sample --run "$(XTALK_RUN)"
 
@@ -115,8 +116,7 @@ publish-check:
 	@test build/signoff/asxcap/report.json -nt build/check/lib/tt/asxcap_tt.lib || \
 		{ echo "make publish-check: build/signoff/asxcap/report.json is older than build/check's Liberty" >&2; exit 2; }
 	set -e; \
-	staging=$$(mkdir -p build/staging && mktemp -d build/staging/check.XXXXXX); \
-	trap 'rm -rf "$$staging"' EXIT; \
+	$(call staging,check); \
 	mkdir "$$staging/reports" "$$staging/samples"; \
 	for name in $(CHECK_REPORTS); do cp build/check/reports/$$name "$$staging/reports/"; done; \
 	tclsh tools/signoff_report.tcl build/signoff/asxcap/report.json "$$staging/reports/signoff_check.md" "$(CHECK_RUN)"; \
@@ -135,8 +135,7 @@ xtalk-step: setup
 plots: PLOTS_RUN := make plots on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 plots:
 	set -e; \
-	staging=$$(mkdir -p build/staging && mktemp -d build/staging/plots.XXXXXX); \
-	trap 'rm -rf "$$staging"' EXIT; \
+	$(call staging,plots); \
 	bin/asxcap line --geometry paper --out "$$staging/line" --thickness-sensitivity-um "0.1 1.0" \
 		--note "strip thickness 0.5 um, not given in the paper" --run "$(PLOTS_RUN)" \
 		--report "$$staging/reports/line_paper.txt"; \
@@ -180,8 +179,7 @@ charlib: setup $(CHARLIB_VENV)/bin/charlib
 	cd build/charlib && PYTHONHASHSEED=0 OMP_NUM_THREADS=1 ../../tools/stage charlib \
 		../charlib-venv/bin/python3 ../../charlib/run.py run config | tee charlib.log | grep -v '^Running ' | tee -a stages.txt
 	set -e; \
-	staging=$$(mkdir -p build/staging && mktemp -d build/staging/charlib.XXXXXX); \
-	trap 'rm -rf "$$staging"' EXIT; \
+	$(call staging,charlib); \
 	bin/asxcap compare build/charlib/asxcap/lib/tt/asxcap_tt.lib $(CHARLIB_LIB) --b-transition ramp \
 		--stages build/charlib/stages.txt --report "$$staging/charlib_tt.md" --run "$(CHARLIB_RUN)"; \
 	bin/asxcap publish "$$staging" reports --set charlib_tt --run "$(CHARLIB_RUN)"
