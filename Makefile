@@ -54,13 +54,14 @@ check: setup
 	tools/stage geometries bin/asxcap geometries --check tests/cases/geometries.txt
 	tools/stage solver-tests python3 -m pytest -q -p no:cacheprovider solver/tests
 	tools/stage solver python3 -m solver static tests/cases/geometries.txt --out $(CHECK)/solver
-	tools/stage capacitance bin/asxcap capacitance --solver $(CHECK)/solver --report $(CHECK)/reports/capacitance.md
+	tools/stage capacitance bin/asxcap capacitance --solver $(CHECK)/solver --report $(CHECK)/reports/capacitance.md \
+		--run "$(RUN)"
 	bin/asxcap geometries --specs tests/cases/wire_specs.txt --out $(CHECK)/wires.txt
 	tools/stage wires python3 -m solver static $(CHECK)/wires.txt --out $(CHECK)/solver
 	tools/stage stack bin/asxcap stack --solver $(CHECK)/solver --report $(CHECK)/reports/stack_sg13g2.md \
 		--run "$(RUN)"
 	tools/stage tests tclsh tests/all.tcl
-	tools/stage accheck bin/asxcap accheck --build $(CHECK) --report $(CHECK)/reports/accheck.txt
+	tools/stage accheck bin/asxcap accheck --build $(CHECK) --report $(CHECK)/reports/accheck.txt --run "$(RUN)"
 	tools/stage xtalk-step bin/asxcap xtalk-step --check 1 --build $(CHECK) --solver $(CHECK)/solver
 	tools/stage xtalk bin/asxcap xtalk --corner tt --set sample --build $(CHECK) --solver $(CHECK)/solver \
 		--report $(CHECK)/reports/xtalk_tt_sample.md --pending signoff/pending --run "$(RUN)"

@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
@@ -286,6 +288,21 @@ test written-by-staging {a path into build/staging is left out of the command, r
     list [::asxcap::written_by line {--geometry paper --out build/staging/plots.a1/line --report /w/build/staging/plots.a1/reports/x.txt} {make plots on abc}] \
         [::asxcap::written_by line {--out build/line --report build/stagingx/x.txt} {}]
 } -result {{written by asxcap line --geometry paper in make plots on abc} {written by asxcap line --out build/line --report build/stagingx/x.txt}}
+
+test report-run-accheck {asxcap accheck --run names the command and the run on the report's first line} -body {
+    set report [file join $::scratch accheck_run.txt]
+    lassign [run accheck --geometries paper --f-max-ghz 1 --build [file join $::scratch accheck_build] \
+        --report $report --run "test run"] status
+    list $status [lindex [split [::asxcap::read_file $report] \n] 0]
+} -match glob -result {0 {# written by asxcap accheck --geometries paper --f-max-ghz 1 --build * --report * in test run}}
+
+test report-run-capacitance {asxcap capacitance --run names the command and the run on the report's first line} -body {
+    set report [file join $::scratch capacitance_run.md]
+    lassign [run capacitance --geometries [file join $::top tests cases geometries.txt] \
+        --pending [file join $::top signoff pending] --solver [file join $::project_build solver] \
+        --report $report --run "test run"] status
+    lrange [split [::asxcap::read_file $report] \n] 0 2
+} -match glob -result {{Written by asxcap capacitance --geometries * --pending * --solver * --report * in test run.} {} {| geometry | entry |*}}
 
 test svg-comment-hyphens {an svg comment holds no two hyphens together and does not end in one} -body {
     list [::asxcap::svg::comment_text "a --b ---c d-"] [::asxcap::svg::comment_text "plain"]

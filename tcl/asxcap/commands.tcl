@@ -53,6 +53,7 @@ namespace eval ::asxcap {
                 f-max-ghz 20 {top frequency in GHz, lowered to a geometry's passive band}
                 build build {build folder for runs and cache}
                 report {} {report path}
+                run {} {run named in the report}
             }
         }
         capacitance {
@@ -62,6 +63,7 @@ namespace eval ::asxcap {
                 geometries tests/cases/geometries.txt {geometry table}
                 solver build/solver {folder of solver results}
                 report {} {Markdown report path}
+                run {} {run named in the report}
                 pending signoff/pending {list whose solver rows must match the comparison}
             }
         }

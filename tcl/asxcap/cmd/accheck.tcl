@@ -28,7 +28,11 @@ proc ::asxcap::accheck_command {arguments} {
     }
     say [join $lines \n]
     if {[dict get $options report] ne ""} {
-        write_file [dict get $options report] "[join $lines \n]\n"
+        set header {}
+        if {[dict get $options run] ne ""} {
+            set header [list "# [written_by accheck $arguments [dict get $options run]]"]
+        }
+        write_file [dict get $options report] "[join [concat $header $lines] \n]\n"
     }
     if {[llength $failed]} {
         fail 151 "ac check: [llength $failed] values past the bound\n[join $failed \n]"

@@ -26,7 +26,12 @@ proc ::asxcap::capacitance_command {arguments} {
     say [join $lines \n]
     say "closed form past $capsource::limit_pct% of the solver on [llength $expected] of [dict size $geometries] geometries"
     if {[dict get $options report] ne ""} {
-        write_file [dict get $options report] "[join $lines \n]\n"
+        set header {}
+        if {[dict get $options run] ne ""} {
+            set text [written_by capacitance $arguments [dict get $options run]]
+            set header [list "W[string range $text 1 end]." ""]
+        }
+        write_file [dict get $options report] "[join [concat $header $lines] \n]\n"
     }
 
     set found [capsource::disagreements $expected [pending::parse [dict get $options pending]]]
