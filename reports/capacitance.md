@@ -1,4 +1,4 @@
-Written by bin/asxcap capacitance in the .ci/run (make check) on a fresh clone of commit 1ae7ab1, 2026-12-20, 8 cores, from an empty cache. Solver results from python3 -m solver static of the same run.
+Written by asxcap capacitance --solver build/check/solver --report build/check/reports/capacitance.md in make check on d119a80, 2026-12-20.
 
 | geometry | entry | closed form (fF/um) | solver (fF/um) | error |
 |---|---|---:|---:|---:|
@@ -33,4 +33,4 @@ Written by bin/asxcap capacitance in the .ci/run (make check) on a fresh clone o
 | topmetal1_pair | cg2 | 0.0548 | 0.0544 | +0.8% |
 | topmetal1_pair | cm | 0.0595 | 0.0889 | -33.0% |
 
-Closed form 20 us against solver 0.31 s for paper, a ratio of 15201.
+Closed form 29 us against solver 0.17 s for paper, a ratio of 5974.

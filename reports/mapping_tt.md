@@ -1,6 +1,6 @@
 # Mapping with Yosys and OpenSTA
 
-Written by `asxcap yosys --corner tt --report build/reports/mapping_tt.md` with `build/lib/tt/asxcap_tt.lib`.
+Written by `asxcap yosys --corner tt --build build/check --report build/check/reports/mapping_tt.md` with `build/check/lib/tt/asxcap_tt.lib`.
 
 | design | cells | area (um2) | equivalence | path | arrival (ps) |
 |---|---|---:|---|---|---:|

@@ -1,6 +1,6 @@
 # Sign-off figures
 
-Written by tools/signoff_report.tcl from the report.json of .ci/run (make check) on a fresh clone of d74f6dc, 2026-12-20.
+Written by tools/signoff_report.tcl from the report.json of .ci/run (make check) on a fresh clone of d119a80, 2026-12-20.
 The verdict of that run was SIGNOFF OPEN.
 
 - kit_median_error_tt_plain_pct: 2.80

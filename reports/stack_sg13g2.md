@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on 1ae7ab1, 2026-12-20
+Run: make check on d119a80, 2026-12-20
 
 ## Layers
 

@@ -1,6 +1,6 @@
 # Crosstalk at tt on metal2_pair
 
-Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on d74f6dc, 2026-12-20.
+Written by `asxcap xtalk --corner tt --set sample --build build/check --solver build/check/solver --report build/check/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on d119a80, 2026-12-20.
 
 ## Run
 
@@ -8,7 +8,7 @@ Written by `asxcap xtalk --corner tt --set sample --report build/reports/xtalk_t
 |---|---|
 | victim arcs and edges | 3 |
 | decks, grid, playback and edge midpoints | 585 |
-| time | 584 s on 8 workers |
+| time | 402 s on 8 workers |
 | refinement passes, at most | 3 |
 | decks an arc, at most | 280 |
 | [C] source | solver: closed form misses the solver by cm -47.1% |
