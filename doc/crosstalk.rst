@@ -17,14 +17,14 @@ driver.tcl, with the commands in cmd.
 The line is decks/line_segment.sp in pi sections. Its [C] comes from the
 source rule (Reference solver and capacitance source, section Capacitance
 source), which gives the solver's matrix on the Metal2 pair because the closed
-form's cm misses there by -47.1% (reports/capacitance.md, the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20). Its substrate branches are the closed-form Ysi fitted as a
+form's cm misses there by -47.1% (reports/capacitance.md, the fresh-clone .ci/run of commit d119a80, 2026-12-20). Its substrate branches are the closed-form Ysi fitted as a
 constant conductance and capacitance per metre by least squares on a log grid
 from 0.1 GHz to the top of the passive band (12.78 GHz in
 reports/line_model.txt), and its strip resistance is the stack's sheet
 resistance at the corner temperature. The fit's worst errors are printed with
 every table. The segment count is the smallest of 8, 16, 32 and 64 for which
 doubling moves the quiet delay of a 2000 um line by under 0.5%. On Metal2 it is
-8, where doubling moved that delay by 0.075% in the sample run of the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20
+8, where doubling moved that delay by 0.075% in the sample run of the fresh-clone .ci/run of commit d119a80, 2026-12-20
 (reports/xtalk_tt_sample.md). A
 second deck per point runs the quiet case with the substrate branches shorted,
 so the substrate's own effect on delay is a measured difference.
@@ -457,7 +457,7 @@ the check.
 
 The fresh-clone .ci/run of commit 2f5e7ab, 2026-12-20, with the SDF written by
 asxcap sdf --source path, gave the following (reports/sta_tt.md is that run's
-report; build/reports/sta_tt.md of make check gives the figures of each run).
+report; build/check/reports/sta_tt.md of make check gives the figures of each run).
 
 .. list-table::
    :header-rows: 1

@@ -239,7 +239,7 @@ voltages, the oxide matrix [C] sits between those, and current-controlled
 sources return its currents into the substrate nodes, which carry the pi
 network of Ysi (Ysi11 + Ysi12 and Ysi22 + Ysi12 to ground, -Ysi12 between). At
 each frequency the substrate elements are altered to the model's Ysi in one
-deck. The run of asxcap accheck in the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20 (reports/accheck.txt)
+deck. The run of asxcap accheck in the fresh-clone .ci/run of commit d119a80, 2026-12-20 (reports/accheck.txt)
 gave a worst difference of 0.0019% over the three geometries (G12 of the
 Metal2 pair at 11.83 GHz), about the resolution of the six digits that ngspice
 prints.

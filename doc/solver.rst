@@ -73,7 +73,7 @@ SG13G2. asxcap capacitance compares the closed form with the solver entry by
 entry. The target is 10% per entry. It does not fail CI, and every geometry
 that misses it stands on signoff/pending with its measured errors. The command
 fails when those rows and its comparison disagree. The table below is
-reports/capacitance.md, the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20, whose closed form has
+reports/capacitance.md, the fresh-clone .ci/run of commit d119a80, 2026-12-20, whose closed form has
 cm independent of the strips' labelling (the mean of P12 and P21 in the
 line model).
 
@@ -146,7 +146,7 @@ solver, and from the solver otherwise. It keeps the closed-form substrate
 admittance either way. The choice and its reason travel with the line's data,
 for example "closed form misses the solver by cm -47.1%" for the Metal2 pair,
 which therefore takes the solver's cm of 0.1322 fF/um (reports/capacitance.md,
-the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20).
+the fresh-clone .ci/run of commit d119a80, 2026-12-20).
 
 Lossy mode
 ----------
@@ -166,6 +166,7 @@ ends at 12.78 GHz. This is the band limit of the line model, and the higher
 band is the next release's clock-net item. The plots are line/*_lossy_*.svg,
 written by the same make plots.
 
-The closed form's static solve took 20 us against 0.31 s for the solver on the
-paper's example, a ratio of 15,201 (one run each, reports/capacitance.md,
-the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20).
+The closed form's static solve took 29 us against 0.17 s for the solver on the
+paper's example, a ratio of 5,974 (one run each, on a machine running other
+work, reports/capacitance.md,
+the fresh-clone .ci/run of commit d119a80, 2026-12-20).

@@ -49,7 +49,7 @@ listed below it and is embedded in the one above it, so its thickness does not
 add to the height. The height of a conductor is the sum of the dielectric
 thicknesses below it down to the top of Trench, which holds the active silicon
 and is not oxide over the substrate. This gives Metal1 at 1.08 um and Metal2 at
-2.00 um (reports/stack_sg13g2.md, the fresh-clone .ci/run of commit 1ae7ab1, 2026-12-20). Sheet resistance is taken at the corner temperature as
+2.00 um (reports/stack_sg13g2.md, the fresh-clone .ci/run of commit d119a80, 2026-12-20). Sheet resistance is taken at the corner temperature as
 R(T) = R(27 C)(1 + TC1 (T - 27 C)), so Metal2 reads 0.118 ohm/sq at 125 C and
 0.067 ohm/sq at -40 C (the test sheet-resistance in tests/stack.test).
 

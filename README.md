@@ -47,7 +47,7 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit d74f6dc on 2026-12-20, on an 8-core machine that was also running the full crosstalk set, with the models built from an empty cache. The run took 1,597 s and 5,706 CPU-s in its stages, of which the NLDM stages took 1,196 at tt, 566 at ss and 395 at ff, and the crosstalk sample 2,893; a 2-core machine was not tried, and the stage times give about 50 minutes there (`reports/xtalk_cost.md`, section CI stages). `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (112 decks of 10,274 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths and `reports/mapping_tt.md` the mapping check. `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` come from the same command on commit 1ae7ab1 and are unchanged since.
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit d119a80 on 2026-12-20, on an 8-core machine, with the models built from an empty cache in `build/check`. The run took 1,275 s and 5,243 CPU-s in its stages, of which the NLDM stages took 1,093 at tt, 480 at ss and 380 at ff, and the crosstalk sample 2,620. A 2-core machine was not tried. Halving the stages' CPU-s and adding the other half of the serial timed-path stages gives about 46 minutes there. `make publish-check` published its reports and the Liberty samples (`reports/check.manifest`, `samples/samples.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (112 decks of 10,274 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. Every figure below is the same as in the run of d74f6dc that these reports replace.
 
 | figure | value |
 |---|---|
