@@ -2,11 +2,16 @@ CORNER ?= tt
 # the test design's cells, which make check characterises at ss and ff; make
 # corners takes all six there, because they do not fit CI's time
 CORNER_CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_xor2_1
+CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1
 RUN ?= make check on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 
 # a recipe line that pipes fails when any command of its pipe fails
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
+
+# The kit's layouts extracted with C-only parasitics, the very netlists that
+# signoff simulates, into a build folder's extracted/; every deck includes them.
+extract = signoff extract signoff/asxcap.toml $(CELLS) --to $(1)/extracted --out $(1)/extract
 
 # a staging folder of the recipe's own, removed when the recipe's shell ends
 staging = staging=$$(mkdir -p build/staging && mktemp -d build/staging/$(1).XXXXXX); trap 'rm -rf "$$staging"' EXIT
@@ -19,6 +24,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 .PHONY: views setup test check corners xtalk xtalk-sample xtalk-step plots publish-check charlib clean
 
 views: setup
+	$(call extract,build)
 	bin/asxcap nldm --corner $(CORNER)
 	bin/asxcap verilog --corner $(CORNER)
 
@@ -28,6 +34,7 @@ setup:
 # the solver results, the Liberty of each corner and the Verilog modules that the tests read, made by this run
 test: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	$(call extract,build)
 	bin/asxcap nldm --corner tt
 	bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)"
 	bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)"
@@ -44,6 +51,7 @@ check: CHECK := build/check
 check: export ASXCAP_BUILD := build/check
 check: setup
 	rm -rf $(CHECK)
+	tools/stage extract $(call extract,$(CHECK))
 	tools/stage nldm bin/asxcap nldm --corner tt --build $(CHECK)
 	tools/stage nldm-ss bin/asxcap nldm --corner ss --cells "$(CORNER_CELLS)" --build $(CHECK)
 	tools/stage nldm-ff bin/asxcap nldm --corner ff --cells "$(CORNER_CELLS)" --build $(CHECK)
@@ -82,6 +90,8 @@ check: setup
 
 # the six cells at every corner, judged by signoff, outside CI
 corners: setup
+	$(call extract,build)
+	$(call extract,build/corners)
 	bin/asxcap nldm --corner tt
 	bin/asxcap nldm --corner ss --build build/corners
 	bin/asxcap nldm --corner ff --build build/corners
@@ -92,6 +102,7 @@ corners: setup
 xtalk: XTALK_RUN := make xtalk on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
 xtalk: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	$(call extract,build)
 	set -e; \
 	$(call staging,xtalk); \
 	bin/asxcap xtalk --corner $(CORNER) --set full --report "$$staging/xtalk_$(CORNER)_full.md" --run "$(XTALK_RUN)"; \
@@ -103,13 +114,15 @@ xtalk-sample: XTALK_RUN := make xtalk-sample on $(shell git rev-parse --short HE
 xtalk-sample: setup
 	@test "$(CORNER)" != tt || { echo "make xtalk-sample is for ss or ff; make check builds the sample at tt" >&2; exit 2; }
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	$(call extract,build)
 	set -e; \
 	$(call staging,xtalk); \
 	bin/asxcap xtalk --corner $(CORNER) --set sample --report "$$staging/xtalk_$(CORNER)_sample.md" --run "$(XTALK_RUN)"; \
 	bin/asxcap publish "$$staging" reports --set xtalk_$(CORNER)_sample --run "$(XTALK_RUN)"
 
-# make check's reports, sign-off figures and Liberty samples, committed as two
-# whole sets after a green make check; CHECK_RUN names that run
+# make check's reports, sign-off figures, Liberty samples and the datasheets
+# of its crosstalk sample, committed as whole sets after a green make check;
+# CHECK_RUN names that run
 CHECK_REPORTS := accheck.txt capacitance.md mapping_tt.md nldm_tt.txt nldm_ss.txt nldm_ff.txt stack_sg13g2.md \
 	sta_tt.md sta_ss.md sta_ff.md xtalk_tt_sample.md
 publish-check:
@@ -123,11 +136,14 @@ publish-check:
 	tclsh tools/signoff_report.tcl build/signoff/asxcap/report.json "$$staging/reports/signoff_check.md" "$(CHECK_RUN)"; \
 	for corner in tt ss ff; do cp build/check/lib/$$corner/asxcap_$$corner.lib "$$staging/samples/"; done; \
 	bin/asxcap publish "$$staging/reports" reports --set check --run "$(CHECK_RUN)"; \
-	bin/asxcap publish "$$staging/samples" samples --set samples --run "$(CHECK_RUN)"
+	bin/asxcap publish "$$staging/samples" samples --set samples --run "$(CHECK_RUN)"; \
+	bin/asxcap datasheet --tables build/check/xtalk/tt.tcl \
+		--source "the tables of make check's crosstalk sample (reports/xtalk_tt_sample.md), not committed"
 
 # the committed step of the crosstalk decks, outside CI
 xtalk-step: setup
 	python3 -m solver static tests/cases/geometries.txt --out build/solver
+	$(call extract,build)
 	bin/asxcap xtalk-step --corner tt --run "make xtalk-step on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)"
 
 # The line model's committed plots and reports, with the solver's lossy mode.
@@ -175,7 +191,8 @@ $(CHARLIB_VENV)/bin/charlib:
 charlib: CHARLIB_RUN := make charlib on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d), $(shell env -u OMP_NUM_THREADS nproc) cores
 charlib: setup $(CHARLIB_VENV)/bin/charlib
 	rm -rf build/charlib
-	bin/asxcap charlib --corner tt --out build/charlib
+	$(call extract,build/charlib/asxcap)
+	bin/asxcap charlib --corner tt --build build/charlib/asxcap --out build/charlib
 	tools/stage nldm bin/asxcap nldm --corner tt --build build/charlib/asxcap | tee build/charlib/stages.txt
 	cd build/charlib && PYTHONHASHSEED=0 OMP_NUM_THREADS=1 ../../tools/stage charlib \
 		../charlib-venv/bin/python3 ../../charlib/run.py run config | tee charlib.log | grep -v '^Running ' | tee -a stages.txt

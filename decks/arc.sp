@@ -1,6 +1,6 @@
 @TITLE@
 .lib @MODELS@ @SECTION@
-.include @NETLIST@
+@INCLUDES@
 .param vdd=@VDD@ tstart=@TSTART@ tramp=1e-10 cload=1e-15
 .temp @TEMP@
 

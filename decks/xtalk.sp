@@ -1,6 +1,6 @@
 @TITLE@
 .lib @MODELS@ @SECTION@
-.include @NETLIST@
+@INCLUDES@
 .include @SEGMENT@
 .param vdd=@VDD@ tramp=@RAMP@ vfrom=0 vto=0 afrom=0 ato=0 tvictim=@TVICTIM@ tagg=@TVICTIM@
 .temp @TEMP@

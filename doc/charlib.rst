@@ -21,7 +21,8 @@ working folder.
    * - Setting
      - Value
    * - models, netlist
-     - cornerMOSlv.lib section mos_tt, sg13g2_stdcell.spice
+     - cornerMOSlv.lib section mos_tt, and the six cells' extracted netlists
+       joined into config/cells.spice
    * - supply, temperature
      - VDD at the header's nom_voltage, VSS at 0 V, nom_temperature
    * - thresholds

@@ -9,8 +9,12 @@ stack, and sg13g2_buf_8 drives the other strip as the aggressor, into a fixed
 The victim's side inputs are tied to the side state, and its input is a ramp at
 the library's nominal slew, which is the second index of the kit's slew grid.
 asxcap xtalk builds the tables from decks/xtalk.sp, and asxcap datasheet plots
-them. The code is in tcl/asxcap: the constants in xtalk.tcl, the coupled pair
-in line_subckt.tcl, the decks and their runs in xtalk_deck.tcl, the reader in
+them, one page a cell in doc/datasheets. The heading of an arc whose playback
+missed (section Playback) says that the arc is left out and quotes the worst
+error of its row on signoff/pending, and a left-out arc without such a row
+stops the run before any page is written. The code is in tcl/asxcap: the
+constants in xtalk.tcl, the coupled pair in line_subckt.tcl, the decks and
+their runs in xtalk_deck.tcl, the reader in
 xtalk_reader.tcl and table.tcl, and playback.tcl, refine.tcl, step.tcl and
 driver.tcl, with the commands in cmd.
 
@@ -142,12 +146,10 @@ output. On sg13g2_xor2_1, X rises through two stages when A rises with B low,
 and through one when A falls with B high. The S pin of sg13g2_mux2_1 behaves in
 the same way, and B1 of sg13g2_a21oi_1 has three sensitising states.
 
-In the SDF, a victim arc with a side state is written as a COND IOPATH entry
-with the sdf_cond of the matching Liberty timing group as its condition
-(section SPEF and SDF). Each net of the test design names one arc, so one
-state. The unconditioned IOPATH entry that is to follow the conditioned ones,
-with the least helped, the slowest quiet and the greatest hurt delay over the
-states, is not built.
+In the SDF, each side state of a victim's driver is a COND IOPATH entry with
+the sdf_cond of the matching Liberty timing group as its condition, and the
+group without when is a CONDELSE entry with the least helped, the greatest
+quiet and the greatest hurt delay over the states (section SPEF and SDF).
 
 Counted by input pin and side state, the six cells have 19 arcs, which gives 38
 victim arcs and edges. The first pass of an arc takes 96 decks on its 7 by 5
@@ -340,36 +342,89 @@ reason for it. The substrate branches are left out, because SPEF has no shunt
 conductance, and the comments say so. The capacitances then go straight to
 ground, as in the decks' ideal-ground line.
 
-The SDF (version 3.0, TIMESCALE 1ns as in the Liberty) holds one IOPATH entry
-for each victim's driver, from the arc's input pin to the driver pin, with one
-triple for the output's rise and one for its fall. Each triple is the helped,
-quiet and hurt delay as min, typ and max, read with the tables reader at the
-net's length and load. The input edge of each output edge follows from the
-arc's sense. A table's delay runs from the cell's input to the far end of the
-line, so the whole delay is placed on the IOPATH, and every victim net gets an
-INTERCONNECT of zero from its driver to its receiver. SDF has no comments, so
-this rule is stated here and not in the file. The aggressors' drivers and the
-receivers are not annotated, and OpenSTA times them from the Liberty and the
-SPEF.
+The SDF (version 3.0, TIMESCALE 1ns as in the Liberty) holds an entry for
+every timing arc of every instance of the test design, so that a plain
+OpenSTA script (read_liberty, read_verilog, link_design, read_spef,
+read_sdf, report_checks) annotates every cell arc without disabling any. The
+entries follow the Liberty's timing groups. An input pin with one arc to the
+output gets a plain IOPATH entry. A pin with several sensitising side states
+gets a COND entry for each, whose condition is the sdf_cond of the matching
+group, and a CONDELSE entry for the group without when. A plain entry is not
+used there, because OpenSTA matches an IOPATH without a condition to every
+group between the two pins, the conditional ones included, and would then
+overwrite their delays or hide a missing one. Each entry has one triple for
+the output's rise and one for its fall, with min, typ and max as shown
+below. The input edge of each output edge follows from the arc's sense.
 
-An arc on the tables' left_out list, whose playback missed, or one that the
-tables do not hold, gets an empty triple () for its edge, and asxcap sdf
-prints each such edge. OpenSTA then takes that edge from the Liberty, and the
-INTERCONNECT of that edge is () too, so its wire delay comes from the SPEF. A
-tables file without left_out is refused. With --source path the triples come
-from case decks instead (section Input slew), and every edge is written. A net whose point lies outside its table's
-grid, or in a grid cell with a noise or misordered corner (the playback's
-domain rule), fails, because no finite hurt delay is known there. A triple
-whose helped delay exceeds its quiet delay, or whose quiet delay exceeds its
-hurt delay, fails with Error 1063 or 1064 and is never reordered.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Entry
+     - Triple
+     - Source
+   * - victim's driver, each side state of each pin
+     - helped, quiet, hurt
+     - a case deck of that state (--source path) or its own table (--source tables)
+   * - victim's driver, CONDELSE
+     - least helped, greatest quiet, greatest hurt over the pin's states
+     - the states' triples
+   * - receiver that drives no victim net (u_rcv)
+     - quiet delay in all three places
+     - its output's crossing less the far-end crossing of its input net, in
+       the quiet path run of each edge
+   * - aggressor's driver (u_agg1, u_agg2)
+     - quiet delay in all three places
+     - its net's far-end crossing less its input's 50% crossing, in a path
+       run with the start port held and every aggressor switching on the edge
+
+With --source path, each case deck runs at the net's length and load, with
+the playback's search, and at the slew that reaches the arc's pin in the quiet
+path run: the SDC's input transition for a pin on an input port (side_b
+included, which is held by case analysis), and the far-end slew of the
+victim net that feeds the pin for the others. The aggressor's input is a straight ramp
+from its port's transition, so its 50% crossing is worked out from the source.
+The quiet-only entries carry no crosstalk, because the receiver's slew change
+under crosstalk and the aggressor nets' own coupling are not characterised
+(signoff/pending, sdf:quiet_only_arcs). An entry that these runs cannot give
+fails the command, an arc of a victim's driver with Error 1071 and any other
+with Error 1072.
+
+A delay runs from the cell's input to the far end of the line that the cell
+drives, so the whole delay is placed on the IOPATH, and every victim net and
+every aggressor net gets an INTERCONNECT of zero from its driver to its far
+end, the receiver's pin or the aggressor's port. SDF has no comments, so this
+rule is stated here and not in the file.
+
+With --source tables, each side state's triple is read with the tables
+reader at the net's length and load. An arc on the tables' left_out list,
+whose playback missed, or one that the tables do not hold, gets an empty
+triple () for its edge, and asxcap sdf prints each such edge. A CONDELSE edge
+is () where any of its states has none, and the instances that drive no
+victim net get () on both edges. OpenSTA then takes those edges from the
+Liberty. A victim net's INTERCONNECT edge follows the arc that nets.txt names
+and is () where that arc's is, so its wire delay comes from the SPEF. A
+tables file without left_out is refused. A net whose point lies outside its
+table's grid, or in a grid cell with a noise or misordered corner (the
+playback's domain rule), fails, because no finite hurt delay is known there.
+
+A triple whose helped delay exceeds its quiet delay, or whose quiet delay
+exceeds its hurt delay, fails with Error 1063 or 1064 and is never reordered.
+Every state is checked before it enters a CONDELSE envelope, and an envelope
+of ordered triples is ordered.
 
 tests/spef.test works the totals of v1 and agg_out2 by hand, and
 tests/sdf.test checks the ordering with unequal delays in both orders, the
 empty triples, the domain and the tables file. Both have OpenSTA read the
 Liberty, the netlist, the SPEF and (in sdf.test) the SDF, and fail on any log
-line with Warning or Error. tests/sdf.test also compares v1's triple with one
-direct run of its arc at 250 um and 30 fF, searched as in playback, within the
-playback bounds. On the tables of make check on cc3dd41 (the sample, in
+line with Warning or Error. tests/sdf.test also has a plain OpenSTA script
+report the annotation of an SDF written with --source path (10 of 10 cell
+arcs), and the same check fail on a copy without the COND entry of A with B
+high. It feeds the envelope unequal states in both orders, removes one side
+state's case deck (Error 1071), and works u_rcv's and u_agg1's rising delays
+by hand from the crossings of the runs. Its last test compares v1's triple
+with one direct run of its arc at 250 um and 30 fF, searched as in playback,
+within the playback bounds. On the tables of make check on cc3dd41 (the sample, in
 which v1's falling edge is the only one of its arc), that run, made in the
 work tree on 7f615b9 with these commands not yet committed, gave the
 following, and v1's rising edge and v2's falling edge were written as ().
@@ -586,10 +641,12 @@ The tables and their playback have been run at tt only, for CI's sample of
 sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling, and
 once, outside CI, for sg13g2_xor2_1 A rising (reports/xtalk_cost.md, section
 CI sample). make xtalk builds the full set of 38 arcs and edges at one corner;
-its run of 2026-12-20 passes playback on 20 and leaves 18 out
-(reports/xtalk_tt_full.md), and the SDF of make check carries only the
-sample's arcs that passed playback. At ss and ff only the SPEF, the SDF from case decks and
-the timed path are made (section Corners without tables). Each part below
+its run of 2026-12-20, on the kit's schematic netlists before the decks took
+the extracted ones, passes playback on 20 and leaves 18 out
+(reports/xtalk_tt_full.md). The SDF of make check comes from case decks at the
+test design's own lengths, loads and slews, not from the tables. At ss and ff
+only the SPEF, the SDF from case decks and the timed path are made (section
+Corners without tables). Each part below
 stands on signoff/pending until it is built.
 
 .. list-table::
@@ -608,9 +665,9 @@ stands on signoff/pending until it is built.
    * - input slew as an axis of the tables
      - Input slew
      - xtalk:input_slew
-   * - the unconditioned SDF entry over every side state of an arc
-     - Side states
-     - xtalk:side_states
+   * - crosstalk on the SDF entries of the instances that drive no victim net
+     - SPEF and SDF
+     - sdf:quiet_only_arcs
    * - tables and playback of the other five cells and of corners ss and ff
      - Side states
      - xtalk:sg13g2_buf_8 and the other cells, xtalk:ss, xtalk:ff

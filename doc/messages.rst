@@ -128,6 +128,12 @@ Errors 150 to 199 end a command that ran, with status 1.
    * - 165
      - ``datasheet: PATH: table NAME has no victim KEY``
      - A table's victim lacks its cell, edge, pin or side state, which the pages name.
+   * - 166
+     - ``datasheet: PATH leaves out NAME, and PENDING has no row xtalk:NAME``
+     - An arc on the tables' left_out list has no row on the pending list given by --pending, so its heading could not give its measured error. Nothing is written.
+   * - 167
+     - ``datasheet: PENDING: xtalk:NAME is left out of PATH, and its row does not read 'left out: ... worst QUANTITY at LENGTH um and LOAD fF, table VALUE against direct VALUE UNIT (bound VALUE UNIT)': 'REASON'``
+     - The pending row of a left-out arc is not a left-out row, or its worst error is missing or garbled. Nothing is written.
    * - 199
      - ``MESSAGE``
      - An error raised without a number of its own, with the message that Tcl gave it, such as a point of a lossy solver result that lacks G11.
@@ -243,6 +249,12 @@ These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A mes
    * - 232
      - ``PATH:LINE: cell (CELL) has no cell_rise table``
      - A cell in the kit Liberty has no cell_rise table to take its grid from.
+   * - 233
+     - ``PATH:LINE: cell (CELL) has no cell_footprint``
+     - A cell in the kit Liberty has no footprint for the written Liberty to copy, whose header matches footprints for in-place swaps.
+   * - 234
+     - ``PATH:LINE: cell (CELL) has the cell_footprint 'TEXT', which is not a name``
+     - A cell's footprint in the kit Liberty is not a name of letters, digits and underscores, quoted or bare.
    * - 240
      - ``PATH:LINE: no KEYWORD NAME``
      - The module or primitive is not in the kit Verilog.
@@ -363,6 +375,15 @@ These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A mes
    * - 279
      - ``pin TOKEN is 'VALUE', not 0 or 1``
      - A pin is given a value other than 0 or 1.
+   * - 280
+     - ``CELL: no extracted netlist, because the corner was set up without a build folder``
+     - A deck was asked for by a command that takes no build folder, so the extracted netlists cannot be found.
+   * - 281
+     - ``CELL: the extracted netlist PATH has the line 'LINE', neither a device nor a capacitor``
+     - The extracted netlist holds an element other than a device or a C-only parasitic.
+   * - 282
+     - ``CELL: the extracted netlist PATH has no devices``
+     - The extracted subcircuit holds no transistors.
    * - 290
      - ``NETLIST:LINE: no .subckt CELL``
      - The cell is not in the kit's SPICE netlist.
@@ -378,6 +399,21 @@ These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A mes
    * - 294
      - ``LEF:LINE: no MACRO CELL``
      - The cell is not in the kit LEF.
+   * - 295
+     - ``CELL: no extracted netlist PATH; make extracts it with signoff extract``
+     - The build folder's extracted/ has no netlist of the cell. Every make target that simulates runs signoff extract first.
+   * - 296
+     - ``CELL: the extracted netlist PATH holds N subcircuits (NAMES), not the one .subckt CELL``
+     - The extracted file must hold exactly one subcircuit, named as the cell.
+   * - 297
+     - ``CELL: the extracted netlist PATH has the ports 'PORTS', and the schematic 'PORTS'``
+     - The extracted subcircuit's ports differ from the kit schematic's in name or order.
+   * - 298
+     - ``CELL: the extracted netlist PATH has no .ends``
+     - The extracted subcircuit is never closed.
+   * - 299
+     - ``CELL: the extracted netlist PATH has the capacitor line 'LINE'``
+     - A parasitic capacitor does not read as a name, two nodes and a value of at least zero.
 
 Interconnect stack
 ------------------
@@ -1232,6 +1268,12 @@ which asxcap spef does too, and the rest from the SDF writer.
    * - 1070
      - ``sdf: --source tables reads the triples from the tables, so it cannot take --line built``
      - Triples read from the tables need the tables' own line, so a built line is used with --source path only.
+   * - 1071
+     - ``sdf: WHERE: no case deck of NAME``
+     - With --source path, an arc of a victim's driver into its net, named by its side state and input edge, has no case deck result.
+   * - 1072
+     - ``sdf: WHERE: the path runs give no quiet delay of NAME``
+     - With --source path, an instance that drives no victim net has an arc that is neither a receiver's arc nor an aggressor driver's, so no path run times it.
 
 Timed paths
 -----------
@@ -1327,6 +1369,21 @@ its path in ngspice.
    * - 1128
      - ``path: the hurt window of net NET is empty once its aggressor starts 20 ps into the run``
      - The hurt run's search window, clipped as the case decks clip theirs, holds no offset.
+   * - 1129
+     - ``path: PATH: cannot read 'LINE'``
+     - A set_input_transition line of the SDC is not a number on get_ports.
+   * - 1130
+     - ``path: PATH sets no input transition on the start port PORT``
+     - The SDC gives the path's start port no transition, so its ramp is unknown.
+   * - 1131
+     - ``path: no slew reaches INSTANCE/PIN: its net NET is neither an input port with a transition in the SDC nor a victim net``
+     - A pin of a victim's driver has no known slew for its case decks.
+   * - 1132
+     - ``path: INSTANCE (CELL) has N arcs from PIN to OUTPUT, and a path run times one``
+     - A receiver or an aggressor driver whose quiet delay the path runs measure has several side states on that pin, or none.
+   * - 1133
+     - ``path: no instance INSTANCE``
+     - An aggressor's driver is not an instance of the netlist.
 
 CharLib configuration and Liberty comparison
 --------------------------------------------

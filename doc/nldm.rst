@@ -5,8 +5,8 @@ Each cell is characterised from the kit's own files at one corner. The six
 cells are sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1 and sg13g2_xor2_1. The arcs
 come from the cell's function, read from the kit's Verilog model, and every
-number in the written Liberty comes from an ngspice run of the kit's cell
-netlist with the kit's device models. The Liberty header is taken from the
+number in the written Liberty comes from an ngspice run of the cell's
+extracted netlist with the kit's device models. The Liberty header is taken from the
 kit's Liberty of the same corner, attribute by attribute, with the
 exceptions given in section Liberty header.
 
@@ -26,12 +26,37 @@ Kit files
    * - cell function and port order
      - libs.ref/sg13g2_stdcell/verilog (gate primitives and the kit's UDPs)
    * - cell netlist
-     - libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+     - the kit's layout (libs.ref/sg13g2_stdcell/gds), extracted by
+       ``signoff extract`` with C-only parasitics into BUILD/extracted/CELL.spice
+   * - port order
+     - libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, the schematic netlist
    * - cell area
      - libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
    * - device models
      - libs.tech/ngspice/models/cornerMOSlv.lib, section mos_tt, mos_ss or mos_ff,
        and the OSDI files in libs.tech/ngspice/osdi
+
+Extracted netlists
+------------------
+
+Every deck includes the cells it instantiates from BUILD/extracted, where
+BUILD is the command's --build folder: the NLDM arc decks, the crosstalk case
+decks (victim, sg13g2_buf_8 aggressor and sg13g2_inv_2 receiver), the case
+and path decks of asxcap sdf and asxcap sta, and CharLib's configuration.
+Every make target that simulates runs ``signoff extract`` on the six cells
+first, and it takes a few seconds. This is the netlist that signoff's arcs
+and reference checks simulate (``parasitics = "c"`` in the sign-off
+configurations), so the tables and signoff judge the same transistors and
+wiring, and the kit median is held to the 10% extracted bound rather than the
+25% plain one. The extracted netlists are the same at every corner.
+
+A netlist is read only if it holds exactly one subcircuit, named as the cell,
+with the schematic's ports in the schematic's order, closed by .ends, with at
+least one device and no element other than devices and capacitors of zero or
+more farads. Anything else, or a missing file, stops the run with the cell
+named (errors 280 to 282 and 295 to 299). Each deck carries the SHA-256 of
+every file it includes, so an edited extraction changes the cache key of
+every deck that includes it.
 
 The corner's supply and temperature are the header's nom_voltage and
 nom_temperature. A missing file, cell or attribute, or a line that cannot be

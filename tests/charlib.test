@@ -4,8 +4,9 @@ set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 
 proc number {script} {
     if {[catch {uplevel 1 $script} message options]} {
@@ -24,7 +25,7 @@ test ramp {a table slew becomes the whole ramp over the kit's 20 to 80% span} -b
 } -result 0.161
 
 test configuration-grid {the kit's grid of sg13g2_inv_2 with slews as ramps} -body {
-    set text [::asxcap::charlib::configuration $context sg13g2_inv_2 /results]
+    set text [::asxcap::charlib::configuration $context sg13g2_inv_2 /results /config/cells.spice]
     concat [regexp -inline -line {^    slews: .*$} $text] [regexp -inline -line {^    loads: .*$} $text] \
         [regexp -inline -line {^      - Y=.*$} $text]
 } -result {{    slews: [0.031, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179]} {    loads: [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]} {      - Y=(~A)}}

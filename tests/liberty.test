@@ -95,6 +95,48 @@ test header-built-corners {the libraries built for ss and ff have their kit Libe
     }
 } -result {{ss {} 1} {ff {} 1}}
 
+# a copy of the kit Liberty whose sg13g2_inv_2 has its cell_footprint statement
+# replaced, with the lines of the cell and of the statement
+proc kit_copy {replacement} {
+    set text [::asxcap::read_file [dict get $::context files lib]]
+    set start [string first "cell (sg13g2_inv_2)" $text]
+    set first [string first "cell_footprint : \"inv\";" $text $start]
+    set last [expr {$first + [string length "cell_footprint : \"inv\";"] - 1}]
+    set path [makeFile "" kit[clock microseconds].lib]
+    ::asxcap::write_file $path [string replace $text $first $last $replacement]
+    return [list $path [llength [split [string range $text 0 $start-1] \n]] \
+        [llength [split [string range $text 0 $first-1] \n]]]
+}
+
+proc written_with {kit} {
+    set path [makeFile "" written[clock microseconds].lib]
+    set kit_context $::context
+    dict set kit_context files lib $kit
+    ::asxcap::liberty::write $path $kit_context [list [small_view]] "asxcap test"
+    return $path
+}
+
+test footprint-writer {the written inv_2 carries the kit's cell_footprint, which the kit reader reads back} -body {
+    set path [written_with [dict get $context files lib]]
+    set kit [::asxcap::read_file [dict get $context files lib]]
+    regexp {cell \(sg13g2_inv_2\) \{[^\}]*?(cell_footprint : [^;]*;)} $kit -> kit_line
+    regexp -line {^\s*(cell_footprint : .*)$} [::asxcap::read_file $path] -> written_line
+    list $kit_line $written_line [::asxcap::kit::cell_footprints $path sg13g2_inv_2]
+} -result {{cell_footprint : "inv";} {cell_footprint : "inv";} {sg13g2_inv_2 inv}}
+
+test footprint-missing {a kit cell without cell_footprint is Error 233, naming the cell} -body {
+    lassign [kit_copy ""] kit line
+    catch {written_with $kit} message options
+    list [dict get $options -errorcode] [expr {$message eq "$kit:$line: cell (sg13g2_inv_2) has no cell_footprint"}]
+} -result {{ASXCAP 233} 1}
+
+test footprint-garbled {a kit cell_footprint that is not a name is Error 234, naming the cell} -body {
+    lassign [kit_copy "cell_footprint : \"in v\";"] kit cell_line line
+    catch {written_with $kit} message options
+    list [dict get $options -errorcode] [expr {$message eq "$kit:$line: cell (sg13g2_inv_2) has the cell_footprint\
+        '\"in v\"', which is not a name"}]
+} -result {{ASXCAP 234} 1}
+
 test table-layout {a table is written row by row, slews down and loads across} -body {
     set path [makeFile "" written[clock microseconds].lib]
     ::asxcap::liberty::write $path $context [list [small_view]] "asxcap test"

@@ -4,6 +4,7 @@ set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 
 # arcs and side states
 
@@ -136,7 +137,7 @@ test point-verdict-missing {a point without the deck's settled verdict fails} -b
 # A weak cell at its largest load does not settle by the first stop. The
 # limit on doublings is set to 0 and to 1 around a point that needs one.
 proc doubling_run {name doublings} {
-    set kit [::asxcap::nldm::corner tt]
+    set kit [::asxcap::nldm::corner tt $::project_build]
     ::asxcap::ngspice::configure [makeDirectory build_$name]
     set plan [::asxcap::nldm::cell_plan $kit sg13g2_xor2_1]
     set function [::asxcap::kit::cell_function [dict get $kit files verilog] [dict get $kit files udp] sg13g2_xor2_1]
@@ -162,14 +163,14 @@ test settle-no-doubling {xor2_1 A rising at 0.0186 ns and 0.3 pF, short of its r
 
 test settle-one-doubling {the same point settles after one doubling, with the delay of the shorter run} -body {
     doubling_run one_doubling 1
-} -result {1.0 1.193 1789.0}
+} -result {1.0 1.193 1786.0}
 
 # The models give ngspice no truncation error, so the step stays at its limit
 # through the output edge. sg13g2_mux2_1 S falling with A0 high and A1 low at
-# ff, 0.174 ns and 1 fF: the output edge spans under two 8.7 ps steps, and its
-# slew came out 15.9 ps against 13.6 ps at a 0.2 ps step.
+# ff, 0.174 ns and 1 fF: the extracted cell's slew is 14.9 ps at a 0.2 ps
+# step, under two 10 ps steps.
 proc mux_s_run {name step_limit points} {
-    set kit [::asxcap::nldm::corner ff]
+    set kit [::asxcap::nldm::corner ff $::project_build]
     ::asxcap::ngspice::configure [makeDirectory build_$name]
     set plan [::asxcap::nldm::cell_plan $kit sg13g2_mux2_1]
     set function [::asxcap::kit::cell_function [dict get $kit files verilog] [dict get $kit files udp] sg13g2_mux2_1]
@@ -202,12 +203,12 @@ test refined-step {a fast output edge is run again at a finer step and matches a
     list [lindex $fast 1] [lindex $slow 1] \
         [expr {abs([lindex $fast 0] / [lindex $fast_reference 0] - 1) < 0.01}] \
         [expr {abs([lindex $slow 0] / [lindex $slow_reference 0] - 1) < 0.01}] \
-        [expr {[lindex $fast 0] < 14.5e-12 && [lindex $fast 0] > 12.5e-12}]
+        [expr {[lindex $fast 0] < 15.9e-12 && [lindex $fast 0] > 13.9e-12}]
 } -result {1 0 1 1 1}
 
-test refined-step-limit {the same edge, about 13.6 ps, spans just over five 2.55 ps steps and is kept, and just under five 2.95 ps steps and is run again} -body {
-    list [lindex [mux_s_run refined_kept 2.55e-12 {{0.174 0.001}}] 0 1] \
-        [lindex [mux_s_run refined_again 2.95e-12 {{0.174 0.001}}] 0 1]
+test refined-step-limit {the same edge, about 15.1 ps, spans just over five 3.0 ps steps and is kept, and just under five 3.05 ps steps and is run again} -body {
+    list [lindex [mux_s_run refined_kept 3.0e-12 {{0.174 0.001}}] 0 1] \
+        [lindex [mux_s_run refined_again 3.05e-12 {{0.174 0.001}}] 0 1]
 } -result {0 1}
 
 # ngspice ends some runs with "timestep too small" at a sliver of 1e-24 s

@@ -7,7 +7,7 @@ lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 set library [file join $project_build lib tt asxcap_tt.lib]
 set sources [list [file join $top tcl asxcap] [file join $top decks] [file join $top bin asxcap]]
 set builds 0
@@ -40,7 +40,7 @@ proc written_capacitance {cell pin key} {
 # curve. That second simulation shares no deck, waveform or measurement.
 proc ac_capacitance {cell pin sides} {
     set files [dict get $::context files]
-    set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+    set ports [::asxcap::kit::ports $::context $cell]
     set connections [lmap port $ports {string map {VDD vdd VSS vss} $port}]
     set lines {}
     dict for {side value} $sides {
@@ -48,7 +48,8 @@ proc ac_capacitance {cell pin sides} {
     }
     set deck [::asxcap::deck::fill [::asxcap::read_file [file join $::top tests cases pincap ac_charge.sp]] \
         [dict create models [dict get $files models] section [dict get $files section] \
-        netlist [dict get $files netlist] vdd [dict get $::context vdd] temp [dict get $::context temp] \
+        includes [::asxcap::kit::includes $::context [list $cell]] vdd [dict get $::context vdd] \
+        temp [dict get $::context temp] \
         pin $pin sides [join $lines \n] connections [join $connections] cell $cell \
         output [lindex $ports 0] load 1e-15 steps 240]]
     ::asxcap::ngspice::configure [makeDirectory build[incr ::builds]]

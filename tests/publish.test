@@ -425,6 +425,91 @@ test datasheet-arc-leaves {an arc that leaves the tables takes its page and plot
     list $status [listing $target] [problems $target datasheets]
 } -result {0 {README.md datasheets.manifest sg13g2_inv_2.md sg13g2_inv_2_A_fall_delay.svg sg13g2_inv_2_A_fall_glitch.svg sg13g2_inv_2_A_fall_substrate.svg} {}}
 
+# the small tables with the xor2_1 arc left out, and a pending list of the given rows
+proc left_out_run {target args} {
+    set tables [tables_variant left_out.tcl {
+        dict set data left_out sg13g2_xor2_1_A_B0_fall
+        return $data
+    }]
+    set pending [file join [stage [file tail $target]_pending pending [join $args \n]\n] pending]
+    return [run datasheet --tables $tables --out $target --pending $pending]
+}
+
+set xor2_row {xtalk:sg13g2_xor2_1_A_B0_fall  left out: playback misses at 2 of 9 values after 1 refinement pass;\
+    worst helped_delay at 92.47 um and 4.162 fF, table 112.7 against direct 120.0 ps (bound 6.0 ps)}
+set inv2_row {xtalk:sg13g2_inv_2_A_fall  left out: playback misses at 1 of 9 values after 1 refinement pass;\
+    worst hurt_delay at 50 um and 1 fF, table 85.6 against direct 92.0 ps (bound 4.6 ps)}
+
+# headings of a page that disagree with the left-out arcs: a left-out arc
+# whose heading lacks the mark, or any other arc whose heading carries one
+proc unmarked {page left_out} {
+    set found {}
+    set heading ""
+    foreach line [split [::asxcap::read_file $page] \n] {
+        if {[string match "## *" $line]} {
+            set heading $line
+        }
+        if {![regexp {^!\[delay\]\((\w+)_delay\.svg\)$} $line -> name]} {
+            continue
+        }
+        set marked [regexp {: left out, playback missed \(worst \w+ at \S+ um and \S+ fF, table \S+ against direct \S+\
+            (ps|mV), bound \S+ (ps|mV)\)$} $heading]
+        if {$name in $left_out && !$marked} {
+            lappend found "$name is left out, and '$heading' does not say so"
+        } elseif {$name ni $left_out && [string match "*left out*" $heading]} {
+            lappend found "$name is not left out, and '$heading' says it is"
+        }
+    }
+    return $found
+}
+
+test datasheet-left-out-mark {a left-out arc's heading carries the worst error of its pending row} -body {
+    set target [stage mark_sheets]
+    lassign [left_out_run $target $xor2_row] status out err
+    set page [file join $target sg13g2_xor2_1.md]
+    list $status $err [lsearch -inline [split [::asxcap::read_file $page] \n] "## *"] \
+        [unmarked $page sg13g2_xor2_1_A_B0_fall]
+} -result {0 {} {## A fall, output fall with !B: left out, playback missed (worst helped_delay at 92.47 um and 4.162 fF,\
+    table 112.7 against direct 120.0 ps, bound 6.0 ps)} {}}
+
+test datasheet-not-left-out {an arc that is not left out carries no mark, even with a row on the pending list} -body {
+    set target [stage unmarked_sheets]
+    lassign [left_out_run $target $xor2_row $inv2_row] status
+    set page [file join $target sg13g2_inv_2.md]
+    list $status [lsearch -all -inline [split [::asxcap::read_file $page] \n] "## *"] \
+        [unmarked $page sg13g2_xor2_1_A_B0_fall]
+} -result {0 {{## A fall, output rise}} {}}
+
+test datasheet-checker-catches {the heading check finds a left-out arc without its mark and a mark on another arc} -body {
+    set target [stage checker_sheets]
+    left_out_run $target $xor2_row
+    set copies [stage checker_copies \
+        xor2.md [regsub -line {^(## .*): left out, .*$} [::asxcap::read_file [file join $target sg13g2_xor2_1.md]] {\1}] \
+        inv2.md [regsub -line {^(## .*)$} [::asxcap::read_file [file join $target sg13g2_inv_2.md]] {\1: left out}]]
+    list [unmarked [file join $copies xor2.md] sg13g2_xor2_1_A_B0_fall] \
+        [unmarked [file join $copies inv2.md] sg13g2_xor2_1_A_B0_fall]
+} -result {{{sg13g2_xor2_1_A_B0_fall is left out, and '## A fall, output fall with !B' does not say so}}\
+    {{sg13g2_inv_2_A_fall is not left out, and '## A fall, output rise: left out' says it is}}}
+
+test datasheet-left-out-no-row {a left-out arc without a pending row is Error 166, and nothing is written} -body {
+    set target [stage norow_sheets]
+    lassign [left_out_run $target $inv2_row] status out err
+    list $status [lindex [split $err \n] 0] [listing $target]
+} -result [list 1 "asxcap: Error 166: datasheet: $scratch/left_out.tcl leaves out sg13g2_xor2_1_A_B0_fall,\
+    and $scratch/norow_sheets_pending/pending has no row xtalk:sg13g2_xor2_1_A_B0_fall" {}]
+
+test datasheet-left-out-no-error {a pending row whose error is garbled or missing is Error 167} -body {
+    lmap reason {
+        {left out: playback misses at 2 of 9 values; worst helped_delay at 92.47 um and 4.162 fF, table 11x.7 against direct 120.0 ps (bound 6.0 ps)}
+        {left out: playback misses at 2 of 9 values after 1 refinement pass}
+    } {
+        lassign [left_out_run [stage error_sheets] "xtalk:sg13g2_xor2_1_A_B0_fall  $reason"] status out err
+        list $status [string match "asxcap: Error 167: datasheet: $scratch/error_sheets_pending/pending:\
+            xtalk:sg13g2_xor2_1_A_B0_fall is left out of $scratch/left_out.tcl, and its row does not read*: '$reason'" \
+            [lindex [split $err \n] 0]]
+    }
+} -result {{1 1} {1 1}}
+
 # line and lossy reports
 
 test line-report {--report of line writes the lines that it prints} -body {

@@ -7,7 +7,7 @@ lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 set solver [file join $project_build solver]
 set vdd [dict get $context vdd]
 set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
@@ -173,7 +173,8 @@ proc ladder_job {name case kind {substrate 0} {aggressor_start 0}} {
     set ramp [ramp $case]
     set start $::ladder_start
     set values [dict create models [dict get $files models] section [dict get $files section] \
-        netlist [dict get $files netlist] temp [dict get $::context temp] vdd $vdd \
+        includes [::asxcap::kit::includes $::context [list [dict get $case cell] sg13g2_buf_8 sg13g2_inv_2]] \
+        temp [dict get $::context temp] vdd $vdd \
         pin [dict get $case arc pin] connections "Y A vdd vss" cell [dict get $case cell] \
         output [dict get $case arc output] ladder [ladder $case $substrate] load [dict get $case load_f] \
         aggressor_load 10e-15 receiver_load 5e-15 step $::ladder_step vth [expr {$vdd / 2}] \

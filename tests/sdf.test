@@ -9,7 +9,7 @@ set ::asxcap::top $top
 source [file join $top tests opensta.tcl]
 
 set bin [file join $top bin asxcap]
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 set solver [file join $project_build solver]
 set path_design [file join $top tests cases path]
 set liberty [file join $project_build lib tt asxcap_tt.lib]
@@ -100,12 +100,29 @@ proc write_sdf {name data args} {
     return [list $status $text $err $sdf]
 }
 
-# the IOPATH line of one instance
-proc iopath {sdf instance} {
-    if {![regexp "\\(INSTANCE $instance\\)\\s+\\(DELAY\\s+\\(ABSOLUTE\\s+(\[^\\n\]*)\\n" $sdf -> line]} {
+# the IOPATH lines of one instance
+proc iopaths {sdf instance} {
+    set at [string first "(INSTANCE $instance)" $sdf]
+    if {$at < 0} {
         error "no IOPATH for $instance"
     }
-    return $line
+    set found {}
+    foreach line [lrange [split [string range $sdf $at end] \n] 3 end] {
+        if {[string trim $line] eq ")"} {
+            break
+        }
+        lappend found [string trim $line]
+    }
+    return $found
+}
+
+# the one IOPATH line of an instance that holds text
+proc iopath {sdf instance {text IOPATH}} {
+    set found [lmap line [iopaths $sdf $instance] {expr {[string first $text $line] >= 0 ? $line : [continue]}}]
+    if {[llength $found] != 1} {
+        error "[llength $found] IOPATH lines of $instance hold '$text'"
+    }
+    return [lindex $found 0]
 }
 
 # header
@@ -118,18 +135,34 @@ test header {the header holds SDFVERSION 3.0, the divider and a 1 ns TIMESCALE b
 
 test iopaths {each victim driver's IOPATH carries helped:quiet:hurt, with the Liberty's sdf_cond for a side state} -body {
     lassign [write_sdf iopaths [fixture]] status text err sdf
-    list [iopath $sdf u_xor] [iopath $sdf u_inv]
+    list [iopath $sdf u_xor "B == 1'b0"] [iopath $sdf u_inv]
 } -result {{(COND B == 1'b0 (IOPATH A X () (0.080000:0.100000:0.130000)))} {(IOPATH A Y (0.060000:0.070000:0.090000) ())}}
 
-test interconnect {each victim net gets an INTERCONNECT of zero from driver to receiver, and no other net one} -body {
+test iopath-every-arc {every arc of every instance has an entry: COND for each side state of a pin, then CONDELSE for the group without when} -body {
+    lassign [write_sdf every [fixture]] status text err sdf
+    lmap instance {u_xor u_inv u_rcv u_agg1 u_agg2} {
+        list $instance [lmap line [iopaths $sdf $instance] {
+            regexp {^\((\w+)} $line -> kind
+            regexp {\(IOPATH (\w+) } $line -> pin
+            string cat $kind:$pin
+        }]
+    }
+} -result {{u_xor {COND:A COND:A CONDELSE:A COND:B COND:B CONDELSE:B}} {u_inv IOPATH:A} {u_rcv IOPATH:A} {u_agg1 IOPATH:A} {u_agg2 IOPATH:A}}
+
+test tables-no-victim {from the tables, an instance that drives no victim net gets () on both edges, and is printed} -body {
+    lassign [write_sdf no_victim [fixture]] status text err sdf
+    list [iopath $sdf u_agg1] [lsearch -inline -all -glob [split $text \n] "*u_agg1*"]
+} -result {{(IOPATH A X () ())} {{sdf: u_agg1 drives no victim net, so the tables hold none of its delays, written ()}}}
+
+test interconnect {each victim and aggressor net gets an INTERCONNECT, zero where its driver's arc has a triple and () elsewhere} -body {
     lassign [write_sdf interconnect [fixture]] status text err sdf
     regexp -all -inline -line {^\s*\(INTERCONNECT .*$} $sdf
-} -result {{        (INTERCONNECT u_xor/X u_inv/A () (0:0:0))} {        (INTERCONNECT u_inv/Y u_rcv/A (0:0:0) ())}}
+} -result {{        (INTERCONNECT u_xor/X u_inv/A () (0:0:0))} {        (INTERCONNECT u_agg1/X agg_out1 () ())} {        (INTERCONNECT u_inv/Y u_rcv/A (0:0:0) ())} {        (INTERCONNECT u_agg2/X agg_out2 () ())}}
 
 test left-out {an arc on left_out gives () although its table is there, an absent one too, and both are printed} -body {
     lassign [write_sdf left [fixture]] status text err sdf
-    lrange [split $text \n] 0 1
-} -result {{sdf: u_xor A to X rise: sg13g2_xor2_1_A_B0_rise is not in the tables, written ()} {sdf: u_inv A to Y fall: sg13g2_inv_2_A_rise is left out, its playback having missed, written ()}}
+    lmap name {sg13g2_xor2_1_A_B0_rise sg13g2_inv_2_A_rise} {lsearch -inline -all -glob [split $text \n] "*: $name *"}
+} -result {{{sdf: u_xor A to X rise, COND B == 1'b0: sg13g2_xor2_1_A_B0_rise is not in the tables, written ()}} {{sdf: u_inv A to Y fall: sg13g2_inv_2_A_rise is left out, its playback having missed, written ()}}}
 
 test reader-value {a point between grid lines is written as the reader gives it} -body {
     set data [fixture]
@@ -142,7 +175,7 @@ test reader-value {a point between grid lines is written as the reader gives it}
     }]]
     # quiet is linear in ln L between two lengths: 171 / 2 + 30, then 316.2 / 2 + 30 ps
     set hand [expr {(171 / 2.0 + 30 + log(250 / 171.0) / log(316.2 / 171) * (316.2 - 171) / 2.0) * 1e-3}]
-    regexp {\(([^:()]+):([^:()]+):([^:()]+)\)\)\)$} [iopath $sdf u_xor] whole helped quiet hurt
+    regexp {\(([^:()]+):([^:()]+):([^:()]+)\)\)\)$} [iopath $sdf u_xor "B == 1'b0"] whole helped quiet hurt
     list [expr {"($helped:$quiet:$hurt)" eq $reader}] [format %.6f $hand] $quiet
 } -result {1 0.160356 0.160356}
 
@@ -180,6 +213,81 @@ test not-a-number {a delay that is not a number fails with Error 1062} -body {
     dict get $options -errorcode
 } -result {ASXCAP 1062}
 
+# side states and quiet arcs from the path
+
+test envelope-either-order {the group without when takes the least helped, greatest quiet and greatest hurt, in either order of the states} -body {
+    set low {120e-12 520e-12 1000e-12}
+    set high {150e-12 550e-12 970e-12}
+    lmap triples [list [list $low $high] [list $high $low]] {
+        lmap value [::asxcap::sdf::envelope $triples] {format %.1f [expr {$value * 1e12}]}
+    }
+} -result {{120.0 550.0 1000.0} {120.0 550.0 1000.0}}
+
+# Delays in ps as case decks and path runs would give them: each arc of the
+# victims' drivers by output edge, and the quiet delay of the other instances.
+set path_delays {
+    v1 {
+        sg13g2_xor2_1_A_B0 {rise {150 520 1000} fall {130 290 450}}
+        sg13g2_xor2_1_A_B1 {rise {120 550 970} fall {100 380 680}}
+        sg13g2_xor2_1_B_A0 {rise {140 540 990} fall {130 280 440}}
+        sg13g2_xor2_1_B_A1 {rise {110 510 960} fall {90 370 670}}
+    }
+    v2 {sg13g2_inv_2_A {rise {30 250 430} fall {110 390 550}}}
+}
+set path_quiet {
+    u_rcv {sg13g2_inv_2_A {rise 42 fall 43}}
+    u_agg1 {sg13g2_buf_8_A {rise 98 fall 103}}
+    u_agg2 {sg13g2_buf_8_A {rise 105 fall 110}}
+}
+
+proc path_data {} {
+    set data [dict create provenance {corner tt} tables {} left_out {} direct {} quiet {}]
+    dict for {net arcs} $::path_delays {
+        dict for {name edges} $arcs {
+            dict for {edge values} $edges {
+                lassign [lmap value $values {expr {$value * 1e-12}}] helped quiet hurt
+                dict set data direct $net $name $edge [dict create helped_delay $helped quiet_delay $quiet hurt_delay $hurt]
+            }
+        }
+    }
+    dict for {instance arcs} $::path_quiet {
+        dict for {name edges} $arcs {
+            dict for {edge value} $edges {
+                dict set data quiet $instance $name $edge [expr {$value * 1e-12}]
+            }
+        }
+    }
+    return $data
+}
+
+proc path_text {data} {
+    set design [::asxcap::design::read $::path_design $::context]
+    return [dict get [::asxcap::sdf::text $::context $design $data] text]
+}
+
+test path-entries {from the path, each side state keeps its own triple, CONDELSE takes the envelope and a quiet arc its quiet delay thrice} -body {
+    set sdf [path_text [path_data]]
+    list [iopath $sdf u_xor "B == 1'b1"] [iopath $sdf u_xor "CONDELSE (IOPATH A"] [iopath $sdf u_agg2]
+} -result {{(COND B == 1'b1 (IOPATH A X (0.120000:0.550000:0.970000) (0.100000:0.380000:0.680000)))} {(CONDELSE (IOPATH A X (0.120000:0.550000:1.000000) (0.100000:0.380000:0.680000)))} {(IOPATH A X (0.105000:0.105000:0.105000) (0.110000:0.110000:0.110000))}}
+
+test path-missing-state {a side state without its case deck fails with Error 1071, naming the arc and its input edge} -body {
+    set data [path_data]
+    dict unset data direct v1 sg13g2_xor2_1_B_A1
+    list [catch {path_text $data} message options] [dict get $options -errorcode] $message
+} -result {1 {ASXCAP 1071} {sdf: u_xor B to X rise, COND A == 1'b1: no case deck of sg13g2_xor2_1_B_A1_fall}}
+
+test path-missing-quiet {an instance without a quiet delay from the path runs fails with Error 1072} -body {
+    set data [path_data]
+    dict unset data quiet u_agg2
+    list [catch {path_text $data} message options] [dict get $options -errorcode] $message
+} -result {1 {ASXCAP 1072} {sdf: u_agg2 A to X rise: the path runs give no quiet delay of sg13g2_buf_8_A}}
+
+test path-misordered-state {a side state whose helped delay exceeds its quiet delay fails with Error 1063, never joins the envelope} -body {
+    set data [path_data]
+    dict set data direct v1 sg13g2_xor2_1_A_B1 fall helped_delay 400e-12
+    list [catch {path_text $data} message options] [dict get $options -errorcode] $message
+} -result {1 {ASXCAP 1063} {sdf: u_xor A to X fall, COND B == 1'b1: the helped delay 400.000 ps exceeds the quiet delay 380.000 ps}}
+
 # domain
 
 test noise-corner {a point whose grid cell has a noise corner fails with Error 1061} -body {
@@ -187,7 +295,7 @@ test noise-corner {a point whose grid cell has a noise corner fails with Error 1
     dict set data tables sg13g2_xor2_1_A_B0_fall points {316.2 7.208e-14} status noise
     lassign [write_sdf noise $data] status text err sdf
     list $status $err
-} -result {1 {asxcap: Error 1061: sdf: u_xor A to X fall: 250 um and 30 fF lie outside the ok domain of sg13g2_xor2_1_A_B0_fall, its grid cell having 316.2 um and 72.08 fF noise}}
+} -result {1 {asxcap: Error 1061: sdf: u_xor A to X fall, COND B == 1'b0: 250 um and 30 fF lie outside the ok domain of sg13g2_xor2_1_A_B0_fall, its grid cell having 316.2 um and 72.08 fF noise}}
 
 test misordered-corner {a misordered corner puts the cell outside the domain too} -body {
     set data [fixture]
@@ -201,7 +309,7 @@ test grid-edge {a line at the grid's shortest length is read, and one 1 um short
     set tables [tables_file edge.tcl [fixture]]
     list [lindex [run sdf --tables $tables --design $inside --out [file join $scratch edge.sdf]] 0] \
         [lindex [run sdf --tables $tables --design $outside --out [file join $scratch short.sdf]] 2]
-} -result {0 {asxcap: Error 1060: sdf: u_xor A to X fall: 170 um and 30 fF lie outside the grid of sg13g2_xor2_1_A_B0_fall (171 to 316.2 um, 17.32 to 72.08 fF), and a table is never extrapolated}}
+} -result {0 {asxcap: Error 1060: sdf: u_xor A to X fall, COND B == 1'b0: 170 um and 30 fF lie outside the grid of sg13g2_xor2_1_A_B0_fall (171 to 316.2 um, 17.32 to 72.08 fF), and a table is never extrapolated}}
 
 # tables file
 
@@ -303,6 +411,78 @@ test opensta-spef-sdf {OpenSTA reads the Liberty, the netlist, the SPEF and the 
         xtalk_path $spef $sdf]
 } -result {}
 
+# The SPEF and the SDF from the path, whose case decks and runs land in the
+# build's cache, so the sdf stage of make check reads them from there.
+proc path_views {} {
+    if {![info exists ::path_views]} {
+        set spef [file join $::scratch path.spef]
+        set sdf [file join $::scratch path.sdf]
+        lassign [run spef --tables [built_tables] --solver $::solver --design $::path_design --out $spef] status text err
+        if {$status} {
+            error "asxcap spef failed: $err"
+        }
+        lassign [run sdf --source path --tables [built_tables] --build $::project_build --design $::path_design \
+            --out $sdf] status text err
+        if {$status} {
+            error "asxcap sdf failed: $err"
+        }
+        set ::path_views [list $spef $sdf]
+    }
+    return $::path_views
+}
+
+test opensta-annotated {a plain OpenSTA script annotates every cell arc of the test design from the SDF, 10 of 10} -body {
+    lassign [path_views] spef sdf
+    annotation_problems [sta_annotation [file join $scratch annotated] $liberty [file join $path_design xtalk_path.v] \
+        xtalk_path $spef $sdf]
+} -result {{10 of 10}}
+
+test opensta-cond-removed {the same check fails on a copy of the SDF without the COND entry of A with B high} -body {
+    lassign [path_views] spef sdf
+    set text [::asxcap::read_file $sdf]
+    set copy [file join $scratch cond_removed.sdf]
+    ::asxcap::write_file $copy [string map [list "        [iopath $text u_xor "B == 1'b1"]\n" ""] $text]
+    annotation_problems [sta_annotation [file join $scratch cond_removed] $liberty [file join $path_design xtalk_path.v] \
+        xtalk_path $spef $copy]
+} -result {{9 of 10} {u_xor/A -> u_xor/X B == 1'b1}}
+
+# The typ of one IOPATH in ns, checked to be its min and max as well.
+proc quiet_typ {sdf instance edge} {
+    if {![regexp {\(IOPATH \w+ \w+ \(([^()]*)\) \(([^()]*)\)\)} [iopath $sdf $instance] -> rise fall]} {
+        error "no triples for $instance"
+    }
+    lassign [split [set $edge] :] helped quiet hurt
+    if {$helped != $quiet || $hurt != $quiet} {
+        error "$instance $edge is ($helped:$quiet:$hurt), not one quiet delay"
+    }
+    return $quiet
+}
+
+# Worked from the runs' own crossings: u_rcv's output against v2's far end in
+# the quiet run from a rising start, and u_agg1's net against its input, a
+# ramp from 0 to 1.2 V that starts 300 ps plus one ramp into the run, lasts
+# 0.0966 ns / 0.6 (20 to 80%, times the Liberty's derate) and crosses 50%
+# halfway.
+test quiet-by-hand {u_rcv's and u_agg1's rising delays in the SDF are the runs' crossings worked by hand} -body {
+    lassign [path_views] spef sdf
+    set text [::asxcap::read_file $sdf]
+    set design [::asxcap::path::design $path_design $context]
+    set line [dict get [::asxcap::sdf::load_tables [built_tables] tt] provenance line]
+    ::asxcap::ngspice::configure $project_build
+    set quiet [::asxcap::path::run $context $line $design rise {} hand_quiet]
+    set receiver [expr {([dict get $quiet receiver1_crossing] - [dict get $quiet net1_crossing]) * 1e9}]
+
+    set ramp [expr {0.0966e-9 * [dict get $context header slew_derate_from_library] / 0.6}]
+    set start [expr {300e-12 + $ramp}]
+    set held [::asxcap::path::run $context $line $design held_rise [dict create v1 [list $start 1] v2 [list $start 1]] \
+        hand_aggressors]
+    set aggressor [expr {([dict get $held aggressor0_crossing] - $start - $ramp / 2) * 1e9}]
+    puts [format "quiet-by-hand: u_rcv rise %.6f ns by hand, %s in the SDF; u_agg1 rise %.6f ns by hand, %s in the SDF" \
+        $receiver [quiet_typ $text u_rcv rise] $aggressor [quiet_typ $text u_agg1 rise]]
+    list [expr {abs([quiet_typ $text u_rcv rise] - $receiver) < 1e-6}] \
+        [expr {abs([quiet_typ $text u_agg1 rise] - $aggressor) < 1e-6}]
+} -result {1 1}
+
 # One direct ngspice run of v1's arc at its length and load, searched as in
 # playback, against each triple of v1 that the SDF carries.
 test sdf-direct {v1's helped, quiet and hurt in the SDF lie within the playback bounds of a direct run} -body {
@@ -312,7 +492,7 @@ test sdf-direct {v1's helped, quiet and hurt in the SDF lie within the playback 
     if {$status} {
         error "asxcap sdf failed: $err"
     }
-    set line [iopath [::asxcap::read_file $sdf_path] u_xor]
+    set line [iopath [::asxcap::read_file $sdf_path] u_xor "B == 1'b0"]
     if {![regexp {\(IOPATH A X (\(\S*\)) (\(\S*\))\)} $line -> rise fall]} {
         error "cannot read the IOPATH '$line'"
     }

@@ -21,7 +21,7 @@ set ::asxcap::top $top
 # fall every 38.33 ps and the aggressor starts 80 ps plus the offset after the
 # victim's input edge.
 
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 set solver [file join $project_build solver]
 set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
     edge rise slew 0.0966]

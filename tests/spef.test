@@ -285,6 +285,7 @@ test built-missing-solver {a built line without the Metal2 pair's solver result 
 test built-no-tables {--line built writes the SPEF with no tables file at the default path} -body {
     set empty [file join $scratch empty_build]
     file mkdir $empty
+    file link -symbolic [file join $empty extracted] [file join $project_build extracted]
     set out [file join $scratch no_tables.spef]
     lassign [run spef --line built --build $empty --solver $solver --design $path_design --out $out] status text err
     list $status [file isfile [file join $empty xtalk tt.tcl]] [file isfile $out]

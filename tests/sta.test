@@ -1,12 +1,15 @@
 package require tcltest
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
+# the project's build folder, relative to the root unless ASXCAP_BUILD is absolute
+set project_build [file join $top [expr {[info exists ::env(ASXCAP_BUILD)] ? $::env(ASXCAP_BUILD) : "build"}]]
 lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
 set bin [file join $top bin asxcap]
-set context [::asxcap::nldm::corner tt]
+# path decks include the extracted cells of the build
+set context [::asxcap::nldm::corner tt $project_build]
 set design_folder [file join $top tests cases path]
 set scratch [makeDirectory sta[pid]]
 set runs 0
@@ -232,6 +235,63 @@ test sdf-sums-missing-instance {an SDF without a driver's IOPATH fails} -body {
     set design [::asxcap::path::design $design_folder $context]
     ::asxcap::path::sdf_sums [::asxcap::path::sdf_triples [write_case word.sdf "(DELAYFILE)\n"]] $design fall
 } -returnCodes error -result {path: the SDF has no fall triple for u_xor, so the path from a fall start cannot be summed}
+
+# u_xor with every entry of pin A, the path's own (B low) last
+set cond_text {(DELAYFILE
+ (SDFVERSION "3.0")
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sg13g2_xor2_1")
+  (INSTANCE u_xor)
+  (DELAY
+   (ABSOLUTE
+    (CONDELSE (IOPATH A X (0.100:0.400:0.900) (0.090:0.300:0.700)))
+    (COND B == 1'b1 (IOPATH A X (0.110:0.390:0.880) (0.090:0.300:0.700)))
+    (COND B==1'b0 (IOPATH A X (0.150:0.400:0.900) (0.135:0.295:0.457)))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_inv_2")
+  (INSTANCE u_inv)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.034:0.193:0.370) (0.040:0.200:0.380))
+   )
+  )
+ )
+)
+}
+
+test sdf-sums-by-cond {each driver's triple is its entry for the path's side state, found by COND whatever its place and blanks} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    set sums [::asxcap::path::sdf_sums [::asxcap::path::sdf_triples [write_case cond.sdf $cond_text]] $design fall]
+    lmap type {min typ max} {format %.3f [dict get $sums $type]}
+} -result {0.169 0.488 0.827}
+
+test sdf-sums-no-cond {without the entry of the path's side state the sum fails, and never takes CONDELSE or another state} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    set text [string map [list "(COND B==1'b0 (IOPATH A X (0.150:0.400:0.900) (0.135:0.295:0.457)))" ""] $cond_text]
+    ::asxcap::path::sdf_sums [::asxcap::path::sdf_triples [write_case no_cond.sdf $text]] $design fall
+} -returnCodes error -result {path: the SDF has no fall triple for u_xor, so the path from a fall start cannot be summed}
+
+test sdc-transitions {each port takes the transition of its own set_input_transition, and the start's is the path's} -body {
+    set folder [file join $scratch transitions]
+    file mkdir $folder
+    foreach name {xtalk_path.v nets.txt} {
+        file copy -force [file join $design_folder $name] $folder
+    }
+    ::asxcap::write_file [file join $folder xtalk_path.sdc] "set_input_transition 0.2 \[get_ports {side_b agg_in1 agg_in2}\]\nset_input_transition 0.05 \[get_ports in\]\n"
+    set constraints [dict get [::asxcap::path::design $folder $context] constraints]
+    list [dict get $constraints transitions] [dict get $constraints slew]
+} -result {{side_b 0.2 agg_in1 0.2 agg_in2 0.2 in 0.05} 0.05}
+
+test pin-slew {a pin on a port takes the SDC's transition, one on a victim net that net's far-end slew, and any other fails} -body {
+    set design [::asxcap::path::design $design_folder $context]
+    set slews {v1 {rise 0.25 fall 0.673}}
+    list [::asxcap::path::pin_slew $design $slews u_xor B rise] [::asxcap::path::pin_slew $design $slews u_inv A fall] \
+        [catch {::asxcap::path::pin_slew $design $slews u_rcv A rise} message options] [dict get $options -errorcode] $message
+} -result {0.0966 0.673 1 {ASXCAP 1131} {path: no slew reaches u_rcv/A: its net v2 is neither an input port with a transition in the SDC nor a victim net}}
 
 test sum-just-inside {an arrival 1e-5 ns from the sum agrees} -body {
     ::asxcap::path::sums_agree 0.82697 0.82696

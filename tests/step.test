@@ -113,7 +113,7 @@ test unsettled-glitch {a held victim that ends 0.025 V off its rail fails, on ei
 
 test search-cut-early {a deck whose searched runs stop before the victim settles fails and caches nothing} -body {
     set ::asxcap::xtalk::drivers [dict create]
-    set context [::asxcap::nldm::corner tt]
+    set context [::asxcap::nldm::corner tt $::project_build]
     set build [makeDirectory build_cut]
     ::asxcap::ngspice::configure $build
     set line [::asxcap::xtalk::build_line $context Metal2 [file join $::project_build solver] 8]

@@ -7,7 +7,7 @@ lappend auto_path [file join $top tcl]
 package require asxcap
 set ::asxcap::top $top
 
-set context [::asxcap::nldm::corner tt]
+set context [::asxcap::nldm::corner tt $project_build]
 set solver [file join $project_build solver]
 set inverter [dict create cell sg13g2_inv_2 arc {output Y pin A state {} sense negative_unate} \
     edge rise slew 0.0966]
@@ -385,7 +385,8 @@ test quiet-against-ladder {the ideal-ground quiet delay matches a plain RC ladde
     set ramp [::asxcap::nldm::ramp_seconds $context 0.0966 rise]
     set deck [::asxcap::deck::fill [::asxcap::read_file [file join $top tests cases xtalk ladder.sp]] \
         [dict create models [dict get $files models] section [dict get $files section] \
-        netlist [dict get $files netlist] vdd 1.2 temp [dict get $context temp] pin A from 0 to 1.2 \
+        includes [::asxcap::kit::includes $context sg13g2_inv_2] vdd 1.2 temp [dict get $context temp] \
+        pin A from 0 to 1.2 \
         early 300e-12 early_end [expr {300e-12 + $ramp}] connections "Y A vdd vss" cell sg13g2_inv_2 \
         ladder [join $ladder \n] load 10e-15 receiver_load 5e-15 step 4.8e-12 stop 3e-9 vth 0.6 \
         edge rise out_edge fall]]

@@ -131,8 +131,10 @@ test liberty-scan-braces {a brace in a comment or a string is not counted} -body
 } -result a
 
 test liberty-truncated {a Liberty cut off inside a cell fails with Error 211} -body {
+    # cut halfway down, after a continued line of a table's values
     set lines [split [::asxcap::read_file $liberty] \n]
-    set path [scratch_file truncated.lib [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]]
+    set middle [lsearch -start [expr {[llength $lines] / 2}] -glob $lines {*\\}]
+    set path [scratch_file truncated.lib [join [lrange $lines 0 $middle] \n]]
     failure {::asxcap::mapping::liberty_cells $path}
 } -match glob -result {211 {*truncated.lib:*: file ends inside a statement}}
 

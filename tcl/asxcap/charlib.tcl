@@ -47,7 +47,14 @@ proc ::asxcap::charlib::ramp {header slew} {
     return [format %.10g [expr {$slew * [dict get $header slew_derate_from_library] / $span}]]
 }
 
-proc ::asxcap::charlib::configuration {context cells results} {
+# CharLib reads one netlist for every cell, so the extracted subcircuits are
+# joined into one file beside the configuration
+proc ::asxcap::charlib::netlist {context cells} {
+    set texts [lmap cell $cells {::asxcap::read_file [::asxcap::kit::extracted $context $cell]}]
+    return [join $texts \n]
+}
+
+proc ::asxcap::charlib::configuration {context cells results netlist} {
     set header [dict get $context header]
     set files [dict get $context files]
     set low [threshold $header slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall]
@@ -79,13 +86,13 @@ proc ::asxcap::charlib::configuration {context cells results} {
     }
     lappend lines "  cell_defaults:" "    models:" \
         "      - [dict get $files models] [dict get $files section]" \
-        "    netlist: [dict get $files netlist]" "cells:"
+        "    netlist: $netlist" "cells:"
 
     foreach cell $cells {
         set function [::asxcap::kit::cell_function [dict get $files verilog] [dict get $files udp] $cell]
         set inputs [dict get $function inputs]
         set outputs [dict get $function outputs]
-        set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+        set ports [::asxcap::kit::ports $context $cell]
         set others [lsort [lmap port $ports {expr {$port in [concat $inputs $outputs] ? [continue] : $port}}]]
         if {$others ne {VDD VSS}} {
             ::asxcap::fail 1153 "charlib: $cell has ports '$others' besides its inputs and outputs, and CharLib\

@@ -167,6 +167,7 @@ namespace eval ::asxcap {
                 corner tt {process corner}
                 out doc/datasheets {folder for the pages and plots}
                 source {} {source named on the pages, the tables path when empty}
+                pending signoff/pending {list whose rows give the measured error of each left-out arc}
             }
         }
         publish {
@@ -227,6 +228,7 @@ namespace eval ::asxcap {
             options {
                 corner tt {process corner}
                 cells {$::asxcap::pending::cells} {cells to configure}
+                build build {build folder whose extracted netlists CharLib simulates}
                 out build/charlib {folder for the configuration, the .spiceinit and CharLib's results}
             }
         }

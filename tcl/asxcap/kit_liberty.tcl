@@ -330,20 +330,20 @@ proc ::asxcap::kit::header_values {path parsed} {
     return $header
 }
 
-# cell table grid
+# kit cells
 
-proc ::asxcap::kit::cell_grid {path cell} {
-    set templates [dict get [liberty_header $path] templates]
-
+proc ::asxcap::kit::read_content {path} {
     set channel [open_file $path]
     try {
-        set content [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
 
-    # Search the whole text at once and read on from the cell's line, because a
-    # gets loop over the 33k lines of the kit's file takes several times longer.
+# Search the whole text at once and read on from the cell's line, because a
+# gets loop over the 33k lines of the kit's file takes several times longer.
+proc ::asxcap::kit::cell_reader {path content cell} {
     set name [regsub -all {[][{}()*+?.\\^$|]} $cell {\\&}]
     set pattern "^\[ \t\]*cell\[ \t\]*\\(\[ \t\]*\"?$name\"?\[ \t\]*\\)"
     if {![regexp -line -indices $pattern $content match]} {
@@ -351,7 +351,24 @@ proc ::asxcap::kit::cell_grid {path cell} {
     }
     set start [lindex $match 0]
     set line [expr {[llength [split [string range $content 0 $start-1] \n]] - 1}]
-    set reader [liberty_reader $path "" $content $start $line]
+    return [liberty_reader $path "" $content $start $line]
+}
+
+# the next statement inside a cell group, which must close before the file ends
+proc ::asxcap::kit::cell_next {reader_name cell cell_line} {
+    upvar 1 $reader_name reader
+    set statement [liberty_next reader]
+    if {[lindex $statement 0] eq "eof"} {
+        fail 231 [dict get $reader path] $cell_line "cell ($cell) is not closed"
+    }
+    return $statement
+}
+
+# cell table grid
+
+proc ::asxcap::kit::cell_grid {path cell} {
+    set templates [dict get [liberty_header $path] templates]
+    set reader [cell_reader $path [read_content $path] $cell]
     set table [cell_rise_table reader $cell]
 
     lassign $table line template indices
@@ -378,11 +395,8 @@ proc ::asxcap::kit::cell_rise_table {reader_name cell} {
     set depth 1
     set table_depth 0
     while 1 {
-        lassign [liberty_next reader] kind line name value
+        lassign [cell_next reader $cell $cell_line] kind line name value
         switch -- $kind {
-            eof {
-                fail 231 $path $cell_line "cell ($cell) is not closed"
-            }
             group {
                 incr depth
                 if {$name eq "cell_rise" && $table_depth == 0} {
@@ -405,6 +419,51 @@ proc ::asxcap::kit::cell_rise_table {reader_name cell} {
                 if {$table_depth > 0 && $depth == $table_depth
                         && $name in {index_1 index_2}} {
                     dict set indices $name [number_list $path $line $value]
+                }
+            }
+        }
+    }
+}
+
+# cell footprints
+
+proc ::asxcap::kit::cell_footprints {path cells} {
+    set content [read_content $path]
+    set footprints [dict create]
+    foreach cell $cells {
+        set reader [cell_reader $path $content $cell]
+        dict set footprints $cell [cell_footprint reader $cell]
+    }
+    return $footprints
+}
+
+# A footprint is a name, quoted or bare. Only the cell's own statement counts,
+# not one inside a pin or a table.
+proc ::asxcap::kit::cell_footprint {reader_name cell} {
+    upvar 1 $reader_name reader
+    set path [dict get $reader path]
+    lassign [liberty_next reader] kind cell_line
+
+    set depth 1
+    while 1 {
+        lassign [cell_next reader $cell $cell_line] kind line name value
+        switch -- $kind {
+            group {
+                incr depth
+            }
+            end {
+                incr depth -1
+                if {$depth == 0} {
+                    fail 233 $path $cell_line "cell ($cell) has no cell_footprint"
+                }
+            }
+            simple - complex {
+                if {$depth == 1 && $name eq "cell_footprint"} {
+                    if {$kind ne "simple" || ![regexp {^("?)([A-Za-z_][A-Za-z0-9_]*)\1$} $value -> quote footprint]} {
+                        set text [expr {$kind eq "simple" ? $value : "($value)"}]
+                        fail 234 $path $line "cell ($cell) has the cell_footprint '$text', which is not a name"
+                    }
+                    return $footprint
                 }
             }
         }

@@ -69,3 +69,77 @@ proc ::asxcap::kit::area {lef cell} {
     }
     fail 294 $lef $line "no MACRO $cell"
 }
+
+# Every deck simulates the kit's layout of each cell, extracted by signoff
+# extract with C-only parasitics into the build's extracted folder, because
+# that is the netlist signoff judges the Liberty against. The subcircuit must
+# keep the schematic's name and port order.
+proc ::asxcap::kit::extracted {context cell} {
+    variable checked
+    if {![dict exists $context extracted]} {
+        ::asxcap::fail 280 "$cell: no extracted netlist, because the corner was set up without a build folder"
+    }
+    set path [file normalize [file join [dict get $context extracted] $cell.spice]]
+    if {[info exists checked($path)]} {
+        return $path
+    }
+    if {![file isfile $path]} {
+        ::asxcap::fail 295 "$cell: no extracted netlist $path; make extracts it with signoff extract"
+    }
+    set ports [dict get [subckt [dict get $context files netlist] $cell] ports]
+    check_extracted $path $cell $ports
+    set checked($path) 1
+    return $path
+}
+
+proc ::asxcap::kit::check_extracted {path cell ports} {
+    set text [::asxcap::read_file $path]
+    set lines [split [string map [list "\n+" " "] $text] \n]
+    set heads [lsearch -all -inline -regexp $lines {(?i)^\s*\.subckt\s}]
+    set names [lmap head $heads {lindex $head 1}]
+    if {[llength $heads] != 1 || ![string equal -nocase [lindex $names 0] $cell]} {
+        ::asxcap::fail 296 "$cell: the extracted netlist $path holds [llength $heads] subcircuits ([join $names {, }]),\
+            not the one .subckt $cell"
+    }
+    set found [lrange [lindex $heads 0] 2 end]
+    if {$found ne $ports} {
+        ::asxcap::fail 297 "$cell: the extracted netlist $path has the ports '$found', and the schematic '$ports'"
+    }
+    set start [lsearch -regexp $lines {(?i)^\s*\.subckt\s}]
+    set end [lsearch -regexp $lines {(?i)^\s*\.ends\M}]
+    if {$end < $start} {
+        ::asxcap::fail 298 "$cell: the extracted netlist $path has no .ends"
+    }
+    set devices 0
+    foreach line [lrange $lines $start+1 $end-1] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        switch -regexp -- $line {
+            {^[Xx]} {incr devices}
+            {^[Cc]} {
+                if {[llength $line] != 4 || ![::asxcap::is_number [lindex $line 3]] || [lindex $line 3] < 0} {
+                    ::asxcap::fail 299 "$cell: the extracted netlist $path has the capacitor line '$line'"
+                }
+            }
+            default {
+                ::asxcap::fail 281 "$cell: the extracted netlist $path has the line '$line', neither a device nor a capacitor"
+            }
+        }
+    }
+    if {$devices == 0} {
+        ::asxcap::fail 282 "$cell: the extracted netlist $path has no devices"
+    }
+}
+
+# one .include line a cell, each cell once
+proc ::asxcap::kit::includes {context cells} {
+    return [join [lmap cell [lsort -unique $cells] {string cat ".include " [extracted $context $cell]}] \n]
+}
+
+proc ::asxcap::kit::ports {context cell} {
+    set ports [dict get [subckt [dict get $context files netlist] $cell] ports]
+    extracted $context $cell
+    return $ports
+}

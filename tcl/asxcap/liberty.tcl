@@ -26,16 +26,18 @@ proc ::asxcap::liberty::table {indent name template group key} {
     return [join $lines \n]
 }
 
-# The header attributes are the kit's, copied in file order. Only tables,
-# pins and areas come from this project's runs.
+# The header attributes are the kit's, copied in file order, and so is each
+# cell's footprint, which the header's in_place_swap_mode matches on. Only
+# tables, pins and areas come from this project's runs.
 proc ::asxcap::liberty::write {path context views command} {
     variable skipped
     set header [dict get $context header]
     set kit_lib [dict get $context files lib]
     set kit_name [file tail $kit_lib]
     set name asxcap_[dict get $header name]
+    set footprints [::asxcap::kit::cell_footprints $kit_lib [lmap view $views {dict get $view cell}]]
 
-    set lines [list "/* written by $command from ngspice runs of the kit's cell netlists;" \
+    set lines [list "/* written by $command from ngspice runs of the kit's cell layouts, extracted with C-only parasitics;" \
         "   header attributes copied from the kit's $kit_name */" "library ($name) \{"]
     lappend lines "  comment : \"asxcap characterisation at corner [dict get $context name], written by $command\";"
     foreach pair [dict get $header attributes] {
@@ -78,6 +80,7 @@ proc ::asxcap::liberty::write {path context views command} {
     foreach view $views {
         lappend lines "  cell ([dict get $view cell]) \{"
         lappend lines "    area : [::asxcap::format_number [dict get $view area]];"
+        lappend lines "    cell_footprint : \"[dict get $footprints [dict get $view cell]]\";"
         set function [dict get $view function]
         dict for {output expression} [dict get $function function] {
             lappend lines "    pin ($output) \{" "      direction : output;" \

@@ -16,14 +16,19 @@ namespace eval ::asxcap::nldm {
 
 # corner context
 
-proc ::asxcap::nldm::corner {name} {
+# a context with a build folder reads its cells from the folder's extracted netlists
+proc ::asxcap::nldm::corner {name {build ""}} {
     set files [::asxcap::kit::corner_files $name]
     set header [::asxcap::kit::liberty_header [dict get $files lib]]
     ::asxcap::kit::check_corner $name $header
-    return [dict create name $name files $files header $header \
+    set context [dict create name $name files $files header $header \
         vdd [dict get $header nom_voltage] temp [dict get $header nom_temperature] \
         time_unit [dict get $header time_unit] load_unit [dict get $header capacitive_load_unit] \
         spiceinit [::asxcap::deck::spiceinit [dict get $files osdi]]]
+    if {$build ne ""} {
+        dict set context extracted [file join [file normalize $build] extracted]
+    }
+    return $context
 }
 
 # arcs from the function
@@ -162,7 +167,7 @@ proc ::asxcap::nldm::deck_text {context cell ports arc edge points} {
     set text [::asxcap::deck::fill [::asxcap::deck::template arc.sp] [dict create \
         title "* $cell $pin $edge to $output $out_edge$state_text, corner [dict get $context name]" \
         models [dict get $files models] section [dict get $files section] \
-        netlist [dict get $files netlist] vdd $vdd temp [dict get $context temp] \
+        includes [::asxcap::kit::includes $context [list $cell]] vdd $vdd temp [dict get $context temp] \
         tstart $start_time sources [join $sources \n] connections [join $connections] \
         cell $cell output $output input $pin \
         ramps $ramps loads $loads steps $steps stops $stops count $count \
@@ -350,7 +355,7 @@ proc ::asxcap::nldm::pin_capacitance {capacitance cell pin} {
 proc ::asxcap::nldm::cell_plan {context cell} {
     set files [dict get $context files]
     set function [::asxcap::kit::cell_function [dict get $files verilog] [dict get $files udp] $cell]
-    set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+    set ports [::asxcap::kit::ports $context $cell]
     set grid [::asxcap::kit::cell_grid [dict get $files lib] $cell]
     set slews {}
     foreach value [dict get $grid index_1] {

@@ -15,11 +15,18 @@ namespace eval ::asxcap::path {
 # the input transition and the ports held by case analysis
 proc ::asxcap::path::constraints {path} {
     set text [::asxcap::read_file $path]
-    if {![regexp {set_input_transition\s+(\S+)} $text -> slew] || ![::asxcap::is_number $slew]} {
-        ::asxcap::fail 1101 "path: $path sets no input transition"
-    }
+    set transitions [dict create]
     set held [dict create]
     foreach line [split $text \n] {
+        if {[regexp {^\s*set_input_transition\y} $line]} {
+            if {![regexp {^\s*set_input_transition\s+(\S+)\s+\[get_ports\s+(?:\{([\w\s]*)\}|(\w+))\s*\]\s*$} $line \
+                    -> value listed single] || ![::asxcap::is_number $value]} {
+                ::asxcap::fail 1129 "path: $path: cannot read '[string trim $line]'"
+            }
+            foreach port [concat $listed $single] {
+                dict set transitions $port $value
+            }
+        }
         if {![regexp {^\s*set_case_analysis\y} $line]} {
             continue
         }
@@ -28,7 +35,10 @@ proc ::asxcap::path::constraints {path} {
         }
         dict set held $port $value
     }
-    return [dict create slew $slew held $held]
+    if {![dict size $transitions]} {
+        ::asxcap::fail 1101 "path: $path sets no input transition"
+    }
+    return [dict create slew [lindex [dict values $transitions] 0] transitions $transitions held $held]
 }
 
 proc ::asxcap::path::design {folder context} {
@@ -56,6 +66,13 @@ proc ::asxcap::path::design {folder context} {
         lappend nets $net
     }
     dict set design nets $nets
+
+    # the start's ramp is the transition that the SDC sets on its port
+    set start [dict get [route $design] start]
+    if {![dict exists $design constraints transitions $start]} {
+        ::asxcap::fail 1130 "path: $sdc sets no input transition on the start port $start"
+    }
+    dict set design constraints slew [dict get $design constraints transitions $start]
     return $design
 }
 
@@ -88,6 +105,23 @@ proc ::asxcap::path::instance_net {design instance pin} {
         }
     }
     ::asxcap::fail 1105 "path: no instance $instance"
+}
+
+proc ::asxcap::path::instance_pins {design instance} {
+    foreach entry [dict get $design instances] {
+        if {[lindex $entry 1] eq $instance} {
+            return [lindex $entry 2]
+        }
+    }
+    ::asxcap::fail 1133 "path: no instance $instance"
+}
+
+# the one output pin of an instance's cell
+proc ::asxcap::path::output_pin {context design instance} {
+    set files [dict get $context files]
+    set function [::asxcap::kit::cell_function [dict get $files verilog] [dict get $files udp] \
+        [instance_cell $design $instance]]
+    return [lindex [dict get $function outputs] 0]
 }
 
 proc ::asxcap::path::instance_cell {design instance} {
@@ -130,7 +164,7 @@ proc ::asxcap::path::deck {context line design edge starts} {
     set edge [string map {held_ ""} $edge]
     set ramp [::asxcap::nldm::ramp_seconds $context $slew $edge]
     set route [route $design]
-    set early [expr {300e-12 + $ramp}]
+    set early [start_time $ramp]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$held ? $from : $vdd - $from}]
 
@@ -146,8 +180,9 @@ proc ::asxcap::path::deck {context line design edge starts} {
         dict set receivers [dict get $net receiver] [dict get $net net]_far
     }
 
+    set cells [lmap entry [dict get $design instances] {lindex $entry 0}]
     set lines [list "* path [dict get $design top] from [dict get $route start] $edge, corner [dict get $context name]" \
-        ".lib [dict get $files models] [dict get $files section]" ".include [dict get $files netlist]" \
+        ".lib [dict get $files models] [dict get $files section]" [::asxcap::kit::includes $context $cells] \
         ".include [file join $::asxcap::top decks line_segment.sp]" ".temp [dict get $context temp]" "" \
         "vdd vdd 0 $vdd" "vss vss 0 0" \
         "vin [dict get $route start] 0 pwl(0 $from [format %.6g $early] $from [format %.6g [expr {$early + $ramp}]] $to)"]
@@ -157,18 +192,7 @@ proc ::asxcap::path::deck {context line design edge starts} {
 
     # aggressor inputs, held low or switching at their start
     foreach net [dict get $design nets] {
-        lassign [split [dict get $net aggressor_driver] /] instance pin
-        set inputs {}
-        foreach entry [dict get $design instances] {
-            lassign $entry cell name pins
-            if {$name eq $instance} {
-                set inputs [dict values [dict remove $pins $pin]]
-            }
-        }
-        if {[llength $inputs] != 1} {
-            ::asxcap::fail 1108 "path: aggressor driver $instance has [llength $inputs] inputs, not one"
-        }
-        set input [lindex $inputs 0]
+        set input [lindex [aggressor_input $design $net] 1]
         set start [expr {[dict exists $starts [dict get $net net]] ? [dict get $starts [dict get $net net]] : ""}]
         if {$start eq ""} {
             lappend lines "v$input $input 0 0"
@@ -179,7 +203,8 @@ proc ::asxcap::path::deck {context line design edge starts} {
                     not after the run's start"
             }
             set low [expr {$rising ? 0 : $vdd}]
-            lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $ramp}]] [expr {$vdd - $low}])"
+            set rise_time [aggressor_ramp $context $design $input $rising]
+            lappend lines "v$input $input 0 pwl(0 $low [format %.6g $time] $low [format %.6g [expr {$time + $rise_time}]] [expr {$vdd - $low}])"
         }
     }
 
@@ -199,7 +224,7 @@ proc ::asxcap::path::deck {context line design edge starts} {
     # cells, with each receiver on its net's far end
     foreach entry [dict get $design instances] {
         lassign $entry cell name pins
-        set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+        set ports [::asxcap::kit::ports $context $cell]
         set nodes {}
         foreach port $ports {
             switch -- [string toupper $port] {
@@ -268,6 +293,28 @@ proc ::asxcap::path::deck {context line design edge starts} {
     return [::asxcap::deck::with_digests "[join $lines \n]\n" [dict get $files osdi]]
 }
 
+# the input pin of an aggressor's driver and the net on it
+proc ::asxcap::path::aggressor_input {design net} {
+    lassign [split [dict get $net aggressor_driver] /] instance output
+    set pins [dict remove [instance_pins $design $instance] $output]
+    if {[dict size $pins] != 1} {
+        ::asxcap::fail 1108 "path: aggressor driver $instance has [dict size $pins] inputs, not one"
+    }
+    return $pins
+}
+
+proc ::asxcap::path::start_time {ramp} {
+    return [expr {300e-12 + $ramp}]
+}
+
+# an aggressor's input ramps at its port's transition from the SDC, else at the start's
+proc ::asxcap::path::aggressor_ramp {context design input rising} {
+    set constraints [dict get $design constraints]
+    set slew [expr {[dict exists $constraints transitions $input] ? [dict get $constraints transitions $input]
+        : [dict get $constraints slew]}]
+    return [::asxcap::nldm::ramp_seconds $context $slew [expr {$rising ? "rise" : "fall"}]]
+}
+
 # five time constants of each net in turn, after the slower driver's own delay
 proc ::asxcap::path::settle_time {context line design} {
     set total 0.0
@@ -332,41 +379,149 @@ proc ::asxcap::path::net_edges {design edge} {
     return $edges
 }
 
-# One case deck a victim net and output edge, at the net's length and load and
-# at the slew that reaches its driver in the quiet run of the path: the
-# start's transition for the first net, and the far-end slew of the net
-# before it for the others. The search is the playback's.
+# both quiet runs of the path, keyed by the start's edge
+proc ::asxcap::path::quiet_runs {context line design} {
+    set vdd [dict get $context vdd]
+    set jobs {}
+    foreach edge {rise fall} {
+        lappend jobs [dict create name path_${edge}_quiet deck [deck $context $line $design $edge {}] \
+            spiceinit [dict get $context spiceinit] expected [expected $design {} 0] \
+            check [list ::asxcap::path::check_settled $vdd $design]]
+    }
+    set results [::asxcap::ngspice::run $jobs]
+    return [dict create rise [dict get $results path_rise_quiet] fall [dict get $results path_fall_quiet]]
+}
+
+# each victim net's far-end slew in the quiet runs, in the Liberty's unit, by the net's edge
+proc ::asxcap::path::far_slews {context design quiet} {
+    set scale [expr {[dict get $context time_unit] * [dict get $context header slew_derate_from_library]}]
+    set slews [dict create]
+    foreach edge {rise fall} {
+        set edges [net_edges $design $edge]
+        foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+            set output [lindex [dict get $edges [dict get $net net]] 1]
+            dict set slews [dict get $net net] $output \
+                [format %.6g [expr {[dict get $quiet $edge net${index}_slew] / $scale}]]
+        }
+    }
+    return $slews
+}
+
+# The slew that reaches an input pin: the SDC's transition where the pin is on
+# an input port, and the far-end slew of the quiet run where it is on a
+# victim net.
+proc ::asxcap::path::pin_slew {design slews instance pin edge} {
+    set net [instance_net $design $instance $pin]
+    if {[dict exists $slews $net $edge]} {
+        return [dict get $slews $net $edge]
+    }
+    if {$net in [dict get $design inputs] && [dict exists $design constraints transitions $net]} {
+        return [dict get $design constraints transitions $net]
+    }
+    ::asxcap::fail 1131 "path: no slew reaches $instance/$pin: its net $net is neither an input port with a\
+        transition in the SDC nor a victim net"
+}
+
+# One case deck for each arc of a victim's driver into its net, every side
+# state and input edge, at the net's length and load and at the slew that
+# reaches the arc's pin in the quiet runs of the path. The search is the
+# playback's. The result is keyed by net, arc (the table name prefix) and
+# output edge.
 proc ::asxcap::path::direct_cases {context line design} {
-    set derate [dict get $context header slew_derate_from_library]
     set step [::asxcap::xtalk::committed_step [dict get $design constraints slew]]
+    set slews [far_slews $context $design [quiet_runs $context $line $design]]
     set jobs {}
     set owners [dict create]
-    foreach edge {rise fall} {
-        set quiet [run $context $line $design $edge {} path_${edge}_quiet]
-        set edges [net_edges $design $edge]
-        set slew [dict get $design constraints slew]
-        foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
-            lassign [dict get $edges [dict get $net net]] input output
-            if {$index > 0} {
-                set slew [format %.6g [expr {[dict get $quiet net[expr {$index - 1}]_slew] \
-                    / ([dict get $context time_unit] * $derate)}]]
+    foreach net [dict get $design nets] {
+        lassign [split [dict get $net driver] /] instance output
+        set cell [dict get $net cell]
+        dict for {unit arcs} [::asxcap::sdf::units $context $cell] {
+            if {[lindex $unit 0] ne $output} {
+                continue
             }
-            set case [dict create cell [dict get $net cell] arc [dict get $net victim] edge $input slew $slew \
-                length_um [dict get $net length_um] load_f [expr {[dict get $net load_ff] * 1e-15}] ideal 0 \
-                mode full coarse $::asxcap::xtalk::playback_coarse golden $::asxcap::xtalk::playback_golden \
-                step $step]
-            set name direct_[dict get $net net]_$output
-            lappend jobs [dict create name $name deck [::asxcap::xtalk::case_deck $context $line $case] \
-                spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected full] \
-                check [list ::asxcap::xtalk::check_settled $case [dict get $context vdd]]]
-            dict set owners $name [list [dict get $net net] $output $slew]
+            foreach arc $arcs {
+                set name [::asxcap::sdf::arc_name $cell $arc]
+                foreach input {rise fall} {
+                    set slew [pin_slew $design $slews $instance [dict get $arc pin] $input]
+                    set case [dict create cell $cell arc $arc edge $input slew $slew \
+                        length_um [dict get $net length_um] load_f [expr {[dict get $net load_ff] * 1e-15}] ideal 0 \
+                        mode full coarse $::asxcap::xtalk::playback_coarse golden $::asxcap::xtalk::playback_golden \
+                        step $step]
+                    set job direct_[dict get $net net]_${name}_$input
+                    lappend jobs [dict create name $job deck [::asxcap::xtalk::case_deck $context $line $case] \
+                        spiceinit [dict get $context spiceinit] expected [::asxcap::xtalk::expected full] \
+                        check [list ::asxcap::xtalk::check_settled $case [dict get $context vdd]]]
+                    dict set owners $job [list [dict get $net net] $name \
+                        [::asxcap::nldm::output_edge [dict get $arc sense] $input] $slew]
+                }
+            }
         }
     }
     set results [::asxcap::ngspice::run $jobs]
     set found [dict create]
-    dict for {name owner} $owners {
-        lassign $owner net output slew
-        dict set found $net $output [dict merge [dict get $results $name] [dict create slew $slew]]
+    dict for {job owner} $owners {
+        lassign $owner net name output slew
+        dict set found $net $name $output [dict merge [dict get $results $job] [dict create slew $slew]]
+    }
+    return $found
+}
+
+# the one arc of an instance from pin to output that a path run can time
+proc ::asxcap::path::only_arc {context design instance pin output} {
+    set cell [instance_cell $design $instance]
+    set units [::asxcap::sdf::units $context $cell]
+    set arcs [expr {[dict exists $units [list $output $pin]] ? [dict get $units [list $output $pin]] : {}}]
+    if {[llength $arcs] != 1} {
+        ::asxcap::fail 1132 "path: $instance ($cell) has [llength $arcs] arcs from $pin to $output, and a path run times one"
+    }
+    return [lindex $arcs 0]
+}
+
+# Quiet delays of the instances that drive no victim net, keyed by instance,
+# arc and output edge. A receiver's delay runs from its net's far-end
+# crossing to its output's crossing in the quiet runs. An aggressor driver's
+# runs from its input's crossing to its net's far-end crossing, in a run with
+# the start held and every aggressor switching on one edge. Its input is a
+# straight ramp, so that crossing is worked out from the source.
+proc ::asxcap::path::quiet_arcs {context line design} {
+    set header [dict get $context header]
+    set drivers [lmap net [dict get $design nets] {lindex [split [dict get $net driver] /] 0}]
+    set quiet [quiet_runs $context $line $design]
+    set found [dict create]
+    foreach edge {rise fall} {
+        set edges [net_edges $design $edge]
+        foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+            lassign [split [dict get $net receiver] /] instance pin
+            if {$instance in $drivers} {
+                continue
+            }
+            set output [output_pin $context $design $instance]
+            set arc [only_arc $context $design $instance $pin $output]
+            set out_edge [::asxcap::nldm::output_edge [dict get $arc sense] [lindex [dict get $edges [dict get $net net]] 1]]
+            set values [dict get $quiet $edge]
+            dict set found $instance [::asxcap::sdf::arc_name [instance_cell $design $instance] $arc] $out_edge \
+                [expr {[dict get $values receiver${index}_crossing] - [dict get $values net${index}_crossing]}]
+        }
+    }
+
+    foreach edge {rise fall} {
+        set rising [expr {$edge eq "rise"}]
+        set time [start_time [::asxcap::nldm::ramp_seconds $context [dict get $design constraints slew] $edge]]
+        set starts [dict create]
+        foreach net [dict get $design nets] {
+            dict set starts [dict get $net net] [list $time $rising]
+        }
+        set values [run $context $line $design held_$edge $starts path_aggressors_$edge]
+        foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
+            lassign [split [dict get $net aggressor_driver] /] instance output
+            lassign [aggressor_input $design $net] pin input
+            set arc [only_arc $context $design $instance $pin $output]
+            set fraction [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+            set crossing [expr {$time + [aggressor_ramp $context $design $input $rising] * ($rising ? $fraction : 1 - $fraction)}]
+            set out_edge [::asxcap::nldm::output_edge [dict get $arc sense] $edge]
+            dict set found $instance [::asxcap::sdf::arc_name [instance_cell $design $instance] $arc] $out_edge \
+                [expr {[dict get $values aggressor${index}_crossing] - $crossing}]
+        }
     }
     return $found
 }
@@ -389,10 +544,10 @@ proc ::asxcap::path::hurt_run {context line design edge direct} {
     set edges [net_edges $design $edge]
     foreach net [dict get $design nets] index [::asxcap::verilog::range [llength [dict get $design nets]]] {
         lassign [dict get $edges [dict get $net net]] input output
-        if {![dict exists $direct [dict get $net net] $output]} {
+        if {![dict exists $direct [dict get $net net] [dict get $net arc] $output]} {
             ::asxcap::fail 1111 "path: no direct case of net [dict get $net net] for its output $output"
         }
-        set read [dict get $direct [dict get $net net] $output]
+        set read [dict get $direct [dict get $net net] [dict get $net arc] $output]
         set width [expr {max([dict get $read glitch_low_width], [dict get $read glitch_high_width])}]
         set slew [dict get $previous net${index}_slew]
 
@@ -566,19 +721,22 @@ proc ::asxcap::path::compare {label sta ngspice} {
     return [dict create label $label sta $sta ngspice $ngspice error_pct $error passed [expr {abs($error) <= $limit_pct}]]
 }
 
-# IOPATH triples of the SDF, keyed by instance, each {rise {min typ max} fall {...}}
+# The IOPATH entries of the SDF, keyed by instance, each a dict of from, to,
+# cond (its COND expression, CONDELSE or empty) and the rise and fall
+# triples, each {min typ max} or empty.
 proc ::asxcap::path::sdf_triples {path} {
     if {![file isfile $path]} {
         ::asxcap::fail 1117 "path: no SDF at $path"
     }
     set text [::asxcap::read_file $path]
     set found [dict create]
+    set entry {(?:\(COND\s+([^()]*?)\s*|\((CONDELSE)\s*)?\(IOPATH\s+(\S+)\s+(\S+)\s+\(([^)]*)\)\s*\(([^)]*)\)\s*\)}
     foreach cell [lrange [split [regsub -all {\(CELL\s} $text \x01] \x01] 1 end] {
         if {![regexp {\(INSTANCE\s+([^)\s]+)\s*\)} $cell -> instance]} {
             continue
         }
-        foreach {whole rise fall} [regexp -all -inline {\(IOPATH\s+\S+\s+\S+\s+\(([^)]*)\)\s*\(([^)]*)\)\s*\)} $cell] {
-            set triples [dict create]
+        foreach {whole cond otherwise from to rise fall} [regexp -all -inline $entry $cell] {
+            set iopath [dict create from $from to $to cond [expr {$otherwise ne "" ? $otherwise : $cond}]]
             foreach edge {rise fall} text [list $rise $fall] {
                 set values [split [string trim $text] :]
                 if {[string trim $text] eq ""} {
@@ -586,12 +744,33 @@ proc ::asxcap::path::sdf_triples {path} {
                 } elseif {[llength $values] != 3 || [llength [lmap value $values {expr {[::asxcap::is_number $value] ? 1 : [continue]}}]] != 3} {
                     ::asxcap::fail 1118 "path: $path: instance $instance has the triple '($text)'"
                 }
-                dict set triples $edge $values
+                dict set iopath $edge $values
             }
-            dict set found $instance $triples
+            dict lappend found $instance $iopath
         }
     }
     return $found
+}
+
+# The entry of a net's driver for the path's side state: the COND entry with
+# the arc's sdf_cond, or the plain IOPATH of a pin that has no other. OpenSTA
+# compares conditions without blanks, and so does this.
+proc ::asxcap::path::driver_iopath {triples instance arc} {
+    set wanted [string map {" " ""} [::asxcap::nldm::sdf_cond [dict get $arc state]]]
+    set entries [expr {[dict exists $triples $instance] ? [dict get $triples $instance] : {}}]
+    set entries [lmap iopath $entries {
+        expr {[dict get $iopath from] eq [dict get $arc pin] && [dict get $iopath to] eq [dict get $arc output]
+            ? $iopath : [continue]}
+    }]
+    foreach iopath $entries {
+        if {[string map {" " ""} [dict get $iopath cond]] eq $wanted && $wanted ne ""} {
+            return $iopath
+        }
+    }
+    if {[llength $entries] == 1 && [dict get [lindex $entries 0] cond] eq ""} {
+        return [lindex $entries 0]
+    }
+    return ""
 }
 
 proc ::asxcap::path::sums_agree {arrival sum} {
@@ -605,20 +784,21 @@ proc ::asxcap::path::sums_agree {arrival sum} {
 }
 
 # min, typ and max along the path are the sums of the helped, quiet and hurt
-# of each net's driver at that net's output edge
+# of each net's driver at that net's output edge, for the side state of its arc
 proc ::asxcap::path::sdf_sums {triples design edge} {
     set sums [dict create min 0.0 typ 0.0 max 0.0]
     dict for {net edges} [net_edges $design $edge] {
         foreach entry [dict get $design nets] {
             if {[dict get $entry net] eq $net} {
                 set instance [lindex [split [dict get $entry driver] /] 0]
+                set iopath [driver_iopath $triples $instance [dict get $entry victim]]
             }
         }
         set output [lindex $edges 1]
-        if {![dict exists $triples $instance] || ![llength [dict get $triples $instance $output]]} {
+        if {$iopath eq "" || ![llength [dict get $iopath $output]]} {
             ::asxcap::fail 1123 "path: the SDF has no $output triple for $instance, so the path from a $edge start cannot be summed"
         }
-        lassign [dict get $triples $instance $output] helped quiet hurt
+        lassign [dict get $iopath $output] helped quiet hurt
         dict set sums min [expr {[dict get $sums min] + $helped}]
         dict set sums typ [expr {[dict get $sums typ] + $quiet}]
         dict set sums max [expr {[dict get $sums max] + $hurt}]

@@ -140,39 +140,171 @@ proc ::asxcap::sdf::victim_arc {context row netlist} {
     ::asxcap::fail 1066 "sdf: net [dict get $row net]: [dict get $row arc] is no victim arc of $cell"
 }
 
-# One output edge of a driver: a triple, or () where its table is left out
-# or absent.
-proc ::asxcap::sdf::edge_entry {data row arc out_edge where} {
-    if {[dict exists $data direct [dict get $row net] $out_edge]} {
-        set values [dict get $data direct [dict get $row net] $out_edge]
-        return [list [triple $where [dict get $values helped_delay] [dict get $values quiet_delay] \
-            [dict get $values hurt_delay]] ""]
+# arcs
+
+# the cell's arcs for each output and input pin, as the Liberty groups them
+proc ::asxcap::sdf::units {context cell} {
+    set files [dict get $context files]
+    set function [::asxcap::kit::cell_function [dict get $files verilog] [dict get $files udp] $cell]
+    set units [dict create]
+    foreach arc [::asxcap::nldm::arcs $function] {
+        dict lappend units [list [dict get $arc output] [dict get $arc pin]] $arc
     }
-    set input_edge [expr {[dict get $arc sense] eq "positive_unate" ? $out_edge
-        : [::asxcap::xtalk::opposite $out_edge]}]
-    set name [dict get $row arc]_$input_edge
-    if {$name in [dict get $data left_out]} {
-        return [list () "$where: $name is left out, its playback having missed"]
+    return $units
+}
+
+# the table name prefix of an arc, as nets.txt and the tables spell it
+proc ::asxcap::sdf::arc_name {cell arc} {
+    set state {}
+    dict for {pin value} [dict get $arc state] {
+        append state _$pin$value
     }
-    if {![dict exists $data tables $name]} {
-        return [list () "$where: $name is not in the tables"]
+    return ${cell}_[dict get $arc pin]$state
+}
+
+proc ::asxcap::sdf::input_edge {arc out_edge} {
+    return [expr {[dict get $arc sense] eq "positive_unate" ? $out_edge : [::asxcap::xtalk::opposite $out_edge]}]
+}
+
+# The Liberty's group without when takes the slowest state at every entry, so
+# its triple spans every state: the least helped, the greatest quiet and the
+# greatest hurt delay.
+proc ::asxcap::sdf::envelope {triples} {
+    lassign [lindex $triples 0] helped quiet hurt
+    foreach entry [lrange $triples 1 end] {
+        lassign $entry low typical high
+        set helped [expr {min($helped, $low)}]
+        set quiet [expr {max($quiet, $typical)}]
+        set hurt [expr {max($hurt, $high)}]
     }
-    set table [dict get $data tables $name]
-    check_table $name $table
+    return [list $helped $quiet $hurt]
+}
+
+# triples
+
+# one arc's edge read from its own table, or a note where the table is left
+# out or absent
+proc ::asxcap::sdf::table_values {data row arc name out_edge where} {
+    set table_name ${name}_[input_edge $arc $out_edge]
+    if {$table_name in [dict get $data left_out]} {
+        return [list {} "$where: $table_name is left out, its playback having missed"]
+    }
+    if {![dict exists $data tables $table_name]} {
+        return [list {} "$where: $table_name is not in the tables"]
+    }
+    set table [dict get $data tables $table_name]
+    check_table $table_name $table
     if {[dict get $table victim arc] ne $arc || [dict get $table out_edge] ne $out_edge} {
-        ::asxcap::fail 1067 "sdf: table $name holds [dict get $table victim arc] to [dict get $table out_edge],\
+        ::asxcap::fail 1067 "sdf: table $table_name holds [dict get $table victim arc] to [dict get $table out_edge],\
             not the kit's arc $arc to $out_edge"
     }
     set length [dict get $row length_um]
     set load [dict get $row load_f]
-    check_domain $where $name $table $length $load
-    set values [::asxcap::xtalk::read_table $table $length $load "tables [dict get $data file], table $name"]
-    return [list [triple $where [dict get $values helped_delay] [dict get $values quiet_delay] \
-        [dict get $values hurt_delay]] ""]
+    check_domain $where $table_name $table $length $load
+    set values [::asxcap::xtalk::read_table $table $length $load "tables [dict get $data file], table $table_name"]
+    return [list [lmap key {helped_delay quiet_delay hurt_delay} {dict get $values $key}] ""]
 }
 
-# Each driver's IOPATH carries the whole delay from its input to the line's
-# far end, so every victim net's INTERCONNECT is zero.
+# Helped, quiet and hurt delay of one arc at one output edge. The arcs of a
+# victim's driver into its net come from case decks (data direct) or from the
+# tables. Every other arc has the quiet delay of the path runs (data quiet) in
+# all three places, and the tables hold none.
+proc ::asxcap::sdf::arc_values {data row instance cell arc out_edge where} {
+    set name [arc_name $cell $arc]
+    set path_source [dict exists $data direct]
+    if {$row ne "" && [dict get $arc output] eq [lindex [split [dict get $row driver] /] 1]} {
+        if {!$path_source} {
+            return [table_values $data $row $arc $name $out_edge $where]
+        }
+        if {![dict exists $data direct [dict get $row net] $name $out_edge]} {
+            ::asxcap::fail 1071 "sdf: $where: no case deck of ${name}_[input_edge $arc $out_edge]"
+        }
+        set values [dict get $data direct [dict get $row net] $name $out_edge]
+        return [list [lmap key {helped_delay quiet_delay hurt_delay} {dict get $values $key}] ""]
+    }
+    if {!$path_source} {
+        return [list {} ""]
+    }
+    if {![dict exists $data quiet $instance $name $out_edge]} {
+        ::asxcap::fail 1072 "sdf: $where: the path runs give no quiet delay of $name"
+    }
+    set quiet [dict get $data quiet $instance $name $out_edge]
+    return [list [list $quiet $quiet $quiet] ""]
+}
+
+# The IOPATH entries of one instance. A pin with several side states gets a
+# COND entry for each, with the Liberty's sdf_cond, and a CONDELSE entry for
+# the group without when. A plain IOPATH is not used there, because OpenSTA
+# matches it to the conditional arcs as well.
+proc ::asxcap::sdf::instance_iopaths {context data row instance cell} {
+    set iopaths {}
+    set notes {}
+    dict for {unit arcs} [units $context $cell] {
+        lassign $unit output pin
+        set conditional [expr {[llength $arcs] > 1}]
+        set found [dict create rise {} fall {}]
+        foreach arc $arcs {
+            set cond [::asxcap::nldm::sdf_cond [dict get $arc state]]
+            set entries {}
+            foreach out_edge {rise fall} {
+                set where "$instance $pin to $output $out_edge[expr {$conditional ? ", COND $cond" : ""}]"
+                lassign [arc_values $data $row $instance $cell $arc $out_edge $where] values note
+                if {[llength $values]} {
+                    lappend entries [triple $where {*}$values]
+                    dict lappend found $out_edge $values
+                } else {
+                    lappend entries ()
+                }
+                if {$note ne ""} {
+                    lappend notes $note
+                }
+            }
+            set text "(IOPATH $pin $output [join $entries])"
+            if {$conditional} {
+                set text "(COND $cond $text)"
+            }
+            lappend iopaths [dict create name [arc_name $cell $arc] output $output entries $entries text $text]
+        }
+        if {!$conditional} {
+            continue
+        }
+
+        # the group without when
+        set entries {}
+        foreach out_edge {rise fall} {
+            set where "$instance $pin to $output $out_edge, CONDELSE"
+            set triples [dict get $found $out_edge]
+            if {[llength $triples] == [llength $arcs]} {
+                lappend entries [triple $where {*}[envelope $triples]]
+            } else {
+                lappend entries ()
+                if {$row ne ""} {
+                    lappend notes "$where: the envelope lacks [expr {[llength $arcs] - [llength $triples]}] of its [llength $arcs] side states"
+                }
+            }
+        }
+        lappend iopaths [dict create name "" output $output entries $entries \
+            text "(CONDELSE (IOPATH $pin $output [join $entries]))"]
+    }
+    return [dict create iopaths $iopaths notes $notes]
+}
+
+# A wire edge is zero where every IOPATH given carries that edge's delay to the
+# far end, and () where OpenSTA takes it from the Liberty and the wire from the
+# SPEF.
+proc ::asxcap::sdf::wire_entries {iopaths} {
+    set wires {}
+    foreach index {0 1} {
+        set empty [llength [lmap iopath $iopaths {expr {[lindex [dict get $iopath entries] $index] eq "()" ? 1 : [continue]}}]]
+        lappend wires [expr {$empty || ![llength $iopaths] ? "()" : "(0:0:0)"}]
+    }
+    return [join $wires]
+}
+
+# Every IOPATH carries the whole delay from its input to the far end of the
+# line that its instance drives, so the INTERCONNECT of each victim net and
+# of each aggressor net is zero. A victim net's follows the arc that
+# nets.txt names.
 proc ::asxcap::sdf::text {context design data} {
     if {[dict get $context time_unit] != 1e-9} {
         ::asxcap::fail 1068 "sdf: the Liberty's time unit is [dict get $context time_unit] s, and the SDF is written in ns"
@@ -192,31 +324,47 @@ proc ::asxcap::sdf::text {context design data} {
         "  (PROCESS \"[dict get $context name]\")" \
         "  (TEMPERATURE $temp:$temp:$temp)" \
         "  (TIMESCALE 1ns)"]
+    set drivers [dict create]
+    foreach row [dict get $design nets] {
+        lassign [split [dict get $row driver] /] instance
+        victim_arc $context $row $netlist
+        dict set drivers $instance $row
+    }
+
     set notes {}
+    set written [dict create]
+    dict for {instance entry} [dict get $netlist instances] {
+        set cell [dict get $entry cell]
+        set row [expr {[dict exists $drivers $instance] ? [dict get $drivers $instance] : ""}]
+        if {$row eq "" && ![dict exists $data direct]} {
+            lappend notes "$instance drives no victim net, so the tables hold none of its delays"
+        }
+        set found [instance_iopaths $context $data $row $instance $cell]
+        lappend notes {*}[dict get $found notes]
+        dict set written $instance [dict get $found iopaths]
+        lappend lines "  (CELL" \
+            "    (CELLTYPE \"$cell\")" \
+            "    (INSTANCE $instance)" \
+            "    (DELAY" "      (ABSOLUTE" {*}[lmap iopath [dict get $found iopaths] {
+                string cat "        " [dict get $iopath text]
+            }] "      )" "    )" "  )"
+    }
+
     set interconnects {}
     foreach row [dict get $design nets] {
-        lassign [split [dict get $row driver] /] instance output
-        set arc [victim_arc $context $row $netlist]
-        set entries {}
-        foreach out_edge {rise fall} {
-            set where "$instance [dict get $arc pin] to $output $out_edge"
-            lassign [edge_entry $data $row $arc $out_edge $where] entry note
-            lappend entries $entry
-            if {$note ne ""} {
-                lappend notes $note
-            }
-        }
-        set iopath "(IOPATH [dict get $arc pin] $output [join $entries])"
-        # an edge that OpenSTA takes from the Liberty keeps its wire delay from the SPEF
-        set wires [lmap entry $entries {expr {$entry eq "()" ? "()" : "(0:0:0)"}}]
-        if {[dict size [dict get $arc state]]} {
-            set iopath "(COND [::asxcap::nldm::sdf_cond [dict get $arc state]] $iopath)"
-        }
-        lappend lines "  (CELL" \
-            "    (CELLTYPE \"[dict get $netlist instances $instance cell]\")" \
-            "    (INSTANCE $instance)" \
-            "    (DELAY" "      (ABSOLUTE" "        $iopath" "      )" "    )" "  )"
-        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] [join $wires])"
+        lassign [split [dict get $row driver] /] instance
+        set named [lmap iopath [dict get $written $instance] {
+            expr {[dict get $iopath name] eq [dict get $row arc] ? $iopath : [continue]}
+        }]
+        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] [wire_entries $named])"
+
+        lassign [split [dict get $row aggressor_driver] /] instance output
+        set into [lmap iopath [dict get $written $instance] {
+            expr {[dict get $iopath output] eq $output ? $iopath : [continue]}
+        }]
+        set far [dict get $row aggressor_far]
+        set far_name [expr {[lindex $far 0] eq "port" ? [lindex $far 1] : [join [lrange $far 1 2] /]}]
+        lappend interconnects "        (INTERCONNECT [dict get $row aggressor_driver] $far_name [wire_entries $into])"
     }
     lappend lines "  (CELL" \
         "    (CELLTYPE \"[dict get $netlist name]\")" \

@@ -60,7 +60,7 @@ proc ::asxcap::xtalk::case_deck {context line case} {
     dict for {side value} [dict get $arc state] {
         lappend sides "v$side $side 0 [expr {$value ? $vdd : 0}]"
     }
-    set ports [dict get [::asxcap::kit::subckt [dict get $files netlist] $cell] ports]
+    set ports [::asxcap::kit::ports $context $cell]
     set connections [lmap port $ports {string map {VDD vdd VSS vss} $port}]
 
     # timing
@@ -91,7 +91,8 @@ proc ::asxcap::xtalk::case_deck {context line case} {
             [dict get $case length_um] um, [format %.4g [expr {[dict get $case load_f] * 1e15}]] fF,\
             [expr {[dict get $case ideal] ? "ideal ground" : "lossy substrate"}], [dict get $case mode] runs,\
             [dict get $line segments] segments, corner [dict get $context name]" \
-        models [dict get $files models] section [dict get $files section] netlist [dict get $files netlist] \
+        models [dict get $files models] section [dict get $files section] \
+        includes [::asxcap::kit::includes $context [list $cell $aggressor $::asxcap::xtalk::receiver]] \
         segment [file join $::asxcap::top decks line_segment.sp] \
         vdd $vdd temp [dict get $context temp] ramp [format %.6g $ramp] tvictim [format %.6g $early] \
         pin $pin sides [join $sides \n] connections [join $connections] cell $cell output $output \

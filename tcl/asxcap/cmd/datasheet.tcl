@@ -13,6 +13,38 @@ proc ::asxcap::datasheet::value {path name entry length load quantity} {
     return $value
 }
 
+# The heading mark of each left-out arc, which quotes the worst error of the
+# arc's row on the pending list. An arc without such a row fails, because its
+# page would otherwise plot it as if it had passed.
+proc ::asxcap::datasheet::marks {path left_out pending} {
+    set marks [dict create]
+    if {![llength $left_out]} {
+        return $marks
+    }
+    set reasons [dict create]
+    foreach row [::asxcap::pending::parse $pending] {
+        dict set reasons {*}$row
+    }
+    set number {([-+]?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?)}
+    set worst "\\mworst (\\w+) at $number um and $number fF, table $number against direct $number (ps|mV)\
+        \\(bound $number (ps|mV)\\)\$"
+    foreach name $left_out {
+        if {![dict exists $reasons xtalk:$name]} {
+            ::asxcap::fail 166 "datasheet: $path leaves out $name, and $pending has no row xtalk:$name"
+        }
+        set reason [dict get $reasons xtalk:$name]
+        if {![string match "left out: *" $reason]
+                || ![regexp $worst $reason -> quantity length load table direct unit bound bound_unit]} {
+            ::asxcap::fail 167 "datasheet: $pending: xtalk:$name is left out of $path, and its row does not read\
+                'left out: ... worst QUANTITY at LENGTH um and LOAD fF, table VALUE against direct VALUE UNIT\
+                (bound VALUE UNIT)': '$reason'"
+        }
+        dict set marks $name "left out, playback missed (worst $quantity at $length um and $load fF,\
+            table $table against direct $direct $unit, bound $bound $bound_unit)"
+    }
+    return $marks
+}
+
 proc ::asxcap::datasheet_command {arguments} {
     set options [options datasheet $arguments]
     set path [dict get $options tables]
@@ -36,6 +68,8 @@ proc ::asxcap::datasheet_command {arguments} {
             }
         }
     }
+    set pending [dict get $options pending]
+    set marks [datasheet::marks $path [dict get $data left_out] $pending]
     set run [dict get $provenance run]
     set comment "[written_by datasheet $arguments {}] from $source, made in $run"
     set cells [dict create]
@@ -53,9 +87,9 @@ proc ::asxcap::datasheet_command {arguments} {
             \[C\]: [dict get $provenance line capacitance reason]) beside a sg13g2_buf_8 aggressor." \
             "The delay plots leave out points marked noise, where either held victim's glitch reaches the delay\
             threshold, and points marked misordered. The glitch and substrate plots show every grid length." \
-            "Every tabulated arc is plotted, whether or not its playback against direct runs passed; the playback\
-            report of the same run and signoff/pending name the arcs that missed, with their measured error.\
-            asxcap sdf writes the tables into the test design's SDF and leaves out the arcs that missed." ""]
+            "Every tabulated arc is plotted. The heading of an arc whose playback against direct runs missed says\
+            that the arc is left out and gives the worst error that $pending lists for it, and asxcap sdf leaves\
+            such an arc out of the test design's SDF." ""]
         foreach name $names {
             set table [dict get $data tables $name]
             set loads [dict get $table loads_f]
@@ -98,8 +132,14 @@ proc ::asxcap::datasheet_command {arguments} {
                 x_label "line length (um)" y_label "peak (mV)" notes $note comment $comment] $glitches
             lappend plots ${name}_substrate.svg [dict create title "Substrate's own delta on the quiet delay, $name" \
                 x_label "line length (um)" y_label "lossy less ideal ground (ps)" notes $note comment $comment] $substrate
-            lappend lines "## [dict get $table victim arc pin] [dict get $table victim edge], output [dict get $table out_edge]\
-                [expr {[dict size [dict get $table victim arc state]] ? "with [nldm::when [dict get $table victim arc state]]" : ""}]" "" \
+            set heading "## [dict get $table victim arc pin] [dict get $table victim edge], output [dict get $table out_edge]"
+            if {[dict size [dict get $table victim arc state]]} {
+                append heading " with [nldm::when [dict get $table victim arc state]]"
+            }
+            if {[dict exists $marks $name]} {
+                append heading ": [dict get $marks $name]"
+            }
+            lappend lines $heading "" \
                 "!\[delay\](${name}_delay.svg)" "" "!\[glitch\](${name}_glitch.svg)" "" \
                 "!\[substrate\](${name}_substrate.svg)" ""
         }

@@ -8,7 +8,7 @@ proc ::asxcap::nldm_command {arguments} {
     }
     ngspice::configure $build
     set started [clock milliseconds]
-    set context [nldm::corner $corner]
+    set context [nldm::corner $corner $build]
     set state [nldm::characterise $context [dict get $options cells]]
 
     set views {}

@@ -10,7 +10,7 @@ proc ::asxcap::sdf_command {arguments} {
     if {$tables eq ""} {
         set tables [file join $build xtalk $corner.tcl]
     }
-    set context [nldm::corner $corner]
+    set context [nldm::corner $corner $build]
     set design [design::read [dict get $options design] $context]
 
     # a corner without tables has only the direct cases
@@ -22,7 +22,7 @@ proc ::asxcap::sdf_command {arguments} {
     switch -- [dict get $options source] {
         tables {}
         path {
-            # triples from case decks at the slews that reach the drivers
+            # triples from case decks at the slews that reach the drivers, quiet delays from path runs
             ngspice::configure $build
             set path_design [path::design [dict get $options design] $context]
             if {$line_source eq "built"} {
@@ -31,6 +31,7 @@ proc ::asxcap::sdf_command {arguments} {
                 set line [dict get $data provenance line]
             }
             dict set data direct [path::direct_cases $context $line $path_design]
+            dict set data quiet [path::quiet_arcs $context $line $path_design]
         }
         default {
             fail 1069 "sdf: --source is tables or path, not '[dict get $options source]'"
@@ -46,6 +47,7 @@ proc ::asxcap::sdf_command {arguments} {
     foreach note [dict get $written notes] {
         say "sdf: $note, written ()"
     }
-    say "sdf: [llength [dict get $design nets]] victim drivers from [expr {[dict get $options source] eq "path" ? "case decks at the path's slews" : $tables}] written to $out"
+    say "sdf: [dict size [dict get $design netlist instances]] instances, [llength [dict get $design nets]] of them victim drivers\
+        from [expr {[dict get $options source] eq "path" ? "case decks at the path's slews" : $tables}], written to $out"
     return 0
 }

@@ -7,7 +7,7 @@ proc ::asxcap::spef_command {arguments} {
     if {$tables eq ""} {
         set tables [file join $build xtalk $corner.tcl]
     }
-    set context [nldm::corner $corner]
+    set context [nldm::corner $corner $build]
     set design [design::read [dict get $options design] $context]
     if {$source eq "built"} {
         ngspice::configure $build

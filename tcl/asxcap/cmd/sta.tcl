@@ -17,7 +17,7 @@ proc ::asxcap::sta_command {arguments} {
         }
     }
     ngspice::configure $build
-    set context [nldm::corner $corner]
+    set context [nldm::corner $corner $build]
     set design [path::design [dict get $options design] $context]
 
     # the line of the tables, with their segment count, or one built by the same rule

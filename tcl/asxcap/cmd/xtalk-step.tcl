@@ -1,7 +1,7 @@
 proc ::asxcap::xtalk_step_command {arguments} {
     set options [options xtalk-step $arguments]
     ngspice::configure [dict get $options build]
-    set context [nldm::corner [dict get $options corner]]
+    set context [nldm::corner [dict get $options corner] [dict get $options build]]
     set victims [lmap victim [xtalk::victims $context $xtalk::victim_cells {}] {
         expr {[xtalk::victim_name $victim] in $xtalk::study ? $victim : [continue]}
     }]

@@ -9,7 +9,7 @@ proc ::asxcap::xtalk_command {arguments} {
         set out [file join [dict get $options build] xtalk $corner.tcl]
     }
     ngspice::configure [dict get $options build]
-    set context [nldm::corner $corner]
+    set context [nldm::corner $corner [dict get $options build]]
 
     set victims [xtalk::run_victims $context [dict get $options set]]
 

@@ -1,6 +1,6 @@
 * input charge over swing of a cell pin from small-signal capacitance along its dc transfer curve
 .lib @MODELS@ @SECTION@
-.include @NETLIST@
+@INCLUDES@
 .param vdd=@VDD@
 .temp @TEMP@
 

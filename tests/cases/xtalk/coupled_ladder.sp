@@ -1,6 +1,6 @@
 * victim and buf_8 aggressor on a plain coupled RC ladder: the second route to the crosstalk deck's figures
 .lib @MODELS@ @SECTION@
-.include @NETLIST@
+@INCLUDES@
 .temp @TEMP@
 
 vdd vdd 0 @VDD@

@@ -1,6 +1,6 @@
 * quiet victim on a plain RC ladder: the second route to the crosstalk deck's ideal-ground quiet delay
 .lib @MODELS@ @SECTION@
-.include @NETLIST@
+@INCLUDES@
 .param vdd=@VDD@
 .temp @TEMP@
 

@@ -1,6 +1,6 @@
 # asxcap
 
-asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell netlists, models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib), with a Python reference solver. It turns the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate, with the stack taken from the kit's own files, into crosstalk tables, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor, and writes the SPEF and the SDF (min:typ:max = helped:quiet:hurt) that carry them to STA. The corners are tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C).
+asxcap characterises IHP SG13G2 standard cells for timing sign-off and writes the views that OpenSTA and Yosys read. Every number in a view comes from an ngspice 45 batch run of a deck that asxcap generates from the kit's own cell layouts (extracted by `signoff extract` with C-only parasitics), models and Liberty header. The product is Tcl (tclsh 8.6 with tcllib), with a Python reference solver. It turns the closed-form shunt admittance of two coupled strips on a lossy Si-SiO2 substrate, with the stack taken from the kit's own files, into crosstalk tables, so that a cell is judged driving a victim line beside an aggressor rather than a lumped grounded capacitor, and writes the SPEF and the SDF (min:typ:max = helped:quiet:hurt) that carry them to STA. The corners are tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C).
 
 ## Set-up and use
 
