@@ -16,6 +16,10 @@ extract = signoff extract signoff/asxcap.toml $(CELLS) --to $(1)/extracted --out
 # a staging folder of the recipe's own, removed when the recipe's shell ends
 staging = staging=$$(mkdir -p build/staging && mktemp -d build/staging/$(1).XXXXXX); trap 'rm -rf "$$staging"' EXIT
 
+# Magic, which signoff extract runs, crashes when HOME is unset
+HOME ?= $(CURDIR)/build/home
+export HOME
+
 # one thread a process, and the Python of tools/setup's environment where it made one
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1

@@ -168,11 +168,13 @@ halving it moves every delay by under 0.5 ps and every glitch peak by under
 sg13g2_inv_2 A and sg13g2_xor2_1 A with B low, on both edges. The halved run
 is made at the offsets that the full run's search found, so that a search
 landing elsewhere is not taken for the step's error. The study fails when no
-candidate passes. Its run in the work tree on 5227ca7 with the study not yet
-committed, 2026-12-20, recorded in
-decks/xtalk_step.txt, refused 10 ps (a held-high glitch moved 4.65 mV, a
-helped delay 1.21 ps) and 9.66 ps (a helped delay of sg13g2_xor2_1 A falling
-at 316 um moved 0.68 ps) and committed 4.83 ps. make check runs the same
+candidate passes. Its run on the extracted cells (make xtalk-step on 87bdd47,
+2026-12-21, recorded in decks/xtalk_step.txt) refused 10 ps (a helped delay of
+sg13g2_xor2_1 A falling at 316.2 um and 17.32 fF moved 0.60 ps) and 9.66 ps
+(the same helped delay moved 14.5 ps, with the offset held at the searched
+one) and confirmed 4.83 ps, where halving moved no delay by more than 0.10 ps
+and no glitch peak by more than 0.48 mV. The run of 2026-12-20 on the
+schematic netlists had committed the same step. make check runs the same
 comparison at one sample point against the committed step.
 
 A glitch peak is the largest sample of the held victim, refined by a
@@ -403,7 +405,11 @@ triple () for its edge, and asxcap sdf prints each such edge. A CONDELSE edge
 is () where any of its states has none, and the instances that drive no
 victim net get () on both edges. OpenSTA then takes those edges from the
 Liberty. A victim net's INTERCONNECT edge follows the arc that nets.txt names
-and is () where that arc's is, so its wire delay comes from the SPEF. A
+and is () where that arc's is, so its wire delay comes from the SPEF. Where
+that edge is zero, another arc into the net that has no triple of the edge is
+timed from the Liberty without the wire's delay, which SDF cannot give one
+arc and not another, and asxcap sdf prints each such arc. The SDF of make
+check comes from case decks, where every arc has both edges. A
 tables file without left_out is refused. A net whose point lies outside its
 table's grid, or in a grid cell with a noise or misordered corner (the
 playback's domain rule), fails, because no finite hurt delay is known there.

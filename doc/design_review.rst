@@ -39,8 +39,15 @@ drove the run queue with a stub ngspice and ran make and Tcl's file commands.
 Rows 87 to 95 come from one fresh reviewer of the built run queue and
 publishing on 6246f14, who killed child processes at chosen points, ran two
 and three writers at once, published through a bind mount and ran the make
-targets in copies with stubbed commands. A row whose part is not built yet stands on signoff/pending until its test
-exists.
+targets in copies with stubbed commands. Rows 96 to 100 record the move to
+extracted cell netlists, the SDF that annotates every cell arc, the marks of
+left-out arcs on the datasheets and the kit's cell footprints, each found in
+the project's own runs or by reading the written views with OpenSTA. Rows 101
+to 109 come from one fresh reviewer of that change on 87bdd47, who reran
+playback and NLDM decks, edited copies of the extracted netlists, ran
+OpenSTA on the written views and expanded the make targets, and row 110
+from the first fresh-clone make check of that change. A row whose part
+is not built yet stands on signoff/pending until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -1020,3 +1027,146 @@ exists.
      - make publish-check refuses a report.json older than build/check's tt
        Liberty. The report's own run is still not compared with CHECK_RUN.
      - make publish-check after the fresh-clone make check of this change.
+   * - 96
+     - Every deck simulated the kit's schematic netlists, while signoff's arcs
+       check simulates the kit's layout extracted with C-only parasitics. On
+       the tt Liberty of b271b01, signoff with parasitics = "c" raised the
+       median delay or slew error from 0.39% to 0.89% and failed 8 of 236
+       items beyond 5% or 2 ps (worst 9.5%, sg13g2_mux2_1 S to X falling slew
+       at 1 fF).
+     - serious
+     - Every deck family includes BUILD/extracted/CELL.spice, made by
+       signoff extract in every make target that simulates, and its digest
+       enters the deck's cache key. A missing or garbled extraction stops
+       the run with the cell named. The sign-off configurations set
+       parasitics = "c", so the kit median is held to the 10% extracted bound.
+     - tests/extracted.test (family-arc, family-case, family-path,
+       family-charlib, checker-catches-schematic, key-follows-text and the
+       garbled cases); the fresh-clone make check of this change.
+   * - 97
+     - OpenSTA annotated 2 of the test design's 10 cell arcs from the SDF. The
+       SDF carried one side state a driver, so a plain script timed
+       sg13g2_xor2_1's other arcs, and the receiver and aggressor drivers,
+       from the Liberty. An IOPATH without a condition matches every arc
+       between its pins in OpenSTA 3.1.0, conditional ones included, so it
+       cannot stand for the group without when.
+     - moderate
+     - An entry for every timing arc: a COND entry for each side state from a
+       case deck of that state, a CONDELSE entry with the least helped,
+       greatest quiet and greatest hurt delay over the states, and the quiet
+       delay of the path runs for the instances that drive no victim net
+       (signoff/pending, sdf:quiet_only_arcs).
+     - tests/sdf.test (opensta-annotated, opensta-cond-removed,
+       envelope-either-order, quiet-by-hand, path-missing-state).
+   * - 98
+     - The datasheets plotted arcs that missed playback without saying so on
+       their section.
+     - moderate
+     - The heading of a left-out arc says so and quotes the worst error of its
+       row on signoff/pending. A left-out arc without such a row stops the
+       run (Error 166 or 167) before any page is written.
+     - tests/publish.test (datasheet-left-out-mark, datasheet-checker-catches,
+       datasheet-left-out-no-row, datasheet-left-out-no-error).
+   * - 99
+     - The written header copies the kit's in_place_swap_mode :
+       match_footprint, but no written cell carried a cell_footprint, so a
+       tool that swaps cells by footprint found none.
+     - low
+     - Each cell carries the kit's cell_footprint of the same corner. A kit
+       cell without one, or with a garbled one, fails (Error 233 or 234).
+     - tests/liberty.test (footprint-writer, footprint-missing,
+       footprint-garbled).
+   * - 100
+     - The case decks of sg13g2_xor2_1's B arcs need the slew that reaches
+       B, and the test design's SDC gave side_b, which case analysis holds,
+       no input transition.
+     - low
+     - The SDC sets the input transition of side_b too, and the path reads
+       one transition a port.
+     - tests/sta.test (sdc-transitions, pin-slew).
+   * - 101
+     - The pending row of the sample's sg13g2_inv_2 A rising quoted a direct
+       run of 51.0 ps at 501.5 um and 48.67 fF on the schematic netlists. The
+       same playback deck on the extracted cells gives 50.9 ps, so the
+       crosstalk stage of make check would stop with Error 157. The full
+       set's 18 rows are schematic figures too.
+     - serious
+     - The sample's rows are taken from the fresh-clone make check of this
+       change. The full set's rows stay as measured until make xtalk runs on
+       the extracted cells, and the manual says which netlists they come
+       from.
+     - The fresh-clone make check of this change.
+   * - 102
+     - A capacitor of 0.1 pF placed after .ends in inv_2's extracted netlist
+       was taken, and the NLDM deck of A rising at 0.0966 ns and 0.01 pF gave
+       171.6 ps against 56.0 ps with no error. A .param before .subckt was
+       taken too.
+     - moderate
+     - Only comments, .global and .end may stand outside the subcircuit
+       (Error 283).
+     - tests/extracted.test (extracted-after-ends, extracted-param-before,
+       extracted-global).
+   * - 103
+     - doc/datasheets had no manifest, so a publish of new pages would have
+       kept the full set's pages of four cells from the schematic run, with
+       12 left-out arcs unmarked, beside the new ones.
+     - moderate
+     - The full set's pages are removed, and make publish-check writes the
+       pages of make check's crosstalk sample as a set with its manifest.
+       The full set's pages stand on signoff/pending (xtalk:datasheets).
+     - make publish-check after the fresh-clone make check of this change.
+   * - 104
+     - tools/offset_sweep.tcl stopped with Error 280, because it set up its
+       corner without a build folder.
+     - moderate
+     - It passes its build folder.
+     - Not rerun, because the sweep is a study outside CI that takes about
+       an hour.
+   * - 105
+     - A capacitor line with a stray brace ended in Error 199, "unmatched
+       open brace in list", with no cell or file named.
+     - low
+     - Lines are split into words by a regular expression, and the line is
+       refused with Error 299, naming the cell.
+     - tests/extracted.test (extracted-brace).
+   * - 106
+     - The kit's schematic subcircuit of inv_2, saved as its extracted
+       netlist, was taken.
+     - low
+     - A netlist without wiring capacitors is refused (Error 284).
+     - tests/extracted.test (extracted-schematic-copy).
+   * - 107
+     - A build folder whose path holds a blank gave Error 503 naming part of
+       the path as a missing included file.
+     - low
+     - Such a path is refused with Error 285, naming the cell.
+     - tests/extracted.test (extracted-blank-path).
+   * - 108
+     - With HOME unset, Magic crashed in signoff extract, which every target
+       that simulates now runs first.
+     - low
+     - The Makefile sets HOME to build/home where it is unset.
+     - make -pn with HOME unset shows HOME as build/home. Extraction itself
+       was not run without HOME.
+   * - 109
+     - With --source tables, an arc into a victim net without a triple of an
+       edge whose wire is zero is timed from the Liberty without the wire
+       (6.4 ps lost at v1 falling with side_b held high).
+     - low
+     - asxcap sdf prints each such arc, and the manual states the limit. make
+       check writes the SDF from case decks, where every arc has both edges.
+     - tests/sdf.test (wire-lost).
+   * - 110
+     - On the extracted cells the crosstalk sample of make check took 7,405
+       CPU-s against 2,893 on the schematic ones, which would take make check
+       past 60 minutes on 2 cores. Magic writes every finger as a device, so
+       a crosstalk deck's buf_8 aggressor has 22 devices against 4, and one
+       deck at 430 um and 48.67 fF took 15.9 s against 5.5 s.
+     - serious
+     - The decks include a reduced copy of each extracted netlist, in which
+       fingers in parallel are one device with m, which the kit's MOS
+       subcircuits pass to the model as its multiplier. The same deck gave
+       every value to its last printed digit in 8.4 s.
+     - tests/extracted.test (reduce-swapped, reduce-distinct,
+       reduce-multiplier, reduce-other-gate, reduce-same-run); the
+       fresh-clone make check of this change.

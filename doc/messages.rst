@@ -384,6 +384,15 @@ These come from reading the kit's Liberty, Verilog, SPICE netlist and LEF. A mes
    * - 282
      - ``CELL: the extracted netlist PATH has no devices``
      - The extracted subcircuit holds no transistors.
+   * - 283
+     - ``CELL: the extracted netlist PATH has the line 'LINE' outside its subcircuit``
+     - Only comments, .global and .end may stand outside the extracted subcircuit, because anything else would enter every deck that includes it.
+   * - 284
+     - ``CELL: the extracted netlist PATH has no wiring capacitance, so it is no C-only extraction``
+     - The file holds devices but no parasitic capacitors, as a copy of the schematic would.
+   * - 285
+     - ``CELL: the extracted netlist's path 'PATH' holds a blank, which a deck's .include cannot carry``
+     - The build folder's path holds a blank or another white-space character.
    * - 290
      - ``NETLIST:LINE: no .subckt CELL``
      - The cell is not in the kit's SPICE netlist.

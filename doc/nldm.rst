@@ -50,11 +50,25 @@ configurations), so the tables and signoff judge the same transistors and
 wiring, and the kit median is held to the 10% extracted bound rather than the
 25% plain one. The extracted netlists are the same at every corner.
 
+Magic writes each finger as a device of its own, so sg13g2_buf_8 has 22
+devices where its schematic has 4, and a crosstalk deck at 430 um and 48.67 fF
+took 15.9 s against 5.5 s on the schematic. The decks therefore include a
+reduced copy, BUILD/reduced/CELL.spice, in which fingers with the same nodes,
+model and parameters are one device with m, a finger whose drain and source
+are swapped counting as the same device with its diffusion areas and
+perimeters swapped. The kit's MOS subcircuits pass m to the model as its
+multiplier, so the reduction is exact. That deck gave every value to its
+last printed digit in 8.4 s, and buf_8 keeps 8 devices. The reduced copy is
+written from the extracted file, whose text therefore sets the digest in the
+key.
+
 A netlist is read only if it holds exactly one subcircuit, named as the cell,
 with the schematic's ports in the schematic's order, closed by .ends, with at
-least one device and no element other than devices and capacitors of zero or
-more farads. Anything else, or a missing file, stops the run with the cell
-named (errors 280 to 282 and 295 to 299). Each deck carries the SHA-256 of
+least one device, at least one wiring capacitor and no element other than
+devices and capacitors of zero or more farads, and with nothing outside the
+subcircuit but comments, .global and .end. Anything else, a missing file or
+a build path with a blank stops the run with the cell named (errors 280 to
+285 and 295 to 299). Each deck carries the SHA-256 of
 every file it includes, so an edited extraction changes the cache key of
 every deck that includes it.
 

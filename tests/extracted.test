@@ -31,7 +31,7 @@ proc edited {name cell map} {
 }
 
 # Problems of a deck's netlists: the kit's schematic included, or a cell
-# instantiated without its own extracted netlist.
+# instantiated without its own extracted netlist, reduced.
 proc netlist_problems {deck folder} {
     set included [lmap {- path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $deck] {set path}]
     set problems {}
@@ -39,7 +39,7 @@ proc netlist_problems {deck folder} {
         lappend problems "includes the schematic $::schematic"
     }
     foreach {- cell} [regexp -all -inline -line {^x\S+\s.*\s(sg13g2_\w+)\s*$} $deck] {
-        set wanted [file normalize [file join $folder extracted $cell.spice]]
+        set wanted [file normalize [file join $folder reduced $cell.spice]]
         if {$wanted ni [lmap path $included {file normalize $path}]} {
             lappend problems "instantiates $cell without $wanted"
         }
@@ -118,6 +118,40 @@ test extracted-no-devices {a subcircuit of parasitics alone fails with Error 282
     number {::asxcap::kit::extracted [edited bare sg13g2_inv_2 $map] sg13g2_inv_2}
 } -result 282
 
+test extracted-after-ends {a capacitor after .ends, outside the subcircuit, fails with Error 283} -body {
+    number {::asxcap::kit::extracted [edited after sg13g2_inv_2 {".ends sg13g2_inv_2" ".ends sg13g2_inv_2\nCw6 Y VSS 1e-13"}] sg13g2_inv_2}
+} -result 283
+
+test extracted-param-before {a .param before the subcircuit fails with Error 283} -body {
+    number {::asxcap::kit::extracted [edited before sg13g2_inv_2 {".subckt sg13g2_inv_2 " ".param w=1u\n.subckt sg13g2_inv_2 "}] sg13g2_inv_2}
+} -result 283
+
+test extracted-global {.global and .end outside the subcircuit, and comments, are taken} -body {
+    set kit [edited global sg13g2_inv_2 {".subckt sg13g2_inv_2 " "* wiring\n.global VDD VSS\n.subckt sg13g2_inv_2 " ".ends sg13g2_inv_2" ".ends sg13g2_inv_2\n.end"}]
+    file tail [::asxcap::kit::extracted $kit sg13g2_inv_2]
+} -result sg13g2_inv_2.spice
+
+test extracted-brace {a capacitor line with a stray brace fails with Error 299, naming the cell} -body {
+    set kit [edited brace sg13g2_inv_2 {"Cw0 A VDD 1.7538e-16" "Cw0 A VDD \{1.7538e-16"}]
+    list [number {::asxcap::kit::extracted $kit sg13g2_inv_2}] \
+        [catch {::asxcap::kit::extracted $kit sg13g2_inv_2} message] [string match "sg13g2_inv_2: *" $message]
+} -result {299 1 1}
+
+test extracted-schematic-copy {the kit's schematic subcircuit, with no wiring, fails with Error 284} -body {
+    set folder [makeDirectory schematic_copy]
+    file mkdir [file join $folder extracted]
+    set text [::asxcap::read_file $schematic]
+    set start [string first ".subckt sg13g2_inv_2 " $text]
+    set end [string first ".ends" $text $start]
+    ::asxcap::write_file [file join $folder extracted sg13g2_inv_2.spice] "[string range $text $start $end+4]\n"
+    number {::asxcap::kit::extracted [::asxcap::nldm::corner tt $folder] sg13g2_inv_2}
+} -result 284
+
+test extracted-blank-path {a build folder whose path holds a blank fails with Error 285, naming the cell} -body {
+    set folder [makeDirectory "with blank"]
+    number {::asxcap::kit::extracted [::asxcap::nldm::corner tt $folder] sg13g2_buf_8}
+} -result 285
+
 # every deck family includes the extracted netlists
 
 test checker-catches-schematic {the checker refuses a deck that includes the kit's schematic netlist} -body {
@@ -150,11 +184,46 @@ test family-path {the path deck includes every instance's extracted netlist, eac
         [included_cells $deck]
 } -result {{} {sg13g2_buf_8 sg13g2_inv_2 sg13g2_xor2_1}}
 
-test family-charlib {CharLib's netlist is the extracted subcircuits, not the schematic} -body {
+test family-charlib {CharLib's netlist is the reduced extracted subcircuits, not the schematic} -body {
     set text [::asxcap::charlib::netlist $context {sg13g2_inv_2 sg13g2_xor2_1}]
     list [regexp -all -line {^Cw\d+ } $text] [regexp -all -line {^\.subckt } $text] \
-        [expr {[string first [::asxcap::read_file [::asxcap::kit::extracted $context sg13g2_xor2_1]] $text] >= 0}]
+        [expr {[string first [::asxcap::read_file [::asxcap::kit::reduced $context sg13g2_xor2_1]] $text] >= 0}]
 } -match glob -result {[1-9]* 2 1}
+
+# fingers in parallel
+
+test reduce-swapped {two fingers, one with drain and source swapped, become one device with m=2} -body {
+    ::asxcap::kit::reduce "X0 Y A VSS VSS nmos ad=1p as=2p pd=1u ps=2u w=1u\nX1 VSS A Y VSS nmos ad=2p as=1p pd=2u ps=1u w=1u"
+} -result {X0 VSS A Y VSS nmos ad=2p as=1p pd=2u ps=1u w=1u m=2}
+
+test reduce-distinct {fingers whose diffusions differ stay apart, in their order} -body {
+    ::asxcap::kit::reduce "X0 Y A VSS VSS nmos ad=1p as=2p w=1u\nX1 Y A VSS VSS nmos ad=1p as=3p w=1u\nX2 Y A VSS VSS nmos ad=1p as=2p w=1u"
+} -result "X0 VSS A Y VSS nmos ad=2p as=1p w=1u m=2\nX1 VSS A Y VSS nmos ad=3p as=1p w=1u"
+
+test reduce-multiplier {a finger that already has m adds it to the count, and other lines stay as they were} -body {
+    ::asxcap::kit::reduce "* cell\n.subckt c Y A VSS\nX0 Y A VSS VSS nmos w=1u m=3\nCw0 A Y 1e-16\nX1 VSS A Y VSS nmos w=1u\n.ends c"
+} -result "* cell\n.subckt c Y A VSS\nX0 VSS A Y VSS nmos w=1u m=4\nCw0 A Y 1e-16\n.ends c"
+
+test reduce-other-gate {fingers on another gate or bulk stay apart} -body {
+    ::asxcap::kit::reduce "X0 Y A VSS VSS nmos w=1u\nX1 Y B VSS VSS nmos w=1u\nX2 Y A VSS VDD nmos w=1u"
+} -result "X0 VSS A Y VSS nmos w=1u\nX1 VSS B Y VSS nmos w=1u\nX2 VSS A Y VDD nmos w=1u"
+
+# Second route: buf_8's 22 fingers against its 8 merged devices, in the same
+# NLDM deck, to every printed digit.
+test reduce-same-run {buf_8 A rising at 0.0966 ns and 0.05 pF gives the same delay, slew and charge reduced as extracted} -body {
+    set arc {output X pin A state {} sense positive_unate}
+    set deck [::asxcap::nldm::deck_text $context sg13g2_buf_8 {X A VDD VSS} $arc rise {{0.0966 0.05}}]
+    set reduced [::asxcap::kit::reduced $context sg13g2_buf_8]
+    set whole [string map [list $reduced [::asxcap::kit::extracted $context sg13g2_buf_8]] $deck]
+    set results [::asxcap::ngspice::run [list \
+        [dict create name reduced deck $deck spiceinit [dict get $context spiceinit] expected [::asxcap::nldm::expected 1]] \
+        [dict create name whole deck $whole spiceinit [dict get $context spiceinit] expected [::asxcap::nldm::expected 1]]]]
+    list [regexp -all -line {^X} [::asxcap::read_file $reduced]] \
+        [expr {[regexp -all -line {^X} [::asxcap::read_file [::asxcap::kit::extracted $context sg13g2_buf_8]]]}] \
+        [lmap quantity {delay_0 slew_0 charge_0} {
+            expr {[dict get $results reduced $quantity] == [dict get $results whole $quantity]}
+        }]
+} -result {8 22 {1 1 1}}
 
 # An edited extraction gives another digest, and so another cache key,
 # although the deck's other lines are unchanged.
@@ -168,7 +237,7 @@ test key-follows-text {the deck's digest of an extracted netlist follows the fil
         lappend digests $digest
     }
     list [expr {[lindex $digests 0] ne [lindex $digests 1]}] \
-        [expr {[lindex $digests 1] eq [lindex [exec sha256sum [::asxcap::kit::extracted $edited sg13g2_inv_2]] 0]}]
+        [expr {[lindex $digests 1] eq [lindex [exec sha256sum [::asxcap::kit::reduced $edited sg13g2_inv_2]] 0]}]
 } -result {1 1}
 
 cleanupTests

@@ -159,6 +159,13 @@ test interconnect {each victim and aggressor net gets an INTERCONNECT, zero wher
     regexp -all -inline -line {^\s*\(INTERCONNECT .*$} $sdf
 } -result {{        (INTERCONNECT u_xor/X u_inv/A () (0:0:0))} {        (INTERCONNECT u_agg1/X agg_out1 () ())} {        (INTERCONNECT u_inv/Y u_rcv/A (0:0:0) ())} {        (INTERCONNECT u_agg2/X agg_out2 () ())}}
 
+test wire-lost {from the tables, each arc into a net whose wire edge is zero but which lacks that edge's triple is printed} -body {
+    lassign [write_sdf lost [fixture]] status text err sdf
+    set lost [lsearch -inline -all -glob [split $text \n] "*while net *'s * wire is zero*"]
+    list [llength $lost] [llength [lsearch -all -glob $lost "sdf: u_xor *net v1's fall wire*"]] \
+        [llength [lsearch -all -glob $lost "*u_xor (COND B == 1'b0 (IOPATH A X*"]]
+} -result {5 5 0}
+
 test left-out {an arc on left_out gives () although its table is there, an absent one too, and both are printed} -body {
     lassign [write_sdf left [fixture]] status text err sdf
     lmap name {sg13g2_xor2_1_A_B0_rise sg13g2_inv_2_A_rise} {lsearch -inline -all -glob [split $text \n] "*: $name *"}

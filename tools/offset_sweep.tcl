@@ -18,7 +18,7 @@ set scan 61
 
 namespace eval ::asxcap {
     ngspice::configure $::build
-    set context [nldm::corner tt]
+    set context [nldm::corner tt $::build]
     set victims [lmap victim [xtalk::victims $context $xtalk::victim_cells {}] {
         expr {[xtalk::victim_name $victim] in $xtalk::study ? $victim : [continue]}
     }]

@@ -47,10 +47,10 @@ proc ::asxcap::charlib::ramp {header slew} {
     return [format %.10g [expr {$slew * [dict get $header slew_derate_from_library] / $span}]]
 }
 
-# CharLib reads one netlist for every cell, so the extracted subcircuits are
-# joined into one file beside the configuration
+# CharLib reads one netlist for every cell, so the subcircuits that the decks
+# include are joined into one file beside the configuration
 proc ::asxcap::charlib::netlist {context cells} {
-    set texts [lmap cell $cells {::asxcap::read_file [::asxcap::kit::extracted $context $cell]}]
+    set texts [lmap cell $cells {::asxcap::read_file [::asxcap::kit::reduced $context $cell]}]
     return [join $texts \n]
 }
 

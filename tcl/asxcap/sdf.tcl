@@ -356,7 +356,22 @@ proc ::asxcap::sdf::text {context design data} {
         set named [lmap iopath [dict get $written $instance] {
             expr {[dict get $iopath name] eq [dict get $row arc] ? $iopath : [continue]}
         }]
-        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] [wire_entries $named])"
+        set wires [wire_entries $named]
+        lappend interconnects "        (INTERCONNECT [dict get $row driver] [dict get $row receiver] $wires)"
+
+        # an arc into the net without a triple of an edge whose wire is zero is timed without its wire
+        foreach index {0 1} edge {rise fall} {
+            if {[lindex $wires $index] ne "(0:0:0)"} {
+                continue
+            }
+            foreach iopath [dict get $written $instance] {
+                if {[dict get $iopath output] eq [lindex [split [dict get $row driver] /] 1]
+                        && [lindex [dict get $iopath entries] $index] eq "()"} {
+                    lappend notes "$instance [dict get $iopath text]: no $edge triple, while net [dict get $row net]'s\
+                        $edge wire is zero, so OpenSTA times this arc from the Liberty without the wire's delay"
+                }
+            }
+        }
 
         lassign [split [dict get $row aggressor_driver] /] instance output
         set into [lmap iopath [dict get $written $instance] {

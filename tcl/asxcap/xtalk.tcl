@@ -37,8 +37,9 @@ namespace eval ::asxcap::xtalk {
 
     # refinement
     variable passes 3
-    # Grid, playback and edge midpoints together. 280 lets sg13g2_inv_2 A
-    # falling pass (247 decks), at the cost in reports/xtalk_cost.md.
+    # Grid, playback and edge midpoints together. 280 let sg13g2_inv_2 A
+    # falling pass on the schematic netlists (247 decks); on the extracted
+    # cells it misses at 280 (reports/xtalk_tt_sample.md).
     variable deck_limit 280
 
     # step study

@@ -9,8 +9,8 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 | command | what it does |
 |---|---|
 | `make views` | characterises the six cells at tt (or `CORNER=ss`, `CORNER=ff`) and writes `build/lib/CORNER/asxcap_CORNER.lib` and the Verilog modules |
-| `make check` | rebuilds in `build/check`, from an empty cache, the Liberty of the six cells at tt and of the test design's cells (sg13g2_inv_2, sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample at tt with its refinement and playback, writes the test design's SPEF and SDF and times its paths at every corner, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
-| `make publish-check CHECK_RUN=RUN` | after a green `make check`, publishes its reports, the sign-off figures and the Liberty samples into `reports` and `samples` as two whole sets, each with a manifest naming `RUN` |
+| `make check` | extracts the six cells' layouts with `signoff extract`, rebuilds in `build/check`, from an empty cache, the Liberty of the six cells at tt and of the test design's cells (sg13g2_inv_2, sg13g2_buf_8, sg13g2_xor2_1) at ss and ff, runs the solver's tests and the ten geometries, the stack report, the unit tests, the line model's AC check, the committed crosstalk step at one point and the crosstalk sample at tt with its refinement and playback, writes the test design's SPEF and SDF and times its paths at every corner, checks and prints `signoff/pending`, and runs `signoff run signoff/asxcap.toml` whole; `.ci/run` calls it |
+| `make publish-check CHECK_RUN=RUN` | after a green `make check`, publishes its reports, the sign-off figures, the Liberty samples and the datasheets of its crosstalk sample into `reports`, `samples` and `doc/datasheets` as whole sets, each with a manifest naming `RUN` |
 | `make corners` | characterises all six cells at ss and ff as well, outside CI, and runs `signoff run signoff/asxcap_corners.toml`, which judges the six cells at all three corners |
 
 `make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Its run of 2026-12-20 took 3,092 s and 3,090 CPU-s for CharLib against 134 s and 878 CPU-s for asxcap's NLDM stage on 8 workers, a CPU ratio of 3.5; over 2,352 common points the median difference is 0.00%, and the largest, +251% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
@@ -29,17 +29,18 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 
 | part | state |
 |---|---|
-| kit reader: Liberty header, index grids, cell function from the kit's Verilog, netlist ports, LEF area | built |
+| kit reader: Liberty header, index grids, cell footprints, cell function from the kit's Verilog, netlist ports, LEF area | built |
+| extracted cells: every deck (NLDM, crosstalk victim, aggressor and receiver, the case and path decks of `asxcap sdf` and `asxcap sta`, CharLib's configuration) includes the kit's layouts extracted by `signoff extract` with C-only parasitics, the netlist that signoff simulates (`parasitics = "c"`); a missing or garbled extraction stops the run with the cell named | built |
 | arc decks, ngspice run queue and cache: a run folder for each invocation, a key line that the log must carry, checksummed entries, failed decks kept under `build/failed` | built |
-| committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built; `doc/datasheets` and `doc/line` have no manifest until `asxcap datasheet` and `make plots` run again, so files that stood there before a first manifest are not removed by it |
+| committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built |
 | NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
-| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: inv_2 A falling passes playback after two refinement passes, xor2_1 A falling passes without one, and inv_2 A rising misses at its deck limit and stands on `signoff/pending`; xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending`; `make xtalk`'s full set of 38 arcs and edges, run once on 2026-12-20, passes playback on 20 and leaves 18 out, each on `signoff/pending` with its error (`reports/xtalk_tt_full.md`, datasheets of the six cells in `doc/datasheets`) |
+| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: inv_2 A falling passes playback after two refinement passes, xor2_1 A falling passes without one, and inv_2 A rising misses at its deck limit and stands on `signoff/pending`; xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending`; `make xtalk`'s full set of 38 arcs and edges, run once on 2026-12-20 on the kit's schematic netlists, before the decks took the extracted ones, passes playback on 20 and leaves 18 out, each on `signoff/pending` with its error as measured then (`reports/xtalk_tt_full.md`); `doc/datasheets` holds the pages of make check's sample, in which a left-out arc's heading says so with its error, and the full set's pages stand on `signoff/pending` (`xtalk:datasheets`) |
 | mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
-| test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), and an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them |
+| test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with an entry for every timing arc of every instance (COND for each side state, CONDELSE for the group without when), so that a plain OpenSTA script annotates all 10 cell arcs, with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks of each side state at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them, and the receiver and the aggressor drivers carry their quiet delay as min and max (`sdf:quiet_only_arcs`) |
 | CharLib 1.0.0 on the six cells at tt with the kit's grid, slews and thresholds (`asxcap charlib`, `make charlib`), the comparison of two Liberty files table by table (`asxcap compare`) | built, outside CI, report committed; `charlib/run.py` reads CharLib's measurements from ngspice's output, because PySpice 1.5 does not return them |
 | corners ss and ff: Liberty, Verilog, SPEF, SDF from case decks and the timed paths, the line at each corner's temperature built by the segment rule (`--line built`) | built; the crosstalk tables and their playback at ss and ff are not in CI (`xtalk:ss`, `xtalk:ff`) |
 
