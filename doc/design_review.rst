@@ -45,8 +45,8 @@ left-out arcs on the datasheets and the kit's cell footprints, each found in
 the project's own runs or by reading the written views with OpenSTA. Rows 101
 to 109 come from one fresh reviewer of that change on 87bdd47, who reran
 playback and NLDM decks, edited copies of the extracted netlists, ran
-OpenSTA on the written views and expanded the make targets, and row 110
-from the first fresh-clone make check of that change. A row whose part
+OpenSTA on the written views and expanded the make targets, and rows 110
+and 111 from the first fresh-clone make checks of that change. A row whose part
 is not built yet stands on signoff/pending until its test exists.
 
 .. list-table::
@@ -1170,3 +1170,15 @@ is not built yet stands on signoff/pending until its test exists.
      - tests/extracted.test (reduce-swapped, reduce-distinct,
        reduce-multiplier, reduce-other-gate, reduce-same-run); the
        fresh-clone make check of this change.
+   * - 111
+     - signoff's fault run rebuilt the whole tt library in its copy of the
+       project from an empty cache (the signoff stage took 1,476 CPU-s
+       against about 100), because each deck named the reduced netlists by
+       their path in the build folder, and the copy's path differs.
+     - moderate
+     - A key leaves the configured build folder's own path out, and the
+       reduced netlist names no path. The digests of the files stay in the
+       key.
+     - tests/ngspice.test (key-build-copy), tests/concurrent.test
+       (two-corners-at-once, whose builds now hold copies of the extracted
+       netlists); the fresh-clone make check of this change.

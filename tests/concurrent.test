@@ -38,19 +38,19 @@ proc compare_files {path reference} {
 
 # The clean runs read the project's cache through a link, because nldm
 # writes BUILD/reports/nldm_CORNER.txt whatever --out says, and make check
-# publishes those reports from its own build folder. Both builds read the
-# project's extracted netlists through links, which the decks name by their
-# resolved paths, so that their cache keys are the project's.
+# publishes those reports from its own build folder. Both builds hold copies
+# of the project's extracted netlists, and a key leaves the build's own path
+# out, so that their decks find the project's entries.
 set reference [makeDirectory reference]
 file link -symbolic [file join $reference cache] [file join $project_build cache]
-file link -symbolic [file join $reference extracted] [file join $project_build extracted]
+file copy [file join $project_build extracted] [file join $reference extracted]
 
 test two-corners-at-once {tt and ss runs of one cell started together on one empty build folder both end well and write the Liberty of a clean run} -body {
     if {![llength [glob -nocomplain -directory [file join $project_build cache] *]]} {
         error "[file join $project_build cache] holds no cache; make check, or bin/asxcap nldm --cells $cell at tt and at ss, fills it"
     }
     set shared [makeDirectory shared]
-    file link -symbolic [file join $shared extracted] [file join $project_build extracted]
+    file copy [file join $project_build extracted] [file join $shared extracted]
     set runs [dict create]
     foreach corner {tt ss} {
         dict set runs $corner [start_nldm $corner $shared [file join $shared $corner.lib]]

@@ -415,6 +415,21 @@ test digest-follows-include {a changed included netlist changes the deck and so 
         [expr {[::asxcap::ngspice::key $before x] ne [::asxcap::ngspice::key $after x]}]
 } -result {2 1 1}
 
+test key-build-copy {a deck that names its build folder has the same key as the same deck in a copy of the build, and another digest gives another key} -setup {
+    set saved $::asxcap::ngspice::build
+} -body {
+    set deck "* title\n* sha256 aaaa BUILDDIR/reduced/x.spice\n.include BUILDDIR/reduced/x.spice\n.control\n.endc\n"
+    ::asxcap::ngspice::configure /tmp/one/build
+    set first [::asxcap::ngspice::key [string map {BUILDDIR /tmp/one/build} $deck] x]
+    ::asxcap::ngspice::configure /tmp/two/build
+    set copied [::asxcap::ngspice::key [string map {BUILDDIR /tmp/two/build} $deck] x]
+    set edited [::asxcap::ngspice::key [string map {BUILDDIR /tmp/two/build aaaa bbbb} $deck] x]
+    set elsewhere [::asxcap::ngspice::key [string map {BUILDDIR /tmp/three/build} $deck] x]
+    list [expr {$first eq $copied}] [expr {$copied ne $edited}] [expr {$copied ne $elsewhere}]
+} -cleanup {
+    set ::asxcap::ngspice::build $saved
+} -result {1 1 1}
+
 test digest-osdi {every OSDI file that .spiceinit loads is digested in the deck} -body {
     set osdi [dict get [::asxcap::kit::corner_files tt] osdi]
     set text [::asxcap::deck::with_digests "* title\nr1 a 0 1k\n" $osdi]

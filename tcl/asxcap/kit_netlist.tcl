@@ -206,13 +206,13 @@ proc ::asxcap::kit::reduce {text} {
 }
 
 # The reduced netlist lies beside the folder that the extracted one resolves
-# to, so builds that share extracted netlists by a link share the decks' keys.
+# to, and names no path, so that a copy of the build keeps the decks' keys.
 proc ::asxcap::kit::reduced {context cell} {
     variable written
     set path [extracted $context $cell]
     set reduced [file join [file dirname [file dirname $path]] reduced [file tail $path]]
     if {![info exists written($reduced)]} {
-        ::asxcap::write_file $reduced "* written by asxcap from $path, fingers in parallel merged by m\n[reduce [::asxcap::read_file $path]]"
+        ::asxcap::write_file $reduced "* written by asxcap from extracted/[file tail $path], fingers in parallel merged by m\n[reduce [::asxcap::read_file $path]]"
         set written($reduced) 1
     }
     return $reduced

@@ -52,8 +52,15 @@ proc ::asxcap::ngspice::version {} {
     return $version
 }
 
+# The build folder's own path is left out of the key, so that a copy of the
+# build, such as signoff's fault runs make, finds its entries. The digests of
+# the files that a deck includes from the build stay in.
 proc ::asxcap::ngspice::key {deck spiceinit} {
     variable key_tag
+    variable build
+    if {$build ne ""} {
+        set deck [string map [list $build/ @BUILD@/] $deck]
+    }
     return [::asxcap::sha256 [join [list $key_tag $deck $spiceinit [version]] \n]]
 }
 

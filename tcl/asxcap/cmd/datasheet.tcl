@@ -88,8 +88,8 @@ proc ::asxcap::datasheet_command {arguments} {
             "The delay plots leave out points marked noise, where either held victim's glitch reaches the delay\
             threshold, and points marked misordered. The glitch and substrate plots show every grid length." \
             "Every tabulated arc is plotted. The heading of an arc whose playback against direct runs missed says\
-            that the arc is left out and gives the worst error that $pending lists for it, and asxcap sdf leaves\
-            such an arc out of the test design's SDF." ""]
+            that the arc is left out and gives the worst error that $pending lists for it. asxcap sdf, when it\
+            reads these tables, writes an empty triple for such an arc." ""]
         foreach name $names {
             set table [dict get $data tables $name]
             set loads [dict get $table loads_f]

@@ -38,7 +38,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
-| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: inv_2 A falling passes playback after two refinement passes, xor2_1 A falling passes without one, and inv_2 A rising misses at its deck limit and stands on `signoff/pending`; xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending`; `make xtalk`'s full set of 38 arcs and edges, run once on 2026-12-20 on the kit's schematic netlists, before the decks took the extracted ones, passes playback on 20 and leaves 18 out, each on `signoff/pending` with its error as measured then (`reports/xtalk_tt_full.md`); `doc/datasheets` holds the pages of make check's sample, in which a left-out arc's heading says so with its error, and the full set's pages stand on `signoff/pending` (`xtalk:datasheets`) |
+| crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: on the extracted cells xor2_1 A falling passes playback without refinement, and inv_2 A on both edges misses at its deck limit on the helped delay near 48.67 fF and stands on `signoff/pending` with its error (on the schematic netlists A falling passed); xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending`; `make xtalk`'s full set of 38 arcs and edges, run once on 2026-12-20 on the kit's schematic netlists, before the decks took the extracted ones, passes playback on 20 and leaves 18 out, each on `signoff/pending` with its error as measured then (`reports/xtalk_tt_full.md`); `doc/datasheets` holds the pages of make check's sample, in which a left-out arc's heading says so with its error, and the full set's pages stand on `signoff/pending` (`xtalk:datasheets`) |
 | mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
 | test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with an entry for every timing arc of every instance (COND for each side state, CONDELSE for the group without when), so that a plain OpenSTA script annotates all 10 cell arcs, with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks of each side state at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them, and the receiver and the aggressor drivers carry their quiet delay as min and max (`sdf:quiet_only_arcs`) |
 | CharLib 1.0.0 on the six cells at tt with the kit's grid, slews and thresholds (`asxcap charlib`, `make charlib`), the comparison of two Liberty files table by table (`asxcap compare`) | built, outside CI, report committed; `charlib/run.py` reads CharLib's measurements from ngspice's output, because PySpice 1.5 does not return them |

@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on d119a80, 2026-12-20
+Run: make check on 18ddc31, 2026-12-21
 
 ## Layers
 
