@@ -46,21 +46,22 @@ Running CharLib
 ---------------
 
 ``make charlib`` makes build/charlib-venv with charlib 1.0.0 and PySpice 1.5
-from PyPI, runs asxcap nldm from an empty cache under build/charlib/asxcap,
+from PyPI, extracts the six cells under build/charlib/asxcap, runs asxcap nldm from an empty cache there,
 runs CharLib through charlib/run.py on one thread, and writes
 reports/charlib_tt.md. Both runs are timed by tools/stage. CharLib runs
 each point of each test vector in its own ngspice run, 1,862 runs for the six
 cells, on one thread. The target is not part of ``make check``, because its
-run of 2026-12-20 (reports/charlib_tt.md) took 3,092 s for CharLib, against
-134 s on 8 workers for asxcap nldm, which is 3.5 times the CPU time of
-asxcap's 878 CPU-s.
+run on 87bdd47, 2026-12-21 (reports/charlib_tt.md), on the extracted cells and
+on a machine shared with other runs, took 4,288 s and 4,242 CPU-s for
+CharLib, against 721 s and 1,386 CPU-s on 2 workers for asxcap nldm, a CPU
+ratio of 3.1.
 
 In that run the median difference over the 2,352 common points is 0.00%. The
 large differences lie in the cells with several side states. On
 sg13g2_xor2_1 and the S pin of sg13g2_mux2_1, CharLib's one group comes from a
 single state for each output edge, while asxcap's group without when holds the
-slowest state at each entry, so transitions differ by up to +251% and delays
-by up to -52% there (section Differences of method).
+slowest state at each entry, so transitions differ by up to +245% and delays
+by up to -55% there (section Differences of method).
 
 charlib/run.py works around three faults of the published packages:
 

@@ -49,15 +49,15 @@ proc write_liberty {name text} {
 }
 
 # which table entry each delay is
-test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 3 (0.0966 ns) and column 6 (0.0468 pF)} -body {
+test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 3 (0.0966 ns) and column 5 (0.0468 pF)} -body {
     set cell [dict get [::asxcap::verilog::cells $sample] sg13g2_inv_2]
     set group [lindex [dict get $cell groups] 0]
     set rise [dict get $group cell_rise]
     set fall [dict get $group cell_fall]
-    list [lindex [dict get $rise index_1] 2] [lindex [dict get $rise index_2] 5] \
-        [lindex [dict get $rise rows] 2 5] [lindex [dict get $fall rows] 2 5] \
+    list [lindex [dict get $rise index_1] 2] [lindex [dict get $rise index_2] 4] \
+        [lindex [dict get $rise rows] 2 4] [lindex [dict get $fall rows] 2 4] \
         [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
-} -result {0.0966 0.0468 0.114307 0.102182 {{    (A => Y) = (114307, 102182);}}}
+} -result {0.0966 0.0468 0.114396 0.10215 {{    (A => Y) = (114396, 102150);}}}
 
 # each corner's modules take that corner's Liberty, so a corner mixed up in
 # the writer shows as a delay of another corner
