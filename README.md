@@ -23,7 +23,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 
 ## Sign-off
 
-`signoff run signoff/asxcap.toml` simulates the Liberty of every corner again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run in `make check` ends in SIGNOFF OPEN, because sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_mux2_1 are characterised at ss and ff only by `make corners`, outside CI's time, and those six rows stand on `signoff/pending`. `signoff run signoff/asxcap_corners.toml`, which `make corners` runs, judges the six cells at all three corners; its run in the work tree on commit c5e4e1a ended in SIGNOFF PASS (`reports/signoff_corners.md`). `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
+`signoff run signoff/asxcap.toml` simulates the Liberty of every corner again and compares it with the kit's tables. Only a last line of SIGNOFF PASS is signed off. The run in `make check` ends in SIGNOFF OPEN, because sg13g2_nand2_2, sg13g2_a21oi_1 and sg13g2_mux2_1 are characterised at ss and ff only by `make corners`, outside CI's time, and those six rows stand on `signoff/pending`. `signoff run signoff/asxcap_corners.toml`, which `make corners` runs, judges the six cells at all three corners; its run in the work tree on commit 1e6601e ended in SIGNOFF PASS (`reports/signoff_corners.md`). Both configurations set `parasitics = "c"`, so signoff simulates the same extracted cells as the decks and holds the kit median to its 10% extracted bound. `signoff/asxcap.limits.toml` is a copy of the locked limits and must not be edited.
 
 ## What is built
 
@@ -48,40 +48,47 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit d119a80 on 2026-12-20, on an 8-core machine, with the models built from an empty cache in `build/check`. The run took 1,275 s and 5,243 CPU-s in its stages, of which the NLDM stages took 1,093 at tt, 480 at ss and 380 at ff, and the crosstalk sample 2,620. A 2-core machine was not tried. Halving the stages' CPU-s and adding the other half of the serial timed-path stages gives about 46 minutes there. `make publish-check` published its reports and the Liberty samples (`reports/check.manifest`, `samples/samples.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (112 decks of 10,274 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. Every figure below is the same as in the run of d74f6dc that these reports replace.
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit 17d74a3 on 2026-12-21, on an 8-core machine, with the models built from the extracted cells and an empty cache in `build/check`. The run took 1,505 s and 6,390 CPU-s in its stages, of which the NLDM stages took 966 at tt, 477 at ss and 417 at ff, the crosstalk sample 3,208, and the SDF stages, whose case decks now cover every side state, 203 at ss and 130 at ff (the case decks at tt run in the tests stage, 348 CPU-s in all, and the SDF stage at tt reads them from the cache). Halving the stages' CPU-s and adding the other half of the serial timed-path stages gives about 55 minutes on 2 cores (`xtalk:ci_budget`). `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (106 decks of 10,006 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack.
 
 | figure | value |
 |---|---|
-| median error against the kit's tables, six cells at tt (plain netlists, bound 25%) | 2.80% |
-| the same, the test design's three cells at ss and at ff | 2.47% and 3.01% |
+| median error against the kit's tables, six cells at tt (extracted netlists, bound 10%) | 2.95% |
+| the same, the test design's three cells at ss and at ff | 2.40% and 3.32% |
 | arcs items passed (bound 5% or 2 ps), tt, ss and ff | 420 of 420 |
-| largest delay or slew error | 4.82% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.21 against 23.10 ps) |
+| largest delay or slew error | 4.61% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.77 against 23.68 ps) |
 | planted faults caught | 5 of 5 |
+| cell arcs of the test design that a plain OpenSTA script annotates from the SDF | 10 of 10 |
 
 | cell | median error against the kit's tt tables | table entries |
 |---|---:|---:|
-| sg13g2_inv_2 | 7.28% | 396 |
-| sg13g2_buf_8 | 5.51% | 256 |
-| sg13g2_nand2_2 | 6.04% | 800 |
-| sg13g2_a21oi_1 | 4.72% | 2,212 |
-| sg13g2_mux2_1 | 1.60% | 1,932 |
-| sg13g2_xor2_1 | 1.95% | 1,836 |
+| sg13g2_inv_2 | 6.68% | 320 |
+| sg13g2_buf_8 | 4.69% | 256 |
+| sg13g2_nand2_2 | 4.96% | 608 |
+| sg13g2_a21oi_1 | 4.83% | 2,212 |
+| sg13g2_mux2_1 | 1.43% | 2,124 |
+| sg13g2_xor2_1 | 2.26% | 1,836 |
 
-The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes.
+| cell | median error against the kit's ss tables | median error against the kit's ff tables |
+|---|---:|---:|
+| sg13g2_inv_2 | 4.93% | 7.43% |
+| sg13g2_buf_8 | 3.40% | 4.90% |
+| sg13g2_xor2_1 | 1.88% | 2.69% |
 
-The six cells at all three corners come from `make corners` in the work tree on commit c5e4e1a on 2026-12-20 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
+The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
+
+The six cells at all three corners come from `make corners` in the work tree on commit 1e6601e on 2026-12-21 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| median error against the kit's tables of the corner (plain netlists, bound 25%) | 2.80% | 2.23% | 3.05% |
+| median error against the kit's tables of the corner (extracted netlists, bound 10%) | 2.95% | 2.26% | 3.19% |
 | arcs items passed (bound 5% or 2 ps) | 236 of 236 | 236 of 236 | 236 of 236 |
 
-The largest delay or slew error of that run is 4.82% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.21 against 23.10 ps).
+The largest delay or slew error of that run is 4.61% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.77 against 23.68 ps).
 
 | timed path of the test design, OpenSTA against ngspice (bound 10%), rising and falling start | tt | ss | ff |
 |---|---|---|---|
-| quiet path, Liberty and SPEF | +0.37%, -1.00% | -0.62%, -1.63% | +0.58%, -0.49% |
-| sum of the SDF's quiet values | -1.54%, -4.55% | -1.95%, -4.74% | -1.26%, -4.31% |
-| hurt path, SDF max against a searched hurt run | -0.41%, -4.78% | -2.27%, -4.16% | +1.50%, -4.69% |
+| quiet path, Liberty and SPEF | +0.39%, -1.09% | -0.66%, -1.72% | +0.59%, -0.58% |
+| sum of the SDF's quiet values | -1.58%, -4.58% | -1.99%, -4.75% | -1.29%, -4.36% |
+| hurt path, SDF max against a searched hurt run | -0.58%, -4.08% | -2.37%, -3.63% | +1.21%, -4.31% |
 
 Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` against a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve (largest over the pin's side states), at tt: within 1% for sg13g2_inv_2 A, sg13g2_nand2_2 A, sg13g2_buf_8 A and sg13g2_a21oi_1 B1, and within 5% for sg13g2_xor2_1 A and sg13g2_mux2_1 S, which miss 1%: their transient charge is 1.2 to 3.5% below the small-signal charge, for a reason not found. Other pins and the ss and ff corners have no such test.

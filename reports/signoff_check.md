@@ -1,7 +1,7 @@
 # Sign-off figures
 
-Written by tools/signoff_report.tcl from the report.json of make check on 18ddc31 in a fresh clone, 2026-12-21.
-The verdict of that run was SIGNOFF FAIL.
+Written by tools/signoff_report.tcl from the report.json of make check on 17d74a3 in a fresh clone, 2026-12-21.
+The verdict of that run was SIGNOFF OPEN.
 
 - kit_median_error_tt_extracted_pct: 2.95
 - kit_median_error_ss_extracted_pct: 2.40

@@ -98,3 +98,27 @@ CPU-seconds of each stage of make check, as tools/stage prints them, from .ci/ru
 | total | 1,579 | 5,706 |
 
 On 2 cores that is about 2,850 s, 48 minutes, if both cores stay busy. The three sta stages run their decks one after another on one core (205 s of wall time here), and each crosstalk pass waits for its slowest deck, so a 2-core run is expected near 50 minutes. The CPU-s were measured on a loaded machine, and the stages of commit 2f5e7ab on an idle one came to 4,263 CPU-s without the corners. The corners added about 1,330 CPU-s, the finer step of fast output edges (doc/nldm.rst, section Arc decks) about 70 at tt. The worst case, every sample arc at its deck limit, adds about 2,100 CPU-s to the crosstalk stage and would take make check to about 64 minutes on 2 cores, past the 60-minute limit (xtalk:ci_budget on signoff/pending). No 2-core machine was tried.
+
+### On the extracted cells
+
+Since the decks simulate the kit's layouts extracted by signoff extract, with fingers in parallel merged (doc/nldm.rst, section Extracted netlists), the stages came out as below, from .ci/run on a fresh clone of commit 17d74a3, 2026-12-21, 8 cores, with no other run beside it (1,505 s in all).
+
+| stage | wall (s) | CPU-s |
+|---|---:|---:|
+| nldm (6 cells, tt, empty cache) | 151 | 966 |
+| nldm-ss, nldm-ff (the test design's 3 cells) | 181 | 894 |
+| verilog at three corners, yosys, extract | 5 | 6 |
+| geometries, solver, capacitance, wires, stack | 5 | 6 |
+| solver-tests | 20 | 20 |
+| tests, with the SDF's case decks at tt | 195 | 348 |
+| accheck, xtalk-step (one point) | 7 | 8 |
+| xtalk (sample at tt) | 474 | 3,208 |
+| spef, sdf, sta at tt | 73 | 73 |
+| spef, sdf, sta at ss | 172 | 330 |
+| spef, sdf, sta at ff | 104 | 201 |
+| pending, signoff | 101 | 330 |
+| total | 1,498 | 6,390 |
+
+On 2 cores that is about 3,200 s, and with the other half of the three serial sta stages (265 s here) about 55 minutes. The sample took 565 decks, 5.7 CPU-s a deck: sg13g2_inv_2 A now stops at its deck limit on both edges (231 and 238 decks, where A falling passed in 247 on the schematic netlists), and sg13g2_xor2_1 A falling passes on its first grid (96 decks). The SDF's case decks of every side state added about 420 CPU-s over the three corners. The worst case, xor2_1 A falling also at its limit of 280, adds about 1,050 CPU-s and would take make check to about 64 minutes on 2 cores (xtalk:ci_budget on signoff/pending).
+
+The unmerged extracted netlists cost more: in the first fresh-clone make check on them (commit 87bdd47, on a machine shared with other runs) the sample took 7,405 CPU-s for its 565 decks, 13.1 a deck. One deck of sg13g2_inv_2 A falling at 430 um and 48.67 fF took 5.5 s on the schematic netlists, 15.9 s on the extracted ones and 8.4 s on the merged ones, with every value the same to its last printed digit between the last two.
