@@ -46,7 +46,7 @@ the project's own runs or by reading the written views with OpenSTA. Rows 101
 to 109 come from one fresh reviewer of that change on 87bdd47, who reran
 playback and NLDM decks, edited copies of the extracted netlists, ran
 OpenSTA on the written views and expanded the make targets, and rows 110
-and 111 from the first fresh-clone make checks of that change. A row whose part
+to 112 from the fresh-clone make checks of that change. A row whose part
 is not built yet stands on signoff/pending until its test exists.
 
 .. list-table::
@@ -1182,3 +1182,14 @@ is not built yet stands on signoff/pending until its test exists.
      - tests/ngspice.test (key-build-copy), tests/concurrent.test
        (two-corners-at-once, whose builds now hold copies of the extracted
        netlists); the fresh-clone make check of this change.
+   * - 112
+     - .ci/run held to 2 cores took 3,860 s, 64 minutes, against the 60
+       allowed. The crosstalk sample took 1,817 s of it, because on the
+       extracted cells both sg13g2_inv_2 arcs stop at the deck limit of 280
+       and each pass waits for its slowest decks. The estimate from halved
+       CPU-s had given 55 minutes.
+     - serious
+     - None in this change. The deck limit is to be set by count from the
+       measured cost a deck, after the decks' own cost levers (settle stop,
+       alter, search start, a step that follows the deck's edges).
+     - The 2-core run of 17afd08; signoff/pending (xtalk:ci_budget).

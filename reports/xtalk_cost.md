@@ -119,6 +119,6 @@ Since the decks simulate the kit's layouts extracted by signoff extract, with fi
 | pending, signoff | 101 | 330 |
 | total | 1,498 | 6,390 |
 
-On 2 cores that is about 3,200 s, and with the other half of the three serial sta stages (265 s here) about 55 minutes. The sample took 565 decks, 5.7 CPU-s a deck: sg13g2_inv_2 A now stops at its deck limit on both edges (231 and 238 decks, where A falling passed in 247 on the schematic netlists), and sg13g2_xor2_1 A falling passes on its first grid (96 decks). The SDF's case decks of every side state added about 420 CPU-s over the three corners. The worst case, xor2_1 A falling also at its limit of 280, adds about 1,050 CPU-s and would take make check to about 64 minutes on 2 cores (xtalk:ci_budget on signoff/pending).
+On 2 cores that is about 3,200 s, and with the other half of the three serial sta stages (265 s here) about 55 minutes. A run held to 2 cores took longer: .ci/run on a fresh clone of 17afd08 (the same code, with the reports published) under taskset -c 0,1, 2026-12-21, took 3,860 s, 64 minutes, past the 60 allowed, and 6,898 CPU-s in its stages, of which the crosstalk sample took 3,550 CPU-s and 1,817 s, because each pass of the sample waits for its slowest decks. The sample took 565 decks, 5.7 CPU-s a deck: sg13g2_inv_2 A now stops at its deck limit on both edges (231 and 238 decks, where A falling passed in 247 on the schematic netlists), and sg13g2_xor2_1 A falling passes on its first grid (96 decks). The SDF's case decks of every side state added about 420 CPU-s over the three corners. The worst case, xor2_1 A falling also at its limit of 280, adds about 1,050 CPU-s and would take make check to about 64 minutes on 2 cores (xtalk:ci_budget on signoff/pending).
 
 The unmerged extracted netlists cost more: in the first fresh-clone make check on them (commit 87bdd47, on a machine shared with other runs) the sample took 7,405 CPU-s for its 565 decks, 13.1 a deck. One deck of sg13g2_inv_2 A falling at 430 um and 48.67 fF took 5.5 s on the schematic netlists, 15.9 s on the extracted ones and 8.4 s on the merged ones, with every value the same to its last printed digit between the last two.
