@@ -1193,3 +1193,10 @@ is not built yet stands on signoff/pending until its test exists.
        measured cost a deck, after the decks' own cost levers (settle stop,
        alter, search start, a step that follows the deck's edges).
      - The 2-core run of 17afd08; signoff/pending (xtalk:ci_budget).
+   * - 113
+     - NLDM tables missed between probes: sg13g2_mux2_1 S fall_transition
+       -6.4% at 2.05 ns, 6 fF.
+     - serious
+     - Split when twice a probe's miss exceeds the least value's bound.
+     - tests/between.test; tools/between.tcl at tt, ss and ff.
+

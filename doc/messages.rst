@@ -48,6 +48,8 @@ carries.
      - Timed paths
    * - 1150 to 1199
      - CharLib configuration and Liberty comparison
+   * - 1200 to 1249
+     - NLDM tables between the grid points
 
 Command line
 ------------
@@ -1454,3 +1456,36 @@ the size of a difference.
    * - 1171
      - ``compare: stage NAME in PATH ended with exit STATUS``
      - A stage of the --stages log failed, so it has no run time to compare.
+
+NLDM tables between the grid points
+-----------------------------------
+
+These come from the direct runs between a written Liberty's grid points that
+tools/between.tcl and tests/between.test make (NLDM characterisation, section
+Grid refinement).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Number
+     - Message
+     - Meaning
+   * - 1200
+     - ``between: a grid of N slews and M loads has no interval``
+     - A table has fewer than two index values on an axis, so it has no point between its entries.
+   * - 1201
+     - ``between: PATH holds no cell CELL``
+     - The written Liberty lacks a cell that was asked for.
+   * - 1202
+     - ``between: PATH has no timing group of CELL PIN to OUTPUT when WHEN``
+     - The Liberty lacks the group of a sensitising state that the cell's function gives, or names it otherwise.
+   * - 1203
+     - ``between: PATH has no TABLE in CELL PIN to OUTPUT when WHEN``
+     - The group lacks the delay or transition table of an output edge.
+   * - 1204
+     - ``between: GROUP QUANTITY holds no value at SLEW ns, LOAD pF``
+     - A point lies outside the table's grid, so the Liberty has no value to compare there.
+   * - 1205
+     - ``between: no point was compared``
+     - A group's list of compared points is empty, so it has no worst point.

@@ -229,13 +229,29 @@ The grid of an output and input pin starts from the kit's index values for the
 cell and is shared by all side states and both edges, so the group without
 when can be built entry by entry. Each pass simulates, besides the grid, the
 midpoint of every slew interval at every grid load, the midpoint of every load
-interval at every grid slew, and the centre of every cell. An interval is split
-at its midpoint when linear interpolation between its ends misses a simulated
-midpoint delay or slew by more than 5% or 2 ps, whichever is larger. A cell
-centre that misses splits both of its intervals unless an edge has already
-split one of them. At most five refinement passes follow the first. A pin whose
-grid still misses after them is left out of the Liberty, and the cell stands on
-signoff/pending with its worst miss.
+interval at every grid slew, and the centre of every cell. The bound must hold
+between these points too, where the Liberty is read and nothing was
+simulated. Linear interpolation across an interval on which the value bends one
+way misses by at most twice its miss at the midpoint, and the bound, 5% or
+2 ps, is tightest where the value is least. So an interval is split at its
+midpoint when twice the miss of linear interpolation between its ends at a
+simulated midpoint delay or slew exceeds the bound of the least of the three
+values, and a cell centre is judged the same way against the average of its
+four corners and the least of those five values. A cell centre that misses
+splits both of its intervals unless an edge has already split one of them. At
+most five refinement passes follow the first. A pin whose grid still misses
+after them is left out of the Liberty, and the cell stands on signoff/pending
+with its worst miss. The report's worst probe is that ratio, the largest of
+the unit's last pass.
+
+tools/between.tcl checks the written tables where the refinement never
+simulates: at the quarter points of every grid cell and of every grid line,
+for each timing group with when (or the pin's only group) and both edges, it
+runs the characterisation's decks and compares the Liberty read bilinearly,
+and it exits with 1 when any point misses the bound.
+tests/between.test runs the points of the last slew interval and the first
+load interval at which sg13g2_mux2_1 S and sg13g2_nand2_2 B missed when an
+interval was split only on a midpoint miss of the whole bound at the midpoint.
 
 Verilog models
 --------------

@@ -15,71 +15,120 @@ set ::asxcap::top $top
 set context [::asxcap::nldm::corner tt $project_build]
 set library_path [file join $project_build lib tt asxcap_tt.lib]
 ::asxcap::ngspice::configure [makeDirectory deck_build]
-
-# The Liberty's value, the direct run's, their error in percent of the direct
-# run and that error over the 5% or 2 ps bound. A group or point that the
-# Liberty does not hold fails.
-# when is the group's, empty for a pin with one sensitising state
-proc between {library cell arc when edge table points} {
-    set key [string tolower [list [dict get $arc output] [dict get $arc pin] combinational $when]]
-    if {![dict exists $library cells [string tolower $cell] arcs $key tables $table]} {
-        error "between: $cell has no $table for $key"
-    }
-    set lookup [dict get $library cells [string tolower $cell] arcs $key tables $table]
-    set deck [::asxcap::nldm::deck_text $::context $cell [::asxcap::kit::ports $::context $cell] $arc $edge $points]
-    set name [string map {" " _} "between $cell [dict get $arc pin] $edge"]
-    set values [dict get [::asxcap::ngspice::run [list [dict create name $name deck $deck \
-        spiceinit [dict get $::context spiceinit] expected [::asxcap::nldm::expected [llength $points]]]]] $name]
-    set quantity [expr {[string match *transition $table] ? "slew" : "delay"}]
-    set rows {}
-    set index 0
-    foreach point $points {
-        lassign $point slew load
-        set direct [dict get [::asxcap::nldm::point_values $::context $arc $edge $values $index] $quantity]
-        set written [::asxcap::compare::interpolate $lookup [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-        if {$written eq ""} {
-            error "between: $cell $table holds no value at $slew ns, $load pF"
-        }
-        lappend rows [list $slew $load [format %.2f [expr {$written * 1e12}]] [format %.2f [expr {$direct * 1e12}]] \
-            [format %+.2f [expr {100.0 * ($written - $direct) / $direct}]] \
-            [format %.2f [::asxcap::nldm::miss_ratio $written $direct]]]
-        incr index
-    }
-    return $rows
-}
-
-# rows over the bound, each as slew (ns), load (pF), Liberty (ps), direct (ps),
-# error (%), error over the bound
-proc misses {rows} {
-    lmap row $rows {expr {[lindex $row end] > 1 ? $row : [continue]}}
-}
-
 set library [::asxcap::compare::library $library_path slew]
 
-# The last slew interval (1.263 to 2.5074 ns) and the first load interval,
-# where the curves bend and the 5% bound is at its smallest. Each point missed
-# on the Liberty of a refinement that split an interval only when its midpoint
-# or cell centre missed the whole bound there.
+proc number {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [lindex [dict get $options -errorcode] 1]
+    }
+    return "no error"
+}
+
+proc group {cell label} {
+    foreach group [::asxcap::between::groups $::context $::library $cell] {
+        if {[::asxcap::between::label $group] eq $label} {
+            return $group
+        }
+    }
+    error "no group $label"
+}
+
+# The rows of one quantity over the bound, each as slew (ns), load (pF),
+# Liberty (ps), direct (ps), error (%) and error over the bound.
+proc misses {cell label quantity points} {
+    set group [group $cell $label]
+    set name [string map {" " _ & _ ! n} $label]
+    set deck [::asxcap::nldm::deck_text $::context $cell [::asxcap::kit::ports $::context $cell] \
+        [dict get $group arc] [dict get $group edge] $points]
+    set values [dict get [::asxcap::ngspice::run [list [dict create name $name deck $deck \
+        spiceinit [dict get $::context spiceinit] expected [::asxcap::nldm::expected [llength $points]]]]] $name]
+    set found {}
+    foreach row [::asxcap::between::rows $::context $group $points $values] {
+        lassign $row slew load kind written direct ratio
+        if {$kind eq $quantity && $ratio > 1} {
+            lappend found [list $slew $load [format %.2f [expr {$written * 1e12}]] \
+                [format %.2f [expr {$direct * 1e12}]] [format %+.2f [expr {100.0 * ($written - $direct) / $direct}]] \
+                [format %.2f $ratio]]
+        }
+    }
+    return $found
+}
+
+# The last slew interval and the first load interval, where the curves bend
+# and the 5% bound is at its smallest. Each point missed on the Liberty of a
+# refinement that split an interval only when its midpoint or cell centre
+# missed the whole bound there.
 test between-mux2-s-fall-transition {sg13g2_mux2_1 S to X, when !A0&A1, falling: fall_transition at 6 fF within the bound in the last slew interval and on its grid slew} -body {
-    set arc {output X pin S state {A0 0 A1 1} sense positive_unate}
-    misses [between $library sg13g2_mux2_1 $arc !A0&A1 fall fall_transition {{2.05 0.006} {1.80 0.006} {2.5074 0.006}}]
+    misses sg13g2_mux2_1 {sg13g2_mux2_1 S fall to X when !A0&A1} slew {{2.05 0.006} {1.80 0.006} {2.5074 0.006}}
 } -result {}
 
 test between-nand2-b-cell-rise {sg13g2_nand2_2 B to Y with A high, rising: cell_rise at 1.80 ns and 5.5 fF within the bound} -body {
-    set arc {output Y pin B state {A 1} sense negative_unate}
-    misses [between $library sg13g2_nand2_2 $arc {} fall cell_rise {{1.80 0.0055}}]
+    misses sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y} delay {{1.80 0.0055}}
 } -result {}
 
-# the reading itself fails on what the Liberty does not hold
+# the points between the grid points
 
-test between-missing-group {a timing group that the Liberty does not hold fails} -body {
-    set arc {output X pin S state {A0 1 A1 1} sense positive_unate}
-    between $library sg13g2_mux2_1 $arc A0&A1 fall fall_transition {{2.05 0.006}}
-} -returnCodes error -match glob -result {between: sg13g2_mux2_1 has no fall_transition for *}
+test lattice-small {a 2 x 3 grid: quarter slews at every load and load quarter, grid slews at load quarters} -body {
+    ::asxcap::between::lattice {1 2} {0 4 8}
+} -result {{1.25 0} {1.25 4} {1.25 8} {1.25 1} {1.25 3} {1.25 5} {1.25 7} {1.75 0} {1.75 4} {1.75 8} {1.75 1} {1.75 3} {1.75 5} {1.75 7} {1 1} {1 3} {1 5} {1 7} {2 1} {2 3} {2 5} {2 7}}
 
-test between-off-grid {a point beyond the Liberty's last slew fails} -body {
-    set arc {output Y pin B state {A 1} sense negative_unate}
-    between $library sg13g2_nand2_2 $arc {} fall cell_rise {{3.0 0.0055}}
-} -returnCodes error -result {between: sg13g2_nand2_2 cell_rise holds no value at 3.0 ns, 0.0055 pF}
+test lattice-no-interval {a grid of one slew has no interval and fails} -body {
+    number {::asxcap::between::lattice {1} {0 4}}
+} -result 1200
+
+# the worst row
+
+test worst-first {the greatest ratio wins when it comes first} -body {
+    ::asxcap::between::worst {{1 1 delay 0 0 0.9} {2 2 slew 0 0 0.4}}
+} -result {1 1 delay 0 0 0.9}
+
+test worst-second {the greatest ratio wins when it comes second} -body {
+    ::asxcap::between::worst {{2 2 slew 0 0 0.4} {1 1 delay 0 0 0.9}}
+} -result {1 1 delay 0 0 0.9}
+
+test worst-empty {no rows fail} -body {
+    number {::asxcap::between::worst {}}
+} -result 1205
+
+# the groups and the reading fail on what the Liberty does not hold
+
+test groups-mux2-s {mux2_1 S has a group for each state and edge, by when} -body {
+    lmap group [::asxcap::between::groups $context $library sg13g2_mux2_1] {
+        expr {[dict get $group arc pin] eq "S" ? [::asxcap::between::label $group] : [continue]}
+    }
+} -result {{sg13g2_mux2_1 S rise to X when !A0&A1} {sg13g2_mux2_1 S fall to X when !A0&A1} {sg13g2_mux2_1 S rise to X when A0&!A1} {sg13g2_mux2_1 S fall to X when A0&!A1}}
+
+test groups-missing-cell {a cell that the Liberty does not hold fails} -body {
+    number {::asxcap::between::groups $context $library sg13g2_nor2_1}
+} -result 1201
+
+test groups-missing-group {a Liberty whose group of S when !A0&A1 is named for another state fails} -body {
+    set path [makeFile [string map {{when : "!A0&A1";} {when : "A0&A1";}} [::asxcap::read_file $library_path]] \
+        otherwhen.lib]
+    number {::asxcap::between::groups $context [::asxcap::compare::library $path slew] sg13g2_mux2_1}
+} -result 1202
+
+test rows-off-grid {a point beyond the Liberty's last slew fails} -body {
+    set values [dict create delay_0 1e-10 slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
+        refined_0 0]
+    number {::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{3.0 0.0055}} $values}
+} -result 1204
+
+test rows-hand {at a grid point the Liberty's entry is read as written, and 100 ps direct against it is its difference over 5 ps} -body {
+    set group [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}]
+    set entry [lindex [dict get $group delay rows] 1 1]
+    set slew [expr {[lindex [dict get $group delay index_1] 1] * 1e9}]
+    set load [expr {[lindex [dict get $group delay index_2] 1] * 1e12}]
+    set values [dict create delay_0 1e-10 slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
+        refined_0 0]
+    set row [lindex [::asxcap::between::rows $context $group [list [list $slew $load]] $values] 0]
+    list [expr {[lindex $row 3] == $entry}] [expr {abs([lindex $row end] - abs($entry - 1e-10) / 5e-12) < 1e-9}]
+} -result {1 1}
+
+test rows-garbled {a run whose delay is not a number fails} -body {
+    set values [dict create delay_0 x slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
+        refined_0 0]
+    catch {::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{1.0 0.0055}} $values}
+} -result 1
 
 cleanupTests

@@ -237,21 +237,41 @@ test point-wrong-charge {charge of the wrong sign for the edge fails} -body {
 
 # grid refinement rule
 
-test refine-just-past-5pct {a midpoint 5% plus a little off the line is split} -body {
-    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 142.8e-12
+# An interval is split when twice its midpoint's miss passes the bound of the
+# least of its three values: between ends of 100 and 200 ps that bound is 5 ps,
+# so the midpoint may lie 2.5 ps off the line, in either direction of the values.
+
+test refine-just-past-5pct {a midpoint 2.6 ps off the line between 100 and 200 ps is split} -body {
+    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 147.4e-12
 } -result 1
 
-test refine-just-inside-5pct {a midpoint just inside 5% is kept} -body {
-    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 142.9e-12
+test refine-just-inside-5pct {a midpoint 2.4 ps off the line between 100 and 200 ps is kept} -body {
+    ::asxcap::nldm::misses 0 100e-12 1 200e-12 0.5 147.6e-12
 } -result 0
 
-test refine-just-past-2ps {a small delay 2.1 ps off the line is split} -body {
-    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 12.9e-12
+test refine-just-past-5pct-falling {the same miss between 200 and 100 ps is split} -body {
+    ::asxcap::nldm::misses 0 200e-12 1 100e-12 0.5 147.4e-12
 } -result 1
 
-test refine-just-inside-2ps {a small delay 1.9 ps off the line is kept, 2 ps being larger than 5%} -body {
-    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 13.1e-12
+test refine-just-inside-5pct-falling {the same kept miss between 200 and 100 ps is kept} -body {
+    ::asxcap::nldm::misses 0 200e-12 1 100e-12 0.5 147.6e-12
 } -result 0
+
+test refine-least-at-midpoint {a midpoint below both ends of 100 ps sets the bound: 97.7 ps is kept, 97.5 ps split} -body {
+    list [::asxcap::nldm::misses 0 100e-12 1 100e-12 0.5 97.7e-12] [::asxcap::nldm::misses 0 100e-12 1 100e-12 0.5 97.5e-12]
+} -result {0 1}
+
+test refine-just-past-2ps {a small delay 1.1 ps off the line between 10 and 20 ps is split, 2 ps being larger than 5%} -body {
+    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 13.9e-12
+} -result 1
+
+test refine-just-inside-2ps {a small delay 0.9 ps off the line between 10 and 20 ps is kept} -body {
+    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 14.1e-12
+} -result 0
+
+test refine-probe-garbled {a probe value that is not a number fails} -body {
+    ::asxcap::nldm::misses 0 10e-12 1 20e-12 0.5 x
+} -returnCodes error -result {expected number but got "x"}
 
 test refined-axis {a split interval gains its midpoint} -body {
     ::asxcap::nldm::refined_axis {0.001 0.0468 0.078 0.6} {0 2}
@@ -270,6 +290,35 @@ test split-bent-load {a table curved along the load axis splits only that axis, 
     set values [synthetic {1 2} {0 1 2} {1e-10 * ($s + ($l > 1 ? ($l - 1) * ($l - 1) * 4 : 0))}]
     lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1 2} $values {delay slew}] 0 1
 } -result {{} 1}
+
+# A load axis that bends like a square root near its first point, as a cell's
+# transition does at its smallest loads: 70 ps + 10 ps l + 20.53 ps sqrt(l).
+# Its midpoint lies 0.95 of the bound there off the line, but a quarter of the
+# way in it lies 1.24 of the bound off, so the interval must be split.
+test split-quarter-miss {an interval whose midpoint is just inside the bound there but whose quarter point misses is split} -body {
+    set formula {1e-12 * (70 + 10 * $l + 20.53 * sqrt($l))}
+    set values [synthetic {1 2} {0 1} $formula]
+    set l 0.25
+    set quarter [expr $formula]
+    set l 0.5
+    set middle [expr $formula]
+    list [format %.2f [::asxcap::nldm::miss_ratio [::asxcap::nldm::line 0 70e-12 1 100.53e-12 0.5] $middle]] \
+        [format %.2f [::asxcap::nldm::miss_ratio [::asxcap::nldm::line 0 70e-12 1 100.53e-12 0.25] $quarter]] \
+        [lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}] 0 1]
+} -result {0.95 1.24 {{} 0}}
+
+# A bump at the cell centre alone, zero on the cell's edges: the corners are
+# 100 to 140 ps, so a centre 2.6 ps off their average splits both intervals
+# and 2.4 ps off splits none.
+test split-centre-just-past {a cell centre 2.6 ps off the corners' average splits both intervals} -body {
+    set values [synthetic {1 2} {0 1} {1e-12 * (100 + 20 * $s * $l + 2.6 * sin(3.141592653589793 * ($s - 1)) * sin(3.141592653589793 * $l))}]
+    lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}] 0 1
+} -result {0 0}
+
+test split-centre-just-inside {a cell centre 2.4 ps off the corners' average splits nothing} -body {
+    set values [synthetic {1 2} {0 1} {1e-12 * (100 + 20 * $s * $l + 2.4 * sin(3.141592653589793 * ($s - 1)) * sin(3.141592653589793 * $l))}]
+    lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}] 0 1
+} -result {{} {}}
 
 test split-straight {a bilinear table splits nothing} -body {
     set values [synthetic {1 2 3} {0 1 2} {1e-10 * (1 + $s + 2 * $l + 0.5 * $s * $l)}]

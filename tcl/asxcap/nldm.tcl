@@ -2,6 +2,10 @@ namespace eval ::asxcap::nldm {
     # arc bound, 5% or 2 ps, whichever is larger
     variable limit_pct 5.0
     variable limit_seconds 2e-12
+    # Linear interpolation across an interval on which the value bends one
+    # way misses by at most twice its miss at the midpoint, so a probe's miss
+    # counts twice against the bound.
+    variable probe_factor 2.0
     variable max_passes 5
     variable step_limit 10e-12
     variable start_time 50e-12
@@ -202,7 +206,7 @@ proc ::asxcap::nldm::line {x0 v0 x1 v1 x} {
 }
 
 proc ::asxcap::nldm::misses {x0 v0 x1 v1 x value} {
-    return [expr {[miss_ratio [line $x0 $v0 $x1 $v1 $x] $value] > 1}]
+    return [expr {[probe_ratio [line $x0 $v0 $x1 $v1 $x] $value [list $v0 $v1 $value]] > 1}]
 }
 
 proc ::asxcap::nldm::middle {low high} {
@@ -246,6 +250,15 @@ proc ::asxcap::nldm::miss_ratio {estimate value} {
     return [expr {abs($estimate - $value) / [bound $value]}]
 }
 
+# A probe's miss against the bound that holds everywhere between the points
+# it is judged with: twice the miss, over the bound of the least of their
+# values, where the relative bound is tightest. Above 1 splits.
+proc ::asxcap::nldm::probe_ratio {estimate value around} {
+    variable probe_factor
+    set least [tcl::mathfunc::min {*}[lmap other $around {expr {abs($other)}}]]
+    return [expr {$probe_factor * abs($estimate - $value) / [bound $least]}]
+}
+
 # with across set, the axis is the load and the other axis the slew
 proc ::asxcap::nldm::axis_misses {axis others values quantity across} {
     set intervals {}
@@ -260,7 +273,7 @@ proc ::asxcap::nldm::axis_misses {axis others values quantity across} {
                     : [measured $values $x $other $quantity]}]
             }
             lassign $at value_low value_high value
-            set ratio [miss_ratio [line $low $value_low $high $value_high $midpoint] $value]
+            set ratio [probe_ratio [line $low $value_low $high $value_high $midpoint] $value $at]
             set worst [expr {max($worst, $ratio)}]
             if {$ratio > 1 && $i ni $intervals} {
                 lappend intervals $i
@@ -294,12 +307,13 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
             lassign [lrange $slews $i $i+1] slew_low slew_high
             for {set j 0} {$j <= $last_load} {incr j} {
                 lassign [lrange $loads $j $j+1] load_low load_high
-                set estimate [expr {([measured $values $slew_low $load_low $quantity]
-                    + [measured $values $slew_low $load_high $quantity]
-                    + [measured $values $slew_high $load_low $quantity]
-                    + [measured $values $slew_high $load_high $quantity]) / 4.0}]
-                set ratio [miss_ratio $estimate [measured $values [middle $slew_low $slew_high] \
-                    [middle $load_low $load_high] $quantity]]
+                set corners [list [measured $values $slew_low $load_low $quantity] \
+                    [measured $values $slew_low $load_high $quantity] \
+                    [measured $values $slew_high $load_low $quantity] \
+                    [measured $values $slew_high $load_high $quantity]]
+                set centre [measured $values [middle $slew_low $slew_high] [middle $load_low $load_high] $quantity]
+                set ratio [probe_ratio [expr {[tcl::mathop::+ {*}$corners] / 4.0}] $centre \
+                    [concat $corners [list $centre]]]
                 set worst [expr {max($worst, $ratio)}]
                 if {$ratio > 1 && $i ni $split_slews && $j ni $split_loads} {
                     lappend split_slews $i

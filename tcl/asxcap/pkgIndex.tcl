@@ -1,7 +1,7 @@
 package ifneeded asxcap 0.1 [list apply {{dir} {
     foreach name {util svg kit kit_liberty kit_verilog kit_netlist stack deck ngspice nldm liberty pending line
             accheck capsource table xtalk line_subckt xtalk_deck xtalk_reader playback driver step refine
-            verilog mapping design spef sdf path charlib compare publish commands main} {
+            verilog mapping design spef sdf path charlib compare between publish commands main} {
         source [file join $dir $name.tcl]
     }
     foreach path [lsort [glob -directory [file join $dir cmd] *.tcl]] {

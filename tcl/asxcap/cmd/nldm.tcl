@@ -36,7 +36,7 @@ proc ::asxcap::nldm_command {arguments} {
             incr decks [dict get $state $cell decks $unit]
             incr points [dict get $state $cell simulated $unit]
             lappend lines [format "  %s %s: %d x %d grid after %d passes, %d decks of %d points,\
-                worst between points %.2f of the bound" $cell [join $unit /] [llength $slews] [llength $loads] \
+                worst probe %.2f of the refinement's bound" $cell [join $unit /] [llength $slews] [llength $loads] \
                 [dict get $state $cell passes $unit] [dict get $state $cell decks $unit] \
                 [dict get $state $cell simulated $unit] [dict get $state $cell worst $unit]]
         }
