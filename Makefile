@@ -25,7 +25,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: views setup test check corners xtalk xtalk-sample xtalk-step plots publish-check charlib clean
+.PHONY: views setup test check corners between xtalk xtalk-sample xtalk-step plots publish-check charlib clean
 
 views: setup
 	$(call extract,build)
@@ -101,6 +101,20 @@ corners: setup
 	bin/asxcap nldm --corner ff --build build/corners
 	bin/asxcap verilog --corner tt
 	signoff run signoff/asxcap_corners.toml
+
+# the Liberty of make corners (build/lib/tt, build/corners/lib/ss and ff)
+# against direct runs between the points that the refinement simulated,
+# outside CI; its report is published from staging, also when points miss
+between: BETWEEN_RUN := make between on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)
+between: setup
+	set -e; \
+	$(call staging,between); \
+	build=$$(test "$(CORNER)" = tt && echo build || echo build/corners); \
+	status=0; \
+	tools/between.tcl $(CORNER) $$build "$$staging/nldm_between_$(CORNER).md" "$(BETWEEN_RUN)" || status=$$?; \
+	test -s "$$staging/nldm_between_$(CORNER).md"; \
+	bin/asxcap publish "$$staging" reports --set nldm_between_$(CORNER) --run "$(BETWEEN_RUN)"; \
+	exit $$status
 
 # the full crosstalk set, outside CI; its report is published from staging
 xtalk: XTALK_RUN := make xtalk on $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%Y-%m-%d)

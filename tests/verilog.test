@@ -49,15 +49,16 @@ proc write_liberty {name text} {
 }
 
 # which table entry each delay is
-test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at row 3 (0.0966 ns) and column 5 (0.0468 pF)} -body {
+test inv-entry {the inv_2 delays are the cell_rise and cell_fall entries at the row of 0.0966 ns and the column of 0.0468 pF} -body {
     set cell [dict get [::asxcap::verilog::cells $sample] sg13g2_inv_2]
     set group [lindex [dict get $cell groups] 0]
     set rise [dict get $group cell_rise]
     set fall [dict get $group cell_fall]
-    list [lindex [dict get $rise index_1] 2] [lindex [dict get $rise index_2] 4] \
-        [lindex [dict get $rise rows] 2 4] [lindex [dict get $fall rows] 2 4] \
-        [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
-} -result {0.0966 0.0468 0.114396 0.10215 {{    (A => Y) = (114396, 102150);}}}
+    set row [lsearch -exact [dict get $rise index_1] 0.0966]
+    set column [lsearch -exact [dict get $rise index_2] 0.0468]
+    list [expr {$row > 0}] [expr {$column > 0}] [lindex [dict get $rise rows] $row $column] \
+        [lindex [dict get $fall rows] $row $column] [::asxcap::verilog::specify sg13g2_inv_2 $cell 0.0966 0.0468]
+} -result {1 1 0.114396 0.10215 {{    (A => Y) = (114396, 102150);}}}
 
 # each corner's modules take that corner's Liberty, so a corner mixed up in
 # the writer shows as a delay of another corner

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 `make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Both tools simulate the extracted cells. Its run on 87bdd47 on 2026-12-21, on a machine shared with other runs, took 4,288 s and 4,242 CPU-s for CharLib against 721 s and 1,386 CPU-s for asxcap's NLDM stage on 2 workers, a CPU ratio of 3.1; over 2,352 common points the median difference is 0.00%, and the largest, +245% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
 
-`make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search).
+`make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search). `make between` (after `make corners`, at `CORNER`) runs `tools/between.tcl`, which runs the characterisation's decks at the quarter points of every grid cell and grid line of the corner's six-cell Liberty and compares the tables read bilinearly, and publishes `reports/nldm_between_CORNER.md` (`doc/nldm.rst`, section Grid refinement).
 
 `bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
 

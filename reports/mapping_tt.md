@@ -4,5 +4,5 @@ Written by `asxcap yosys --corner tt --build build/check --report build/check/re
 
 | design | cells | area (um2) | equivalence | path | arrival (ps) |
 |---|---|---:|---|---|---:|
-| adder8 | 11 sg13g2_inv_2, 16 sg13g2_nand2_2, 8 sg13g2_a21oi_1, 14 sg13g2_xor2_1 | 529.80 | proved equivalent | b[0] to sum[7] | 957.8 |
-| comparator8 | 25 sg13g2_inv_2, 12 sg13g2_nand2_2, 14 sg13g2_a21oi_1, 1 sg13g2_xor2_1 | 453.60 | proved equivalent | b[7] to equal | 579.7 |
+| adder8 | 11 sg13g2_inv_2, 16 sg13g2_nand2_2, 8 sg13g2_a21oi_1, 14 sg13g2_xor2_1 | 529.80 | proved equivalent | b[0] to sum[7] | 963.7 |
+| comparator8 | 25 sg13g2_inv_2, 12 sg13g2_nand2_2, 14 sg13g2_a21oi_1, 1 sg13g2_xor2_1 | 453.60 | proved equivalent | b[7] to equal | 584.8 |

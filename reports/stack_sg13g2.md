@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on 17d74a3, 2026-12-21
+Run: make check on b729460, 2026-12-21
 
 ## Layers
 
