@@ -248,7 +248,10 @@ tools/between.tcl checks the written tables where the refinement never
 simulates: at the quarter points of every grid cell and of every grid line,
 for each timing group with when (or the pin's only group) and both edges, it
 runs the characterisation's decks and compares the Liberty read bilinearly,
-and it exits with 1 when any point misses the bound.
+and it exits with 1 when any point misses the bound. make between runs it on
+the Liberty of make corners at a corner and publishes
+reports/nldm_between_CORNER.md, whose last lines give the count of points,
+the misses and the worst ratio.
 tests/between.test runs the points of the last slew interval and the first
 load interval at which sg13g2_mux2_1 S and sg13g2_nand2_2 B missed when an
 interval was split only on a midpoint miss of the whole bound at the midpoint.

@@ -33,7 +33,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | extracted cells: every deck (NLDM, crosstalk victim, aggressor and receiver, the case and path decks of `asxcap sdf` and `asxcap sta`, CharLib's configuration) includes the kit's layouts extracted by `signoff extract` with C-only parasitics, the netlist that signoff simulates (`parasitics = "c"`); a missing or garbled extraction stops the run with the cell named | built |
 | arc decks, ngspice run queue and cache: a run folder for each invocation, a key line that the log must carry, checksummed entries, failed decks kept under `build/failed` | built |
 | committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built |
-| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
+| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), on grids refined until twice each probe's miss lies within the bound of the least value around it, with the tables checked between the probes by `make between`, Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
@@ -52,42 +52,42 @@ These figures come from `.ci/run` (`make check`) on a fresh clone of commit 17d7
 
 | figure | value |
 |---|---|
-| median error against the kit's tables, six cells at tt (extracted netlists, bound 10%) | 2.95% |
-| the same, the test design's three cells at ss and at ff | 2.40% and 3.32% |
+| median error against the kit's tables, six cells at tt (extracted netlists, bound 10%) | 3.74% |
+| the same, the test design's three cells at ss and at ff | 2.96% and 3.28% |
 | arcs items passed (bound 5% or 2 ps), tt, ss and ff | 420 of 420 |
-| largest delay or slew error | 4.61% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.77 against 23.68 ps) |
+| largest delay or slew error | 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps) |
 | planted faults caught | 5 of 5 |
 | cell arcs of the test design that a plain OpenSTA script annotates from the SDF | 10 of 10 |
 
 | cell | median error against the kit's tt tables | table entries |
 |---|---:|---:|
-| sg13g2_inv_2 | 6.68% | 320 |
-| sg13g2_buf_8 | 4.69% | 256 |
-| sg13g2_nand2_2 | 4.96% | 608 |
-| sg13g2_a21oi_1 | 4.83% | 2,212 |
-| sg13g2_mux2_1 | 1.43% | 2,124 |
-| sg13g2_xor2_1 | 2.26% | 1,836 |
+| sg13g2_inv_2 | 7.21% | 896 |
+| sg13g2_buf_8 | 5.16% | 528 |
+| sg13g2_nand2_2 | 5.64% | 1,796 |
+| sg13g2_a21oi_1 | 5.10% | 5,704 |
+| sg13g2_mux2_1 | 1.96% | 3,588 |
+| sg13g2_xor2_1 | 2.51% | 4,224 |
 
 | cell | median error against the kit's ss tables | median error against the kit's ff tables |
 |---|---:|---:|
-| sg13g2_inv_2 | 4.93% | 7.43% |
-| sg13g2_buf_8 | 3.40% | 4.90% |
-| sg13g2_xor2_1 | 1.88% | 2.69% |
+| sg13g2_inv_2 | 6.11% | 7.03% |
+| sg13g2_buf_8 | 4.49% | 5.49% |
+| sg13g2_xor2_1 | 2.25% | 2.71% |
 
-The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
+The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. They count every entry of the refined grids, which the repair of the grid refinement made finer (896 entries for sg13g2_inv_2 at tt against 320 before), and on the earlier grids the medians were 2.95%, 2.40% and 3.32%. On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
 
-The six cells at all three corners come from `make corners` in the work tree on commit 1e6601e on 2026-12-21 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
+The six cells at all three corners come from the steps of `make corners` in the work tree on 2026-12-21, the Liberty built by the code of b729460 and signoff run on c6996c5 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| median error against the kit's tables of the corner (extracted netlists, bound 10%) | 2.95% | 2.26% | 3.19% |
+| median error against the kit's tables of the corner (extracted netlists, bound 10%) | 3.74% | 3.18% | 3.74% |
 | arcs items passed (bound 5% or 2 ps) | 236 of 236 | 236 of 236 | 236 of 236 |
 
-The largest delay or slew error of that run is 4.61% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 24.77 against 23.68 ps).
+The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps). Between the points that the refinement simulated, `make between` on 8e92776 ran the Liberty of that run at the quarter points of every grid cell and grid line: 46,448 points at tt, 44,052 at ss and 49,952 at ff, none over the 5% or 2 ps bound, the worst 0.38, 0.40 and 0.45 of it (`reports/nldm_between_tt.md`, `reports/nldm_between_ss.md`, `reports/nldm_between_ff.md`). On the grids of the earlier refinement (the committed tt sample of 17d74a3), `tools/between.tcl` in the work tree had 7 quantities over the bound at tt, all of sg13g2_mux2_1 S when !A0&A1, the worst 1.29 of it.
 
 | timed path of the test design, OpenSTA against ngspice (bound 10%), rising and falling start | tt | ss | ff |
 |---|---|---|---|
-| quiet path, Liberty and SPEF | +0.39%, -1.09% | -0.66%, -1.72% | +0.59%, -0.58% |
+| quiet path, Liberty and SPEF | +0.79%, -1.07% | +0.15%, -1.62% | +1.29%, -0.58% |
 | sum of the SDF's quiet values | -1.58%, -4.58% | -1.99%, -4.75% | -1.29%, -4.36% |
 | hurt path, SDF max against a searched hurt run | -0.58%, -4.08% | -2.37%, -3.63% | +1.21%, -4.31% |
 
