@@ -1199,4 +1199,10 @@ is not built yet stands on signoff/pending until its test exists.
      - serious
      - Split when twice a probe's miss exceeds the least value's bound.
      - tests/between.test; tools/between.tcl at tt, ss and ff.
-
+   * - 114
+     - Quiet-path figures held only with the check script's OpenSTA settings
+       (default: falling start +14.3% at tt); Yosys cannot map make check's
+       ss and ff Liberty. Neither was written.
+     - moderate
+     - README, NLDM characterisation and signoff/pending say so.
+     - OpenSTA and Yosys runs on b729460's make check.

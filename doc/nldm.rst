@@ -172,6 +172,33 @@ without when carries, at each table entry, the delay and slew of the state
 with the largest delay. Its timing_sense is non_unate when the states differ in
 sense.
 
+OpenSTA keeps one slew a pin and transition, the largest over every arc into
+the pin, and under case analysis it still counts the arcs that the constants
+disable and the group without when beside conditional ones. To time with
+this Liberty under set_case_analysis, set the two settings of the check
+script (Crosstalk characterisation, section Timed paths): before
+read_liberty,
+
+.. code-block:: tcl
+
+   sta::set_cond_default_arcs_enabled 0
+
+and after read_sdc,
+
+.. code-block:: tcl
+
+   foreach cell [get_cells *] {
+     foreach edge [concat {*}[get_timing_edges -of_objects $cell]] {
+       if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+         set_disable_timing $edge
+       }
+     }
+   }
+
+Without them the test design's quiet path from a falling start, with
+side_b held low, comes out 14.3% to 14.9% above ngspice (README, Reference
+figures).
+
 Arc decks
 ---------
 

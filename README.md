@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 
 `make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Both tools simulate the extracted cells. Its run on 87bdd47 on 2026-12-21, on a machine shared with other runs, took 4,288 s and 4,242 CPU-s for CharLib against 721 s and 1,386 CPU-s for asxcap's NLDM stage on 2 workers, a CPU ratio of 3.1; over 2,352 common points the median difference is 0.00%, and the largest, +245% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
 
-`make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search). `make between` (after `make corners`, at `CORNER`) runs `tools/between.tcl`, which runs the characterisation's decks at the quarter points of every grid cell and grid line of the corner's six-cell Liberty and compares the tables read bilinearly, and publishes `reports/nldm_between_CORNER.md` (`doc/nldm.rst`, section Grid refinement).
+`make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search). `make between` (after `make corners`, at `CORNER`) runs `tools/between.tcl`, which runs the characterisation's decks at the quarter points of every grid cell and grid line of the corner's six-cell Liberty and compares the tables read bilinearly, and publishes `reports/nldm_between_CORNER.md` (NLDM characterisation, section Grid refinement).
 
 `bin/asxcap help` lists the commands and `bin/asxcap help COMMAND` the options of one, both on the standard output. A wrong command or option ends in a one-line numbered error and exit status 2, and a failed run in a numbered error and exit status 1. `doc/messages.rst` lists the numbers.
 
@@ -39,7 +39,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
 | kit stack from the kit's own files with the source of every value, cross-checks between kit files, the kit's wire tables beside the closed form and the solver (`asxcap stack`, `asxcap geometries`) | built |
 | crosstalk: line transient model (fitted substrate, segment rule), decks with glitch, quiet and searched helped and hurt runs, ideal-ground delta, committed step and measured stop, tables, reader, refinement by axis, playback at unseen points, second routes for each figure, datasheets (`asxcap xtalk`, `asxcap xtalk-step`, `asxcap datasheet`, `make xtalk`) | built; CI runs a sample of sg13g2_inv_2 A on both edges and sg13g2_xor2_1 A with B low, falling: on the extracted cells xor2_1 A falling passes playback without refinement, and inv_2 A on both edges misses at its deck limit on the helped delay near 48.67 fF and stands on `signoff/pending` with its error (on the schematic netlists A falling passed); xor2_1 A rising does not fit CI's time (`xtalk:ci_budget`); breaks, noise boundary and input slew not built, and the other cells' tables stand on `signoff/pending`; `make xtalk`'s full set of 38 arcs and edges, run once on 2026-12-20 on the kit's schematic netlists, before the decks took the extracted ones, passes playback on 20 and leaves 18 out, each on `signoff/pending` with its error as measured then (`reports/xtalk_tt_full.md`); `doc/datasheets` holds the pages of make check's sample, in which a left-out arc's heading says so with its error, and the full set's pages stand on `signoff/pending` (`xtalk:datasheets`) |
-| mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built |
+| mapping check: Yosys maps an 8-bit adder and an 8-bit comparator with the written Liberty (`abc -liberty`), the netlist is held to the six cells and proved equivalent to its RTL with a SAT miter, and OpenSTA reports its longest path (`asxcap yosys`) | built, at tt only: make check's ss and ff Liberty hold only sg13g2_inv_2, sg13g2_buf_8 and sg13g2_xor2_1, with which Yosys 0.69's `abc -liberty` stops on both designs ("ABC failed with status 6"), so those libraries fail this row until the other three cells are characterised there in CI (`signoff/pending`) |
 | test design (`tests/cases/path`): SPEF of its victim and aggressor nets (`asxcap spef`), SDF with an entry for every timing arc of every instance (COND for each side state, CONDELSE for the group without when), so that a plain OpenSTA script annotates all 10 cell arcs, with helped:quiet:hurt triples from the crosstalk tables or, in `make check`, from case decks of each side state at the slews that reach each driver (`asxcap sdf`), OpenSTA's quiet path and the SDF's typ sum against a quiet ngspice run of the same path, its SDF max against a hurt run with each aggressor's offset searched, and its SDF min and max against the sums of the triples (`asxcap sta`), the planted SDF max-equals-typ fault | built; the tables have no input-slew axis (`xtalk:input_slew`), an edge whose arc is left out of the tables gets an empty triple when the SDF is read from them, and the receiver and the aggressor drivers carry their quiet delay as min and max (`sdf:quiet_only_arcs`) |
 | CharLib 1.0.0 on the six cells at tt with the kit's grid, slews and thresholds (`asxcap charlib`, `make charlib`), the comparison of two Liberty files table by table (`asxcap compare`) | built, outside CI, report committed; `charlib/run.py` reads CharLib's measurements from ngspice's output, because PySpice 1.5 does not return them |
 | corners ss and ff: Liberty, Verilog, SPEF, SDF from case decks and the timed paths, the line at each corner's temperature built by the segment rule (`--line built`) | built; the crosstalk tables and their playback at ss and ff are not in CI (`xtalk:ss`, `xtalk:ff`) |
@@ -90,5 +90,7 @@ The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall s
 | quiet path, Liberty and SPEF | +0.79%, -1.07% | +0.15%, -1.62% | +1.29%, -0.58% |
 | sum of the SDF's quiet values | -1.58%, -4.58% | -1.99%, -4.75% | -1.29%, -4.36% |
 | hurt path, SDF max against a searched hurt run | -0.58%, -4.08% | -2.37%, -3.63% | +1.21%, -4.31% |
+
+The quiet-path errors hold with the settings of the check script: cond_default_arcs_enabled off, and every edge that case analysis disables, or that is a default arc beside conditional ones, removed with set_disable_timing (Crosstalk characterisation, section Timed paths; the commands are in NLDM characterisation, section Arcs and side states). With OpenSTA 3.1.0's default settings the same script, on the Liberty, SPEF and SDC of the fresh-clone make check of b729460, puts the falling start 14.3% above ngspice at tt (653.79 against 571.92 ps), 14.9% at ss (1,058.68 against 921.12 ps) and 14.7% at ff (430.35 against 375.33 ps), so the row fails at every corner.
 
 Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` against a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve (largest over the pin's side states), at tt: within 1% for sg13g2_inv_2 A, sg13g2_nand2_2 A, sg13g2_buf_8 A and sg13g2_a21oi_1 B1, and within 5% for sg13g2_xor2_1 A and sg13g2_mux2_1 S, which miss 1%: their transient charge is 1.2 to 3.5% below the small-signal charge, for a reason not found. Other pins and the ss and ff corners have no such test.
