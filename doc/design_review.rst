@@ -1206,3 +1206,10 @@ is not built yet stands on signoff/pending until its test exists.
      - moderate
      - README, NLDM characterisation and signoff/pending say so.
      - OpenSTA and Yosys runs on b729460's make check.
+   * - 115
+     - The group without when reads slew across states between entries:
+       sg13g2_xor2_1 A rise_transition at 2.5074 ns, 15 fF, 311.6 against
+       446.1 ps.
+     - serious
+     - None yet; stated and listed (cells:default_groups).
+     - tests/between.test (default-group-slew-listed-miss).

@@ -271,6 +271,17 @@ after them is left out of the Liberty, and the cell stands on signoff/pending
 with its worst miss. The report's worst probe is that ratio, the largest of
 the unit's last pass.
 
+The factor of two holds only where the value bends one way across an
+interval. A value with an inflection near an interval's midpoint, or a cell
+whose surface is a saddle, can lie on the line or the corners' average at its
+probe and still miss between, and nothing in the rule finds that. The group
+without when follows its own rule at each entry (the slowest state's delay and
+that state's slew), so between entries where the slowest state changes its
+slew is read across two states: sg13g2_xor2_1 A to X rise_transition at
+2.5074 ns and 15 fF reads 311.6 ps in the tt sample, where the slowest state,
+B high, has 446.1 ps. That group is not refined for it and stands on
+signoff/pending.
+
 tools/between.tcl checks the written tables where the refinement never
 simulates: at the quarter points of every grid cell and of every grid line,
 for each timing group with when (or the pin's only group) and both edges, it
@@ -279,9 +290,9 @@ and it exits with 1 when any point misses the bound. make between runs it on
 the Liberty of make corners at a corner and publishes
 reports/nldm_between_CORNER.md, whose last lines give the count of points,
 the misses and the worst ratio.
-tests/between.test runs the points of the last slew interval and the first
-load interval at which sg13g2_mux2_1 S and sg13g2_nand2_2 B missed when an
-interval was split only on a midpoint miss of the whole bound at the midpoint.
+tests/between.test runs four points at which sg13g2_mux2_1 S and
+sg13g2_nand2_2 B missed on grids refined by a rule that split an interval
+only when its midpoint missed the whole bound there.
 
 Verilog models
 --------------

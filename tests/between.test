@@ -54,10 +54,10 @@ proc misses {cell label quantity points} {
     return $found
 }
 
-# The last slew interval and the first load interval, where the curves bend
-# and the 5% bound is at its smallest. Each point missed on the Liberty of a
-# refinement that split an interval only when its midpoint or cell centre
-# missed the whole bound there.
+# Points in the last slew interval and the first load interval of the grids
+# that a refinement made when it split an interval only on a midpoint or cell
+# centre missing the whole bound there, where the curves bend and the 5%
+# bound is at its smallest. Each point missed on that Liberty.
 test between-mux2-s-fall-transition {sg13g2_mux2_1 S to X, when !A0&A1, falling: fall_transition at 6 fF within the bound in the last slew interval and on its grid slew} -body {
     misses sg13g2_mux2_1 {sg13g2_mux2_1 S fall to X when !A0&A1} slew {{2.05 0.006} {1.80 0.006} {2.5074 0.006}}
 } -result {}
@@ -65,6 +65,26 @@ test between-mux2-s-fall-transition {sg13g2_mux2_1 S to X, when !A0&A1, falling:
 test between-nand2-b-cell-rise {sg13g2_nand2_2 B to Y with A high, rising: cell_rise at 1.80 ns and 5.5 fF within the bound} -body {
     misses sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y} delay {{1.80 0.0055}}
 } -result {}
+
+# The group without when takes, at each entry, the slowest state's delay and
+# that state's slew. Between entries where the slowest state changes, its slew
+# is read across two states. A listed miss (signoff/pending,
+# cells:default_groups).
+test default-group-slew-listed-miss {sg13g2_xor2_1 A to X rise_transition at 2.5074 ns and 15 fF: the group without when reads 311.6 ps where the slowest state, B high, has 446.1 ps, 6.03 of the bound} -body {
+    set arcs [dict get $library cells sg13g2_xor2_1 arcs]
+    set at {}
+    foreach when {{} !b b} {
+        set tables [dict get $arcs [list x a combinational $when] tables]
+        dict set at $when [lmap table {cell_rise rise_transition} {
+            ::asxcap::compare::interpolate [dict get $tables $table] 2.5074e-9 15e-15
+        }]
+    }
+    lassign [dict get $at {}] - written
+    set slowest [expr {[lindex [dict get $at b] 0] > [lindex [dict get $at !b] 0] ? "b" : "!b"}]
+    set wanted [lindex [dict get $at $slowest] 1]
+    list $slowest [format %.1f [expr {$written * 1e12}]] [format %.1f [expr {$wanted * 1e12}]] \
+        [format %.2f [::asxcap::nldm::miss_ratio $written $wanted]]
+} -result {b 311.6 446.1 6.03}
 
 # the points between the grid points
 
@@ -128,7 +148,28 @@ test rows-hand {at a grid point the Liberty's entry is read as written, and 100 
 test rows-garbled {a run whose delay is not a number fails} -body {
     set values [dict create delay_0 x slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
         refined_0 0]
-    catch {::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{1.0 0.0055}} $values}
-} -result 1
+    ::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{1.0 0.0055}} $values
+} -returnCodes error -result {can't use non-numeric string as operand of "-"}
+
+test groups-missing-table {a group without its fall_transition table fails} -body {
+    set key [string tolower [list X S combinational !A0&A1]]
+    set edited $library
+    dict unset edited cells sg13g2_mux2_1 arcs $key tables fall_transition
+    number {::asxcap::between::groups $context $edited sg13g2_mux2_1}
+} -result 1203
+
+# the summary over groups
+
+test summary-first {the worst group wins when it comes first; a ratio of 1 is not over the bound, 1.001 is} -body {
+    ::asxcap::between::summary {g1 {{1 1 delay 0 0 1.001} {1 1 slew 0 0 0.2}} g2 {{2 2 delay 0 0 1.0} {2 2 slew 0 0 0.1}}}
+} -result {2 1 {g1 1 1 delay 0 0 1.001}}
+
+test summary-second {the worst group wins when it comes second} -body {
+    ::asxcap::between::summary {g2 {{2 2 delay 0 0 1.0} {2 2 slew 0 0 0.1}} g1 {{1 1 delay 0 0 1.001} {1 1 slew 0 0 0.2}}}
+} -result {2 1 {g1 1 1 delay 0 0 1.001}}
+
+test summary-empty-group {a group without rows fails} -body {
+    number {::asxcap::between::summary {g1 {}}}
+} -result 1205
 
 cleanupTests

@@ -320,6 +320,54 @@ test split-centre-just-inside {a cell centre 2.4 ps off the corners' average spl
     lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}] 0 1
 } -result {{} {}}
 
+# Through the product's path: a load interval from 100 to 200 ps whose midpoint
+# lies E off the line, and the same at the cell centre, flat in slew. Twice
+# 2.6 ps over 5 ps splits the load interval, and the centre then splits no
+# slew interval; twice 2.4 ps does not. The worst probe is that ratio.
+proc bump {delay_offset slew_offset} {
+    set values [dict create]
+    foreach point [::asxcap::nldm::probes {1 2} {0 1}] {
+        lassign $point s l
+        set bend [expr {$l == 0.5 ? 1.0 : 0.0}]
+        dict set values $point [dict create delay [expr {1e-12 * (100 + 100 * $l + $delay_offset * $bend)}] \
+            slew [expr {1e-12 * (100 + 100 * $l + $slew_offset * $bend)}]]
+    }
+    return $values
+}
+
+test split-axis-just-past {a load midpoint 2.6 ps off the line between 100 and 200 ps splits that interval alone} -body {
+    lassign [::asxcap::nldm::intervals_to_split {1 2} {0 1} [bump 2.6 0] {delay slew}] slews loads worst
+    list $slews $loads [format %.2f $worst]
+} -result {{} 0 1.04}
+
+test split-axis-just-inside {a load midpoint 2.4 ps off the line splits nothing} -body {
+    lassign [::asxcap::nldm::intervals_to_split {1 2} {0 1} [bump 2.4 0] {delay slew}] slews loads worst
+    list $slews $loads [format %.2f $worst]
+} -result {{} {} 0.96}
+
+test split-worst-delay-first {the worst probe is the larger of delay's and slew's when delay's comes first} -body {
+    format %.2f [lindex [::asxcap::nldm::intervals_to_split {1 2} {0 1} [bump 2.4 1.0] {delay slew}] 2]
+} -result 0.96
+
+test split-worst-slew-second {the worst probe is the larger of delay's and slew's when slew's comes second} -body {
+    format %.2f [lindex [::asxcap::nldm::intervals_to_split {1 2} {0 1} [bump 1.0 2.4] {delay slew}] 2]
+} -result 0.96
+
+# A curve with an inflection at the midpoint, 100 + 40 l + 150 (l - 0.5)^3 ps:
+# its midpoint lies on the line, so nothing splits, yet a quarter of the way in
+# it lies 1.31 of the bound off. The rule holds only where the value bends one
+# way across an interval; a listed miss, which tools/between.tcl looks for on
+# the written tables.
+test split-inflection-listed-miss {an interval with an inflection at its midpoint is kept although its quarter point misses} -body {
+    set formula {1e-12 * (100 + 40 * $l + 150 * pow($l - 0.5, 3))}
+    set values [synthetic {1 2} {0 1} $formula]
+    set l 0.25
+    set quarter [expr $formula]
+    set ends [list [expr {1e-12 * (100 - 18.75)}] [expr {1e-12 * (140 + 18.75)}]]
+    list [lrange [::asxcap::nldm::intervals_to_split {1 2} {0 1} $values {delay}] 0 1] \
+        [format %.2f [::asxcap::nldm::miss_ratio [::asxcap::nldm::line 0 [lindex $ends 0] 1 [lindex $ends 1] 0.25] $quarter]]
+} -result {{{} {}} 1.31}
+
 test split-straight {a bilinear table splits nothing} -body {
     set values [synthetic {1 2 3} {0 1 2} {1e-10 * (1 + $s + 2 * $l + 0.5 * $s * $l)}]
     lrange [::asxcap::nldm::intervals_to_split {1 2 3} {0 1 2} $values {delay slew}] 0 1

@@ -42,19 +42,13 @@ namespace eval ::asxcap {
         "| timing group | points | quantities over the bound | worst ratio | at slew (ns), load (pF) |\
         quantity | Liberty (ps) | direct (ps) |" \
         "|---|---:|---:|---:|---|---|---:|---:|"]
-    set total 0
-    set over 0
-    set all {}
     dict for {label rows} $found {
         set misses [llength [lmap row $rows {expr {[lindex $row end] > 1 ? $row : [continue]}}]]
         lassign [between::worst $rows] slew load quantity written measured ratio
         lappend lines [format "| %s | %d | %d | %.2f | %s, %s | %s | %.2f | %.2f |" $label [expr {[llength $rows] / 2}] \
             $misses $ratio $slew $load $quantity [expr {$written * 1e12}] [expr {$measured * 1e12}]]
-        incr total [expr {[llength $rows] / 2}]
-        incr over $misses
-        lappend all [concat [list $label] [between::worst $rows]]
     }
-    set worst [lindex [lsort -real -decreasing -index end $all] 0]
+    lassign [between::summary $found] total over worst
     lappend lines "" [format "%d points, %d quantities over the bound, worst %.2f of the bound (%s), %.0f s on %d\
         workers; decks that the build's cache held were read from it, not run." $total $over [lindex $worst end] \
         [lindex $worst 0] $seconds $ngspice::workers]

@@ -88,9 +88,9 @@ proc ::asxcap::between::label {group} {
     return $text
 }
 
-# One row a point and quantity: slew (ns), load (pF), quantity, the Liberty's
-# value and the direct run's (s), and the error over the 5% or 2 ps bound. The
-# Liberty's tables are in seconds and farads; the points in ns and pF.
+# One row a point and quantity: slew and load in the kit's units, quantity,
+# the Liberty's value and the direct run's (s), and the error over the 5% or
+# 2 ps bound. The Liberty's tables are in seconds and farads.
 proc ::asxcap::between::rows {context group points values} {
     set rows {}
     set index 0
@@ -99,9 +99,9 @@ proc ::asxcap::between::rows {context group points values} {
         set direct [::asxcap::nldm::point_values $context [dict get $group arc] [dict get $group edge] $values $index]
         foreach quantity {delay slew} {
             set written [::asxcap::compare::interpolate [dict get $group $quantity] \
-                [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+                [expr {$slew * [dict get $context time_unit]}] [expr {$load * [dict get $context load_unit]}]]
             if {$written eq ""} {
-                ::asxcap::fail 1204 "between: [label $group] $quantity holds no value at $slew ns, $load pF"
+                ::asxcap::fail 1204 "between: [label $group] $quantity holds no value at slew $slew, load $load"
             }
             set measured [dict get $direct $quantity]
             lappend rows [list $slew $load $quantity $written $measured \
@@ -117,13 +117,21 @@ proc ::asxcap::between::worst {rows} {
     if {![llength $rows]} {
         ::asxcap::fail 1205 "between: no point was compared"
     }
-    set best [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {[lindex $row end] > [lindex $best end]} {
-            set best $row
-        }
+    return [lindex [lsort -real -decreasing -index end $rows] 0]
+}
+
+# Over the groups of run's result: the points, the rows over the bound, and
+# the worst row with its group's label in front.
+proc ::asxcap::between::summary {found} {
+    set points 0
+    set over 0
+    set worsts {}
+    dict for {label rows} $found {
+        incr points [expr {[llength $rows] / 2}]
+        incr over [llength [lmap row $rows {expr {[lindex $row end] > 1 ? $row : [continue]}}]]
+        lappend worsts [concat [list $label] [worst $rows]]
     }
-    return $best
+    return [list $points $over [worst $worsts]]
 }
 
 # Every group's points run and compared; a dict from each group's label to
@@ -136,8 +144,12 @@ proc ::asxcap::between::run {context library_path cells {lattice ::asxcap::betwe
     foreach cell $cells {
         set ports [::asxcap::kit::ports $context $cell]
         foreach group [groups $context $library $cell] {
-            set index_1 [lmap value [dict get $group delay index_1] {format %.6g [expr {$value * 1e9}]}]
-            set index_2 [lmap value [dict get $group delay index_2] {format %.6g [expr {$value * 1e12}]}]
+            set index_1 [lmap value [dict get $group delay index_1] {
+                format %.6g [expr {$value / [dict get $context time_unit]}]
+            }]
+            set index_2 [lmap value [dict get $group delay index_2] {
+                format %.6g [expr {$value / [dict get $context load_unit]}]
+            }]
             set points [{*}$lattice $index_1 $index_2]
             set part 0
             for {set first 0} {$first < [llength $points]} {incr first $deck_points} {

@@ -33,7 +33,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | extracted cells: every deck (NLDM, crosstalk victim, aggressor and receiver, the case and path decks of `asxcap sdf` and `asxcap sta`, CharLib's configuration) includes the kit's layouts extracted by `signoff extract` with C-only parasitics, the netlist that signoff simulates (`parasitics = "c"`); a missing or garbled extraction stops the run with the cell named | built |
 | arc decks, ngspice run queue and cache: a run folder for each invocation, a key line that the log must carry, checksummed entries, failed decks kept under `build/failed` | built |
 | committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built |
-| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), on grids refined until twice each probe's miss lies within the bound of the least value around it, with the tables checked between the probes by `make between`, Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
+| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), on grids refined until twice each probe's miss lies within the bound of the least value around it, with the tables of each side state checked between the probes by `make between` (the group without when is not: `signoff/pending`, `cells:default_groups`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
@@ -74,7 +74,7 @@ These figures come from `.ci/run` (`make check`) on a fresh clone of commit 17d7
 | sg13g2_buf_8 | 4.49% | 5.49% |
 | sg13g2_xor2_1 | 2.25% | 2.71% |
 
-The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. They count every entry of the refined grids, which the repair of the grid refinement made finer (896 entries for sg13g2_inv_2 at tt against 320 before), and on the earlier grids the medians were 2.95%, 2.40% and 3.32%. On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
+The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. They count every entry of the refined grids (896 for sg13g2_inv_2 at tt). On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
 
 The six cells at all three corners come from the steps of `make corners` in the work tree on 2026-12-21, the Liberty built by the code of b729460 and signoff run on c6996c5 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
 
@@ -83,7 +83,7 @@ The six cells at all three corners come from the steps of `make corners` in the 
 | median error against the kit's tables of the corner (extracted netlists, bound 10%) | 3.74% | 3.18% | 3.74% |
 | arcs items passed (bound 5% or 2 ps) | 236 of 236 | 236 of 236 | 236 of 236 |
 
-The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps). Between the points that the refinement simulated, `make between` on 8e92776 ran the Liberty of that run at the quarter points of every grid cell and grid line: 46,448 points at tt, 44,052 at ss and 49,952 at ff, none over the 5% or 2 ps bound, the worst 0.38, 0.40 and 0.45 of it (`reports/nldm_between_tt.md`, `reports/nldm_between_ss.md`, `reports/nldm_between_ff.md`). On the grids of the earlier refinement (the committed tt sample of 17d74a3), `tools/between.tcl` in the work tree had 7 quantities over the bound at tt, all of sg13g2_mux2_1 S when !A0&A1, the worst 1.29 of it.
+The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps). Between the points that the refinement simulated, `make between` on 8e92776 ran the Liberty of that run at the quarter points of every grid cell and grid line: 46,448 points at tt, 44,052 at ss and 49,952 at ff, none over the 5% or 2 ps bound, the worst 0.38, 0.40 and 0.45 of it (`reports/nldm_between_tt.md`, `reports/nldm_between_ss.md`, `reports/nldm_between_ff.md`).
 
 | timed path of the test design, OpenSTA against ngspice (bound 10%), rising and falling start | tt | ss | ff |
 |---|---|---|---|
