@@ -48,7 +48,7 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit 17d74a3 on 2026-12-21, on an 8-core machine, with the models built from the extracted cells and an empty cache in `build/check`. The run took 1,505 s and 6,390 CPU-s in its stages, of which the NLDM stages took 966 at tt, 477 at ss and 417 at ff, the crosstalk sample 3,208, and the SDF stages, whose case decks now cover every side state, 203 at ss and 130 at ff (the case decks at tt run in the tests stage, 348 CPU-s in all, and the SDF stage at tt reads them from the cache). Halving the stages' CPU-s and adding the other half of the serial timed-path stages gives about 55 minutes on 2 cores, but `.ci/run` on a fresh clone of 17afd08 held to 2 cores (taskset -c 0,1) took 3,860 s, 64 minutes, past the 60 allowed; that miss stands on `signoff/pending` (`xtalk:ci_budget`). `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF OPEN: liberty is open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (106 decks of 10,006 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack.
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit b729460 on 2026-12-21, with the models built from the extracted cells and an empty cache in `build/check`, run with 4 workers beside other runs on the 8-core machine. It was red on `rebuilt` alone, because the committed samples then held the grids of the earlier refinement, and `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF FAIL on rebuilt alone; liberty open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (178 decks of 24,166 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. `.ci/run` on a fresh clone of 2027b1e, held to 6 cores (taskset -c 2-7) beside a 2-core run, was green in 3,927 s (tests 795 passed, 0 failed; SIGNOFF OPEN with liberty open only for those three cells; rebuilt 3 of 3, arcs 420 of 420, reference 3 of 3, faults 5 of 5) and took 14,333 CPU-s in its stages before signoff, of which the NLDM stages took 3,618 at tt and 3,037 at ss and ff and the crosstalk sample 5,833 (`reports/xtalk_cost.md`, section CI stages). Held to 2 cores, the NLDM stages of 8e92776 alone took 3,597 s, so `make check` misses the 60 minutes on 2 cores (`xtalk:ci_budget` on `signoff/pending`).
 
 | figure | value |
 |---|---|

@@ -121,4 +121,25 @@ Since the decks simulate the kit's layouts extracted by signoff extract, with fi
 
 On 2 cores that is about 3,200 s, and with the other half of the three serial sta stages (265 s here) about 55 minutes. A run held to 2 cores took longer: .ci/run on a fresh clone of 17afd08 (the same code, with the reports published) under taskset -c 0,1, 2026-12-21, took 3,860 s, 64 minutes, past the 60 allowed, and 6,898 CPU-s in its stages, of which the crosstalk sample took 3,550 CPU-s and 1,817 s, because each pass of the sample waits for its slowest decks. The sample took 565 decks, 5.7 CPU-s a deck: sg13g2_inv_2 A now stops at its deck limit on both edges (231 and 238 decks, where A falling passed in 247 on the schematic netlists), and sg13g2_xor2_1 A falling passes on its first grid (96 decks). The SDF's case decks of every side state added about 420 CPU-s over the three corners. The worst case, xor2_1 A falling also at its limit of 280, adds about 1,050 CPU-s and would take make check to about 64 minutes on 2 cores (xtalk:ci_budget on signoff/pending).
 
+### With the refined NLDM grids
+
+The grid refinement now splits an interval when twice a probe's miss exceeds the bound of the least value around it (doc/nldm.rst, section Grid refinement), and the NLDM grids grew from 10,006 to 24,166 points at tt and from 6,944 to 16,168 at ss and ff. The stages below are from .ci/run on a fresh clone of commit 2027b1e, 2026-12-21, held to 6 cores (taskset -c 2-7) while a 2-core run of 8e92776 used the other two; signoff is left out.
+
+| stage | wall (s) | CPU-s |
+|---|---:|---:|
+| nldm (6 cells, tt, empty cache) | 720 | 3,618 |
+| nldm-ss, nldm-ff (the test design's 3 cells) | 734 | 3,037 |
+| verilog at three corners, yosys, extract | 8 | 11 |
+| geometries, solver, capacitance, wires, stack | 13 | 12 |
+| solver-tests | 43 | 42 |
+| tests, with the SDF's case decks at tt | 414 | 778 |
+| accheck, xtalk-step (one point) | 15 | 15 |
+| xtalk (sample at tt) | 1,135 | 5,833 |
+| spef, sdf, sta at tt | 150 | 149 |
+| spef, sdf, sta at ss | 292 | 548 |
+| spef, sdf, sta at ff | 156 | 288 |
+| total before signoff | 3,680 | 14,333 |
+
+The crosstalk sample ran the same 565 decks as in the run of 17d74a3 and took 5,833 CPU-s against 3,208, so the machine ran about 1.8 times slower that day than in the run of 17d74a3, and the CPU-s of this table are not comparable with the one above. The NLDM stages took 6,655 of them. Held to 2 cores (taskset -c 0,1), .ci/run on a fresh clone of 8e92776, the same code, spent 2,043 s on the NLDM stage at tt, 793 s at ss and 761 s at ff, 3,597 s in all, so the NLDM stages alone fill the 60 minutes allowed (xtalk:ci_budget on signoff/pending).
+
 The unmerged extracted netlists cost more: in the first fresh-clone make check on them (commit 87bdd47, on a machine shared with other runs) the sample took 7,405 CPU-s for its 565 decks, 13.1 a deck. One deck of sg13g2_inv_2 A falling at 430 um and 48.67 fF took 5.5 s on the schematic netlists, 15.9 s on the extracted ones and 8.4 s on the merged ones, with every value the same to its last printed digit between the last two.
