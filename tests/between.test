@@ -66,25 +66,53 @@ test between-nand2-b-cell-rise {sg13g2_nand2_2 B to Y with A high, rising: cell_
     misses sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y} delay {{1.80 0.0055}}
 } -result {}
 
-# The group without when takes, at each entry, the slowest state's delay and
-# that state's slew. Between entries where the slowest state changes, its slew
-# is read across two states. A listed miss (signoff/pending,
-# cells:default_groups).
-test default-group-slew-listed-miss {sg13g2_xor2_1 A to X rise_transition at 2.5074 ns and 15 fF: the group without when reads 311.6 ps where the slowest state, B high, has 446.1 ps, 6.03 of the bound} -body {
-    set arcs [dict get $library cells sg13g2_xor2_1 arcs]
-    set at {}
-    foreach when {{} !b b} {
-        set tables [dict get $arcs [list x a combinational $when] tables]
-        dict set at $when [lmap table {cell_rise rise_transition} {
-            ::asxcap::compare::interpolate [dict get $tables $table] 2.5074e-9 15e-15
-        }]
+# The group without when holds, at each entry, the largest delay and the
+# largest slew over the pin's side states (NLDM characterisation, Arcs and
+# side states). The reference here runs every side state of sg13g2_xor2_1 A
+# whose output rises, at the last slew and loads inside one grid interval, and
+# takes the largest delay and slew of those runs.
+proc largest_misses {cell pin output out_edge points} {
+    set plan [::asxcap::nldm::cell_plan $::context $cell]
+    set ports [::asxcap::kit::ports $::context $cell]
+    set runs {}
+    foreach arc [dict get $plan units [list $output $pin]] {
+        foreach edge {rise fall} {
+            if {[::asxcap::nldm::output_edge [dict get $arc sense] $edge] ne $out_edge} {
+                continue
+            }
+            set name [string map {" " _} "largest $cell $pin [dict get $arc state] $edge"]
+            set deck [::asxcap::nldm::deck_text $::context $cell $ports $arc $edge $points]
+            set values [dict get [::asxcap::ngspice::run [list [dict create name $name deck $deck \
+                spiceinit [dict get $::context spiceinit] expected [::asxcap::nldm::expected [llength $points]]]]] $name]
+            set index 0
+            foreach point $points {
+                dict lappend runs $point [::asxcap::nldm::point_values $::context $arc $edge $values $index]
+                incr index
+            }
+        }
     }
-    lassign [dict get $at {}] - written
-    set slowest [expr {[lindex [dict get $at b] 0] > [lindex [dict get $at !b] 0] ? "b" : "!b"}]
-    set wanted [lindex [dict get $at $slowest] 1]
-    list $slowest [format %.1f [expr {$written * 1e12}]] [format %.1f [expr {$wanted * 1e12}]] \
-        [format %.2f [::asxcap::nldm::miss_ratio $written $wanted]]
-} -result {b 311.6 446.1 6.03}
+    set tables [dict get $::library cells [string tolower $cell] arcs \
+        [string tolower [list $output $pin combinational {}]] tables]
+    set found {}
+    foreach point $points {
+        lassign $point slew load
+        foreach {quantity table} [list delay cell_$out_edge slew ${out_edge}_transition] {
+            set direct [tcl::mathfunc::max {*}[lmap run [dict get $runs $point] {dict get $run $quantity}]]
+            set written [::asxcap::compare::interpolate [dict get $tables $table] \
+                [expr {$slew * [dict get $::context time_unit]}] [expr {$load * [dict get $::context load_unit]}]]
+            set ratio [::asxcap::nldm::miss_ratio $written $direct]
+            if {$ratio > 1} {
+                lappend found [list $slew $load $quantity [format %.2f [expr {$written * 1e12}]] \
+                    [format %.2f [expr {$direct * 1e12}]] [format %.2f $ratio]]
+            }
+        }
+    }
+    return $found
+}
+
+test default-group-xor2-a-rise {sg13g2_xor2_1 A to X rising, group without when: cell_rise and rise_transition at 2.5074 ns and 12.5, 15 and 17.5 fF within the bound of the largest delay and slew over B low and B high} -body {
+    largest_misses sg13g2_xor2_1 A X rise {{2.5074 0.0125} {2.5074 0.015} {2.5074 0.0175}}
+} -result {}
 
 # the points between the grid points
 
