@@ -94,7 +94,7 @@ The tables differ by method as well as by simulator settings.
      - the kit's grid
    * - side states
      - a group for each state, and one without when that holds the largest
-       delay of any state at each entry
+       delay and the largest slew over the states at each entry
      - one group without when, from the state with the largest mean delay,
        chosen apart for each output edge
    * - delay end

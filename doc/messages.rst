@@ -747,8 +747,8 @@ These come from file access, deck templates, the ngspice run queue and its cache
      - ``nldm: no QUANTITY measured at slew SLEW, load LOAD``
      - A point that the refinement needs was not measured.
    * - 541
-     - ``slowest: no candidates``
-     - No side state gave a value.
+     - ``largest: no candidates``
+     - No side state gave a value for the group without when.
    * - 542
      - ``nldm: CELL pin PIN has no arc, so no capacitance was measured``
      - A pin has no arc, so no deck measured its capacitance.
@@ -761,6 +761,9 @@ These come from file access, deck templates, the ngspice run queue and its cache
    * - 545
      - ``nldm: PIN EDGE point INDEX has settled verdict 'VALUE', not 0 or 1``
      - An NLDM deck printed a garbled verdict on whether its output settled.
+   * - 546
+     - ``nldm: a side state has no value at slew SLEW, load LOAD``
+     - The side states of a pin were not measured at the same points, so the group without when cannot be built there.
    * - 550
      - ``publish: 'NAME' is not a set name; a set is named by letters, digits, _ and -``
      - The set name, which also names the set's manifest, holds other characters.
@@ -1489,3 +1492,9 @@ Grid refinement).
    * - 1205
      - ``between: no point was compared``
      - A group's list of compared points is empty, so it has no worst point.
+   * - 1206
+     - ``between: GROUP has N runs, given M``
+     - The values given for a group are not one set for each side state and input edge that it is built from.
+   * - 1207
+     - ``between: GROUP is not on the grid of RUN``
+     - A group without when has other points than a group of one of its side states, so the runs that both read would differ.

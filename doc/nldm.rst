@@ -168,9 +168,11 @@ input.
 
 Where a pin has one sensitising state, it gets one timing group. Where it has
 several, each state gets its own group with when and sdf_cond, and a group
-without when carries, at each table entry, the delay and slew of the state
-with the largest delay. Its timing_sense is non_unate when the states differ in
-sense.
+without when carries, at each table entry, the largest delay and the largest
+slew over the states whose output takes the table's edge, each taken apart.
+Both are continuous wherever each state's values are, so the group can be
+refined and checked between its entries as the groups of each state are. Its
+timing_sense is non_unate when the states differ in sense.
 
 OpenSTA keeps one slew a pin and transition, the largest over every arc into
 the pin, and under case analysis it still counts the arcs that the constants
@@ -265,7 +267,10 @@ midpoint when twice the miss of linear interpolation between its ends at a
 simulated midpoint delay or slew exceeds the bound of the least of the three
 values, and a cell centre is judged the same way against the average of its
 four corners and the least of those five values. A cell centre that misses
-splits both of its intervals unless an edge has already split one of them. At
+splits both of its intervals unless an edge has already split one of them. The
+rule judges each side state's delay and slew for both edges and, where a pin
+has several states, the largest delay and slew of the group without when for
+each output edge. At
 most five refinement passes follow the first. A pin whose grid still misses
 after them is left out of the Liberty, and the cell stands on signoff/pending
 with its worst miss. The report's worst probe is that ratio, the largest of
@@ -274,25 +279,24 @@ the unit's last pass.
 The factor of two holds only where the value bends one way across an
 interval. A value with an inflection near an interval's midpoint, or a cell
 whose surface is a saddle, can lie on the line or the corners' average at its
-probe and still miss between, and nothing in the rule finds that. The group
-without when follows its own rule at each entry (the slowest state's delay and
-that state's slew), so between entries where the slowest state changes its
-slew is read across two states: sg13g2_xor2_1 A to X rise_transition at
-2.5074 ns and 15 fF reads 311.6 ps in the tt sample, where the slowest state,
-B high, has 446.1 ps. That group is not refined for it and stands on
-signoff/pending.
+probe and still miss between, and nothing in the rule finds that.
 
 tools/between.tcl checks the written tables where the refinement never
 simulates: at the quarter points of every grid cell and of every grid line,
 for each timing group with when (or the pin's only group) and both edges, it
 runs the characterisation's decks and compares the Liberty read bilinearly,
-and it exits with 1 when any point misses the bound. make between runs it on
+and it compares each group without when beside groups with when against the
+largest delay and slew of the same runs. It exits with 1 when any point
+misses the bound. make between runs it on
 the Liberty of make corners at a corner and publishes
 reports/nldm_between_CORNER.md, whose last lines give the count of points,
 the misses and the worst ratio.
 tests/between.test runs four points at which sg13g2_mux2_1 S and
 sg13g2_nand2_2 B missed on grids refined by a rule that split an interval
-only when its midpoint missed the whole bound there.
+only when its midpoint missed the whole bound there, and three points of the
+group without when of sg13g2_xor2_1 A rising inside one load interval at the
+last slew, where B low and B high run and the largest of their values is
+taken.
 
 Verilog models
 --------------

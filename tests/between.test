@@ -38,12 +38,12 @@ proc group {cell label} {
 proc misses {cell label quantity points} {
     set group [group $cell $label]
     set name [string map {" " _ & _ ! n} $label]
-    set deck [::asxcap::nldm::deck_text $::context $cell [::asxcap::kit::ports $::context $cell] \
-        [dict get $group arc] [dict get $group edge] $points]
+    lassign [lindex [dict get $group runs] 0] arc edge
+    set deck [::asxcap::nldm::deck_text $::context $cell [::asxcap::kit::ports $::context $cell] $arc $edge $points]
     set values [dict get [::asxcap::ngspice::run [list [dict create name $name deck $deck \
         spiceinit [dict get $::context spiceinit] expected [::asxcap::nldm::expected [llength $points]]]]] $name]
     set found {}
-    foreach row [::asxcap::between::rows $::context $group $points $values] {
+    foreach row [::asxcap::between::rows $::context $group $points [list $values]] {
         lassign $row slew load kind written direct ratio
         if {$kind eq $quantity && $ratio > 1} {
             lappend found [list $slew $load [format %.2f [expr {$written * 1e12}]] \
@@ -142,9 +142,20 @@ test worst-empty {no rows fail} -body {
 
 test groups-mux2-s {mux2_1 S has a group for each state and edge, by when} -body {
     lmap group [::asxcap::between::groups $context $library sg13g2_mux2_1] {
-        expr {[dict get $group arc pin] eq "S" ? [::asxcap::between::label $group] : [continue]}
+        expr {[dict get $group pin] eq "S" ? [::asxcap::between::label $group] : [continue]}
     }
-} -result {{sg13g2_mux2_1 S rise to X when !A0&A1} {sg13g2_mux2_1 S fall to X when !A0&A1} {sg13g2_mux2_1 S rise to X when A0&!A1} {sg13g2_mux2_1 S fall to X when A0&!A1}}
+} -result {{sg13g2_mux2_1 S rise to X when !A0&A1} {sg13g2_mux2_1 S fall to X when !A0&A1} {sg13g2_mux2_1 S rise to X when A0&!A1} {sg13g2_mux2_1 S fall to X when A0&!A1} {sg13g2_mux2_1 S to X rise, without when} {sg13g2_mux2_1 S to X fall, without when}}
+
+test groups-xor2-a-without-when {the group without when of xor2_1 A rising reads A rising with B low and A falling with B high} -body {
+    set group [group sg13g2_xor2_1 {sg13g2_xor2_1 A to X rise, without when}]
+    lmap run [dict get $group runs] {list [dict get [lindex $run 0] state] [lindex $run 1] [lindex $run 2]}
+} -result {{{B 0} rise !B} {{B 1} fall B}}
+
+test groups-nand2-a-one-state {a pin of one side state has only its group without when, for both edges} -body {
+    lmap group [::asxcap::between::groups $context $library sg13g2_nand2_2] {
+        expr {[dict get $group pin] eq "A" ? [::asxcap::between::label $group] : [continue]}
+    }
+} -result {{sg13g2_nand2_2 A rise to Y} {sg13g2_nand2_2 A fall to Y}}
 
 test groups-missing-cell {a cell that the Liberty does not hold fails} -body {
     number {::asxcap::between::groups $context $library sg13g2_nor2_1}
@@ -159,7 +170,7 @@ test groups-missing-group {a Liberty whose group of S when !A0&A1 is named for a
 test rows-off-grid {a point beyond the Liberty's last slew fails} -body {
     set values [dict create delay_0 1e-10 slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
         refined_0 0]
-    number {::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{3.0 0.0055}} $values}
+    number {::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{3.0 0.0055}} [list $values]}
 } -result 1204
 
 test rows-hand {at a grid point the Liberty's entry is read as written, and 100 ps direct against it is its difference over 5 ps} -body {
@@ -169,15 +180,54 @@ test rows-hand {at a grid point the Liberty's entry is read as written, and 100 
     set load [expr {[lindex [dict get $group delay index_2] 1] * 1e12}]
     set values [dict create delay_0 1e-10 slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
         refined_0 0]
-    set row [lindex [::asxcap::between::rows $context $group [list [list $slew $load]] $values] 0]
+    set row [lindex [::asxcap::between::rows $context $group [list [list $slew $load]] [list $values]] 0]
     list [expr {[lindex $row 3] == $entry}] [expr {abs([lindex $row end] - abs($entry - 1e-10) / 5e-12) < 1e-9}]
 } -result {1 1}
 
 test rows-garbled {a run whose delay is not a number fails} -body {
     set values [dict create delay_0 x slew_0 1e-10 charge_0 1e-15 settled_0 0 doublings_0 0 unsettled_0 0 \
         refined_0 0]
-    ::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{1.0 0.0055}} $values
-} -returnCodes error -result {can't use non-numeric string as operand of "-"}
+    ::asxcap::between::rows $context [group sg13g2_nand2_2 {sg13g2_nand2_2 B fall to Y}] {{1.0 0.0055}} [list $values]
+} -returnCodes error -result {expected floating-point number but got "x"}
+
+# the group without when against its runs, at a grid point of xor2_1 A rising
+
+# a rising input draws its charge with the negative sign
+proc hand_values {delay slew {charge 1e-15}} {
+    dict create delay_0 $delay slew_0 $slew charge_0 $charge settled_0 0 doublings_0 0 unsettled_0 0 refined_0 0
+}
+
+proc without_when_row {runs} {
+    set group [group sg13g2_xor2_1 {sg13g2_xor2_1 A to X rise, without when}]
+    set slew [expr {[lindex [dict get $group delay index_1] 1] * 1e9}]
+    set load [expr {[lindex [dict get $group delay index_2] 1] * 1e12}]
+    set row [lindex [::asxcap::between::rows $::context $group [list [list $slew $load]] $runs] 1]
+    lmap value [lrange $row 3 4] {format %.1f [expr {$value * 1e12}]}
+}
+
+test rows-without-when-first {the direct slew is the larger of the two runs' when B low's run has the smaller delay and larger slew} -body {
+    set derate [dict get $context header slew_derate_from_library]
+    lindex [without_when_row [list [hand_values 1e-10 [expr {4e-10 * $derate}] -1e-15] [hand_values 2e-10 [expr {3e-10 * $derate}]]]] 1
+} -result 400.0
+
+test rows-without-when-second {the direct slew is the larger of the two runs' when B high's run has it} -body {
+    set derate [dict get $context header slew_derate_from_library]
+    lindex [without_when_row [list [hand_values 2e-10 [expr {3e-10 * $derate}] -1e-15] [hand_values 1e-10 [expr {4e-10 * $derate}]]]] 1
+} -result 400.0
+
+test rows-runs-count {a group without when given the values of one run of its two fails} -body {
+    set group [group sg13g2_xor2_1 {sg13g2_xor2_1 A to X rise, without when}]
+    number {::asxcap::between::rows $context $group {{1.0 0.0055}} [list [hand_values 1e-10 1e-10]]}
+} -result 1206
+
+test run-grid-differs {a group without when whose points differ from its states' fails before any deck runs} -body {
+    set ::calls 0
+    proc shifting {slews loads} {
+        incr ::calls
+        return [list [list [lindex $slews 0] [expr {[lindex $loads 0] + 0.001 * $::calls}]]]
+    }
+    number {::asxcap::between::run $context $library_path sg13g2_xor2_1 shifting}
+} -result 1207
 
 test groups-missing-table {a group without its fall_transition table fails} -body {
     set key [string tolower [list X S combinational !A0&A1]]

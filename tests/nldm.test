@@ -27,28 +27,76 @@ test when-and-sdf-cond {side state conditions in Liberty and SDF form} -body {
     list [::asxcap::nldm::when {A1 1 A2 0}] [::asxcap::nldm::sdf_cond {A1 1 A2 0}]
 } -result {A1&!A2 {A1 == 1'b1 && A2 == 1'b0}}
 
-# slowest side state
+# the group without when
 
-test slowest-first-larger {the larger delay wins when it comes first, and brings its own slew} -body {
-    ::asxcap::nldm::slowest {{delay 30e-12 slew 10e-12 state a} {delay 20e-12 slew 50e-12 state b}}
-} -result {delay 30e-12 slew 10e-12 state a}
+test largest-first-larger {the larger delay and the larger slew win, each from its own state, when the larger delay comes first} -body {
+    ::asxcap::nldm::largest {{delay 30e-12 slew 10e-12 state a} {delay 20e-12 slew 50e-12 state b}}
+} -result {delay 30e-12 slew 50e-12}
 
-test slowest-second-larger {the larger delay wins when it comes second} -body {
-    ::asxcap::nldm::slowest {{delay 20e-12 slew 50e-12 state b} {delay 30e-12 slew 10e-12 state a}}
-} -result {delay 30e-12 slew 10e-12 state a}
+test largest-second-larger {the larger delay and the larger slew win when the larger delay comes second} -body {
+    ::asxcap::nldm::largest {{delay 20e-12 slew 50e-12 state b} {delay 30e-12 slew 10e-12 state a}}
+} -result {delay 30e-12 slew 50e-12}
 
-# the slowest side state of the mux2 S arc, in both orders
-test slowest-mux2-s {the group without when takes the slower S state with its own slew, in either order} -body {
-    set first [dict create state {A0 0 A1 1} delay 0.151 slew 0.060]
-    set second [dict create state {A0 1 A1 0} delay 0.163 slew 0.055]
-    list [dict get [::asxcap::nldm::slowest [list $first $second]] state] \
-        [dict get [::asxcap::nldm::slowest [list $second $first]] state] \
-        [dict get [::asxcap::nldm::slowest [list $second $first]] slew]
-} -result {{A0 1 A1 0} {A0 1 A1 0} 0.055}
+test largest-empty {no candidates is an error} -body {
+    ::asxcap::nldm::largest {}
+} -returnCodes error -result {largest: no candidates}
 
-test slowest-empty {no candidates is an error} -body {
-    ::asxcap::nldm::slowest {}
-} -returnCodes error -result {slowest: no candidates}
+test largest-garbled {a candidate whose slew is not a number fails} -body {
+    ::asxcap::nldm::largest {{delay 20e-12 slew x} {delay 30e-12 slew 10e-12}}
+} -returnCodes error -match glob -result {*}
+
+# Two side states of an xor-like pin on a 2 x 2 grid of slews 1, 2 and loads
+# 0, 4 (kit units) with their probe points: A rising with B low and A falling
+# with B high both give a rising output. Their delays are linear in the load
+# and cross at load 2; the falling outputs and every slew are flat.
+proc crossing_state {} {
+    set a [dict create output X pin A state {B 0} sense positive_unate]
+    set b [dict create output X pin A state {B 1} sense negative_unate]
+    set state [dict create]
+    foreach {arc edge first step} [list $a rise 100e-12 20e-12 $a fall 90e-12 0 $b fall 180e-12 -20e-12 \
+        $b rise 90e-12 0] {
+        set points [dict create]
+        foreach point [::asxcap::nldm::probes {1 2} {0 4}] {
+            set load [lindex $point 1]
+            dict set points $point [dict create delay [expr {$first + $step * $load}] slew 50e-12 capacitance 1e-15]
+        }
+        dict set state cell points [list $arc $edge] $points
+    }
+    return [list $state $a $b]
+}
+
+test edge-tables-xor {the rising output of an xor pin comes from A rising with B low and A falling with B high} -body {
+    lassign [crossing_state] state a b
+    lmap table [::asxcap::nldm::edge_tables $state cell [list $a $b] rise] {dict get $table {1 4} delay}
+} -result {1.8e-10 1e-10}
+
+test largest-points-crossing {the rising output's largest delay is V-shaped where the states cross} -body {
+    lassign [crossing_state] state a b
+    set largest [::asxcap::nldm::largest_points [::asxcap::nldm::edge_tables $state cell [list $a $b] rise]]
+    lmap point {{1 0} {1 2} {1 4}} {format %.0f [expr {[dict get $largest $point delay] * 1e12}]}
+} -result {180 140 180}
+
+test largest-points-missing {a side state without a point of the first fails} -body {
+    lassign [crossing_state] state a b
+    set tables [::asxcap::nldm::edge_tables $state cell [list $a $b] rise]
+    lset tables 1 [dict remove [lindex $tables 1] {1.5 2}]
+    catch {::asxcap::nldm::largest_points $tables} message options
+    list [lindex [dict get $options -errorcode] 1] $message
+} -result {546 {nldm: a side state has no value at slew 1.5, load 2}}
+
+# Each state is linear and needs no split; the group without when misses at
+# the load midpoint by 40 ps against a bound of 7 ps, twice over, 11.43.
+test unit-intervals-largest {the group without when splits the load interval that neither state splits, with the states in either order} -body {
+    lassign [crossing_state] state a b
+    set first [::asxcap::nldm::unit_intervals $state cell [list $a $b] {1 2} {0 4}]
+    set second [::asxcap::nldm::unit_intervals $state cell [list $b $a] {1 2} {0 4}]
+    lmap result [list $first $second] {list [lindex $result 0] [lindex $result 1] [format %.2f [lindex $result 2]]}
+} -result {{{} 0 11.43} {{} 0 11.43}}
+
+test unit-intervals-one-state {a pin of one state has no group of its own to judge, and a linear state splits nothing} -body {
+    lassign [crossing_state] state a b
+    ::asxcap::nldm::unit_intervals $state cell [list $a] {1 2} {0 4}
+} -result {{} {} 0.0}
 
 # pin capacitance over side states
 

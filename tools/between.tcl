@@ -3,7 +3,9 @@
 # simulated, outside CI: for every timing group with when (and every pin with
 # one sensitising state), both input edges, direct NLDM runs with the
 # characterisation's own decks at the quarter points of every grid cell and of
-# every grid line, compared with the Liberty read bilinearly. It writes a
+# every grid line, compared with the Liberty read bilinearly; each group
+# without when beside groups with when is compared with the largest delay and
+# slew of the same runs. It writes a
 # Markdown report of each group's worst point and the points over the 5% or
 # 2 ps bound, and exits with 1 when any point is over it.
 #   usage: tools/between.tcl CORNER BUILD REPORT RUN ?CELLS?

@@ -42,10 +42,11 @@ proc ::asxcap::between::lattice {slews loads} {
 }
 
 # The timing groups of a cell in a written Liberty (compare::library), each
-# with the arc that the characterisation ran for it. A pin with several
-# sensitising states has a group for each, named by when; a pin with one has
-# only the group without when. The group without when beside groups with when
-# holds the slowest state at each entry and is not judged here.
+# with the runs that give its direct values: a list of side states and input
+# edges. A pin with several sensitising states has a group for each, named by
+# when, with its one state and edge, and a group without when that holds the
+# largest delay and slew over every state whose output takes the edge; a pin
+# with one state has only the group without when.
 proc ::asxcap::between::groups {context library cell} {
     set key [string tolower $cell]
     if {![dict exists $library cells $key]} {
@@ -55,48 +56,85 @@ proc ::asxcap::between::groups {context library cell} {
     set plan [::asxcap::nldm::cell_plan $context $cell]
     dict for {unit arcs} [dict get $plan units] {
         lassign $unit output pin
+        set several [expr {[llength $arcs] > 1}]
         foreach arc $arcs {
-            set when [expr {[llength $arcs] > 1 ? [::asxcap::nldm::when [dict get $arc state]] : ""}]
-            set arc_key [string tolower [list $output $pin combinational $when]]
-            if {![dict exists $library cells $key arcs $arc_key]} {
-                ::asxcap::fail 1202 "between: [dict get $library path] has no timing group of $cell\
-                    $pin to $output[expr {$when eq "" ? "" : " when $when"}]"
-            }
-            set tables [dict get $library cells $key arcs $arc_key tables]
+            set when [expr {$several ? [::asxcap::nldm::when [dict get $arc state]] : ""}]
             foreach edge {rise fall} {
                 set out_edge [::asxcap::nldm::output_edge [dict get $arc sense] $edge]
-                foreach {table quantity} [list cell_$out_edge delay ${out_edge}_transition slew] {
-                    if {![dict exists $tables $table]} {
-                        ::asxcap::fail 1203 "between: [dict get $library path] has no $table in $cell\
-                            $pin to $output[expr {$when eq "" ? "" : " when $when"}]"
+                set tables [tables $library $cell $pin $output $when $out_edge]
+                lappend groups [dict create cell $cell pin $pin output $output when $when \
+                    label [run_label $cell $arc $edge $when] runs [list [list $arc $edge $when]] {*}$tables]
+            }
+        }
+        if {!$several} {
+            continue
+        }
+        foreach out_edge {rise fall} {
+            set runs {}
+            foreach arc $arcs {
+                foreach edge {rise fall} {
+                    if {[::asxcap::nldm::output_edge [dict get $arc sense] $edge] eq $out_edge} {
+                        lappend runs [list $arc $edge [::asxcap::nldm::when [dict get $arc state]]]
                     }
                 }
-                lappend groups [dict create cell $cell arc $arc when $when edge $edge \
-                    delay [dict get $tables cell_$out_edge] slew [dict get $tables ${out_edge}_transition]]
             }
+            set tables [tables $library $cell $pin $output "" $out_edge]
+            lappend groups [dict create cell $cell pin $pin output $output when "" \
+                label "$cell $pin to $output $out_edge, without when" runs $runs {*}$tables]
         }
     }
     return $groups
 }
 
-proc ::asxcap::between::label {group} {
-    set arc [dict get $group arc]
-    set text "[dict get $group cell] [dict get $arc pin] [dict get $group edge] to [dict get $arc output]"
-    if {[dict get $group when] ne ""} {
-        append text " when [dict get $group when]"
+# a group's delay and slew tables for one output edge
+proc ::asxcap::between::tables {library cell pin output when out_edge} {
+    set key [string tolower $cell]
+    set arc_key [string tolower [list $output $pin combinational $when]]
+    set named "$cell $pin to $output[expr {$when eq "" ? "" : " when $when"}]"
+    if {![dict exists $library cells $key arcs $arc_key]} {
+        ::asxcap::fail 1202 "between: [dict get $library path] has no timing group of $named"
+    }
+    set tables [dict get $library cells $key arcs $arc_key tables]
+    foreach table [list cell_$out_edge ${out_edge}_transition] {
+        if {![dict exists $tables $table]} {
+            ::asxcap::fail 1203 "between: [dict get $library path] has no $table in $named"
+        }
+    }
+    return [list delay [dict get $tables cell_$out_edge] slew [dict get $tables ${out_edge}_transition]]
+}
+
+# a side state's run: the cell, pin, input edge, output and when
+proc ::asxcap::between::run_label {cell arc edge when} {
+    set text "$cell [dict get $arc pin] $edge to [dict get $arc output]"
+    if {$when ne ""} {
+        append text " when $when"
     }
     return $text
 }
 
+proc ::asxcap::between::label {group} {
+    return [dict get $group label]
+}
+
 # One row a point and quantity: slew and load in the kit's units, quantity,
-# the Liberty's value and the direct run's (s), and the error over the 5% or
-# 2 ps bound. The Liberty's tables are in seconds and farads.
-proc ::asxcap::between::rows {context group points values} {
+# the Liberty's value and the direct value (s), and the error over the 5% or
+# 2 ps bound. The Liberty's tables are in seconds and farads. runs holds the
+# values of each of the group's runs, in its order; the direct value is the
+# largest over them.
+proc ::asxcap::between::rows {context group points runs} {
+    if {[llength $runs] != [llength [dict get $group runs]]} {
+        ::asxcap::fail 1206 "between: [label $group] has [llength [dict get $group runs]] runs, given [llength $runs]"
+    }
     set rows {}
     set index 0
     foreach point $points {
         lassign $point slew load
-        set direct [::asxcap::nldm::point_values $context [dict get $group arc] [dict get $group edge] $values $index]
+        set candidates {}
+        foreach run [dict get $group runs] values $runs {
+            lassign $run arc edge
+            lappend candidates [::asxcap::nldm::point_values $context $arc $edge $values $index]
+        }
+        set direct [::asxcap::nldm::largest $candidates]
         foreach quantity {delay slew} {
             set written [::asxcap::compare::interpolate [dict get $group $quantity] \
                 [expr {$slew * [dict get $context time_unit]}] [expr {$load * [dict get $context load_unit]}]]
@@ -135,12 +173,14 @@ proc ::asxcap::between::summary {found} {
 }
 
 # Every group's points run and compared; a dict from each group's label to
-# its rows.
+# its rows. A side state's runs serve its own group and the group without
+# when, whose grid is the same.
 proc ::asxcap::between::run {context library_path cells {lattice ::asxcap::between::lattice}} {
     variable deck_points
     set library [::asxcap::compare::library $library_path slew]
     set jobs {}
-    set owners [dict create]
+    set chunks [dict create]
+    set uses {}
     foreach cell $cells {
         set ports [::asxcap::kit::ports $context $cell]
         foreach group [groups $context $library $cell] {
@@ -154,27 +194,38 @@ proc ::asxcap::between::run {context library_path cells {lattice ::asxcap::betwe
             set part 0
             for {set first 0} {$first < [llength $points]} {incr first $deck_points} {
                 set chunk [lrange $points $first [expr {$first + $deck_points - 1}]]
-                set name [string map {" " _ & _ ! n} "between [label $group] $part"]
-                lappend jobs [dict create name $name \
-                    deck [::asxcap::nldm::deck_text $context $cell $ports [dict get $group arc] \
-                        [dict get $group edge] $chunk] \
-                    spiceinit [dict get $context spiceinit] expected [::asxcap::nldm::expected [llength $chunk]]]
-                dict set owners $name [list $group $chunk]
+                set names {}
+                foreach run [dict get $group runs] {
+                    lassign $run arc edge when
+                    set name [string map {" " _ & _ ! n} "between [run_label $cell $arc $edge $when] $part"]
+                    if {[dict exists $chunks $name]} {
+                        if {[dict get $chunks $name] ne $chunk} {
+                            ::asxcap::fail 1207 "between: [label $group] is not on the grid of\
+                                [run_label $cell $arc $edge $when]"
+                        }
+                    } else {
+                        dict set chunks $name $chunk
+                        lappend jobs [dict create name $name \
+                            deck [::asxcap::nldm::deck_text $context $cell $ports $arc $edge $chunk] \
+                            spiceinit [dict get $context spiceinit] expected [::asxcap::nldm::expected [llength $chunk]]]
+                    }
+                    lappend names $name
+                }
+                lappend uses [list $group $chunk $names]
                 incr part
             }
         }
     }
     set results [::asxcap::ngspice::run $jobs]
     set found [dict create]
-    foreach job $jobs {
-        set name [dict get $job name]
-        lassign [dict get $owners $name] group chunk
+    foreach use $uses {
+        lassign $use group chunk names
         set label [label $group]
         if {![dict exists $found $label]} {
             dict set found $label {}
         }
         dict set found $label [concat [dict get $found $label] \
-            [rows $context $group $chunk [dict get $results $name]]]
+            [rows $context $group $chunk [lmap name $names {dict get $results $name}]]]
     }
     return $found
 }

@@ -325,6 +325,33 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
     return [list [lsort -integer $split_slews] [lsort -integer $split_loads] $worst]
 }
 
+# The intervals that one (output, pin) grid splits, by lower index, and its
+# worst probe: over each side state and edge, and over the group without when
+# of each output edge where there are several states.
+proc ::asxcap::nldm::unit_intervals {state cell arcs slews loads} {
+    set tables {}
+    foreach arc $arcs {
+        foreach edge {rise fall} {
+            lappend tables [dict get $state $cell points [list $arc $edge]]
+        }
+    }
+    if {[llength $arcs] > 1} {
+        foreach out_edge {rise fall} {
+            lappend tables [largest_points [edge_tables $state $cell $arcs $out_edge]]
+        }
+    }
+    set split_slews {}
+    set split_loads {}
+    set worst 0.0
+    foreach table $tables {
+        lassign [intervals_to_split $slews $loads $table {delay slew}] slew_intervals load_intervals table_worst
+        set split_slews [lsort -integer -unique [concat $split_slews $slew_intervals]]
+        set split_loads [lsort -integer -unique [concat $split_loads $load_intervals]]
+        set worst [expr {max($worst, $table_worst)}]
+    }
+    return [list $split_slews $split_loads $worst]
+}
+
 proc ::asxcap::nldm::refined_axis {axis intervals} {
     set result {}
     for {set i 0} {$i < [llength $axis]} {incr i} {
@@ -336,21 +363,50 @@ proc ::asxcap::nldm::refined_axis {axis intervals} {
     return $result
 }
 
-# slowest side state
+# the group without when
 
-# Each candidate is a dict with delay and slew. The slowest delay wins and
-# brings its own slew, so a group without when holds one real state per entry.
-proc ::asxcap::nldm::slowest {candidates} {
+# Each candidate is a dict with delay and slew, one a side state. The group
+# without when takes the largest delay and the largest slew, each over all
+# candidates, so it is continuous wherever each state's values are.
+proc ::asxcap::nldm::largest {candidates} {
     if {![llength $candidates]} {
-        ::asxcap::fail 541 "slowest: no candidates"
+        ::asxcap::fail 541 "largest: no candidates"
     }
-    set best [lindex $candidates 0]
-    foreach candidate [lrange $candidates 1 end] {
-        if {[dict get $candidate delay] > [dict get $best delay]} {
-            set best $candidate
+    set result [dict create]
+    foreach quantity {delay slew} {
+        dict set result $quantity [tcl::mathfunc::max {*}[lmap candidate $candidates {dict get $candidate $quantity}]]
+    }
+    return $result
+}
+
+# Each of tables is a dict from a point to its values, one a side state; the
+# result holds the largest at every point of the first.
+proc ::asxcap::nldm::largest_points {tables} {
+    set result [dict create]
+    foreach point [dict keys [lindex $tables 0]] {
+        set candidates {}
+        foreach table $tables {
+            if {![dict exists $table $point]} {
+                ::asxcap::fail 546 "nldm: a side state has no value at slew [lindex $point 0], load [lindex $point 1]"
+            }
+            lappend candidates [dict get $table $point]
+        }
+        dict set result $point [largest $candidates]
+    }
+    return $result
+}
+
+# the points of every side state and input edge whose output takes out_edge
+proc ::asxcap::nldm::edge_tables {state cell arcs out_edge} {
+    set tables {}
+    foreach arc $arcs {
+        foreach edge {rise fall} {
+            if {[output_edge [dict get $arc sense] $edge] eq $out_edge} {
+                lappend tables [dict get $state $cell points [list $arc $edge]]
+            }
         }
     }
-    return $best
+    return $tables
 }
 
 proc ::asxcap::nldm::pin_capacitance {capacitance cell pin} {
@@ -477,19 +533,7 @@ proc ::asxcap::nldm::characterise {context cells} {
                     continue
                 }
                 lassign [dict get $state $cell grids $unit] slews loads
-                set split_slews {}
-                set split_loads {}
-                set worst 0.0
-                foreach arc $arcs {
-                    foreach edge {rise fall} {
-                        lassign [intervals_to_split $slews $loads \
-                            [dict get $state $cell points [list $arc $edge]] {delay slew}] \
-                            slew_intervals load_intervals arc_worst
-                        set split_slews [lsort -integer -unique [concat $split_slews $slew_intervals]]
-                        set split_loads [lsort -integer -unique [concat $split_loads $load_intervals]]
-                        set worst [expr {max($worst, $arc_worst)}]
-                    }
-                }
+                lassign [unit_intervals $state $cell $arcs $slews $loads] split_slews split_loads worst
                 dict set state $cell worst $unit $worst
                 dict set state $cell passes $unit [expr {$pass + 1}]
                 if {![llength $split_slews] && ![llength $split_loads]} {
@@ -607,27 +651,19 @@ proc ::asxcap::nldm::cell_view {context state cell} {
             }
         }
 
-        # the group without when carries the slowest state at every entry
+        # the group without when carries the largest delay and slew over the states at every entry
         set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
         set group [dict create pin $pin output $output sense $sense when "" sdf_cond "" \
             index_1 $slews index_2 $loads]
         foreach out_edge {rise fall} {
+            set largest [largest_points [edge_tables $state $cell $arcs $out_edge]]
             set delay_rows {}
             set slew_rows {}
             foreach slew $slews {
                 set delay_row {}
                 set slew_row {}
                 foreach load $loads {
-                    set candidates {}
-                    foreach arc $arcs {
-                        foreach edge {rise fall} {
-                            if {[output_edge [dict get $arc sense] $edge] ne $out_edge} {
-                                continue
-                            }
-                            lappend candidates [dict get $state $cell points [list $arc $edge] [list $slew $load]]
-                        }
-                    }
-                    set pick [slowest $candidates]
+                    set pick [dict get $largest [list $slew $load]]
                     lappend delay_row [expr {[dict get $pick delay] / $time_unit}]
                     lappend slew_row [expr {[dict get $pick slew] / $time_unit}]
                 }

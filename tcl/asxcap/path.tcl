@@ -642,7 +642,7 @@ proc ::asxcap::path::quantity {table name} {
 # OpenSTA keeps one slew a pin and transition, the largest over every arc into
 # the pin, and it counts the arcs that case analysis turns off, and the arcs
 # without when beside conditional ones, in that largest. The side state of a
-# cell under case analysis would then bring the slew of its slowest state, so
+# cell under case analysis would then bring the largest slew over its states, so
 # the script disables those arcs outright.
 proc ::asxcap::path::sta_script {design liberty spef sdf edge type} {
     set route [route $design]

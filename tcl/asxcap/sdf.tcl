@@ -166,8 +166,8 @@ proc ::asxcap::sdf::input_edge {arc out_edge} {
     return [expr {[dict get $arc sense] eq "positive_unate" ? $out_edge : [::asxcap::xtalk::opposite $out_edge]}]
 }
 
-# The Liberty's group without when takes the slowest state at every entry, so
-# its triple spans every state: the least helped, the greatest quiet and the
+# The Liberty's group without when holds the largest delay over the states at
+# every entry, so its triple spans every state: the least helped, the greatest quiet and the
 # greatest hurt delay.
 proc ::asxcap::sdf::envelope {triples} {
     lassign [lindex $triples 0] helped quiet hurt

@@ -33,7 +33,7 @@ The machine must have the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff
 | extracted cells: every deck (NLDM, crosstalk victim, aggressor and receiver, the case and path decks of `asxcap sdf` and `asxcap sta`, CharLib's configuration) includes the kit's layouts extracted by `signoff extract` with C-only parasitics, the netlist that signoff simulates (`parasitics = "c"`); a missing or garbled extraction stops the run with the cell named | built |
 | arc decks, ngspice run queue and cache: a run folder for each invocation, a key line that the log must carry, checksummed entries, failed decks kept under `build/failed` | built |
 | committed sets published whole from `build/staging` with a lock, a journal and a manifest (`asxcap publish`) | built |
-| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), on grids refined until twice each probe's miss lies within the bound of the least value around it, with the tables of each side state checked between the probes by `make between` (the group without when is not: `signoff/pending`, `cells:default_groups`), Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
+| NLDM Liberty for the six cells at tt, ss and ff (`asxcap nldm`), on grids refined until twice each probe's miss lies within the bound of the least value around it, with the tables of each side state and of the group without when (the largest delay and slew over the states) checked between the probes by `make between`, Verilog modules with the function as gate primitives and specify delays from the tables (`asxcap verilog`), the planted sg13g2_xor2_1 rise and fall swap | built; CI takes the test design's three cells at ss and ff, and `make corners` all six |
 | line model: closed-form shunt admittance of two coupled strips, equal and unequal widths, passive band, SVG plots (`asxcap line`, `make plots`) | built |
 | AC check of the line model against ngspice (`asxcap accheck`), hand calculation, three planted faults | built |
 | reference solver (Python, numpy and scipy) with its self-tests, the ten geometries, the closed form against the solver (`asxcap capacitance`), the capacitance source rule, the lossy mode as a trend (`asxcap lossy`) | built; the closed form misses the 10% target on all ten geometries, each a row of `signoff/pending` |
