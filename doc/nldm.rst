@@ -170,9 +170,9 @@ Where a pin has one sensitising state, it gets one timing group. Where it has
 several, each state gets its own group with when and sdf_cond, and a group
 without when carries, at each table entry, the largest delay and the largest
 slew over the states whose output takes the table's edge, each taken apart.
-Both are continuous wherever each state's values are, so the group can be
-refined and checked between its entries as the groups of each state are. Its
-timing_sense is non_unate when the states differ in sense.
+Both are continuous wherever each state's values are, so the group is refined
+and checked between its entries like the groups of each state (section Grid
+refinement). Its timing_sense is non_unate when the states differ in sense.
 
 OpenSTA keeps one slew a pin and transition, the largest over every arc into
 the pin, and under case analysis it still counts the arcs that the constants
@@ -267,14 +267,21 @@ midpoint when twice the miss of linear interpolation between its ends at a
 simulated midpoint delay or slew exceeds the bound of the least of the three
 values, and a cell centre is judged the same way against the average of its
 four corners and the least of those five values. A cell centre that misses
-splits both of its intervals unless an edge has already split one of them. The
-rule judges each side state's delay and slew for both edges and, where a pin
-has several states, the largest delay and slew of the group without when for
-each output edge. At
-most five refinement passes follow the first. A pin whose grid still misses
+splits both of its intervals unless an edge has already split one of them.
+At most five refinement passes follow the first. A pin whose grid still misses
 after them is left out of the Liberty, and the cell stands on signoff/pending
 with its worst miss. The report's worst probe is that ratio, the largest of
 the unit's last pass.
+
+Where a pin has several states, the group without when of each output edge
+is judged at the same probes. Read bilinearly, the largest of the states'
+values stands above the largest of each state's own bilinear reading wherever
+the slowest state changes inside an interval or cell, and this kink adds to
+each state's miss. So its judged miss is twice the largest probe miss of any
+of its states plus the peak of the kink, against the bound of the least
+largest value around the probe. Along an interval the peak lies where two
+states' lines cross and is found exactly; inside a cell it is sought on an 8
+by 8 lattice and can be missed between its points.
 
 The factor of two holds only where the value bends one way across an
 interval. A value with an inflection near an interval's midpoint, or a cell
@@ -287,10 +294,9 @@ for each timing group with when (or the pin's only group) and both edges, it
 runs the characterisation's decks and compares the Liberty read bilinearly,
 and it compares each group without when beside groups with when against the
 largest delay and slew of the same runs. It exits with 1 when any point
-misses the bound. make between runs it on
-the Liberty of make corners at a corner and publishes
-reports/nldm_between_CORNER.md, whose last lines give the count of points,
-the misses and the worst ratio.
+misses the bound. make between runs it on the Liberty of make corners at a
+corner and publishes reports/nldm_between_CORNER.md, whose last lines give the
+count of points, the misses and the worst ratio.
 tests/between.test runs four points at which sg13g2_mux2_1 S and
 sg13g2_nand2_2 B missed on grids refined by a rule that split an interval
 only when its midpoint missed the whole bound there, and three points of the

@@ -151,6 +151,11 @@ test groups-xor2-a-without-when {the group without when of xor2_1 A rising reads
     lmap run [dict get $group runs] {list [dict get [lindex $run 0] state] [lindex $run 1] [lindex $run 2]}
 } -result {{{B 0} rise !B} {{B 1} fall B}}
 
+test groups-a21oi-b1-without-when {the group without when of a21oi_1 B1 falling reads B1 rising in each of its three states} -body {
+    set group [group sg13g2_a21oi_1 {sg13g2_a21oi_1 B1 to Y fall, without when}]
+    lmap run [dict get $group runs] {list [lindex $run 1] [lindex $run 2]}
+} -result {{rise !A1&!A2} {rise !A1&A2} {rise A1&!A2}}
+
 test groups-nand2-a-one-state {a pin of one side state has only its group without when, for both edges} -body {
     lmap group [::asxcap::between::groups $context $library sg13g2_nand2_2] {
         expr {[dict get $group pin] eq "A" ? [::asxcap::between::label $group] : [continue]}

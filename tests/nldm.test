@@ -43,7 +43,7 @@ test largest-empty {no candidates is an error} -body {
 
 test largest-garbled {a candidate whose slew is not a number fails} -body {
     ::asxcap::nldm::largest {{delay 20e-12 slew x} {delay 30e-12 slew 10e-12}}
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -result {expected floating-point number but got "x"}
 
 # Two side states of an xor-like pin on a 2 x 2 grid of slews 1, 2 and loads
 # 0, 4 (kit units) with their probe points: A rising with B low and A falling
@@ -84,14 +84,85 @@ test largest-points-missing {a side state without a point of the first fails} -b
     list [lindex [dict get $options -errorcode] 1] $message
 } -result {546 {nldm: a side state has no value at slew 1.5, load 2}}
 
-# Each state is linear and needs no split; the group without when misses at
-# the load midpoint by 40 ps against a bound of 7 ps, twice over, 11.43.
+test largest-points-missing-first {a first side state without a point of the second fails} -body {
+    lassign [crossing_state] state a b
+    set tables [::asxcap::nldm::edge_tables $state cell [list $a $b] rise]
+    lset tables 0 [dict remove [lindex $tables 0] {1.5 2}]
+    catch {::asxcap::nldm::largest_points $tables} message options
+    list [lindex [dict get $options -errorcode] 1] $message
+} -result {546 {nldm: a side state has no value at slew 1.5, load 2}}
+
+# Each state is linear and needs no split. Read bilinearly, the group without
+# when stays at 180 ps across the load interval where the states cross at
+# 140 ps, a kink of 40 ps against the 7 ps bound of 140 ps.
 test unit-intervals-largest {the group without when splits the load interval that neither state splits, with the states in either order} -body {
     lassign [crossing_state] state a b
     set first [::asxcap::nldm::unit_intervals $state cell [list $a $b] {1 2} {0 4}]
     set second [::asxcap::nldm::unit_intervals $state cell [list $b $a] {1 2} {0 4}]
     lmap result [list $first $second] {list [lindex $result 0] [lindex $result 1] [format %.2f [lindex $result 2]]}
-} -result {{{} 0 11.43} {{} 0 11.43}}
+} -result {{{} 0 5.71} {{} 0 5.71}}
+
+# the kink of the largest
+
+test line-kink-crossing {two lines that cross at the middle: the chord of their largest stands 40 above it there} -body {
+    list [::asxcap::nldm::line_kink {{100 180} {180 100}}] [::asxcap::nldm::line_kink {{180 100} {100 180}}]
+} -result {40.0 40.0}
+
+test line-kink-apart {lines that do not cross have no kink} -body {
+    ::asxcap::nldm::line_kink {{100 120} {90 110}}
+} -result 0.0
+
+test cell-kink-diagonal {states that cross on a cell's diagonal: the bilinear largest stands 10 above them at the centre, in either order} -body {
+    list [::asxcap::nldm::cell_kink {{100 120 120 140} {140 120 120 100}}] \
+        [::asxcap::nldm::cell_kink {{140 120 120 100} {100 120 120 140}}]
+} -result {10.0 10.0}
+
+# Two states on slews 1, 2 and loads 0, 4 (kit units), flat in slew, with
+# delays in ps given by the load's polynomial coefficients; slews are flat.
+proc polynomial_tables {states} {
+    set tables {}
+    foreach coefficients $states {
+        set table [dict create]
+        foreach point [::asxcap::nldm::probes {1 2} {0 4}] {
+            set load [lindex $point 1]
+            set value 0.0
+            foreach coefficient [lreverse $coefficients] {
+                set value [expr {$value * $load + $coefficient}]
+            }
+            dict set table $point [dict create delay [expr {$value * 1e-12}] slew 50e-12]
+        }
+        lappend tables $table
+    }
+    return $tables
+}
+
+# A convex and a concave state, each within the bound on its own, whose
+# largest reads 203.54 against 193.32 ps at load 3, 1.06 of the bound; the
+# midpoint of the largest alone judges 0.98.
+test largest-intervals-convex-concave {the kink and each state's miss split the load interval, with the states in either order} -body {
+    set states {{155.30 9.4565 0.53181} {209.22 -2.4881 -0.93728}}
+    set first [::asxcap::nldm::largest_intervals {1 2} {0 4} [polynomial_tables $states] {delay slew}]
+    set second [::asxcap::nldm::largest_intervals {1 2} {0 4} [polynomial_tables [lreverse $states]] {delay slew}]
+    lmap result [list $first $second] {list [lindex $result 0] [lindex $result 1] [format %.2f [lindex $result 2]]}
+} -result {{{} 0 2.06} {{} 0 2.06}}
+
+# Two lines of slope 2.64 and -2.64 ps a load unit cross at the middle of the
+# load interval, a kink of 5.28 ps against the bound of 105.28 ps, 5.264 ps;
+# at 2.62 the kink is 5.24 ps against 5.262 ps.
+test largest-intervals-past-limit {a kink just past the bound splits, one just inside does not} -body {
+    lmap slope {2.64 2.62} {
+        set tables [polynomial_tables [list [list 100 $slope] [list [expr {100 + 4 * $slope}] -$slope]]]
+        lassign [::asxcap::nldm::largest_intervals {1 2} {0 4} $tables {delay}] slews loads worst
+        list $loads [format %.4f $worst]
+    }
+} -result {{0 1.0030} {{} 0.9958}}
+
+test largest-intervals-missing {a state without the centre of the cell fails} -body {
+    set tables [polynomial_tables {{100 1} {120 -1}}]
+    lset tables 1 [dict remove [lindex $tables 1] {1.5 2}]
+    catch {::asxcap::nldm::largest_intervals {1 2} {0 4} $tables {delay}} message options
+    lindex [dict get $options -errorcode] 1
+} -result 540
 
 test unit-intervals-one-state {a pin of one state has no group of its own to judge, and a linear state splits nothing} -body {
     lassign [crossing_state] state a b

@@ -5,9 +5,9 @@
 # characterisation's own decks at the quarter points of every grid cell and of
 # every grid line, compared with the Liberty read bilinearly; each group
 # without when beside groups with when is compared with the largest delay and
-# slew of the same runs. It writes a
-# Markdown report of each group's worst point and the points over the 5% or
-# 2 ps bound, and exits with 1 when any point is over it.
+# slew of the same runs. It writes a Markdown report of each group's worst
+# point and the points over the 5% or 2 ps bound, and exits with 1 when any
+# point is over it.
 #   usage: tools/between.tcl CORNER BUILD REPORT RUN ?CELLS?
 #   CELLS defaults to the six; the Liberty is BUILD/lib/CORNER/asxcap_CORNER.lib
 set top [file dirname [file dirname [file normalize [info script]]]]

@@ -7,6 +7,8 @@ namespace eval ::asxcap::nldm {
     # counts twice against the bound.
     variable probe_factor 2.0
     variable max_passes 5
+    # lattice on which a cell's kink is sought
+    variable kink_steps 8
     variable step_limit 10e-12
     variable start_time 50e-12
     variable settled_fraction 0.02
@@ -325,26 +327,166 @@ proc ::asxcap::nldm::intervals_to_split {slews loads values quantities} {
     return [list [lsort -integer $split_slews] [lsort -integer $split_loads] $worst]
 }
 
+# The group without when between its entries
+
+# Bilinear reading of the largest overshoots the largest of each state's
+# bilinear reading wherever the slowest state changes inside an interval or
+# cell, and that kink adds to each state's own miss. So the group's judged
+# miss is twice the largest probe miss of any state plus the kink's peak,
+# over the bound of the least largest value around the probe. Along an
+# interval the peak lies where two states' lines cross; inside a cell it is
+# taken on a lattice of kink_steps by kink_steps.
+
+# each of lines is a state's pair of values at the interval's ends
+proc ::asxcap::nldm::line_kink {lines} {
+    set low [tcl::mathfunc::max {*}[lmap pair $lines {lindex $pair 0}]]
+    set high [tcl::mathfunc::max {*}[lmap pair $lines {lindex $pair 1}]]
+    set peak 0.0
+    foreach first $lines {
+        foreach second $lines {
+            set gap_low [expr {[lindex $first 0] - [lindex $second 0]}]
+            set gap_high [expr {[lindex $first 1] - [lindex $second 1]}]
+            if {$gap_low * $gap_high >= 0} {
+                continue
+            }
+            set at [expr {double($gap_low) / ($gap_low - $gap_high)}]
+            set states [tcl::mathfunc::max {*}[lmap pair $lines {
+                expr {[lindex $pair 0] + ([lindex $pair 1] - [lindex $pair 0]) * $at}
+            }]]
+            set peak [expr {max($peak, $low + ($high - $low) * $at - $states)}]
+        }
+    }
+    return $peak
+}
+
+# each of surfaces is a state's four corner values: low slew at low and high
+# load, then high slew at low and high load
+proc ::asxcap::nldm::cell_kink {surfaces} {
+    variable kink_steps
+    set largest {}
+    foreach corner {0 1 2 3} {
+        lappend largest [tcl::mathfunc::max {*}[lmap surface $surfaces {lindex $surface $corner}]]
+    }
+    set peak 0.0
+    for {set i 1} {$i < $kink_steps} {incr i} {
+        set u [expr {double($i) / $kink_steps}]
+        for {set j 1} {$j < $kink_steps} {incr j} {
+            set v [expr {double($j) / $kink_steps}]
+            set states [tcl::mathfunc::max {*}[lmap surface $surfaces {bilinear $surface $u $v}]]
+            set peak [expr {max($peak, [bilinear $largest $u $v] - $states)}]
+        }
+    }
+    return $peak
+}
+
+proc ::asxcap::nldm::bilinear {corners u v} {
+    lassign $corners low_low low_high high_low high_high
+    return [expr {(1 - $u) * ((1 - $v) * $low_low + $v * $low_high) + $u * ((1 - $v) * $high_low + $v * $high_high)}]
+}
+
+# The group without when over tables, one a state whose output takes the
+# edge, judged as intervals_to_split judges one table.
+proc ::asxcap::nldm::largest_intervals {slews loads tables quantities} {
+    variable probe_factor
+    set split_slews {}
+    set split_loads {}
+    set worst 0.0
+    set value_at [list apply {{table slew load quantity across} {
+        expr {$across ? [::asxcap::nldm::measured $table $slew $load $quantity]
+            : [::asxcap::nldm::measured $table $load $slew $quantity]}
+    }}]
+
+    # interval midpoints along each axis
+    foreach quantity $quantities {
+        foreach {axis others across} [list $slews $loads 0 $loads $slews 1] {
+            for {set i 0} {$i < [llength $axis] - 1} {incr i} {
+                lassign [lrange $axis $i $i+1] low high
+                set midpoint [middle $low $high]
+                foreach other $others {
+                    set lines {}
+                    set miss 0.0
+                    set around {}
+                    foreach table $tables {
+                        set at [lmap x [list $low $high $midpoint] {{*}$value_at $table $other $x $quantity $across}]
+                        lassign $at value_low value_high value
+                        lappend lines [list $value_low $value_high]
+                        set miss [expr {max($miss, abs([line $low $value_low $high $value_high $midpoint] - $value))}]
+                        lappend around $at
+                    }
+                    set largest [lmap position {0 1 2} {
+                        tcl::mathfunc::max {*}[lmap at $around {lindex $at $position}]
+                    }]
+                    set least [tcl::mathfunc::min {*}[lmap value $largest {expr {abs($value)}}]]
+                    set ratio [expr {($probe_factor * $miss + [line_kink $lines]) / [bound $least]}]
+                    set worst [expr {max($worst, $ratio)}]
+                    if {$ratio > 1} {
+                        if {$across} {
+                            set split_loads [lsort -integer -unique [concat $split_loads [list $i]]]
+                        } else {
+                            set split_slews [lsort -integer -unique [concat $split_slews [list $i]]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # a cell centre that misses splits both intervals, unless an edge already split one
+    foreach quantity $quantities {
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            lassign [lrange $slews $i $i+1] slew_low slew_high
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                lassign [lrange $loads $j $j+1] load_low load_high
+                set surfaces {}
+                set centres {}
+                set miss 0.0
+                foreach table $tables {
+                    set corners [list [measured $table $slew_low $load_low $quantity] \
+                        [measured $table $slew_low $load_high $quantity] \
+                        [measured $table $slew_high $load_low $quantity] \
+                        [measured $table $slew_high $load_high $quantity]]
+                    set centre [measured $table [middle $slew_low $slew_high] [middle $load_low $load_high] $quantity]
+                    lappend surfaces $corners
+                    lappend centres $centre
+                    set miss [expr {max($miss, abs([tcl::mathop::+ {*}$corners] / 4.0 - $centre))}]
+                }
+                set five [concat [lmap position {0 1 2 3} {
+                    tcl::mathfunc::max {*}[lmap corners $surfaces {lindex $corners $position}]
+                }] [list [tcl::mathfunc::max {*}$centres]]]
+                set least [tcl::mathfunc::min {*}[lmap value $five {expr {abs($value)}}]]
+                set ratio [expr {($probe_factor * $miss + [cell_kink $surfaces]) / [bound $least]}]
+                set worst [expr {max($worst, $ratio)}]
+                if {$ratio > 1 && $i ni $split_slews && $j ni $split_loads} {
+                    lappend split_slews $i
+                    lappend split_loads $j
+                }
+            }
+        }
+    }
+    return [list [lsort -integer $split_slews] [lsort -integer $split_loads] $worst]
+}
+
 # The intervals that one (output, pin) grid splits, by lower index, and its
 # worst probe: over each side state and edge, and over the group without when
 # of each output edge where there are several states.
 proc ::asxcap::nldm::unit_intervals {state cell arcs slews loads} {
-    set tables {}
+    set judged {}
     foreach arc $arcs {
         foreach edge {rise fall} {
-            lappend tables [dict get $state $cell points [list $arc $edge]]
+            lappend judged [list intervals_to_split [dict get $state $cell points [list $arc $edge]]]
         }
     }
     if {[llength $arcs] > 1} {
         foreach out_edge {rise fall} {
-            lappend tables [largest_points [edge_tables $state $cell $arcs $out_edge]]
+            lappend judged [list largest_intervals [edge_tables $state $cell $arcs $out_edge]]
         }
     }
     set split_slews {}
     set split_loads {}
     set worst 0.0
-    foreach table $tables {
-        lassign [intervals_to_split $slews $loads $table {delay slew}] slew_intervals load_intervals table_worst
+    foreach entry $judged {
+        lassign $entry judge values
+        lassign [$judge $slews $loads $values {delay slew}] slew_intervals load_intervals table_worst
         set split_slews [lsort -integer -unique [concat $split_slews $slew_intervals]]
         set split_loads [lsort -integer -unique [concat $split_loads $load_intervals]]
         set worst [expr {max($worst, $table_worst)}]
@@ -379,11 +521,15 @@ proc ::asxcap::nldm::largest {candidates} {
     return $result
 }
 
-# Each of tables is a dict from a point to its values, one a side state; the
-# result holds the largest at every point of the first.
+# Each of tables is a dict from a point to its values, one a side state, and
+# every table must hold the same points.
 proc ::asxcap::nldm::largest_points {tables} {
+    set points {}
+    foreach table $tables {
+        set points [lsort -unique [concat $points [dict keys $table]]]
+    }
     set result [dict create]
-    foreach point [dict keys [lindex $tables 0]] {
+    foreach point $points {
         set candidates {}
         foreach table $tables {
             if {![dict exists $table $point]} {

@@ -167,8 +167,8 @@ proc ::asxcap::sdf::input_edge {arc out_edge} {
 }
 
 # The Liberty's group without when holds the largest delay over the states at
-# every entry, so its triple spans every state: the least helped, the greatest quiet and the
-# greatest hurt delay.
+# every entry, so its triple spans every state: the least helped, the greatest
+# quiet and the greatest hurt delay.
 proc ::asxcap::sdf::envelope {triples} {
     lassign [lindex $triples 0] helped quiet hurt
     foreach entry [lrange $triples 1 end] {
