@@ -1207,9 +1207,10 @@ is not built yet stands on signoff/pending until its test exists.
      - README, NLDM characterisation and signoff/pending say so.
      - OpenSTA and Yosys runs on b729460's make check.
    * - 115
-     - The group without when reads slew across states between entries:
-       sg13g2_xor2_1 A rise_transition at 2.5074 ns, 15 fF, 311.6 against
-       446.1 ps.
+     - The group without when took the slowest state's slew, read across
+       states between entries (sg13g2_xor2_1 A rise_transition -30% at
+       2.5074 ns, 15 fF).
      - serious
-     - None yet; stated and listed (cells:default_groups).
-     - tests/between.test (default-group-slew-listed-miss).
+     - Largest delay and slew over the states, refined with the kink of the
+       largest and checked between entries.
+     - tests/between.test, tests/nldm.test; make between at tt, ss and ff.

@@ -391,9 +391,10 @@ proc ::asxcap::nldm::largest_intervals {slews loads tables quantities} {
     set split_slews {}
     set split_loads {}
     set worst 0.0
-    set value_at [list apply {{table slew load quantity across} {
-        expr {$across ? [::asxcap::nldm::measured $table $slew $load $quantity]
-            : [::asxcap::nldm::measured $table $load $slew $quantity]}
+    # with across set, the axis is the load and the other axis the slew
+    set value_at [list apply {{table other x quantity across} {
+        expr {$across ? [::asxcap::nldm::measured $table $other $x $quantity]
+            : [::asxcap::nldm::measured $table $x $other $quantity]}
     }}]
 
     # interval midpoints along each axis

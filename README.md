@@ -48,13 +48,13 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit b729460 on 2026-12-21, with the models built from the extracted cells and an empty cache in `build/check`, run with 4 workers beside other runs on the 8-core machine. It was red on `rebuilt` alone, because the committed samples then held the grids of the earlier refinement, and `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF FAIL on rebuilt alone; liberty open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (178 decks of 24,166 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. `.ci/run` on a fresh clone of 2027b1e, held to 6 cores (taskset -c 2-7) beside a 2-core run, was green in 3,927 s (tests 795 passed, 0 failed; SIGNOFF OPEN with liberty open only for those three cells; rebuilt 3 of 3, arcs 420 of 420, reference 3 of 3, faults 5 of 5) and took 14,333 CPU-s in its stages before signoff, of which the NLDM stages took 3,618 at tt and 3,037 at ss and ff and the crosstalk sample 5,833 (`reports/xtalk_cost.md`, section CI stages). Held to 2 cores, the NLDM stages of 8e92776 alone took 3,597 s, so `make check` misses the 60 minutes on 2 cores (`xtalk:ci_budget` on `signoff/pending`).
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit 27d4fb0 on 2026-12-21, with the models built from the extracted cells and an empty cache in `build/check`, run with 3 workers beside other runs on the 8-core machine. It was red on `rebuilt` alone, because the committed samples then held the group without when of the slowest state, and `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF FAIL on rebuilt alone; liberty open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (174 decks of 25,910 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. The same run took 11,197 CPU-s in its stages before signoff, of which the NLDM stages took 3,124 at tt and 2,594 at ss and ff and the crosstalk sample 4,194 (`reports/xtalk_cost.md`, section CI stages). Held to 2 cores, the NLDM stages of 8e92776 alone took 3,597 s, and the grids of 27d4fb0 hold 13% more points, so `make check` misses the 60 minutes on 2 cores (`xtalk:ci_budget` on `signoff/pending`).
 
 | figure | value |
 |---|---|
-| median error against the kit's tables, six cells at tt (extracted netlists, bound 10%) | 3.74% |
-| the same, the test design's three cells at ss and at ff | 2.96% and 3.28% |
-| arcs items passed (bound 5% or 2 ps), tt, ss and ff | 420 of 420 |
+| median error against the kit's tables, six cells at tt (extracted netlists, bound 10%) | 3.53% |
+| the same, the test design's three cells at ss and at ff | 2.87% and 3.16% |
+| arcs items passed (bound 5% or 2 ps), tt, ss and ff | 348 of 348 |
 | largest delay or slew error | 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps) |
 | planted faults caught | 5 of 5 |
 | cell arcs of the test design that a plain OpenSTA script annotates from the SDF | 10 of 10 |
@@ -64,26 +64,28 @@ These figures come from `.ci/run` (`make check`) on a fresh clone of commit b729
 | sg13g2_inv_2 | 7.21% | 896 |
 | sg13g2_buf_8 | 5.16% | 528 |
 | sg13g2_nand2_2 | 5.64% | 1,796 |
-| sg13g2_a21oi_1 | 5.10% | 5,704 |
-| sg13g2_mux2_1 | 1.96% | 3,588 |
-| sg13g2_xor2_1 | 2.51% | 4,224 |
+| sg13g2_a21oi_1 | 5.11% | 5,704 |
+| sg13g2_mux2_1 | 1.74% | 3,588 |
+| sg13g2_xor2_1 | 2.46% | 5,580 |
 
 | cell | median error against the kit's ss tables | median error against the kit's ff tables |
 |---|---:|---:|
 | sg13g2_inv_2 | 6.11% | 7.03% |
 | sg13g2_buf_8 | 4.49% | 5.49% |
-| sg13g2_xor2_1 | 2.25% | 2.71% |
+| sg13g2_xor2_1 | 2.30% | 2.71% |
 
 The per-cell medians are read by `tools/signoff_report.tcl` from the comparison that signoff's reference check writes. They count every entry of the refined grids (896 for sg13g2_inv_2 at tt). On the kit's schematic netlists, in the run of d119a80 that these reports replace, the medians were 2.80%, 2.47% and 3.01% against the 25% plain bound, and the largest arc error 4.82%.
 
-The six cells at all three corners come from the steps of `make corners` in the work tree on 2026-12-21, the Liberty built by the code of b729460 and signoff run on c6996c5 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
+The six cells at all three corners come from `make corners` in the work tree on 27d4fb0, 2026-12-21 (SIGNOFF PASS, `reports/signoff_corners.md`, written by `tools/signoff_report.tcl`):
 
 | figure | tt | ss | ff |
 |---|---:|---:|---:|
-| median error against the kit's tables of the corner (extracted netlists, bound 10%) | 3.74% | 3.18% | 3.74% |
-| arcs items passed (bound 5% or 2 ps) | 236 of 236 | 236 of 236 | 236 of 236 |
+| median error against the kit's tables of the corner (extracted netlists, bound 10%) | 3.53% | 3.07% | 3.52% |
+| arcs items passed (bound 5% or 2 ps) | 212 of 212 | 212 of 212 | 212 of 212 |
 
-The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps). Between the points that the refinement simulated, `make between` on 8e92776 ran the Liberty of that run at the quarter points of every grid cell and grid line: 46,448 points at tt, 44,052 at ss and 49,952 at ff, none over the 5% or 2 ps bound, the worst 0.38, 0.40 and 0.45 of it (`reports/nldm_between_tt.md`, `reports/nldm_between_ss.md`, `reports/nldm_between_ff.md`).
+signoff adds an arcs item at each sharp bend of a table. In the run of c6996c5 it found three in each delay and slew table of the group without when of sg13g2_xor2_1, 24 items a corner, when those tables took the slowest state's delay and slew; on the largest delay and slew it found none, so each corner now has 212 items where that run had 236.
+
+The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall slew at ff, between grid points, 15.24 against 14.86 ps). Between the points that the refinement simulated, `make between` on 27d4fb0 ran the Liberty of that run at the quarter points of every grid cell and grid line, each group with when and each pin's only group against its own runs and each group without when beside them against the largest delay and slew of the same runs: 64,648 points at tt, 61,040 at ss and 70,760 at ff, none over the 5% or 2 ps bound, the worst 0.44, 0.49 and 0.45 of it, and of the groups without when 0.44, 0.49 and 0.40 (`reports/nldm_between_tt.md`, `reports/nldm_between_ss.md`, `reports/nldm_between_ff.md`).
 
 | timed path of the test design, OpenSTA against ngspice (bound 10%), rising and falling start | tt | ss | ff |
 |---|---|---|---|
@@ -91,6 +93,6 @@ The largest delay or slew error of that run is 2.53% (sg13g2_inv_2 A to Y fall s
 | sum of the SDF's quiet values | -1.58%, -4.58% | -1.99%, -4.75% | -1.29%, -4.36% |
 | hurt path, SDF max against a searched hurt run | -0.58%, -4.08% | -2.37%, -3.63% | +1.21%, -4.31% |
 
-The quiet-path errors hold with the settings of the check script: cond_default_arcs_enabled off, and every edge that case analysis disables, or that is a default arc beside conditional ones, removed with set_disable_timing (Crosstalk characterisation, section Timed paths; the commands are in NLDM characterisation, section Arcs and side states). With OpenSTA 3.1.0's default settings the same script, on the Liberty, SPEF and SDC of the fresh-clone make check of b729460, puts the falling start 14.3% above ngspice at tt (653.79 against 571.92 ps), 14.9% at ss (1,058.68 against 921.12 ps) and 14.7% at ff (430.35 against 375.33 ps), so the row fails at every corner.
+The quiet-path errors hold with the settings of the check script: cond_default_arcs_enabled off, and every edge that case analysis disables, or that is a default arc beside conditional ones, removed with set_disable_timing (Crosstalk characterisation, section Timed paths; the commands are in NLDM characterisation, section Arcs and side states). With OpenSTA 3.1.0's default settings the same script, on the Liberty, SPEF and SDC of the fresh-clone make check of 27d4fb0, puts the falling start 14.3% above ngspice at tt (653.81 against 571.92 ps), 14.9% at ss (1,058.68 against 921.12 ps) and 14.7% at ff (430.35 against 375.33 ps), so the row fails at every corner.
 
 Pin capacitance, which signoff compares only within a factor of 1.35, is held by `tests/pincap.test` against a second simulation, the small-signal input capacitance integrated along the cell's dc transfer curve (largest over the pin's side states), at tt: within 1% for sg13g2_inv_2 A, sg13g2_nand2_2 A, sg13g2_buf_8 A and sg13g2_a21oi_1 B1, and within 5% for sg13g2_xor2_1 A and sg13g2_mux2_1 S, which miss 1%: their transient charge is 1.2 to 3.5% below the small-signal charge, for a reason not found. Other pins and the ss and ff corners have no such test.

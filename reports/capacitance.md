@@ -1,4 +1,4 @@
-Written by asxcap capacitance --solver build/check/solver --report build/check/reports/capacitance.md in make check on b729460, 2026-12-21.
+Written by asxcap capacitance --solver build/check/solver --report build/check/reports/capacitance.md in make check on 27d4fb0, 2026-12-21.
 
 | geometry | entry | closed form (fF/um) | solver (fF/um) | error |
 |---|---|---:|---:|---:|
@@ -33,4 +33,4 @@ Written by asxcap capacitance --solver build/check/solver --report build/check/r
 | topmetal1_pair | cg2 | 0.0548 | 0.0544 | +0.8% |
 | topmetal1_pair | cm | 0.0595 | 0.0889 | -33.0% |
 
-Closed form 62 us against solver 0.42 s for paper, a ratio of 6805.
+Closed form 26 us against solver 0.27 s for paper, a ratio of 10500.

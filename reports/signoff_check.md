@@ -1,32 +1,32 @@
 # Sign-off figures
 
-Written by tools/signoff_report.tcl from the report.json of make check on b729460 in a fresh clone, 2026-12-21.
+Written by tools/signoff_report.tcl from the report.json of make check on 27d4fb0 in a fresh clone, 2026-12-21.
 The verdict of that run was SIGNOFF FAIL.
 
-- kit_median_error_tt_extracted_pct: 3.74
-- kit_median_error_ss_extracted_pct: 2.96
-- kit_median_error_ff_extracted_pct: 3.28
+- kit_median_error_tt_extracted_pct: 3.53
+- kit_median_error_ss_extracted_pct: 2.87
+- kit_median_error_ff_extracted_pct: 3.16
 
 | cell | median error against the kit's ff tables | entries |
 |---|---:|---:|
 | sg13g2_buf_8 | 5.49% | 400 |
 | sg13g2_inv_2 | 7.03% | 1020 |
-| sg13g2_xor2_1 | 2.71% | 5040 |
+| sg13g2_xor2_1 | 2.71% | 6504 |
 
 | cell | median error against the kit's ss tables | entries |
 |---|---:|---:|
 | sg13g2_buf_8 | 4.49% | 396 |
 | sg13g2_inv_2 | 6.11% | 1024 |
-| sg13g2_xor2_1 | 2.25% | 3768 |
+| sg13g2_xor2_1 | 2.30% | 4884 |
 
 | cell | median error against the kit's tt tables | entries |
 |---|---:|---:|
-| sg13g2_a21oi_1 | 5.10% | 5704 |
+| sg13g2_a21oi_1 | 5.11% | 5704 |
 | sg13g2_buf_8 | 5.16% | 528 |
 | sg13g2_inv_2 | 7.21% | 896 |
-| sg13g2_mux2_1 | 1.96% | 3588 |
+| sg13g2_mux2_1 | 1.74% | 3588 |
 | sg13g2_nand2_2 | 5.64% | 1796 |
-| sg13g2_xor2_1 | 2.51% | 4224 |
+| sg13g2_xor2_1 | 2.46% | 5580 |
 
 | item | table (ps) | ngspice (ps) | error |
 |---|---:|---:|---:|
@@ -159,11 +159,11 @@ The verdict of that run was SIGNOFF FAIL.
 | sg13g2_mux2_1/tt/delay/A0-X@A1&!S/rise/between | 405.26 | 405.77 to 405.77 | -0.13% |
 | sg13g2_mux2_1/tt/slew/A0-X@A1&!S/rise/between | 357.31 | 358.23 to 358.23 | -0.26% |
 | sg13g2_mux2_1/tt/delay/A0-X/fall | 514.18 | 510.85 to 514.84 | +0.00% |
-| sg13g2_mux2_1/tt/slew/A0-X/fall | 546.82 | 548.99 to 549.13 | -0.39% |
+| sg13g2_mux2_1/tt/slew/A0-X/fall | 547.14 | 548.99 to 549.13 | -0.34% |
 | sg13g2_mux2_1/tt/delay/A0-X/fall/between | 258.95 | 257.81 to 259.74 | +0.00% |
-| sg13g2_mux2_1/tt/slew/A0-X/fall/between | 50.48 | 50.51 to 60.05 | -0.06% |
+| sg13g2_mux2_1/tt/slew/A0-X/fall/between | 60.35 | 50.51 to 60.05 | +0.51% |
 | sg13g2_mux2_1/tt/delay/A0-X/rise | 456.77 | 455.76 to 456.84 | +0.00% |
-| sg13g2_mux2_1/tt/slew/A0-X/rise | 273.88 | 274.86 to 275.47 | -0.36% |
+| sg13g2_mux2_1/tt/slew/A0-X/rise | 274.50 | 274.86 to 275.47 | -0.13% |
 | sg13g2_mux2_1/tt/delay/A0-X/rise/between | 755.73 | 756.06 to 756.36 | -0.04% |
 | sg13g2_mux2_1/tt/slew/A0-X/rise/between | 970.98 | 973.71 to 975.14 | -0.28% |
 | sg13g2_mux2_1/tt/delay/A1-X@!A0&S/fall | 360.81 | 360.90 to 360.90 | -0.02% |
@@ -183,253 +183,181 @@ The verdict of that run was SIGNOFF FAIL.
 | sg13g2_mux2_1/tt/delay/A1-X@A0&S/rise/between | 494.18 | 494.15 to 494.15 | +0.01% |
 | sg13g2_mux2_1/tt/slew/A1-X@A0&S/rise/between | 587.12 | 589.35 to 589.35 | -0.38% |
 | sg13g2_mux2_1/tt/delay/A1-X/fall | 387.95 | 383.88 to 387.88 | +0.02% |
-| sg13g2_mux2_1/tt/slew/A1-X/fall | 82.92 | 83.16 to 95.38 | -0.29% |
+| sg13g2_mux2_1/tt/slew/A1-X/fall | 95.45 | 83.16 to 95.38 | +0.07% |
 | sg13g2_mux2_1/tt/delay/A1-X/fall/between | 559.21 | 560.03 to 560.35 | -0.15% |
-| sg13g2_mux2_1/tt/slew/A1-X/fall/between | 441.34 | 442.20 to 442.36 | -0.19% |
+| sg13g2_mux2_1/tt/slew/A1-X/fall/between | 441.53 | 442.20 to 442.36 | -0.15% |
 | sg13g2_mux2_1/tt/delay/A1-X/rise | 393.05 | 391.32 to 393.13 | +0.00% |
 | sg13g2_mux2_1/tt/slew/A1-X/rise | 272.93 | 273.67 to 273.83 | -0.27% |
 | sg13g2_mux2_1/tt/delay/A1-X/rise/between | 859.41 | 859.57 to 861.88 | -0.02% |
-| sg13g2_mux2_1/tt/slew/A1-X/rise/between | 970.81 | 974.75 to 975.29 | -0.40% |
+| sg13g2_mux2_1/tt/slew/A1-X/rise/between | 971.05 | 974.75 to 975.29 | -0.38% |
 | sg13g2_mux2_1/tt/delay/S-X@!A0&A1/fall | 995.16 | 995.58 to 995.58 | -0.04% |
-| sg13g2_mux2_1/tt/slew/S-X@!A0&A1/fall | 905.60 | 907.75 to 907.75 | -0.24% |
-| sg13g2_mux2_1/tt/delay/S-X@!A0&A1/fall/between | 682.64 | 684.29 to 684.29 | -0.24% |
-| sg13g2_mux2_1/tt/slew/S-X@!A0&A1/fall/between | 446.44 | 447.00 to 447.00 | -0.12% |
+| sg13g2_mux2_1/tt/slew/S-X@!A0&A1/fall | 905.60 | 907.73 to 907.73 | -0.23% |
+| sg13g2_mux2_1/tt/delay/S-X@!A0&A1/fall/between | 682.64 | 684.28 to 684.28 | -0.24% |
+| sg13g2_mux2_1/tt/slew/S-X@!A0&A1/fall/between | 446.44 | 446.91 to 446.91 | -0.10% |
 | sg13g2_mux2_1/tt/delay/S-X@!A0&A1/rise | 375.98 | 376.44 to 376.44 | -0.12% |
 | sg13g2_mux2_1/tt/slew/S-X@!A0&A1/rise | 443.53 | 445.41 to 445.41 | -0.42% |
 | sg13g2_mux2_1/tt/delay/S-X@!A0&A1/rise/between | 516.14 | 517.20 to 517.20 | -0.21% |
 | sg13g2_mux2_1/tt/slew/S-X@!A0&A1/rise/between | 587.40 | 588.76 to 588.76 | -0.23% |
 | sg13g2_mux2_1/tt/delay/S-X@A0&!A1/fall | 281.97 | 281.99 to 281.99 | -0.01% |
 | sg13g2_mux2_1/tt/slew/S-X@A0&!A1/fall | 25.46 | 25.48 to 25.48 | -0.09% |
-| sg13g2_mux2_1/tt/delay/S-X@A0&!A1/fall/between | 457.60 | 458.74 to 458.74 | -0.25% |
-| sg13g2_mux2_1/tt/slew/S-X@A0&!A1/fall/between | 52.50 | 52.51 to 52.51 | -0.03% |
+| sg13g2_mux2_1/tt/delay/S-X@A0&!A1/fall/between | 473.43 | 474.37 to 474.37 | -0.20% |
+| sg13g2_mux2_1/tt/slew/S-X@A0&!A1/fall/between | 67.68 | 67.60 to 67.60 | +0.12% |
 | sg13g2_mux2_1/tt/delay/S-X@A0&!A1/rise | 1144.47 | 1144.54 to 1144.54 | -0.01% |
 | sg13g2_mux2_1/tt/slew/S-X@A0&!A1/rise | 1210.66 | 1215.59 to 1215.59 | -0.41% |
 | sg13g2_mux2_1/tt/delay/S-X@A0&!A1/rise/between | 418.13 | 419.22 to 419.22 | -0.26% |
 | sg13g2_mux2_1/tt/slew/S-X@A0&!A1/rise/between | 219.73 | 220.51 to 220.51 | -0.36% |
 | sg13g2_mux2_1/tt/delay/S-X/fall | 765.20 | 731.84 to 765.29 | +0.00% |
-| sg13g2_mux2_1/tt/slew/S-X/fall | 547.10 | 548.26 to 552.55 | -0.21% |
+| sg13g2_mux2_1/tt/slew/S-X/fall | 550.68 | 548.27 to 552.54 | +0.00% |
 | sg13g2_mux2_1/tt/delay/S-X/fall/between | 463.15 | 422.77 to 465.35 | +0.00% |
-| sg13g2_mux2_1/tt/slew/S-X/fall/between | 270.40 | 271.23 to 272.68 | -0.31% |
-| sg13g2_mux2_1/tt/delay/S-X/rise | 213.39 | 168.90 to 213.38 | +0.00% |
-| sg13g2_mux2_1/tt/slew/S-X/rise | 27.17 | 27.19 to 32.14 | -0.10% |
+| sg13g2_mux2_1/tt/slew/S-X/fall/between | 272.36 | 271.24 to 272.68 | +0.00% |
+| sg13g2_mux2_1/tt/delay/S-X/rise | 218.49 | 174.53 to 218.49 | +0.00% |
+| sg13g2_mux2_1/tt/slew/S-X/rise | 36.87 | 32.27 to 36.87 | +0.01% |
 | sg13g2_mux2_1/tt/delay/S-X/rise/between | 966.11 | 947.96 to 966.78 | +0.00% |
-| sg13g2_mux2_1/tt/slew/S-X/rise/between | 970.91 | 973.78 to 974.59 | -0.29% |
-| sg13g2_xor2_1/tt/delay/A-X@!B/fall | 190.98 | 191.03 to 191.03 | -0.03% |
-| sg13g2_xor2_1/tt/slew/A-X@!B/fall | 86.23 | 86.49 to 86.49 | -0.30% |
-| sg13g2_xor2_1/tt/delay/A-X@!B/fall/between | 415.92 | 416.86 to 416.86 | -0.23% |
-| sg13g2_xor2_1/tt/slew/A-X@!B/fall/between | 149.21 | 149.99 to 149.99 | -0.52% |
-| sg13g2_xor2_1/tt/delay/A-X@!B/rise | 193.62 | 193.57 to 193.57 | +0.02% |
-| sg13g2_xor2_1/tt/slew/A-X@!B/rise | 120.60 | 120.93 to 120.93 | -0.27% |
-| sg13g2_xor2_1/tt/delay/A-X@!B/rise/between | 223.33 | 223.68 to 223.68 | -0.15% |
-| sg13g2_xor2_1/tt/slew/A-X@!B/rise/between | 187.74 | 188.20 to 188.20 | -0.24% |
-| sg13g2_xor2_1/tt/delay/A-X@B/fall | 203.17 | 202.82 to 202.82 | +0.17% |
-| sg13g2_xor2_1/tt/slew/A-X@B/fall | 156.96 | 157.31 to 157.31 | -0.22% |
-| sg13g2_xor2_1/tt/delay/A-X@B/fall/between | 229.24 | 229.46 to 229.46 | -0.10% |
-| sg13g2_xor2_1/tt/slew/A-X@B/fall/between | 268.53 | 268.85 to 268.85 | -0.12% |
-| sg13g2_xor2_1/tt/delay/A-X@B/rise | 416.75 | 417.08 to 417.08 | -0.08% |
-| sg13g2_xor2_1/tt/slew/A-X@B/rise | 327.11 | 328.26 to 328.26 | -0.35% |
-| sg13g2_xor2_1/tt/delay/A-X@B/rise/between | 555.19 | 558.80 to 558.80 | -0.65% |
-| sg13g2_xor2_1/tt/slew/A-X@B/rise/between | 443.86 | 447.75 to 447.75 | -0.87% |
-| sg13g2_xor2_1/tt/delay/A-X/fall | 261.74 | 234.36 to 261.61 | +0.05% |
-| sg13g2_xor2_1/tt/slew/A-X/fall | 170.80 | 77.35 to 171.46 | +0.00% |
-| sg13g2_xor2_1/tt/delay/A-X/fall/between | 143.62 | 127.82 to 143.97 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/fall/between | 77.69 | 77.95 to 134.14 | -0.34% |
-| sg13g2_xor2_1/tt/delay/A-X/fall/bend1 | 130.61 | 108.78 to 130.69 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/fall/bend1 | 69.78 | 70.01 to 118.98 | -0.33% |
-| sg13g2_xor2_1/tt/delay/A-X/fall/bend2 | 143.57 | 131.79 to 143.65 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/fall/bend2 | 85.58 | 85.92 to 149.36 | -0.39% |
-| sg13g2_xor2_1/tt/delay/A-X/fall/bend3 | 163.69 | 161.28 to 163.73 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/fall/bend3 | 191.31 | 108.29 to 191.72 | +0.00% |
-| sg13g2_xor2_1/tt/delay/A-X/rise | 320.93 | 320.42 to 320.94 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/rise | 166.90 | 167.26 to 239.59 | -0.21% |
-| sg13g2_xor2_1/tt/delay/A-X/rise/between | 917.19 | 895.57 to 918.37 | +0.00% |
-| sg13g2_xor2_1/tt/slew/A-X/rise/between | 1175.74 | 1180.20 to 1184.66 | -0.38% |
-| sg13g2_xor2_1/tt/delay/A-X/rise/bend1 | 394.90 | 319.65 to 394.71 | +0.05% |
-| sg13g2_xor2_1/tt/slew/A-X/rise/bend1 | 104.48 | 104.83 to 293.61 | -0.34% |
-| sg13g2_xor2_1/tt/delay/A-X/rise/bend2 | 429.52 | 411.09 to 429.40 | +0.03% |
-| sg13g2_xor2_1/tt/slew/A-X/rise/bend2 | 138.44 | 138.71 to 356.07 | -0.19% |
-| sg13g2_xor2_1/tt/delay/A-X/rise/bend3 | 488.81 | 461.29 to 488.40 | +0.08% |
-| sg13g2_xor2_1/tt/slew/A-X/rise/bend3 | 407.53 | 177.06 to 409.80 | +0.00% |
-| sg13g2_xor2_1/tt/delay/B-X@!A/fall | 232.15 | 232.09 to 232.09 | +0.03% |
-| sg13g2_xor2_1/tt/slew/B-X@!A/fall | 110.60 | 110.68 to 110.68 | -0.07% |
-| sg13g2_xor2_1/tt/delay/B-X@!A/fall/between | 227.37 | 227.42 to 227.42 | -0.02% |
-| sg13g2_xor2_1/tt/slew/B-X@!A/fall/between | 187.05 | 187.67 to 187.67 | -0.33% |
-| sg13g2_xor2_1/tt/delay/B-X@!A/rise | 341.70 | 341.69 to 341.69 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X@!A/rise | 213.71 | 214.17 to 214.17 | -0.22% |
-| sg13g2_xor2_1/tt/delay/B-X@!A/rise/between | 242.81 | 243.92 to 243.92 | -0.45% |
-| sg13g2_xor2_1/tt/slew/B-X@!A/rise/between | 64.81 | 64.48 to 64.48 | +0.51% |
-| sg13g2_xor2_1/tt/delay/B-X@A/fall | 104.57 | 104.51 to 104.51 | +0.05% |
-| sg13g2_xor2_1/tt/slew/B-X@A/fall | 68.62 | 68.80 to 68.80 | -0.26% |
-| sg13g2_xor2_1/tt/delay/B-X@A/fall/between | 123.23 | 123.72 to 123.72 | -0.39% |
-| sg13g2_xor2_1/tt/slew/B-X@A/fall/between | 84.54 | 84.80 to 84.80 | -0.30% |
-| sg13g2_xor2_1/tt/delay/B-X@A/rise | 707.11 | 707.10 to 707.10 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X@A/rise | 573.25 | 577.01 to 577.01 | -0.65% |
-| sg13g2_xor2_1/tt/delay/B-X@A/rise/between | 615.39 | 618.42 to 618.42 | -0.49% |
-| sg13g2_xor2_1/tt/slew/B-X@A/rise/between | 494.52 | 498.47 to 498.47 | -0.79% |
-| sg13g2_xor2_1/tt/delay/B-X/fall | 393.69 | 297.24 to 393.26 | +0.11% |
-| sg13g2_xor2_1/tt/slew/B-X/fall | 277.88 | 116.36 to 278.91 | +0.00% |
-| sg13g2_xor2_1/tt/delay/B-X/fall/between | 187.85 | 176.09 to 187.81 | +0.02% |
-| sg13g2_xor2_1/tt/slew/B-X/fall/between | 212.45 | 119.53 to 212.88 | +0.00% |
-| sg13g2_xor2_1/tt/delay/B-X/fall/bend1 | 127.21 | 105.47 to 127.27 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X/fall/bend1 | 69.95 | 70.19 to 118.99 | -0.34% |
-| sg13g2_xor2_1/tt/delay/B-X/fall/bend2 | 140.09 | 128.50 to 140.15 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X/fall/bend2 | 85.74 | 85.97 to 149.28 | -0.27% |
-| sg13g2_xor2_1/tt/delay/B-X/fall/bend3 | 160.45 | 157.68 to 160.46 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X/fall/bend3 | 191.31 | 108.37 to 191.72 | +0.00% |
-| sg13g2_xor2_1/tt/delay/B-X/rise | 1372.91 | 1276.21 to 1374.75 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X/rise | 1465.73 | 1471.45 to 1471.86 | -0.39% |
-| sg13g2_xor2_1/tt/delay/B-X/rise/between | 708.62 | 557.91 to 711.03 | +0.00% |
-| sg13g2_xor2_1/tt/slew/B-X/rise/between | 585.90 | 313.33 to 589.85 | +0.00% |
-| sg13g2_xor2_1/tt/delay/B-X/rise/bend1 | 368.35 | 294.60 to 368.25 | +0.03% |
-| sg13g2_xor2_1/tt/slew/B-X/rise/bend1 | 108.54 | 108.56 to 292.83 | -0.02% |
-| sg13g2_xor2_1/tt/delay/B-X/rise/bend2 | 403.73 | 390.98 to 403.64 | +0.02% |
-| sg13g2_xor2_1/tt/slew/B-X/rise/bend2 | 142.39 | 142.84 to 353.53 | -0.32% |
-| sg13g2_xor2_1/tt/delay/B-X/rise/bend3 | 471.53 | 435.88 to 471.12 | +0.09% |
-| sg13g2_xor2_1/tt/slew/B-X/rise/bend3 | 404.41 | 180.78 to 406.02 | +0.00% |
-| sg13g2_xor2_1/ss/delay/A-X@!B/fall | 680.41 | 681.18 to 681.18 | -0.11% |
-| sg13g2_xor2_1/ss/slew/A-X@!B/fall | 553.34 | 555.51 to 555.51 | -0.39% |
-| sg13g2_xor2_1/ss/delay/A-X@!B/fall/between | 538.77 | 540.14 to 540.14 | -0.25% |
-| sg13g2_xor2_1/ss/slew/A-X@!B/fall/between | 144.53 | 145.47 to 145.47 | -0.65% |
-| sg13g2_xor2_1/ss/delay/A-X@!B/rise | 1090.78 | 1091.30 to 1091.30 | -0.05% |
-| sg13g2_xor2_1/ss/slew/A-X@!B/rise | 842.22 | 844.28 to 844.28 | -0.24% |
-| sg13g2_xor2_1/ss/delay/A-X@!B/rise/between | 993.85 | 995.37 to 995.37 | -0.15% |
-| sg13g2_xor2_1/ss/slew/A-X@!B/rise/between | 1109.07 | 1112.64 to 1112.64 | -0.32% |
-| sg13g2_xor2_1/ss/delay/A-X@B/fall | 699.95 | 698.71 to 698.71 | +0.18% |
-| sg13g2_xor2_1/ss/slew/A-X@B/fall | 453.65 | 455.20 to 455.20 | -0.34% |
-| sg13g2_xor2_1/ss/delay/A-X@B/fall/between | 1184.04 | 1184.90 to 1184.90 | -0.07% |
-| sg13g2_xor2_1/ss/slew/A-X@B/fall/between | 1323.16 | 1325.61 to 1325.61 | -0.18% |
-| sg13g2_xor2_1/ss/delay/A-X@B/rise | 3432.99 | 3437.80 to 3437.80 | -0.14% |
-| sg13g2_xor2_1/ss/slew/A-X@B/rise | 3771.76 | 3780.06 to 3780.06 | -0.22% |
-| sg13g2_xor2_1/ss/delay/A-X@B/rise/between | 2311.13 | 2314.03 to 2314.03 | -0.13% |
-| sg13g2_xor2_1/ss/slew/A-X@B/rise/between | 3026.45 | 3035.96 to 3035.96 | -0.31% |
-| sg13g2_xor2_1/ss/delay/A-X/fall | 910.26 | 643.11 to 910.87 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/fall | 1001.78 | 555.38 to 1003.60 | +0.00% |
-| sg13g2_xor2_1/ss/delay/A-X/fall/between | 262.59 | 224.19 to 263.47 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/fall/between | 77.84 | 77.68 to 135.90 | +0.00% |
-| sg13g2_xor2_1/ss/delay/A-X/fall/bend1 | 205.96 | 175.69 to 206.09 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/fall/bend1 | 114.12 | 114.45 to 196.06 | -0.29% |
-| sg13g2_xor2_1/ss/delay/A-X/fall/bend2 | 227.36 | 213.91 to 227.49 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/fall/bend2 | 140.46 | 140.94 to 246.37 | -0.34% |
-| sg13g2_xor2_1/ss/delay/A-X/fall/bend3 | 266.93 | 256.69 to 266.97 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/fall/bend3 | 315.59 | 178.18 to 316.28 | +0.00% |
-| sg13g2_xor2_1/ss/delay/A-X/rise | 1763.60 | 1729.28 to 1767.11 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/rise | 2271.52 | 2284.83 to 2285.73 | -0.58% |
-| sg13g2_xor2_1/ss/delay/A-X/rise/between | 264.79 | 207.62 to 266.11 | +0.00% |
-| sg13g2_xor2_1/ss/slew/A-X/rise/between | 71.23 | 70.40 to 109.31 | +0.00% |
-| sg13g2_xor2_1/ss/delay/A-X/rise/bend1 | 638.63 | 526.32 to 638.35 | +0.04% |
-| sg13g2_xor2_1/ss/slew/A-X/rise/bend1 | 159.34 | 160.15 to 435.07 | -0.50% |
-| sg13g2_xor2_1/ss/delay/A-X/rise/bend2 | 692.40 | 669.10 to 692.27 | +0.02% |
-| sg13g2_xor2_1/ss/slew/A-X/rise/bend2 | 212.53 | 213.24 to 523.49 | -0.33% |
-| sg13g2_xor2_1/ss/delay/A-X/rise/bend3 | 788.57 | 742.46 to 787.67 | +0.11% |
-| sg13g2_xor2_1/ss/slew/A-X/rise/bend3 | 597.18 | 273.44 to 600.49 | +0.00% |
-| sg13g2_xor2_1/ss/delay/B-X@!A/fall | 210.69 | 210.71 to 210.71 | -0.01% |
-| sg13g2_xor2_1/ss/slew/B-X@!A/fall | 75.77 | 75.89 to 75.89 | -0.16% |
-| sg13g2_xor2_1/ss/delay/B-X@!A/fall/between | 404.14 | 404.79 to 404.79 | -0.16% |
-| sg13g2_xor2_1/ss/slew/B-X@!A/fall/between | 166.04 | 166.54 to 166.54 | -0.30% |
+| sg13g2_mux2_1/tt/slew/S-X/rise/between | 972.16 | 973.79 to 974.59 | -0.17% |
+| sg13g2_xor2_1/tt/delay/A-X@!B/fall | 177.91 | 177.93 to 177.93 | -0.01% |
+| sg13g2_xor2_1/tt/slew/A-X@!B/fall | 70.89 | 70.81 to 70.81 | +0.12% |
+| sg13g2_xor2_1/tt/delay/A-X@!B/fall/between | 672.57 | 673.06 to 673.06 | -0.07% |
+| sg13g2_xor2_1/tt/slew/A-X@!B/fall/between | 451.66 | 452.25 to 452.25 | -0.13% |
+| sg13g2_xor2_1/tt/delay/A-X@!B/rise | 160.89 | 160.79 to 160.79 | +0.07% |
+| sg13g2_xor2_1/tt/slew/A-X@!B/rise | 76.09 | 76.06 to 76.06 | +0.05% |
+| sg13g2_xor2_1/tt/delay/A-X@!B/rise/between | 1482.73 | 1486.20 to 1486.20 | -0.23% |
+| sg13g2_xor2_1/tt/slew/A-X@!B/rise/between | 1944.38 | 1954.81 to 1954.81 | -0.53% |
+| sg13g2_xor2_1/tt/delay/A-X@B/fall | 1601.61 | 1602.09 to 1602.09 | -0.03% |
+| sg13g2_xor2_1/tt/slew/A-X@B/fall | 1646.47 | 1648.33 to 1648.33 | -0.11% |
+| sg13g2_xor2_1/tt/delay/A-X@B/fall/between | 266.38 | 266.58 to 266.58 | -0.07% |
+| sg13g2_xor2_1/tt/slew/A-X@B/fall/between | 223.05 | 224.52 to 224.52 | -0.66% |
+| sg13g2_xor2_1/tt/delay/A-X@B/rise | 325.64 | 325.93 to 325.93 | -0.09% |
+| sg13g2_xor2_1/tt/slew/A-X@B/rise | 250.23 | 250.74 to 250.74 | -0.20% |
+| sg13g2_xor2_1/tt/delay/A-X@B/rise/between | 422.91 | 424.48 to 424.48 | -0.37% |
+| sg13g2_xor2_1/tt/slew/A-X@B/rise/between | 328.57 | 330.91 to 330.91 | -0.71% |
+| sg13g2_xor2_1/tt/delay/A-X/fall | 196.02 | 189.88 to 196.00 | +0.01% |
+| sg13g2_xor2_1/tt/slew/A-X/fall | 120.57 | 59.37 to 120.84 | +0.00% |
+| sg13g2_xor2_1/tt/delay/A-X/fall/between | 1019.91 | 627.32 to 1020.74 | +0.00% |
+| sg13g2_xor2_1/tt/slew/A-X/fall/between | 1321.74 | 729.01 to 1322.68 | +0.00% |
+| sg13g2_xor2_1/tt/delay/A-X/rise | 263.17 | 245.62 to 263.11 | +0.02% |
+| sg13g2_xor2_1/tt/slew/A-X/rise | 175.54 | 122.30 to 176.35 | +0.00% |
+| sg13g2_xor2_1/tt/delay/A-X/rise/between | 380.36 | 256.70 to 380.67 | +0.00% |
+| sg13g2_xor2_1/tt/slew/A-X/rise/between | 258.32 | 86.95 to 259.45 | +0.00% |
+| sg13g2_xor2_1/tt/delay/B-X@!A/fall | 314.30 | 314.27 to 314.27 | +0.01% |
+| sg13g2_xor2_1/tt/slew/B-X@!A/fall | 101.25 | 101.53 to 101.53 | -0.28% |
+| sg13g2_xor2_1/tt/delay/B-X@!A/fall/between | 248.84 | 248.94 to 248.94 | -0.04% |
+| sg13g2_xor2_1/tt/slew/B-X@!A/fall/between | 187.07 | 187.55 to 187.55 | -0.25% |
+| sg13g2_xor2_1/tt/delay/B-X@!A/rise | 451.21 | 451.28 to 451.28 | -0.02% |
+| sg13g2_xor2_1/tt/slew/B-X@!A/rise | 338.33 | 339.08 to 339.08 | -0.22% |
+| sg13g2_xor2_1/tt/delay/B-X@!A/rise/between | 301.69 | 301.89 to 301.89 | -0.07% |
+| sg13g2_xor2_1/tt/slew/B-X@!A/rise/between | 309.89 | 310.27 to 310.27 | -0.12% |
+| sg13g2_xor2_1/tt/delay/B-X@A/fall | 213.85 | 213.63 to 213.63 | +0.10% |
+| sg13g2_xor2_1/tt/slew/B-X@A/fall | 152.80 | 153.41 to 153.41 | -0.40% |
+| sg13g2_xor2_1/tt/delay/B-X@A/fall/between | 1058.49 | 1058.07 to 1058.07 | +0.04% |
+| sg13g2_xor2_1/tt/slew/B-X@A/fall/between | 853.12 | 848.08 to 848.08 | +0.59% |
+| sg13g2_xor2_1/tt/delay/B-X@A/rise | 144.16 | 144.27 to 144.27 | -0.08% |
+| sg13g2_xor2_1/tt/slew/B-X@A/rise | 165.27 | 165.65 to 165.65 | -0.23% |
+| sg13g2_xor2_1/tt/delay/B-X@A/rise/between | 872.25 | 873.67 to 873.67 | -0.16% |
+| sg13g2_xor2_1/tt/slew/B-X@A/rise/between | 823.01 | 825.00 to 825.00 | -0.24% |
+| sg13g2_xor2_1/tt/delay/B-X/fall | 329.43 | 301.37 to 329.10 | +0.10% |
+| sg13g2_xor2_1/tt/slew/B-X/fall | 267.34 | 77.71 to 268.54 | +0.00% |
+| sg13g2_xor2_1/tt/delay/B-X/fall/between | 211.03 | 197.58 to 210.90 | +0.06% |
+| sg13g2_xor2_1/tt/slew/B-X/fall/between | 212.47 | 119.59 to 212.90 | +0.00% |
+| sg13g2_xor2_1/tt/delay/B-X/rise | 228.34 | 133.03 to 228.26 | +0.03% |
+| sg13g2_xor2_1/tt/slew/B-X/rise | 118.17 | 51.37 to 118.42 | +0.00% |
+| sg13g2_xor2_1/tt/delay/B-X/rise/between | 542.28 | 463.65 to 545.96 | +0.00% |
+| sg13g2_xor2_1/tt/slew/B-X/rise/between | 440.14 | 249.11 to 443.42 | +0.00% |
+| sg13g2_xor2_1/ss/delay/A-X@!B/fall | 498.50 | 498.28 to 498.28 | +0.05% |
+| sg13g2_xor2_1/ss/slew/A-X@!B/fall | 141.83 | 142.76 to 142.76 | -0.65% |
+| sg13g2_xor2_1/ss/delay/A-X@!B/fall/between | 413.16 | 414.05 to 414.05 | -0.21% |
+| sg13g2_xor2_1/ss/slew/A-X@!B/fall/between | 103.66 | 104.17 to 104.17 | -0.48% |
+| sg13g2_xor2_1/ss/delay/A-X@!B/rise | 718.80 | 719.18 to 719.18 | -0.05% |
+| sg13g2_xor2_1/ss/slew/A-X@!B/rise | 520.93 | 522.22 to 522.22 | -0.25% |
+| sg13g2_xor2_1/ss/delay/A-X@!B/rise/between | 681.79 | 682.76 to 682.76 | -0.14% |
+| sg13g2_xor2_1/ss/slew/A-X@!B/rise/between | 680.61 | 683.08 to 683.08 | -0.36% |
+| sg13g2_xor2_1/ss/delay/A-X@B/fall | 435.62 | 435.06 to 435.06 | +0.13% |
+| sg13g2_xor2_1/ss/slew/A-X@B/fall | 264.88 | 266.37 to 266.37 | -0.56% |
+| sg13g2_xor2_1/ss/delay/A-X@B/fall/between | 1881.72 | 1886.52 to 1886.52 | -0.25% |
+| sg13g2_xor2_1/ss/slew/A-X@B/fall/between | 1423.37 | 1419.56 to 1419.56 | +0.27% |
+| sg13g2_xor2_1/ss/delay/A-X@B/rise | 2026.18 | 2028.71 to 2028.71 | -0.12% |
+| sg13g2_xor2_1/ss/slew/A-X@B/rise | 2281.14 | 2286.09 to 2286.09 | -0.22% |
+| sg13g2_xor2_1/ss/delay/A-X@B/rise/between | 1444.59 | 1445.94 to 1445.94 | -0.09% |
+| sg13g2_xor2_1/ss/slew/A-X@B/rise/between | 1833.90 | 1835.76 to 1835.76 | -0.10% |
+| sg13g2_xor2_1/ss/delay/A-X/fall | 618.14 | 483.90 to 618.54 | +0.00% |
+| sg13g2_xor2_1/ss/slew/A-X/fall | 615.95 | 342.43 to 617.15 | +0.00% |
+| sg13g2_xor2_1/ss/delay/A-X/fall/between | 256.62 | 213.44 to 257.23 | +0.00% |
+| sg13g2_xor2_1/ss/slew/A-X/fall/between | 125.74 | 71.54 to 125.35 | +0.32% |
+| sg13g2_xor2_1/ss/delay/A-X/rise | 1113.59 | 1078.40 to 1114.22 | +0.00% |
+| sg13g2_xor2_1/ss/slew/A-X/rise | 1386.65 | 1383.07 to 1388.69 | +0.00% |
+| sg13g2_xor2_1/ss/delay/A-X/rise/between | 254.41 | 199.43 to 254.91 | +0.00% |
+| sg13g2_xor2_1/ss/slew/A-X/rise/between | 103.52 | 69.49 to 104.10 | +0.00% |
+| sg13g2_xor2_1/ss/delay/B-X@!A/fall | 1280.53 | 1284.48 to 1284.48 | -0.31% |
+| sg13g2_xor2_1/ss/slew/B-X@!A/fall | 1498.18 | 1505.55 to 1505.55 | -0.49% |
+| sg13g2_xor2_1/ss/delay/B-X@!A/fall/between | 378.07 | 378.75 to 378.75 | -0.18% |
+| sg13g2_xor2_1/ss/slew/B-X@!A/fall/between | 135.54 | 135.90 to 135.90 | -0.26% |
 | sg13g2_xor2_1/ss/delay/B-X@!A/rise | 317.69 | 317.68 to 317.68 | +0.00% |
 | sg13g2_xor2_1/ss/slew/B-X@!A/rise | 125.15 | 125.26 to 125.26 | -0.08% |
-| sg13g2_xor2_1/ss/delay/B-X@!A/rise/between | 690.05 | 691.11 to 691.11 | -0.15% |
-| sg13g2_xor2_1/ss/slew/B-X@!A/rise/between | 477.64 | 478.27 to 478.27 | -0.13% |
+| sg13g2_xor2_1/ss/delay/B-X@!A/rise/between | 582.31 | 582.78 to 582.78 | -0.08% |
+| sg13g2_xor2_1/ss/slew/B-X@!A/rise/between | 380.90 | 381.46 to 381.46 | -0.15% |
 | sg13g2_xor2_1/ss/delay/B-X@A/fall | 124.14 | 124.06 to 124.06 | +0.06% |
 | sg13g2_xor2_1/ss/slew/B-X@A/fall | 73.93 | 73.82 to 73.82 | +0.14% |
-| sg13g2_xor2_1/ss/delay/B-X@A/fall/between | 384.08 | 387.75 to 387.75 | -0.95% |
-| sg13g2_xor2_1/ss/slew/B-X@A/fall/between | 258.97 | 258.99 to 258.99 | -0.01% |
-| sg13g2_xor2_1/ss/delay/B-X@A/rise | 3101.16 | 3109.49 to 3109.49 | -0.27% |
-| sg13g2_xor2_1/ss/slew/B-X@A/rise | 3761.91 | 3792.50 to 3792.50 | -0.81% |
-| sg13g2_xor2_1/ss/delay/B-X@A/rise/between | 851.26 | 852.29 to 852.29 | -0.12% |
-| sg13g2_xor2_1/ss/slew/B-X@A/rise/between | 1109.04 | 1112.20 to 1112.20 | -0.28% |
+| sg13g2_xor2_1/ss/delay/B-X@A/fall/between | 362.15 | 363.51 to 363.51 | -0.37% |
+| sg13g2_xor2_1/ss/slew/B-X@A/fall/between | 241.11 | 242.32 to 242.32 | -0.50% |
+| sg13g2_xor2_1/ss/delay/B-X@A/rise | 1963.60 | 1967.07 to 1967.07 | -0.18% |
+| sg13g2_xor2_1/ss/slew/B-X@A/rise | 2271.59 | 2284.90 to 2284.90 | -0.58% |
+| sg13g2_xor2_1/ss/delay/B-X@A/rise/between | 597.97 | 598.75 to 598.75 | -0.13% |
+| sg13g2_xor2_1/ss/slew/B-X@A/rise/between | 760.67 | 762.62 to 762.62 | -0.26% |
 | sg13g2_xor2_1/ss/delay/B-X/fall | 177.14 | 109.77 to 177.05 | +0.05% |
-| sg13g2_xor2_1/ss/slew/B-X/fall | 43.57 | 43.49 to 65.89 | +0.00% |
-| sg13g2_xor2_1/ss/delay/B-X/fall/between | 325.41 | 242.90 to 327.18 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/fall/between | 64.77 | 64.94 to 174.11 | -0.26% |
-| sg13g2_xor2_1/ss/delay/B-X/fall/bend1 | 180.06 | 132.34 to 180.18 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/fall/bend1 | 88.39 | 88.73 to 146.01 | -0.38% |
-| sg13g2_xor2_1/ss/delay/B-X/fall/bend2 | 223.24 | 209.06 to 223.36 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/fall/bend2 | 140.70 | 141.11 to 246.41 | -0.29% |
-| sg13g2_xor2_1/ss/delay/B-X/fall/bend3 | 262.16 | 252.38 to 262.15 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/fall/bend3 | 315.59 | 178.20 to 316.07 | +0.00% |
-| sg13g2_xor2_1/ss/delay/B-X/rise | 379.67 | 332.56 to 379.75 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/rise | 335.20 | 327.50 to 335.63 | +0.00% |
+| sg13g2_xor2_1/ss/slew/B-X/fall | 65.87 | 43.49 to 65.89 | +0.00% |
+| sg13g2_xor2_1/ss/delay/B-X/fall/between | 314.75 | 231.81 to 315.36 | +0.00% |
+| sg13g2_xor2_1/ss/slew/B-X/fall/between | 162.29 | 62.10 to 163.89 | +0.00% |
+| sg13g2_xor2_1/ss/delay/B-X/rise | 329.19 | 281.37 to 329.24 | +0.00% |
+| sg13g2_xor2_1/ss/slew/B-X/rise | 265.54 | 257.92 to 265.84 | +0.00% |
 | sg13g2_xor2_1/ss/delay/B-X/rise/between | 265.36 | 202.56 to 266.34 | +0.00% |
-| sg13g2_xor2_1/ss/slew/B-X/rise/between | 83.41 | 83.03 to 112.31 | +0.00% |
-| sg13g2_xor2_1/ss/delay/B-X/rise/bend1 | 657.28 | 641.30 to 657.12 | +0.02% |
-| sg13g2_xor2_1/ss/slew/B-X/rise/bend1 | 217.83 | 218.79 to 520.21 | -0.44% |
-| sg13g2_xor2_1/ss/delay/B-X/rise/bend2 | 871.08 | 757.49 to 870.45 | +0.07% |
-| sg13g2_xor2_1/ss/slew/B-X/rise/bend2 | 661.25 | 342.50 to 665.40 | +0.00% |
-| sg13g2_xor2_1/ss/delay/B-X/rise/bend3 | 1001.27 | 827.23 to 1000.92 | +0.04% |
-| sg13g2_xor2_1/ss/slew/B-X/rise/bend3 | 749.82 | 435.72 to 755.44 | +0.00% |
-| sg13g2_xor2_1/ff/delay/A-X@!B/fall | 353.00 | 353.56 to 353.56 | -0.16% |
-| sg13g2_xor2_1/ff/slew/A-X@!B/fall | 374.47 | 375.80 to 375.80 | -0.35% |
-| sg13g2_xor2_1/ff/delay/A-X@!B/fall/between | 565.49 | 566.59 to 566.59 | -0.19% |
-| sg13g2_xor2_1/ff/slew/A-X@!B/fall/between | 504.80 | 506.18 to 506.18 | -0.27% |
-| sg13g2_xor2_1/ff/delay/A-X@!B/rise | 183.44 | 183.25 to 183.25 | +0.10% |
-| sg13g2_xor2_1/ff/slew/A-X@!B/rise | 80.28 | 79.98 to 79.98 | +0.37% |
-| sg13g2_xor2_1/ff/delay/A-X@!B/rise/between | 275.90 | 276.04 to 276.04 | -0.05% |
-| sg13g2_xor2_1/ff/slew/A-X@!B/rise/between | 246.60 | 247.10 to 247.10 | -0.20% |
-| sg13g2_xor2_1/ff/delay/A-X@B/fall | 272.32 | 272.51 to 272.51 | -0.07% |
-| sg13g2_xor2_1/ff/slew/A-X@B/fall | 227.78 | 228.40 to 228.40 | -0.27% |
-| sg13g2_xor2_1/ff/delay/A-X@B/fall/between | 783.90 | 784.54 to 784.54 | -0.08% |
-| sg13g2_xor2_1/ff/slew/A-X@B/fall/between | 926.45 | 927.37 to 927.37 | -0.10% |
-| sg13g2_xor2_1/ff/delay/A-X@B/rise | 188.62 | 188.83 to 188.83 | -0.11% |
-| sg13g2_xor2_1/ff/slew/A-X@B/rise | 181.24 | 181.44 to 181.44 | -0.11% |
-| sg13g2_xor2_1/ff/delay/A-X@B/rise/between | 286.96 | 287.73 to 287.73 | -0.27% |
-| sg13g2_xor2_1/ff/slew/A-X@B/rise/between | 291.21 | 293.49 to 293.49 | -0.78% |
-| sg13g2_xor2_1/ff/delay/A-X/fall | 162.09 | 152.23 to 161.90 | +0.12% |
-| sg13g2_xor2_1/ff/slew/A-X/fall | 43.06 | 43.11 to 156.86 | -0.10% |
-| sg13g2_xor2_1/ff/delay/A-X/fall/between | 252.50 | 184.20 to 253.75 | +0.00% |
-| sg13g2_xor2_1/ff/slew/A-X/fall/between | 196.27 | 66.10 to 197.78 | +0.00% |
-| sg13g2_xor2_1/ff/delay/A-X/fall/bend1 | 85.66 | 76.35 to 85.72 | +0.00% |
-| sg13g2_xor2_1/ff/slew/A-X/fall/bend1 | 47.17 | 47.31 to 83.70 | -0.28% |
-| sg13g2_xor2_1/ff/delay/A-X/fall/bend2 | 94.31 | 92.12 to 94.37 | +0.00% |
-| sg13g2_xor2_1/ff/slew/A-X/fall/bend2 | 58.02 | 58.20 to 105.03 | -0.32% |
-| sg13g2_xor2_1/ff/delay/A-X/fall/bend3 | 113.95 | 106.12 to 114.01 | +0.00% |
-| sg13g2_xor2_1/ff/slew/A-X/fall/bend3 | 134.42 | 73.59 to 134.69 | +0.00% |
-| sg13g2_xor2_1/ff/delay/A-X/rise | 155.88 | 89.56 to 155.80 | +0.05% |
-| sg13g2_xor2_1/ff/slew/A-X/rise | 34.75 | 34.77 to 92.20 | -0.08% |
-| sg13g2_xor2_1/ff/delay/A-X/rise/between | 238.69 | 235.00 to 238.74 | +0.00% |
-| sg13g2_xor2_1/ff/slew/A-X/rise/between | 199.08 | 194.09 to 212.24 | +0.00% |
-| sg13g2_xor2_1/ff/delay/A-X/rise/bend1 | 221.49 | 217.89 to 221.37 | +0.05% |
-| sg13g2_xor2_1/ff/slew/A-X/rise/bend1 | 108.34 | 108.41 to 188.69 | -0.07% |
-| sg13g2_xor2_1/ff/delay/A-X/rise/bend2 | 252.22 | 251.48 to 252.12 | +0.04% |
-| sg13g2_xor2_1/ff/slew/A-X/rise/bend2 | 110.91 | 110.95 to 228.94 | -0.03% |
-| sg13g2_xor2_1/ff/delay/A-X/rise/bend3 | 266.04 | 265.77 to 265.83 | +0.08% |
-| sg13g2_xor2_1/ff/slew/A-X/rise/bend3 | 245.91 | 112.43 to 247.11 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X@!A/fall | 365.30 | 365.77 to 365.77 | -0.13% |
-| sg13g2_xor2_1/ff/slew/B-X@!A/fall | 374.49 | 376.32 to 376.32 | -0.49% |
-| sg13g2_xor2_1/ff/delay/B-X@!A/fall/between | 72.71 | 72.81 to 72.81 | -0.13% |
-| sg13g2_xor2_1/ff/slew/B-X@!A/fall/between | 31.24 | 31.37 to 31.37 | -0.42% |
-| sg13g2_xor2_1/ff/delay/B-X@!A/rise | 363.09 | 363.39 to 363.39 | -0.08% |
-| sg13g2_xor2_1/ff/slew/B-X@!A/rise | 347.88 | 348.58 to 348.58 | -0.20% |
-| sg13g2_xor2_1/ff/delay/B-X@!A/rise/between | 159.81 | 160.59 to 160.59 | -0.48% |
-| sg13g2_xor2_1/ff/slew/B-X@!A/rise/between | 41.38 | 41.56 to 41.56 | -0.42% |
-| sg13g2_xor2_1/ff/delay/B-X@A/fall | 268.17 | 268.01 to 268.01 | +0.06% |
-| sg13g2_xor2_1/ff/slew/B-X@A/fall | 206.23 | 207.02 to 207.02 | -0.38% |
-| sg13g2_xor2_1/ff/delay/B-X@A/fall/between | 382.43 | 382.34 to 382.34 | +0.02% |
-| sg13g2_xor2_1/ff/slew/B-X@A/fall/between | 323.26 | 321.98 to 321.98 | +0.40% |
-| sg13g2_xor2_1/ff/delay/B-X@A/rise | 109.53 | 109.60 to 109.60 | -0.07% |
-| sg13g2_xor2_1/ff/slew/B-X@A/rise | 105.48 | 105.67 to 105.67 | -0.18% |
-| sg13g2_xor2_1/ff/delay/B-X@A/rise/between | 158.54 | 158.85 to 158.85 | -0.19% |
-| sg13g2_xor2_1/ff/slew/B-X@A/rise/between | 193.61 | 194.17 to 194.17 | -0.28% |
-| sg13g2_xor2_1/ff/delay/B-X/fall | 192.12 | 180.78 to 191.88 | +0.12% |
-| sg13g2_xor2_1/ff/slew/B-X/fall | 171.39 | 48.95 to 172.07 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X/fall/between | 498.81 | 320.26 to 498.79 | +0.00% |
-| sg13g2_xor2_1/ff/slew/B-X/fall/between | 562.40 | 302.88 to 563.10 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X/fall/bend1 | 83.36 | 74.21 to 83.40 | +0.00% |
-| sg13g2_xor2_1/ff/slew/B-X/fall/bend1 | 47.29 | 47.50 to 83.73 | -0.45% |
-| sg13g2_xor2_1/ff/delay/B-X/fall/bend2 | 91.95 | 90.00 to 91.99 | +0.00% |
-| sg13g2_xor2_1/ff/slew/B-X/fall/bend2 | 58.12 | 58.32 to 105.05 | -0.34% |
-| sg13g2_xor2_1/ff/delay/B-X/fall/bend3 | 111.88 | 103.69 to 111.90 | +0.00% |
-| sg13g2_xor2_1/ff/slew/B-X/fall/bend3 | 134.42 | 73.67 to 134.62 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X/rise | 212.58 | 205.95 to 212.55 | +0.01% |
-| sg13g2_xor2_1/ff/slew/B-X/rise | 176.87 | 177.04 to 185.75 | -0.09% |
-| sg13g2_xor2_1/ff/delay/B-X/rise/between | 140.25 | 118.53 to 140.30 | +0.00% |
-| sg13g2_xor2_1/ff/slew/B-X/rise/between | 66.79 | 66.20 to 95.92 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X/rise/bend1 | 215.47 | 160.15 to 215.39 | +0.04% |
-| sg13g2_xor2_1/ff/slew/B-X/rise/bend1 | 70.75 | 70.36 to 189.90 | +0.00% |
-| sg13g2_xor2_1/ff/delay/B-X/rise/bend2 | 238.21 | 217.54 to 238.13 | +0.03% |
-| sg13g2_xor2_1/ff/slew/B-X/rise/bend2 | 92.72 | 92.74 to 229.15 | -0.02% |
-| sg13g2_xor2_1/ff/delay/B-X/rise/bend3 | 266.10 | 258.68 to 265.81 | +0.11% |
-| sg13g2_xor2_1/ff/slew/B-X/rise/bend3 | 261.92 | 116.98 to 263.03 | +0.00% |
+| sg13g2_xor2_1/ss/slew/B-X/rise/between | 111.92 | 83.03 to 112.31 | +0.00% |
+| sg13g2_xor2_1/ff/delay/A-X@!B/fall | 212.49 | 212.46 to 212.46 | +0.01% |
+| sg13g2_xor2_1/ff/slew/A-X@!B/fall | 142.70 | 142.78 to 142.78 | -0.05% |
+| sg13g2_xor2_1/ff/delay/A-X@!B/fall/between | 259.14 | 259.26 to 259.26 | -0.05% |
+| sg13g2_xor2_1/ff/slew/A-X@!B/fall/between | 137.60 | 137.95 to 137.95 | -0.25% |
+| sg13g2_xor2_1/ff/delay/A-X@!B/rise | 247.78 | 247.77 to 247.77 | +0.01% |
+| sg13g2_xor2_1/ff/slew/A-X@!B/rise | 70.29 | 70.21 to 70.21 | +0.12% |
+| sg13g2_xor2_1/ff/delay/A-X@!B/rise/between | 269.00 | 269.00 to 269.00 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X@!B/rise/between | 124.98 | 124.89 to 124.89 | +0.07% |
+| sg13g2_xor2_1/ff/delay/A-X@B/fall | 329.53 | 329.03 to 329.03 | +0.15% |
+| sg13g2_xor2_1/ff/slew/A-X@B/fall | 266.79 | 268.03 to 268.03 | -0.47% |
+| sg13g2_xor2_1/ff/delay/A-X@B/fall/between | 506.63 | 511.25 to 511.25 | -0.90% |
+| sg13g2_xor2_1/ff/slew/A-X@B/fall/between | 409.42 | 409.36 to 409.36 | +0.02% |
+| sg13g2_xor2_1/ff/delay/A-X@B/rise | 165.87 | 165.86 to 165.86 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X@B/rise | 139.62 | 140.30 to 140.30 | -0.49% |
+| sg13g2_xor2_1/ff/delay/A-X@B/rise/between | 293.08 | 294.09 to 294.09 | -0.34% |
+| sg13g2_xor2_1/ff/slew/A-X@B/rise/between | 269.58 | 269.71 to 269.71 | -0.05% |
+| sg13g2_xor2_1/ff/delay/A-X/fall | 85.66 | 76.35 to 85.72 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X/fall | 83.53 | 47.31 to 83.70 | +0.00% |
+| sg13g2_xor2_1/ff/delay/A-X/fall/between | 326.16 | 215.27 to 326.80 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X/fall/between | 265.12 | 130.93 to 265.41 | +0.00% |
+| sg13g2_xor2_1/ff/delay/A-X/rise | 51.88 | 39.83 to 51.91 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X/rise | 30.71 | 27.14 to 30.79 | +0.00% |
+| sg13g2_xor2_1/ff/delay/A-X/rise/between | 226.86 | 217.12 to 227.46 | +0.00% |
+| sg13g2_xor2_1/ff/slew/A-X/rise/between | 193.16 | 96.37 to 195.02 | +0.00% |
+| sg13g2_xor2_1/ff/delay/B-X@!A/fall | 318.64 | 318.58 to 318.58 | +0.02% |
+| sg13g2_xor2_1/ff/slew/B-X@!A/fall | 231.16 | 231.70 to 231.70 | -0.23% |
+| sg13g2_xor2_1/ff/delay/B-X@!A/fall/between | 412.42 | 413.31 to 413.31 | -0.22% |
+| sg13g2_xor2_1/ff/slew/B-X@!A/fall/between | 496.48 | 499.48 to 499.48 | -0.60% |
+| sg13g2_xor2_1/ff/delay/B-X@!A/rise | 87.80 | 87.79 to 87.79 | +0.01% |
+| sg13g2_xor2_1/ff/slew/B-X@!A/rise | 30.99 | 31.00 to 31.00 | -0.03% |
+| sg13g2_xor2_1/ff/delay/B-X@!A/rise/between | 77.99 | 78.06 to 78.06 | -0.09% |
+| sg13g2_xor2_1/ff/slew/B-X@!A/rise/between | 59.47 | 59.59 to 59.59 | -0.20% |
+| sg13g2_xor2_1/ff/delay/B-X@A/fall | 240.85 | 240.59 to 240.59 | +0.11% |
+| sg13g2_xor2_1/ff/slew/B-X@A/fall | 232.16 | 233.09 to 233.09 | -0.40% |
+| sg13g2_xor2_1/ff/delay/B-X@A/fall/between | 625.89 | 628.04 to 628.04 | -0.34% |
+| sg13g2_xor2_1/ff/slew/B-X@A/fall/between | 539.11 | 543.65 to 543.65 | -0.84% |
+| sg13g2_xor2_1/ff/delay/B-X@A/rise | 113.11 | 113.16 to 113.16 | -0.05% |
+| sg13g2_xor2_1/ff/slew/B-X@A/rise | 90.05 | 90.11 to 90.11 | -0.07% |
+| sg13g2_xor2_1/ff/delay/B-X@A/rise/between | 130.34 | 130.60 to 130.60 | -0.20% |
+| sg13g2_xor2_1/ff/slew/B-X@A/rise/between | 153.83 | 154.26 to 154.26 | -0.28% |
+| sg13g2_xor2_1/ff/delay/B-X/fall | 221.50 | 171.97 to 221.37 | +0.06% |
+| sg13g2_xor2_1/ff/slew/B-X/fall | 178.64 | 91.82 to 178.99 | +0.00% |
+| sg13g2_xor2_1/ff/delay/B-X/fall/between | 501.80 | 295.25 to 501.82 | +0.00% |
+| sg13g2_xor2_1/ff/slew/B-X/fall/between | 416.97 | 209.81 to 416.49 | +0.12% |
+| sg13g2_xor2_1/ff/delay/B-X/rise | 266.10 | 258.68 to 265.81 | +0.11% |
+| sg13g2_xor2_1/ff/slew/B-X/rise | 261.92 | 116.98 to 263.03 | +0.00% |
+| sg13g2_xor2_1/ff/delay/B-X/rise/between | 210.99 | 168.85 to 211.50 | +0.00% |
+| sg13g2_xor2_1/ff/slew/B-X/rise/between | 184.18 | 73.10 to 185.52 | +0.00% |
 
 | item | result |
 |---|---|

@@ -1,6 +1,6 @@
 # Timed path of xtalk_path
 
-Written by `asxcap sta --corner ff --line built --build build/check --solver build/check/solver --report build/check/reports/sta_ff.md` in make check on b729460, 2026-12-21.
+Written by `asxcap sta --corner ff --line built --build build/check --solver build/check/solver --report build/check/reports/sta_ff.md` in make check on 27d4fb0, 2026-12-21.
 
 The path runs from port in to u_rcv/A. Quiet and hurt paths are held within 10.0% of ngspice runs of the same path at transistor level; with the SDF read, OpenSTA's min and max must equal the sums of the helped and hurt triples along the path.
 

@@ -1,6 +1,6 @@
 # Interconnect stack
 
-Run: make check on b729460, 2026-12-21
+Run: make check on 27d4fb0, 2026-12-21
 
 ## Layers
 

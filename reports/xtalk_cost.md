@@ -142,4 +142,25 @@ The grid refinement now splits an interval when twice a probe's miss exceeds the
 
 The crosstalk sample ran the same 565 decks as in the run of 17d74a3 and took 5,833 CPU-s against 3,208, so the machine ran about 1.8 times slower that day than in the run of 17d74a3, and the CPU-s of this table are not comparable with the one above. The NLDM stages took 6,655 of them. Held to 2 cores (taskset -c 0,1), .ci/run on a fresh clone of 8e92776, the same code, spent 2,043 s on the NLDM stage at tt, 793 s at ss and 761 s at ff, 3,597 s in all, so the NLDM stages alone fill the 60 minutes allowed (xtalk:ci_budget on signoff/pending).
 
+### With the group without when refined
+
+The refinement also judges the group without when of each pin with several side states, the largest delay and slew over its states with the kink of that largest (doc/nldm.rst, section Grid refinement), and the NLDM grids grew from 24,166 to 25,910 points at tt and from 16,168 to 19,488 at ss and ff. The stages below are from .ci/run on a fresh clone of commit 27d4fb0, 2026-12-21, with 3 workers while make corners, make between and make charlib ran beside it, so that about 11 processes shared the 8 cores and the wall times are long; signoff is left out.
+
+| stage | wall (s) | CPU-s |
+|---|---:|---:|
+| nldm (6 cells, tt, empty cache) | 1,290 | 3,124 |
+| nldm-ss, nldm-ff (the test design's 3 cells) | 1,259 | 2,594 |
+| verilog at three corners, yosys, extract | 5 | 8 |
+| geometries, solver, capacitance, wires, stack | 8 | 7 |
+| solver-tests | 25 | 25 |
+| tests, with the SDF's case decks at tt | 364 | 561 |
+| accheck, xtalk-step (one point) | 10 | 10 |
+| xtalk (sample at tt) | 1,693 | 4,194 |
+| spef, sdf, sta at tt | 95 | 94 |
+| spef, sdf, sta at ss | 261 | 395 |
+| spef, sdf, sta at ff | 126 | 186 |
+| total before signoff | 5,136 | 11,197 |
+
+The crosstalk sample ran the same 565 decks as in the runs above and took 4,194 CPU-s, against 5,833 in the run of 2027b1e and 3,208 in that of 17d74a3, so the machine's speed differs from run to run and the CPU-s of the three tables are not comparable. The NLDM stages took 5,718 of them, 51% of the total, as in the run of 2027b1e (6,655 of 14,333, 46%). No 2-core run of this code was made, so its whole time on 2 cores is not measured; the NLDM stages of 8e92776 alone took 3,597 s on 2 cores, and these have 13% more points.
+
 The unmerged extracted netlists cost more: in the first fresh-clone make check on them (commit 87bdd47, on a machine shared with other runs) the sample took 7,405 CPU-s for its 565 decks, 13.1 a deck. One deck of sg13g2_inv_2 A falling at 430 um and 48.67 fF took 5.5 s on the schematic netlists, 15.9 s on the extracted ones and 8.4 s on the merged ones, with every value the same to its last printed digit between the last two.

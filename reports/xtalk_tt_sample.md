@@ -1,6 +1,6 @@
 # Crosstalk at tt on metal2_pair
 
-Written by `asxcap xtalk --corner tt --set sample --build build/check --solver build/check/solver --report build/check/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on b729460, 2026-12-21.
+Written by `asxcap xtalk --corner tt --set sample --build build/check --solver build/check/solver --report build/check/reports/xtalk_tt_sample.md --pending signoff/pending` in make check on 27d4fb0, 2026-12-21.
 
 ## Run
 
@@ -8,7 +8,7 @@ Written by `asxcap xtalk --corner tt --set sample --build build/check --solver b
 |---|---|
 | victim arcs and edges | 3 |
 | decks, grid, playback and edge midpoints | 565 |
-| time | 1545 s on 4 workers |
+| time | 1692 s on 3 workers |
 | refinement passes, at most | 3 |
 | decks an arc, at most | 280 |
 | [C] source | solver: closed form misses the solver by cm -47.1% |
