@@ -51,17 +51,18 @@ runs CharLib through charlib/run.py on one thread, and writes
 reports/charlib_tt.md. Both runs are timed by tools/stage. CharLib runs
 each point of each test vector in its own ngspice run, 1,862 runs for the six
 cells, on one thread. The target is not part of ``make check``, because its
-run on 87bdd47, 2026-12-21 (reports/charlib_tt.md), on the extracted cells and
-on a machine shared with other runs, took 4,288 s and 4,242 CPU-s for
-CharLib, against 721 s and 1,386 CPU-s on 2 workers for asxcap nldm, a CPU
-ratio of 3.1.
+run on 27d4fb0, 2026-12-21 (reports/charlib_tt.md), on the extracted cells and
+on a machine shared with other runs, took 4,875 s and 4,847 CPU-s for
+CharLib, against 1,588 s and 2,985 CPU-s on 2 workers for asxcap nldm on its
+refined grids, a CPU ratio of 1.6.
 
 In that run the median difference over the 2,352 common points is 0.00%. The
 large differences lie in the cells with several side states. On
-sg13g2_xor2_1 and the S pin of sg13g2_mux2_1, CharLib's one group comes from a
+sg13g2_xor2_1 and the pins of sg13g2_mux2_1, CharLib's one group comes from a
 single state for each output edge, while asxcap's group without when holds the
-slowest state at each entry, so transitions differ by up to +245% and delays
-by up to -55% there (section Differences of method).
+largest delay and the largest slew over the states at each entry, so delays
+differ by up to -58% and transitions by up to -55% there (section Differences
+of method).
 
 charlib/run.py works around three faults of the published packages:
 

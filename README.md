@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine. Each first runs `tools/setup`, wh
 | `make publish-check CHECK_RUN=RUN` | after a green `make check`, publishes its reports, the sign-off figures, the Liberty samples and the datasheets of its crosstalk sample into `reports`, `samples` and `doc/datasheets` as whole sets, each with a manifest naming `RUN` |
 | `make corners` | characterises all six cells at ss and ff as well, outside CI, and runs `signoff run signoff/asxcap_corners.toml`, which judges the six cells at all three corners |
 
-`make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Both tools simulate the extracted cells. Its run on 87bdd47 on 2026-12-21, on a machine shared with other runs, took 4,288 s and 4,242 CPU-s for CharLib against 721 s and 1,386 CPU-s for asxcap's NLDM stage on 2 workers, a CPU ratio of 3.1; over 2,352 common points the median difference is 0.00%, and the largest, +245% on sg13g2_xor2_1's transitions, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
+`make charlib` runs CharLib 1.0.0 on the six cells at tt beside a fresh asxcap nldm run and writes `reports/charlib_tt.md`, the table differences between the two Liberty files and the run times of both tools (`doc/charlib.rst`). It makes its own environment in `build/charlib-venv` with charlib and PySpice from PyPI, and it is not part of `make check` or CI, because CharLib runs 1,862 single ngspice runs on one thread, and its first three cells alone took 211 s. Both tools simulate the extracted cells. Its run on 27d4fb0 on 2026-12-21, on a machine shared with other runs, took 4,875 s and 4,847 CPU-s for CharLib against 1,588 s and 2,985 CPU-s for asxcap's NLDM stage on its refined grids on 2 workers, a CPU ratio of 1.6; over 2,352 common points the median difference is 0.00%, and the largest, -58% on sg13g2_xor2_1 B's cell_fall, comes from CharLib's handling of its side states (`reports/charlib_tt.md`). `bin/asxcap compare A B` lists the differences between any two Liberty files of this form.
 
 `make test` runs the unit tests alone, after building the solver results and the Liberty files that they read. `make xtalk-step` reruns the study that sets the crosstalk decks' step, `make xtalk` builds the full crosstalk set at tt (or at `CORNER`), and `make xtalk-sample CORNER=ss` builds CI's crosstalk sample at another corner. `tools/offset_sweep.tcl` is a study of the crosstalk decks' offset search outside CI: it runs the whole scan at 61 offsets at 32 points and prints each curve's best, flat tail and cliffs beside the product search's values (`reports/xtalk_cost.md`, section Offset search). `make between` (after `make corners`, at `CORNER`) runs `tools/between.tcl`, which runs the characterisation's decks at the quarter points of every grid cell and grid line of the corner's six-cell Liberty and compares the tables read bilinearly, and publishes `reports/nldm_between_CORNER.md` (NLDM characterisation, section Grid refinement).
 

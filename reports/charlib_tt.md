@@ -1,6 +1,6 @@
 # Table differences of charlib_sg13g2_stdcell_typ_1p20V_25C against asxcap_sg13g2_stdcell_typ_1p20V_25C
 
-Run: make charlib on 87bdd47, 2026-12-21, 8 cores.
+Run: make charlib on 27d4fb0, 2026-12-21, 8 cores.
 
 | side | Liberty | library |
 |---|---|---|
@@ -42,29 +42,29 @@ Every point compared lies on both grids, so nothing was interpolated.
 | sg13g2_a21oi_1 | B1 to Y | cell_rise | 49 | +0.00% | -0.62% | 0.0186 | 0.001 | 40.28 | 40.03 |
 | sg13g2_a21oi_1 | B1 to Y | cell_fall | 49 | +0.00% | -1.22% | 2.507 | 0.001 | 153.47 | 151.61 |
 | sg13g2_a21oi_1 | B1 to Y | rise_transition | 49 | -0.00% | +0.71% | 0.0966 | 0.001 | 45.06 | 45.38 |
-| sg13g2_a21oi_1 | B1 to Y | fall_transition | 49 | -0.00% | +23.25% | 1.263 | 0.001 | 149.62 | 184.41 |
+| sg13g2_a21oi_1 | B1 to Y | fall_transition | 49 | -0.00% | +1.03% | 0.0966 | 0.001 | 32.25 | 32.58 |
 | sg13g2_mux2_1 | A0 to X | cell_rise | 49 | -0.00% | -0.35% | 2.507 | 0.0648 | 600.71 | 598.62 |
 | sg13g2_mux2_1 | A0 to X | cell_fall | 49 | -0.00% | -3.48% | 0.0186 | 0.001 | 99.07 | 95.63 |
-| sg13g2_mux2_1 | A0 to X | rise_transition | 49 | -0.00% | +5.40% | 0.0186 | 0.001 | 21.60 | 22.77 |
-| sg13g2_mux2_1 | A0 to X | fall_transition | 49 | -0.00% | +27.37% | 0.6408 | 0.001 | 40.93 | 52.12 |
+| sg13g2_mux2_1 | A0 to X | rise_transition | 49 | -0.01% | -17.80% | 1.263 | 0.001 | 65.08 | 53.49 |
+| sg13g2_mux2_1 | A0 to X | fall_transition | 49 | -0.03% | +1.73% | 0.0186 | 0.001 | 29.49 | 30.00 |
 | sg13g2_mux2_1 | A1 to X | cell_rise | 49 | -0.00% | -3.61% | 1.263 | 0.001 | 288.34 | 277.93 |
 | sg13g2_mux2_1 | A1 to X | cell_fall | 49 | -0.00% | -5.94% | 0.0186 | 0.001 | 106.15 | 99.84 |
-| sg13g2_mux2_1 | A1 to X | rise_transition | 49 | -0.00% | +29.33% | 0.6408 | 0.001 | 39.13 | 50.60 |
-| sg13g2_mux2_1 | A1 to X | fall_transition | 49 | +0.00% | +28.50% | 0.6408 | 0.001 | 40.87 | 52.52 |
+| sg13g2_mux2_1 | A1 to X | rise_transition | 49 | -0.03% | +2.80% | 0.0186 | 0.001 | 24.97 | 25.66 |
+| sg13g2_mux2_1 | A1 to X | fall_transition | 49 | -0.04% | +1.78% | 0.0186 | 0.001 | 29.69 | 30.21 |
 | sg13g2_mux2_1 | S to X | cell_rise | 49 | -0.01% | -3.67% | 2.507 | 0.039 | 516.98 | 498.00 |
 | sg13g2_mux2_1 | S to X | cell_fall | 49 | -0.01% | -0.18% | 0.0186 | 0.001 | 139.65 | 139.40 |
-| sg13g2_mux2_1 | S to X | rise_transition | 49 | -0.00% | -20.48% | 2.507 | 0.0234 | 136.82 | 108.80 |
-| sg13g2_mux2_1 | S to X | fall_transition | 49 | -0.00% | +2.98% | 0.174 | 0.001 | 25.11 | 25.86 |
+| sg13g2_mux2_1 | S to X | rise_transition | 49 | -0.10% | -54.95% | 2.507 | 0.001 | 63.89 | 28.79 |
+| sg13g2_mux2_1 | S to X | fall_transition | 49 | -0.20% | -53.90% | 2.507 | 0.001 | 64.39 | 29.69 |
 | sg13g2_xor2_1 | A to X | cell_rise | 49 | -1.88% | -44.50% | 2.507 | 0.001 | 393.44 | 218.34 |
 | sg13g2_xor2_1 | A to X | cell_fall | 49 | +0.00% | -55.17% | 0.0186 | 0.001 | 83.45 | 37.41 |
-| sg13g2_xor2_1 | A to X | rise_transition | 49 | +0.44% | +219.71% | 2.507 | 0.001 | 79.74 | 254.94 |
-| sg13g2_xor2_1 | A to X | fall_transition | 49 | -0.00% | +244.69% | 2.507 | 0.001 | 70.14 | 241.77 |
+| sg13g2_xor2_1 | A to X | rise_transition | 49 | -0.00% | +1.16% | 0.0186 | 0.001 | 36.00 | 36.42 |
+| sg13g2_xor2_1 | A to X | fall_transition | 49 | -0.00% | +1.77% | 0.0186 | 0.001 | 27.42 | 27.90 |
 | sg13g2_xor2_1 | B to X | cell_rise | 49 | -1.79% | -51.23% | 2.507 | 0.001 | 358.40 | 174.80 |
 | sg13g2_xor2_1 | B to X | cell_fall | 49 | +0.00% | -58.01% | 0.0186 | 0.001 | 80.45 | 33.78 |
-| sg13g2_xor2_1 | B to X | rise_transition | 49 | -0.17% | +215.77% | 2.507 | 0.001 | 82.52 | 260.56 |
-| sg13g2_xor2_1 | B to X | fall_transition | 49 | -0.00% | +234.79% | 2.507 | 0.001 | 79.31 | 265.52 |
+| sg13g2_xor2_1 | B to X | rise_transition | 49 | -0.27% | -13.70% | 0.0186 | 0.001 | 36.08 | 31.14 |
+| sg13g2_xor2_1 | B to X | fall_transition | 49 | -0.00% | +2.00% | 0.0186 | 0.001 | 27.37 | 27.92 |
 
-Over all 2352 points, the median difference is -0.00% and the largest +244.69% (sg13g2_xor2_1 A to X fall_transition).
+Over all 2352 points, the median difference is -0.00% and the largest -58.01% (sg13g2_xor2_1 B to X cell_fall).
 
 ## Arcs and tables on one side only
 
@@ -88,6 +88,6 @@ Over all 2352 points, the median difference is -0.00% and the largest +244.69% (
 
 | run | stage | wall (s) | CPU (s) |
 |---|---|---:|---:|
-| A | nldm | 721 | 1386.3 |
-| B | charlib | 4288 | 4242.0 |
-| B over A | | 5.95 | 3.06 |
+| A | nldm | 1588 | 2985.3 |
+| B | charlib | 4875 | 4846.5 |
+| B over A | | 3.07 | 1.62 |
