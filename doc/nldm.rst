@@ -280,8 +280,13 @@ the slowest state changes inside an interval or cell, and this kink adds to
 each state's miss. So its judged miss is twice the largest probe miss of any
 of its states plus the peak of the kink, against the bound of the least
 largest value around the probe. Along an interval the peak lies where two
-states' lines cross and is found exactly; inside a cell it is sought on an 8
-by 8 lattice and can be missed between its points.
+states' lines cross and is found exactly; inside a cell it is sought at the
+7 by 7 points that divide the cell into eighths, and a peak between them is
+underestimated (tests/nldm.test, cell-kink-lattice-listed-miss: 6.19 found
+where the largest misses by 6.95 ps, 1.04 of the bound). The largest is least
+where the states cross, which can lie below every probe value, so the bound
+there is smaller than the one the probe is judged against
+(largest-bound-at-kink-listed-miss: judged 0.99, 1.01 at the crossing).
 
 The factor of two holds only where the value bends one way across an
 interval. A value with an inflection near an interval's midpoint, or a cell

@@ -108,6 +108,10 @@ test line-kink-crossing {two lines that cross at the middle: the chord of their 
     list [::asxcap::nldm::line_kink {{100 180} {180 100}}] [::asxcap::nldm::line_kink {{180 100} {100 180}}]
 } -result {40.0 40.0}
 
+test line-kink-three {of three lines, the first two cross below the third, whose crossings with them give the peak, in either order} -body {
+    list [::asxcap::nldm::line_kink {{0 10} {10 0} {6 6}}] [::asxcap::nldm::line_kink {{6 6} {10 0} {0 10}}]
+} -result {4.0 4.0}
+
 test line-kink-apart {lines that do not cross have no kink} -body {
     ::asxcap::nldm::line_kink {{100 120} {90 110}}
 } -result 0.0
@@ -117,8 +121,8 @@ test cell-kink-diagonal {states that cross on a cell's diagonal: the bilinear la
         [::asxcap::nldm::cell_kink {{140 120 120 100} {100 120 120 140}}]
 } -result {10.0 10.0}
 
-# Two states on slews 1, 2 and loads 0, 4 (kit units), flat in slew, with
-# delays in ps given by the load's polynomial coefficients; slews are flat.
+# States on slews 1, 2 and loads 0, 4 (kit units), their delays in ps given
+# by coefficients of the load and the same at both slews, their slews 50 ps.
 proc polynomial_tables {states} {
     set tables {}
     foreach coefficients $states {
@@ -149,13 +153,84 @@ test largest-intervals-convex-concave {the kink and each state's miss split the 
 # Two lines of slope 2.64 and -2.64 ps a load unit cross at the middle of the
 # load interval, a kink of 5.28 ps against the bound of 105.28 ps, 5.264 ps;
 # at 2.62 the kink is 5.24 ps against 5.262 ps.
-test largest-intervals-past-limit {a kink just past the bound splits, one just inside does not} -body {
+test largest-intervals-past-limit {a kink just past the bound splits the load interval, one just inside does not} -body {
     lmap slope {2.64 2.62} {
         set tables [polynomial_tables [list [list 100 $slope] [list [expr {100 + 4 * $slope}] -$slope]]]
         lassign [::asxcap::nldm::largest_intervals {1 2} {0 4} $tables {delay}] slews loads worst
-        list $loads [format %.4f $worst]
+        list $slews $loads [format %.4f $worst]
     }
-} -result {{0 1.0030} {{} 0.9958}}
+} -result {{{} 0 1.0030} {{} {} 0.9958}}
+
+# A state bending by 0.2 l^2 ps misses by 0.8 ps at the midpoint, and with
+# the other state it crosses, twice that and the kink of 3.63 ps at slope 1.5
+# pass the bound of the least largest value, 5.19 ps; at slope 1.47 they do not.
+test largest-intervals-past-limit-both {a state's miss and the kink together just past the bound split, just inside do not} -body {
+    lmap slope {1.5 1.47} {
+        set tables [polynomial_tables [list [list 100 $slope 0.2] [list [expr {100 + 4 * $slope}] -$slope]]]
+        lassign [::asxcap::nldm::largest_intervals {1 2} {0 4} $tables {delay}] slews loads worst
+        list $slews $loads [format %.4f $worst]
+    }
+} -result {{{} 0 1.0080} {{} {} 0.9965}}
+
+# States exactly bilinear on slews 1, 2 and loads 0, 4, corners in ps (low
+# slew at low and high load, then high slew), so no state misses on its own.
+proc bilinear_tables {states} {
+    set tables {}
+    foreach corners $states {
+        set table [dict create]
+        foreach point [::asxcap::nldm::probes {1 2} {0 4}] {
+            lassign $point slew load
+            set value [::asxcap::nldm::bilinear $corners [expr {$slew - 1}] [expr {$load / 4.0}]]
+            dict set table $point [dict create delay [expr {$value * 1e-12}] slew 50e-12]
+        }
+        lappend tables $table
+    }
+    return $tables
+}
+
+# B is slower at no load and A more sensitive to load and slew, A - B being k
+# times -28.05, -1.65, -1.65 and 24.75 ps at the corners. The kink along each
+# edge stays near 1.6 ps, far inside the bound, and inside the cell the
+# lattice finds 6.31 ps at k = 1.02 and 6.25 ps at k = 1.01.
+proc cell_states {k} {
+    set slow {125.5 137.5 129.5 141.5}
+    set fast [lmap value $slow difference {-28.05 -1.65 -1.65 24.75} {expr {$value + $k * $difference}}]
+    return [list $fast $slow]
+}
+
+test largest-intervals-cell-past-limit {a kink inside the cell just past the bound splits both intervals, just inside it splits none, in either order} -body {
+    lmap k {1.02 1.01} {
+        set states [cell_states $k]
+        set first [::asxcap::nldm::largest_intervals {1 2} {0 4} [bilinear_tables $states] {delay}]
+        set second [::asxcap::nldm::largest_intervals {1 2} {0 4} [bilinear_tables [lreverse $states]] {delay}]
+        lmap result [list $first $second] {list [lindex $result 0] [lindex $result 1] [format %.4f [lindex $result 2]]}
+    }
+} -result {{{0 0 1.0058} {0 0 1.0058}} {{{} {} 0.9959} {{} {} 0.9959}}}
+
+# The lattice takes the cell's kink at eighths of each axis. At k = 1 it finds
+# 6.19 ps, so the cell is kept, while at 0.54 of the slew interval and 0.52 of
+# the load interval, between the lattice points, the largest read bilinearly
+# stands 6.95 ps above the true largest, 1.04 of the bound. A listed miss,
+# which tools/between.tcl looks for on the written tables.
+test cell-kink-lattice-listed-miss {a kink peak between the lattice points is underestimated and its cell kept although it misses} -body {
+    set states [cell_states 1.0]
+    set largest [lmap corner {0 1 2 3} {tcl::mathfunc::max {*}[lmap surface $states {lindex $surface $corner}]}]
+    set read [::asxcap::nldm::bilinear $largest 0.54 0.52]
+    set true [tcl::mathfunc::max {*}[lmap surface $states {::asxcap::nldm::bilinear $surface 0.54 0.52}]]
+    lassign [::asxcap::nldm::largest_intervals {1 2} {0 4} [bilinear_tables $states] {delay}] slews loads worst
+    list $slews $loads [format %.2f [::asxcap::nldm::cell_kink $states]] [format %.2f [expr {$read - $true}]] \
+        [format %.2f [::asxcap::nldm::miss_ratio [expr {$read * 1e-12}] [expr {$true * 1e-12}]]]
+} -result {{} {} 6.19 6.95 1.04}
+
+# Two linear states that cross at load 1, at 95.2 ps, where the largest is
+# least and the kink peaks: the bound is taken on the least largest value of
+# the probes, 96.8 ps, so 4.8 ps judges 0.99, while against 95.2 ps it is
+# 1.01. A listed miss.
+test largest-bound-at-kink-listed-miss {a kink whose peak lies below every probe value is judged on a bound too large} -body {
+    set tables [polynomial_tables {{100 -4.8} {93.6 1.6}}]
+    lassign [::asxcap::nldm::largest_intervals {1 2} {0 4} $tables {delay}] slews loads worst
+    list $slews $loads [format %.2f $worst] [format %.2f [::asxcap::nldm::miss_ratio 100e-12 95.2e-12]]
+} -result {{} {} 0.99 1.01}
 
 test largest-intervals-missing {a state without the centre of the cell fails} -body {
     set tables [polynomial_tables {{100 1} {120 -1}}]
