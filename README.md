@@ -48,7 +48,7 @@ The design is described in `doc/` (`nldm.rst`, `charlib.rst`, `line_model.rst`, 
 
 ## Reference figures
 
-These figures come from `.ci/run` (`make check`) on a fresh clone of commit 27d4fb0 on 2026-12-21, with the models built from the extracted cells and an empty cache in `build/check`, run with 3 workers beside other runs on the 8-core machine. It was red on `rebuilt` alone, because the committed samples then held the group without when of the slowest state, and `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF FAIL on rebuilt alone; liberty open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (174 decks of 25,910 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. The same run took 11,197 CPU-s in its stages before signoff, of which the NLDM stages took 3,124 at tt and 2,594 at ss and ff and the crosstalk sample 4,194 (`reports/xtalk_cost.md`, section CI stages). Held to 2 cores, the NLDM stages of 8e92776 alone took 3,597 s, and the grids of 27d4fb0 hold 13% more points, so `make check` misses the 60 minutes on 2 cores (`xtalk:ci_budget` on `signoff/pending`).
+These figures come from `.ci/run` (`make check`) on a fresh clone of commit 27d4fb0 on 2026-12-21, with the models built from the extracted cells and an empty cache in `build/check`, run with 3 workers beside other runs on the 8-core machine. It was red on `rebuilt` alone, because the committed samples then held the group without when of the slowest state, and `make publish-check` published its reports, the Liberty samples and the crosstalk sample's datasheets (`reports/check.manifest`, `samples/samples.manifest`, `doc/datasheets/datasheets.manifest`): `reports/signoff_check.md` lists every item of its `signoff run` (SIGNOFF FAIL on rebuilt alone; liberty open only for the three cells that CI does not characterise at ss and ff), `reports/nldm_tt.txt`, `reports/nldm_ss.txt` and `reports/nldm_ff.txt` give the NLDM stages (174 decks of 25,910 points at tt), `reports/xtalk_tt_sample.md` the crosstalk sample, `reports/sta_tt.md`, `reports/sta_ss.md` and `reports/sta_ff.md` the timed paths, `reports/mapping_tt.md` the mapping check, and `reports/accheck.txt`, `reports/capacitance.md` and `reports/stack_sg13g2.md` the line model's AC check, the closed form against the solver and the kit stack. The same run took 11,197 CPU-s in its stages before signoff, of which the NLDM stages took 3,124 at tt and 2,594 at ss and ff and the crosstalk sample 4,194 (`reports/xtalk_cost.md`, section CI stages). Held to 2 cores (taskset -c 0,1), `.ci/run` on a fresh clone of b51d0c7, the same code, was green in 5,534 s, 92 minutes, of which the NLDM stages took 2,528 s and the crosstalk sample 1,905 s, so `make check` misses the 60 minutes on 2 cores (`xtalk:ci_budget` on `signoff/pending`). `.ci/run` on a fresh clone of 0443621 held to 6 cores (taskset -c 2-7) beside it was green in 2,586 s (tests 819 passed, 0 failed; SIGNOFF OPEN with liberty open only for the three cells that CI does not characterise at ss and ff; rebuilt 3 of 3, logic 24 of 24, reference 3 of 3, arcs 348 of 348, faults 5 of 5).
 
 | figure | value |
 |---|---|

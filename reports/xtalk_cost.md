@@ -161,6 +161,6 @@ The refinement also judges the group without when of each pin with several side 
 | spef, sdf, sta at ff | 126 | 186 |
 | total before signoff | 5,136 | 11,197 |
 
-The crosstalk sample ran the same 565 decks as in the runs above and took 4,194 CPU-s, against 5,833 in the run of 2027b1e and 3,208 in that of 17d74a3, so the machine's speed differs from run to run and the CPU-s of the three tables are not comparable. The NLDM stages took 5,718 of them, 51% of the total, as in the run of 2027b1e (6,655 of 14,333, 46%). No 2-core run of this code was made, so its whole time on 2 cores is not measured; the NLDM stages of 8e92776 alone took 3,597 s on 2 cores, and these have 13% more points.
+The crosstalk sample ran the same 565 decks as in the runs above and took 4,194 CPU-s, against 5,833 in the run of 2027b1e and 3,208 in that of 17d74a3, so the machine's speed differs from run to run and the CPU-s of the three tables are not comparable. The NLDM stages took 5,718 of them, 51% of the total, as in the run of 2027b1e (6,655 of 14,333, 46%). Held to 2 cores (taskset -c 0,1), .ci/run on a fresh clone of b51d0c7, the same code, was green in 5,534 s, 92 minutes: the NLDM stages took 1,393 s at tt, 604 s at ss and 531 s at ff (2,528 s, 4,780 CPU-s), the tests 329 s, the crosstalk sample 1,905 s (3,721 CPU-s) and signoff 251 s (xtalk:ci_budget on signoff/pending).
 
 The unmerged extracted netlists cost more: in the first fresh-clone make check on them (commit 87bdd47, on a machine shared with other runs) the sample took 7,405 CPU-s for its 565 decks, 13.1 a deck. One deck of sg13g2_inv_2 A falling at 430 um and 48.67 fF took 5.5 s on the schematic netlists, 15.9 s on the extracted ones and 8.4 s on the merged ones, with every value the same to its last printed digit between the last two.
